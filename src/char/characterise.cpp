@@ -1,0 +1,515 @@
+#include "char/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+
+#include <fmt/format.h>
+
+#include "char/bench.h"
+#include "char/logic.h"
+#include "common/error.h"
+#include "spice/runner.h"
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace arcdelay::chr {
+
+namespace {
+
+// Time allowed after an edge for the output to settle: the input ramp, 0.3 ns, and
+// 15 kOhm times the load (a bound on a 1x output's pull-up resistance with margin).
+double settle_window(double tt, double load_f) { return tt + 0.3e-9 + 15e3 * load_f; }
+
+// Step bound: a twentieth of the faster of the input ramp and the output transition
+// expected at this load (10 ps + 5 kOhm times the load), within 0.5 to 10 ps. Bounding by the
+// input ramp alone let a 17 ps output edge at 1 fF be taken in 10 ps steps.
+double step_bound(double tt, double load_f) {
+  return std::clamp(std::min(tt, 10e-12 + 5e3 * load_f) / 20, 0.5e-12, 10e-12);
+}
+
+constexpr double kFirstEdge = 0.1e-9;   // start of the first edge, s
+constexpr double kFastEdge = 0.05e-9;   // 0-100 % time of edges that are not measured, s
+constexpr double kGap = 0.4e-9;         // between an auxiliary edge and the next one, s
+constexpr double kSettleTol = 0.02;     // settled: within 2 % of the supply of its rail
+constexpr double kStartTol = 0.10;      // an enabled output starts within 10 % of its rail
+
+struct LatchInfo {
+  bool present = false;
+  std::string enable, data_in, clear, preset;
+};
+
+LatchInfo latch_of(const liberty::Skeleton& sk) {
+  LatchInfo li;
+  for (const auto& g : sk.state_groups) {
+    if (!std::regex_search(g, std::regex(R"(^\s*latch\s*\()"))) continue;
+    li.present = true;
+    std::smatch m;
+    auto get = [&](const char* attr) {
+      std::regex r(std::string(attr) + R"(\s*:\s*\"([^\"]*)\")");
+      return std::regex_search(g, m, r) ? std::string(m[1]) : std::string();
+    };
+    li.enable = get("enable");
+    li.data_in = get("data_in");
+    li.clear = get("clear");
+    li.preset = get("preset");
+  }
+  return li;
+}
+
+std::vector<std::string> input_pins(const liberty::Skeleton& sk) {
+  std::vector<std::string> v;
+  for (const auto& p : sk.pins)
+    if (p.direction == "input") v.push_back(p.name);
+  return v;
+}
+
+std::vector<std::string> output_pins(const liberty::Skeleton& sk) {
+  std::vector<std::string> v;
+  for (const auto& p : sk.pins)
+    if (p.direction == "output") v.push_back(p.name);
+  return v;
+}
+
+std::string side_str(const std::map<std::string, bool>& s) {
+  std::string out;
+  for (const auto& [k, v] : s) out += (out.empty() ? "" : ",") + k + "=" + (v ? "1" : "0");
+  return out.empty() ? "-" : out;
+}
+
+std::string job_safe(std::string s) {
+  for (auto& c : s)
+    if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-') c = '.';
+  return s;
+}
+
+}  // namespace
+
+std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
+  const LatchInfo li = latch_of(sk);
+  const auto inputs = input_pins(sk);
+  std::vector<ArcPlan> plans;
+  for (const auto& pin : sk.pins) {
+    if (pin.direction != "output") continue;
+    for (const auto& t : pin.timings) {
+      const std::string where = sk.source + ":" + std::to_string(t.line);
+      ArcPlan p;
+      p.key = t.key;
+      p.in_pin = t.key.related_pin;
+      p.out_pin = pin.name;
+      const std::string& tt = t.key.timing_type;
+      if (tt != "combinational" && tt != "rising_edge" && tt != "falling_edge") continue;
+      const bool from_state = li.present && (pin.function == "IQ" || pin.function == "IQN" ||
+                                             pin.function == "!IQ");
+      const bool state_inverting = pin.function != "IQ";
+      if (tt == "combinational") {
+        p.kind = "combinational";
+        std::vector<std::string> side;
+        for (const auto& i : inputs)
+          if (i != p.in_pin) side.push_back(i);
+        if (from_state) {
+          if (p.in_pin != li.data_in)
+            throw Error(where + ": combinational arc of a latch output from " + p.in_pin +
+                        ", which is not its data_in " + li.data_in);
+          const Expr en = Expr::parse(li.enable, where);
+          for (const auto& s : all_assignments(side)) {
+            auto full = s;
+            full[p.in_pin] = false;
+            if (!en.eval(full)) continue;
+            if (!li.clear.empty() && Expr::parse(li.clear, where).eval(full)) continue;
+            if (!li.preset.empty() && Expr::parse(li.preset, where).eval(full)) continue;
+            p.side_states.push_back(s);
+          }
+          p.inverting = state_inverting;
+        } else {
+          if (pin.function.empty()) throw Error(where + ": output " + pin.name + " has no function");
+          const Expr f = Expr::parse(pin.function, where);
+          for (const auto& s : all_assignments(side))
+            if (sensitive(f, p.in_pin, s)) p.side_states.push_back(s);
+          if (t.timing_sense == "negative_unate") p.inverting = true;
+          else if (t.timing_sense == "positive_unate") p.inverting = false;
+          else throw Error(where + ": timing_sense " + t.timing_sense + " is not characterised yet");
+        }
+        if (p.side_states.empty())
+          throw Error(where + ": no side state sensitises " + p.in_pin + " to " + p.out_pin);
+      } else {
+        if (!from_state)
+          throw Error(where + ": " + tt + " arc on an output that is not a latch state");
+        const Expr en = Expr::parse(li.enable, where);
+        const auto names = en.names();
+        if (names.size() != 1 || !names.count(p.in_pin))
+          throw Error(where + ": " + tt + " arc from " + p.in_pin + " but the latch enable is '" +
+                      li.enable + "'");
+        p.kind = "edge";
+        p.data_pin = li.data_in;
+        p.enable_active_high = en.eval({{p.in_pin, true}});
+        if ((tt == "rising_edge") != p.enable_active_high)
+          throw Error(where + ": " + tt + " does not open the latch enabled by '" + li.enable + "'");
+        p.inverting = state_inverting;
+        std::vector<std::string> side;
+        for (const auto& i : inputs)
+          if (i != p.in_pin && i != p.data_pin) side.push_back(i);
+        if (!side.empty())
+          throw Error(where + ": edge arcs with side inputs (" + side.front() +
+                      ") are not characterised yet");
+        p.side_states.push_back({});
+      }
+      plans.push_back(p);
+    }
+  }
+  return plans;
+}
+
+std::vector<std::map<std::string, bool>> cap_side_states(const liberty::Skeleton& sk,
+                                                         const std::string& pin) {
+  std::vector<std::string> side;
+  for (const auto& i : input_pins(sk))
+    if (i != pin) side.push_back(i);
+  return all_assignments(side);
+}
+
+std::string store_path(const std::string& build_dir, const std::string& corner,
+                       const std::string& cell) {
+  return (fs::path(build_dir) / "char" / corner / (cell + ".json")).string();
+}
+
+namespace {
+
+struct PointMeta {
+  std::string arc;     // ArcKey::str() or "cap:PIN"
+  int i = 0, j = 0;    // table indices (caps: 0, 0)
+  std::string side;
+  // checks on the levels: name -> expected level (0 or vdd)
+  std::vector<std::pair<std::string, double>> levels;
+  std::vector<std::string> levels_tol;  // "start" or "settle", per entry of levels
+};
+
+}  // namespace
+
+json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
+                       const spice::KitPaths& kit, const CharOptions& opt) {
+  const auto lib = spice::read_subckts(kit.stdcell_spice);
+  const auto devices = spice::flatten_cell(lib, sk.cell);
+  const auto& sub = lib.at(sk.cell);
+  auto tmpl_it = hdr.templates.find("TIMING_DELAY_7x7ds1");
+  if (tmpl_it == hdr.templates.end()) throw Error(hdr.source + ": no TIMING_DELAY_7x7ds1");
+  const auto& tmpl = tmpl_it->second;
+  const double ts = hdr.time_scale(), cs = hdr.cap_scale();
+  const double vdd = hdr.nom_voltage;
+  const double lo = hdr.slew_lower_threshold_pct_rise, hi = hdr.slew_upper_threshold_pct_rise;
+  const double span = (hi - lo) / 100.0;  // 20-80 %: the ramp's full swing takes slew / 0.6
+
+  Bench base;
+  base.cell = sk.cell;
+  base.ports = sub.ports;
+  base.vdd = vdd;
+  base.shift = opt.shift;
+  base.devices = devices;
+  base.outputs = output_pins(sk);
+  for (const auto& p : base.ports)
+    if (p != "VDD" && p != "VSS" && !sk.pin(p))
+      throw Error(sk.source + ": kit port " + p + " of " + sk.cell + " is not a pin of the skeleton");
+
+  std::vector<spice::Job> jobs;
+  std::vector<std::vector<PointMeta>> metas;
+  const auto plans = plan_arcs(sk);
+  auto wanted_row = [&](int i) {
+    return opt.rows.empty() || std::find(opt.rows.begin(), opt.rows.end(), i) != opt.rows.end();
+  };
+  auto wanted_arc = [&](const std::string& a) {
+    return opt.arcs.empty() || std::find(opt.arcs.begin(), opt.arcs.end(), a) != opt.arcs.end();
+  };
+
+  for (const auto& plan : plans) {
+    if (!wanted_arc(plan.key.str())) continue;
+    for (size_t i = 0; i < tmpl.index_1.size(); ++i) {
+      if (!wanted_row(static_cast<int>(i))) continue;
+      const double tt = tmpl.index_1[i] * ts / span;
+      // One job a row and side state: a deck's constant inputs are fixed.
+      for (size_t s = 0; s < plan.side_states.size(); ++s) {
+        const auto& side = plan.side_states[s];
+        Bench b = base;
+        b.title = fmt::format("{} {} row {} side {}", sk.cell, plan.key.str(), i, side_str(side));
+        std::vector<BenchPoint> pts;
+        std::vector<PointMeta> pm;
+        for (size_t j = 0; j < tmpl.index_2.size(); ++j) {
+          const double cl = tmpl.index_2[j] * cs;
+          const double w = settle_window(tt, cl);
+          BenchPoint pt;
+          pt.id = fmt::format("{}_{}_s{}", i, j, s);
+          for (const auto& o : b.outputs) pt.loads_f[o] = cl;
+          PointMeta meta{plan.key.str(), static_cast<int>(i), static_cast<int>(j), side_str(side), {}, {}};
+          const std::string& out = plan.out_pin;
+          if (plan.kind == "combinational") {
+            const double t0 = kFirstEdge, t1 = t0 + tt + w;
+            pt.tstop = t1 + tt + w;
+            pt.edges[plan.in_pin] = {{t0, tt}, {t1, tt}};
+            b.drives.clear();
+            for (const auto& in : input_pins(sk)) {
+              if (in == plan.in_pin) b.drives.push_back({in, false, 2});
+              else b.drives.push_back({in, side.at(in), 0});
+            }
+            const bool out_rise_a = !plan.inverting;  // input rises at t0
+            pt.meas = {meas_delay("da", plan.in_pin, true, out, out_rise_a, t0, vdd),
+                       meas_slew("sa", out, out_rise_a, t0, vdd, lo, hi),
+                       meas_delay("db", plan.in_pin, false, out, !out_rise_a, t1, vdd),
+                       meas_slew("sb", out, !out_rise_a, t1, vdd, lo, hi),
+                       meas_at("va0", out, t0), meas_at("va1", out, t1),
+                       meas_at("vb1", out, pt.tstop - 1e-12)};
+            pt.names = {"da", "sa", "db", "sb", "va0", "va1", "vb1"};
+            const double r0 = out_rise_a ? 0 : vdd, r1 = out_rise_a ? vdd : 0;
+            meta.levels = {{"va0", r0}, {"va1", r1}, {"vb1", r0}};
+            meta.levels_tol = {"start", "settle", "settle"};
+          } else {
+            // Edge arc: close, data up, open (measured), close, data down, open (measured).
+            const double tA = kFirstEdge;
+            const double tB = tA + kFastEdge + kGap;
+            const double t1 = tB + kFastEdge + kGap;
+            const double tC = t1 + tt + w;
+            const double tD = tC + kFastEdge + kGap;
+            const double t2 = tD + kFastEdge + kGap;
+            pt.tstop = t2 + tt + w;
+            b.drives = {{plan.in_pin, plan.enable_active_high, 4}, {plan.data_pin, false, 2}};
+            pt.edges[plan.in_pin] = {{tA, kFastEdge}, {t1, tt}, {tC, kFastEdge}, {t2, tt}};
+            pt.edges[plan.data_pin] = {{tB, kFastEdge}, {tD, kFastEdge}};
+            const bool open_rise = plan.enable_active_high;
+            const bool out_rise_a = !plan.inverting;  // data is 1 at the first opening
+            pt.meas = {meas_delay("da", plan.in_pin, open_rise, out, out_rise_a, t1, vdd),
+                       meas_slew("sa", out, out_rise_a, t1, vdd, lo, hi),
+                       meas_delay("db", plan.in_pin, open_rise, out, !out_rise_a, t2, vdd),
+                       meas_slew("sb", out, !out_rise_a, t2, vdd, lo, hi),
+                       meas_at("va0", out, t1), meas_at("va1", out, tC),
+                       meas_at("vb0", out, t2), meas_at("vb1", out, pt.tstop - 1e-12)};
+            pt.names = {"da", "sa", "db", "sb", "va0", "va1", "vb0", "vb1"};
+            const double r0 = out_rise_a ? 0 : vdd, r1 = out_rise_a ? vdd : 0;
+            meta.levels = {{"va0", r0}, {"va1", r1}, {"vb0", r1}, {"vb1", r0}};
+            meta.levels_tol = {"start", "settle", "start", "settle"};
+          }
+          pt.tmax = step_bound(tt, cl);
+          pts.push_back(pt);
+          pm.push_back(meta);
+        }
+        const std::string jid = job_safe(fmt::format("{}.{}.{}.{}.r{}.s{}", sk.cell, plan.out_pin,
+                                                     plan.in_pin, plan.key.timing_type, i, s) +
+                                         (plan.key.when.empty() ? "" : ".w" + plan.key.when));
+        jobs.push_back(make_job(jid, b, pts));
+        metas.push_back(pm);
+      }
+    }
+  }
+
+  if (opt.caps) {
+    const size_t ci = 0, cj = 0;  // capacitance at index_1[0], index_2[0]
+    const double tt = tmpl.index_1[ci] * ts / span, cl = tmpl.index_2[cj] * cs;
+    const double w = settle_window(tt, cl);
+    for (const auto& pin : input_pins(sk)) {
+      const auto sides = cap_side_states(sk, pin);
+      for (size_t s = 0; s < sides.size(); ++s) {
+        Bench b = base;
+        b.title = fmt::format("{} input capacitance of {}, side {}", sk.cell, pin, side_str(sides[s]));
+        std::vector<BenchPoint> pts;
+        std::vector<PointMeta> pm;
+        BenchPoint pt;
+        pt.id = "cap";
+        for (const auto& o : b.outputs) pt.loads_f[o] = cl;
+        const double t0 = kFirstEdge, t1 = t0 + tt + w;
+        pt.tstop = t1 + tt + w;
+        b.drives.clear();
+        for (const auto& in : input_pins(sk)) {
+          if (in == pin) b.drives.push_back({in, false, 2});
+          else b.drives.push_back({in, sides[s].at(in), 0});
+        }
+        pt.edges[pin] = {{t0, tt}, {t1, tt}};
+        pt.meas = {meas_charge("qr", pin, t0, t1), meas_charge("qf", pin, t1, pt.tstop)};
+        pt.names = {"qr", "qf"};
+        pt.tmax = step_bound(tt, cl);
+        pts.push_back(pt);
+        pm.push_back({"cap:" + pin, 0, 0, side_str(sides[s]), {}, {}});
+        jobs.push_back(make_job(job_safe(fmt::format("{}.cap.{}.s{}", sk.cell, pin, s)), b, pts));
+        metas.push_back(pm);
+      }
+    }
+  }
+
+  spice::RunOptions ro;
+  ro.run_root = (fs::path(opt.build_dir) / "run" /
+                 (opt.run_tag.empty() ? "char-" + opt.corner : opt.run_tag) / sk.cell)
+                    .string();
+  ro.workers = opt.workers;
+  ro.progress = opt.progress;
+  const auto results = spice::run_jobs(jobs, ro);
+
+  json store;
+  store["generator"] = "arcdelay characterise";
+  store["cell"] = sk.cell;
+  store["corner"] = opt.corner;
+  store["shift_v"] = {{"dvth_p", opt.shift.dvth_p}, {"dvth_n", opt.shift.dvth_n}};
+  store["vdd"] = vdd;
+  store["index_1_ns"] = tmpl.index_1;
+  store["index_2_pf"] = tmpl.index_2;
+  store["template"] = tmpl.name;
+  store["cap_point"] = {{"slew_ns", tmpl.index_1[0]}, {"load_pf", tmpl.index_2[0]}};
+  json arcs = json::object();
+  for (const auto& plan : plans) {
+    json a;
+    a["key"] = {{"cell", plan.key.cell}, {"pin", plan.key.pin}, {"related_pin", plan.key.related_pin},
+                {"timing_type", plan.key.timing_type}, {"when", plan.key.when}};
+    a["kind"] = plan.kind;
+    a["inverting"] = plan.inverting;
+    a["points"] = json::array();
+    arcs[plan.key.str()] = a;
+  }
+  json caps = json::object();
+  double cpu = 0;
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    const auto& jr = results[k];
+    cpu += jr.cpu_seconds;
+    for (size_t p = 0; p < jr.points.size(); ++p) {
+      const auto& r = jr.points[p];
+      const auto& m = metas[k][p];
+      json e;
+      e["job"] = jr.id;
+      e["point"] = r.id;
+      e["i"] = m.i;
+      e["j"] = m.j;
+      e["side"] = m.side;
+      bool ok = r.ok;
+      std::string err = r.error;
+      if (ok) {
+        for (size_t q = 0; q < m.levels.size(); ++q) {
+          const double v = r.values.at(m.levels[q].first);
+          const double tol = (m.levels_tol[q] == "start" ? kStartTol : kSettleTol) * vdd;
+          if (std::fabs(v - m.levels[q].second) > tol) {
+            ok = false;
+            err = fmt::format("{}: point {}: output at {} is {:.4g} V, not within {:.3g} V of {:.3g} V ({})",
+                              jr.run_dir, r.id, m.levels[q].first, v, tol, m.levels[q].second,
+                              m.levels_tol[q] == "start" ? "did not start at its rail" : "did not settle");
+            break;
+          }
+        }
+      }
+      if (ok && m.arc.rfind("cap:", 0) != 0) {
+        for (const char* n : {"da", "sa", "db", "sb"})
+          if (!(r.values.at(n) > 0)) {
+            ok = false;
+            err = fmt::format("{}: point {}: {} = {:.4g} s is not positive", jr.run_dir, r.id, n,
+                              r.values.at(n));
+          }
+      }
+      e["ok"] = ok;
+      if (ok) e["values"] = r.values;
+      else e["error"] = err;
+      if (m.arc.rfind("cap:", 0) == 0) {
+        const std::string pin = m.arc.substr(4);
+        if (!caps.contains(pin)) caps[pin] = {{"points", json::array()}};
+        caps[pin]["points"].push_back(e);
+      } else {
+        arcs[m.arc]["points"].push_back(e);
+      }
+    }
+  }
+  store["arcs"] = arcs;
+  store["caps"] = caps;
+  store["cpu_seconds"] = cpu;
+  store["jobs"] = jobs.size();
+  const std::string path = store_path(opt.build_dir, opt.corner, sk.cell);
+  fs::create_directories(fs::path(path).parent_path());
+  std::ofstream f(path);
+  f << store.dump(1) << "\n";
+  if (!f) throw Error(path + ": write failed");
+  return store;
+}
+
+liberty::CellData cell_data_from_store(const json& store, const liberty::Header& hdr,
+                                       std::vector<std::string>* missing) {
+  liberty::CellData cd;
+  const double ts = hdr.time_scale(), cs = hdr.cap_scale();
+  const double vdd = store.at("vdd").get<double>();
+  cd.cell = store.at("cell").get<std::string>();
+  const auto idx1 = store.at("index_1_ns").get<std::vector<double>>();
+  const auto idx2 = store.at("index_2_pf").get<std::vector<double>>();
+  const std::string tmpl = store.at("template").get<std::string>();
+  for (const auto& [name, a] : store.at("arcs").items()) {
+    liberty::ArcKey key{a["key"]["cell"], a["key"]["pin"], a["key"]["related_pin"],
+                        a["key"]["timing_type"], a["key"]["when"]};
+    const bool inverting = a.at("inverting").get<bool>();
+    const size_t n1 = idx1.size(), n2 = idx2.size();
+    // Slowest side state at each (i, j): the largest delay and the largest transition.
+    std::vector<std::vector<double>> da(n1, std::vector<double>(n2, NAN)), sa = da, db = da, sb = da;
+    std::vector<std::vector<int>> bad(n1, std::vector<int>(n2, 0)), seen = bad;
+    std::string first_error;
+    for (const auto& e : a.at("points")) {
+      const int i = e.at("i"), j = e.at("j");
+      if (i < 0 || j < 0 || i >= static_cast<int>(n1) || j >= static_cast<int>(n2))
+        throw Error("store of " + cd.cell + ": point index out of range in " + name);
+      seen[i][j] = 1;
+      if (!e.at("ok").get<bool>()) {
+        bad[i][j] = 1;
+        if (first_error.empty()) first_error = e.value("error", std::string("failed"));
+        continue;
+      }
+      const auto& v = e.at("values");
+      auto upd = [](double& dst, double x) { dst = std::isnan(dst) ? x : std::max(dst, x); };
+      upd(da[i][j], v.at("da").get<double>() / ts);
+      upd(sa[i][j], v.at("sa").get<double>() / ts);
+      upd(db[i][j], v.at("db").get<double>() / ts);
+      upd(sb[i][j], v.at("sb").get<double>() / ts);
+    }
+    std::string why;
+    for (size_t i = 0; i < n1 && why.empty(); ++i)
+      for (size_t j = 0; j < n2 && why.empty(); ++j) {
+        if (!seen[i][j]) why = fmt::format("point ({}, {}) was not simulated", i, j);
+        else if (bad[i][j]) why = fmt::format("point ({}, {}) failed: {}", i, j, first_error);
+      }
+    if (!why.empty()) {
+      if (missing) missing->push_back(name + ": " + why);
+      continue;
+    }
+    // Input edge a rises (combinational) or opens with data 1 (edge): the output rises
+    // at a unless the arc inverts.
+    const auto& rise_d = inverting ? db : da;
+    const auto& rise_s = inverting ? sb : sa;
+    const auto& fall_d = inverting ? da : db;
+    const auto& fall_s = inverting ? sa : sb;
+    liberty::ArcTables at;
+    at.key = key;
+    auto mk = [&](const std::vector<std::vector<double>>& v) {
+      return liberty::Table{tmpl, idx1, idx2, v};
+    };
+    at.tables["cell_rise"] = mk(rise_d);
+    at.tables["rise_transition"] = mk(rise_s);
+    at.tables["cell_fall"] = mk(fall_d);
+    at.tables["fall_transition"] = mk(fall_s);
+    cd.arcs[key] = at;
+  }
+  for (const auto& [pin, c] : store.at("caps").items()) {
+    double cmax = NAN;
+    std::string why;
+    for (const auto& e : c.at("points")) {
+      if (!e.at("ok").get<bool>()) {
+        why = e.value("error", std::string("failed"));
+        break;
+      }
+      const double cr = -e["values"]["qr"].get<double>() / vdd;  // charge drawn on the rise
+      const double cf = e["values"]["qf"].get<double>() / vdd;   // charge returned on the fall
+      if (!(cr > 0) || !(cf > 0)) {
+        why = fmt::format("charge over swing not positive (rise {:.4g} F, fall {:.4g} F)", cr, cf);
+        break;
+      }
+      const double m = std::max(cr, cf);
+      cmax = std::isnan(cmax) ? m : std::max(cmax, m);
+    }
+    if (why.empty() && std::isnan(cmax)) why = "no point";
+    if (!why.empty()) {
+      if (missing) missing->push_back(cd.cell + "/" + pin + "/capacitance: " + why);
+      continue;
+    }
+    cd.pin_cap_pf[pin] = cmax / cs;
+  }
+  return cd;
+}
+
+}  // namespace arcdelay::chr

@@ -1,0 +1,116 @@
+#include "liberty/read_tables.h"
+
+#include "common/error.h"
+#include "liberty/parser.h"
+#include "liberty/skeleton.h"
+
+namespace arcdelay::liberty {
+
+namespace {
+
+struct Index {
+  std::vector<double> index_1, index_2;
+};
+
+const std::string* simple(const Group& g, const std::string& name, const std::string& file) {
+  const Attr* a = g.attr(name);
+  if (!a) return nullptr;
+  if (a->complex || a->values.size() != 1)
+    fail_at(file, a->line, name + " must be a simple attribute (" + name + " : value ;)");
+  return &a->values[0];
+}
+
+std::vector<double> index_attr(const Group& g, const std::string& name, const std::string& file) {
+  const Attr* a = g.attr(name);
+  if (!a) return {};
+  if (!a->complex || a->values.size() != 1)
+    fail_at(file, a->line, name + " must be one quoted list: " + name + " (\"...\");");
+  return parse_number_list(a->values[0], file, a->line, name);
+}
+
+Table read_table(const Group& g, const std::map<std::string, Index>& templates,
+                 const std::string& file) {
+  if (g.args.size() != 1) fail_at(file, g.line, g.type + " needs one template name");
+  Table t;
+  t.template_name = g.args[0];
+  auto it = templates.find(t.template_name);
+  t.index_1 = index_attr(g, "index_1", file);
+  t.index_2 = index_attr(g, "index_2", file);
+  if (it != templates.end()) {
+    if (t.index_1.empty()) t.index_1 = it->second.index_1;
+    if (t.index_2.empty()) t.index_2 = it->second.index_2;
+  }
+  if (t.index_1.empty())
+    fail_at(file, g.line, g.type + " has no index_1 and no lu_table_template " + t.template_name);
+  const Attr* v = g.attr("values");
+  if (!v || !v->complex) fail_at(file, g.line, g.type + " has no values (...)");
+  for (const std::string& row : v->values) t.values.push_back(parse_number_list(row, file, v->line, "values"));
+  size_t rows = t.index_2.empty() ? 1 : t.index_1.size();
+  size_t cols = t.index_2.empty() ? t.index_1.size() : t.index_2.size();
+  if (t.values.size() != rows)
+    fail_at(file, v->line, g.type + " has " + std::to_string(t.values.size()) + " rows of values, index_1 has " +
+                               std::to_string(rows));
+  for (const auto& r : t.values)
+    if (r.size() != cols)
+      fail_at(file, v->line, g.type + " has a row of " + std::to_string(r.size()) + " values, index has " +
+                                 std::to_string(cols));
+  return t;
+}
+
+}  // namespace
+
+std::map<std::string, CellData> read_library_tables(const std::string& path) {
+  Group lib = parse_file(path);
+  if (lib.type != "library") fail_at(path, lib.line, "expected library (NAME) { ... }, found " + lib.type);
+  std::map<std::string, Index> templates;
+  for (const Group& g : lib.groups)
+    if (g.type == "lu_table_template" && g.args.size() == 1)
+      templates[g.args[0]] = {index_attr(g, "index_1", path), index_attr(g, "index_2", path)};
+
+  std::map<std::string, CellData> out;
+  for (const Group& c : lib.groups) {
+    if (c.type != "cell") continue;
+    if (c.args.size() != 1) fail_at(path, c.line, "cell group needs one name");
+    CellData cd;
+    cd.cell = c.args[0];
+    if (out.count(cd.cell)) fail_at(path, c.line, "cell " + cd.cell + " appears twice");
+    if (const std::string* a = simple(c, "area", path))
+      cd.area_um2 = parse_number(*a, path, c.attr("area")->line, "area");
+    std::map<ArcKey, int> lines;
+    for (const Group& p : c.groups) {
+      if (p.type != "pin") continue;
+      if (p.args.size() != 1) fail_at(path, p.line, "pin group needs one name");
+      const std::string& pin = p.args[0];
+      const std::string* dir = simple(p, "direction", path);
+      const std::string* cap = simple(p, "capacitance", path);
+      if (cap && dir && (*dir == "input" || *dir == "inout"))
+        cd.pin_cap_pf[pin] = parse_number(*cap, path, p.attr("capacitance")->line, "capacitance");
+      for (const Group& t : p.groups) {
+        if (t.type != "timing") continue;
+        ArcTables arc;
+        arc.key.cell = cd.cell;
+        arc.key.pin = pin;
+        const std::string* rp = simple(t, "related_pin", path);
+        if (!rp) fail_at(path, t.line, "timing group has no related_pin");
+        arc.key.related_pin = *rp;
+        const std::string* tt = simple(t, "timing_type", path);
+        arc.key.timing_type = tt ? *tt : "combinational";
+        if (const std::string* w = simple(t, "when", path)) arc.key.when = *w;
+        for (const Group& tab : t.groups) {
+          if (!is_table_group(tab.type)) continue;
+          if (arc.tables.count(tab.type)) fail_at(path, tab.line, tab.type + " appears twice in one timing group");
+          arc.tables[tab.type] = read_table(tab, templates, path);
+        }
+        auto [it, fresh] = lines.emplace(arc.key, t.line);
+        if (!fresh)
+          fail_at(path, t.line, "timing group " + arc.key.str() + " appears twice (first at line " +
+                                    std::to_string(it->second) + ")");
+        cd.arcs[arc.key] = std::move(arc);
+      }
+    }
+    out[cd.cell] = std::move(cd);
+  }
+  return out;
+}
+
+}  // namespace arcdelay::liberty
