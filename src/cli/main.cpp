@@ -3,6 +3,7 @@
 //   arcdelay liberty       write a Liberty library from the stores (no simulation)
 //   arcdelay reproduce     re-simulate fixed arcs and compare with a committed Liberty
 //   arcdelay twin          write the series-gate twin netlist build/CORNER/CELL.sp
+#include <sys/resource.h>
 #include <unistd.h>
 
 #include <chrono>
@@ -19,6 +20,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.h"
+#include "char/reproduce.h"
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/lef.h"
@@ -56,7 +58,7 @@ json read_json(const std::string& path) {
 spice::Shift shift_mv(double p_mv, double n_mv) { return {p_mv * 1e-3, n_mv * 1e-3}; }
 
 std::string git_commit() {
-  FILE* f = popen("git rev-parse --short HEAD 2>/dev/null", "r");
+  FILE* f = popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
   if (!f) return "unknown";
   char buf[64] = {0};
   std::string s = fgets(buf, sizeof buf, f) ? buf : "";
@@ -84,6 +86,7 @@ int main(int argc, char** argv) {
   auto* ch = app.add_subcommand("characterise", "simulate arcs and capacitances into build/char/CORNER");
   std::string corner = "typ", build = "build", cells_dir = source_dir() + "/cells";
   std::vector<std::string> cells;
+  std::string record;
   double dp = 0, dn = 0;
   int workers = 0;
   std::vector<std::string> arcs;
@@ -98,10 +101,11 @@ int main(int argc, char** argv) {
   ch->add_option("--row", rows, "only these index_1 rows");
   ch->add_flag("--no-caps", no_caps, "skip input capacitances");
   ch->add_option("--build", build, "build folder");
+  ch->add_option("--record", record, "write a run record (JSON) here");
 
   // liberty
   auto* lb = app.add_subcommand("liberty", "write Liberty from the stores; runs no simulation");
-  std::string out, libname, record;
+  std::string out, libname;
   lb->add_option("--corner", corner, "corner name");
   lb->add_option("--cells", cells, "cells")->required()->delimiter(',');
   lb->add_option("--out", out, "Liberty file to write")->required();
@@ -160,6 +164,31 @@ int main(int argc, char** argv) {
           std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
       std::cout << fmt::format("characterise {}: ngspice CPU {:.1f} s, wall {:.1f} s, {} part(s) not built\n",
                                corner, cpu, wall, failed);
+      if (!record.empty()) {
+        struct rusage self {}, kids {};
+        getrusage(RUSAGE_SELF, &self);
+        getrusage(RUSAGE_CHILDREN, &kids);
+        auto sec = [](const struct rusage& r) {
+          return r.ru_utime.tv_sec + r.ru_utime.tv_usec * 1e-6 + r.ru_stime.tv_sec + r.ru_stime.tv_usec * 1e-6;
+        };
+        json rec = {{"generator", "arcdelay characterise --record (src/cli/main.cpp)"},
+                    {"commit", git_commit()},
+                    {"date", now_utc()},
+                    {"command", cmdline},
+                    {"cores", spice::default_workers()},
+                    {"workers", workers > 0 ? workers : spice::default_workers()},
+                    {"corner", corner},
+                    {"cells", cells},
+                    {"shift_mv", {{"dvth_p", dp}, {"dvth_n", dn}}},
+                    {"ngspice_cpu_s", cpu},
+                    {"process_cpu_s", sec(self) + sec(kids)},
+                    {"wall_s", wall},
+                    {"parts_not_built", failed}};
+        fs::create_directories(fs::path(record).parent_path());
+        std::ofstream rf(record);
+        rf << rec.dump(1) << "\n";
+        if (!rf) throw Error(record + ": write failed");
+      }
       return 0;
     }
     if (lb->parsed()) {
@@ -238,41 +267,11 @@ int main(int argc, char** argv) {
             ++bad;
             continue;
           }
-          for (const auto& [tname, ct] : c->tables) {
-            auto ft = f->tables.find(tname);
-            if (ft == f->tables.end()) {
-              std::cout << "FAIL " << a << " " << tname << ": no fresh table\n";
-              ++bad;
-              continue;
-            }
-            if (ct.index_1 != ft->second.index_1 || ct.index_2 != ft->second.index_2) {
-              // Indices are printed to 6 digits; compare them with that tolerance.
-              bool same = ct.index_1.size() == ft->second.index_1.size() &&
-                          ct.index_2.size() == ft->second.index_2.size();
-              for (size_t i = 0; same && i < ct.index_1.size(); ++i)
-                same = std::fabs(ct.index_1[i] - ft->second.index_1[i]) <= 1e-6 * std::fabs(ct.index_1[i]);
-              for (size_t j = 0; same && j < ct.index_2.size(); ++j)
-                same = std::fabs(ct.index_2[j] - ft->second.index_2[j]) <= 1e-6 * std::fabs(ct.index_2[j]);
-              if (!same) {
-                std::cout << "FAIL " << a << " " << tname << ": index differs\n";
-                ++bad;
-                continue;
-              }
-            }
-            for (size_t i = 0; i < ct.values.size(); ++i)
-              for (size_t j = 0; j < ct.values[i].size(); ++j) {
-                const double cv = ct.values[i][j], fv = ft->second.values.at(i).at(j);
-                const double d_ps = std::fabs(cv - fv) * hdr.time_scale() * 1e12;
-                const double d_pct = 100 * std::fabs(cv - fv) / std::fabs(fv);
-                ++compared;
-                worst_pct = std::max(worst_pct, d_pct);
-                if (d_pct > tol_pct && d_ps > tol_ps) {
-                  std::cout << fmt::format("FAIL {} {}[{}][{}]: committed {:.6g}, fresh {:.6g} ({:.3f} %, {:.3f} ps)\n",
-                                           a, tname, i, j, cv, fv, d_pct, d_ps);
-                  ++bad;
-                }
-              }
-          }
+          const auto cr = chr::compare_arc(*c, *f, hdr.time_scale(), tol_pct, tol_ps);
+          compared += cr.compared;
+          worst_pct = std::max(worst_pct, cr.worst_pct);
+          for (const auto& line : cr.failures) std::cout << "FAIL " << line << "\n";
+          bad += static_cast<int>(cr.failures.size());
         }
       }
       std::cout << fmt::format("reproduce {}: {} values compared, largest difference {:.3f} %, {} failed\n",

@@ -1,0 +1,47 @@
+# zerooffset-arcdelay: make run (the main job on its embedded default), make test (the tests),
+# make library (regenerates the committed samples, outside CI), make reproduce (CI's
+# reproduction sample), make signoff. Every target installs what is missing first.
+BUILD    ?= build/cmake
+ARCDELAY := $(BUILD)/arcdelay
+CELLS    := sg13g2_inv_1,sg13g2_dlhq_1
+WORKERS  ?= $(shell nproc)
+
+# The reproduction sample of architecture §9: one arc a cell, every table of it in full.
+SAMPLE_ARCS := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge
+
+.PHONY: deps build test run library reproduce signoff clean
+
+deps:
+	@scripts/install-deps.sh
+
+build: deps
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build $(BUILD) -j$(WORKERS)
+
+test: build
+	cd $(BUILD) && ctest --output-on-failure -j$(WORKERS)
+
+# The main job on its embedded default: characterise the built cells at typ and write their
+# Liberty into build/run/. (Locating the default die and timing the default design come with
+# the sensors, the fit and the calculator: see signoff/pending.)
+run: build
+	$(ARCDELAY) characterise --corner typ --cells $(CELLS) --workers $(WORKERS) --build build/main
+	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build/main \
+	  --name arcdelay_typ --out build/main/liberty/arcdelay_typ.lib
+
+# Regenerates liberty/typ/arcdelay_typ.lib and its run record (commit them with the sources).
+library: build
+	$(ARCDELAY) characterise --corner typ --cells $(CELLS) --workers $(WORKERS) --build build \
+	  --record liberty/typ/arcdelay_typ.run.json
+	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build --name arcdelay_typ \
+	  --record liberty/typ/arcdelay_typ.run.json --out liberty/typ/arcdelay_typ.lib
+
+reproduce: build
+	$(ARCDELAY) reproduce --lib liberty/typ/arcdelay_typ.lib --corner typ $(SAMPLE_ARCS) \
+	  --workers $(WORKERS) --build build
+
+signoff:
+	signoff run signoff/arcdelay.toml
+
+clean:
+	rm -rf build

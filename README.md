@@ -1,0 +1,61 @@
+# zerooffset-arcdelay
+
+A C++17 tool for sign-off engineers who do not trust the shipped IHP SG13G2 tables. From a
+19-stage ring oscillator and latch retention voltages it is to locate a die in threshold space
+(ΔV_TH,p, ΔV_TH,n), characterise the latch, clock-gate and scan cells there into Liberty, and
+time latch-based and clock-gated paths with time borrowing. Every number comes from the
+project's own ngspice runs on the kit's transistor netlists.
+
+What is built now, and what is not, is listed row by row in `signoff/pending`. Built:
+the job runner and deck writer (DELVTO alters and the series-gate twin), the Liberty reader and
+writer, and sg13g2_inv_1 and sg13g2_dlhq_1 characterised at the zero-offset corner
+(`liberty/typ/arcdelay_typ.lib`).
+
+## 1. Commands
+
+    make run     installs what is missing, builds, and runs the main job on its embedded
+                 default: characterises the built cells at typ and writes build/main/liberty/
+    make test    installs what is missing, builds, and runs the tests (ctest)
+
+Both start from a fresh machine of this project's kind: `scripts/install-deps.sh` installs the
+Debian packages (g++, cmake, libeigen3-dev, libgtest-dev, libcli11-dev, libfmt-dev,
+nlohmann-json3-dev, libtomlplusplus-dev, tcl-dev) where they are missing, and fails if the
+machine's own tools are absent.
+
+Other targets: `make library` regenerates the committed Liberty sample and its run record
+(outside CI); `make reproduce` re-simulates the reproduction sample and compares it with the
+committed sample (1 % or 0.5 ps); `make signoff` runs the sign-off.
+
+## 2. Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 (the machine's, not Debian's libngspice0-dev, which is ngspice 44) | every simulation |
+| the kit ihp-sg13g2 under `$PDK_ROOT` | models (cornerMOSlv.lib mos_tt), sg13g2_stdcell.spice, the typical Liberty's header, the LEF |
+| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/arcdelay.toml` is the project's sign-off. Its last line is the verdict:
+only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`; CI accepts it and prints that list.
+
+## 3. Layout
+
+| folder | holds |
+|---|---|
+| src/spice | kit reader, deck templates, DELVTO alters, series-gate twin, job runner, output parser |
+| src/char | benches, characterisation, measurement store, reproduction check |
+| src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader |
+| src/cli | the `arcdelay` command |
+| decks | SPICE deck templates with `{{name}}` placeholders |
+| cells | Liberty skeletons of the characterised cells |
+| liberty | committed Liberty samples (generated; each names its generator and run record) |
+| signoff | arcdelay.toml, arcdelay.limits.toml (the locked specification) and pending |
+| docs | the design review table (docs/review.md) |
+| tests | unit tests, cases the project writes, planted faults |
+
+## 4. The method
+
+The design is described in the project's architecture document; the method is that of
+"Process variation estimation utilizing retention characteristics of flip-flop circuits"
+(Nishizawa, Konno and Ito).
