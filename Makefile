@@ -9,7 +9,7 @@ WORKERS  ?= $(shell nproc)
 # The reproduction sample of architecture §9: one arc a cell, every table of it in full.
 SAMPLE_ARCS := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge
 
-.PHONY: deps build test run library reproduce signoff clean
+.PHONY: deps build test run library reproduce signoff spice-facts clean
 
 deps:
 	@scripts/install-deps.sh
@@ -42,6 +42,15 @@ reproduce: build
 
 signoff:
 	signoff run signoff/arcdelay.toml
+
+# The DELVTO-against-twin tests alone, in a build folder of their own (the catching command of
+# the planted fault delvto_sign_swap; signoff runs it in a copy of the project).
+spice-facts: deps
+	rm -rf build/spice-facts
+	cmake -S . -B build/spice-facts -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build build/spice-facts -j$(WORKERS) --target unit_tests
+	ARCDELAY_BUILD=$(CURDIR)/build/spice-facts build/spice-facts/unit_tests \
+	  --gtest_filter='SpiceFacts.DelvtoMatchesTwin*'
 
 clean:
 	rm -rf build

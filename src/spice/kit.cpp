@@ -71,6 +71,7 @@ std::map<std::string, Subckt> read_subckts(const std::string& path) {
     t = t.substr(first);
     if (t[0] == '*') continue;
     if (const auto sc = t.find(';'); sc != std::string::npos) t = t.substr(0, sc);
+    if (t.find_first_not_of(" \t") == std::string::npos) continue;  // a ';' comment line
     if (t[0] == '+') {
       if (lines.empty()) fail_at(path, n, "continuation line with nothing to continue");
       lines.back().second += " " + t.substr(1);

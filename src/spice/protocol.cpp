@@ -52,6 +52,9 @@ bool is_error_line(const std::string& raw) {
   if (l.find("doanalyses:") != std::string::npos) return true;
   if (l.find("timestep too small") != std::string::npos) return true;
   if (l.find("aborted") != std::string::npos) return true;
+  // An element ngspice could not read and dropped ("... is not a valid ... line, ignored!").
+  if (l.find("ignored!") != std::string::npos || l.find("is not a valid") != std::string::npos)
+    return true;
   if (l.rfind("meas", 0) == 0 && l.size() >= 7 && l.compare(l.size() - 7, 7, "failed!") == 0)
     return true;
   return false;

@@ -24,7 +24,8 @@ struct PointResult {
 };
 
 // True for a line that ngspice prints on an error: "Error:" (any case), "doAnalyses:",
-// "timestep too small", a failed measure ("... failed!"), "simulation(s) aborted".
+// "timestep too small", a failed measure ("... failed!"), "simulation(s) aborted", and an
+// element that ngspice dropped ("... is not a valid ... line, ignored!").
 bool is_error_line(const std::string& line);
 
 // Parses the combined stdout and stderr of one ngspice session (`where` names the run

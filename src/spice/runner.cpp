@@ -8,6 +8,7 @@
 #include <atomic>
 #include <chrono>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <mutex>
@@ -69,6 +70,9 @@ int run_ngspice(const std::string& ngspice, const std::string& dir, double* cpu)
 
 std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const RunOptions& opt) {
   const KitPaths kit = kit_paths();
+  for (const std::string tool : {opt.ngspice, std::string("stdbuf")})
+    if (std::system(("command -v '" + tool + "' >/dev/null 2>&1").c_str()) != 0)
+      throw Error(tool + " is not on PATH: no simulation can run");
   std::set<std::string> ids;
   for (const auto& j : jobs) {
     if (j.id.empty() || j.id.find('/') != std::string::npos)
@@ -84,6 +88,7 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const RunOptions& 
   std::mutex mu;
   std::string setup_error;
   const auto t0 = std::chrono::steady_clock::now();
+  const bool tty = isatty(2) != 0;
   const int nw = std::max(1, std::min<int>(opt.workers > 0 ? opt.workers : default_workers(),
                                            static_cast<int>(std::max<size_t>(1, jobs.size()))));
   auto worker = [&]() {
@@ -119,13 +124,16 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const RunOptions& 
       points_done += job.points.size();
       if (nf) ++failed;
       const size_t d = ++done;
-      if (opt.progress) {
+      // On a terminal the line is rewritten; in a log, a line at each tenth of the jobs.
+      const size_t step = std::max<size_t>(1, jobs.size() / 10);
+      if (opt.progress && (tty || d % step == 0 || d == jobs.size())) {
         const double s =
             std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
         std::lock_guard<std::mutex> g(mu);
-        std::fprintf(stderr, "\rarcdelay: jobs %zu/%zu done, %zu with failed points, %.1f points/s   ",
-                     d, jobs.size(), failed.load(), s > 0 ? points_done.load() / s : 0.0);
-        if (d == jobs.size()) std::fprintf(stderr, "\n");
+        std::fprintf(stderr, "%sarcdelay: jobs %zu/%zu done, %zu with failed points, %.1f points/s%s",
+                     tty ? "\r" : "", d, jobs.size(), failed.load(),
+                     s > 0 ? points_done.load() / s : 0.0, tty ? "   " : "\n");
+        if (tty && d == jobs.size()) std::fprintf(stderr, "\n");
         std::fflush(stderr);
       }
     }

@@ -146,3 +146,8 @@ TEST(Kit, TwinSourcesFollowEquationOne) {
     EXPECT_NE(vn[1], vp[1]);
   }
 }
+
+TEST(Kit, SemicolonCommentLineIsSkipped) {
+  const auto lib = read_subckts(std::string(ARCDELAY_SOURCE_DIR) + "/tests/cases/spice/semicolon.spice");
+  EXPECT_EQ(flatten_cell(lib, "semi_inv").size(), 2u);
+}

@@ -95,3 +95,9 @@ TEST(Protocol, BadPointIdsAreRejected) {
   EXPECT_THROW(parse_output("", 0, {{"a b", {"x"}}}, "run"), arcdelay::Error);
   EXPECT_THROW(parse_output("", 0, {{"a", {"x"}}, {"a", {"x"}}}, "run"), arcdelay::Error);
 }
+
+TEST(Protocol, DroppedElementFails) {
+  const std::string out =
+      "@@ point 0\nWarning: r1 a b 1k is not a valid resistor instance line, ignored!\n@ 0 tpr 1\n@ 0 tpf 1\n";
+  EXPECT_FALSE(parse_output(out, 0, {kTwo[0]}, "run")[0].ok);
+}

@@ -154,8 +154,8 @@ double max_rel(const std::vector<double>& a, const std::vector<double>& b) {
 
 // +20 mV DELVTO on both types lowers |I_D| at |V_GS| = 0.6 V, |V_DS| = 1.2 V by about
 // g_m * 20 mV, g_m from the neighbouring points of the same sweep (0.5 and 0.7 V).
-// Measured: drop / (g_m * 20 mV) = 0.80 (NMOS), 0.83 (PMOS); the bound 0.5 .. 1.5 catches a
-// factor of 2 and a sign.
+// Measured: drop / (g_m * 20 mV) = 0.908 (NMOS), 0.953 (PMOS); the bound 0.5 .. 1.5 catches
+// a factor of 2 and a sign.
 TEST(SpiceFacts, DelvtoAlterReachesDevice) {
   std::vector<Job> jobs;
   for (const Dev& d : kDevs)
@@ -177,8 +177,8 @@ TEST(SpiceFacts, DelvtoAlterReachesDevice) {
 }
 
 // Alter +50 mV, reset, sweep: the unaltered |I_D| (equal prints: echo gives 6 digits, so
-// 1e-6 asks for the same digits). Reset, then alter, then sweep: the shift stays (measured
-// drop at 0.6 V: 41 % NMOS, 43 % PMOS; asserted above 20 %).
+// 1e-6 asks for the same digits; measured: 0 on both). Reset, then alter, then sweep: the
+// shift stays (measured drop at 0.6 V: 40.7 % NMOS, 37.5 % PMOS; asserted above 20 %).
 TEST(SpiceFacts, ResetDropsAlter) {
   std::vector<Job> jobs;
   for (const Dev& d : kDevs) {
@@ -204,11 +204,13 @@ TEST(SpiceFacts, ResetDropsAlter) {
   }
 }
 
-// I_D(V_GS) by DELVTO equals the series-gate twin's at 0.3 .. 1.2 V. Bound 2e-4: measured
-// largest difference 2.0e-5 (6-digit prints); the swapped-sign twin differs by 0.47 and more,
-// the doubled twin by 0.19 and more.
+// I_D(V_GS) by DELVTO equals the series-gate twin's at |V_GS| = 0.3 .. 1.2 V. Bound 0.5 %;
+// measured largest |rel| 2.8e-6 (NMOS), 2.07e-3 (PMOS, largest at 0.3 V: there +20 mV DELVTO
+// matches a twin of 20.08 mV, at 1.2 V one of 20.19 mV; the PMOS card has dnsubo = 0.0397,
+// the NMOS card 4.4e-16). The swapped-sign twin differs by 0.648 and more, the doubled twin
+// by 0.398 and more.
 TEST(SpiceFacts, DelvtoMatchesTwinOnDevices) {
-  constexpr double kBound = 2e-4;
+  constexpr double kBound = 5e-3;
   const std::vector<Shift> shifts = {Shift{0.020, -0.020}, Shift{-0.020, 0.020}};
   auto neg = [](const Shift& s) { return Shift{-s.dvth_p, -s.dvth_n}; };
   auto dbl = [](const Shift& s) { return Shift{2 * s.dvth_p, 2 * s.dvth_n}; };
@@ -244,7 +246,8 @@ TEST(SpiceFacts, DelvtoMatchesTwinOnDevices) {
 
 // sg13g2_inv_1 driving 10 fF at 1.2 V, ideal 50 ps ramp on A, dVth_n = +20 mV,
 // dVth_p = -15 mV: rise and fall delays by DELVTO (make_job's alters) and by the twin agree
-// within 0.1 % (architecture §2.1 probe: 0.03 %). Measured: see the figures line.
+// within 0.1 % (architecture §2.1 probe: 0.03 %). Measured: 0.031 % rise, 0.001 % fall; the
+// swapped-sign twin 5.2 % / 7.6 % off, the unshifted delays 2.6 % / 3.8 % off.
 TEST(SpiceFacts, DelvtoMatchesTwinOnInverter) {
   using namespace arcdelay::chr;
   constexpr double kBound = 1e-3, kVdd = 1.2, kTt = 50e-12, kLoad = 10e-15;
