@@ -48,8 +48,8 @@ signoff:
 spice-facts: deps
 	rm -rf build/spice-facts
 	cmake -S . -B build/spice-facts -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
-	cmake --build build/spice-facts -j$(WORKERS) --target unit_tests
-	ARCDELAY_BUILD=$(CURDIR)/build/spice-facts build/spice-facts/unit_tests \
+	cmake --build build/spice-facts -j$(WORKERS) --target spice_facts
+	ARCDELAY_BUILD=$(CURDIR)/build/spice-facts build/spice-facts/spice_facts \
 	  --gtest_filter='SpiceFacts.DelvtoMatchesTwin*'
 
 clean:
