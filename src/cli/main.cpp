@@ -30,6 +30,9 @@
 #include "spice/deck.h"
 #include "spice/kit.h"
 #include "spice/runner.h"
+#include "sense/retention.h"
+#include "sense/sensors.h"
+#include "sense/supply.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
@@ -38,6 +41,9 @@ using namespace arcdelay;
 namespace {
 
 std::string source_dir() { return ARCDELAY_SOURCE_DIR; }
+
+// Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
+constexpr double kDefaultVro = 0.40;
 
 std::string read_text(const std::string& path) {
   std::ifstream in(path);
@@ -133,6 +139,41 @@ int main(int argc, char** argv) {
   tw->add_option("--dvth-p", dp, "mV");
   tw->add_option("--dvth-n", dn, "mV");
   tw->add_option("--build", build, "build folder");
+
+  // retention
+  auto* rt = app.add_subcommand("retention", "retention search of one latch at one point (§4.2)");
+  std::string latch = "dfrbp2";
+  bool doubled = false;
+  rt->add_option("--latch", latch, "dfrbp2 (master latch of sg13g2_dfrbp_2) or dlhq1");
+  rt->add_option("--dvth-p", dp, "mV");
+  rt->add_option("--dvth-n", dn, "mV");
+  rt->add_flag("--doubled-hold", doubled, "also search with t_hold doubled");
+  rt->add_option("--build", build, "build folder");
+
+  // sense: the ring-supply study, the grid, and CI's check of the five fixed points
+  auto* se = app.add_subcommand("sense", "sensors over threshold space (§4)");
+  se->require_subcommand(1);
+  auto* su = se->add_subcommand("supply", "the ring-supply study (§4.3)");
+  double max_ring_cpu = 30;
+  su->add_option("--out", out, "report (Markdown)")->required();
+  su->add_option("--max-ring-cpu", max_ring_cpu, "cost limit of one ring run, CPU-s");
+  su->add_option("--workers", workers, "ngspice workers");
+  su->add_option("--build", build, "build folder");
+  auto* sg = se->add_subcommand("grid", "the 81-point grid (§4.4), or its five fixed points");
+  double vro = kDefaultVro;
+  bool fixed_only = false;
+  sg->add_option("--vro", vro, "ring supply, V");
+  sg->add_flag("--fixed", fixed_only, "only the five fixed points (centre and corners)");
+  sg->add_option("--out", out, "grid CSV")->required();
+  sg->add_option("--record", record, "run record (JSON)");
+  sg->add_option("--workers", workers, "ngspice workers");
+  sg->add_option("--build", build, "build folder");
+  auto* sc = se->add_subcommand("check", "re-simulate the five fixed points against a committed grid");
+  std::string grid;
+  sc->add_option("--grid", grid, "committed grid CSV")->required();
+  sc->add_option("--vro", vro, "ring supply, V");
+  sc->add_option("--workers", workers, "ngspice workers");
+  sc->add_option("--build", build, "build folder");
 
   CLI11_PARSE(app, argc, argv);
 
@@ -277,6 +318,101 @@ int main(int argc, char** argv) {
       std::cout << fmt::format("reproduce {}: {} values compared, largest difference {:.3f} %, {} failed\n",
                                corner, compared, worst_pct, bad);
       return bad == 0 && compared > 0 ? 0 : 1;
+    }
+    if (rt->parsed()) {
+      sense::RetentionSettings rs;
+      rs.doubled_hold = doubled;
+      const auto& l = sense::latch_by_name(latch);
+      const auto job = sense::retention_job("retention-" + latch, l, shift_mv(dp, dn), rs);
+      spice::RunOptions ro;
+      ro.run_root = build + "/run/retention";
+      ro.workers = 1;
+      const auto res = spice::run_jobs({job}, ro);
+      const auto v0 = sense::value_result(res[0].points[0], rs);
+      const auto v1 = sense::value_result(res[0].points[1], rs);
+      for (const auto* v : {&v0, &v1}) {
+        const int k = v == &v0 ? 0 : 1;
+        std::cout << fmt::format("stored {}: {} fold {} V_DR {} trials {}{}\n", k,
+                                 v->ok ? "ok" : "FAILED", v->folds ? fmt::format("{:.4f} mV", v->fold_v * 1e3) : "none",
+                                 v->censored ? "< V_floor" : fmt::format("{:.4f} mV", v->vdr_v * 1e3),
+                                 v->trials.size(), v->ok ? "" : " : " + v->error);
+        for (const auto& t : v->trials)
+          std::cout << fmt::format("   {:.5f} mV x{} {}\n", t.v * 1e3, t.hold_mult, t.pass ? "pass" : "fail");
+      }
+      const auto c = sense::combine(v0, v1);
+      std::cout << fmt::format("{}: V_DR {} governing {}; CPU {:.1f} s\n", latch,
+                               c.ok ? (c.censored ? "< V_floor" : fmt::format("{:.4f} mV", c.vdr_v * 1e3)) : "FAILED",
+                               c.governing, res[0].cpu_seconds);
+      return c.ok ? 0 : 1;
+    }
+    if (su->parsed()) {
+      spice::RunOptions ro;
+      ro.run_root = build + "/run/supply";
+      ro.workers = workers;
+      const auto t0 = std::chrono::steady_clock::now();
+      const auto st = sense::run_supply_study({0.35, 0.40, 0.45, 0.50, 0.60, 0.80, 1.20}, max_ring_cpu, ro);
+      const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      const std::string run = fmt::format("Run: `{}` at commit {}, {}, {} workers, {:.0f} s wall.", cmdline,
+                                          git_commit(), now_utc(), workers > 0 ? workers : spice::default_workers(), wall);
+      fs::create_directories(fs::path(out).parent_path());
+      std::ofstream f(out);
+      f << sense::supply_report(st, run);
+      if (!f) throw Error(out + ": write failed");
+      std::cout << "V_RO = " << st.rows[st.chosen].vro << " V: " << st.reason << "\n";
+      return 0;
+    }
+    if (sg->parsed() || sc->parsed()) {
+      spice::RunOptions ro;
+      ro.run_root = build + "/run/" + (sg->parsed() ? "grid" : "grid-check");
+      ro.workers = workers;
+      const auto t0 = std::chrono::steady_clock::now();
+      sense::SensorSettings ss;
+      ss.ring.vro = vro;
+      auto chain_opt = ro;
+      chain_opt.run_root += "/chain";
+      const auto chain = sense::zero_point_period(ss.ring, chain_opt);
+      if (!chain.zero.ok) throw Error("ring period chain at the zero point failed: " + chain.zero.error);
+      ss.ring.expected_period_s = chain.zero.period_s;
+      const auto points = (sg->parsed() && !fixed_only) ? sense::grid_points() : sense::fixed_points();
+      const auto jobs = sense::sensor_jobs(points, ss);
+      const auto res = spice::run_jobs(jobs, ro);
+      std::vector<std::string> failures;
+      const auto rows = sense::assemble_rows(points, res, ss, &failures);
+      double cpu = chain.cpu_s;
+      for (const auto& r : res) cpu += r.cpu_seconds;
+      const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      for (const auto& f : failures) std::cout << "failed: " << f << "\n";
+      if (sg->parsed()) {
+        std::vector<std::string> comments = {
+            "Sensor grid of architecture §4.4, generated by `arcdelay sense grid` (src/sense/); do not edit.",
+            fmt::format("V_RO = {:.2f} V; expected ring period {:.6g} s from the zero-point chain; V_floor = 10 mV;", vro,
+                        ss.ring.expected_period_s),
+            "V_DR in mV (\"<10\": survives at V_floor), F in MHz; fold: the DC sweep from the stored state (\"none\": no fold).",
+            "Run record: " + (record.empty() ? std::string("none") : record) + "."};
+        fs::create_directories(fs::path(out).parent_path());
+        std::ofstream f(out);
+        f << sense::grid_csv(rows, comments);
+        if (!f) throw Error(out + ": write failed");
+        if (!record.empty()) {
+          json rec = {{"generator", "arcdelay sense grid --record (src/cli/main.cpp)"},
+                      {"commit", git_commit()}, {"date", now_utc()}, {"command", cmdline},
+                      {"cores", spice::default_workers()},
+                      {"workers", workers > 0 ? workers : spice::default_workers()},
+                      {"points", points.size()}, {"jobs", jobs.size()}, {"vro", vro},
+                      {"ngspice_cpu_s", cpu}, {"wall_s", wall}, {"failed_parts", failures.size()}};
+          std::ofstream rf(record);
+          rf << rec.dump(1) << "\n";
+        }
+        std::cout << fmt::format("grid: {} points, {} failed parts, ngspice CPU {:.0f} s, wall {:.0f} s\n",
+                                 points.size(), failures.size(), cpu, wall);
+        return 0;
+      }
+      const auto committed = sense::read_grid_csv(grid);
+      const auto diffs = sense::compare_rows(committed, rows, 0.01, 1e-4);
+      for (const auto& d : diffs) std::cout << "FAIL " << d << "\n";
+      std::cout << fmt::format("sense check: {} fixed points x 3 sensors against {}: {} differences; ngspice CPU {:.0f} s\n",
+                               points.size(), grid, diffs.size(), cpu);
+      return diffs.empty() ? 0 : 1;
     }
     if (tw->parsed()) {
       const auto libsc = spice::read_subckts(kit.stdcell_spice);

@@ -1,0 +1,33 @@
+// Running the three sensors (ring, dfrbp_2 master, dlhq_1) over a list of grid points:
+// three jobs a point (one ngspice session each), merged by point into grid rows.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "sense/grid.h"
+#include "sense/retention.h"
+#include "sense/ring.h"
+#include "spice/runner.h"
+
+namespace arcdelay::sense {
+
+struct SensorSettings {
+  RingSettings ring;
+  RetentionSettings retention;
+  // Points at which the retention search also runs with t_hold doubled (§4.2): the five
+  // fixed points.
+  bool doubled_hold_on_fixed_points = true;
+};
+
+// The jobs of `points`, in the fixed order: for each point, ring, dfrbp2, dlhq1.
+std::vector<spice::Job> sensor_jobs(const std::vector<GridPoint>& points, const SensorSettings& s);
+
+// Merges job results (same order as sensor_jobs) into rows. A failed job or point fails only
+// its own part of its own row; `failures` gets one line for each.
+std::vector<GridRow> assemble_rows(const std::vector<GridPoint>& points,
+                                   const std::vector<spice::JobResult>& results,
+                                   const SensorSettings& s, std::vector<std::string>* failures);
+
+bool is_fixed_point(const GridPoint& p);
+
+}  // namespace arcdelay::sense
