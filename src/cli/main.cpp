@@ -148,6 +148,9 @@ int main(int argc, char** argv) {
   rt->add_option("--dvth-p", dp, "mV");
   rt->add_option("--dvth-n", dn, "mV");
   rt->add_flag("--doubled-hold", doubled, "also search with t_hold doubled");
+  double hold_ms = 100, step_us = 20;
+  rt->add_option("--hold-ms", hold_ms, "t_hold, ms");
+  rt->add_option("--step-us", step_us, "transient step bound, us");
   rt->add_option("--build", build, "build folder");
 
   // sense: the ring-supply study, the grid, and CI's check of the five fixed points
@@ -322,6 +325,8 @@ int main(int argc, char** argv) {
     if (rt->parsed()) {
       sense::RetentionSettings rs;
       rs.doubled_hold = doubled;
+      rs.t_hold_s = hold_ms * 1e-3;
+      rs.step_bound_s = step_us * 1e-6;
       const auto& l = sense::latch_by_name(latch);
       const auto job = sense::retention_job("retention-" + latch, l, shift_mv(dp, dn), rs);
       spice::RunOptions ro;

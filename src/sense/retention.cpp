@@ -60,7 +60,7 @@ constexpr double kReadBefore = 5e-6; // read this long before the stop time
 std::string trial_block(const std::string& id, const LatchSensor& l, const RetentionSettings& s,
                         const std::vector<std::string>& alters) {
   const double fixed = 3 * kTw + 2 * s.t_ramp_s + kSettle;
-  const double tmax = s.t_hold_s / 1000;
+  const double tmax = s.step_bound_s;
   std::ostringstream o;
   o << "let thx = " << num(s.t_hold_s) << " * $hm\n"
     << "alterparam dcm=0\n"

@@ -41,6 +41,7 @@ struct RetentionSettings {
   double resolution_v = 1e-5;      // bracket 0.01 mV
   double t_ramp_s = 1e-3;          // supply ramp, each way
   double t_hold_s = 100e-3;        // hold at the tested supply
+  double step_bound_s = 20e-6;     // transient step bound: t_ramp / 50
   double dc_step_v = 1e-4;         // DC fold sweep step
   double return_tol_frac = 0.10;   // survival: each node within 10 % of the rail of its value
   bool doubled_hold = false;       // also search with t_hold doubled (five fixed points)

@@ -13,6 +13,7 @@
 #include "common/error.h"
 #include "sense/grid.h"
 #include "sense/retention.h"
+#include "sense/sensors.h"
 
 using namespace arcdelay;
 using namespace arcdelay::sense;
@@ -234,4 +235,70 @@ TEST(Grid, GarbledCsvFailsNamingTheLine) {
   EXPECT_THROW(read_grid_csv(write(bad)), Error);  // the split is fixed
   EXPECT_THROW(read_grid_csv(write("# only a comment\n")), Error);
   std::filesystem::remove_all(dir);
+}
+
+namespace {
+spice::PointResult ok_value(const std::string& id, double vdr, bool censor) {
+  RetentionSettings s;
+  spice::PointResult p;
+  p.id = id;
+  p.ok = true;
+  p.values = {{"vf", censor ? 0 : vdr}, {"nofold", censor ? 1 : 0}, {"ntrials", censor ? 1 : 2}};
+  for (int k = 0; k < s.max_trials(); ++k) {
+    p.values[fmt::format("tv_{}", k)] = 0;
+    p.values[fmt::format("tp_{}", k)] = -1;
+    p.values[fmt::format("th_{}", k)] = 0;
+  }
+  if (censor) {
+    p.values["tv_0"] = 0.010; p.values["tp_0"] = 1; p.values["th_0"] = 1;
+  } else {
+    p.values["tv_0"] = vdr; p.values["tp_0"] = 1; p.values["th_0"] = 1;
+    p.values["tv_1"] = vdr - 8e-6; p.values["tp_1"] = 0; p.values["th_1"] = 1;
+  }
+  return p;
+}
+}  // namespace
+
+// An ngspice error in one grid point's job fails that part of that row only; the others
+// stand and the failure is listed.
+TEST(GridAssemble, OneFailedPointFailsOnlyItsPart) {
+  SensorSettings ss;
+  ss.ring.vro = 0.4;
+  ss.ring.expected_period_s = 240e-9;
+  const std::vector<GridPoint> pts = {{-5, 5, false}, {10, 10, true}};
+  std::vector<spice::JobResult> res;
+  for (const auto& p : pts) {
+    spice::JobResult ring;
+    ring.id = "ring." + p.id();
+    spice::PointResult f;
+    f.id = "f";
+    f.ok = true;
+    f.values = {{"ta", 1e-6}, {"tb", 1e-6 + 2 * 240e-9}};
+    ring.points = {f};
+    res.push_back(ring);
+    for (const char* l : {"dfrbp2", "dlhq1"}) {
+      spice::JobResult jr;
+      jr.id = std::string(l) + "." + p.id();
+      jr.points = {ok_value("v0", 0, true), ok_value("v1", 0.120, false)};
+      res.push_back(jr);
+    }
+  }
+  // The first point's dlhq1 job: an ngspice error in its stored-1 search.
+  res[2].points[1].ok = false;
+  res[2].points[1].values.clear();
+  res[2].points[1].error = "run: point v1: ngspice error at line 412 'doAnalyses: TRAN:  Timestep too small'";
+  std::vector<std::string> failures;
+  const auto rows = assemble_rows(pts, res, ss, &failures);
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_TRUE(rows[0].ring_ok);
+  EXPECT_TRUE(rows[0].latch[0].ok);
+  EXPECT_FALSE(rows[0].latch[1].ok);
+  EXPECT_TRUE(rows[1].ok());
+  EXPECT_DOUBLE_EQ(rows[1].latch[1].vdr_max_mv, 120.0);
+  ASSERT_EQ(failures.size(), 1u);
+  EXPECT_NE(failures[0].find("p-05n+05 dlhq1"), std::string::npos);
+  EXPECT_NE(failures[0].find("Timestep too small"), std::string::npos);
+  // Results out of order are a setup fault, not a silent mix-up.
+  std::swap(res[0], res[3]);
+  EXPECT_THROW(assemble_rows(pts, res, ss, nullptr), Error);
 }

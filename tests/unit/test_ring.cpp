@@ -5,6 +5,8 @@
 // settings allow; the file's ngspice CPU was 45 s (the step halving alone 29 s). Each test
 // prints its figures.
 #include <gtest/gtest.h>
+
+#include "test_support.h"
 #include <unistd.h>
 
 #include <algorithm>
@@ -30,14 +32,6 @@ namespace {
 constexpr double kVro = 0.40;
 constexpr double kMv = 1e-3;
 
-fs::path run_root(const std::string& tag) {
-  const char* b = std::getenv("ARCDELAY_BUILD");
-  const fs::path base = b && *b ? fs::path(b) / "test-runs"
-                                : fs::temp_directory_path() /
-                                      ("arcdelay_ring_" + std::to_string(getpid()));
-  return base / ("ring_" + tag);
-}
-
 struct Runs {
   std::map<std::string, spice::PointResult> points;  // by "job/point"
   std::map<std::string, double> cpu;                 // by job
@@ -45,10 +39,7 @@ struct Runs {
 };
 
 Runs run(const std::string& tag, const std::vector<spice::Job>& jobs) {
-  spice::RunOptions opt;
-  opt.run_root = run_root(tag).string();
-  opt.workers = std::min(4, spice::default_workers());
-  opt.progress = false;
+  const auto opt = arcdelay::testing::test_run_options("ring", tag);
   Runs r;
   for (const auto& j : spice::run_jobs(jobs, opt)) {
     r.cpu[j.id] = j.cpu_seconds;

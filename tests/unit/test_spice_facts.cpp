@@ -3,6 +3,8 @@
 // them, the DELVTO route equals the series-gate twin of eq. (1) on one NMOS, one PMOS and
 // sg13g2_inv_1, and ngspice errors fail their points. A missing ngspice or kit fails.
 #include <gtest/gtest.h>
+
+#include "test_support.h"
 #include <unistd.h>
 
 #include <algorithm>
@@ -106,19 +108,8 @@ struct Runs {
   double cpu = 0;                             // s, all ngspice processes
 };
 
-fs::path run_root(const std::string& tag) {
-  const char* b = std::getenv("ARCDELAY_BUILD");
-  const fs::path base = b && *b ? fs::path(b) / "test-runs"
-                                : fs::temp_directory_path() /
-                                      ("arcdelay_spice_facts_" + std::to_string(getpid()));
-  return base / ("spice_facts_" + tag);
-}
-
 Runs run(const std::string& tag, const std::vector<Job>& jobs) {
-  RunOptions opt;
-  opt.run_root = run_root(tag).string();
-  opt.workers = std::min(4, default_workers());
-  opt.progress = false;
+  const auto opt = arcdelay::testing::test_run_options("spice_facts", tag);
   Runs r;
   for (const auto& j : run_jobs(jobs, opt)) {
     r.exit_status[j.id] = j.exit_status;

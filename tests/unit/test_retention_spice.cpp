@@ -1,0 +1,106 @@
+// Retention sensor against ngspice (architecture §4.2, §8.3; design review O4): the storage
+// nodes' polarity after writing through the pins, and the DC fold against the transient
+// V_DR,v at the zero point, for both latches.
+#include <gtest/gtest.h>
+
+#include "test_support.h"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "sense/retention.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+
+using namespace arcdelay;
+using namespace arcdelay::sense;
+
+namespace {
+
+// A short job on decks/retention.sp: write d at 1.20 V (the supply stays at 1.20 V) and read
+// both storage nodes once the clock has closed the latch and D has gone low.
+spice::Job polarity_job(const LatchSensor& l) {
+  const auto kit = spice::kit_paths();
+  const auto lib = spice::read_subckts(kit.stdcell_spice);
+  std::string pins;
+  for (const auto& p : lib.at(l.cell).ports) {
+    auto it = l.tie.find(p);
+    pins += (pins.empty() ? "" : " ") + (it == l.tie.end() ? p : it->second);
+  }
+  std::ostringstream ctl;
+  std::vector<spice::PointSpec> specs;
+  for (int d : {0, 1}) {
+    const std::string id = fmt::format("d{}", d);
+    ctl << "echo \"@@ point " << id << "\"\n"
+        << "alterparam dcm=0\nalterparam dv=" << d << "\nalterparam vret=1.2\nreset\n"
+        << "tran 0.1n 60n 0 0.1n\n"
+        << "meas tran vd find v(xdut." << l.node_d << ") at=50n\n"
+        << "meas tran vc find v(xdut." << l.node_c << ") at=50n\n"
+        << "echo \"@ " << id << " vd $&vd\"\necho \"@ " << id << " vc $&vc\"\ndestroy all\n";
+    specs.push_back({id, {"vd", "vc"}});
+  }
+  const std::string deck = spice::render(
+      spice::read_deck_template("retention.sp"),
+      {{"title", "storage-node polarity of " + l.cell}, {"t_ramp", "1m"}, {"t_hold", "1m"},
+       {"clock", l.clock}, {"pins", pins}, {"cell", l.cell}, {"node_d", l.node_d},
+       {"node_c", l.node_c}, {"points", ctl.str()}},
+      "decks/retention.sp");
+  return {"polarity-" + l.name, deck, specs};
+}
+
+}  // namespace
+
+// Design review O4: the node listed first holds D. Writing 1 leaves it at VDD and its
+// complement at VSS, writing 0 the reverse, in both latches.
+TEST(RetentionSpice, StorageNodePolarity) {
+  const auto res = spice::run_jobs({polarity_job(dfrbp2_master()), polarity_job(dlhq1())},
+                                   arcdelay::testing::test_run_options("retention", "polarity"));
+  for (const auto& j : res) {
+    ASSERT_EQ(j.points.size(), 2u);
+    for (int d = 0; d < 2; ++d) {
+      const auto& p = j.points[d];
+      ASSERT_TRUE(p.ok) << p.error;
+      const double vd = p.values.at("vd"), vc = p.values.at("vc");
+      std::printf("[ figures  ] %s: written %d, node holding D %.4f V, complement %.4f V\n",
+                  j.id.c_str(), d, vd, vc);
+      EXPECT_NEAR(vd, d ? 1.2 : 0.0, 0.12) << j.id;
+      EXPECT_NEAR(vc, d ? 0.0 : 1.2, 0.12) << j.id;
+    }
+  }
+}
+
+// §4.2's second simulation: at the zero point, the DC fold of each value that folds lies
+// within 0.5 mV of its transient V_DR,v; a value that does not fold is censored.
+TEST(RetentionSpice, FoldAgreesWithTransientAtZeroPoint) {
+  RetentionSettings s;
+  const auto res = spice::run_jobs(
+      {retention_job("zero-dfrbp2", dfrbp2_master(), {}, s), retention_job("zero-dlhq1", dlhq1(), {}, s)},
+      arcdelay::testing::test_run_options("retention", "zero"));
+  double cpu = 0;
+  int folding = 0;
+  for (const auto& j : res) {
+    cpu += j.cpu_seconds;
+    ASSERT_EQ(j.points.size(), 2u);
+    for (int v = 0; v < 2; ++v) {
+      const auto r = value_result(j.points[v], s);
+      ASSERT_TRUE(r.ok) << j.id << " stored " << v << ": " << r.error;
+      if (r.folds) {
+        ++folding;
+        std::printf("[ figures  ] %s stored %d: DC fold %.4f mV, transient V_DR %.4f mV, %zu transients\n",
+                    j.id.c_str(), v, r.fold_v * 1e3, r.vdr_v * 1e3, r.trials.size());
+        ASSERT_FALSE(r.censored) << j.id << " stored " << v;
+        EXPECT_LE(std::fabs(r.fold_v - r.vdr_v), 0.5e-3) << j.id << " stored " << v;
+      } else {
+        std::printf("[ figures  ] %s stored %d: no DC fold; transient %s\n", j.id.c_str(), v,
+                    r.censored ? "survives at V_floor" : "bracketed");
+        EXPECT_TRUE(r.censored) << j.id << " stored " << v;
+      }
+    }
+  }
+  // Stored 1 folds in both latches at the zero point (0.5 rule aside: see docs/review.md).
+  EXPECT_EQ(folding, 2);
+  std::printf("[ figures  ] zero point, both latches: ngspice CPU %.1f s\n", cpu);
+}

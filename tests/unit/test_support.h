@@ -1,0 +1,33 @@
+// Shared by the SPICE tests: where their run folders go, and how many workers they use.
+#pragma once
+#include <unistd.h>
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+
+#include "spice/runner.h"
+
+namespace arcdelay::testing {
+
+// $ARCDELAY_BUILD/test-runs/PREFIX_TAG under ctest, otherwise a per-process temp folder.
+inline std::filesystem::path test_run_root(const std::string& prefix, const std::string& tag) {
+  const char* b = std::getenv("ARCDELAY_BUILD");
+  const std::filesystem::path base =
+      b && *b ? std::filesystem::path(b) / "test-runs"
+              : std::filesystem::temp_directory_path() /
+                    ("arcdelay_" + prefix + "_" + std::to_string(getpid()));
+  return base / (prefix + "_" + tag);
+}
+
+// At most 4 ngspice workers, no progress line.
+inline spice::RunOptions test_run_options(const std::string& prefix, const std::string& tag) {
+  spice::RunOptions opt;
+  opt.run_root = test_run_root(prefix, tag).string();
+  opt.workers = std::min(4, spice::default_workers());
+  opt.progress = false;
+  return opt;
+}
+
+}  // namespace arcdelay::testing
