@@ -9,7 +9,7 @@ WORKERS  ?= $(shell nproc)
 # The reproduction sample of architecture §9: one arc a cell, every table of it in full.
 SAMPLE_ARCS := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge
 
-.PHONY: deps build test run library reproduce signoff spice-facts clean
+.PHONY: deps build test run library reproduce sense-check fit-gate bench signoff spice-facts clean
 
 deps:
 	@scripts/install-deps.sh
@@ -29,8 +29,13 @@ run: build
 	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build/main \
 	  --name arcdelay_typ --out build/main/liberty/arcdelay_typ.lib
 
-# Regenerates liberty/typ/arcdelay_typ.lib and its run record (commit them with the sources).
+# Regenerates the committed reports and samples with their run records (commit them with the
+# sources): the ring-supply study, the 81-point sensor grid, the Liberty sample at typ.
 library: build
+	$(ARCDELAY) sense supply --out reports/ring-supply.md --workers $(WORKERS) --build build
+	$(ARCDELAY) sense grid --out reports/sensor-grid.csv --record reports/sensor-grid.run.json \
+	  --workers $(WORKERS) --build build
+	$(ARCDELAY) fit --grid reports/sensor-grid.csv --out reports/fit.md --misses build/fit-dlhq1-misses.txt
 	$(ARCDELAY) characterise --corner typ --cells $(CELLS) --workers $(WORKERS) --build build \
 	  --record liberty/typ/arcdelay_typ.run.json
 	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build --name arcdelay_typ \
@@ -39,6 +44,24 @@ library: build
 reproduce: build
 	$(ARCDELAY) reproduce --lib liberty/typ/arcdelay_typ.lib --corner typ $(SAMPLE_ARCS) \
 	  --workers $(WORKERS) --build build
+
+# CI's grid reproduction (architecture §9): the five fixed points, all three sensors,
+# re-simulated against reports/sensor-grid.csv (0.01 mV, 1e-4 relative).
+sense-check: build
+	$(ARCDELAY) sense check --grid reports/sensor-grid.csv --workers $(WORKERS) --build build
+
+# The held-out gate of architecture §5.4 on the committed grid: fit on the 25, invert the 56;
+# any error beyond 1 mV, or any failed solve, fails.
+fit-gate: build
+	$(ARCDELAY) fit --grid reports/sensor-grid.csv --gate
+
+# The measured cost of the sensors (architecture §9), by count of runs: the five fixed points
+# with their CPU time per sensor, beside the committed grid's run record.
+bench: build
+	$(ARCDELAY) sense grid --fixed --out build/bench/fixed.csv --record build/bench/fixed.run.json \
+	  --workers $(WORKERS) --build build/bench
+	@echo "five fixed points (this run):"; cat build/bench/fixed.run.json
+	@echo "81-point grid (committed run record):"; cat reports/sensor-grid.run.json
 
 signoff:
 	signoff run signoff/arcdelay.toml

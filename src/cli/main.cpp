@@ -33,6 +33,8 @@
 #include "sense/retention.h"
 #include "sense/sensors.h"
 #include "sense/supply.h"
+#include "fit/die.h"
+#include "fit/gate.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
@@ -43,7 +45,7 @@ namespace {
 std::string source_dir() { return ARCDELAY_SOURCE_DIR; }
 
 // Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
-constexpr double kDefaultVro = 0.40;
+constexpr double kDefaultVro = 0.45;
 
 std::string read_text(const std::string& path) {
   std::ifstream in(path);
@@ -153,6 +155,7 @@ int main(int argc, char** argv) {
   rt->add_option("--step-us", step_us, "transient step bound, us");
   rt->add_option("--build", build, "build folder");
 
+  std::string grid = source_dir() + "/reports/sensor-grid.csv";
   // sense: the ring-supply study, the grid, and CI's check of the five fixed points
   auto* se = app.add_subcommand("sense", "sensors over threshold space (§4)");
   se->require_subcommand(1);
@@ -172,11 +175,36 @@ int main(int argc, char** argv) {
   sg->add_option("--workers", workers, "ngspice workers");
   sg->add_option("--build", build, "build folder");
   auto* sc = se->add_subcommand("check", "re-simulate the five fixed points against a committed grid");
-  std::string grid;
   sc->add_option("--grid", grid, "committed grid CSV")->required();
   sc->add_option("--vro", vro, "ring supply, V");
   sc->add_option("--workers", workers, "ngspice workers");
   sc->add_option("--build", build, "build folder");
+
+  auto* sd = se->add_subcommand("die", "simulate a die's sensors at an offset and write its die files");
+  std::string die_name, truth;
+  sd->add_option("--name", die_name, "die name")->required();
+  sd->add_option("--dvth-p", dp, "mV")->required();
+  sd->add_option("--dvth-n", dn, "mV")->required();
+  sd->add_option("--vro", vro, "ring supply, V");
+  sd->add_option("--dir", out, "folder of the die files")->required();
+  sd->add_option("--truth", truth, "file of true offsets to append to (read only by the unseen-point gate)")->required();
+  sd->add_option("--workers", workers, "ngspice workers");
+  sd->add_option("--build", build, "build folder");
+
+  // fit: surfaces, the paper's claim, the held-out gate (§5)
+  auto* ft = app.add_subcommand("fit", "fit the committed grid, write reports/fit.md, run the held-out gate (§5)");
+  bool gate_only = false;
+  std::string misses_out;
+  ft->add_option("--grid", grid, "sensor grid CSV")->required();
+  ft->add_option("--out", out, "report (Markdown)");
+  ft->add_option("--misses", misses_out, "write dlhq_1's held-out misses here, one a line");
+  ft->add_flag("--gate", gate_only, "exit non-zero when the held-out gate misses");
+
+  // locate: a die's position in threshold space (§5.5)
+  auto* lc = app.add_subcommand("locate", "invert a die file's sensor values (§5.5)");
+  std::string die_file;
+  lc->add_option("die", die_file, "die file (TOML)")->required();
+  lc->add_option("--grid", grid, "sensor grid CSV whose fit set the surfaces are fitted on");
 
   CLI11_PARSE(app, argc, argv);
 
@@ -384,7 +412,11 @@ int main(int argc, char** argv) {
       std::vector<std::string> failures;
       const auto rows = sense::assemble_rows(points, res, ss, &failures);
       double cpu = chain.cpu_s;
-      for (const auto& r : res) cpu += r.cpu_seconds;
+      std::map<std::string, double> cpu_by;  // ring, dfrbp2, dlhq1
+      for (const auto& r : res) {
+        cpu += r.cpu_seconds;
+        cpu_by[r.id.substr(0, r.id.find('.'))] += r.cpu_seconds;
+      }
       const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
       for (const auto& f : failures) std::cout << "failed: " << f << "\n";
       if (sg->parsed()) {
@@ -404,7 +436,9 @@ int main(int argc, char** argv) {
                       {"cores", spice::default_workers()},
                       {"workers", workers > 0 ? workers : spice::default_workers()},
                       {"points", points.size()}, {"jobs", jobs.size()}, {"vro", vro},
-                      {"ngspice_cpu_s", cpu}, {"wall_s", wall}, {"failed_parts", failures.size()}};
+                      {"ngspice_cpu_s", cpu}, {"ngspice_cpu_s_by_sensor", cpu_by},
+                      {"period_chain_cpu_s", chain.cpu_s}, {"wall_s", wall},
+                      {"failed_parts", failures.size()}, {"failures", failures}};
           std::ofstream rf(record);
           rf << rec.dump(1) << "\n";
         }
@@ -418,6 +452,90 @@ int main(int argc, char** argv) {
       std::cout << fmt::format("sense check: {} fixed points x 3 sensors against {}: {} differences; ngspice CPU {:.0f} s\n",
                                points.size(), grid, diffs.size(), cpu);
       return diffs.empty() ? 0 : 1;
+    }
+    if (sd->parsed()) {
+      spice::RunOptions ro;
+      ro.run_root = build + "/run/die-" + die_name;
+      ro.workers = workers;
+      sense::SensorSettings ss;
+      ss.ring.vro = vro;
+      auto chain_opt = ro;
+      chain_opt.run_root += "/chain";
+      const auto chain = sense::zero_point_period(ss.ring, chain_opt);
+      if (!chain.zero.ok) throw Error("ring period chain at the zero point failed: " + chain.zero.error);
+      ss.ring.expected_period_s = chain.zero.period_s;
+      const auto res = spice::run_jobs(sense::die_jobs(die_name, shift_mv(dp, dn), ss), ro);
+      std::vector<std::string> failures;
+      const auto row = sense::assemble_die(die_name, res, ss, &failures);
+      if (!failures.empty()) {
+        for (const auto& f : failures) std::cerr << "failed: " << f << "\n";
+        throw Error("die " + die_name + ": a sensor failed; no die file is written");
+      }
+      fs::create_directories(out);
+      const char* latches[2] = {"dfrbp2", "dlhq1"};
+      for (int l = 0; l < 2; ++l) {
+        const auto& lr = row.latch[l];
+        if (lr.governing < 0) throw Error("die " + die_name + ": " + latches[l] + " has no governing value (both censored)");
+        const std::string file = out + "/" + die_name + (l ? "-dlhq1" : "") + ".toml";
+        std::ofstream f(file);
+        f << "# Die " << die_name << ": sensor values simulated by `arcdelay sense die` (src/cli/main.cpp)\n"
+          << "# at an offset kept in the truth file; do not edit. Commit " << git_commit() << ".\n"
+          << fmt::format("v_ro = {:.2f}\n\n[ring]\ncell = \"sg13g2_inv_1\"\nstages = 19\nf_mhz = {:.7g}\n\n", vro, row.f_mhz)
+          << fmt::format("[retention]\nlatch = \"{}\"\nvdr_mv = {:.4f}\ngoverning = {}\n", latches[l], lr.vdr_max_mv, lr.governing);
+        if (!f) throw Error(file + ": write failed");
+        std::cout << "wrote " << file << "\n";
+      }
+      std::ofstream t(truth, std::ios::app);
+      t << fmt::format("{},{:.4f},{:.4f}\n", die_name, dp, dn);
+      if (!t) throw Error(truth + ": write failed");
+      return 0;
+    }
+    if (ft->parsed()) {
+      const auto rows = sense::read_grid_csv(grid);
+      if (!out.empty()) {
+        std::vector<std::string> mq;
+        const std::string run = fmt::format("Run: `{}` at commit {}, {}.", cmdline, git_commit(), now_utc());
+        const std::string text = fit::fit_report(rows, grid, run, &mq);
+        fs::create_directories(fs::path(out).parent_path());
+        std::ofstream f(out);
+        f << text;
+        if (!f) throw Error(out + ": write failed");
+        if (!misses_out.empty()) {
+          std::ofstream m(misses_out);
+          for (const auto& x : mq) m << x << "\n";
+        }
+        std::cout << "wrote " << out << "; dlhq_1 held-out misses: " << mq.size() << "\n";
+      }
+      const auto g = fit::heldout_gate(rows);
+      for (const auto& i : g.inversions)
+        if (i.miss) std::cout << "MISS " << i.id << ": " << i.why << "\n";
+      std::cout << fmt::format("held-out gate (dfrbp_2 master and ring): {} points, {} misses, largest error {:.4f} mV at {}: {}\n",
+                               g.points, g.misses, g.worst_mv, g.worst_id, g.pass ? "PASS" : "FAIL");
+      return (gate_only && !g.pass) ? 1 : 0;
+    }
+    if (lc->parsed()) {
+      const auto die = fit::read_die(die_file);
+      const auto rows = sense::read_grid_csv(grid);
+      if (std::fabs(die.v_ro - kDefaultVro) > 1e-9)
+        throw Error(die_file + ": V_RO " + fmt::format("{}", die.v_ro) + " V is not the grid's " + fmt::format("{}", kDefaultVro) + " V");
+      const auto pf = fit::fit_pair(rows, die.latch, false);
+      double fmin = INFINITY, fmax = -INFINITY, vmin = INFINITY, vmax = -INFINITY;
+      const int l = die.latch == "dfrbp2" ? 0 : 1;
+      for (const auto& r : rows) {
+        if (!r.ring_ok || !r.latch[l].ok || r.latch[l].governing < 0) continue;
+        fmin = std::min(fmin, r.f_mhz); fmax = std::max(fmax, r.f_mhz);
+        vmin = std::min(vmin, r.latch[l].vdr_max_mv); vmax = std::max(vmax, r.latch[l].vdr_max_mv);
+      }
+      fit::check_in_range(die, fmin, fmax, vmin, vmax);
+      const auto sol = fit::locate_die(pf, die);
+      if (!sol.ok) {
+        std::cout << "locate " << die_file << ": no answer: " << sol.error << "\n";
+        return 1;
+      }
+      std::cout << fmt::format("locate {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV ({} iterations; residuals V_DR {:.2e} mV, F {:.2e} MHz){}\n",
+                               die_file, sol.p, sol.n, sol.iterations, sol.res_v_mv, sol.res_f,
+                               sol.at_edge ? "; " + sol.note : "");
+      return 0;
     }
     if (tw->parsed()) {
       const auto libsc = spice::read_subckts(kit.stdcell_spice);

@@ -74,4 +74,36 @@ std::vector<GridRow> assemble_rows(const std::vector<GridPoint>& points,
   return rows;
 }
 
+std::vector<spice::Job> die_jobs(const std::string& name, const spice::Shift& shift,
+                                 const SensorSettings& s) {
+  RetentionSettings rs = s.retention;
+  rs.doubled_hold = false;
+  return {ring_job("die." + name + ".ring", {{"f", shift}}, s.ring),
+          retention_job("die." + name + ".dfrbp2", dfrbp2_master(), shift, rs),
+          retention_job("die." + name + ".dlhq1", dlhq1(), shift, rs)};
+}
+
+GridRow assemble_die(const std::string& name, const std::vector<spice::JobResult>& results,
+                     const SensorSettings& s, std::vector<std::string>* failures) {
+  if (results.size() != 3) throw Error("die " + name + ": 3 job results expected");
+  GridRow row;
+  const auto rr = results[0].points.size() == 1 ? ring_result(results[0].points[0], s.ring)
+                                                : RingResult{false, NAN, NAN, "no point"};
+  row.ring_ok = rr.ok;
+  row.f_mhz = rr.ok ? rr.f_hz * 1e-6 : NAN;
+  row.ring_error = rr.error;
+  if (!rr.ok && failures) failures->push_back("die " + name + " ring: " + rr.error);
+  RetentionSettings rs = s.retention;
+  rs.doubled_hold = false;
+  for (int l = 0; l < 2; ++l) {
+    const auto& jr = results[1 + l];
+    LatchResult lr;
+    if (jr.points.size() != 2) lr.error = "job " + jr.id + " has no points";
+    else lr = combine(value_result(jr.points[0], rs), value_result(jr.points[1], rs));
+    row.latch[l] = latch_row(lr);
+    if (!lr.ok && failures) failures->push_back("die " + name + (l ? " dlhq1: " : " dfrbp2: ") + lr.error);
+  }
+  return row;
+}
+
 }  // namespace arcdelay::sense

@@ -30,4 +30,12 @@ std::vector<GridRow> assemble_rows(const std::vector<GridPoint>& points,
 
 bool is_fixed_point(const GridPoint& p);
 
+// A die made by simulation (architecture §5.5): the three sensors at one offset, which need
+// not lie on the grid. Jobs die.NAME.ring, die.NAME.dfrbp2, die.NAME.dlhq1.
+std::vector<spice::Job> die_jobs(const std::string& name, const spice::Shift& shift,
+                                 const SensorSettings& s);
+// The die's figures as a grid row (its point is left at 0, 0); failures listed.
+GridRow assemble_die(const std::string& name, const std::vector<spice::JobResult>& results,
+                     const SensorSettings& s, std::vector<std::string>* failures);
+
 }  // namespace arcdelay::sense

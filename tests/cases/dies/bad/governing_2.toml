@@ -1,0 +1,10 @@
+# bad die: governing is not 0 or 1
+v_ro = 0.45
+[ring]
+cell = "sg13g2_inv_1"
+stages = 19
+f_mhz = 11.7789
+[retention]
+latch = "dfrbp2"
+vdr_mv = 135.474
+governing = 2

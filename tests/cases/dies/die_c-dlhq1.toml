@@ -1,0 +1,13 @@
+# Die die_c: sensor values simulated by `arcdelay sense die` (src/cli/main.cpp)
+# at an offset kept in the truth file; do not edit. Commit 0f79c2117163-dirty.
+v_ro = 0.45
+
+[ring]
+cell = "sg13g2_inv_1"
+stages = 19
+f_mhz = 8.483419
+
+[retention]
+latch = "dlhq1"
+vdr_mv = 95.3894
+governing = 0

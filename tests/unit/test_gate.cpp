@@ -1,0 +1,129 @@
+// The held-out inversion gate (architecture §5.4) on planted copies of grid data: a point whose
+// error is just over 1 mV makes the gate fail, one just under does not; a failed sensor counts
+// as a miss; the worst error is taken in both orders.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <unistd.h>
+
+#include "fit/gate.h"
+#include "sense/grid.h"
+
+using namespace arcdelay;
+
+namespace {
+
+// Smooth sensor surfaces of the size the grid shows at V_RO = 0.45 V (reports/ring-supply.md):
+// F falls with both shifts, V_DR falls with p and rises with n.
+double F(double p, double n) { return 11.78 - 0.0907 * p - 0.154 * n + 6e-4 * p * p + 8e-4 * n * n + 3e-4 * p * n; }
+double V(double p, double n) { return 135.47 - 0.716 * p + 0.804 * n + 1e-3 * p * p - 5e-4 * n * n + 2e-4 * p * n; }
+
+std::vector<sense::GridRow> synthetic_grid() {
+  std::vector<sense::GridRow> rows;
+  for (const auto& pt : sense::grid_points()) {
+    sense::GridRow r;
+    r.pt = pt;
+    r.ring_ok = true;
+    r.f_mhz = F(pt.p_mv, pt.n_mv);
+    for (auto& l : r.latch) {
+      l.ok = true;
+      l.cens[0] = true;
+      l.vdr_mv[1] = V(pt.p_mv, pt.n_mv);
+      l.vdr_max_mv = l.vdr_mv[1];
+      l.governing = 1;
+    }
+    rows.push_back(r);
+  }
+  return rows;
+}
+
+// Plants at held-out point `id` the sensor values of the offset (p + dp, n).
+void plant(std::vector<sense::GridRow>& rows, const std::string& id, double dp) {
+  for (auto& r : rows)
+    if (r.pt.id() == id) {
+      r.f_mhz = F(r.pt.p_mv + dp, r.pt.n_mv);
+      r.latch[0].vdr_mv[1] = r.latch[0].vdr_max_mv = V(r.pt.p_mv + dp, r.pt.n_mv);
+    }
+}
+
+}  // namespace
+
+TEST(Gate, CleanDataPasses) {
+  const auto g = fit::heldout_gate(synthetic_grid());
+  EXPECT_TRUE(g.pass);
+  EXPECT_EQ(g.points, 56);
+  EXPECT_EQ(g.misses, 0);
+  EXPECT_LT(g.worst_mv, 1e-6);
+}
+
+TEST(Gate, ErrorJustOverOneMillivoltFails) {
+  auto rows = synthetic_grid();
+  plant(rows, "p+05n-15", 1.02);
+  const auto g = fit::heldout_gate(rows);
+  EXPECT_FALSE(g.pass);
+  EXPECT_EQ(g.misses, 1);
+  EXPECT_EQ(g.worst_id, "p+05n-15");
+  EXPECT_NEAR(g.worst_mv, 1.02, 1e-6);
+}
+
+TEST(Gate, ErrorJustUnderOneMillivoltPasses) {
+  auto rows = synthetic_grid();
+  plant(rows, "p+05n-15", 0.98);
+  const auto g = fit::heldout_gate(rows);
+  EXPECT_TRUE(g.pass);
+  EXPECT_NEAR(g.worst_mv, 0.98, 1e-6);
+}
+
+TEST(Gate, WorstErrorInBothOrders) {
+  auto a = synthetic_grid();
+  plant(a, "p-15n+05", 0.5);
+  plant(a, "p+15n-05", -0.7);
+  auto b = synthetic_grid();
+  plant(b, "p-15n+05", -0.7);
+  plant(b, "p+15n-05", 0.5);
+  const auto ga = fit::heldout_gate(a), gb = fit::heldout_gate(b);
+  EXPECT_EQ(ga.worst_id, "p+15n-05");
+  EXPECT_EQ(gb.worst_id, "p-15n+05");
+  EXPECT_NEAR(ga.worst_mv, 0.7, 1e-6);
+  EXPECT_NEAR(gb.worst_mv, 0.7, 1e-6);
+}
+
+TEST(Gate, FailedSensorIsAMissNotLeftOut) {
+  auto rows = synthetic_grid();
+  for (auto& r : rows)
+    if (r.pt.id() == "p-05n+15") {
+      r.latch[0].ok = false;
+      r.latch[0].error = "bracket not proved";
+    }
+  const auto g = fit::heldout_gate(rows);
+  EXPECT_FALSE(g.pass);
+  EXPECT_EQ(g.points, 56);
+  EXPECT_EQ(g.misses, 1);
+}
+
+// A planted copy of the committed grid: the real data, with one held-out row moved by the
+// fitted surfaces' own values 1.05 mV away in p. The gate names that point.
+TEST(Gate, PlantedCopyOfTheCommittedGridFails) {
+  const std::string committed = std::string(ARCDELAY_SOURCE_DIR) + "/reports/sensor-grid.csv";
+  auto rows = sense::read_grid_csv(committed);
+  const auto pf = fit::fit_pair(rows, "dfrbp2", false);
+  const auto before = fit::heldout_gate(rows);
+  for (auto& r : rows)
+    if (r.pt.id() == "p+05n-15") {
+      const double p = r.pt.p_mv + 1.05, n = r.pt.n_mv;
+      r.f_mhz = pf.f.s.eval(p, n);
+      r.latch[0].vdr_max_mv = pf.v.s.eval(p, n);
+    }
+  const auto after = fit::heldout_gate(rows);
+  EXPECT_FALSE(after.pass);
+  bool named = false;
+  for (const auto& i : after.inversions)
+    if (i.id == "p+05n-15") {
+      named = i.miss;
+      EXPECT_NEAR(i.err_p, 1.05, 1e-6);
+    }
+  EXPECT_TRUE(named);
+  EXPECT_EQ(after.misses, before.misses + 1);
+}

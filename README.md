@@ -8,8 +8,11 @@ project's own ngspice runs on the kit's transistor netlists.
 
 What is built now, and what is not, is listed row by row in `signoff/pending`. Built:
 the job runner and deck writer (DELVTO alters and the series-gate twin), the Liberty reader and
-writer, and sg13g2_inv_1 and sg13g2_dlhq_1 characterised at the zero-offset corner
-(`liberty/typ/arcdelay_typ.lib`).
+writer, sg13g2_inv_1 and sg13g2_dlhq_1 characterised at the zero-offset corner
+(`liberty/typ/arcdelay_typ.lib`), and the sensors: the 19-stage ring, the retention search on
+the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
+(`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`); the
+sensors as built are described in `docs/sensors.md`.
 
 ## 1. Commands
 
@@ -22,9 +25,12 @@ Debian packages (g++, cmake, libeigen3-dev, libgtest-dev, libcli11-dev, libfmt-d
 nlohmann-json3-dev, libtomlplusplus-dev, tcl-dev) where they are missing, and fails if the
 machine's own tools are absent.
 
-Other targets: `make library` regenerates the committed Liberty sample and its run record
-(outside CI); `make reproduce` re-simulates the reproduction sample and compares it with the
-committed sample (1 % or 0.5 ps); `make signoff` runs the sign-off.
+Other targets: `make library` regenerates the committed reports and Liberty sample with their
+run records (outside CI); `make reproduce` re-simulates the Liberty reproduction sample and
+compares it with the committed sample (1 % or 0.5 ps); `make sense-check` re-simulates the five
+fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
+(0.01 mV, 1e-4 relative); `make bench` measures the sensors' CPU time on the five fixed points;
+`make signoff` runs the sign-off.
 
 ## 2. Tools the project needs
 
@@ -45,13 +51,15 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 |---|---|
 | src/spice | kit reader, deck templates, DELVTO alters, series-gate twin, job runner, output parser |
 | src/char | benches, characterisation, measurement store, reproduction check |
+| src/sense | ring oscillator, retention search, sensor grid, ring-supply study |
 | src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader |
 | src/cli | the `arcdelay` command |
 | decks | SPICE deck templates with `{{name}}` placeholders |
 | cells | Liberty skeletons of the characterised cells |
 | liberty | committed Liberty samples (generated; each names its generator and run record) |
 | signoff | arcdelay.toml, arcdelay.limits.toml (the locked specification) and pending |
-| docs | the design review table (docs/review.md) |
+| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md) |
+| reports | short committed reports, each naming its generator and run |
 | tests | unit tests, cases the project writes, planted faults |
 
 ## 4. The method

@@ -12,17 +12,17 @@ part not built yet, written here and in the pending row).
 
 | id | finding (short) | held by | state |
 |---|---|---|---|
-| O1, L1 | a latch's preferred value cannot be bracketed; V_floor = 10 mV and the censored result | retention search (§4.2); pending `project:sensors:retention` | open |
-| L2 | dlhq_1's governing value switches inside the square | branch-wise store and fit (§4.2, §5.1); pending `project:sensors:grid`, `project:fit:surfaces` | open |
-| O4 | the two retention rows list storage nodes in opposite polarity | storage-node polarity test with the retention search; pending `project:sensors:retention` | open |
-| L3 | held-out points on the edge land outside the square | Newton solve's 2 mV edge margin (§5.2); pending `project:fit:newton` | open |
-| L5 | miss rule against accuracy gates | gate figures on every point before anything is left out (§8.2); pending `project:gate:held-out-inversion` | open |
+| O1, L1 | a latch's preferred value cannot be bracketed; V_floor = 10 mV and the censored result | V_floor and the censored result in `sense::decide_trials`: tests `RetentionDecide.SurvivesExactlyAtFloorIsCensored`, `RetentionDecide.FailsJustAboveFloorIsNotCensored`, `RetentionDecide.NoFailureBelowTheLowestPassIsNoBracket`; at (0, 0) both latches' stored 0 is censored (`RetentionSpice.FoldAgreesWithTransientAtZeroPoint`) | held |
+| L2 | dlhq_1's governing value switches inside the square | the grid stores V_DR,0, V_DR,1 and the governing value at every point (reports/sensor-grid.csv; `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); dlhq_1 is governed by stored 1 at (0, 0) and by stored 0 at (+20, +20) and (−20, +20) (`arcdelay retention`, section 4); the branch-wise fit is pending `project:fit:surfaces` | held for the store; fit open |
+| O4 | the two retention rows list storage nodes in opposite polarity | (node holding D, complement) = (net4, net6), (qint, qint_b) in `sense::dfrbp2_master`, `sense::dlhq1`; survival compares each node with its own pre-ramp value; test `RetentionSpice.StorageNodePolarity` (writing 1 leaves 1.2000 V on the D node and 0.0000 V on its complement, in both latches) | held |
+| L3 | held-out points on the edge land outside the square | `fit::solve` accepts a root up to 2 mV outside as "at edge, outside by x mV" and fails further out: tests `Newton.RootUpToTwoMillivoltsOutsideIsAtEdge` (1.9 mV), `Newton.RootMoreThanTwoMillivoltsOutsideFails` (2.1 mV); the held-out table of reports/fit.md shows which edge points landed outside | held |
+| L5 | miss rule against accuracy gates | `fit::heldout_gate` inverts all 56 held-out points and counts a failed solve or a failed sensor as a miss (`Gate.FailedSensorIsAMissNotLeftOut`); a point just over 1 mV fails the gate (`Gate.ErrorJustOverOneMillivoltFails`, `Gate.PlantedCopyOfTheCommittedGridFails`); CI runs it (`make fit-gate`) | held |
 | O2 | a falling ICG enable has no output edge | ICG criteria on GCLK (§6.4); pending `arcdelay:liberty:sg13g2_lgcp_1/typ/present` | open |
 | O3, L4 | constraint side states where the pin does nothing; `when` on SCE | Boolean difference of next_state: `chr::sensitive` and its test `CharLogic.ExpressionsAndBooleanDifference` (SCE sensitive only where D ≠ SCD); skeleton sensitisation test with the scan cells; pending `arcdelay:liberty:sg13g2_sdfbbp_1/typ/present` | open (the Boolean difference is held; the cells are not built) |
 | O5 | the SDC front end rejects ordinary SDC | the calculator's SDC commands (§7.1); pending `project:calculator` | open |
 | B1 | CI overruns once every corner is counted | two tiers: `make library` writes the committed sample with a run record; CI runs `make reproduce` (one arc a cell, every table in full, 1 % or 0.5 ps) and signoff on the committed sample. Test of the comparison: `Reproduce.PassesWithinOnePercentOrHalfAPicosecond` | held for the Liberty at typ; the grid's reproduction is open (`project:sensors:grid`) |
 | B2 | a constraint point counted as one transient | constraint benches (§6.4); pending `project:arcs:sg13g2_dlhq_1/D/setup_falling` | open |
-| B3 | the 81-point grid cannot fit in 20 CPU-min | DC-fold seeding and `make library`; pending `project:sensors:grid` | open |
+| B3 | the 81-point grid cannot fit in 20 CPU-min | the DC fold seeds each search; the grid is made by `make library` outside CI and CI re-simulates the five fixed points (`make sense-check`, 0.01 mV, 1e-4 relative; comparison test `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); the grid's measured CPU time is in reports/sensor-grid.run.json and over the §9 target of 60 CPU-min (section 4) | held (budget over target, stated) |
 | B4 | fault builds that re-characterise | faults rewrite from committed tables: `arcdelay liberty` reads only stores, and `read_library_tables` reads a committed Liberty back (`LibertyWriter.RoundTripKeepsEveryNumberAndWhen`); the faults themselves are pending `project:fault:*` | open |
 | B5 | direct runs, RO study and SPICE tests had no budget line | SPICE tests counted in CI (section 4); unseen-point runs pending `project:gate:unseen-points` | open |
 
@@ -35,7 +35,7 @@ each case is given in the state column.
 |---|---|---|---|---|
 | 1 | §7.3, eqs. (5), (6) | data arriving just after the opening edge gives a_Q = a_D + d(D→Q), earlier than t_o + d(EN→Q) | the rule a_Q = max(t_o + d(EN→Q), a_D + d(D→Q)) for every a_D ≤ t_c − t_su, with hand cases just before and just after opening, unequal delays in both orders; pending `project:calculator:latch-arrival` | rule (calculator not built) |
 | 2 | §6.6 with §6.5 | a store keyed without `when` merges sdfbbp_1's two SCE setup groups | `liberty::ArcKey` holds cell, pin, related_pin, timing_type and `when`; a skeleton or library with two equal keys is an error. Tests: `LibertySkeleton.WhenPairIsTwoArcsAndEqualKeysFail`, `LibertyWriter.RoundTripKeepsEveryNumberAndWhen` | held |
-| 3 | §5.5 against §5.2 | a die file without the governing stored value lets dlhq_1's inversion take the wrong branch | the die file carries the governing value; it is required for branch-wise sensors and the held-out points are inverted through the same file format; pending `project:die:governing-value` | rule (die format not built) |
+| 3 | §5.5 against §5.2 | a die file without the governing stored value lets dlhq_1's inversion take the wrong branch | the die file carries `governing` (0 or 1), required for every latch: a file without it, or with another value, fails (`Die.EveryGarbledCaseFailsNamingFileAndLine`; cases tests/cases/dies/bad/missing_governing.toml, governing_2.toml); the branch-wise solve takes the die's governing branch (`Newton.BranchWiseSolvesOnTheGoverningBranch`). The held-out points are inverted through the same die record (`fit::locate_die`, used by `arcdelay locate` and by the gate), built from each grid row with its governing value | fixed |
 | 4 | §6.5, §7.4 | no recovery or removal arcs for RESET_B and SET_B of dllrq_1 and sdfbbp_1 | recovery and removal arcs in the skeletons, benches and calculator checks; pending rows `project:arcs:sg13g2_dllrq_1/RESET_B/*` and `project:arcs:sg13g2_sdfbbp_1/{RESET_B,SET_B}/*` | rule (cells not built) |
 
 Keying the store by `when` (case 2) bears on the planted fault "scan select inverted in the when
@@ -44,7 +44,14 @@ so the arc is left out of the rewritten Liberty rather than written with the wro
 fault's catching command is the skeleton sensitisation test (§6.3), which does not depend on the
 store; the choice between a `when` key and a fixed group name is to be made with sdfbbp_1.
 
-## 4. CI budget of the tests built so far
+## 4. Findings from the runs of the sensors
 
-Measured on the session's machine (8 cores) by `make test` and `make reproduce`; the figures
-are in the closing note of the issue that built them.
+The runs that built the sensors found faults in the plan that neither review had. Each row has
+its run and its fix; docs/sensors.md section 3 gives the same rows with more figures.
+
+| id | finding | failing case (run) | fix | held by | state |
+|---|---|---|---|---|---|
+| S1 | the fold criterion v(node)/V_DD = 0.5 misreads both latches | below the bistability limit both nodes sit high (dlhq_1 at (0, 0): 0.65 and 0.78 of V_DD); the 0.5 rule makes stored 0 fold (dlhq_1 90.56 mV, dfrbp_2 56.58 mV) where the transient keeps it to V_floor, and misses dlhq_1 stored 1, lost below 83.76 mV (DC sweeps and `arcdelay retention`, zero point) | fold where v_h − v_l changes sign, docs/sensors.md eq. (R2) | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` | held |
+| S2 | the transient V_DR depends on ramp, hold and step bound | 100 ns ramps and 20 µs hold: dlhq_1 stored 1 fails at 84.5 mV and passes at 84.0 mV; 20 ms hold: (+20, +20) dlhq_1 stored 0 moved more than 0.01 mV when the hold was doubled; step bound 100 µs: dfrbp_2 V_DR,1 read 135.551 mV against 135.474 mV | 1 ms ramps, 100 ms hold, 20 µs step bound; the doubled-hold check on the five fixed points | `RetentionDecide.DoubledHoldMustNotMoveTheResult`; `make sense-check` on the five fixed points | held |
+| S3 | a descent of four 1 mV steps cannot reach a failure where the DC fold misleads | dlhq_1 at (−20, +20) stored 1: fold 87.59 mV, transient 77.80 mV | 4 mV steps after the first four, until a failure or V_floor | `RetentionDecide.NoFailureBelowTheLowestPassIsNoBracket` (the rule that makes a short descent fail rather than pass) | held |
+| S4 | the architecture's §4.5 V_DR,0 probe figures are the 0.5-rule readings of S1 | stored 0 at (0, 0) is censored in both latches | the grid stores the transient results and the folds side by side | reports/sensor-grid.csv | held |
