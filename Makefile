@@ -21,13 +21,12 @@ build: deps
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j$(WORKERS)
 
-# The main job on its embedded default: characterise the built cells at typ and write their
-# Liberty into build/run/. (Locating the default die and timing the default design come with
-# the sensors, the fit and the calculator: see signoff/pending.)
+# The main job on its embedded default: locate the default die (tests/cases/dies/die_a.toml)
+# on the committed sensor grid, characterise the built cells at its estimated point, write their
+# Liberty to build/main/liberty/. (Timing the default design comes with the calculator: see
+# signoff/pending.)
 run: build
-	$(ARCDELAY) characterise --corner typ --cells $(CELLS) --workers $(WORKERS) --build build/main
-	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build/main \
-	  --name arcdelay_typ --out build/main/liberty/arcdelay_typ.lib
+	$(ARCDELAY) run --workers $(WORKERS) --build build/main
 
 # Regenerates the committed reports and samples with their run records (commit them with the
 # sources): the ring-supply study, the 81-point sensor grid, the Liberty sample at typ.

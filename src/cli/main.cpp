@@ -44,6 +44,17 @@ namespace {
 
 std::string source_dir() { return ARCDELAY_SOURCE_DIR; }
 
+// Ring settings at V_RO with the expected period from the zero-point chain (§4.1).
+sense::RingSettings ring_at(double vro, spice::RunOptions ro) {
+  sense::RingSettings r;
+  r.vro = vro;
+  ro.run_root += "/chain";
+  const auto chain = sense::zero_point_period(r, ro);
+  if (!chain.zero.ok) throw Error("ring period chain at the zero point failed: " + chain.zero.error);
+  r.expected_period_s = chain.zero.period_s;
+  return r;
+}
+
 // Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
 constexpr double kDefaultVro = 0.45;
 
@@ -205,6 +216,15 @@ int main(int argc, char** argv) {
   std::string die_file;
   lc->add_option("die", die_file, "die file (TOML)")->required();
   lc->add_option("--grid", grid, "sensor grid CSV whose fit set the surfaces are fitted on");
+
+  // run: the main job on its embedded default
+  auto* rn = app.add_subcommand("run", "the main job: locate the default die, characterise its cells there, write Liberty");
+  std::string run_die = source_dir() + "/tests/cases/dies/die_a.toml";
+  rn->add_option("--die", run_die, "die file (default: tests/cases/dies/die_a.toml)");
+  rn->add_option("--grid", grid, "sensor grid CSV");
+  rn->add_option("--cells", cells, "cells to characterise")->delimiter(',');
+  rn->add_option("--workers", workers, "ngspice workers");
+  rn->add_option("--build", build, "build folder");
 
   CLI11_PARSE(app, argc, argv);
 
@@ -400,18 +420,13 @@ int main(int argc, char** argv) {
       ro.workers = workers;
       const auto t0 = std::chrono::steady_clock::now();
       sense::SensorSettings ss;
-      ss.ring.vro = vro;
-      auto chain_opt = ro;
-      chain_opt.run_root += "/chain";
-      const auto chain = sense::zero_point_period(ss.ring, chain_opt);
-      if (!chain.zero.ok) throw Error("ring period chain at the zero point failed: " + chain.zero.error);
-      ss.ring.expected_period_s = chain.zero.period_s;
+      ss.ring = ring_at(vro, ro);
       const auto points = (sg->parsed() && !fixed_only) ? sense::grid_points() : sense::fixed_points();
       const auto jobs = sense::sensor_jobs(points, ss);
       const auto res = spice::run_jobs(jobs, ro);
       std::vector<std::string> failures;
       const auto rows = sense::assemble_rows(points, res, ss, &failures);
-      double cpu = chain.cpu_s;
+      double cpu = 0;
       std::map<std::string, double> cpu_by;  // ring, dfrbp2, dlhq1
       for (const auto& r : res) {
         cpu += r.cpu_seconds;
@@ -437,7 +452,7 @@ int main(int argc, char** argv) {
                       {"workers", workers > 0 ? workers : spice::default_workers()},
                       {"points", points.size()}, {"jobs", jobs.size()}, {"vro", vro},
                       {"ngspice_cpu_s", cpu}, {"ngspice_cpu_s_by_sensor", cpu_by},
-                      {"period_chain_cpu_s", chain.cpu_s}, {"wall_s", wall},
+                      {"wall_s", wall},
                       {"failed_parts", failures.size()}, {"failures", failures}};
           std::ofstream rf(record);
           rf << rec.dump(1) << "\n";
@@ -458,12 +473,7 @@ int main(int argc, char** argv) {
       ro.run_root = build + "/run/die-" + die_name;
       ro.workers = workers;
       sense::SensorSettings ss;
-      ss.ring.vro = vro;
-      auto chain_opt = ro;
-      chain_opt.run_root += "/chain";
-      const auto chain = sense::zero_point_period(ss.ring, chain_opt);
-      if (!chain.zero.ok) throw Error("ring period chain at the zero point failed: " + chain.zero.error);
-      ss.ring.expected_period_s = chain.zero.period_s;
+      ss.ring = ring_at(vro, ro);
       const auto res = spice::run_jobs(sense::die_jobs(die_name, shift_mv(dp, dn), ss), ro);
       std::vector<std::string> failures;
       const auto row = sense::assemble_die(die_name, res, ss, &failures);
@@ -535,6 +545,48 @@ int main(int argc, char** argv) {
       std::cout << fmt::format("locate {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV ({} iterations; residuals V_DR {:.2e} mV, F {:.2e} MHz){}\n",
                                die_file, sol.p, sol.n, sol.iterations, sol.res_v_mv, sol.res_f,
                                sol.at_edge ? "; " + sol.note : "");
+      return 0;
+    }
+    if (rn->parsed()) {
+      if (cells.empty()) cells = {"sg13g2_inv_1", "sg13g2_dlhq_1"};
+      const auto die = fit::read_die(run_die);
+      const auto rows = sense::read_grid_csv(grid);
+      const auto pf = fit::fit_pair(rows, die.latch, false);
+      const auto sol = fit::locate_die(pf, die);
+      if (!sol.ok) throw Error(run_die + ": the die cannot be located: " + sol.error);
+      std::cout << fmt::format("1. located {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV ({} iterations){}\n", run_die,
+                               sol.p, sol.n, sol.iterations, sol.at_edge ? "; " + sol.note : "");
+      const auto hdr = liberty::read_header(kit.typ_liberty);
+      const auto sks = liberty::read_skeletons(cells_dir, cells);
+      std::map<std::string, liberty::CellData> data;
+      std::vector<std::string> left_out;
+      double cpu = 0;
+      for (const auto& sk : sks) {
+        chr::CharOptions o;
+        o.corner = "die";
+        o.shift = shift_mv(sol.p, sol.n);
+        o.workers = workers;
+        o.build_dir = build;
+        const auto store = chr::characterise_cell(sk, hdr, kit, o);
+        cpu += store.at("cpu_seconds").get<double>();
+        auto cd = chr::cell_data_from_store(store, hdr, &left_out);
+        cd.area_um2 = liberty::lef_cell_area_um2(kit.lef, sk.cell);
+        data[sk.cell] = cd;
+      }
+      const std::string lib_out = build + "/liberty/arcdelay_die.lib";
+      const std::vector<std::string> comment = {
+          "Generated by zerooffset-arcdelay: `arcdelay run` (src/cli/main.cpp); do not edit.",
+          fmt::format("Cells characterised with DELVTO at the estimated point of {}:", run_die),
+          fmt::format("dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV (cornerMOSlv.lib mos_tt, 25 C, 1.20 V).", sol.p, sol.n)};
+      const std::string text = liberty::write_library(hdr, "arcdelay_die", comment, sks, data, &left_out);
+      fs::create_directories(fs::path(lib_out).parent_path());
+      std::ofstream f(lib_out);
+      f << text;
+      if (!f) throw Error(lib_out + ": write failed");
+      std::cout << fmt::format("2. characterised {} cell(s) there: ngspice CPU {:.0f} s\n", sks.size(), cpu);
+      for (const auto& m : left_out) std::cout << "   left out: " << m << "\n";
+      std::cout << "3. wrote " << lib_out << "\n"
+                << "4. timing of the default design: not built (signoff/pending, project:calculator)\n";
       return 0;
     }
     if (tw->parsed()) {

@@ -1,4 +1,5 @@
 #include "fit/die.h"
+#include "sense/retention.h"
 
 #include <cmath>
 #include <filesystem>
@@ -18,7 +19,6 @@ namespace {
 // retention sensor spells them (src/sense/retention.h).
 const std::set<std::string> kRingCells = {"sg13g2_inv_1"};
 constexpr int kStages = 19;
-const std::set<std::string> kLatches = {"dfrbp2", "dlhq1"};
 
 int line_of(const toml::node& n) { return static_cast<int>(n.source().begin.line); }
 
@@ -129,9 +129,11 @@ Die read_die(const std::string& path) {
   const Reader rt{path, ret, "[retention]", line_of(ret)};
   rt.only({"latch", "vdr_mv", "governing"});
   d.latch = rt.string("latch");
-  if (!kLatches.count(d.latch))
-    fail_at(path, line_of(rt.node("latch")),
-            fmt::format("[retention] latch \"{}\" is unknown (dfrbp2 or dlhq1)", d.latch));
+  try {
+    sense::latch_by_name(d.latch);  // the sensors' own list of latches
+  } catch (const Error& e) {
+    fail_at(path, line_of(rt.node("latch")), fmt::format("[retention] latch \"{}\": {}", d.latch, e.what()));
+  }
   d.vdr_mv = rt.positive("vdr_mv");
   const long long g = rt.integer("governing");
   if (g != 0 && g != 1)

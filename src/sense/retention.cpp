@@ -87,6 +87,29 @@ std::string trial_block(const std::string& id, const LatchSensor& l, const Reten
   return o.str();
 }
 
+// Bisection between the variables $HI (passes) and $LO (fails), at most bisection_steps
+// trials, until the bracket is at most the resolution.
+std::string bisection(const std::string& hi, const std::string& lo, const std::string& trial,
+                      const RetentionSettings& s) {
+  std::ostringstream o;
+  o << "  repeat " << s.bisection_steps << "\n"
+    << "    let w = $" << hi << " - $" << lo << "\n"
+    << "    let narrow = w le " << num(s.resolution_v) << "\n"
+    << "    if narrow eq 1\n"
+    << "      break\n"
+    << "    end\n"
+    << "    let tmp = ($" << hi << " + $" << lo << ") / 2\n"
+    << "    set tv = \"$&tmp\"\n"
+    << trial
+    << "    if $pass eq 1\n"
+    << "      set " << hi << " = \"$tv\"\n"
+    << "    else\n"
+    << "      set " << lo << " = \"$tv\"\n"
+    << "    end\n"
+    << "  end\n";
+  return o.str();
+}
+
 // The search of one stored value (architecture §4.2) as a .control block.
 std::string value_block(int v, const LatchSensor& l, const RetentionSettings& s,
                         const std::vector<std::string>& alters) {
@@ -162,21 +185,7 @@ std::string value_block(int v, const LatchSensor& l, const RetentionSettings& s,
     << "  end\n"
     << "end\n"
     << "if $found eq 1\n"
-    << "  repeat " << s.bisection_steps << "\n"
-    << "    let w = $hi - $lo\n"
-    << "    let narrow = w le " << num(s.resolution_v) << "\n"
-    << "    if narrow eq 1\n"
-    << "      break\n"
-    << "    end\n"
-    << "    let tmp = ($hi + $lo) / 2\n"
-    << "    set tv = \"$&tmp\"\n"
-    << trial
-    << "    if $pass eq 1\n"
-    << "      set hi = \"$tv\"\n"
-    << "    else\n"
-    << "      set lo = \"$tv\"\n"
-    << "    end\n"
-    << "  end\n"
+    << bisection("hi", "lo", trial, s)
     << "  * Checks: just above the result passes, just below the bracket fails.\n"
     << "  let tmp = $hi + " << num(s.resolution_v / 2) << "\n"
     << "  set tv = \"$&tmp\"\n"
@@ -195,21 +204,7 @@ std::string value_block(int v, const LatchSensor& l, const RetentionSettings& s,
       << "  set tv = \"$&tmp\"\n"
       << trial
       << "  set lo2 = \"$tv\"\n"
-      << "  repeat " << s.bisection_steps << "\n"
-      << "    let w = $hi2 - $lo2\n"
-      << "    let narrow = w le " << num(s.resolution_v) << "\n"
-      << "    if narrow eq 1\n"
-      << "      break\n"
-      << "    end\n"
-      << "    let tmp = ($hi2 + $lo2) / 2\n"
-      << "    set tv = \"$&tmp\"\n"
-      << trial
-      << "    if $pass eq 1\n"
-      << "      set hi2 = \"$tv\"\n"
-      << "    else\n"
-      << "      set lo2 = \"$tv\"\n"
-      << "    end\n"
-      << "  end\n";
+      << bisection("hi2", "lo2", trial, s);
   }
   o << "end\n"
     << "echo \"@ " << id << " ntrials $n\"\n"

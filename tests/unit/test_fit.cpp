@@ -360,7 +360,7 @@ TEST(Die, EveryGarbledCaseFailsNamingFileAndLine) {
       {"stages_18.toml", {5, "stages = 18"}},
       {"string_number.toml", {6, "f_mhz must be a number"}},
       {"syntax_error.toml", {3, "TOML syntax"}},
-      {"unknown_latch.toml", {8, "latch \"nokit_latch\" is unknown"}},
+      {"unknown_latch.toml", {8, "unknown retention sensor 'nokit_latch'"}},
       {"unknown_ring_cell.toml", {4, "cell \"nokit_inv_1\""}},
       {"negative_vdr.toml", {9, "vdr_mv = -135.474 must be positive"}},
       {"unknown_key.toml", {6, "unknown key [ring] f_MHz"}},

@@ -11,13 +11,16 @@ the job runner and deck writer (DELVTO alters and the series-gate twin), the Lib
 writer, sg13g2_inv_1 and sg13g2_dlhq_1 characterised at the zero-offset corner
 (`liberty/typ/arcdelay_typ.lib`), and the sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
-(`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`); the
+(`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the
+surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the
 sensors as built are described in `docs/sensors.md`.
 
 ## 1. Commands
 
     make run     installs what is missing, builds, and runs the main job on its embedded
-                 default: characterises the built cells at typ and writes build/main/liberty/
+                 default: locates the default die (tests/cases/dies/die_a.toml) on the
+                 committed sensor grid, characterises the built cells at its estimated point
+                 and writes their Liberty to build/main/liberty/
     make test    installs what is missing, builds, and runs the tests (ctest)
 
 Both start from a fresh machine of this project's kind: `scripts/install-deps.sh` installs the
@@ -29,7 +32,8 @@ Other targets: `make library` regenerates the committed reports and Liberty samp
 run records (outside CI); `make reproduce` re-simulates the Liberty reproduction sample and
 compares it with the committed sample (1 % or 0.5 ps); `make sense-check` re-simulates the five
 fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
-(0.01 mV, 1e-4 relative); `make bench` measures the sensors' CPU time on the five fixed points;
+(0.01 mV, 1e-4 relative); `make fit-gate` runs the held-out inversion gate on the committed grid; `make bench` measures
+the sensors' CPU time on the five fixed points;
 `make signoff` runs the sign-off.
 
 ## 2. Tools the project needs
@@ -52,6 +56,7 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | src/spice | kit reader, deck templates, DELVTO alters, series-gate twin, job runner, output parser |
 | src/char | benches, characterisation, measurement store, reproduction check |
 | src/sense | ring oscillator, retention search, sensor grid, ring-supply study |
+| src/fit | surfaces, Newton solve, die files, the held-out gate |
 | src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader |
 | src/cli | the `arcdelay` command |
 | decks | SPICE deck templates with `{{name}}` placeholders |
