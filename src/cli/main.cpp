@@ -106,6 +106,7 @@ int main(int argc, char** argv) {
   std::string corner = "typ", build = "build", cells_dir = source_dir() + "/cells";
   std::vector<std::string> cells;
   std::string record;
+  std::string latch = "dfrbp2";
   double dp = 0, dn = 0;
   int workers = 0;
   std::vector<std::string> arcs;
@@ -155,7 +156,6 @@ int main(int argc, char** argv) {
 
   // retention
   auto* rt = app.add_subcommand("retention", "retention search of one latch at one point (§4.2)");
-  std::string latch = "dfrbp2";
   bool doubled = false;
   rt->add_option("--latch", latch, "dfrbp2 (master latch of sg13g2_dfrbp_2) or dlhq1");
   rt->add_option("--dvth-p", dp, "mV");
@@ -191,6 +191,13 @@ int main(int argc, char** argv) {
   sc->add_option("--workers", workers, "ngspice workers");
   sc->add_option("--build", build, "build folder");
 
+  auto* sr = se->add_subcommand("rerun", "re-run one latch's column of a grid and rewrite it");
+  sr->add_option("--grid", grid, "grid CSV to rewrite")->required();
+  sr->add_option("--latch", latch, "dfrbp2 or dlhq1")->required();
+  sr->add_option("--vro", vro, "ring supply, V (for the ring settings only)");
+  sr->add_option("--record", record, "run record (JSON)")->required();
+  sr->add_option("--workers", workers, "ngspice workers");
+  sr->add_option("--build", build, "build folder");
   auto* sd = se->add_subcommand("die", "simulate a die's sensors at an offset and write its die files");
   std::string die_name, truth;
   sd->add_option("--name", die_name, "die name")->required();
@@ -467,6 +474,42 @@ int main(int argc, char** argv) {
       std::cout << fmt::format("sense check: {} fixed points x 3 sensors against {}: {} differences; ngspice CPU {:.0f} s\n",
                                points.size(), grid, diffs.size(), cpu);
       return diffs.empty() ? 0 : 1;
+    }
+    if (sr->parsed()) {
+      auto rows = sense::read_grid_csv(grid);
+      spice::RunOptions ro;
+      ro.run_root = build + "/run/rerun-" + latch;
+      ro.workers = workers;
+      sense::SensorSettings ss;
+      ss.ring.vro = vro;
+      const auto t0 = std::chrono::steady_clock::now();
+      std::vector<std::string> failures;
+      double cpu = 0;
+      sense::rerun_latch(rows, latch == "dfrbp2" ? 0 : (latch == "dlhq1" ? 1 : -1), ss, ro, &failures, &cpu);
+      const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      for (const auto& f : failures) std::cout << "failed: " << f << "\n";
+      // Keep the file's comment lines, and add one naming this run.
+      std::vector<std::string> comments;
+      {
+        std::ifstream in(grid);
+        std::string l;
+        while (std::getline(in, l))
+          if (l.rfind("# ", 0) == 0) comments.push_back(l.substr(2));
+      }
+      comments.push_back("Column " + latch + " re-run by `arcdelay sense rerun` (src/cli/main.cpp); run record: " + record + ".");
+      std::ofstream f(grid);
+      f << sense::grid_csv(rows, comments);
+      if (!f) throw Error(grid + ": write failed");
+      json rec = {{"generator", "arcdelay sense rerun --record (src/cli/main.cpp)"},
+                  {"commit", git_commit()}, {"date", now_utc()}, {"command", cmdline},
+                  {"cores", spice::default_workers()}, {"workers", workers > 0 ? workers : spice::default_workers()},
+                  {"latch", latch}, {"points", rows.size()}, {"ngspice_cpu_s", cpu}, {"wall_s", wall},
+                  {"failed_parts", failures.size()}, {"failures", failures}};
+      std::ofstream rf(record);
+      rf << rec.dump(1) << "\n";
+      std::cout << fmt::format("rerun {}: {} points, {} failed, ngspice CPU {:.0f} s, wall {:.0f} s\n", latch,
+                               rows.size(), failures.size(), cpu, wall);
+      return 0;
     }
     if (sd->parsed()) {
       spice::RunOptions ro;

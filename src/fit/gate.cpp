@@ -53,6 +53,15 @@ PairFit fit_pair(const std::vector<sense::GridRow>& rows, const std::string& lat
   if (!f_ho.empty()) residuals(pf.f.s, f_ho, &pf.f_rms_ho, &pf.f_max_ho, &pf.f_max_ho_id);
   if (!v_ho.empty()) residuals(pf.v.s, v_ho, &pf.v_rms_ho, &pf.v_max_ho, &pf.v_max_ho_id);
   if (pf.branchwise) {
+    // A branch bracketed at fewer than 9 fit-set points has no surface: its points cannot be
+    // inverted on it (each such point is a miss of the pair), and it is left out of the max.
+    std::vector<Sample>* bs[2] = {&b0, &b1};
+    for (int b = 0; b < 2; ++b)
+      if (!bs[b]->empty() && bs[b]->size() < 9) {
+        pf.branch_note[b] = fmt::format("bracketed at {} fit-set points, fewer than the 9 coefficients", bs[b]->size());
+        bs[b]->clear();
+      }
+    if (b0.empty() && b1.empty()) throw Error("dlhq1: neither branch can be fitted");
     pf.b = fit_branches(b0, b1);
     if (pf.b.b.has0 && !b0_ho.empty()) residuals(pf.b.b.s0, b0_ho, &pf.b_rms_ho[0], &pf.b_max_ho[0], &pf.b_max_ho_id[0]);
     if (pf.b.b.has1 && !b1_ho.empty()) residuals(pf.b.b.s1, b1_ho, &pf.b_rms_ho[1], &pf.b_max_ho[1], &pf.b_max_ho_id[1]);
@@ -195,7 +204,8 @@ std::string fit_report(const std::vector<sense::GridRow>& rows, const std::strin
                    q.v.rms_fit, q.v.max_fit, q.v.max_fit_id, q.v_rms_ho, q.v_max_ho, q.v_max_ho_id);
   for (int b = 0; b < 2; ++b) {
     if (!q.b.b.has(b)) {
-      o << fmt::format("| V_DR,{} dlhq_1 (mV) | 0 | — | — (censored everywhere) | — | — |\n", b);
+      o << fmt::format("| V_DR,{} dlhq_1 (mV) | 0 | — | no surface: {} | — | — |\n", b,
+                       q.branch_note[b].empty() ? "censored everywhere" : q.branch_note[b]);
       continue;
     }
     const auto& fr = b ? q.b.f1 : q.b.f0;

@@ -37,6 +37,7 @@ struct PairFit {
   double b_rms_ho[2] = {NAN, NAN}, b_max_ho[2] = {NAN, NAN};
   std::string f_max_ho_id, v_max_ho_id, b_max_ho_id[2];
   int fit_points_missing = 0;  // fit-set points whose sensor failed in the grid
+  std::string branch_note[2];  // why a dlhq1 branch has no surface (too few bracketed points)
 };
 
 // Fits F and the latch's V_DR on `rows` whose pt.fit is set (or on all rows when all_points).

@@ -144,7 +144,7 @@ Solution solve(const BranchSurface& vdr, int governing, const Surface& f, double
     return failed(fmt::format("governing stored value {} is not 0 or 1", governing), 0);
   if (!vdr.has(governing))
     return failed(fmt::format("the die's V_DR was set by stored value {}, but V_DR,{} has no "
-                              "surface (censored everywhere on the grid)",
+                              "surface (censored everywhere, or bracketed at too few fit points to fit)",
                               governing, governing),
                   0);
   Solution s = solve(vdr.branch(governing), f, vdr_star_mv, f_star, s_f, opt);

@@ -29,7 +29,10 @@ const LatchSensor& dlhq1() {
       "dlhq1", "sg13g2_dlhq_1", "qint", "qint_b", {},
       "* GATE: high while writing (transparent), then low (opaque) at 0 V.\n"
       "Vgen gen 0 pwl(0 {1-dcm} {tw} {1-dcm} {tw+50p} 0)\n"
-      "Bg GATE 0 V=v(VDD)*v(gen)"};
+      "Bg GATE 0 V=v(VDD)*v(gen)\n"
+      "* Q carries 1 fF: left unloaded, its node stopped ngspice with \"timestep too small\" at\n"
+      "* the ramp's corner at grid points (-10, +10) and (+5, +20).\n"
+      "Cq Q 0 1f"};
   return s;
 }
 

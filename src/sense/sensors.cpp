@@ -12,13 +12,13 @@ bool is_fixed_point(const GridPoint& p) {
   return false;
 }
 
-namespace {
-
 RetentionSettings retention_for(const GridPoint& p, const SensorSettings& s) {
   RetentionSettings r = s.retention;
   r.doubled_hold = s.doubled_hold_on_fixed_points && is_fixed_point(p);
   return r;
 }
+
+namespace {
 
 spice::Shift shift_of(const GridPoint& p) { return {p.p_mv * 1e-3, p.n_mv * 1e-3}; }
 
@@ -72,6 +72,27 @@ std::vector<GridRow> assemble_rows(const std::vector<GridPoint>& points,
     rows.push_back(row);
   }
   return rows;
+}
+
+void rerun_latch(std::vector<GridRow>& rows, int latch, const SensorSettings& s,
+                 const spice::RunOptions& opt, std::vector<std::string>* failures, double* cpu_s) {
+  if (latch != 0 && latch != 1) throw Error("rerun_latch: latch index must be 0 or 1");
+  const LatchSensor& l = latch == 0 ? dfrbp2_master() : dlhq1();
+  std::vector<spice::Job> jobs;
+  for (const auto& r : rows) jobs.push_back(retention_job(l.name + "." + r.pt.id(), l, shift_of(r.pt), retention_for(r.pt, s)));
+  const auto res = spice::run_jobs(jobs, opt);
+  for (size_t k = 0; k < rows.size(); ++k) {
+    if (cpu_s) *cpu_s += res[k].cpu_seconds;
+    LatchResult lr;
+    if (res[k].points.size() != 2) {
+      lr.error = "retention job " + res[k].id + " has no points";
+    } else {
+      const auto rs = retention_for(rows[k].pt, s);
+      lr = combine(value_result(res[k].points[0], rs), value_result(res[k].points[1], rs));
+    }
+    rows[k].latch[latch] = latch_row(lr);
+    if (!lr.ok && failures) failures->push_back(rows[k].pt.id() + " " + l.name + ": " + lr.error);
+  }
 }
 
 std::vector<spice::Job> die_jobs(const std::string& name, const spice::Shift& shift,

@@ -30,6 +30,14 @@ std::vector<GridRow> assemble_rows(const std::vector<GridPoint>& points,
 
 bool is_fixed_point(const GridPoint& p);
 
+// The retention settings of a grid point: the doubled-hold search on the five fixed points.
+RetentionSettings retention_for(const GridPoint& p, const SensorSettings& s);
+
+// Re-runs one latch (0 dfrbp2, 1 dlhq1) at every point of `rows` and replaces its figures
+// there; the ring and the other latch are kept. Failures listed as by assemble_rows.
+void rerun_latch(std::vector<GridRow>& rows, int latch, const SensorSettings& s,
+                 const spice::RunOptions& opt, std::vector<std::string>* failures, double* cpu_s);
+
 // A die made by simulation (architecture §5.5): the three sensors at one offset, which need
 // not lie on the grid. Jobs die.NAME.ring, die.NAME.dfrbp2, die.NAME.dlhq1.
 std::vector<spice::Job> die_jobs(const std::string& name, const spice::Shift& shift,

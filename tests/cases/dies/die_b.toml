@@ -1,5 +1,5 @@
 # Die die_b: sensor values simulated by `arcdelay sense die` (src/cli/main.cpp)
-# at an offset kept in the truth file; do not edit. Commit 0f79c2117163-dirty.
+# at an offset kept in the truth file; do not edit. Commit 1e8d751455a9-dirty.
 v_ro = 0.45
 
 [ring]

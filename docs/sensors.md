@@ -65,6 +65,7 @@ censored value counting as below V_floor (`sense::combine`).
 | t_hold | 100 ms |
 | step bound | 20 µs (t_ramp / 50) |
 | survival tolerance | 10 % of 1.20 V |
+| output load | dlhq_1's Q carries 1 fF; dfrbp_2's Q and Q_N are unloaded |
 
 ## 3. Where the build departs from the architecture
 
@@ -77,9 +78,19 @@ holds the same findings.
 | 2 | §4.2: t_hold not set | dlhq_1 stored 1 at (0, 0) with 100 ns ramps and 20 µs hold: fails at 84.5 mV, passes at 84.0 and 83.5 mV, fails at 83.0 mV (not monotonic); with 1 µs holds it survives down to 80 mV. With 1 ms ramps and 20 ms hold, V_DR,0 of dlhq_1 at (+20, +20) moved by more than 0.01 mV when the hold was doubled | 1 ms ramps, 100 ms hold, and the step bound set by the ramp (20 µs): with the bound at t_hold/1000 = 100 µs, dfrbp_2's V_DR,1 at (0, 0) read 135.551 mV instead of 135.474 mV (`arcdelay retention`, both settings) |
 | 3 | §4.2: the descent from V_f + 2 mV in fixed steps; §9 counts ≤ 4 descent transients | dlhq_1 at (−20, +20), stored 1: DC fold 87.59 mV, transient V_DR,1 77.80 mV; four 1 mV steps never reached a failure | after four 1 mV steps, 4 mV steps until a failure or V_floor (at most 40) |
 | 4 | §4.5: probe columns dfrbp_2 V_DR,0 and dlhq_1 V_DR,0 | these are the 0.5-rule readings of row 1; at (0, 0) both stored-0 values are censored in transient | the grid stores V_DR,0, V_DR,1, the governing value and the fold of each (reports/sensor-grid.csv) |
+| 6 | §4.2: no output load given | with dlhq_1's Q unloaded, ngspice stopped with "timestep too small" on node q at the start of the ramp back up at (−10, +10) and (+5, +20) (first grid run) | Q carries 1 fF; the dlhq_1 column was re-run with it (reports/sensor-grid.dlhq1.run.json): no ngspice failure |
+| 7 | §4.2, §5.1: dlhq_1 inverted branch-wise | in the re-run, dlhq_1 stored 1 fails at 10 of 81 points because survival is not monotonic at the 0.005 mV scale near its result (e.g. (−20, −15): fails at 83.98450 mV, passes at 83.97950 mV); V_DR,0 is bracketed at only 8 of the 25 fit-set points, too few for eq. (3) | the points stand failed, with no number (signoff/pending, project:sensors:dlhq1/...); the dlhq_1 pair misses 54 of 56 held-out points (reports/fit.md section 6) |
 | 5 | §3.1: one ngspice job a grid point | one job a grid point and sensor (ring, dfrbp_2, dlhq_1): each transient then simulates only its own sensor's devices | three jobs a point, merged by point (`sense::assemble_rows`) |
 
 ## 4. Cost
 
-The measured CPU times are in the run records: reports/sensor-grid.run.json (the grid,
-`make library`) and build/bench/fixed.run.json (`make bench`, the five fixed points).
+| run | ngspice CPU | wall | record |
+|---|---|---|---|
+| 81-point grid, all three sensors (first run, dlhq_1 unloaded) | 11,358 s (189 min) | 27.6 min, 8 workers | reports/sensor-grid.run.json |
+| dlhq_1 column re-run with the 1 fF load | 5,092 s (85 min) | 12.2 min, 8 workers | reports/sensor-grid.dlhq1.run.json |
+| ring-supply study | about 12 s a ring run at every supply | 3.4 min, 8 workers | reports/ring-supply.md |
+
+The §9 target for the grid is 60 CPU-min; the grid is about three times over it (it stands in
+signoff/pending as project:budget:sensor-grid). At the zero point one retention search of
+dfrbp_2 took 69 s and of dlhq_1 41 s of ngspice CPU with the 100 ms hold (`arcdelay retention`).
+`make bench` measures the five fixed points again and writes build/bench/fixed.run.json.
