@@ -100,7 +100,8 @@ TEST(RetentionSpice, FoldAgreesWithTransientAtZeroPoint) {
       }
     }
   }
-  // Stored 1 folds in both latches at the zero point (0.5 rule aside: see docs/review.md).
+  // Stored 1 folds in both latches at the zero point (the 0.5 rule aside: the project's design
+  // review table, finding S1).
   EXPECT_EQ(folding, 2);
   std::printf("[ figures  ] zero point, both latches: ngspice CPU %.1f s\n", cpu);
 }

@@ -13,7 +13,7 @@ part not built yet, written here and in the pending row).
 | id | finding (short) | held by | state |
 |---|---|---|---|
 | O1, L1 | a latch's preferred value cannot be bracketed; V_floor = 10 mV and the censored result | V_floor and the censored result in `sense::decide_trials`: tests `RetentionDecide.SurvivesExactlyAtFloorIsCensored`, `RetentionDecide.FailsJustAboveFloorIsNotCensored`, `RetentionDecide.NoFailureBelowTheLowestPassIsNoBracket`; at (0, 0) both latches' stored 0 is censored (`RetentionSpice.FoldAgreesWithTransientAtZeroPoint`) | held |
-| L2 | dlhq_1's governing value switches inside the square | the grid stores V_DR,0, V_DR,1 and the governing value at every point (reports/sensor-grid.csv; `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); dlhq_1 is governed by stored 1 at (0, 0) and by stored 0 at (+20, +20) and (−20, +20) (`arcdelay retention`, section 4); the branch-wise fit is pending `project:fit:surfaces` | held for the store; fit open |
+| L2 | dlhq_1's governing value switches inside the square | the grid stores V_DR,0, V_DR,1 and the governing value at every point (reports/sensor-grid.csv; `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); dlhq_1 is governed by stored 1 at (0, 0) and by stored 0 at (+20, +20) and (−20, +20); `fit::fit_pair` fits each branch where it is bracketed and solves on the die's governing branch (`Fit.BranchMaxPicksTheLargerInBothOrders`, `Newton.BranchWiseSolvesOnTheGoverningBranch`); the dlhq_1 pair's held-out figures are in reports/fit.md section 6 | held; dlhq_1 misses 54 of 56 held-out points (finding S6) |
 | O4 | the two retention rows list storage nodes in opposite polarity | (node holding D, complement) = (net4, net6), (qint, qint_b) in `sense::dfrbp2_master`, `sense::dlhq1`; survival compares each node with its own pre-ramp value; test `RetentionSpice.StorageNodePolarity` (writing 1 leaves 1.2000 V on the D node and 0.0000 V on its complement, in both latches) | held |
 | L3 | held-out points on the edge land outside the square | `fit::solve` accepts a root up to 2 mV outside as "at edge, outside by x mV" and fails further out: tests `Newton.RootUpToTwoMillivoltsOutsideIsAtEdge` (1.9 mV), `Newton.RootMoreThanTwoMillivoltsOutsideFails` (2.1 mV); the held-out table of reports/fit.md shows which edge points landed outside | held |
 | L5 | miss rule against accuracy gates | `fit::heldout_gate` inverts all 56 held-out points and counts a failed solve or a failed sensor as a miss (`Gate.FailedSensorIsAMissNotLeftOut`); a point just over 1 mV fails the gate (`Gate.ErrorJustOverOneMillivoltFails`, `Gate.PlantedCopyOfTheCommittedGridFails`); CI runs it (`make fit-gate`) | held |
@@ -47,7 +47,7 @@ store; the choice between a `when` key and a fixed group name is to be made with
 ## 4. Findings from the runs of the sensors
 
 The runs that built the sensors found faults in the plan that neither review had. Each row has
-its run and its fix; docs/sensors.md section 3 gives the same rows with more figures.
+its run and its fix; "The sensors as built", section 3, gives the same rows with more figures.
 
 | id | finding | failing case (run) | fix | held by | state |
 |---|---|---|---|---|---|

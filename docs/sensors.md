@@ -69,7 +69,7 @@ censored value counting as below V_floor (`sense::combine`).
 
 ## 3. Where the build departs from the architecture
 
-Each row gives the run that showed it. The design review table (docs/review.md, section 3)
+Each row gives the run that showed it. The project's design review table (section 4, findings S1–S6)
 holds the same findings.
 
 | # | architecture | what the runs showed | as built |
