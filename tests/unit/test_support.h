@@ -11,14 +11,14 @@
 
 namespace arcdelay::testing {
 
-// $ARCDELAY_BUILD/test-runs/PREFIX_TAG under ctest, otherwise a per-process temp folder.
+// $ARCDELAY_BUILD/test-runs/PREFIX_TAG.PID under ctest, otherwise a temp folder. The process id
+// keeps apart the tests that ctest runs at the same time in their own processes, which may
+// share a tag (two ring tests both run the zero-point stage delay).
 inline std::filesystem::path test_run_root(const std::string& prefix, const std::string& tag) {
   const char* b = std::getenv("ARCDELAY_BUILD");
-  const std::filesystem::path base =
-      b && *b ? std::filesystem::path(b) / "test-runs"
-              : std::filesystem::temp_directory_path() /
-                    ("arcdelay_" + prefix + "_" + std::to_string(getpid()));
-  return base / (prefix + "_" + tag);
+  const std::filesystem::path base = b && *b ? std::filesystem::path(b) / "test-runs"
+                                             : std::filesystem::temp_directory_path() / "arcdelay-test-runs";
+  return base / (prefix + "_" + tag + "." + std::to_string(getpid()));
 }
 
 // At most 4 ngspice workers, no progress line.
