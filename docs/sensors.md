@@ -89,8 +89,9 @@ holds the same findings.
 | 81-point grid, all three sensors (first run, dlhq_1 unloaded) | 11,358 s (189 min) | 27.6 min, 8 workers | reports/sensor-grid.run.json |
 | dlhq_1 column re-run with the 1 fF load | 5,092 s (85 min) | 12.2 min, 8 workers | reports/sensor-grid.dlhq1.run.json |
 | ring-supply study | about 12 s a ring run at every supply | 3.4 min, 8 workers | reports/ring-supply.md |
+| five fixed points with the doubled-hold search (`make bench`, commit 466536ca937f) | 1,057 s: dfrbp_2 570 s, dlhq_1 424 s, ring 63 s | 3.3 min, 8 workers | build/bench/fixed.run.json (not committed) |
+| CI's `make sense-check` (the same five points) | 944 s | within `.ci/run`'s 11.3 min wall, 8 cores | the CI log |
 
 The §9 target for the grid is 60 CPU-min; the grid is about three times over it (it stands in
 signoff/pending as project:budget:sensor-grid). At the zero point one retention search of
 dfrbp_2 took 69 s and of dlhq_1 41 s of ngspice CPU with the 100 ms hold (`arcdelay retention`).
-`make bench` measures the five fixed points again and writes build/bench/fixed.run.json.
