@@ -7,17 +7,13 @@
 #include <fmt/format.h>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace arcdelay::chr {
 
 using spice::num;
 
 namespace {
-
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
 
 std::string pname(const std::string& pin, int k) { return fmt::format("t{}_{}", lower(pin), k); }
 std::string ttname(const std::string& pin, int k) { return fmt::format("tt{}_{}", lower(pin), k); }

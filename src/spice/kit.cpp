@@ -8,25 +8,13 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace fs = std::filesystem;
 
 namespace arcdelay::spice {
 
 namespace {
-
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
-
-std::vector<std::string> split_ws(const std::string& s) {
-  std::istringstream in(s);
-  std::vector<std::string> out;
-  std::string t;
-  while (in >> t) out.push_back(t);
-  return out;
-}
 
 bool is_mos_model(const std::string& m, char* type) {
   const std::string l = lower(m);

@@ -9,15 +9,11 @@
 #include <sstream>
 
 #include "common/error.h"
+#include "common/text.h"
 
 namespace arcdelay::spice {
 
 namespace {
-
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
 
 std::string trim(const std::string& s) {
   const auto a = s.find_first_not_of(" \t\r");
@@ -34,14 +30,6 @@ bool parse_number(const std::string& s, double* v) {
   if (errno != 0 || end != s.c_str() + s.size() || !std::isfinite(x)) return false;
   *v = x;
   return true;
-}
-
-std::vector<std::string> tokens(const std::string& s) {
-  std::istringstream in(s);
-  std::vector<std::string> t;
-  std::string w;
-  while (in >> w) t.push_back(w);
-  return t;
 }
 
 }  // namespace
@@ -93,7 +81,7 @@ std::vector<PointResult> parse_output(const std::string& text, int exit_status,
     const std::string t = trim(line);
     const std::string quoted = "line " + std::to_string(ln) + " '" + t + "'";
     if (t.rfind("@@", 0) == 0) {
-      const auto tok = tokens(t);
+      const auto tok = split_ws(t);
       if (tok.size() != 3 || tok[1] != "point") {
         fail(cur, "garbled point marker at " + quoted);
         continue;
@@ -110,7 +98,7 @@ std::vector<PointResult> parse_output(const std::string& text, int exit_status,
       continue;
     }
     if (t.rfind("@", 0) == 0) {
-      const auto tok = tokens(t);
+      const auto tok = split_ws(t);
       if (tok.size() != 4 || tok[0] != "@") {
         fail(cur, "garbled result at " + quoted);
         continue;

@@ -2,6 +2,10 @@
 // §2.1, §3.1). No ngspice run here; the kit's SPICE file is read from $PDK_ROOT.
 #include <gtest/gtest.h>
 
+#include "common/text.h"
+
+#include "test_support.h"
+
 #include <map>
 #include <sstream>
 #include <string>
@@ -13,35 +17,18 @@
 
 using namespace arcdelay::spice;
 
+using arcdelay::testing::error_of;
+
 namespace {
 
 const std::string kCases = ARCDELAY_SOURCE_DIR "/tests/cases/spice";
-
-// Message of the arcdelay::Error that f throws; "" when it throws none.
-template <class F>
-std::string error_of(F f) {
-  try {
-    f();
-  } catch (const arcdelay::Error& e) {
-    return e.what();
-  }
-  return "";
-}
-
-std::vector<std::string> tokens(const std::string& s) {
-  std::istringstream in(s);
-  std::vector<std::string> t;
-  std::string w;
-  while (in >> w) t.push_back(w);
-  return t;
-}
 
 // The line of `text` whose first token is `head`, split into tokens; empty when none.
 std::vector<std::string> line_of(const std::string& text, const std::string& head) {
   std::istringstream in(text);
   std::string l;
   while (std::getline(in, l)) {
-    auto t = tokens(l);
+    auto t = arcdelay::split_ws(l);
     if (!t.empty() && t[0] == head) return t;
   }
   return {};

@@ -1,5 +1,7 @@
 // Liberty module: parser, kit header, skeletons, LEF area, writer and read-back.
 #include <gtest/gtest.h>
+
+#include "test_support.h"
 #include <unistd.h>
 
 #include <algorithm>
@@ -22,6 +24,8 @@
 namespace fs = std::filesystem;
 using namespace arcdelay::liberty;
 
+using arcdelay::testing::error_of;
+
 namespace {
 
 std::string cases() { return std::string(ARCDELAY_SOURCE_DIR) + "/tests/cases/liberty"; }
@@ -43,17 +47,6 @@ std::string read_text(const fs::path& p) {
 void write_text(const fs::path& p, const std::string& s) {
   std::ofstream out(p, std::ios::binary);
   out << s;
-}
-
-// Message of the arcdelay::Error that f throws; "" when it throws none.
-template <class F>
-std::string error_of(F f) {
-  try {
-    f();
-  } catch (const arcdelay::Error& e) {
-    return e.what();
-  }
-  return "";
 }
 
 // 1-based line of the first occurrence of needle in text.

@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <string>
 
+#include "common/error.h"
 #include "spice/runner.h"
 
 namespace arcdelay::testing {
@@ -28,6 +29,17 @@ inline spice::RunOptions test_run_options(const std::string& prefix, const std::
   opt.workers = std::min(4, spice::default_workers());
   opt.progress = false;
   return opt;
+}
+
+// Message of the arcdelay::Error that f throws; "" when it throws none.
+template <class F>
+std::string error_of(F f) {
+  try {
+    f();
+  } catch (const arcdelay::Error& e) {
+    return e.what();
+  }
+  return "";
 }
 
 }  // namespace arcdelay::testing
