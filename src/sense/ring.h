@@ -20,7 +20,8 @@ constexpr int kRingStages = 19;  // x0 .. x18 of decks/ring.sp
 struct RingSettings {
   double vro = 0;                    // ring supply, V
   int settle_cycles = 2;             // N_s: t_a is the N_s-th rising crossing (the 1st is the start)
-  int count_cycles = 2;              // N_c (at 0.40 V, 2 and 1 cycles gave F within 1.7e-6 of 3 and 10)
+  int count_cycles = 2;              // N_c (at 0.40 V, 2 and 1 cycles gave F within 1.7e-6 of 3 and 10
+                                     // in a probe deck outside the repository)
   double expected_period_s = 0;      // sets the window and the step bound
   double steps_per_period = 1000;    // step bound = expected period / this (Ring.StepHalvingAgrees)
 };

@@ -51,7 +51,7 @@ its run and its fix; "The sensors as built", section 3, gives the same rows with
 
 | id | finding | failing case (run) | fix | held by | state |
 |---|---|---|---|---|---|
-| S1 | the fold criterion v(node)/V_DD = 0.5 misreads both latches | below the bistability limit both nodes sit high (dlhq_1 at (0, 0): 0.65 and 0.78 of V_DD); the 0.5 rule makes stored 0 fold (dlhq_1 90.56 mV, dfrbp_2 56.58 mV) where the transient keeps it to V_floor, and misses dlhq_1 stored 1, lost below 83.76 mV (DC sweeps and `arcdelay retention`, zero point) | fold where v_h − v_l changes sign, docs/sensors.md eq. (R2) | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` | held |
+| S1 | the fold criterion v(node)/V_DD = 0.5 misreads both latches | below the bistability limit both nodes sit high (dlhq_1 at (0, 0): 0.65 and 0.78 of V_DD); the 0.5 rule makes stored 0 fold (dlhq_1 90.56 mV, dfrbp_2 56.58 mV) where the transient keeps it to V_floor, and misses dlhq_1 stored 1, lost below 83.76 mV (DC-sweep probe decks outside the repository, not re-run, and `arcdelay retention`, zero point) | fold where v_h − v_l changes sign, docs/sensors.md eq. (R2) | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` | held |
 | S2 | the transient V_DR depends on ramp, hold and step bound | 100 ns ramps and 20 µs hold: dlhq_1 stored 1 fails at 84.5 mV and passes at 84.0 mV; 20 ms hold: (+20, +20) dlhq_1 stored 0 moved more than 0.01 mV when the hold was doubled; step bound 100 µs: dfrbp_2 V_DR,1 read 135.551 mV against 135.474 mV | 1 ms ramps, 100 ms hold, 20 µs step bound; the doubled-hold check on the five fixed points | `RetentionDecide.DoubledHoldMustNotMoveTheResult`; `make sense-check` on the five fixed points | held |
 | S3 | a descent of four 1 mV steps cannot reach a failure where the DC fold misleads | dlhq_1 at (−20, +20) stored 1: fold 87.59 mV, transient 77.80 mV | 4 mV steps after the first four, until a failure or V_floor | `RetentionDecide.NoFailureBelowTheLowestPassIsNoBracket` (the rule that makes a short descent fail rather than pass) | held |
 | S5 | dlhq_1's Q node, unloaded, stops ngspice at the ramp's corner | "timestep too small" on node q at (−10, +10) and (+5, +20) (first grid run) | Q carries 1 fF; the dlhq_1 column re-run | reports/sensor-grid.dlhq1.run.json (no ngspice failure in 81 points) | held |

@@ -14,8 +14,8 @@ through V_RO/2,
 
 | setting | value | reason |
 |---|---|---|
-| N_s, N_c | 2, 2 | at 0.40 V, N_s = 2 and N_c = 1 gave F within 1.7e-6 of N_s = 3, N_c = 10 (ring probe at 1000 steps a period) |
-| step bound | T_exp / 1000 | 400 against 800 steps a period differed by 8.6e-4, 1000 against 2000 by 2.9e-5 (test `Ring.StepHalvingAgrees`) |
+| N_s, N_c | 2, 2 | at 0.40 V, N_s = 2 and N_c = 1 gave F within 1.7e-6 of N_s = 3, N_c = 10 (a probe deck outside the repository, 1000 steps a period; not re-run) |
+| step bound | T_exp / 1000 | 400 against 800 steps a period differed by 8.6e-4 (probe deck outside the repository, N_s = 3, N_c = 10); 1000 against 2000 by 2.9e-5 (test `Ring.StepHalvingAgrees`, product counts) |
 | window | (N_s + N_c + 2) · 1.5 · T_exp | holds t_b for any period up to 2 T_exp, the bound of `ring_result` |
 | T_exp | the zero point's ring period | the chain: one stage's t_pd → 2·19·t_pd → a ring run at (0, 0) (`zero_point_period`) |
 
@@ -74,7 +74,7 @@ holds the same findings.
 
 | # | architecture | what the runs showed | as built |
 |---|---|---|---|
-| 1 | §4.2: the fold is where v(node)/V_DD crosses 0.5 | below its bistability limit each latch has one state with both nodes high: dlhq_1 at (0, 0) qint/V_DD ≈ 0.65, qint_b/V_DD ≈ 0.78; dfrbp_2 net4/V_DD ≈ 0.76, net6/V_DD ≈ 0.93 (DC sweeps, zero point). By the 0.5 rule dlhq_1 stored 0 "folds" at 90.56 mV and dfrbp_2 stored 0 at 56.58 mV, yet both survive in transient down to V_floor; dlhq_1 stored 1 never crosses 0.5 yet is lost below 83.76 mV | fold by the sign of v_h − v_l, eq. (R2); at (0, 0): dfrbp_2 stored 1 folds at 135.466 mV (transient 135.474 mV), dlhq_1 stored 1 at 83.741 mV (transient 83.764 mV with t_hold = 20 ms), stored 0 of both does not fold and is censored (test `RetentionSpice.FoldAgreesWithTransientAtZeroPoint`) |
+| 1 | §4.2: the fold is where v(node)/V_DD crosses 0.5 | below its bistability limit each latch has one state with both nodes high: dlhq_1 at (0, 0) qint/V_DD ≈ 0.65, qint_b/V_DD ≈ 0.78; dfrbp_2 net4/V_DD ≈ 0.76, net6/V_DD ≈ 0.93 (DC-sweep probe decks at the zero point, outside the repository; not re-run). By the 0.5 rule dlhq_1 stored 0 "folds" at 90.56 mV and dfrbp_2 stored 0 at 56.58 mV, yet both survive in transient down to V_floor; dlhq_1 stored 1 never crosses 0.5 yet is lost below 83.76 mV | fold by the sign of v_h − v_l, eq. (R2); at (0, 0): dfrbp_2 stored 1 folds at 135.466 mV (transient 135.474 mV), dlhq_1 stored 1 at 83.741 mV (transient 83.764 mV with t_hold = 20 ms), stored 0 of both does not fold and is censored (test `RetentionSpice.FoldAgreesWithTransientAtZeroPoint`) |
 | 2 | §4.2: t_hold not set | dlhq_1 stored 1 at (0, 0) with 100 ns ramps and 20 µs hold: fails at 84.5 mV, passes at 84.0 and 83.5 mV, fails at 83.0 mV (not monotonic); with 1 µs holds it survives down to 80 mV. With 1 ms ramps and 20 ms hold, V_DR,0 of dlhq_1 at (+20, +20) moved by more than 0.01 mV when the hold was doubled | 1 ms ramps, 100 ms hold, and the step bound set by the ramp (20 µs): with the bound at t_hold/1000 = 100 µs, dfrbp_2's V_DR,1 at (0, 0) read 135.551 mV instead of 135.474 mV (`arcdelay retention`, both settings) |
 | 3 | §4.2: the descent from V_f + 2 mV in fixed steps; §9 counts ≤ 4 descent transients | dlhq_1 at (−20, +20), stored 1: DC fold 87.59 mV, transient V_DR,1 77.80 mV; four 1 mV steps never reached a failure | after four 1 mV steps, 4 mV steps until a failure or V_floor (at most 40) |
 | 4 | §4.5: probe columns dfrbp_2 V_DR,0 and dlhq_1 V_DR,0 | these are the 0.5-rule readings of row 1; at (0, 0) both stored-0 values are censored in transient | the grid stores V_DR,0, V_DR,1, the governing value and the fold of each (reports/sensor-grid.csv) |
