@@ -1,15 +1,22 @@
 # zerooffset-arcdelay: make run (the main job on its embedded default), make test (the tests),
 # make library (regenerates the committed samples, outside CI), make reproduce (CI's
-# reproduction sample), make signoff. Every target installs what is missing first.
+# reproduction sample, compared with the committed one by signoff's [[rebuilt]] check),
+# make signoff. Every target installs what is missing first.
 BUILD    ?= build/cmake
 ARCDELAY := $(BUILD)/arcdelay
 CELLS    := sg13g2_inv_1,sg13g2_dlhq_1
 WORKERS  ?= $(shell nproc)
 
-# The reproduction sample of architecture §9: one arc a cell, every table of it in full.
-SAMPLE_ARCS := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge
+# The reproduction sample of architecture §9: one arc a cell, every table of it in full, with
+# the cells' pins, groups and capacitances. `make library` writes it from the full stores into
+# liberty/typ/arcdelay_typ_sample.lib; `make reproduce` re-simulates it into
+# build/reproduce/typ/arcdelay_typ_sample.lib; signoff's [[rebuilt]] compares the two.
+SAMPLE_CELLS := sg13g2_inv_1,sg13g2_dlhq_1
+SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge
+SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library reproduce sense-check fit-gate bench signoff spice-facts clean
+.PHONY: deps build test run library library-sensors library-typ reproduce sense-check fit-gate bench signoff spice-facts \
+        committed-sources clean
 
 deps:
 	@scripts/install-deps.sh
@@ -28,21 +35,41 @@ test: build
 run: build
 	$(ARCDELAY) run --workers $(WORKERS) --build build/main
 
+# Targets that write committed data refuse a work tree whose src/, decks/ or cells/ differ from
+# the commit, so that every run record names a commit that holds the code that made it.
+committed-sources:
+	@scripts/require-committed.sh src decks cells
+
 # Regenerates the committed reports and samples with their run records (commit them with the
-# sources): the ring-supply study, the 81-point sensor grid, the Liberty sample at typ.
-library: build
+# sources): the ring-supply study, the 81-point sensor grid, the Liberty at typ and its sample.
+library: library-sensors library-typ
+
+# The sensors: the ring-supply study, the 81-point grid and the fit report.
+library-sensors: committed-sources build
 	$(ARCDELAY) sense supply --out reports/ring-supply.md --workers $(WORKERS) --build build
 	$(ARCDELAY) sense grid --out reports/sensor-grid.csv --record reports/sensor-grid.run.json \
 	  --workers $(WORKERS) --build build
 	$(ARCDELAY) fit --grid reports/sensor-grid.csv --out reports/fit.md --misses build/fit-dlhq1-misses.txt
+
+# The typ corner: the Liberty and its reproduction sample, from the same stores and writer.
+library-typ: committed-sources build
 	$(ARCDELAY) characterise --corner typ --cells $(CELLS) --workers $(WORKERS) --build build \
 	  --record liberty/typ/arcdelay_typ.run.json
 	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build --name arcdelay_typ \
 	  --record liberty/typ/arcdelay_typ.run.json --out liberty/typ/arcdelay_typ.lib
+	$(ARCDELAY) liberty --corner typ --cells $(SAMPLE_CELLS) $(SAMPLE_ARCS) --build build \
+	  --name $(SAMPLE_LIB) --record liberty/typ/arcdelay_typ.run.json \
+	  --out liberty/typ/$(SAMPLE_LIB).lib
 
+# CI's reproduction sample (architecture §9): the sample arcs and their cells' capacitances
+# re-simulated at typ and written by the same writer; signoff's [[rebuilt]] check compares the
+# result with liberty/typ/arcdelay_typ_sample.lib (1 % or 0.5 ps).
 reproduce: build
-	$(ARCDELAY) reproduce --lib liberty/typ/arcdelay_typ.lib --corner typ $(SAMPLE_ARCS) \
-	  --workers $(WORKERS) --build build
+	rm -rf build/reproduce
+	$(ARCDELAY) characterise --corner typ --cells $(SAMPLE_CELLS) $(SAMPLE_ARCS) \
+	  --workers $(WORKERS) --build build/reproduce
+	$(ARCDELAY) liberty --corner typ --cells $(SAMPLE_CELLS) $(SAMPLE_ARCS) --build build/reproduce \
+	  --name $(SAMPLE_LIB) --out build/reproduce/typ/$(SAMPLE_LIB).lib
 
 # CI's grid reproduction (architecture §9): the five fixed points, all three sensors,
 # re-simulated against reports/sensor-grid.csv (0.01 mV, 1e-4 relative).

@@ -1,7 +1,6 @@
 // arcdelay: the command line of zerooffset-arcdelay (architecture §11).
 //   arcdelay characterise  simulate a corner's arcs and capacitances into the store
 //   arcdelay liberty       write a Liberty library from the stores (no simulation)
-//   arcdelay reproduce     re-simulate fixed arcs and compare with a committed Liberty
 //   arcdelay twin          write the series-gate twin netlist build/CORNER/CELL.sp
 #include <sys/resource.h>
 #include <unistd.h>
@@ -20,7 +19,6 @@
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.h"
-#include "char/reproduce.h"
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/lef.h"
@@ -59,6 +57,13 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
       continue;
     }
     auto cd = chr::cell_data_from_store(it->second, hdr, left_out);
+    // Only the skeleton's timing groups are written (a sample's skeletons hold fewer).
+    for (auto a = cd.arcs.begin(); a != cd.arcs.end();) {
+      bool in_skeleton = false;
+      for (const auto& p : sk.pins)
+        for (const auto& t : p.timings) in_skeleton = in_skeleton || t.key == a->first;
+      a = in_skeleton ? std::next(a) : cd.arcs.erase(a);
+    }
     cd.area_um2 = liberty::lef_cell_area_um2(kit.lef, sk.cell);
     data[sk.cell] = cd;
   }
@@ -157,19 +162,8 @@ int main(int argc, char** argv) {
   lb->add_option("--name", libname, "library name")->required();
   lb->add_option("--record", record, "run record that the library names");
   lb->add_option("--build", build, "build folder");
-
-  // reproduce
-  auto* rp = app.add_subcommand("reproduce",
-                                "re-simulate arcs and compare them with a committed Liberty");
-  std::string lib;
-  double tol_pct = 1.0, tol_ps = 0.5;
-  rp->add_option("--lib", lib, "committed Liberty")->required();
-  rp->add_option("--corner", corner, "corner name");
-  rp->add_option("--arc", arcs, "arcs to re-simulate (CELL/PIN/RELATED/TYPE)")->required();
-  rp->add_option("--dvth-p", dp, "mV");
-  rp->add_option("--dvth-n", dn, "mV");
-  rp->add_option("--workers", workers, "ngspice workers");
-  rp->add_option("--build", build, "build folder");
+  lb->add_option("--arc", arcs,
+                 "write only these timing groups (CELL/PIN/RELATED/TYPE[/WHEN]) and the cells that hold them: a sample library");
 
   // twin
   auto* tw = app.add_subcommand("twin", "write the series-gate twin build/CORNER/CELL.sp");
@@ -212,14 +206,12 @@ int main(int argc, char** argv) {
   sg->add_option("--build", build, "build folder");
   auto* sc = se->add_subcommand("check", "re-simulate the five fixed points against a committed grid");
   sc->add_option("--grid", grid, "committed grid CSV")->required();
-  sc->add_option("--vro", vro, "ring supply, V");
   sc->add_option("--workers", workers, "ngspice workers");
   sc->add_option("--build", build, "build folder");
 
   auto* sr = se->add_subcommand("rerun", "re-run one latch's column of a grid and rewrite it");
   sr->add_option("--grid", grid, "grid CSV to rewrite")->required();
   sr->add_option("--latch", latch, "dfrbp2 or dlhq1")->required();
-  sr->add_option("--vro", vro, "ring supply, V (for the ring settings only)");
   sr->add_option("--record", record, "run record (JSON)")->required();
   sr->add_option("--workers", workers, "ngspice workers");
   sr->add_option("--build", build, "build folder");
@@ -228,7 +220,7 @@ int main(int argc, char** argv) {
   sd->add_option("--name", die_name, "die name")->required();
   sd->add_option("--dvth-p", dp, "mV")->required();
   sd->add_option("--dvth-n", dn, "mV")->required();
-  sd->add_option("--vro", vro, "ring supply, V");
+  sd->add_option("--grid", grid, "sensor grid CSV whose V_RO the die's ring runs at");
   sd->add_option("--dir", out, "folder of the die files")->required();
   sd->add_option("--truth", truth, "file of true offsets to append to (read only by the unseen-point gate)")->required();
   sd->add_option("--workers", workers, "ngspice workers");
@@ -281,8 +273,14 @@ int main(int argc, char** argv) {
         cpu += store.at("cpu_seconds").get<double>();
         std::vector<std::string> missing;
         chr::cell_data_from_store(store, hdr, &missing);
-        for (const auto& m : missing) std::cerr << "arcdelay: not built: " << m << "\n";
-        failed += static_cast<int>(missing.size());
+        for (const auto& m : missing) {
+          // With --arc, the arcs not asked for are not simulated: only the asked ones count.
+          bool asked = arcs.empty() || m.find("/capacitance:") != std::string::npos;
+          for (const auto& a : arcs) asked = asked || m.rfind(a + ":", 0) == 0;
+          if (!asked) continue;
+          std::cerr << "arcdelay: not built: " << m << "\n";
+          ++failed;
+        }
       }
       const double wall =
           std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -317,7 +315,8 @@ int main(int argc, char** argv) {
     }
     if (lb->parsed()) {
       const auto hdr = liberty::read_header(kit.typ_liberty);
-      const auto sks = liberty::read_skeletons(cells_dir, cells);
+      auto sks = liberty::read_skeletons(cells_dir, cells);
+      if (!arcs.empty()) sks = liberty::restrict_to_arcs(sks, arcs);
       std::map<std::string, json> stores;
       std::vector<std::string> left_out;
       for (const auto& sk : sks) {
@@ -334,66 +333,16 @@ int main(int argc, char** argv) {
           "Every table is the project's own ngspice runs on the kit's sg13g2_stdcell.spice",
           "(cornerMOSlv.lib mos_tt, 25 C); the header's units, thresholds and templates are",
           "read from the kit's typical library; no table of it is read."};
+      if (!arcs.empty()) {
+        comment.push_back("A sample library (architecture §9): only the timing groups");
+        for (const auto& a : arcs) comment.push_back("  " + a);
+        comment.push_back("with their cells' pins, groups and capacitances.");
+      }
       if (!record.empty()) comment.push_back("Run record: " + record + ".");
       write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out);
       for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
       std::cout << "wrote " << out << "\n";
       return 0;
-    }
-    if (rp->parsed()) {
-      const auto hdr = liberty::read_header(kit.typ_liberty);
-      const auto committed = liberty::read_library_tables(lib);
-      std::map<std::string, std::vector<std::string>> by_cell;
-      for (const auto& a : arcs) {
-        const auto slash = a.find('/');
-        if (slash == std::string::npos) throw Error("--arc " + a + ": not CELL/PIN/RELATED/TYPE");
-        by_cell[a.substr(0, slash)].push_back(a);
-      }
-      int bad = 0, compared = 0;
-      double worst_pct = 0;
-      for (const auto& [cell, list] : by_cell) {
-        const auto sk = liberty::read_skeleton(cells_dir + "/" + cell + ".lib");
-        chr::CharOptions o;
-        o.corner = corner;
-        o.shift = shift_mv(dp, dn);
-        o.workers = workers;
-        o.build_dir = build + "/reproduce";
-        o.arcs = list;
-        o.caps = false;
-        o.run_tag = "reproduce-" + corner;
-        const auto store = chr::characterise_cell(sk, hdr, kit, o);
-        std::vector<std::string> missing;
-        const auto fresh = chr::cell_data_from_store(store, hdr, &missing);
-        auto cit = committed.find(cell);
-        if (cit == committed.end()) {
-          std::cout << "FAIL " << cell << ": not in " << lib << "\n";
-          ++bad;
-          continue;
-        }
-        for (const auto& a : list) {
-          const liberty::ArcTables* f = nullptr;
-          for (const auto& [k, v] : fresh.arcs)
-            if (k.str() == a) f = &v;
-          const liberty::ArcTables* c = nullptr;
-          for (const auto& [k, v] : cit->second.arcs)
-            if (k.str() == a) c = &v;
-          if (!f || !c) {
-            std::cout << "FAIL " << a << ": " << (!f ? "not re-simulated" : "not in the committed library")
-                      << "\n";
-            for (const auto& m : missing) std::cout << "  " << m << "\n";
-            ++bad;
-            continue;
-          }
-          const auto cr = chr::compare_arc(*c, *f, hdr.time_scale(), tol_pct, tol_ps);
-          compared += cr.compared;
-          worst_pct = std::max(worst_pct, cr.worst_pct);
-          for (const auto& line : cr.failures) std::cout << "FAIL " << line << "\n";
-          bad += static_cast<int>(cr.failures.size());
-        }
-      }
-      std::cout << fmt::format("reproduce {}: {} values compared, largest difference {:.3f} %, {} failed\n",
-                               corner, compared, worst_pct, bad);
-      return bad == 0 && compared > 0 ? 0 : 1;
     }
     if (rt->parsed()) {
       sense::RetentionSettings rs;
@@ -445,6 +394,8 @@ int main(int argc, char** argv) {
       ro.workers = workers;
       const auto t0 = std::chrono::steady_clock::now();
       sense::SensorSettings ss;
+      // The check runs at the committed grid's own V_RO (a column of its CSV).
+      if (sc->parsed()) vro = sense::grid_vro(sense::read_grid_csv(grid));
       ss.ring = ring_at(vro, ro);
       const auto points = (sg->parsed() && !fixed_only) ? sense::grid_points() : sense::fixed_points();
       const auto jobs = sense::sensor_jobs(points, ss);
@@ -499,7 +450,7 @@ int main(int argc, char** argv) {
       ro.run_root = build + "/run/rerun-" + latch;
       ro.workers = workers;
       sense::SensorSettings ss;
-      ss.ring.vro = vro;
+      ss.ring.vro = sense::grid_vro(rows);
       const auto t0 = std::chrono::steady_clock::now();
       std::vector<std::string> failures;
       double cpu = 0;
@@ -534,6 +485,7 @@ int main(int argc, char** argv) {
       ro.run_root = build + "/run/die-" + die_name;
       ro.workers = workers;
       sense::SensorSettings ss;
+      vro = sense::grid_vro(sense::read_grid_csv(grid));
       ss.ring = ring_at(vro, ro);
       const auto res = spice::run_jobs(sense::die_jobs(die_name, shift_mv(dp, dn), ss), ro);
       std::vector<std::string> failures;
@@ -587,17 +539,7 @@ int main(int argc, char** argv) {
     if (lc->parsed()) {
       const auto die = fit::read_die(die_file);
       const auto rows = sense::read_grid_csv(grid);
-      if (std::fabs(die.v_ro - kDefaultVro) > 1e-9)
-        throw Error(die_file + ": V_RO " + fmt::format("{}", die.v_ro) + " V is not the grid's " + fmt::format("{}", kDefaultVro) + " V");
-      const auto pf = fit::fit_pair(rows, die.latch, false);
-      double fmin = INFINITY, fmax = -INFINITY, vmin = INFINITY, vmax = -INFINITY;
-      const int l = die.latch == "dfrbp2" ? 0 : 1;
-      for (const auto& r : rows) {
-        if (!r.ring_ok || !r.latch[l].ok || r.latch[l].governing < 0) continue;
-        fmin = std::min(fmin, r.f_mhz); fmax = std::max(fmax, r.f_mhz);
-        vmin = std::min(vmin, r.latch[l].vdr_max_mv); vmax = std::max(vmax, r.latch[l].vdr_max_mv);
-      }
-      fit::check_in_range(die, fmin, fmax, vmin, vmax);
+      const auto pf = fit::check_die(die, rows);
       const auto sol = fit::locate_die(pf, die);
       if (!sol.ok) {
         std::cout << "locate " << die_file << ": no answer: " << sol.error << "\n";
@@ -612,7 +554,7 @@ int main(int argc, char** argv) {
       if (cells.empty()) cells = {"sg13g2_inv_1", "sg13g2_dlhq_1"};
       const auto die = fit::read_die(run_die);
       const auto rows = sense::read_grid_csv(grid);
-      const auto pf = fit::fit_pair(rows, die.latch, false);
+      const auto pf = fit::check_die(die, rows);
       const auto sol = fit::locate_die(pf, die);
       if (!sol.ok) throw Error(run_die + ": the die cannot be located: " + sol.error);
       std::cout << fmt::format("1. located {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV ({} iterations){}\n", run_die,

@@ -1,5 +1,6 @@
 #include "fit/gate.h"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
@@ -119,9 +120,10 @@ std::vector<Inversion> invert_rows(const PairFit& pf, const std::vector<sense::G
   return out;
 }
 
-GateResult heldout_gate(const std::vector<sense::GridRow>& rows, double bound_mv) {
+GateResult heldout_gate(const std::vector<sense::GridRow>& rows, double bound_mv,
+                        const std::string& latch) {
   GateResult g;
-  const auto pf = fit_pair(rows, "dfrbp2", false);
+  const auto pf = fit_pair(rows, latch, false);
   g.inversions = invert_rows(pf, rows, "held-out", bound_mv);
   g.points = static_cast<int>(g.inversions.size());
   for (const auto& inv : g.inversions) {
@@ -135,6 +137,47 @@ GateResult heldout_gate(const std::vector<sense::GridRow>& rows, double bound_mv
   // 56 held-out points in the grid, all of them present.
   g.pass = g.misses == 0 && g.points == 56;
   return g;
+}
+
+PairFit check_die(const Die& die, const std::vector<sense::GridRow>& rows) {
+  // 1. Supply.
+  const double vro = sense::grid_vro(rows);
+  if (std::fabs(die.v_ro - vro) > 1e-9)
+    fail_at(die.path, 0, fmt::format("V_RO {} V is not the grid's {} V", die.v_ro, vro));
+  // 2. Calibration of the pair on this grid.
+  const int l = latch_index(die.latch);
+  const auto g = heldout_gate(rows, 1.0, die.latch);
+  if (!g.pass)
+    fail_at(die.path, 0,
+            fmt::format("the sensor pair {} and ring is not calibrated on this grid: its held-out "
+                        "gate (architecture §5.4) misses {} of {} points, largest error {:.3f} mV at {}; "
+                        "a die is located only through a pair whose held-out gate passes",
+                        die.latch, g.misses, g.points, g.worst_mv, g.worst_id.empty() ? "-" : g.worst_id));
+  PairFit pf = fit_pair(rows, die.latch, false);
+  // 3. The governing value has a fitted surface.
+  bool fitted = false;
+  if (pf.branchwise) {
+    fitted = die.governing == 0 ? pf.b.b.has0 : pf.b.b.has1;
+  } else {
+    for (const auto& r : rows)
+      if (r.pt.fit && usable(r, l) && r.latch[l].governing == die.governing) fitted = true;
+  }
+  if (!fitted)
+    fail_at(die.path, 0,
+            fmt::format("V_DR governed by stored {}: the {} surface is fitted on no point governed by "
+                        "stored {}, so the die lies outside the fitted model",
+                        die.governing, die.latch, die.governing));
+  // 4. Range.
+  double fmin = INFINITY, fmax = -INFINITY, vmin = INFINITY, vmax = -INFINITY;
+  for (const auto& r : rows) {
+    if (!usable(r, l)) continue;
+    fmin = std::min(fmin, r.f_mhz);
+    fmax = std::max(fmax, r.f_mhz);
+    vmin = std::min(vmin, r.latch[l].vdr_max_mv);
+    vmax = std::max(vmax, r.latch[l].vdr_max_mv);
+  }
+  check_in_range(die, fmin, fmax, vmin, vmax);
+  return pf;
 }
 
 namespace {

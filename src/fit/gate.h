@@ -60,8 +60,22 @@ struct GateResult {
   std::vector<Inversion> inversions;
 };
 
-// The gate of §5.4 on the default pair: fit on the fit set, invert the held-out points.
-GateResult heldout_gate(const std::vector<sense::GridRow>& rows, double bound_mv = 1.0);
+// The gate of §5.4: fit on the fit set, invert the held-out points. The gate of CI is on the
+// default pair (dfrbp2 and the ring); the same figures of another pair say whether it is
+// calibrated on this grid (check_die).
+GateResult heldout_gate(const std::vector<sense::GridRow>& rows, double bound_mv = 1.0,
+                        const std::string& latch = "dfrbp2");
+
+// Every check of a die against a grid (architecture §5.5; first review of landed work, R3, R5,
+// R6), in this order; the first that fails is an Error naming the die file:
+//   1. supply: the die's V_RO equals the grid's V_RO (a column of the grid CSV);
+//   2. calibration: the die's sensor pair passes the held-out gate (§5.4) on this grid; the
+//      message names the pair, its misses of 56 and its largest error;
+//   3. governing value: the stored value that governed the die's V_DR has a fitted surface
+//      (the pair's fit set is governed by it; for the branch-wise dlhq1, its branch is fitted);
+//   4. range: F and V_DR lie inside the grid's range (no extrapolation).
+// Returns the pair's surfaces, fitted on the fit set. Every command that reads a die calls it.
+PairFit check_die(const Die& die, const std::vector<sense::GridRow>& rows);
 
 // reports/fit.md.
 std::string fit_report(const std::vector<sense::GridRow>& rows, const std::string& grid_path,

@@ -154,4 +154,29 @@ std::vector<Skeleton> read_skeletons(const std::string& dir, const std::vector<s
   return out;
 }
 
+std::vector<Skeleton> restrict_to_arcs(const std::vector<Skeleton>& skeletons,
+                                       const std::vector<std::string>& arcs) {
+  const std::set<std::string> wanted(arcs.begin(), arcs.end());
+  std::set<std::string> found;
+  std::vector<Skeleton> out;
+  for (const Skeleton& sk : skeletons) {
+    Skeleton s = sk;
+    bool any = false;
+    for (SkeletonPin& p : s.pins) {
+      std::vector<SkeletonTiming> kept;
+      for (const SkeletonTiming& t : p.timings)
+        if (wanted.count(t.key.str())) {
+          kept.push_back(t);
+          found.insert(t.key.str());
+        }
+      any = any || !kept.empty();
+      p.timings = kept;
+    }
+    if (any) out.push_back(std::move(s));
+  }
+  for (const std::string& a : wanted)
+    if (!found.count(a)) throw Error("arc " + a + " is no timing group of the skeletons read");
+  return out;
+}
+
 }  // namespace arcdelay::liberty

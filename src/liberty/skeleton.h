@@ -24,4 +24,10 @@ Skeleton read_skeleton(const std::string& path);
 // Reads DIR/CELL.lib for each name, in the order given; a missing file is an error naming it.
 std::vector<Skeleton> read_skeletons(const std::string& dir, const std::vector<std::string>& cell_names);
 
+// A sample of skeletons (architecture §9): only the timing groups whose ArcKey::str() is in
+// `arcs`, and only the cells that hold one of them; pins, state groups and cell attributes
+// stay. An entry of `arcs` that names no timing group of `skeletons` is an Error.
+std::vector<Skeleton> restrict_to_arcs(const std::vector<Skeleton>& skeletons,
+                                       const std::vector<std::string>& arcs);
+
 }  // namespace arcdelay::liberty

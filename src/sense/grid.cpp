@@ -85,7 +85,7 @@ std::string grid_csv(const std::vector<GridRow>& rows, const std::vector<std::st
   o << "p_mv,n_mv,set,f_mhz";
   for (const char* l : kLatch)
     o << fmt::format(",{0}_vdr0_mv,{0}_vdr1_mv,{0}_vdr_mv,{0}_governing,{0}_fold0_mv,{0}_fold1_mv", l);
-  o << "\n";
+  o << ",v_ro_v\n";
   for (const auto& r : rows) {
     o << r.pt.p_mv << "," << r.pt.n_mv << "," << (r.pt.fit ? "fit" : "held-out") << ",";
     o << (r.ring_ok ? fmt::format("{:.7g}", r.f_mhz) : "fail");
@@ -96,7 +96,9 @@ std::string grid_csv(const std::vector<GridRow>& rows, const std::vector<std::st
       else o << fmt::format("{:.4f},{}", l.vdr_max_mv, l.governing);
       o << "," << fmt_fold(l, 0) << "," << fmt_fold(l, 1);
     }
-    o << "\n";
+    if (!std::isfinite(r.v_ro_v) || !(r.v_ro_v > 0))
+      throw Error("grid row " + r.pt.id() + " has no V_RO");
+    o << fmt::format(",{:.4g}", r.v_ro_v) << "\n";
   }
   return o.str();
 }
@@ -109,15 +111,15 @@ std::vector<GridRow> read_grid_csv(const std::string& path) {
   bool header = false;
   std::vector<GridRow> rows;
   std::map<std::string, bool> seen;
-  const size_t ncol = 4 + 2 * 6;
+  const size_t ncol = 4 + 2 * 6 + 1;
   while (std::getline(in, line)) {
     ++ln;
     if (line.empty() || line[0] == '#') continue;
     const auto c = split(line, ',');
     const std::string where = path + ":" + std::to_string(ln);
     if (!header) {
-      if (c.size() != ncol || c[0] != "p_mv" || c[3] != "f_mhz")
-        fail_at(path, ln, "not the sensor grid's header");
+      if (c.size() != ncol || c[0] != "p_mv" || c[3] != "f_mhz" || c[ncol - 1] != "v_ro_v")
+        fail_at(path, ln, "not the sensor grid's header (p_mv ... f_mhz ... v_ro_v)");
       header = true;
       continue;
     }
@@ -132,6 +134,10 @@ std::vector<GridRow> read_grid_csv(const std::string& path) {
       fail_at(path, ln, "set '" + c[2] + "' is not the fixed split's");
     if (seen[r.pt.id()]) fail_at(path, ln, "point " + r.pt.id() + " given twice");
     seen[r.pt.id()] = true;
+    r.v_ro_v = num_or_fail(c[ncol - 1], where);
+    if (!(r.v_ro_v > 0)) fail_at(path, ln, "V_RO is not positive");
+    if (!rows.empty() && r.v_ro_v != rows.front().v_ro_v)
+      fail_at(path, ln, fmt::format("V_RO {} V differs from the first row's {} V", r.v_ro_v, rows.front().v_ro_v));
     if (c[3] == "fail") {
       r.ring_ok = false;
       r.ring_error = "failed in the committed run";
@@ -171,6 +177,15 @@ std::vector<GridRow> read_grid_csv(const std::string& path) {
   return rows;
 }
 
+double grid_vro(const std::vector<GridRow>& rows) {
+  if (rows.empty()) throw Error("the sensor grid has no row, so no V_RO");
+  for (const auto& r : rows)
+    if (!(r.v_ro_v > 0) || r.v_ro_v != rows.front().v_ro_v)
+      throw Error("grid row " + r.pt.id() + ": V_RO " + fmt::format("{}", r.v_ro_v) +
+                  " V is not the grid's one V_RO");
+  return rows.front().v_ro_v;
+}
+
 std::vector<std::string> compare_rows(const std::vector<GridRow>& committed,
                                       const std::vector<GridRow>& fresh, double tol_mv,
                                       double tol_rel) {
@@ -184,6 +199,8 @@ std::vector<std::string> compare_rows(const std::vector<GridRow>& committed,
       continue;
     }
     const GridRow& c = *it->second;
+    if (!(f.v_ro_v == c.v_ro_v))
+      out.push_back(fmt::format("{} V_RO: {} V now, {} V committed", f.pt.id(), f.v_ro_v, c.v_ro_v));
     if (!f.ring_ok) out.push_back(f.pt.id() + " ring: failed now: " + f.ring_error);
     else if (!c.ring_ok) out.push_back(f.pt.id() + " ring: failed in the committed grid");
     else if (!(std::fabs(f.f_mhz - c.f_mhz) <= tol_rel * std::fabs(c.f_mhz)))

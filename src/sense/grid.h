@@ -41,20 +41,26 @@ struct GridRow {
   std::string ring_error;
   double f_mhz = NAN;
   LatchRow latch[2];              // [0] dfrbp2 master, [1] dlhq1
+  double v_ro_v = NAN;            // the ring supply V_RO of this row's F, V
   bool ok() const { return ring_ok && latch[0].ok && latch[1].ok; }
 };
 
 LatchRow latch_row(const LatchResult& r);
 
 // CSV of the grid (reports/sensor-grid.csv): '#' comment lines, then a header and one row a
-// point. A censored V_DR,v is written "<10" (below V_floor = 10 mV), a value that does not
+// point; the last column is V_RO (V), the same on every row. A censored V_DR,v is written "<10" (below V_floor = 10 mV), a value that does not
 // fold in the DC sweep "none", a failed part "fail".
 std::string grid_csv(const std::vector<GridRow>& rows, const std::vector<std::string>& comments);
-// Reads it back; a garbled line, a missing column or an unknown point is an Error naming the line.
+// Reads it back; a garbled line, a missing column (V_RO among them), an unknown point, or a
+// V_RO that differs from the first row's is an Error naming the line.
 std::vector<GridRow> read_grid_csv(const std::string& path);
 
-// Compares re-simulated rows with committed ones: V_DR within tol_mv (each stored value,
-// censoring equal), F within tol_rel. Returns the failures, one line each.
+// The grid's V_RO (V): the value every row carries. An empty grid, or rows that differ, is an
+// Error.
+double grid_vro(const std::vector<GridRow>& rows);
+
+// Compares re-simulated rows with committed ones: V_RO equal, V_DR within tol_mv (each stored
+// value, censoring equal), F within tol_rel. Returns the failures, one line each.
 std::vector<std::string> compare_rows(const std::vector<GridRow>& committed,
                                       const std::vector<GridRow>& fresh, double tol_mv,
                                       double tol_rel);

@@ -228,34 +228,66 @@ std::string value_block(int v, const LatchSensor& l, const RetentionSettings& s,
 
 }  // namespace
 
-spice::Job retention_job(const std::string& job_id, const LatchSensor& l,
-                         const spice::Shift& shift, const RetentionSettings& s) {
+namespace {
+
+std::string render_retention_deck(const std::string& title, const LatchSensor& l,
+                                  const RetentionSettings& s, const std::string& points) {
   const auto kit = spice::kit_paths();
   const auto lib = spice::read_subckts(kit.stdcell_spice);
-  const auto devices = spice::flatten_cell(lib, l.cell);
   std::string pins;
   for (const auto& p : lib.at(l.cell).ports) {
     auto it = l.tie.find(p);
     pins += (pins.empty() ? "" : " ") + (it == l.tie.end() ? p : it->second);
   }
-  const auto alters = spice::delvto_alters("xdut", devices, shift);
+  return spice::render(spice::read_deck_template("retention.sp"),
+                       {{"title", title},
+                        {"t_ramp", num(s.t_ramp_s)},
+                        {"t_hold", num(s.t_hold_s)},
+                        {"clock", l.clock},
+                        {"pins", pins},
+                        {"cell", l.cell},
+                        {"node_d", l.node_d},
+                        {"node_c", l.node_c},
+                        {"points", points}},
+                       "decks/retention.sp");
+}
+
+std::vector<std::string> latch_alters(const LatchSensor& l, const spice::Shift& shift) {
+  const auto lib = spice::read_subckts(spice::kit_paths().stdcell_spice);
+  return spice::delvto_alters("xdut", spice::flatten_cell(lib, l.cell), shift);
+}
+
+}  // namespace
+
+spice::Job retention_job(const std::string& job_id, const LatchSensor& l,
+                         const spice::Shift& shift, const RetentionSettings& s) {
+  const auto alters = latch_alters(l, shift);
   std::string points;
   for (int v : {0, 1}) points += value_block(v, l, s, alters);
-  const std::string deck = spice::render(
-      spice::read_deck_template("retention.sp"),
-      {{"title", fmt::format("retention of {} ({}), dVth_p = {} mV, dVth_n = {} mV (job {})",
-                             l.name, l.cell, num(shift.dvth_p * 1e3), num(shift.dvth_n * 1e3), job_id)},
-       {"t_ramp", num(s.t_ramp_s)},
-       {"t_hold", num(s.t_hold_s)},
-       {"clock", l.clock},
-       {"pins", pins},
-       {"cell", l.cell},
-       {"node_d", l.node_d},
-       {"node_c", l.node_c},
-       {"points", points}},
-      "decks/retention.sp");
+  const std::string deck = render_retention_deck(
+      fmt::format("retention of {} ({}), dVth_p = {} mV, dVth_n = {} mV (job {})", l.name, l.cell,
+                  num(shift.dvth_p * 1e3), num(shift.dvth_n * 1e3), job_id),
+      l, s, points);
   const auto names = retention_names(s);
   return spice::Job{job_id, deck, {{"v0", names}, {"v1", names}}};
+}
+
+spice::Job trial_job(const std::string& job_id, const LatchSensor& l, const spice::Shift& shift,
+                     int v, double v_supply, const RetentionSettings& s) {
+  if (v != 0 && v != 1) throw Error("trial_job: stored value must be 0 or 1");
+  if (!(v_supply > 0 && v_supply <= 1.2)) throw Error("trial_job: supply outside (0, 1.2] V");
+  std::ostringstream o;
+  o << "echo \"@@ point t\"\n"
+    << "alterparam dv=" << v << "\n"
+    << "set n = 0\n"
+    << "set hm = 1\n"
+    << "set tv = " << num(v_supply) << "\n"
+    << trial_block("t", l, s, latch_alters(l, shift));
+  const std::string deck = render_retention_deck(
+      fmt::format("one retention trial of {} ({}), stored {} at {} V (job {})", l.name, l.cell, v,
+                  num(v_supply), job_id),
+      l, s, o.str());
+  return spice::Job{job_id, deck, {{"t", {"tv_0", "tp_0", "th_0"}}}};
 }
 
 ValueResult decide_trials(const std::vector<Trial>& trials, const RetentionSettings& s) {

@@ -98,6 +98,13 @@ LatchResult combine(const ValueResult& v0, const ValueResult& v1);
 spice::Job retention_job(const std::string& job_id, const LatchSensor& latch,
                          const spice::Shift& shift, const RetentionSettings& s);
 
+// One transient survival test of stored value `v` at supply `v_supply`, as the search makes
+// it (written at 1.20 V through the pins, ramp, hold t_hold, ramp back): point id "t", names
+// tv_0, tp_0, th_0 (tp_0 = 1 when the value survived). A second look at a censored value, which
+// must survive at supplies between V_floor and 1.20 V too.
+spice::Job trial_job(const std::string& job_id, const LatchSensor& latch, const spice::Shift& shift,
+                     int v, double v_supply, const RetentionSettings& s);
+
 // Names each point must print.
 std::vector<std::string> retention_names(const RetentionSettings& s);
 

@@ -44,6 +44,7 @@ std::vector<GridRow> assemble_rows(const std::vector<GridPoint>& points,
     const auto& p = points[k];
     GridRow row;
     row.pt = p;
+    row.v_ro_v = s.ring.vro;
     const auto& ring = results[3 * k];
     if (ring.id != "ring." + p.id()) throw Error("job " + ring.id + " out of order at " + p.id());
     if (ring.points.size() != 1) {
@@ -108,6 +109,7 @@ GridRow assemble_die(const std::string& name, const std::vector<spice::JobResult
                      const SensorSettings& s, std::vector<std::string>* failures) {
   if (results.size() != 3) throw Error("die " + name + ": 3 job results expected");
   GridRow row;
+  row.v_ro_v = s.ring.vro;
   const auto rr = results[0].points.size() == 1 ? ring_result(results[0].points[0], s.ring)
                                                 : RingResult{false, NAN, NAN, "no point"};
   row.ring_ok = rr.ok;

@@ -1,12 +1,11 @@
 // Characterisation logic without ngspice: arc plans from the skeletons, the store's table
-// building (slowest side state, failed points), the reproduction comparison, expressions.
+// building (slowest side state, failed points), expressions.
 #include <gtest/gtest.h>
 
 #include <cmath>
 
 #include "char/characterise.h"
 #include "char/logic.h"
-#include "char/reproduce.h"
 #include "common/error.h"
 #include "liberty/skeleton.h"
 
@@ -137,36 +136,6 @@ TEST(CharStore, CapacitanceIsChargeOverSwingAndTakesTheLargest) {
   const auto bad = chr::cell_data_from_store(st, ns_pf_header(), &missing);
   EXPECT_FALSE(bad.pin_cap_pf.count("A"));
   ASSERT_EQ(missing.size(), 1u);
-}
-
-namespace {
-liberty::ArcTables one_value(double v) {
-  liberty::ArcTables a;
-  a.key = {"c", "Y", "A", "combinational", ""};
-  a.tables["cell_rise"] = {"T", {0.01}, {0.001}, {{v}}};
-  return a;
-}
-}  // namespace
-
-TEST(Reproduce, PassesWithinOnePercentOrHalfAPicosecond) {
-  // 100 ps: 1 % is 1 ps, so 0.99 ps off passes (within 1 %), 1.01 ps off fails.
-  EXPECT_TRUE(chr::compare_arc(one_value(0.10099), one_value(0.100), 1e-9, 1, 0.5).failures.empty());
-  EXPECT_EQ(chr::compare_arc(one_value(0.10101), one_value(0.100), 1e-9, 1, 0.5).failures.size(), 1u);
-  // 10 ps: 0.5 ps is 5 %, so 0.49 ps passes and 0.51 ps fails; both signs.
-  EXPECT_TRUE(chr::compare_arc(one_value(0.01049), one_value(0.010), 1e-9, 1, 0.5).failures.empty());
-  EXPECT_EQ(chr::compare_arc(one_value(0.01051), one_value(0.010), 1e-9, 1, 0.5).failures.size(), 1u);
-  EXPECT_EQ(chr::compare_arc(one_value(0.00949), one_value(0.010), 1e-9, 1, 0.5).failures.size(), 1u);
-}
-
-TEST(Reproduce, MissingTableOrOtherIndexFails) {
-  auto c = one_value(0.1), f = one_value(0.1);
-  f.tables.clear();
-  EXPECT_EQ(chr::compare_arc(c, f, 1e-9, 1, 0.5).failures.size(), 1u);
-  f = one_value(0.1);
-  f.tables["cell_rise"].index_1 = {0.02};
-  EXPECT_EQ(chr::compare_arc(c, f, 1e-9, 1, 0.5).failures.size(), 1u);
-  liberty::ArcTables empty;
-  EXPECT_EQ(chr::compare_arc(empty, f, 1e-9, 1, 0.5).failures.size(), 1u);
 }
 
 TEST(CharLogic, ExpressionsAndBooleanDifference) {

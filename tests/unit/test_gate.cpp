@@ -8,6 +8,7 @@
 #include <fstream>
 #include <unistd.h>
 
+#include "common/error.h"
 #include "fit/gate.h"
 #include "sense/grid.h"
 
@@ -26,6 +27,7 @@ std::vector<sense::GridRow> synthetic_grid() {
     sense::GridRow r;
     r.pt = pt;
     r.ring_ok = true;
+    r.v_ro_v = 0.45;
     r.f_mhz = F(pt.p_mv, pt.n_mv);
     for (auto& l : r.latch) {
       l.ok = true;
@@ -126,4 +128,73 @@ TEST(Gate, PlantedCopyOfTheCommittedGridFails) {
     }
   EXPECT_TRUE(named);
   EXPECT_EQ(after.misses, before.misses + 1);
+}
+
+namespace {
+
+// A die of the default pair at the offset (p, n) of the synthetic surfaces.
+fit::Die synthetic_die(double p, double n) {
+  fit::Die d;
+  d.path = "synthetic.toml";
+  d.v_ro = 0.45;
+  d.ring_cell = "sg13g2_inv_1";
+  d.stages = 19;
+  d.f_mhz = F(p, n);
+  d.latch = "dfrbp2";
+  d.vdr_mv = V(p, n);
+  d.governing = 1;
+  return d;
+}
+
+std::string check_error(const fit::Die& d, const std::vector<sense::GridRow>& rows) {
+  try {
+    fit::check_die(d, rows);
+  } catch (const Error& e) {
+    return e.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+// One set of die checks (architecture §5.5): each check just past its limit fails, naming the
+// file; a die that passes them all locates to its offset.
+TEST(CheckDie, EachCheckFailsJustPastItsLimit) {
+  const auto rows = synthetic_grid();
+  const auto good = synthetic_die(7.3, -12.1);
+  EXPECT_EQ(check_error(good, rows), "");
+  const auto sol = fit::locate_die(fit::check_die(good, rows), good);
+  ASSERT_TRUE(sol.ok) << sol.error;
+  EXPECT_NEAR(sol.p, 7.3, 1e-4);
+  EXPECT_NEAR(sol.n, -12.1, 1e-4);
+
+  auto d = good;
+  d.v_ro = 0.45 + 2e-9;  // just past the supply's 1e-9 V
+  EXPECT_NE(check_error(d, rows).find("V_RO"), std::string::npos);
+  d = good;
+  d.governing = 0;
+  EXPECT_NE(check_error(d, rows).find("governed by stored 0"), std::string::npos);
+  d = good;
+  d.f_mhz = F(-20, -20) * 1.0001;  // just above the grid's largest F
+  EXPECT_NE(check_error(d, rows).find("outside the grid's range"), std::string::npos);
+  d = good;
+  d.f_mhz = F(-20, -20);  // the largest F itself is inside
+  d.vdr_mv = V(-20, -20);
+  EXPECT_EQ(check_error(d, rows), "");
+  EXPECT_NE(check_error(d = [&] { auto x = good; x.v_ro = 0.40; return x; }(), rows).find("synthetic.toml:"),
+            std::string::npos);  // the message names the file
+}
+
+// A pair whose held-out gate misses one point is not calibrated: the die is refused, naming
+// the pair and its result; the same grid just under the bound passes.
+TEST(CheckDie, UncalibratedPairIsRefusedNamingItsHeldOutResult) {
+  auto rows = synthetic_grid();
+  plant(rows, "p+05n-15", 1.02);
+  const auto e = check_error(synthetic_die(7.3, -12.1), rows);
+  EXPECT_NE(e.find("synthetic.toml"), std::string::npos) << e;
+  EXPECT_NE(e.find("dfrbp2 and ring is not calibrated"), std::string::npos) << e;
+  EXPECT_NE(e.find("misses 1 of 56 points, largest error 1.020 mV at p+05n-15"), std::string::npos) << e;
+  rows = synthetic_grid();
+  plant(rows, "p+05n-15", 0.98);
+  EXPECT_EQ(check_error(synthetic_die(7.3, -12.1), rows), "");
 }

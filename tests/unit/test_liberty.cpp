@@ -56,18 +56,6 @@ int line_of(const std::string& text, const std::string& needle) {
   return 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
 }
 
-// Runs a shell command; returns its exit status and its stdout and stderr together.
-std::pair<int, std::string> run(const std::string& cmd) {
-  std::string out;
-  FILE* p = popen((cmd + " 2>&1").c_str(), "r");
-  if (!p) return {-1, "popen failed"};
-  std::array<char, 4096> buf;
-  size_t n;
-  while ((n = fread(buf.data(), 1, buf.size(), p)) > 0) out.append(buf.data(), n);
-  int rc = pclose(p);
-  return {WIFEXITED(rc) ? WEXITSTATUS(rc) : -1, out};
-}
-
 // Made-up 2-D table on a template's index: values with more digits than the writer prints.
 Table make_table(const Template& tp, double k) {
   Table t;
@@ -407,31 +395,19 @@ TEST(LibertyWriter, MissingTablesAndDataAreLeftOutAndListed) {
   fs::remove_all(dir);
 }
 
-TEST(LibertyTools, StaAndYosysReadASampleWithoutWarnings) {
+
+// The sample library of architecture §9: only the named timing groups, in the cells that hold
+// them; a name that is no timing group fails.
+TEST(LibertySkeleton, RestrictToArcsKeepsOnlyTheSampleGroups) {
   Sample s = sample();
-  std::string text = write_library(s.header, "arcdelay_test", kComment, s.skeletons, s.data, nullptr);
-  fs::path dir = temp_dir("tools");
-  std::string lib = (dir / "sample.lib").string();
-  write_text(lib, text);
-  write_text(dir / "read.tcl", "read_liberty " + lib + "\nputs \"lib cells [llength [get_lib_cells arcdelay_test/*]]\"\n");
-
-  auto no_warning = [](const std::string& tool, const std::pair<int, std::string>& r) {
-    EXPECT_EQ(r.first, 0) << tool << " exit status; output:\n" << r.second;
-    std::istringstream in(r.second);
-    std::string line;
-    while (std::getline(in, line)) {
-      std::string low = line;
-      std::transform(low.begin(), low.end(), low.begin(), ::tolower);
-      EXPECT_TRUE(low.find("warning") == std::string::npos && low.find("error") == std::string::npos)
-          << tool << ": " << line;
-    }
-  };
-  ASSERT_EQ(run("command -v sta").first, 0) << "sta is not on PATH";
-  auto sta = run("sta -no_init -exit " + (dir / "read.tcl").string());
-  no_warning("sta", sta);
-  EXPECT_NE(sta.second.find("lib cells 4"), std::string::npos) << sta.second;
-
-  ASSERT_EQ(run("command -v yosys").first, 0) << "yosys is not on PATH";
-  no_warning("yosys", run("yosys -q -p 'read_liberty -lib " + lib + "'"));
-  fs::remove_all(dir);
+  const auto sub = restrict_to_arcs(s.skeletons, {"sg13g2_dlhq_1/Q/GATE/rising_edge"});
+  ASSERT_EQ(sub.size(), 1u);
+  EXPECT_EQ(sub[0].cell, "sg13g2_dlhq_1");
+  int timings = 0;
+  for (const auto& p : sub[0].pins) timings += static_cast<int>(p.timings.size());
+  EXPECT_EQ(timings, 1);
+  EXPECT_EQ(sub[0].pins.size(), s.skeletons[1].pins.size());              // every pin stays
+  EXPECT_EQ(sub[0].state_groups.size(), s.skeletons[1].state_groups.size());  // the latch group stays
+  EXPECT_THROW(restrict_to_arcs(s.skeletons, {"sg13g2_dlhq_1/Q/GATE/falling_edge"}), arcdelay::Error);
+  EXPECT_THROW(restrict_to_arcs(s.skeletons, {"nocell/Y/A/combinational"}), arcdelay::Error);
 }

@@ -175,6 +175,7 @@ GridRow row(int p, int n, double f, double v1) {
   r.pt = {p, n, in_fit_set(p, n)};
   r.ring_ok = true;
   r.f_mhz = f;
+  r.v_ro_v = 0.45;
   for (auto& l : r.latch) {
     l.ok = true;
     l.cens[0] = true;
@@ -234,6 +235,42 @@ TEST(Grid, GarbledCsvFailsNamingTheLine) {
   bad.replace(bad.find(",fit,"), 5, ",held-out,");
   EXPECT_THROW(read_grid_csv(write(bad)), Error);  // the split is fixed
   EXPECT_THROW(read_grid_csv(write("# only a comment\n")), Error);
+  // V_RO is data: a grid without its column, or with an empty value, fails.
+  bad = good;
+  bad.replace(bad.find(",v_ro_v"), 7, "");
+  bad.replace(bad.rfind(",0.45"), 5, "");
+  EXPECT_THROW(read_grid_csv(write(bad)), Error);
+  bad = good;
+  bad.replace(bad.rfind(",0.45"), 5, ",");
+  EXPECT_THROW(read_grid_csv(write(bad)), Error);
+  std::filesystem::remove_all(dir);
+}
+
+TEST(Grid, VroIsReadAsDataAndMustBeOneValue) {
+  const auto dir = std::filesystem::temp_directory_path() / ("arcdelay_gridvro_" + std::to_string(getpid()));
+  std::filesystem::create_directories(dir);
+  std::vector<GridRow> rows = {row(0, 0, 10.0, 135.0), row(5, 5, 9.0, 130.0)};
+  rows[0].v_ro_v = rows[1].v_ro_v = 0.40;
+  const auto path = (dir / "g.csv").string();
+  std::ofstream(path) << grid_csv(rows, {"grid at 0.40 V"});
+  EXPECT_DOUBLE_EQ(grid_vro(read_grid_csv(path)), 0.40);
+  // Rows that differ in V_RO, in both orders, fail on reading and in grid_vro.
+  for (int first = 0; first < 2; ++first) {
+    auto two = rows;
+    two[first].v_ro_v = 0.45;
+    std::ofstream(path) << grid_csv(two, {"mixed"});
+    EXPECT_THROW(read_grid_csv(path), Error) << "first " << first;
+    EXPECT_THROW(grid_vro(two), Error) << "first " << first;
+  }
+  EXPECT_THROW(grid_vro({}), Error);
+  // A row without V_RO is not written.
+  auto none = rows;
+  none[1].v_ro_v = NAN;
+  EXPECT_THROW(grid_csv(none, {"x"}), Error);
+  // The comparison sees a V_RO that moved.
+  auto fresh = std::vector<GridRow>{rows[0]};
+  fresh[0].v_ro_v = 0.45;
+  EXPECT_EQ(compare_rows(rows, fresh, 0.01, 1e-4).size(), 1u);
   std::filesystem::remove_all(dir);
 }
 

@@ -73,7 +73,10 @@ TEST(RetentionSpice, StorageNodePolarity) {
 }
 
 // §4.2's second simulation: at the zero point, the DC fold of each value that folds lies
-// within 0.5 mV of its transient V_DR,v; a value that does not fold is censored.
+// within 0.5 mV of its transient V_DR,v. A value that does not fold is censored (design review
+// O1, L1): its one search trial at V_floor passed, and a second trial at 0.30 V, between V_floor
+// and 1.20 V, must also keep it (first review of landed work, R7: without that trial the
+// censored result followed from the search's success alone).
 TEST(RetentionSpice, FoldAgreesWithTransientAtZeroPoint) {
   RetentionSettings s;
   const auto res = spice::run_jobs(
@@ -81,6 +84,8 @@ TEST(RetentionSpice, FoldAgreesWithTransientAtZeroPoint) {
       arcdelay::testing::test_run_options("retention", "zero"));
   double cpu = 0;
   int folding = 0;
+  std::vector<spice::Job> second;  // one trial at 0.30 V of each value without a fold
+  const double v_mid = 0.30;
   for (const auto& j : res) {
     cpu += j.cpu_seconds;
     ASSERT_EQ(j.points.size(), 2u);
@@ -97,11 +102,26 @@ TEST(RetentionSpice, FoldAgreesWithTransientAtZeroPoint) {
         std::printf("[ figures  ] %s stored %d: no DC fold; transient %s\n", j.id.c_str(), v,
                     r.censored ? "survives at V_floor" : "bracketed");
         EXPECT_TRUE(r.censored) << j.id << " stored " << v;
+        ASSERT_EQ(r.trials.size(), 1u) << j.id << " stored " << v;
+        EXPECT_TRUE(r.trials[0].pass && std::fabs(r.trials[0].v - s.floor_v) < 1e-9) << j.id << " stored " << v;
+        second.push_back(trial_job(fmt::format("{}-v{}-mid", j.id, v), j.id == "zero-dfrbp2" ? dfrbp2_master() : dlhq1(),
+                                   {}, v, v_mid, s));
       }
     }
   }
   // Stored 1 folds in both latches at the zero point (the 0.5 rule aside: the project's design
-  // review table, finding S1).
+  // review table, finding S1); stored 0 does not, in either.
   EXPECT_EQ(folding, 2);
+  ASSERT_EQ(second.size(), 2u);
+  const auto mid = spice::run_jobs(second, arcdelay::testing::test_run_options("retention", "zero-mid"));
+  for (const auto& j : mid) {
+    cpu += j.cpu_seconds;
+    ASSERT_EQ(j.points.size(), 1u);
+    ASSERT_TRUE(j.points[0].ok) << j.id << ": " << j.points[0].error;
+    std::printf("[ figures  ] %s: trial at %.2f V %s\n", j.id.c_str(), v_mid,
+                j.points[0].values.at("tp_0") == 1 ? "survives" : "is lost");
+    EXPECT_EQ(j.points[0].values.at("tp_0"), 1) << j.id << ": a censored value is lost at " << v_mid << " V";
+    EXPECT_DOUBLE_EQ(j.points[0].values.at("tv_0"), v_mid) << j.id;
+  }
   std::printf("[ figures  ] zero point, both latches: ngspice CPU %.1f s\n", cpu);
 }

@@ -1,0 +1,138 @@
+// The arcdelay command on die files (architecture §5.5; first review of landed work, R3, R5,
+// R6): `arcdelay locate` and `arcdelay run --die` make the same checks of a die against the
+// committed grid (fit::check_die), so a die that one refuses the other refuses too, with the
+// same message, and `run` writes nothing for it. And the project's scripts of CI.
+#include <gtest/gtest.h>
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <array>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string src() { return ARCDELAY_SOURCE_DIR; }
+
+std::string arcdelay() {
+  const char* b = std::getenv("ARCDELAY_BUILD");
+  return std::string(b && *b ? b : ".") + "/arcdelay";
+}
+
+// Exit status and output (stdout and stderr together) of a shell command.
+std::pair<int, std::string> run(const std::string& cmd) {
+  std::string out;
+  FILE* p = popen((cmd + " 2>&1").c_str(), "r");
+  if (!p) return {-1, "popen failed"};
+  std::array<char, 4096> buf;
+  size_t n;
+  while ((n = fread(buf.data(), 1, buf.size(), p)) > 0) out.append(buf.data(), n);
+  const int rc = pclose(p);
+  return {WIFEXITED(rc) ? WEXITSTATUS(rc) : -1, out};
+}
+
+fs::path scratch(const std::string& tag) {
+  const fs::path d = fs::temp_directory_path() / ("arcdelay_cli_" + tag + "_" + std::to_string(getpid()));
+  fs::remove_all(d);
+  fs::create_directories(d);
+  return d;
+}
+
+// The message after "arcdelay: error: " (the first line of it).
+std::string error_line(const std::string& out) {
+  const auto at = out.find("arcdelay: error: ");
+  if (at == std::string::npos) return "";
+  const auto end = out.find('\n', at);
+  return out.substr(at, end == std::string::npos ? std::string::npos : end - at);
+}
+
+}  // namespace
+
+// The default pair locates die_a; die_a's dlhq_1 file is refused, naming the pair and its
+// held-out result, and no number is printed.
+TEST(Cli, LocateAnswersOnlyThroughACalibratedPair) {
+  ASSERT_TRUE(fs::exists(arcdelay())) << arcdelay();
+  const auto good = run(arcdelay() + " locate " + src() + "/tests/cases/dies/die_a.toml");
+  EXPECT_EQ(good.first, 0) << good.second;
+  EXPECT_NE(good.second.find("dVth_p = "), std::string::npos) << good.second;
+  const auto bad = run(arcdelay() + " locate " + src() + "/tests/cases/dies/die_a-dlhq1.toml");
+  EXPECT_NE(bad.first, 0) << bad.second;
+  EXPECT_NE(bad.second.find("sensor pair dlhq1 and ring is not calibrated"), std::string::npos) << bad.second;
+  EXPECT_NE(bad.second.find("of 56 points, largest error"), std::string::npos) << bad.second;
+  EXPECT_EQ(bad.second.find("dVth_p = "), std::string::npos) << bad.second;
+}
+
+// The same garbled dies through locate and through run: both fail with the same message, and
+// run writes no store and no library.
+TEST(Cli, RunAndLocateRefuseTheSameDies) {
+  ASSERT_TRUE(fs::exists(arcdelay())) << arcdelay();
+  const std::string dies = src() + "/tests/cases/dies/";
+  const std::pair<std::string, std::string> cases[] = {
+      {"refused/vro_040.toml", "V_RO 0.4 V is not the grid's 0.45 V"},
+      {"die_a-dlhq1.toml", "is not calibrated on this grid"},
+      {"refused/dfrbp2_governing_0.toml", "governed by stored 0"},
+      {"refused/f_out_of_range.toml", "lies outside the grid's range"},
+      {"bad/missing_governing.toml", "missing key [retention] governing"},
+      {"bad/syntax_error.toml", "TOML syntax"},
+      {"bad/no_such_die.toml", "no such die file"},
+  };
+  for (const auto& [file, says] : cases) {
+    const auto build = scratch("run");
+    const auto loc = run(arcdelay() + " locate " + dies + file);
+    const auto rn = run(arcdelay() + " run --workers 1 --build " + build.string() + " --die " + dies + file);
+    EXPECT_NE(loc.first, 0) << file << ": " << loc.second;
+    EXPECT_NE(rn.first, 0) << file << ": " << rn.second;
+    EXPECT_NE(error_line(loc.second).find(says), std::string::npos) << file << ": " << loc.second;
+    EXPECT_EQ(error_line(loc.second), error_line(rn.second)) << file;
+    EXPECT_FALSE(fs::exists(build / "char")) << file;
+    EXPECT_FALSE(fs::exists(build / "liberty")) << file;
+    fs::remove_all(build);
+  }
+}
+
+// scripts/check-pending-gates.sh: a gate row may only say "not built yet".
+TEST(Scripts, PendingGateRowsMayOnlySayNotBuiltYet) {
+  const auto d = scratch("pending");
+  const std::string script = src() + "/scripts/check-pending-gates.sh ";
+  auto write = [&](const std::string& name, const std::string& text) {
+    std::ofstream(d / name) << text;
+    return (d / name).string();
+  };
+  const std::string other = "# comment\nproject:calculator   not built\narcdelay:arcs:x/y   2 % off\n";
+  EXPECT_EQ(run(script + write("ok", other + "project:gate:borrow   not built yet: borrow gate (§8.2)\n")).first, 0);
+  const auto miss = run(script + write("miss", other + "project:gate:borrow   borrow 6 ps, over 5 ps\n"));
+  EXPECT_NE(miss.first, 0);
+  EXPECT_NE(miss.second.find(":4: project:gate:borrow"), std::string::npos) << miss.second;
+  EXPECT_NE(run(script + write("bare", "project:gate:timed-paths\n")).first, 0);
+  EXPECT_NE(run(script + write("late", "project:gate:x   gate: not built yet\n")).first, 0);
+  EXPECT_NE(run(script + (d / "absent").string()).first, 0);
+  fs::remove_all(d);
+}
+
+// scripts/require-committed.sh: refuses uncommitted or untracked files under the named folders,
+// and only there.
+TEST(Scripts, RequireCommittedRefusesADirtyTree) {
+  const auto d = scratch("git");
+  const std::string script = src() + "/scripts/require-committed.sh";
+  const std::string in = "cd " + d.string() + " && ";
+  ASSERT_EQ(run(in + "git init -q . && git config user.email t@t && git config user.name t && "
+                     "mkdir -p src docs && echo a > src/a.cpp && echo b > docs/b.md && git add . && "
+                     "git commit -q -m init").first, 0);
+  EXPECT_EQ(run(in + script + " src").first, 0);
+  run(in + "echo c >> docs/b.md");
+  EXPECT_EQ(run(in + script + " src").first, 0);  // docs/ is not named
+  run(in + "echo c >> src/a.cpp");
+  EXPECT_NE(run(in + script + " src").first, 0);
+  run(in + "git checkout -q src/a.cpp && echo n > src/new.cpp");
+  EXPECT_NE(run(in + script + " src").first, 0);  // untracked
+  run(in + "rm src/new.cpp && echo s >> src/a.cpp && git add src/a.cpp");
+  EXPECT_NE(run(in + script + " src").first, 0);  // staged, not committed
+  EXPECT_NE(run("cd / && " + script + " src").first, 0);  // no work tree
+  fs::remove_all(d);
+}
