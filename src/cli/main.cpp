@@ -12,6 +12,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 #include <CLI/CLI.hpp>
@@ -56,13 +57,17 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
       left_out->push_back(sk.cell + ": no measurement store");
       continue;
     }
-    auto cd = chr::cell_data_from_store(it->second, hdr, left_out);
-    // Only the skeleton's timing groups are written (a sample's skeletons hold fewer).
-    for (auto a = cd.arcs.begin(); a != cd.arcs.end();) {
-      bool in_skeleton = false;
-      for (const auto& p : sk.pins)
-        for (const auto& t : p.timings) in_skeleton = in_skeleton || t.key == a->first;
-      a = in_skeleton ? std::next(a) : cd.arcs.erase(a);
+    std::vector<std::string> missing;
+    auto cd = chr::cell_data_from_store(it->second, hdr, &missing);
+    // Only the skeleton's timing groups are written and listed (a sample's skeletons hold fewer).
+    std::set<std::string> in_skeleton;
+    for (const auto& p : sk.pins)
+      for (const auto& t : p.timings) in_skeleton.insert(t.key.str());
+    for (auto a = cd.arcs.begin(); a != cd.arcs.end();)
+      a = in_skeleton.count(a->first.str()) ? std::next(a) : cd.arcs.erase(a);
+    for (const auto& m : missing) {
+      const std::string arc = m.substr(0, m.find(": "));
+      if (in_skeleton.count(arc) || m.find("/capacitance:") != std::string::npos) left_out->push_back(m);
     }
     cd.area_um2 = liberty::lef_cell_area_um2(kit.lef, sk.cell);
     data[sk.cell] = cd;

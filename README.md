@@ -28,9 +28,11 @@ Debian packages (g++, cmake, libeigen3-dev, libgtest-dev, libcli11-dev, libfmt-d
 nlohmann-json3-dev, libtomlplusplus-dev, tcl-dev) where they are missing, and fails if the
 machine's own tools are absent.
 
-Other targets: `make library` regenerates the committed reports and Liberty sample with their
-run records (outside CI); `make reproduce` re-simulates the Liberty reproduction sample and
-compares it with the committed sample (1 % or 0.5 ps); `make sense-check` re-simulates the five
+Other targets: `make library` regenerates the committed reports, the Liberty at typ and its
+reproduction sample (liberty/typ/arcdelay_typ_sample.lib) with their run records (outside CI;
+it refuses uncommitted changes under src/, decks/ and cells/); `make reproduce` re-simulates the
+sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares it with the
+committed sample (1 % or 0.5 ps); `make sense-check` re-simulates the five
 fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
 (0.01 mV, 1e-4 relative); `make fit-gate` runs the held-out inversion gate on the committed grid; `make bench` measures
 the sensors' CPU time on the five fixed points;
@@ -42,7 +44,7 @@ the sensors' CPU time on the five fixed points;
 |---|---|
 | ngspice 45 (the machine's, not Debian's libngspice0-dev, which is ngspice 44) | every simulation |
 | the kit ihp-sg13g2 under `$PDK_ROOT` | models (cornerMOSlv.lib mos_tt), sg13g2_stdcell.spice, the typical Liberty's header, the LEF |
-| OpenSTA (`sta`) and Yosys | read the written Liberty in the tests |
+| OpenSTA (`sta`) and Yosys | read the written Liberty (through signoff's liberty check) |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/arcdelay.toml` is the project's sign-off. Its last line is the verdict:
@@ -54,9 +56,9 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | folder | holds |
 |---|---|
 | src/spice | kit reader, deck templates, DELVTO alters, series-gate twin, job runner, output parser |
-| src/char | benches, characterisation, measurement store, reproduction check |
+| src/char | benches, characterisation, measurement store |
 | src/sense | ring oscillator, retention search, sensor grid, ring-supply study |
-| src/fit | surfaces, Newton solve, die files, the held-out gate |
+| src/fit | surfaces, Newton solve, die files, the held-out gate, the checks of a die against a grid |
 | src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader |
 | src/cli | the `arcdelay` command |
 | decks | SPICE deck templates with `{{name}}` placeholders |

@@ -12,7 +12,7 @@ part not built yet, written here and in the pending row).
 
 | id | finding (short) | held by | state |
 |---|---|---|---|
-| O1, L1 | a latch's preferred value cannot be bracketed; V_floor = 10 mV and the censored result | V_floor and the censored result in `sense::decide_trials`: tests `RetentionDecide.SurvivesExactlyAtFloorIsCensored`, `RetentionDecide.FailsJustAboveFloorIsNotCensored`, `RetentionDecide.NoFailureBelowTheLowestPassIsNoBracket`; at (0, 0) both latches' stored 0 is censored (`RetentionSpice.FoldAgreesWithTransientAtZeroPoint`) | held |
+| O1, L1 | a latch's preferred value cannot be bracketed; V_floor = 10 mV and the censored result | V_floor and the censored result in `sense::decide_trials`: tests `RetentionDecide.SurvivesExactlyAtFloorIsCensored`, `RetentionDecide.FailsJustAboveFloorIsNotCensored`, `RetentionDecide.NoFailureBelowTheLowestPassIsNoBracket`; at (0, 0) both latches' stored 0 does not fold, its one search trial at V_floor passes, and a second trial at 0.30 V (`sense::trial_job`) must keep it (`RetentionSpice.FoldAgreesWithTransientAtZeroPoint`; see R7) | held |
 | L2 | dlhq_1's governing value switches inside the square | the grid stores V_DR,0, V_DR,1 and the governing value at every point (reports/sensor-grid.csv; `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); dlhq_1 is governed by stored 1 at (0, 0) and by stored 0 at (+20, +20) and (−20, +20); `fit::fit_pair` fits each branch where it is bracketed and solves on the die's governing branch (`Fit.BranchMaxPicksTheLargerInBothOrders`, `Newton.BranchWiseSolvesOnTheGoverningBranch`); the dlhq_1 pair's held-out figures are in reports/fit.md section 6 | held; dlhq_1 misses 54 of 56 held-out points (finding S6) |
 | O4 | the two retention rows list storage nodes in opposite polarity | (node holding D, complement) = (net4, net6), (qint, qint_b) in `sense::dfrbp2_master`, `sense::dlhq1`; survival compares each node with its own pre-ramp value; test `RetentionSpice.StorageNodePolarity` (writing 1 leaves 1.2000 V on the D node and 0.0000 V on its complement, in both latches) | held |
 | L3 | held-out points on the edge land outside the square | `fit::solve` accepts a root up to 2 mV outside as "at edge, outside by x mV" and fails further out: tests `Newton.RootUpToTwoMillivoltsOutsideIsAtEdge` (1.9 mV), `Newton.RootMoreThanTwoMillivoltsOutsideFails` (2.1 mV); the held-out table of reports/fit.md shows which edge points landed outside | held |
@@ -20,7 +20,7 @@ part not built yet, written here and in the pending row).
 | O2 | a falling ICG enable has no output edge | ICG criteria on GCLK (§6.4); pending `arcdelay:liberty:sg13g2_lgcp_1/typ/present` | open |
 | O3, L4 | constraint side states where the pin does nothing; `when` on SCE | Boolean difference of next_state: `chr::sensitive` and its test `CharLogic.ExpressionsAndBooleanDifference` (SCE sensitive only where D ≠ SCD); skeleton sensitisation test with the scan cells; pending `arcdelay:liberty:sg13g2_sdfbbp_1/typ/present` | open (the Boolean difference is held; the cells are not built) |
 | O5 | the SDC front end rejects ordinary SDC | the calculator's SDC commands (§7.1); pending `project:calculator` | open |
-| B1 | CI overruns once every corner is counted | two tiers: `make library` writes the committed sample with a run record; CI runs `make reproduce` (one arc a cell, every table in full, 1 % or 0.5 ps) and signoff on the committed sample. Test of the comparison: `Reproduce.PassesWithinOnePercentOrHalfAPicosecond` | held for the Liberty at typ; the grid's reproduction is open (`project:sensors:grid`) |
+| B1 | CI overruns once every corner is counted | two tiers: `make library` writes the committed library and its sample (liberty/typ/arcdelay_typ_sample.lib: one arc a cell, every table in full) with a run record; CI runs `make reproduce`, which re-simulates the sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares the two (1 % or 0.5 ps); the grid's five fixed points are re-simulated by `make sense-check` (see B3) | held |
 | B2 | a constraint point counted as one transient | constraint benches (§6.4); pending `project:arcs:sg13g2_dlhq_1/D/setup_falling` | open |
 | B3 | the 81-point grid cannot fit in 20 CPU-min | the DC fold seeds each search; the grid is made by `make library` outside CI and CI re-simulates the five fixed points (`make sense-check`, 0.01 mV, 1e-4 relative; comparison test `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); the grid's measured CPU time is in reports/sensor-grid.run.json and over the §9 target of 60 CPU-min (section 4) | held (budget over target, stated) |
 | B4 | fault builds that re-characterise | faults rewrite from committed tables: `arcdelay liberty` reads only stores, and `read_library_tables` reads a committed Liberty back (`LibertyWriter.RoundTripKeepsEveryNumberAndWhen`); the faults themselves are pending `project:fault:*` | open |
@@ -44,7 +44,24 @@ so the arc is left out of the rewritten Liberty rather than written with the wro
 fault's catching command is the skeleton sensitisation test (§6.3), which does not depend on the
 store; the choice between a `when` key and a fixed group name is to be made with sdfbbp_1.
 
-## 4. Findings from the runs of the sensors
+## 4. Review of the first landed work
+
+| id | finding (short) | held by | state |
+|---|---|---|---|
+| R1 | the reproduction sample was compared by the project's own copy of signoff's rebuilt check | `chr::compare_arc`, `arcdelay reproduce` and the tests `Reproduce.*` are gone; `make library` writes liberty/typ/arcdelay_typ_sample.lib, `make reproduce` writes build/reproduce/typ/arcdelay_typ_sample.lib, and signoff/arcdelay.toml's `[[rebuilt]]` compares them on every CI run | held |
+| R2 | a unit test ran OpenSTA and Yosys on a written library: a copy of signoff's liberty check | `LibertyTools.StaAndYosysReadASampleWithoutWarnings` removed; signoff's liberty check reads the committed libraries; the writer's own tests stay (`LibertyWriter.RoundTripKeepsEveryNumberAndWhen`, `LibertyWriter.MissingTablesAndDataAreLeftOutAndListed`) | held |
+| R3 | `arcdelay locate` answered through the uncalibrated dlhq_1 pair without a word | `fit::check_die` refuses a pair whose held-out gate misses on the grid in use, naming the pair, its misses of 56 and its largest error: `Cli.LocateAnswersOnlyThroughACalibratedPair` (die_a locates; die_a-dlhq1.toml is refused), `CheckDie.UncalibratedPairIsRefusedNamingItsHeldOutResult` (one planted miss of 1.02 mV refuses, 0.98 mV does not) | held |
+| R4 | the unseen-point gate cannot see a location error | the gate is to state its sensitivity in per cent per mV; built with the die corner (pending `project:gate:unseen-points`) | open |
+| R5 | `arcdelay run --die` skipped the checks of `locate`; both compared with a constant 0.45 V | V_RO is a column of reports/sensor-grid.csv (`Grid.VroIsReadAsDataAndMustBeOneValue`, `Grid.GarbledCsvFailsNamingTheLine`); `fit::check_die` holds every check of a die against a grid and `locate` and `run` call it: `Cli.RunAndLocateRefuseTheSameDies` (the same message from both on seven refused or garbled dies, and `run` writes nothing), `CheckDie.EachCheckFailsJustPastItsLimit`; `sense check` and `sense die` take V_RO from the grid | held |
+| R6 | a dfrbp_2 die governed by stored 0 was located as if governed by 1 | `fit::check_die` refuses a governing value with no fitted surface, naming it: tests/cases/dies/refused/dfrbp2_governing_0.toml in `Cli.RunAndLocateRefuseTheSameDies`, and `CheckDie.EachCheckFailsJustPastItsLimit` | held |
+| R7 | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` could not fail on a censored value | the test now requires the search's one trial to lie at V_floor and pass, and runs a second trial at 0.30 V (`sense::trial_job`) that must keep the value | held |
+
+An accuracy gate never stands on the pending list with a reason other than "not built yet":
+`scripts/check-pending-gates.sh` runs in CI (`Scripts.PendingGateRowsMayOnlySayNotBuiltYet`).
+`make library` refuses a work tree with uncommitted changes under src/, decks/ or cells/
+(`scripts/require-committed.sh`, `Scripts.RequireCommittedRefusesADirtyTree`).
+
+## 5. Findings from the runs of the sensors
 
 The runs that built the sensors found faults in the plan that neither review had. Each row has
 its run and its fix; "The sensors as built", section 3, gives the same rows with more figures.
