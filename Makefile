@@ -16,7 +16,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
 SAMPLE_LIB   := arcdelay_typ_sample
 
 .PHONY: deps build test run library library-sensors library-typ reproduce sense-check fit-gate bench signoff spice-facts \
-        committed-sources clean
+        committed-sources kit-agreement clean
 
 deps:
 	@scripts/install-deps.sh
@@ -91,6 +91,13 @@ bench: build
 
 signoff:
 	signoff run signoff/arcdelay.toml
+
+# The kit-agreement report (architecture §8.2; issue 9 §5) from signoff's reference CSV: run
+# `make signoff` first and name that run in KIT_RUN.
+KIT_RUN ?= the last signoff run in build/signoff/arcdelay
+kit-agreement:
+	python3 scripts/kit_agreement.py build/signoff/arcdelay/models/reference.typ.csv \
+	  reports/kit-agreement.md reports/kit-agreement.png --run "$(KIT_RUN)"
 
 # The DELVTO-against-twin tests alone, in a build folder of their own (the catching command of
 # the planted fault delvto_sign_swap; signoff runs it in a copy of the project).

@@ -3,7 +3,7 @@
 # ngspice 45, Yosys, OpenSTA (sta) and signoff are the machine's own; their absence fails here.
 set -euo pipefail
 pkgs=(g++ cmake make pkg-config libeigen3-dev libgtest-dev libcli11-dev libfmt-dev
-      nlohmann-json3-dev libtomlplusplus-dev tcl-dev coreutils git)
+      nlohmann-json3-dev libtomlplusplus-dev tcl-dev coreutils git python3)
 missing=()
 for p in "${pkgs[@]}"; do
   dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q "install ok installed" || missing+=("$p")
