@@ -15,7 +15,7 @@ SAMPLE_CELLS := sg13g2_inv_1,sg13g2_dlhq_1
 SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ reproduce sense-check fit-gate bench signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die twins reproduce sense-check fit-gate bench signoff spice-facts \
         committed-sources kit-agreement clean
 
 deps:
@@ -42,7 +42,7 @@ committed-sources:
 
 # Regenerates the committed reports and samples with their run records (commit them with the
 # sources): the ring-supply study, the 81-point sensor grid, the Liberty at typ and its sample.
-library: library-sensors library-typ
+library: library-sensors library-typ library-die
 
 # The sensors: the ring-supply study, the 81-point grid and the fit report.
 library-sensors: committed-sources build
@@ -60,6 +60,22 @@ library-typ: committed-sources build
 	$(ARCDELAY) liberty --corner typ --cells $(SAMPLE_CELLS) $(SAMPLE_ARCS) --build build \
 	  --name $(SAMPLE_LIB) --record liberty/typ/arcdelay_typ.run.json \
 	  --out liberty/typ/$(SAMPLE_LIB).lib
+
+# The die corner (architecture §6.7): every built cell characterised with DELVTO at the default
+# die's estimated point on the committed grid; signoff simulates the series-gate twins there.
+DIE ?= tests/cases/dies/die_a.toml
+library-die: committed-sources build
+	$(ARCDELAY) characterise --corner die --die $(DIE) --cells $(CELLS) --workers $(WORKERS) \
+	  --build build --record liberty/die/arcdelay_die.run.json
+	$(ARCDELAY) liberty --corner die --die $(DIE) --cells $(CELLS) --build build --name arcdelay_die \
+	  --record liberty/die/arcdelay_die.run.json --out liberty/die/arcdelay_die.lib
+
+# The netlists that signoff simulates (signoff/arcdelay.toml, [library] netlist): the
+# series-gate twins of eq. (1), at zero offsets for typ and at the default die's estimated point
+# for die.
+twins: build
+	$(ARCDELAY) twin --corner typ --cells $(CELLS) --build build
+	$(ARCDELAY) twin --corner die --die $(DIE) --cells $(CELLS) --build build
 
 # CI's reproduction sample (architecture §9): the sample arcs and their cells' capacitances
 # re-simulated at typ and written by the same writer; signoff's [[rebuilt]] check compares the

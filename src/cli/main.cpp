@@ -111,6 +111,17 @@ json read_json(const std::string& path) {
 
 spice::Shift shift_mv(double p_mv, double n_mv) { return {p_mv * 1e-3, n_mv * 1e-3}; }
 
+// A die located on a grid: every check of fit::check_die, then the Newton solve; an Error when
+// either fails. locate, run, characterise --die and twin --die all come through here.
+fit::Solution located(const std::string& die_file, const std::string& grid) {
+  const auto die = fit::read_die(die_file);
+  const auto rows = sense::read_grid_csv(grid);
+  const auto pf = fit::check_die(die, rows);
+  const auto sol = fit::locate_die(pf, die);
+  if (!sol.ok) throw Error(die_file + ": the die cannot be located: " + sol.error);
+  return sol;
+}
+
 std::string git_commit() {
   FILE* f = popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
   if (!f) return "unknown";
@@ -136,6 +147,8 @@ int main(int argc, char** argv) {
   std::string cmdline;
   for (int i = 0; i < argc; ++i) cmdline += (i ? " " : "") + std::string(argv[i]);
 
+  std::string grid = source_dir() + "/reports/sensor-grid.csv";
+
   // characterise
   auto* ch = app.add_subcommand("characterise", "simulate arcs and capacitances into build/char/CORNER");
   std::string corner = "typ", build = "build", cells_dir = source_dir() + "/cells";
@@ -151,12 +164,17 @@ int main(int argc, char** argv) {
   ch->add_option("--cells", cells, "cells (skeletons in cells/)")->required()->delimiter(',');
   ch->add_option("--dvth-p", dp, "increase of |V_TH| of every PMOS, mV");
   ch->add_option("--dvth-n", dn, "increase of V_TH of every NMOS, mV");
+  std::string at_die;
+  auto* ch_die = ch->add_option("--die", at_die, "characterise at this die's estimated point (located on --grid)");
+  ch->get_option("--dvth-p")->excludes(ch_die);
+  ch->get_option("--dvth-n")->excludes(ch_die);
   ch->add_option("--workers", workers, "ngspice workers (default: cores)");
   ch->add_option("--arc", arcs, "only these arcs (CELL/PIN/RELATED/TYPE)");
   ch->add_option("--row", rows, "only these index_1 rows");
   ch->add_flag("--no-caps", no_caps, "skip input capacitances");
   ch->add_option("--build", build, "build folder");
   ch->add_option("--record", record, "write a run record (JSON) here");
+  ch->add_option("--grid", grid, "sensor grid CSV on which --die is located");
 
   // liberty
   auto* lb = app.add_subcommand("liberty", "write Liberty from the stores; runs no simulation");
@@ -167,6 +185,8 @@ int main(int argc, char** argv) {
   lb->add_option("--name", libname, "library name")->required();
   lb->add_option("--record", record, "run record that the library names");
   lb->add_option("--build", build, "build folder");
+  lb->add_option("--die", at_die, "the stores were characterised at this die's estimated point (checked; named in the header)");
+  lb->add_option("--grid", grid, "sensor grid CSV on which --die is located");
   lb->add_option("--arc", arcs,
                  "write only these timing groups (CELL/PIN/RELATED/TYPE[/WHEN]) and the cells that hold them: a sample library");
 
@@ -176,7 +196,11 @@ int main(int argc, char** argv) {
   tw->add_option("--cells", cells, "cells")->required()->delimiter(',');
   tw->add_option("--dvth-p", dp, "mV");
   tw->add_option("--dvth-n", dn, "mV");
+  auto* tw_die = tw->add_option("--die", at_die, "at this die's estimated point (located on --grid)");
+  tw->get_option("--dvth-p")->excludes(tw_die);
+  tw->get_option("--dvth-n")->excludes(tw_die);
   tw->add_option("--build", build, "build folder");
+  tw->add_option("--grid", grid, "sensor grid CSV on which --die is located");
 
   // retention
   auto* rt = app.add_subcommand("retention", "retention search of one latch at one point (§4.2)");
@@ -190,7 +214,6 @@ int main(int argc, char** argv) {
   rt->add_option("--step-us", step_us, "transient step bound, us");
   rt->add_option("--build", build, "build folder");
 
-  std::string grid = source_dir() + "/reports/sensor-grid.csv";
   // sense: the ring-supply study, the grid, and CI's check of the five fixed points
   auto* se = app.add_subcommand("sense", "sensors over threshold space (§4)");
   se->require_subcommand(1);
@@ -260,6 +283,13 @@ int main(int argc, char** argv) {
   try {
     const auto kit = spice::kit_paths();
     if (ch->parsed()) {
+      if (!at_die.empty()) {
+        const auto sol = located(at_die, grid);
+        dp = sol.p;
+        dn = sol.n;
+        std::cout << fmt::format("characterise at the estimated point of {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV\n",
+                                 at_die, dp, dn);
+      }
       const auto hdr = liberty::read_header(kit.typ_liberty);
       const auto sks = liberty::read_skeletons(cells_dir, cells);
       double cpu = 0;
@@ -307,6 +337,7 @@ int main(int argc, char** argv) {
                     {"corner", corner},
                     {"cells", cells},
                     {"shift_mv", {{"dvth_p", dp}, {"dvth_n", dn}}},
+                    {"die", at_die.empty() ? json(nullptr) : json(at_die)},
                     {"ngspice_cpu_s", cpu},
                     {"process_cpu_s", sec(self) + sec(kids)},
                     {"wall_s", wall},
@@ -338,6 +369,18 @@ int main(int argc, char** argv) {
           "Every table is the project's own ngspice runs on the kit's sg13g2_stdcell.spice",
           "(cornerMOSlv.lib mos_tt, 25 C); the header's units, thresholds and templates are",
           "read from the kit's typical library; no table of it is read."};
+      if (!at_die.empty()) {
+        const auto sol = located(at_die, grid);
+        for (const auto& [cell, st] : stores) {
+          const double sp = st.at("shift_v").at("dvth_p").get<double>(), sn = st.at("shift_v").at("dvth_n").get<double>();
+          if (std::fabs(sp - sol.p * 1e-3) > 1e-12 || std::fabs(sn - sol.n * 1e-3) > 1e-12)
+            throw Error(fmt::format("store of {} was characterised at ({:+.6f}, {:+.6f}) mV, not at the estimated point "
+                                    "({:+.6f}, {:+.6f}) mV of {}", cell, sp * 1e3, sn * 1e3, sol.p, sol.n, at_die));
+        }
+        comment.push_back(fmt::format("Corner {}: every cell characterised with DELVTO at the estimated point of", corner));
+        comment.push_back(fmt::format("the die {} on {}:", fs::path(at_die).filename().string(), fs::path(grid).filename().string()));
+        comment.push_back(fmt::format("dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV.", sol.p, sol.n));
+      }
       if (!arcs.empty()) {
         comment.push_back("A sample library (architecture §9): only the timing groups");
         for (const auto& a : arcs) comment.push_back("  " + a);
@@ -542,14 +585,7 @@ int main(int argc, char** argv) {
       return (gate_only && !g.pass) ? 1 : 0;
     }
     if (lc->parsed()) {
-      const auto die = fit::read_die(die_file);
-      const auto rows = sense::read_grid_csv(grid);
-      const auto pf = fit::check_die(die, rows);
-      const auto sol = fit::locate_die(pf, die);
-      if (!sol.ok) {
-        std::cout << "locate " << die_file << ": no answer: " << sol.error << "\n";
-        return 1;
-      }
+      const auto sol = located(die_file, grid);
       std::cout << fmt::format("locate {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV ({} iterations; residuals V_DR {:.2e} mV, F {:.2e} MHz){}\n",
                                die_file, sol.p, sol.n, sol.iterations, sol.res_v_mv, sol.res_f,
                                sol.at_edge ? "; " + sol.note : "");
@@ -557,11 +593,7 @@ int main(int argc, char** argv) {
     }
     if (rn->parsed()) {
       if (cells.empty()) cells = {"sg13g2_inv_1", "sg13g2_dlhq_1"};
-      const auto die = fit::read_die(run_die);
-      const auto rows = sense::read_grid_csv(grid);
-      const auto pf = fit::check_die(die, rows);
-      const auto sol = fit::locate_die(pf, die);
-      if (!sol.ok) throw Error(run_die + ": the die cannot be located: " + sol.error);
+      const auto sol = located(run_die, grid);
       std::cout << fmt::format("1. located {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV ({} iterations){}\n", run_die,
                                sol.p, sol.n, sol.iterations, sol.at_edge ? "; " + sol.note : "");
       const auto hdr = liberty::read_header(kit.typ_liberty);
@@ -591,6 +623,11 @@ int main(int argc, char** argv) {
       return 0;
     }
     if (tw->parsed()) {
+      if (!at_die.empty()) {
+        const auto sol = located(at_die, grid);
+        dp = sol.p;
+        dn = sol.n;
+      }
       const auto libsc = spice::read_subckts(kit.stdcell_spice);
       for (const auto& c : cells) {
         const auto devs = spice::flatten_cell(libsc, c);
