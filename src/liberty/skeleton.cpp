@@ -93,7 +93,7 @@ bool is_delay_type(const std::string& t) {
 bool is_constraint_type(const std::string& t) {
   static const std::set<std::string> s = {"setup_rising",    "setup_falling",   "hold_rising",
                                           "hold_falling",    "recovery_rising", "recovery_falling",
-                                          "removal_rising",  "removal_falling"};
+                                          "removal_rising",  "removal_falling", "min_pulse_width"};
   return s.count(t) > 0;
 }
 

@@ -10,7 +10,9 @@ namespace arcdelay::liberty {
 
 // timing_type of a delay arc: combinational, rising_edge, falling_edge, clear, preset.
 bool is_delay_type(const std::string& timing_type);
-// timing_type of a constraint: setup_, hold_, recovery_, removal_ with _rising or _falling.
+// timing_type of a constraint: setup_, hold_, recovery_, removal_ with _rising or _falling, and
+// min_pulse_width (its related_pin the pin itself; rise_constraint a high pulse, fall_constraint a
+// low one, on a 1-D table of the pin's own transition).
 bool is_constraint_type(const std::string& timing_type);
 // Liberty table groups: cell_rise, rise_transition, cell_fall, fall_transition,
 // rise_constraint, fall_constraint.

@@ -69,7 +69,8 @@ std::optional<std::string> table_problem(const Header& h, const std::string& nam
 
 // Why an arc cannot be written, or nullopt. Delay arcs need cell_rise, rise_transition,
 // cell_fall and fall_transition; clear and preset need one complete direction (a clear moves
-// its output one way only); constraints need rise_constraint and fall_constraint.
+// its output one way only); setup and hold need rise_constraint and fall_constraint; recovery,
+// removal and min_pulse_width need one of them (a release edge, a pulse of one level).
 std::optional<std::string> arc_problem(const Header& h, const std::string& timing_type,
                                        const ArcTables* arc) {
   if (!arc || arc->tables.empty()) return std::string("no tables");
@@ -81,8 +82,10 @@ std::optional<std::string> arc_problem(const Header& h, const std::string& timin
     if (auto p = table_problem(h, name, t)) return p;
   }
   std::vector<const char*> need;
-  if (is_constraint_type(timing_type)) {
+  if (timing_type.rfind("setup_", 0) == 0 || timing_type.rfind("hold_", 0) == 0) {
     need = {"rise_constraint", "fall_constraint"};
+  } else if (is_constraint_type(timing_type)) {
+    if (!has("rise_constraint") && !has("fall_constraint")) return std::string("no constraint table");
   } else if (timing_type == "clear" || timing_type == "preset") {
     bool rise = has("cell_rise") || has("rise_transition");
     bool fall = has("cell_fall") || has("fall_transition");
