@@ -106,6 +106,10 @@ spice::Job make_job(const std::string& job_id, const Bench& b,
   return spice::Job{job_id, deck, specs};
 }
 
+double step_bound(double tt, double load_f) {
+  return std::clamp(std::min(tt, 10e-12 + 5e3 * load_f) / 20, 0.5e-12, 10e-12);
+}
+
 std::string meas_delay(const std::string& name, const std::string& in, bool in_rise,
                        const std::string& out, bool out_rise, double td, double vdd) {
   return fmt::format("meas tran {} trig v({}) val={} td={} {}=1 targ v({}) val={} td={} {}=1",

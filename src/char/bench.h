@@ -46,6 +46,11 @@ struct Bench {
 spice::Job make_job(const std::string& job_id, const Bench& bench,
                     const std::vector<BenchPoint>& points);
 
+// Step bound of a transient: a twentieth of the faster of the input ramp `tt` (0-100 %) and the
+// output transition expected at `load_f` (10 ps + 5 kOhm times the load), within 0.5 to 10 ps.
+// Bounding by the input ramp alone let a 17 ps output edge at 1 fF be taken in 10 ps steps.
+double step_bound(double tt, double load_f);
+
 // Meas helpers, on node names as ngspice sees them (lower case is fine).
 // Delay: 50 % of `in` (its `in_rise` edge after td) to 50 % of `out`.
 std::string meas_delay(const std::string& name, const std::string& in, bool in_rise,

@@ -4,11 +4,12 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
-#include <regex>
 
 #include <fmt/format.h>
 
 #include "char/bench.h"
+#include "char/constraint.h"
+#include "char/latch.h"
 #include "char/logic.h"
 #include "common/error.h"
 #include "spice/runner.h"
@@ -24,41 +25,11 @@ namespace {
 // 15 kOhm times the load (a bound on a 1x output's pull-up resistance with margin).
 double settle_window(double tt, double load_f) { return tt + 0.3e-9 + 15e3 * load_f; }
 
-// Step bound: a twentieth of the faster of the input ramp and the output transition
-// expected at this load (10 ps + 5 kOhm times the load), within 0.5 to 10 ps. Bounding by the
-// input ramp alone let a 17 ps output edge at 1 fF be taken in 10 ps steps.
-double step_bound(double tt, double load_f) {
-  return std::clamp(std::min(tt, 10e-12 + 5e3 * load_f) / 20, 0.5e-12, 10e-12);
-}
-
 constexpr double kFirstEdge = 0.1e-9;   // start of the first edge, s
 constexpr double kFastEdge = 0.05e-9;   // 0-100 % time of edges that are not measured, s
 constexpr double kGap = 0.4e-9;         // between an auxiliary edge and the next one, s
 constexpr double kSettleTol = 0.02;     // settled: within 2 % of the supply of its rail
 constexpr double kStartTol = 0.10;      // an enabled output starts within 10 % of its rail
-
-struct LatchInfo {
-  bool present = false;
-  std::string enable, data_in, clear, preset;
-};
-
-LatchInfo latch_of(const liberty::Skeleton& sk) {
-  LatchInfo li;
-  for (const auto& g : sk.state_groups) {
-    if (!std::regex_search(g, std::regex(R"(^\s*latch\s*\()"))) continue;
-    li.present = true;
-    std::smatch m;
-    auto get = [&](const char* attr) {
-      std::regex r(std::string(attr) + R"(\s*:\s*\"([^\"]*)\")");
-      return std::regex_search(g, m, r) ? std::string(m[1]) : std::string();
-    };
-    li.enable = get("enable");
-    li.data_in = get("data_in");
-    li.clear = get("clear");
-    li.preset = get("preset");
-  }
-  return li;
-}
 
 std::vector<std::string> input_pins(const liberty::Skeleton& sk) {
   std::vector<std::string> v;
@@ -101,10 +72,19 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
       p.in_pin = t.key.related_pin;
       p.out_pin = pin.name;
       const std::string& tt = t.key.timing_type;
-      if (tt != "combinational" && tt != "rising_edge" && tt != "falling_edge") continue;
+      if (tt != "combinational" && tt != "rising_edge" && tt != "falling_edge" && tt != "clear") continue;
       const bool from_state = li.present && (pin.function == "IQ" || pin.function == "IQN" ||
                                              pin.function == "!IQ");
       const bool state_inverting = pin.function != "IQ";
+      // True where the clear or preset of the latch is on: such a side state is not legal for
+      // an arc through the latch (it holds Q), §6.3.
+      auto forced = [&](const std::map<std::string, bool>& v) {
+        if (!li.clear.empty() && Expr::parse(li.clear, where).eval(v)) return true;
+        if (!li.preset.empty() && Expr::parse(li.preset, where).eval(v)) return true;
+        return false;
+      };
+      if (!t.key.when.empty())
+        throw Error(where + ": a delay arc with a when is not characterised yet");
       if (tt == "combinational") {
         p.kind = "combinational";
         std::vector<std::string> side;
@@ -119,8 +99,7 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
             auto full = s;
             full[p.in_pin] = false;
             if (!en.eval(full)) continue;
-            if (!li.clear.empty() && Expr::parse(li.clear, where).eval(full)) continue;
-            if (!li.preset.empty() && Expr::parse(li.preset, where).eval(full)) continue;
+            if (forced(full)) continue;
             p.side_states.push_back(s);
           }
           p.inverting = state_inverting;
@@ -135,6 +114,34 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
         }
         if (p.side_states.empty())
           throw Error(where + ": no side state sensitises " + p.in_pin + " to " + p.out_pin);
+      } else if (tt == "clear") {
+        // The clear drives the stored value to 0: Q (IQ) falls, Q (IQN) rises. Legal side states:
+        // the latch can hold 1 when the clear comes, closed (any data) or open with data 1.
+        if (!from_state) throw Error(where + ": clear arc on an output that is not a latch state");
+        std::string cpin, en_pin, d_pin;
+        bool c_high = false, en_high = true, d_high = true;
+        if (li.clear.empty() || !single_pin(li.clear, &cpin, &c_high) || cpin != p.in_pin)
+          throw Error(where + ": clear arc from " + p.in_pin + " but the latch clear is '" + li.clear + "'");
+        if (!single_pin(li.enable, &en_pin, &en_high) || !single_pin(li.data_in, &d_pin, &d_high) || !d_high)
+          throw Error(where + ": clear arc of a latch whose enable or data_in is not one pin");
+        if (!li.preset.empty()) throw Error(where + ": a latch with a preset is not characterised yet");
+        p.kind = "clear";
+        p.clear_active_high = c_high;
+        p.enable_pin = en_pin;
+        p.enable_active_high = en_high;
+        p.data_pin = d_pin;
+        p.inverting = state_inverting;  // Q falls (IQ) with the clear's active edge
+        if ((t.timing_sense == "positive_unate") != (c_high == state_inverting))
+          throw Error(where + ": timing_sense " + t.timing_sense + " does not fit clear '" + li.clear +
+                      "' on function " + pin.function);
+        std::vector<std::string> side;
+        for (const auto& i : inputs)
+          if (i != p.in_pin) side.push_back(i);
+        for (const auto& s : all_assignments(side)) {
+          const bool open = s.at(en_pin) == en_high;
+          if (open && !s.at(d_pin)) continue;
+          p.side_states.push_back(s);
+        }
       } else {
         if (!from_state)
           throw Error(where + ": " + tt + " arc on an output that is not a latch state");
@@ -145,6 +152,7 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
                       li.enable + "'");
         p.kind = "edge";
         p.data_pin = li.data_in;
+        p.enable_pin = p.in_pin;
         p.enable_active_high = en.eval({{p.in_pin, true}});
         if ((tt == "rising_edge") != p.enable_active_high)
           throw Error(where + ": " + tt + " does not open the latch enabled by '" + li.enable + "'");
@@ -152,10 +160,18 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
         std::vector<std::string> side;
         for (const auto& i : inputs)
           if (i != p.in_pin && i != p.data_pin) side.push_back(i);
-        if (!side.empty())
-          throw Error(where + ": edge arcs with side inputs (" + side.front() +
-                      ") are not characterised yet");
-        p.side_states.push_back({});
+        // Legal side states: the clear and preset off (a side input that would clear the latch
+        // holds Q and is not legal for an edge arc, §6.3); the slowest legal one is written.
+        for (const auto& s : all_assignments(side)) {
+          auto full = s;
+          for (const auto& n : Expr::parse(li.clear.empty() ? "0" : li.clear, where).names())
+            if (!full.count(n))
+              throw Error(where + ": latch clear '" + li.clear + "' depends on " + n + ", not a side input");
+          if (forced(full)) continue;
+          p.side_states.push_back(s);
+        }
+        if (p.side_states.empty())
+          throw Error(where + ": no legal side state for " + tt + " from " + p.in_pin);
       }
       plans.push_back(p);
     }
@@ -263,6 +279,37 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
             const double r0 = out_rise_a ? 0 : vdd, r1 = out_rise_a ? vdd : 0;
             meta.levels = {{"va0", r0}, {"va1", r1}, {"vb1", r0}};
             meta.levels_tol = {"start", "settle", "settle"};
+          } else if (plan.kind == "clear") {
+            // Clear arc: write 1 through the open latch (data 1 at t = 0), set the enable (tA)
+            // and the data (tB) to the side state, then the clear's active edge (measured).
+            const double tA = kFirstEdge;
+            const double tB = tA + kFastEdge + kGap;
+            const double t1 = tB + kFastEdge + kGap;
+            pt.tstop = t1 + tt + w;
+            b.drives.clear();
+            for (const auto& in : input_pins(sk)) {
+              if (in == plan.in_pin) {
+                b.drives.push_back({in, !plan.clear_active_high, 1});
+                pt.edges[in] = {{t1, tt}};
+              } else if (in == plan.enable_pin) {
+                const bool moves = side.at(in) != plan.enable_active_high;
+                b.drives.push_back({in, plan.enable_active_high, moves ? 1 : 0});
+                if (moves) pt.edges[in] = {{tA, kFastEdge}};
+              } else if (in == plan.data_pin) {
+                const bool moves = !side.at(in);
+                b.drives.push_back({in, true, moves ? 1 : 0});
+                if (moves) pt.edges[in] = {{tB, kFastEdge}};
+              } else {
+                b.drives.push_back({in, side.at(in), 0});
+              }
+            }
+            const bool out_rise = plan.inverting;  // IQ falls with the clear
+            pt.meas = {meas_delay("da", plan.in_pin, plan.clear_active_high, out, out_rise, t1, vdd),
+                       meas_slew("sa", out, out_rise, t1, vdd, lo, hi), meas_at("va0", out, t1),
+                       meas_at("vb1", out, pt.tstop - 1e-12)};
+            pt.names = {"da", "sa", "va0", "vb1"};
+            meta.levels = {{"va0", out_rise ? 0 : vdd}, {"vb1", out_rise ? vdd : 0}};
+            meta.levels_tol = {"start", "settle"};
           } else {
             // Edge arc: close, data up, open (measured), close, data down, open (measured).
             const double tA = kFirstEdge;
@@ -273,6 +320,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
             const double t2 = tD + kFastEdge + kGap;
             pt.tstop = t2 + tt + w;
             b.drives = {{plan.in_pin, plan.enable_active_high, 4}, {plan.data_pin, false, 2}};
+            for (const auto& [in, v] : side) b.drives.push_back({in, v, 0});
             pt.edges[plan.in_pin] = {{tA, kFastEdge}, {t1, tt}, {tC, kFastEdge}, {t2, tt}};
             pt.edges[plan.data_pin] = {{tB, kFastEdge}, {tD, kFastEdge}};
             const bool open_rise = plan.enable_active_high;
@@ -334,6 +382,84 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     }
   }
 
+  // Constraint jobs (§6.4): one a constraint, table (edge), side state and row of index_1, its
+  // points the related pin's slews (min_pulse_width: one job, its points the rows).
+  const size_t n_delay_jobs = jobs.size();
+  struct CJob {
+    std::string arc, table, side;
+    std::vector<ConstraintPoint> pts;
+    std::vector<std::pair<int, int>> ij;
+  };
+  std::vector<CJob> cjobs;
+  const ConstraintSettings csettings;
+  const auto cplans = opt.constraints ? plan_constraints(sk) : std::vector<ConstraintPlan>{};
+  for (const auto& cp : cplans) {
+    if (!wanted_arc(cp.key.str())) continue;
+    const bool pulse = cp.kind == "pulse";
+    const std::string tname = pulse ? "mpw_CONSTRAINT_4x4" : "CONSTRAINT_4x4";
+    auto tit = hdr.templates.find(tname);
+    if (tit == hdr.templates.end()) throw Error(hdr.source + ": no " + tname);
+    const auto& ct = tit->second;
+    for (bool edge : cp.edges) {
+      const std::string table = edge ? "rise_constraint" : "fall_constraint";
+      for (size_t s = 0; s < cp.side_states.size(); ++s) {
+        ConstraintBench cb;
+        cb.cell = sk.cell;
+        cb.ports = base.ports;
+        cb.inputs = input_pins(sk);
+        cb.outputs = base.outputs;
+        cb.vdd = vdd;
+        cb.shift = opt.shift;
+        cb.devices = devices;
+        cb.plan = cp;
+        cb.edge_rise = edge;
+        cb.side = cp.side_states[s];
+        const std::vector<size_t> rows_i = [&] {
+          std::vector<size_t> v;
+          for (size_t i = 0; i < ct.index_1.size(); ++i)
+            if (wanted_row(static_cast<int>(i))) v.push_back(i);
+          return v;
+        }();
+        // A pulse has one job of every row; a two-pin constraint one job a row.
+        std::vector<std::vector<size_t>> groups;
+        if (pulse) groups.push_back(rows_i);
+        else
+          for (size_t i : rows_i) groups.push_back({i});
+        for (const auto& g : groups) {
+          if (g.empty()) continue;
+          CJob cj;
+          cj.arc = cp.key.str();
+          cj.table = table;
+          cj.side = side_str(cb.side);
+          for (size_t i : g) {
+            const size_t nj = pulse ? 1 : ct.index_2.size();
+            for (size_t j = 0; j < nj; ++j) {
+              const double sc = ct.index_1[i] * ts, sr = pulse ? 0.0 : ct.index_2[j] * ts;
+              const Bracket br = constraint_bracket(cp.kind, sc, sr, csettings);
+              ConstraintPoint pt;
+              pt.spec.id = pulse ? fmt::format("{}", i) : fmt::format("{}_{}", i, j);
+              pt.spec.lo_s = br.lo_s;
+              pt.spec.hi_s = br.hi_s;
+              pt.spec.steps = br.steps;
+              pt.tt_c = sc / span;
+              pt.tt_r = sr / span;
+              pt.load_f = tmpl.index_2[0] * cs;  // the template's first load (0.001 pF)
+              cj.pts.push_back(pt);
+              cj.ij.push_back({static_cast<int>(i), static_cast<int>(j)});
+            }
+          }
+          cb.title = fmt::format("{} {} {} side {}", sk.cell, cp.key.str(), table, cj.side);
+          const std::string jid =
+              job_safe(fmt::format("{}.{}.{}.{}.{}{}.s{}", sk.cell, cp.pin, cp.related, cp.key.timing_type,
+                                   edge ? "rise" : "fall", pulse ? "" : ".r" + std::to_string(g.front()), s) +
+                       (cp.key.when.empty() ? "" : ".w" + cp.key.when));
+          jobs.push_back(make_constraint_job(jid, cb, cj.pts, csettings));
+          cjobs.push_back(std::move(cj));
+        }
+      }
+    }
+  }
+
   spice::RunOptions ro;
   ro.run_root = (fs::path(opt.build_dir) / "run" /
                  (opt.run_tag.empty() ? "char-" + opt.corner : opt.run_tag) / sk.cell)
@@ -363,10 +489,14 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     arcs[plan.key.str()] = a;
   }
   json caps = json::object();
-  double cpu = 0;
-  for (size_t k = 0; k < jobs.size(); ++k) {
+  double cpu = 0, cpu_delay = 0, cpu_caps = 0;
+  long delay_points = 0, cap_points = 0;
+  for (size_t k = 0; k < n_delay_jobs; ++k) {
     const auto& jr = results[k];
     cpu += jr.cpu_seconds;
+    const bool cap_job = !metas[k].empty() && metas[k][0].arc.rfind("cap:", 0) == 0;
+    (cap_job ? cpu_caps : cpu_delay) += jr.cpu_seconds;
+    (cap_job ? cap_points : delay_points) += static_cast<long>(jr.points.size());
     for (size_t p = 0; p < jr.points.size(); ++p) {
       const auto& r = jr.points[p];
       const auto& m = metas[k][p];
@@ -393,7 +523,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       }
       if (ok && m.arc.rfind("cap:", 0) != 0) {
         for (const char* n : {"da", "sa", "db", "sb"})
-          if (!(r.values.at(n) > 0)) {
+          if (r.values.count(n) && !(r.values.at(n) > 0)) {
             ok = false;
             err = fmt::format("{}: point {}: {} = {:.4g} s is not positive", jr.run_dir, r.id, n,
                               r.values.at(n));
@@ -413,6 +543,114 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   }
   store["arcs"] = arcs;
   store["caps"] = caps;
+
+  // Constraints: every point with its job, bracket, trials and result or failure.
+  json cons = json::object();
+  long con_points = 0, con_trans = 0, con_steps = 0, con_unknown = 0;
+  double cpu_cons = 0;
+  for (const auto& cp : cplans) {
+    if (!wanted_arc(cp.key.str())) continue;
+    const bool pulse = cp.kind == "pulse";
+    const auto& ct = hdr.templates.at(pulse ? "mpw_CONSTRAINT_4x4" : "CONSTRAINT_4x4");
+    json a;
+    a["key"] = {{"cell", cp.key.cell}, {"pin", cp.key.pin}, {"related_pin", cp.key.related_pin},
+                {"timing_type", cp.key.timing_type}, {"when", cp.key.when}};
+    a["kind"] = cp.kind;
+    a["criterion"] = criterion_name(cp.crit());
+    a["template"] = ct.name;
+    a["index_1_ns"] = ct.index_1;
+    a["index_2_ns"] = ct.index_2;
+    a["tables"] = json::array();
+    for (bool e : cp.edges) a["tables"].push_back(e ? "rise_constraint" : "fall_constraint");
+    json sides = json::array();
+    for (const auto& st : cp.side_states) sides.push_back(side_str(st));
+    a["side_states"] = sides;
+    a["settings"] = {{"max_steps", csettings.max_steps}, {"resolution_s", csettings.resolution_s},
+                     {"pushout", csettings.pushout}, {"level_tol", csettings.level_tol}};
+    a["points"] = json::array();
+    a["cost"] = json::object();
+    cons[cp.key.str()] = a;
+  }
+  for (size_t c = 0; c < cjobs.size(); ++c) {
+    const auto& cj = cjobs[c];
+    const auto& jr = results[n_delay_jobs + c];
+    cpu += jr.cpu_seconds;
+    cpu_cons += jr.cpu_seconds;
+    json& a = cons[cj.arc];
+    json& cost = a["cost"][cj.table];
+    if (cost.is_null()) cost = {{"jobs", 0}, {"points", 0}, {"transients", 0}, {"bisection_steps", 0},
+                                {"points_without_count", 0}, {"cpu_s", 0.0}};
+    cost["jobs"] = cost["jobs"].get<long>() + 1;
+    cost["cpu_s"] = cost["cpu_s"].get<double>() + jr.cpu_seconds;
+    for (size_t p = 0; p < cj.pts.size(); ++p) {
+      const auto& sp = cj.pts[p].spec;
+      json e;
+      e["job"] = jr.id;
+      e["point"] = sp.id;
+      e["table"] = cj.table;
+      e["i"] = cj.ij[p].first;
+      e["j"] = cj.ij[p].second;
+      e["side"] = cj.side;
+      e["criterion"] = criterion_name(sp.crit);
+      e["q_rises"] = sp.q_rises;
+      e["bracket_s"] = {sp.lo_s, sp.hi_s};
+      e["steps_planned"] = sp.steps;
+      const spice::PointResult* r = p < jr.points.size() ? &jr.points[p] : nullptr;
+      std::string err;
+      SearchResult sr;
+      bool counted = false;
+      if (!r) {
+        err = jr.run_dir + ": point " + sp.id + ": no result";
+      } else if (!r->ok) {
+        err = r->error;
+      } else {
+        std::vector<TrialRecord> trials;
+        const std::string g = read_trials(r->values, sp, 2 + csettings.max_steps, &trials);
+        if (!g.empty()) {
+          err = jr.run_dir + ": point " + sp.id + ": garbled trials: " + g;
+        } else {
+          counted = true;
+          sr = decide_search(sp, trials, vdd, csettings);
+          if (!sr.ok) err = jr.run_dir + ": point " + sp.id + ": " + sr.error;
+        }
+      }
+      if (counted) {
+        e["transients"] = sr.transients;
+        e["bisection_steps"] = sr.steps;
+        json tr = json::array();
+        for (const auto& t : sr.trials) tr.push_back({sp.sep(t.k), t.pass, t.m, t.e});
+        e["trials"] = tr;  // [separation s, clean, metric, Q's end level V]
+        cost["transients"] = cost["transients"].get<long>() + sr.transients;
+        cost["bisection_steps"] = cost["bisection_steps"].get<long>() + sr.steps;
+        con_trans += sr.transients;
+        con_steps += sr.steps;
+      } else {
+        cost["points_without_count"] = cost["points_without_count"].get<long>() + 1;
+        ++con_unknown;
+      }
+      cost["points"] = cost["points"].get<long>() + 1;
+      ++con_points;
+      e["ok"] = err.empty();
+      if (err.empty()) {
+        e["value_s"] = sr.value_s;
+        e["final_bracket_s"] = {sr.lo_s, sr.hi_s};
+        e["width_s"] = sr.width_s;
+        e["resolved"] = sr.resolved;
+        if (sp.crit == Criterion::Capture) e["ref_delay_s"] = sr.ref_delay_s;
+      } else {
+        e["error"] = err;
+      }
+      a["points"].push_back(e);
+    }
+  }
+  store["constraints"] = cons;
+  store["cost"] = {{"delay", {{"points", delay_points}, {"transients", delay_points}, {"cpu_s", cpu_delay}}},
+                   {"capacitance", {{"points", cap_points}, {"transients", cap_points}, {"cpu_s", cpu_caps}}},
+                   {"constraint", {{"points", con_points},
+                                   {"transients", con_trans},
+                                   {"bisection_steps", con_steps},
+                                   {"points_without_count", con_unknown},
+                                   {"cpu_s", cpu_cons}}}};
   store["cpu_seconds"] = cpu;
   store["jobs"] = jobs.size();
   const std::string path = store_path(opt.build_dir, opt.corner, sk.cell);
@@ -424,7 +662,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
 }
 
 liberty::CellData cell_data_from_store(const json& store, const liberty::Header& hdr,
-                                       std::vector<std::string>* missing) {
+                                       std::vector<std::string>* missing,
+                                       std::vector<std::string>* notes) {
   liberty::CellData cd;
   const double ts = hdr.time_scale(), cs = hdr.cap_scale();
   const double vdd = store.at("vdd").get<double>();
@@ -455,8 +694,10 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
       auto upd = [](double& dst, double x) { dst = std::isnan(dst) ? x : std::max(dst, x); };
       upd(da[i][j], v.at("da").get<double>() / ts);
       upd(sa[i][j], v.at("sa").get<double>() / ts);
-      upd(db[i][j], v.at("db").get<double>() / ts);
-      upd(sb[i][j], v.at("sb").get<double>() / ts);
+      if (a.value("kind", std::string()) != "clear") {
+        upd(db[i][j], v.at("db").get<double>() / ts);
+        upd(sb[i][j], v.at("sb").get<double>() / ts);
+      }
     }
     std::string why;
     for (size_t i = 0; i < n1 && why.empty(); ++i)
@@ -479,11 +720,88 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
     auto mk = [&](const std::vector<std::vector<double>>& v) {
       return liberty::Table{tmpl, idx1, idx2, v};
     };
-    at.tables["cell_rise"] = mk(rise_d);
-    at.tables["rise_transition"] = mk(rise_s);
-    at.tables["cell_fall"] = mk(fall_d);
-    at.tables["fall_transition"] = mk(fall_s);
+    if (a.value("kind", std::string()) == "clear") {
+      // One output edge: the clear's active edge at a. IQ falls; an IQN output rises.
+      if (inverting) {
+        at.tables["cell_rise"] = mk(da);
+        at.tables["rise_transition"] = mk(sa);
+      } else {
+        at.tables["cell_fall"] = mk(da);
+        at.tables["fall_transition"] = mk(sa);
+      }
+    } else {
+      at.tables["cell_rise"] = mk(rise_d);
+      at.tables["rise_transition"] = mk(rise_s);
+      at.tables["cell_fall"] = mk(fall_d);
+      at.tables["fall_transition"] = mk(fall_s);
+    }
     cd.arcs[key] = at;
+  }
+  if (store.contains("constraints")) {
+    for (const auto& [name, a] : store.at("constraints").items()) {
+      liberty::ArcKey key{a["key"]["cell"], a["key"]["pin"], a["key"]["related_pin"],
+                          a["key"]["timing_type"], a["key"]["when"]};
+      const std::string tmpl_c = a.at("template").get<std::string>();
+      const auto ci1 = a.at("index_1_ns").get<std::vector<double>>();
+      const auto ci2 = a.at("index_2_ns").get<std::vector<double>>();
+      const size_t n1 = ci1.size(), n2 = ci2.empty() ? 1 : ci2.size();
+      liberty::ArcTables at;
+      at.key = key;
+      std::vector<std::string> why_tables;
+      for (const auto& tn : a.at("tables")) {
+        const std::string table = tn.get<std::string>();
+        // Largest value over the side states at each point (§6.3).
+        std::vector<std::vector<double>> v(n1, std::vector<double>(n2, NAN));
+        std::vector<std::vector<int>> seen(n1, std::vector<int>(n2, 0)), bad = seen;
+        std::string first_error;
+        for (const auto& e : a.at("points")) {
+          if (e.at("table").get<std::string>() != table) continue;
+          const int i = e.at("i"), j = e.at("j");
+          if (i < 0 || j < 0 || i >= static_cast<int>(n1) || j >= static_cast<int>(n2))
+            throw Error("store of " + cd.cell + ": constraint point index out of range in " + name);
+          seen[i][j] = 1;
+          if (!e.at("ok").get<bool>()) {
+            bad[i][j] = 1;
+            if (first_error.empty()) first_error = e.value("error", std::string("failed"));
+            continue;
+          }
+          const double x = e.at("value_s").get<double>() / ts;
+          v[i][j] = std::isnan(v[i][j]) ? x : std::max(v[i][j], x);
+          if (notes && !e.value("resolved", true))
+            notes->push_back(fmt::format("{} {} point ({}, {}) side {}: final bracket {:.3f} ps, wider than the resolution",
+                                         name, table, i, j, e.value("side", std::string("-")),
+                                         e.value("width_s", 0.0) * 1e12));
+        }
+        std::string why;
+        for (size_t i = 0; i < n1 && why.empty(); ++i)
+          for (size_t j = 0; j < n2 && why.empty(); ++j) {
+            if (!seen[i][j]) why = fmt::format("point ({}, {}) was not simulated", i, j);
+            else if (bad[i][j]) why = fmt::format("point ({}, {}) failed: {}", i, j, first_error);
+          }
+        if (!why.empty()) {
+          why_tables.push_back(table + ": " + why);
+          continue;
+        }
+        liberty::Table t;
+        t.template_name = tmpl_c;
+        t.index_1 = ci1;
+        if (ci2.empty()) {
+          std::vector<double> row;
+          for (size_t i = 0; i < n1; ++i) row.push_back(v[i][0]);
+          t.values = {row};
+        } else {
+          t.index_2 = ci2;
+          t.values = v;
+        }
+        at.tables[table] = t;
+      }
+      if (!why_tables.empty()) {
+        if (missing)
+          for (const auto& w : why_tables) missing->push_back(name + " " + w + " (constraint left out)");
+        continue;
+      }
+      cd.arcs[key] = at;
+    }
   }
   for (const auto& [pin, c] : store.at("caps").items()) {
     double cmax = NAN;

@@ -163,7 +163,7 @@ TEST(Reproduce, MissingTableOrOtherIndexFails) {
   f.tables.clear();
   EXPECT_EQ(chr::compare_arc(c, f, 1e-9, 1, 0.5).failures.size(), 1u);
   f = one_value(0.1);
-  f.tables["cell_rise"].index_1 = {0.02};
+  f.tables["cell_rise"].index_1.assign(1, 0.02);  // (= {0.02} drew a false -Warray-bounds from gcc 12)
   EXPECT_EQ(chr::compare_arc(c, f, 1e-9, 1, 0.5).failures.size(), 1u);
   liberty::ArcTables empty;
   EXPECT_EQ(chr::compare_arc(empty, f, 1e-9, 1, 0.5).failures.size(), 1u);

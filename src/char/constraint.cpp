@@ -1,0 +1,577 @@
+#include "char/constraint.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "char/bench.h"
+#include "char/latch.h"
+#include "char/logic.h"
+#include "common/error.h"
+#include "common/text.h"
+#include "liberty/skeleton.h"
+
+namespace arcdelay::chr {
+
+using spice::num;
+
+const char* criterion_name(Criterion c) {
+  switch (c) {
+    case Criterion::Capture: return "capture";
+    case Criterion::Keep: return "keep";
+    case Criterion::Pulse: return "pulse";
+  }
+  return "?";
+}
+
+bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
+                  double vdd, const ConstraintSettings& s) {
+  const double tol = s.level_tol * vdd;
+  const double new_rail = q_rises ? vdd : 0.0;
+  switch (c) {
+    case Criterion::Capture:
+      return std::fabs(end_v - new_rail) <= tol && metric <= s.pushout * ref_delay_s;
+    case Criterion::Keep: {
+      const double old_rail = q_rises ? 0.0 : vdd;  // a disturbance moves Q away from it
+      return std::fabs(metric - old_rail) <= tol;
+    }
+    case Criterion::Pulse:
+      return std::fabs(end_v - new_rail) <= tol;
+  }
+  return false;
+}
+
+std::vector<std::string> constraint_names(int max_trials) {
+  std::vector<std::string> n = {"ntrials"};
+  for (int t = 0; t < max_trials; ++t)
+    for (const char* p : {"k", "p", "m", "e"}) n.push_back(fmt::format("{}_{}", p, t));
+  return n;
+}
+
+std::string read_trials(const std::map<std::string, double>& v, const SearchSpec& spec,
+                        int max_trials, std::vector<TrialRecord>* out) {
+  out->clear();
+  auto get = [&](const std::string& name, double* x) {
+    auto it = v.find(name);
+    if (it == v.end()) return false;
+    *x = it->second;
+    return true;
+  };
+  double nt = 0;
+  if (!get("ntrials", &nt)) return "result 'ntrials' missing";
+  if (nt != std::floor(nt) || nt < 0 || nt > max_trials)
+    return fmt::format("ntrials = {} is not a count in 0..{}", nt, max_trials);
+  const int n = static_cast<int>(nt);
+  for (int t = 0; t < max_trials; ++t) {
+    double k = 0, p = 0, m = 0, e = 0;
+    if (!get(fmt::format("k_{}", t), &k) || !get(fmt::format("p_{}", t), &p) ||
+        !get(fmt::format("m_{}", t), &m) || !get(fmt::format("e_{}", t), &e))
+      return fmt::format("trial slot {} missing", t);
+    if (t >= n) {
+      if (k != -1 || p != -1) return fmt::format("trial slot {} used past ntrials = {}", t, n);
+      continue;
+    }
+    if (k != std::floor(k) || k < 0 || k > spec.grid())
+      return fmt::format("trial {}: k = {} is not a grid index in 0..{}", t, k, spec.grid());
+    if (p != 0 && p != 1) return fmt::format("trial {}: verdict {} is not 0 or 1", t, p);
+    out->push_back({static_cast<long>(k), static_cast<int>(p), m, e});
+  }
+  return "";
+}
+
+SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord>& trials,
+                           double vdd, const ConstraintSettings& s) {
+  SearchResult r;
+  r.trials = trials;
+  r.transients = static_cast<int>(trials.size());
+  r.steps = std::max(0, r.transients - 2);
+  auto fail = [&](const std::string& why) {
+    r.ok = false;
+    r.error = why;
+    return r;
+  };
+  auto ps = [](double t) { return t * 1e12; };
+  if (trials.size() < 2) return fail(fmt::format("{} trial(s): the bracket needs two", trials.size()));
+  if (trials[0].k != spec.grid() || trials[1].k != 0)
+    return fail(fmt::format("the first two trials are k = {}, {}, not the bracket's ends {}, 0",
+                            trials[0].k, trials[1].k, spec.grid()));
+  if (r.steps > spec.steps || r.steps > s.max_steps)
+    return fail(fmt::format("{} bisection steps, more than the count {}", r.steps,
+                            std::min(spec.steps, s.max_steps)));
+  // The reference: the clean end's delay (Capture).
+  const TrialRecord& t0 = trials[0];
+  double ref = 0;
+  if (spec.crit == Criterion::Capture) {
+    if (!(t0.m > 0) || !(t0.m < 1))
+      return fail(fmt::format("clean end {:.3f} ps: Q did not cross 50 % or its delay {} s is not positive",
+                              ps(spec.sep(t0.k)), t0.m));
+    ref = t0.m;
+    r.ref_delay_s = ref;
+  }
+  for (size_t t = 0; t < trials.size(); ++t) {
+    const bool mine = trial_passes(spec.crit, spec.q_rises, trials[t].m, trials[t].e, ref, vdd, s);
+    if (mine != (trials[t].pass == 1))
+      return fail(fmt::format("trial {} at {:.3f} ps: the deck judged {} and the criterion {} (metric {}, end {} V)",
+                              t, ps(spec.sep(trials[t].k)), trials[t].pass ? "clean" : "disturbed",
+                              mine ? "clean" : "disturbed", trials[t].m, trials[t].e));
+  }
+  if (trials[0].pass != 1)
+    return fail(fmt::format("bracket not proved: its long end {:.3f} ps is disturbed (metric {}, end {} V)",
+                            ps(spec.hi_s), trials[0].m, trials[0].e));
+  if (trials[1].pass != 0)
+    return fail(fmt::format("bracket not proved: its short end {:.3f} ps is clean (metric {}, end {} V)",
+                            ps(spec.lo_s), trials[1].m, trials[1].e));
+  long kpass = spec.grid(), kfail = 0;
+  for (const auto& t : trials) {
+    if (t.pass) kpass = std::min(kpass, t.k);
+    else kfail = std::max(kfail, t.k);
+  }
+  if (kfail >= kpass)
+    return fail(fmt::format("not monotonic: disturbed at {:.3f} ps, clean at {:.3f} ps",
+                            ps(spec.sep(kfail)), ps(spec.sep(kpass))));
+  // A search that stopped short of its count must have closed its bracket.
+  if (r.steps < spec.steps && kpass - kfail != 1)
+    return fail(fmt::format("stopped after {} of {} steps with the bracket open ({:.3f} to {:.3f} ps)",
+                            r.steps, spec.steps, ps(spec.sep(kfail)), ps(spec.sep(kpass))));
+  r.ok = true;
+  r.value_s = spec.sep(kpass);
+  r.lo_s = spec.sep(kfail);
+  r.hi_s = r.value_s;
+  r.width_s = r.hi_s - r.lo_s;
+  r.resolved = r.width_s <= s.resolution_s * (1 + 1e-9);
+  return r;
+}
+
+Criterion ConstraintPlan::crit() const {
+  if (kind == "setup" || kind == "recovery") return Criterion::Capture;
+  if (kind == "hold" || kind == "removal") return Criterion::Keep;
+  return Criterion::Pulse;
+}
+
+namespace {
+
+std::vector<std::string> input_names(const liberty::Skeleton& sk) {
+  std::vector<std::string> v;
+  for (const auto& p : sk.pins)
+    if (p.direction == "input") v.push_back(p.name);
+  return v;
+}
+
+}  // namespace
+
+std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk) {
+  const LatchInfo li = latch_of(sk);
+  const auto inputs = input_names(sk);
+  std::vector<ConstraintPlan> plans;
+  for (const auto& pin : sk.pins) {
+    for (const auto& t : pin.timings) {
+      const std::string& tt = t.key.timing_type;
+      if (!liberty::is_constraint_type(tt)) continue;
+      const std::string where = sk.source + ":" + std::to_string(t.line);
+      if (!li.present)
+        throw Error(where + ": " + tt + " on a cell without a latch group is not characterised yet");
+      ConstraintPlan p;
+      p.key = t.key;
+      p.pin = pin.name;
+      p.related = t.key.related_pin;
+      if (!single_pin(li.enable, &p.enable, &p.enable_high))
+        throw Error(where + ": latch enable '" + li.enable + "' is not one pin");
+      bool data_high = true;
+      if (!single_pin(li.data_in, &p.data, &data_high) || !data_high)
+        throw Error(where + ": latch data_in '" + li.data_in + "' is not one pin: not characterised yet");
+      if (!li.clear.empty() && !single_pin(li.clear, &p.clear, &p.clear_high))
+        throw Error(where + ": latch clear '" + li.clear + "' is not one pin");
+      if (!li.preset.empty()) throw Error(where + ": a latch with a preset is not characterised yet");
+      for (const auto& o : sk.pins) {
+        if (o.direction != "output") continue;
+        if (o.function == "IQ" || o.function == "IQN" || o.function == "!IQ") {
+          p.out_pin = o.name;
+          p.out_inverting = o.function != "IQ";
+          break;
+        }
+      }
+      if (p.out_pin.empty()) throw Error(where + ": no output pin carries the latch state IQ or IQN");
+      // The closing edge of the enable: falling for an active-high enable.
+      const bool closing_rise = !p.enable_high;
+      const std::string closing = closing_rise ? "rising" : "falling";
+      std::vector<std::string> side;
+      if (tt == "min_pulse_width") {
+        p.kind = "pulse";
+        if (p.related != p.pin)
+          throw Error(where + ": min_pulse_width with related_pin " + p.related + " on pin " + p.pin);
+        if (p.pin == p.enable) p.edges = {p.enable_high};
+        else if (!p.clear.empty() && p.pin == p.clear) p.edges = {p.clear_high};
+        else throw Error(where + ": min_pulse_width on " + p.pin + ", which is neither enable nor clear");
+        for (const auto& i : inputs)
+          if (i != p.pin) side.push_back(i);
+      } else {
+        const auto us = tt.find('_');
+        p.kind = tt.substr(0, us);
+        const std::string edge = tt.substr(us + 1);
+        if (p.related != p.enable)
+          throw Error(where + ": " + tt + " to " + p.related + ", which is not the latch enable " + p.enable);
+        if (edge != closing)
+          throw Error(where + ": " + tt + " is not on the closing edge of enable '" + li.enable +
+                      "' (" + closing + ")");
+        if (p.kind == "setup" || p.kind == "hold") {
+          if (p.pin != p.data)
+            throw Error(where + ": " + tt + " on " + p.pin + ", which is not data_in " + p.data);
+          p.edges = {true, false};
+        } else {
+          if (p.clear.empty() || p.pin != p.clear)
+            throw Error(where + ": " + tt + " on " + p.pin + ", which is not the latch clear");
+          p.edges = {!p.clear_high};  // the release edge
+        }
+        for (const auto& i : inputs)
+          if (i != p.pin && i != p.related) side.push_back(i);
+      }
+      std::unique_ptr<Expr> when;
+      if (!t.key.when.empty()) when = std::make_unique<Expr>(Expr::parse(t.key.when, where));
+      for (const auto& a : all_assignments(side)) {
+        if (when) {
+          for (const auto& n : when->names())
+            if (!a.count(n))
+              throw Error(where + ": when '" + t.key.when + "' names " + n + ", not a side input");
+          if (!when->eval(a)) continue;
+        }
+        bool legal = false;
+        if (p.kind == "pulse") {
+          auto full = a;
+          if (p.pin == p.enable) {
+            // The pulse passes data to Q: the clear must be off.
+            full[p.pin] = p.enable_high;
+            legal = p.clear.empty() || !Expr::parse(li.clear, where).eval(full);
+          } else {
+            // The clear pulse clears a stored 1 that must stay cleared: the latch is closed.
+            legal = a.at(p.enable) != p.enable_high;
+          }
+        } else {
+          // §6.3: the constrained pin changes the stored value (Boolean difference).
+          auto v0 = a, v1 = a;
+          v0[p.pin] = false;
+          v1[p.pin] = true;
+          legal = stored_value(li, v0) != stored_value(li, v1);
+        }
+        if (legal) p.side_states.push_back(a);
+      }
+      if (p.side_states.empty())
+        throw Error(where + ": no side state lets " + p.pin + " change the stored value");
+      plans.push_back(p);
+    }
+  }
+  return plans;
+}
+
+Bracket constraint_bracket(const std::string& kind, double slew_c, double slew_r,
+                           const ConstraintSettings& s) {
+  (void)slew_r;
+  // A width of 2^12 x 0.25 ps = 1.024 ns: 12 halvings reach the resolution exactly.
+  const double w = s.resolution_s * static_cast<double>(1L << s.max_steps);
+  Bracket b;
+  b.steps = s.max_steps;
+  if (kind == "setup" || kind == "hold" || kind == "recovery" || kind == "removal") {
+    // The probe of docs/characterisation.md §3 found every value at the grid's corners in
+    // -373 ... +406 ps: a fixed bracket centred on zero holds them with 106 ps to spare.
+    b.lo_s = -w / 2;
+    b.hi_s = w / 2;
+  } else if (kind == "pulse") {
+    // Two superposed ramps of 0-100 % time tt cross 50 % only when their separation exceeds
+    // tt / 2; at the two slower slews the probe's widths lay from 29 ps below to 40 ps above
+    // tt / 2, at the two faster ones at 51 to 469 ps. The bracket starts 512 ps below tt / 2
+    // (at 0 for fast ramps).
+    const double tt = slew_c / 0.6;  // 20-80 % slew to 0-100 % (read_header holds 20 / 80)
+    b.lo_s = std::max(0.0, tt / 2 - w / 2);
+    b.hi_s = b.lo_s + w;
+  } else {
+    throw Error("constraint_bracket: unknown kind " + kind);
+  }
+  return b;
+}
+
+namespace {
+
+constexpr double kT0 = 0.2e-9;     // quiet start before the first edge, s
+constexpr double kFast = 0.05e-9;  // 0-100 % time of the write phase's edges, s
+constexpr double kGap = 0.4e-9;    // between write-phase edges, s
+
+// Time after the last input edge for Q to settle: 0.5 ns and 15 kOhm times the load.
+double settle(double load_f) { return 0.5e-9 + 15e3 * load_f; }
+
+}  // namespace
+
+// The step bound, shrunk by 3 % at a time until no ramp of the point is within 1 % of a whole
+// number of steps. A bench whose 4.179 ns ramp was exactly 5572 steps of 0.75 ps ended a trial
+// with "Timestep too small" at the ramp's end (dlhq_1 setup probe, k = 1736): the steps, at
+// their bound through the quiet ramp, landed a fraction of an ulp short of its breakpoint.
+double tmax_off_grid(double tmax, const std::vector<double>& ramps) {
+  for (int it = 0; it < 100; ++it) {
+    bool ok = true;
+    for (double r : ramps) {
+      const double q = r / tmax, f = q - std::floor(q);
+      if (f < 0.01 || f > 0.99) ok = false;
+    }
+    if (ok) return tmax;
+    tmax *= 0.97;
+  }
+  throw Error("no step bound keeps the ramps off the step grid");
+}
+
+namespace {
+
+std::string lv(bool high) { return high ? "{vdd}" : "0"; }
+
+// A PWL source from (time, level) pairs after t = 0.
+std::string pwl(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
+                const std::vector<std::pair<std::string, std::string>>& pts) {
+  std::string s = "V" + name + " " + np + " " + nn + " pwl(0 " + lv(start_high);
+  for (const auto& [t, l] : pts) s += " " + t + " " + l;
+  return s + ")\n";
+}
+
+}  // namespace
+
+spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
+                               std::vector<ConstraintPoint>& points, const ConstraintSettings& s) {
+  const ConstraintPlan& p = b.plan;
+  if (points.empty()) throw Error("bench " + b.title + ": job " + job_id + " has no point");
+  const Criterion crit = p.crit();
+  const bool setup_like = p.kind == "setup" || p.kind == "recovery";
+  const std::string vh = num(b.vdd / 2);
+  const std::string out = lower(p.out_pin);
+  // Q's old and new stored values, and the direction Q would move.
+  bool q_rises = true;
+  std::ostringstream src;
+  const std::string tA = num(kT0), tA1 = num(kT0 + kFast);
+  const std::string tB = num(kT0 + kFast + kGap), tB1 = num(kT0 + 2 * kFast + kGap);
+  LatchInfo li;
+  li.enable = (p.enable_high ? "" : "!") + p.enable;
+  li.data_in = p.data;
+  if (!p.clear.empty()) li.clear = (p.clear_high ? "" : "!") + p.clear;
+  std::string x_node;  // the constrained pin (Capture's delay starts at its 50 %)
+  bool x_rise = b.edge_rise;
+  if (p.kind != "pulse") {
+    // The enable opens at t = 0 and closes at tc; the constrained pin moves at tc -/+ sep.
+    auto v_old = b.side, v_new = b.side;
+    v_old[p.pin] = !b.edge_rise;
+    v_new[p.pin] = b.edge_rise;
+    const bool q_old = stored_value(li, v_old) != p.out_inverting;
+    const bool q_new = stored_value(li, v_new) != p.out_inverting;
+    if (q_old == q_new) throw Error("bench " + b.title + ": the side state does not let " + p.pin + " change Q");
+    q_rises = q_new;
+    const std::string tx = setup_like ? "tc-sep" : "tc+sep";
+    for (const auto& in : b.inputs) {
+      if (in == p.related) {
+        src << pwl(lower(in), in, "0", p.enable_high,
+                   {{"{tc-ttr/2}", lv(p.enable_high)}, {"{tc+ttr/2}", lv(!p.enable_high)}});
+      } else if (in == p.pin) {
+        src << pwl(lower(in), in, "0", !b.edge_rise,
+                   {{"{" + tx + "-ttc/2}", lv(!b.edge_rise)}, {"{" + tx + "+ttc/2}", lv(b.edge_rise)}});
+      } else {
+        src << "V" << lower(in) << " " << in << " 0 " << (b.side.at(in) ? "{vdd}" : "0") << "\n";
+      }
+    }
+    x_node = lower(p.pin);
+  } else {
+    const bool high_pulse = b.edge_rise;
+    const std::string sgn = high_pulse ? "{-vdd}" : "{vdd}";  // the trailing edge's step
+    if (p.pin == p.enable) {
+      // Write !D through the open latch, close it (tA), set D (tB), then pulse the enable open.
+      if (high_pulse != p.enable_high) throw Error("bench " + b.title + ": pulse polarity does not open the latch");
+      const bool d_new = b.side.at(p.data);
+      auto v_new = b.side;
+      v_new[p.pin] = p.enable_high;
+      q_rises = stored_value(li, v_new) != p.out_inverting;
+      for (const auto& in : b.inputs) {
+        if (in == p.pin) {
+          src << pwl(lower(in) + "a", in + "_a", "0", p.enable_high,
+                     {{tA, lv(p.enable_high)}, {tA1, lv(!p.enable_high)},
+                      {"{tc-ttc/2}", lv(!p.enable_high)}, {"{tc+ttc/2}", lv(p.enable_high)}});
+          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
+              << sgn << ")\n";
+        } else if (in == p.data) {
+          src << pwl(lower(in), in, "0", !d_new, {{tB, lv(!d_new)}, {tB1, lv(d_new)}});
+        } else {
+          src << "V" << lower(in) << " " << in << " 0 " << (b.side.at(in) ? "{vdd}" : "0") << "\n";
+        }
+      }
+    } else {
+      // Write 1 through the open latch with D = 1, close it (tA), set D (tB), pulse the clear.
+      if (high_pulse != p.clear_high) throw Error("bench " + b.title + ": pulse polarity does not clear");
+      q_rises = p.out_inverting;  // a clear drives IQ to 0
+      for (const auto& in : b.inputs) {
+        if (in == p.pin) {
+          src << pwl(lower(in) + "a", in + "_a", "0", !p.clear_high,
+                     {{"{tc-ttc/2}", lv(!p.clear_high)}, {"{tc+ttc/2}", lv(p.clear_high)}});
+          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
+              << sgn << ")\n";
+        } else if (in == p.enable) {
+          const bool e = b.side.at(in);
+          if (e == p.enable_high) throw Error("bench " + b.title + ": the clear pulse needs the latch closed");
+          src << pwl(lower(in), in, "0", p.enable_high, {{tA, lv(p.enable_high)}, {tA1, lv(e)}});
+        } else if (in == p.data) {
+          const bool d = b.side.at(in);
+          if (d) src << "V" << lower(in) << " " << in << " 0 {vdd}\n";
+          else src << pwl(lower(in), in, "0", true, {{tB, "{vdd}"}, {tB1, "0"}});
+        } else {
+          src << "V" << lower(in) << " " << in << " 0 " << (b.side.at(in) ? "{vdd}" : "0") << "\n";
+        }
+      }
+    }
+  }
+
+  std::ostringstream loads;
+  for (const auto& o : b.outputs) loads << "C" << lower(o) << " " << o << " 0 {cl}\n";
+  std::string pins;
+  for (const auto& port : b.ports) pins += (pins.empty() ? "" : " ") + port;
+  const auto alters = spice::delvto_alters("xdut", b.devices, b.shift);
+  const int max_trials = 2 + s.max_steps;
+  const auto names = constraint_names(max_trials);
+
+  std::ostringstream ctl;
+  std::vector<spice::PointSpec> specs;
+  for (auto& pt : points) {
+    SearchSpec& sp = pt.spec;
+    sp.crit = crit;
+    sp.q_rises = q_rises;
+    if (sp.steps < 1 || sp.steps > s.max_steps)
+      throw Error(fmt::format("bench {}: point {}: {} steps outside 1..{}", b.title, sp.id, sp.steps, s.max_steps));
+    if (!(sp.hi_s > sp.lo_s)) throw Error("bench " + b.title + ": point " + sp.id + ": empty bracket");
+    if (p.kind == "pulse" && sp.lo_s < 0) throw Error("bench " + b.title + ": point " + sp.id + ": negative width");
+    // Event times: tc is the related edge's 50 % (the pulse's leading 50 %).
+    double tc = 0, tlast = 0;
+    if (p.kind == "pulse") {
+      tc = kT0 + 2 * kFast + 2 * kGap + pt.tt_c / 2;
+      tlast = tc + sp.hi_s + pt.tt_c / 2;
+    } else if (setup_like) {
+      tc = kT0 + std::max(pt.tt_r / 2, sp.hi_s + pt.tt_c / 2);
+      tlast = tc + std::max(pt.tt_r / 2, -sp.lo_s + pt.tt_c / 2);
+    } else {
+      tc = kT0 + std::max(pt.tt_r / 2, -sp.lo_s + pt.tt_c / 2);
+      tlast = tc + std::max(pt.tt_r / 2, sp.hi_s + pt.tt_c / 2);
+    }
+    const double tstop = tlast + settle(pt.load_f);
+    const double tmax =
+        tmax_off_grid(step_bound(p.kind == "pulse" ? pt.tt_c : std::min(pt.tt_c, pt.tt_r), pt.load_f),
+                      {pt.tt_c, pt.tt_r, kFast, kGap});
+    const double tol = s.level_tol * b.vdd;
+    const std::string id = sp.id;
+    const std::string new_rail = q_rises ? num(b.vdd) : "0";
+    const long N = sp.grid();
+
+    std::ostringstream tr;  // one trial at grid index $kk
+    tr << "alterparam k=$kk\n"
+       << "reset\n";
+    for (const auto& a : alters) tr << a << "\n";
+    tr << "tran " << num(tmax) << " " << num(tstop * 1.01 + 10e-12) << " 0 " << num(tmax) << "\n"
+       << "meas tran qe find v(" << out << ") at=" << num(tstop) << "\n";
+    if (crit == Criterion::Capture) {
+      tr << "let qx = " << (q_rises ? "vecmax" : "vecmin") << "(v(" << out << "))\n"
+         << "set dq = 1\n"
+         << "if qx " << (q_rises ? "gt " : "lt ") << vh << "\n"
+         << "  meas tran dqm trig v(" << x_node << ") val=" << vh << " " << (x_rise ? "rise" : "fall")
+         << "=1 targ v(" << out << ") val=" << vh << " " << (q_rises ? "rise" : "fall") << "=1\n"
+         << "  set dq = \"$&dqm\"\n"
+         << "end\n"
+         << "let p = (abs(qe - " << new_rail << ") le " << num(tol) << ") and ($dq le " << num(s.pushout)
+         << " * $dref)\n"
+         << "set mval = \"$dq\"\n";
+    } else if (crit == Criterion::Keep) {
+      const std::string old_rail = q_rises ? "0" : num(b.vdd);
+      tr << "meas tran qx " << (q_rises ? "max" : "min") << " v(" << out << ") from=0 to=" << num(tstop) << "\n"
+         << "let p = abs(qx - " << old_rail << ") le " << num(tol) << "\n"
+         << "set mval = \"$&qx\"\n";
+    } else {
+      tr << "let p = abs(qe - " << new_rail << ") le " << num(tol) << "\n"
+         << "set mval = \"$&qe\"\n";
+    }
+    tr << "set pass = \"$&p\"\n"
+       << "set eval = \"$&qe\"\n"
+       << "destroy all\n"
+       << "echo \"@ " << id << " k_$n $kk\"\n"
+       << "echo \"@ " << id << " p_$n $pass\"\n"
+       << "echo \"@ " << id << " m_$n $mval\"\n"
+       << "echo \"@ " << id << " e_$n $eval\"\n"
+       << "let nn = $n + 1\n"
+       << "set n = \"$&nn\"\n";
+    const std::string trial = tr.str();
+
+    ctl << "echo \"@@ point " << id << "\"\n"
+        << fmt::format("* {} search of {}: separation = s0 + k ds, k in 0..{}; bracket {:.3f} to {:.3f} ps\n",
+                       criterion_name(crit), p.key.str(), N, sp.lo_s * 1e12, sp.hi_s * 1e12)
+        << "alterparam ttc=" << num(pt.tt_c) << "\n"
+        << "alterparam ttr=" << num(pt.tt_r > 0 ? pt.tt_r : pt.tt_c) << "\n"
+        << "alterparam tc=" << num(tc) << "\n"
+        << "alterparam s0=" << num(sp.lo_s) << "\n"
+        << "alterparam ds=" << num((sp.hi_s - sp.lo_s) / static_cast<double>(N)) << "\n"
+        << "alterparam cl=" << num(pt.load_f) << "\n"
+        << "set n = 0\n"
+        << "set dref = 1\n"
+        << "* The clean end first: for a capture it is also the reference delay.\n"
+        << "set kk = " << N << "\n"
+        << trial
+        << "set phi = \"$pass\"\n";
+    if (crit == Criterion::Capture)
+      ctl << "if $phi eq 1\n"
+          << "  set dref = \"$mval\"\n"
+          << "end\n";
+    ctl << "* The disturbed end.\n"
+        << "set kk = 0\n"
+        << trial
+        << "set plo = \"$pass\"\n"
+        << "set klo = 0\n"
+        << "set khi = " << N << "\n"
+        << "* Bisection, only on a proved bracket: clean above khi, disturbed at klo.\n"
+        << "if $phi eq 1\n"
+        << "  if $plo eq 0\n"
+        << "    repeat " << sp.steps << "\n"
+        << "      let w = $khi - $klo\n"
+        << "      if w le 1\n"
+        << "        break\n"
+        << "      end\n"
+        << "      let mid = floor(($khi + $klo) / 2)\n"
+        << "      set kk = \"$&mid\"\n"
+        << trial
+        << "      if $pass eq 1\n"
+        << "        set khi = \"$kk\"\n"
+        << "      else\n"
+        << "        set klo = \"$kk\"\n"
+        << "      end\n"
+        << "    end\n"
+        << "  end\n"
+        << "end\n"
+        << "echo \"@ " << id << " ntrials $n\"\n"
+        << "* Unused trial slots: k = p = -1.\n"
+        << "repeat " << max_trials << "\n"
+        << "  let more = $n lt " << max_trials << "\n"
+        << "  if more eq 0\n"
+        << "    break\n"
+        << "  end\n"
+        << "  echo \"@ " << id << " k_$n -1\"\n"
+        << "  echo \"@ " << id << " p_$n -1\"\n"
+        << "  echo \"@ " << id << " m_$n 0\"\n"
+        << "  echo \"@ " << id << " e_$n 0\"\n"
+        << "  let nn = $n + 1\n"
+        << "  set n = \"$&nn\"\n"
+        << "end\n";
+    specs.push_back({id, names});
+  }
+  const auto& p0 = points.front();
+  const std::string params =
+      fmt::format(".param ttc={} ttr={} tc=1n s0=0 ds=1p k=0 cl={}\n.param sep={{s0+k*ds}}\n",
+                  num(p0.tt_c), num(p0.tt_r > 0 ? p0.tt_r : p0.tt_c), num(p0.load_f));
+  const std::string deck = spice::render(spice::read_deck_template("cell_constraint.sp"),
+                                         {{"title", b.title + " (job " + job_id + ")"},
+                                          {"vdd", num(b.vdd)},
+                                          {"params", params},
+                                          {"sources", src.str()},
+                                          {"pins", pins},
+                                          {"cell", b.cell},
+                                          {"loads", loads.str()},
+                                          {"points", ctl.str()}},
+                                         "decks/cell_constraint.sp");
+  return spice::Job{job_id, deck, specs};
+}
+
+}  // namespace arcdelay::chr

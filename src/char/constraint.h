@@ -1,0 +1,160 @@
+// Constraint benches of a latch (architecture §6.3, §6.4; issue 9): setup and hold of the data
+// pin, recovery and removal of the clear pin, each to the closing edge of the enable, and the
+// minimum pulse width of the enable and of the clear. Each constraint point is one bisection
+// on a separation, run inside the .control loop of one ngspice session (decks/cell_constraint.sp):
+// the bracket is proved first (clean at its long end, disturbed at its short end), then at most
+// 12 steps. The deck prints every trial; the verdicts are judged again here from its figures.
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "liberty/model.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "spice/runner.h"
+
+namespace arcdelay::chr {
+
+// The criteria (issue 9 §1, §2). "Within 10 % of a rail" is level_tol times the supply.
+struct ConstraintSettings {
+  int max_steps = 12;              // bisection steps a point (architecture §9: N_b = 12)
+  double resolution_s = 0.25e-12;  // bracket width the steps are to reach
+  double pushout = 1.10;           // capture: delay at most this times its value at the clean end
+  double level_tol = 0.10;         // of the supply
+};
+
+// What a trial must show to be clean.
+//   Capture (setup, recovery): Q ends within level_tol of its new rail, and its delay, from the
+//     constrained pin's 50 % to Q's 50 %, is at most pushout times the clean end's delay.
+//   Keep (hold, removal): Q stays within level_tol of its old rail over the whole window.
+//   Pulse (min_pulse_width): Q ends within level_tol of its new rail.
+enum class Criterion { Capture, Keep, Pulse };
+
+const char* criterion_name(Criterion c);
+
+// Judges one trial from its figures: `metric` is the delay in s (Capture; 1 s when Q never
+// crossed 50 %), Q's extreme in V over the window (Keep), or Q's end level in V (Pulse);
+// `end_v` is Q's level at the end of the window. `q_rises`: Capture and Pulse, Q's new rail is
+// the supply; Keep, Q's old rail is 0 V (a disturbance would raise Q). `ref_delay_s` is the
+// clean end's delay (Capture only).
+bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
+                  double vdd, const ConstraintSettings& s);
+
+// One constraint point as searched: separations s = lo_s + k (hi_s - lo_s) / 2^steps for
+// integer k in [0, 2^steps]; k = 2^steps is the clean end, k = 0 the disturbed end. A larger
+// separation is always the easier one (longer setup, hold, width).
+struct SearchSpec {
+  std::string id;
+  Criterion crit = Criterion::Capture;
+  bool q_rises = true;
+  double lo_s = 0, hi_s = 0;
+  int steps = 12;
+  long grid() const { return 1L << steps; }
+  double sep(long k) const { return lo_s + (hi_s - lo_s) * static_cast<double>(k) / grid(); }
+};
+
+// A trial as the deck printed it.
+struct TrialRecord {
+  long k = -1;      // grid index
+  int pass = -1;    // the deck's verdict, 0 or 1
+  double m = 0;     // metric (see trial_passes)
+  double e = 0;     // Q's end level, V
+};
+
+struct SearchResult {
+  bool ok = false;
+  double value_s = 0;          // least clean separation found (the final bracket's clean end)
+  double lo_s = 0, hi_s = 0;   // final bracket: disturbed, clean
+  double width_s = 0;          // hi_s - lo_s
+  bool resolved = false;       // width_s at most the resolution
+  int transients = 0;          // trials run
+  int steps = 0;               // bisection steps (transients - 2)
+  double ref_delay_s = 0;      // Capture: the clean end's delay
+  std::vector<TrialRecord> trials;
+  std::string error;
+};
+
+// Decides a search from its trials: trial 0 is the clean end (k = 2^steps) and must pass;
+// trial 1 the disturbed end (k = 0) and must fail, else the bracket is not proved and the point
+// fails. Each deck verdict must agree with trial_passes, every passing k lie above every failing
+// k, and the steps stay within the count. The value is the least passing separation.
+SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord>& trials,
+                           double vdd, const ConstraintSettings& s);
+
+// Reads a point's printed results (names of constraint_names) into trials; a garbled slot
+// (k outside the grid, a verdict that is not 0 or 1, a used slot past ntrials) is an error
+// string, else empty.
+std::string read_trials(const std::map<std::string, double>& values, const SearchSpec& spec,
+                        int max_trials, std::vector<TrialRecord>* out);
+
+// Result names a constraint point prints: ntrials, then k_n, p_n, m_n, e_n for each slot.
+std::vector<std::string> constraint_names(int max_trials);
+
+// A planned constraint (one timing group of a skeleton).
+struct ConstraintPlan {
+  liberty::ArcKey key;
+  std::string kind;        // setup, hold, recovery, removal, pulse
+  std::string pin;         // constrained pin
+  std::string related;     // related_pin (the closing enable; the pin itself for a pulse)
+  std::string out_pin;     // the latch output observed
+  bool out_inverting = false;  // out_pin is IQN
+  // Latch roles (single pins).
+  std::string enable, data, clear;
+  bool enable_high = true;  // level of `enable` that opens the latch
+  bool clear_high = false;  // level of `clear` that clears (false: active low)
+  // The constrained pin's edges measured: true is rise_constraint, false fall_constraint. For a
+  // pulse, true is a high pulse and false a low pulse (Liberty's min_pulse_width convention).
+  std::vector<bool> edges;
+  // Values of the other inputs (the related pin excluded) where the constrained pin changes the
+  // stored value (§6.3); for a pulse, where the pulse can do its work.
+  std::vector<std::map<std::string, bool>> side_states;
+  Criterion crit() const;
+};
+
+// Plans every constraint timing group of a latch skeleton (setup_*, hold_*, recovery_*,
+// removal_*, min_pulse_width). A constraint whose bench is not known is an Error naming the
+// skeleton's line.
+std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk);
+
+// The bracket of one constraint point (issue 9 §1): from the kind and the two ramps' slews
+// (20-80 %, s). See docs/characterisation.md §3 for the probe behind it.
+struct Bracket {
+  double lo_s = 0, hi_s = 0;
+  int steps = 12;
+};
+Bracket constraint_bracket(const std::string& kind, double slew_constrained_s,
+                           double slew_related_s, const ConstraintSettings& s);
+
+// Bench of one job: a constraint, one edge, one side state; its points share the sources.
+struct ConstraintBench {
+  std::string title;
+  std::string cell;
+  std::vector<std::string> ports;
+  std::vector<std::string> inputs;   // every input pin of the cell
+  std::vector<std::string> outputs;  // every output pin (each carries the load)
+  double vdd = 1.2;
+  spice::Shift shift;
+  std::vector<spice::Mos> devices;
+  ConstraintPlan plan;
+  bool edge_rise = true;             // the constrained edge (or pulse polarity: true = high)
+  std::map<std::string, bool> side;  // side state
+};
+
+// One point of a job: ramps, load, bracket.
+struct ConstraintPoint {
+  SearchSpec spec;
+  double tt_c = 0;   // constrained pin ramp, 0-100 %, s
+  double tt_r = 0;   // related pin ramp, 0-100 %, s (pulse: unused)
+  double load_f = 0;
+};
+
+// The step bound of a point: `tmax` shrunk by 3 % at a time until no ramp in `ramps` is within
+// 1 % of a whole number of steps (see constraint.cpp).
+double tmax_off_grid(double tmax, const std::vector<double>& ramps);
+
+// Renders the job. Fills each point's spec.crit and spec.q_rises from the bench.
+spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
+                               std::vector<ConstraintPoint>& points, const ConstraintSettings& s);
+
+}  // namespace arcdelay::chr
