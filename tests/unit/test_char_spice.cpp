@@ -1,0 +1,107 @@
+// Constraint bench and capacitance against ngspice (issue 9 §1, §4, §6): one setup point of
+// dlhq_1 at typ searched inside one session, and dllrq_1's D capacitance two ways.
+#include <gtest/gtest.h>
+
+#include "test_support.h"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "char/capcheck.h"
+#include "char/constraint.h"
+#include "liberty/skeleton.h"
+#include "spice/kit.h"
+
+using namespace arcdelay;
+using namespace arcdelay::chr;
+
+// One point of sg13g2_dlhq_1's D setup_falling (rise_constraint) at the grid's first slews,
+// typ, zero offsets: the bracket is proved, the value lies in it, the bisection takes at most
+// 12 steps, and its trials are ordered.
+TEST(ConstraintSpice, OneSetupPointOfDlhqLiesInItsProvedBracket) {
+  const std::string cell = "sg13g2_dlhq_1";
+  const auto sk = liberty::read_skeleton(std::string(ARCDELAY_SOURCE_DIR) + "/cells/" + cell + ".lib");
+  const auto kit = spice::kit_paths();
+  const auto lib = spice::read_subckts(kit.stdcell_spice);
+  const auto plans = plan_constraints(sk);
+  ASSERT_EQ(plans.at(0).key.timing_type, "setup_falling");
+  const ConstraintSettings s;
+  ConstraintBench b;
+  b.title = "test setup point";
+  b.cell = cell;
+  b.ports = lib.at(cell).ports;
+  b.inputs = {"D", "GATE"};
+  b.outputs = {"Q"};
+  b.devices = spice::flatten_cell(lib, cell);
+  b.plan = plans[0];
+  b.edge_rise = true;
+  b.side = plans[0].side_states.at(0);
+  const double slew = 0.0186e-9;
+  const Bracket br = constraint_bracket("setup", slew, slew, s);
+  ConstraintPoint pt;
+  pt.spec.id = "0_0";
+  pt.spec.lo_s = br.lo_s;
+  pt.spec.hi_s = br.hi_s;
+  pt.spec.steps = br.steps;
+  pt.tt_c = pt.tt_r = slew / 0.6;
+  pt.load_f = 1e-15;
+  std::vector<ConstraintPoint> pts = {pt};
+  const auto job = make_constraint_job("setup-point", b, pts, s);
+  const auto res = spice::run_jobs({job}, arcdelay::testing::test_run_options("constraint", "setup"));
+  ASSERT_EQ(res.at(0).points.size(), 1u);
+  const auto& pr = res[0].points[0];
+  ASSERT_TRUE(pr.ok) << pr.error;
+  std::vector<TrialRecord> trials;
+  ASSERT_EQ(read_trials(pr.values, pts[0].spec, 2 + s.max_steps, &trials), "");
+  const auto r = decide_search(pts[0].spec, trials, 1.2, s);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_LE(r.steps, 12);
+  EXPECT_LE(r.transients, 14);
+  EXPECT_GT(r.value_s, br.lo_s);
+  EXPECT_LE(r.value_s, br.hi_s);
+  EXPECT_TRUE(r.resolved) << r.width_s;
+  EXPECT_GT(r.ref_delay_s, 0);
+  std::printf("dlhq_1 D setup_falling rise at (0.0186, 0.0186) ns: %.3f ps, bracket %.3f ... %.3f ps, "
+              "final width %.3f ps, %d transients, D->Q reference %.3f ps, ngspice CPU %.1f s\n",
+              r.value_s * 1e12, br.lo_s * 1e12, br.hi_s * 1e12, r.width_s * 1e12, r.transients,
+              r.ref_delay_s * 1e12, res[0].cpu_seconds);
+}
+
+TEST(CapCompare, InterpolationIsLinearAndRefusesOutsideTheSweep) {
+  const std::vector<double> c = {1e-15, 2e-15, 4e-15}, d = {10e-12, 20e-12, 30e-12};
+  EXPECT_NEAR(interpolate_cap(c, d, 15e-12), 1.5e-15, 1e-24);
+  EXPECT_NEAR(interpolate_cap(c, d, 25e-12), 3e-15, 1e-24);
+  EXPECT_TRUE(std::isnan(interpolate_cap(c, d, 9.9e-12)));
+  EXPECT_TRUE(std::isnan(interpolate_cap(c, d, 30.1e-12)));
+  EXPECT_TRUE(std::isnan(interpolate_cap(c, {10e-12, 9e-12, 30e-12}, 15e-12)));  // not ascending
+}
+
+// Issue 9 §4: dllrq_1's D, charge over swing against the time a constant current takes to move
+// the pin over the full swing (the same quantity by another kind of run): within 10 %, which
+// catches a factor of 2 either way (a swapped edge, a charge counted twice or half). The 50 %
+// delay through a resistor sees only the lower half of the swing, where the gate's capacitance
+// is smaller: it lies below the charge over swing, and above half of it.
+TEST(CapCompare, DllrqDChargeOverSwingAgreesWithAFixedDriver) {
+  const auto r = compare_pin_capacitance("sg13g2_dllrq_1", "D", {{"GATE_N", false}, {"RESET_B", true}},
+                                         CapCompareSettings{},
+                                         arcdelay::testing::test_run_options("capcompare", "dllrq"));
+  ASSERT_TRUE(r.ok) << r.error;
+  const double ir = r.c_current_rise_f / r.c_charge_rise_f, ifa = r.c_current_fall_f / r.c_charge_fall_f;
+  const double rr = r.c_delay_rise_f / r.c_charge_rise_f, rf = r.c_delay_fall_f / r.c_charge_fall_f;
+  std::printf("dllrq_1 D (GATE_N = 0, RESET_B = 1): charge over swing %.4f / %.4f fF (rise / fall); "
+              "2 uA to the far rail %.2f / %.2f ps = %.4f / %.4f fF (ratio %.3f / %.3f); "
+              "20 kOhm to 50 %% %.3f / %.3f ps = %.4f / %.4f fF (ratio %.3f / %.3f); "
+              "%d transients, ngspice CPU %.1f s\n",
+              r.c_charge_rise_f * 1e15, r.c_charge_fall_f * 1e15, r.t_cur_rise_s * 1e12, r.t_cur_fall_s * 1e12,
+              r.c_current_rise_f * 1e15, r.c_current_fall_f * 1e15, ir, ifa, r.t_pin_rise_s * 1e12,
+              r.t_pin_fall_s * 1e12, r.c_delay_rise_f * 1e15, r.c_delay_fall_f * 1e15, rr, rf, r.transients, r.cpu_s);
+  EXPECT_GT(ir, 0.9);
+  EXPECT_LT(ir, 1.1);
+  EXPECT_GT(ifa, 0.9);
+  EXPECT_LT(ifa, 1.1);
+  EXPECT_GT(rr, 0.5);
+  EXPECT_LT(rr, 1.0);
+  EXPECT_GT(rf, 0.5);
+  EXPECT_LT(rf, 1.0);
+}
