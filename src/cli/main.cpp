@@ -145,6 +145,8 @@ int main(int argc, char** argv) {
   ch->add_option("--arc", arcs, "only these arcs (CELL/PIN/RELATED/TYPE)");
   ch->add_option("--row", rows, "only these index_1 rows");
   ch->add_flag("--no-caps", no_caps, "skip input capacitances");
+  bool no_constraints = false;
+  ch->add_flag("--no-constraints", no_constraints, "skip constraint tables (setup, hold, recovery, removal, pulse width)");
   ch->add_option("--build", build, "build folder");
   ch->add_option("--record", record, "write a run record (JSON) here");
 
@@ -268,6 +270,16 @@ int main(int argc, char** argv) {
       double cpu = 0;
       const auto t0 = std::chrono::steady_clock::now();
       int failed = 0;
+      // Cost by kind (architecture §9) and by constraint table, from the stores: transients
+      // are counted from the trials each deck printed.
+      json by_kind = json::object(), by_table = json::object();
+      auto add = [](json& dst, const json& src) {
+        for (const auto& [k, v] : src.items()) {
+          if (!dst.contains(k)) dst[k] = v;
+          else if (v.is_number_integer()) dst[k] = dst[k].get<long>() + v.get<long>();
+          else if (v.is_number()) dst[k] = dst[k].get<double>() + v.get<double>();
+        }
+      };
       for (const auto& sk : sks) {
         chr::CharOptions o;
         o.corner = corner;
@@ -277,12 +289,24 @@ int main(int argc, char** argv) {
         o.arcs = arcs;
         o.rows = rows;
         o.caps = !no_caps;
+        o.constraints = !no_constraints;
         const auto store = chr::characterise_cell(sk, hdr, kit, o);
         cpu += store.at("cpu_seconds").get<double>();
-        std::vector<std::string> missing;
-        chr::cell_data_from_store(store, hdr, &missing);
+        std::vector<std::string> missing, notes;
+        chr::cell_data_from_store(store, hdr, &missing, &notes);
         for (const auto& m : missing) std::cerr << "arcdelay: not built: " << m << "\n";
+        for (const auto& m : notes) std::cerr << "arcdelay: note: " << m << "\n";
         failed += static_cast<int>(missing.size());
+        for (const auto& [kind, c] : store.at("cost").items()) {
+          if (!by_kind.contains(kind)) by_kind[kind] = json::object();
+          add(by_kind[kind], c);
+        }
+        for (const auto& [arc, a] : store.at("constraints").items())
+          for (const auto& [table, c] : a.at("cost").items()) {
+            json row = c;
+            row["kind"] = a.at("kind");
+            by_table[arc + " " + table] = row;
+          }
       }
       const double wall =
           std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
@@ -307,6 +331,8 @@ int main(int argc, char** argv) {
                     {"ngspice_cpu_s", cpu},
                     {"process_cpu_s", sec(self) + sec(kids)},
                     {"wall_s", wall},
+                    {"cost_by_kind", by_kind},
+                    {"constraint_tables", by_table},
                     {"parts_not_built", failed}};
         fs::create_directories(fs::path(record).parent_path());
         std::ofstream rf(record);
