@@ -309,6 +309,7 @@ double tmax_off_grid(double tmax, const std::vector<double>& ramps) {
   for (int it = 0; it < 100; ++it) {
     bool ok = true;
     for (double r : ramps) {
+      if (!(r > 0)) continue;  // no ramp (a pulse has no related pin)
       const double q = r / tmax, f = q - std::floor(q);
       if (f < 0.01 || f > 0.99) ok = false;
     }

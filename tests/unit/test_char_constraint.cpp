@@ -424,6 +424,7 @@ TEST(ConstraintStepBound, RampsStayOffTheStepGrid) {
     EXPECT_LE(f, 0.99);
   }
   EXPECT_DOUBLE_EQ(tmax_off_grid(0.75e-12, {31e-12}), 0.75e-12);  // 41.33 steps: kept
+  EXPECT_DOUBLE_EQ(tmax_off_grid(0.75e-12, {31e-12, 0.0}), 0.75e-12);  // a pulse: no related ramp
 }
 
 TEST(CharPlanDllrq, EdgeArcTakesOnlyLegalSideStatesAndClearArcStartsFromAStoredOne) {
