@@ -4,15 +4,17 @@
 # make signoff. Every target installs what is missing first.
 BUILD    ?= build/cmake
 ARCDELAY := $(BUILD)/arcdelay
-CELLS    := sg13g2_inv_1,sg13g2_dlhq_1
+CELLS    := sg13g2_inv_1,sg13g2_dlhq_1,sg13g2_dllrq_1
 WORKERS  ?= $(shell nproc)
 
-# The reproduction sample of architecture §9: one arc a cell, every table of it in full, with
-# the cells' pins, groups and capacitances. `make library` writes it from the full stores into
+# The reproduction sample of architecture §9: one delay arc a cell and one constraint table
+# (dlhq_1 GATE min_pulse_width, every point), every table of them in full, with the cells'
+# pins, groups and capacitances. `make library` writes it from the full stores into
 # liberty/typ/arcdelay_typ_sample.lib; `make reproduce` re-simulates it into
 # build/reproduce/typ/arcdelay_typ_sample.lib; signoff's [[rebuilt]] compares the two.
 SAMPLE_CELLS := sg13g2_inv_1,sg13g2_dlhq_1
-SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge
+SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge \
+                --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
 .PHONY: deps build test run library library-sensors library-typ library-die twins reproduce sense-check fit-gate bench signoff spice-facts \

@@ -618,7 +618,7 @@ int main(int argc, char** argv) {
       return 0;
     }
     if (rn->parsed()) {
-      if (cells.empty()) cells = {"sg13g2_inv_1", "sg13g2_dlhq_1"};
+      if (cells.empty()) cells = {"sg13g2_inv_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"};
       const auto sol = located(run_die, grid);
       std::cout << fmt::format("1. located {}: dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV ({} iterations){}\n", run_die,
                                sol.p, sol.n, sol.iterations, sol.at_edge ? "; " + sol.note : "");

@@ -70,7 +70,7 @@ int run_ngspice(const std::string& ngspice, const std::string& dir, double* cpu)
 
 std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const RunOptions& opt) {
   const KitPaths kit = kit_paths();
-  for (const std::string tool : {opt.ngspice, std::string("stdbuf")})
+  for (const std::string& tool : {opt.ngspice, std::string("stdbuf")})
     if (std::system(("command -v '" + tool + "' >/dev/null 2>&1").c_str()) != 0)
       throw Error(tool + " is not on PATH: no simulation can run");
   std::set<std::string> ids;

@@ -8,8 +8,11 @@ project's own ngspice runs on the kit's transistor netlists.
 
 What is built now, and what is not, is listed row by row in `signoff/pending`. Built:
 the job runner and deck writer (DELVTO alters and the series-gate twin), the Liberty reader and
-writer, sg13g2_inv_1 and sg13g2_dlhq_1 characterised at the zero-offset corner
-(`liberty/typ/arcdelay_typ.lib`), and the sensors: the 19-stage ring, the retention search on
+writer, sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 characterised at the zero-offset corner
+with their delay arcs, setup, hold, recovery, removal and pulse widths
+(`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
+`docs/characterisation.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
+sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 (`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the
 surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the

@@ -21,7 +21,7 @@ part not built yet, written here and in the pending row).
 | O3, L4 | constraint side states where the pin does nothing; `when` on SCE | Boolean difference of next_state: `chr::sensitive` and its test `CharLogic.ExpressionsAndBooleanDifference` (SCE sensitive only where D ≠ SCD); skeleton sensitisation test with the scan cells; pending `arcdelay:liberty:sg13g2_sdfbbp_1/typ/present` | open (the Boolean difference is held; the cells are not built) |
 | O5 | the SDC front end rejects ordinary SDC | the calculator's SDC commands (§7.1); pending `project:calculator` | open |
 | B1 | CI overruns once every corner is counted | two tiers: `make library` writes the committed library and its sample (liberty/typ/arcdelay_typ_sample.lib: one arc a cell, every table in full) with a run record; CI runs `make reproduce`, which re-simulates the sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares the two (1 % or 0.5 ps); the grid's five fixed points are re-simulated by `make sense-check` (see B3) | held |
-| B2 | a constraint point counted as one transient | constraint benches (§6.4); pending `project:arcs:sg13g2_dlhq_1/D/setup_falling` | open |
+| B2 | a constraint point counted as one transient | a constraint point is one bisection inside the .control loop of one session: the clean end, the disturbed end, then at most 12 steps (2 + 12 transients; docs/characterisation.md §3.3); a bracket that is not proved fails the point (`ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint`), more than 12 steps fail it (`ConstraintSearch.NotMonotonicOrTooManyStepsFails`); the run record counts transients and CPU per constraint table (liberty/typ/arcdelay_typ.run.json: 184 points, 2576 transients, 4660 s) | held (budget over the §9 target, pending `project:budget:constraints`) |
 | B3 | the 81-point grid cannot fit in 20 CPU-min | the DC fold seeds each search; the grid is made by `make library` outside CI and CI re-simulates the five fixed points (`make sense-check`, 0.01 mV, 1e-4 relative; comparison test `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); the grid's measured CPU time is in reports/sensor-grid.run.json and over the §9 target of 60 CPU-min (section 4) | held (budget over target, stated) |
 | B4 | fault builds that re-characterise | faults rewrite from committed tables: `arcdelay liberty` reads only stores, and `read_library_tables` reads a committed Liberty back (`LibertyWriter.RoundTripKeepsEveryNumberAndWhen`); the faults themselves are pending `project:fault:*` | open |
 | B5 | direct runs, RO study and SPICE tests had no budget line | SPICE tests counted in CI (section 4); unseen-point runs pending `project:gate:unseen-points` | open |
@@ -36,7 +36,7 @@ each case is given in the state column.
 | 1 | §7.3, eqs. (5), (6) | data arriving just after the opening edge gives a_Q = a_D + d(D→Q), earlier than t_o + d(EN→Q) | the rule a_Q = max(t_o + d(EN→Q), a_D + d(D→Q)) for every a_D ≤ t_c − t_su, with hand cases just before and just after opening, unequal delays in both orders; pending `project:calculator:latch-arrival` | rule (calculator not built) |
 | 2 | §6.6 with §6.5 | a store keyed without `when` merges sdfbbp_1's two SCE setup groups | `liberty::ArcKey` holds cell, pin, related_pin, timing_type and `when`; a skeleton or library with two equal keys is an error. Tests: `LibertySkeleton.WhenPairIsTwoArcsAndEqualKeysFail`, `LibertyWriter.RoundTripKeepsEveryNumberAndWhen` | held |
 | 3 | §5.5 against §5.2 | a die file without the governing stored value lets dlhq_1's inversion take the wrong branch | the die file carries `governing` (0 or 1), required for every latch: a file without it, or with another value, fails (`Die.EveryGarbledCaseFailsNamingFileAndLine`; cases tests/cases/dies/bad/missing_governing.toml, governing_2.toml); the branch-wise solve takes the die's governing branch (`Newton.BranchWiseSolvesOnTheGoverningBranch`). The held-out points are inverted through the same die record (`fit::locate_die`, used by `arcdelay locate` and by the gate), built from each grid row with its governing value | fixed |
-| 4 | §6.5, §7.4 | no recovery or removal arcs for RESET_B and SET_B of dllrq_1 and sdfbbp_1 | recovery and removal arcs in the skeletons, benches and calculator checks; pending rows `project:arcs:sg13g2_dllrq_1/RESET_B/*` and `project:arcs:sg13g2_sdfbbp_1/{RESET_B,SET_B}/*` | rule (cells not built) |
+| 4 | §6.5, §7.4 | no recovery or removal arcs for RESET_B and SET_B of dllrq_1 and sdfbbp_1 | sg13g2_dllrq_1: RESET_B recovery_rising and removal_rising to GATE_N in its skeleton, benches with the capture and keep criteria (docs/characterisation.md §3.2), tables at typ in liberty/typ/arcdelay_typ.lib, each passing signoff's arcs check (works at its value, disturbed 30 % short); `ConstraintPlanTest.DllrqSideStatesAreWhereThePinChangesTheStoredValue`. sdfbbp_1 and the calculator's checks: pending rows `project:arcs:sg13g2_sdfbbp_1/{RESET_B,SET_B}/*`, `project:calculator` | held for dllrq_1; open for sdfbbp_1 and the calculator |
 
 Keying the store by `when` (case 2) bears on the planted fault "scan select inverted in the when
 strings" (§8.6, B4): a skeleton whose `when` is inverted no longer finds its committed tables,
