@@ -447,3 +447,41 @@ TEST(CharPlanDllrq, EdgeArcTakesOnlyLegalSideStatesAndClearArcStartsFromAStoredO
   ASSERT_EQ(plans[2].side_states.size(), 3u);
   for (const auto& s : plans[2].side_states) EXPECT_TRUE(s.at("GATE_N") || s.at("D"));
 }
+
+// Architecture §6.4: a corner after typ seeds each bracket from typ's value, widened by 10 % and
+// 20 ps each way, with the fewest steps that reach 0.25 ps.
+TEST(ConstraintSeed, BracketIsTypValueWidenedByTenPerCentAndTwentyPicoseconds) {
+  const chr::ConstraintSettings s;
+  auto b = chr::seeded_bracket("setup", 100e-12, s);
+  EXPECT_NEAR(b.lo_s, 70e-12, 1e-18);
+  EXPECT_NEAR(b.hi_s, 130e-12, 1e-18);
+  EXPECT_EQ(b.steps, 8);  // 60 ps / 2^8 = 0.234 ps; 2^7 would leave 0.469 ps
+  b = chr::seeded_bracket("hold", -200e-12, s);
+  EXPECT_NEAR(b.lo_s, -240e-12, 1e-18);
+  EXPECT_NEAR(b.hi_s, -160e-12, 1e-18);
+  EXPECT_EQ(b.steps, 9);  // 80 ps / 2^9 = 0.156 ps; 2^8 would leave 0.3125 ps
+  b = chr::seeded_bracket("pulse", 10e-12, s);
+  EXPECT_DOUBLE_EQ(b.lo_s, 0.0);  // a width is not negative
+  EXPECT_NEAR(b.hi_s, 31e-12, 1e-18);
+  EXPECT_EQ(b.steps, 7);
+  b = chr::seeded_bracket("recovery", 5e-9, s);  // 1.04 ns wide: the count stops at 12
+  EXPECT_EQ(b.steps, 12);
+  EXPECT_GT((b.hi_s - b.lo_s) / 4096, s.resolution_s);
+  EXPECT_THROW(chr::seeded_bracket("nokind", 1e-12, s), Error);
+  EXPECT_THROW(chr::seeded_bracket("setup", NAN, s), Error);
+}
+
+TEST(ConstraintSeed, SeedValueIsTheSamePointAndSideStateOrNone) {
+  nlohmann::json seed = {{"constraints",
+                          {{"c/D/G/setup_falling",
+                            {{"points",
+                              {{{"table", "rise_constraint"}, {"i", 1}, {"j", 2}, {"side", "-"}, {"ok", true}, {"value_s", 1.5e-10}},
+                               {{"table", "fall_constraint"}, {"i", 1}, {"j", 2}, {"side", "-"}, {"ok", false}},
+                               {{"table", "rise_constraint"}, {"i", 1}, {"j", 2}, {"side", "S=1"}, {"ok", true}, {"value_s", 9e-11}}}}}}}}};
+  EXPECT_DOUBLE_EQ(chr::seed_value(seed, "c/D/G/setup_falling", "rise_constraint", 1, 2, "-"), 1.5e-10);
+  EXPECT_DOUBLE_EQ(chr::seed_value(seed, "c/D/G/setup_falling", "rise_constraint", 1, 2, "S=1"), 9e-11);
+  EXPECT_TRUE(std::isnan(chr::seed_value(seed, "c/D/G/setup_falling", "fall_constraint", 1, 2, "-")));  // failed
+  EXPECT_TRUE(std::isnan(chr::seed_value(seed, "c/D/G/setup_falling", "rise_constraint", 2, 1, "-")));  // other point
+  EXPECT_TRUE(std::isnan(chr::seed_value(seed, "c/D/G/hold_falling", "rise_constraint", 1, 2, "-")));   // other arc
+  EXPECT_TRUE(std::isnan(chr::seed_value(nlohmann::json(), "c/D/G/setup_falling", "rise_constraint", 1, 2, "-")));
+}
