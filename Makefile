@@ -17,7 +17,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die twins reproduce sense-check fit-gate bench signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die twins unseen-gate reproduce sense-check fit-gate bench signoff spice-facts \
         committed-sources kit-agreement clean
 
 deps:
@@ -78,6 +78,12 @@ library-die: committed-sources build
 twins: build
 	$(ARCDELAY) twin --corner typ --cells $(CELLS) --build build
 	$(ARCDELAY) twin --corner die --die $(DIE) --cells $(CELLS) --build build
+
+# The unseen-point gate (architecture §8.2): the fixed sample at each default die's estimated
+# point against direct runs at its true offsets; fails CI on a miss. Report in build/unseen/.
+unseen-gate: build
+	$(ARCDELAY) unseen-gate --cells $(CELLS) --workers $(WORKERS) --build build \
+	  --report build/unseen/report.md
 
 # CI's reproduction sample (architecture §9): the sample arcs and their cells' capacitances
 # re-simulated at typ and written by the same writer; signoff's [[rebuilt]] check compares the

@@ -238,12 +238,21 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   auto wanted_arc = [&](const std::string& a) {
     return opt.arcs.empty() || std::find(opt.arcs.begin(), opt.arcs.end(), a) != opt.arcs.end();
   };
+  auto wanted_in = [](const std::vector<std::pair<int, int>>& v, size_t i, size_t j) {
+    return v.empty() || std::find(v.begin(), v.end(), std::pair<int, int>(static_cast<int>(i), static_cast<int>(j))) != v.end();
+  };
+  auto wanted_table = [&](const std::string& t) {
+    return opt.tables.empty() || std::find(opt.tables.begin(), opt.tables.end(), t) != opt.tables.end();
+  };
+  // The delay arcs' axes: the template's, or the sample's (ns, pF).
+  const std::vector<double> ax1 = opt.index_1_ns.empty() ? tmpl.index_1 : opt.index_1_ns;
+  const std::vector<double> ax2 = opt.index_2_pf.empty() ? tmpl.index_2 : opt.index_2_pf;
 
   for (const auto& plan : plans) {
     if (!wanted_arc(plan.key.str())) continue;
-    for (size_t i = 0; i < tmpl.index_1.size(); ++i) {
+    for (size_t i = 0; i < ax1.size(); ++i) {
       if (!wanted_row(static_cast<int>(i))) continue;
-      const double tt = tmpl.index_1[i] * ts / span;
+      const double tt = ax1[i] * ts / span;
       // One job a row and side state: a deck's constant inputs are fixed.
       for (size_t s = 0; s < plan.side_states.size(); ++s) {
         const auto& side = plan.side_states[s];
@@ -251,8 +260,9 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         b.title = fmt::format("{} {} row {} side {}", sk.cell, plan.key.str(), i, side_str(side));
         std::vector<BenchPoint> pts;
         std::vector<PointMeta> pm;
-        for (size_t j = 0; j < tmpl.index_2.size(); ++j) {
-          const double cl = tmpl.index_2[j] * cs;
+        for (size_t j = 0; j < ax2.size(); ++j) {
+          if (!wanted_in(opt.points, i, j)) continue;
+          const double cl = ax2[j] * cs;
           const double w = settle_window(tt, cl);
           BenchPoint pt;
           pt.id = fmt::format("{}_{}_s{}", i, j, s);
@@ -343,6 +353,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         const std::string jid = job_safe(fmt::format("{}.{}.{}.{}.r{}.s{}", sk.cell, plan.out_pin,
                                                      plan.in_pin, plan.key.timing_type, i, s) +
                                          (plan.key.when.empty() ? "" : ".w" + plan.key.when));
+        if (pts.empty()) continue;  // a sample with no point in this row
         jobs.push_back(make_job(jid, b, pts));
         metas.push_back(pm);
       }
@@ -403,6 +414,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     const auto& ct = tit->second;
     for (bool edge : cp.edges) {
       const std::string table = edge ? "rise_constraint" : "fall_constraint";
+      if (!wanted_table(table)) continue;
       for (size_t s = 0; s < cp.side_states.size(); ++s) {
         ConstraintBench cb;
         cb.cell = sk.cell;
@@ -435,6 +447,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
           for (size_t i : g) {
             const size_t nj = pulse ? 1 : ct.index_2.size();
             for (size_t j = 0; j < nj; ++j) {
+              if (!wanted_in(opt.cpoints, i, j)) continue;
               const double sc = ct.index_1[i] * ts, sr = pulse ? 0.0 : ct.index_2[j] * ts;
               const double seed = opt.seed.is_null()
                                       ? NAN
@@ -460,6 +473,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
               job_safe(fmt::format("{}.{}.{}.{}.{}{}.s{}", sk.cell, cp.pin, cp.related, cp.key.timing_type,
                                    edge ? "rise" : "fall", pulse ? "" : ".r" + std::to_string(g.front()), s) +
                        (cp.key.when.empty() ? "" : ".w" + cp.key.when));
+          if (cj.pts.empty()) continue;  // a sample with no point in this row
           jobs.push_back(make_constraint_job(jid, cb, cj.pts, csettings));
           cjobs.push_back(std::move(cj));
         }
@@ -481,8 +495,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   store["corner"] = opt.corner;
   store["shift_v"] = {{"dvth_p", opt.shift.dvth_p}, {"dvth_n", opt.shift.dvth_n}};
   store["vdd"] = vdd;
-  store["index_1_ns"] = tmpl.index_1;
-  store["index_2_pf"] = tmpl.index_2;
+  store["index_1_ns"] = ax1;
+  store["index_2_pf"] = ax2;
   store["template"] = tmpl.name;
   store["cap_point"] = {{"slew_ns", tmpl.index_1[0]}, {"load_pf", tmpl.index_2[0]}};
   json arcs = json::object();
@@ -671,7 +685,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
 
 liberty::CellData cell_data_from_store(const json& store, const liberty::Header& hdr,
                                        std::vector<std::string>* missing,
-                                       std::vector<std::string>* notes) {
+                                       std::vector<std::string>* notes, bool partial) {
   liberty::CellData cd;
   const double ts = hdr.time_scale(), cs = hdr.cap_scale();
   const double vdd = store.at("vdd").get<double>();
@@ -715,7 +729,10 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
       }
     if (!why.empty()) {
       if (missing) missing->push_back(name + ": " + why);
-      continue;
+      if (!partial) continue;
+      for (size_t i = 0; i < n1; ++i)
+        for (size_t j = 0; j < n2; ++j)
+          if (bad[i][j] || !seen[i][j]) da[i][j] = sa[i][j] = db[i][j] = sb[i][j] = NAN;
     }
     // Input edge a rises (combinational) or opens with data 1 (edge): the output rises
     // at a unless the arc inverts.
@@ -788,7 +805,10 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
           }
         if (!why.empty()) {
           why_tables.push_back(table + ": " + why);
-          continue;
+          if (!partial) continue;
+          for (size_t i = 0; i < n1; ++i)
+            for (size_t j = 0; j < n2; ++j)
+              if (bad[i][j] || !seen[i][j]) v[i][j] = NAN;
         }
         liberty::Table t;
         t.template_name = tmpl_c;
@@ -806,7 +826,7 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
       if (!why_tables.empty()) {
         if (missing)
           for (const auto& w : why_tables) missing->push_back(name + " " + w + " (constraint left out)");
-        continue;
+        if (!partial) continue;
       }
       cd.arcs[key] = at;
     }

@@ -20,6 +20,13 @@ struct CharOptions {
   int workers = 0;                 // 0: the machine's cores
   std::string build_dir = "build";
   std::vector<int> rows;           // index_1 rows to simulate; empty: all
+  // A sample instead of whole tables (the unseen-point gate, architecture §8.2): the delay
+  // arcs' axes (slews in ns, loads in pF; empty: the template's), the (i, j) of the delay
+  // points and of the constraint points to simulate (empty: all; a pulse's point is (i, 0)),
+  // and the constraint tables (rise_constraint, fall_constraint; empty: all).
+  std::vector<double> index_1_ns, index_2_pf;
+  std::vector<std::pair<int, int>> points, cpoints;
+  std::vector<std::string> tables;
   std::vector<std::string> arcs;   // ArcKey::str() of the arcs to simulate; empty: all
   bool caps = true;                // input pin capacitances
   bool constraints = true;         // constraint tables (setup, hold, recovery, removal, pulse width)
@@ -75,12 +82,15 @@ std::string store_path(const std::string& build_dir, const std::string& corner,
                        const std::string& cell);
 
 // Builds the tables of a store. A table with any failed or missing point is not built;
-// it is named in *missing with the reason. Capacitances likewise. A constraint table takes at
+// it is named in *missing with the reason. Capacitances likewise. With `partial` (a sample of
+// points, for the unseen-point gate) such a table is built with NaN at each point that was not
+// simulated or failed in any side state; the writer refuses such a table. A constraint table takes at
 // each grid point the largest value over its side states (§6.3); a constraint with any table
 // not built is left out whole, and each missing table is named. *notes (if given) lists the
 // constraint points whose final bracket is wider than the resolution (written, with the width).
 liberty::CellData cell_data_from_store(const nlohmann::json& store, const liberty::Header& hdr,
                                        std::vector<std::string>* missing,
-                                       std::vector<std::string>* notes = nullptr);
+                                       std::vector<std::string>* notes = nullptr,
+                                       bool partial = false);
 
 }  // namespace arcdelay::chr

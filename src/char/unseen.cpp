@@ -17,7 +17,7 @@ UnseenVerdict judge_unseen(const std::vector<UnseenValue>& values, const UnseenB
   for (const auto& v : values) {
     UnseenJudged j;
     j.v = v;
-    const std::string where = fmt::format("{} {} {} {} at {}", v.die, v.arc, v.table, v.constraint ? "(constraint)" : "", v.point);
+    const std::string where = fmt::format("{} {} {} at {}", v.die, v.arc, v.table, v.point);
     if (!std::isfinite(v.estimate_s) || !std::isfinite(v.truth_s)) {
       j.miss = true;
       j.line = fmt::format("{}: {}: {}", where, !std::isfinite(v.estimate_s) ? "no table value at the estimate" : "the direct run at the true offsets failed",

@@ -13,9 +13,14 @@
 #pragma once
 #include <cmath>
 #include <map>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
+
+#include "char/characterise.h"
+#include "liberty/model.h"
+#include "spice/kit.h"
 
 namespace arcdelay::chr {
 
@@ -65,5 +70,57 @@ struct Sensitivity {
   double v0 = NAN, a_pct_per_mv = NAN, b_pct_per_mv = NAN;
 };
 Sensitivity fit_sensitivity(const std::vector<std::pair<std::pair<double, double>, double>>& samples);
+
+}  // namespace arcdelay::chr
+
+namespace arcdelay::chr {
+
+// ---- The gate's runs ----------------------------------------------------------------------
+
+// One default die: its estimated point (located on the committed grid) and its true offsets
+// (truth file), mV.
+struct UnseenDie {
+  std::string name;
+  double est_p = 0, est_n = 0, true_p = 0, true_n = 0;
+};
+
+// The fixed sample (the same on every run), sized to the count of architecture §9 (at most 800
+// transients on the three dies). Delay tables: for each cell, the first delay arc of each kind
+// (combinational; rising_edge or falling_edge; clear or preset), every table of it, at the grid
+// point G = (index_1[2], index_2[2]) and at the point O halfway between index_1[1..2] and
+// index_2[1..2], off the grid in both axes; at the estimate, O is the bilinear interpolation
+// (eq. L1) of the four grid points around it. Constraints: one point a class (setup, hold,
+// recovery, removal, pulse), each class taken from the first cell in the order given that has it
+// and has not yet given a class (else the first that has it), its rise_constraint table at
+// (index_1[1], index_2[0]) (a pulse: index_1[1]); the bisection at the truth is seeded from the
+// estimate's value (architecture §6.4: widened by 10 % and 20 ps, proved at both ends).
+struct UnseenSample {
+  size_t gi = 2, gj = 2;                 // G
+  size_t oi = 1, oj = 1;                 // O lies in the cell (oi..oi+1, oj..oj+1), at its centre
+  size_t ci = 1, cj = 0;                 // the constraint point
+  std::set<std::string> delay_arcs;      // ArcKey::str()
+  std::map<std::string, std::string> constraint_by_class;  // class -> ArcKey::str()
+};
+UnseenSample unseen_sample(const std::vector<liberty::Skeleton>& cells);
+
+struct UnseenOptions {
+  std::string build_dir = "build/unseen";
+  int workers = 0;
+  std::string typ_lib;   // the committed typ Liberty: the (0, 0) point of the sensitivity plane
+};
+
+struct UnseenRun {
+  UnseenVerdict verdict;
+  std::string report;      // Markdown: sample, values, verdict, sensitivity, cost
+  long transients = 0;
+  double cpu_s = 0;
+};
+
+// Simulates the sample at each die's estimate and at its true offsets (DELVTO, the
+// characteriser's benches), judges every value (eq. U1) and writes the report. `run_line` names
+// the command that made it.
+UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const liberty::Header& hdr,
+                          const spice::KitPaths& kit, const std::vector<UnseenDie>& dies,
+                          const UnseenOptions& opt, const std::string& run_line);
 
 }  // namespace arcdelay::chr

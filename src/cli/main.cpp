@@ -20,6 +20,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.h"
+#include "char/unseen.h"
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/lef.h"
@@ -282,6 +283,21 @@ int main(int argc, char** argv) {
   rn->add_option("--cells", cells, "cells to characterise")->delimiter(',');
   rn->add_option("--workers", workers, "ngspice workers");
   rn->add_option("--build", build, "build folder");
+
+  // unseen-gate: tables at each default die's estimate against direct runs at its truth (§8.2)
+  auto* ug = app.add_subcommand("unseen-gate", "the unseen-point gate of architecture §8.2; fails on a miss");
+  std::vector<std::string> die_files = {source_dir() + "/tests/cases/dies/die_a.toml", source_dir() + "/tests/cases/dies/die_b.toml",
+                                        source_dir() + "/tests/cases/dies/die_c.toml"};
+  std::string truth_file = source_dir() + "/tests/cases/dies/truth.csv";
+  std::string report_out = "build/unseen/report.md", typ_lib = source_dir() + "/liberty/typ/arcdelay_typ.lib";
+  ug->add_option("--dies", die_files, "die files (default: die_a, die_b, die_c)");
+  ug->add_option("--truth", truth_file, "true offsets of the dies (read only here)");
+  ug->add_option("--grid", grid, "sensor grid CSV on which the dies are located");
+  ug->add_option("--cells", cells, "cells of the sample")->required()->delimiter(',');
+  ug->add_option("--typ-lib", typ_lib, "committed typ Liberty, the (0, 0) point of the sensitivity plane");
+  ug->add_option("--report", report_out, "report (Markdown)");
+  ug->add_option("--workers", workers, "ngspice workers");
+  ug->add_option("--build", build, "build folder");
 
   CLI11_PARSE(app, argc, argv);
 
@@ -656,6 +672,43 @@ int main(int argc, char** argv) {
       std::cout << "3. wrote " << lib_out << "\n"
                 << "4. timing of the default design: not built (signoff/pending, project:calculator)\n";
       return 0;
+    }
+    if (ug->parsed()) {
+      const auto truth = chr::read_truth(truth_file);
+      std::vector<chr::UnseenDie> dies;
+      for (const auto& f : die_files) {
+        chr::UnseenDie d;
+        d.name = fs::path(f).stem().string();
+        auto it = truth.find(d.name);
+        if (it == truth.end()) throw Error(truth_file + ": no true offsets of die " + d.name);
+        const auto sol = located(f, grid);
+        d.est_p = sol.p;
+        d.est_n = sol.n;
+        d.true_p = it->second.first;
+        d.true_n = it->second.second;
+        dies.push_back(d);
+      }
+      const auto hdr = liberty::read_header(kit.typ_liberty);
+      const auto sks = liberty::read_skeletons(cells_dir, cells);
+      chr::UnseenOptions uo;
+      uo.build_dir = build + "/unseen";
+      uo.workers = workers;
+      uo.typ_lib = typ_lib;
+      const auto t0 = std::chrono::steady_clock::now();
+      const auto r = chr::run_unseen_gate(sks, hdr, kit, dies, uo,
+                                          fmt::format("Run: `{}` at commit {}, {}.", cmdline, git_commit(), now_utc()));
+      const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      fs::create_directories(fs::path(report_out).parent_path());
+      std::ofstream f(report_out);
+      f << r.report;
+      if (!f) throw Error(report_out + ": write failed");
+      for (const auto& j : r.verdict.judged)
+        if (j.miss) std::cout << "MISS " << j.line << "\n";
+      std::cout << fmt::format("unseen-point gate: {} dies, {} values, {} misses, largest use of a bound {:.3f}: {}; "
+                               "{} transients, ngspice CPU {:.0f} s, wall {:.0f} s; report {}\n",
+                               dies.size(), r.verdict.values, r.verdict.misses, r.verdict.worst_use,
+                               r.verdict.pass ? "PASS" : "FAIL", r.transients, r.cpu_s, wall, report_out);
+      return r.verdict.pass ? 0 : 1;
     }
     if (tw->parsed()) {
       if (!at_die.empty()) {
