@@ -68,7 +68,7 @@ library-typ: committed-sources build
 DIE ?= tests/cases/dies/die_a.toml
 library-die: committed-sources build
 	$(ARCDELAY) characterise --corner die --die $(DIE) --cells $(CELLS) --workers $(WORKERS) \
-	  --seed-corner typ --build build --record liberty/die/arcdelay_die.run.json
+	  --build build --record liberty/die/arcdelay_die.run.json
 	$(ARCDELAY) liberty --corner die --die $(DIE) --cells $(CELLS) --build build --name arcdelay_die \
 	  --record liberty/die/arcdelay_die.run.json --out liberty/die/arcdelay_die.lib
 

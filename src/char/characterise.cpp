@@ -400,7 +400,6 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     std::string arc, table, side;
     std::vector<ConstraintPoint> pts;
     std::vector<std::pair<int, int>> ij;
-    std::vector<bool> seeded;  // bracket seeded from typ's value (§6.4)
   };
   std::vector<CJob> cjobs;
   const ConstraintSettings csettings;
@@ -449,12 +448,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
             for (size_t j = 0; j < nj; ++j) {
               if (!wanted_in(opt.cpoints, i, j)) continue;
               const double sc = ct.index_1[i] * ts, sr = pulse ? 0.0 : ct.index_2[j] * ts;
-              const double seed = opt.seed.is_null()
-                                      ? NAN
-                                      : seed_value(opt.seed, cp.key.str(), table, static_cast<int>(i),
-                                                   static_cast<int>(j), side_str(cb.side));
-              const Bracket br = std::isfinite(seed) ? seeded_bracket(cp.kind, seed, csettings)
-                                                     : constraint_bracket(cp.kind, sc, sr, csettings);
+              const Bracket br = constraint_bracket(cp.kind, sc, sr, csettings);
               ConstraintPoint pt;
               pt.spec.id = pulse ? fmt::format("{}", i) : fmt::format("{}_{}", i, j);
               pt.spec.lo_s = br.lo_s;
@@ -465,7 +459,6 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
               pt.load_f = tmpl.index_2[0] * cs;  // the template's first load (0.001 pF)
               cj.pts.push_back(pt);
               cj.ij.push_back({static_cast<int>(i), static_cast<int>(j)});
-              cj.seeded.push_back(std::isfinite(seed));
             }
           }
           cb.title = fmt::format("{} {} {} side {}", sk.cell, cp.key.str(), table, cj.side);
@@ -615,7 +608,6 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       e["criterion"] = criterion_name(sp.crit);
       e["q_rises"] = sp.q_rises;
       e["bracket_s"] = {sp.lo_s, sp.hi_s};
-      e["seeded"] = static_cast<bool>(cj.seeded[p]);
       e["steps_planned"] = sp.steps;
       const spice::PointResult* r = p < jr.points.size() ? &jr.points[p] : nullptr;
       std::string err;
@@ -856,35 +848,6 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
     cd.pin_cap_pf[pin] = cmax / cs;
   }
   return cd;
-}
-
-Bracket seeded_bracket(const std::string& kind, double v, const ConstraintSettings& s) {
-  if (!std::isfinite(v)) throw Error("seeded_bracket: the seed is not a number");
-  const double half = 0.10 * std::fabs(v) + 20e-12;
-  Bracket b;
-  b.lo_s = v - half;
-  b.hi_s = v + half;
-  if (kind == "pulse") b.lo_s = std::max(0.0, b.lo_s);
-  else if (kind != "setup" && kind != "hold" && kind != "recovery" && kind != "removal")
-    throw Error("seeded_bracket: unknown kind " + kind);
-  b.steps = 0;
-  while (b.steps < s.max_steps && (b.hi_s - b.lo_s) / static_cast<double>(1L << b.steps) > s.resolution_s) ++b.steps;
-  return b;
-}
-
-double seed_value(const json& seed, const std::string& arc, const std::string& table, int i, int j,
-                  const std::string& side) {
-  if (!seed.is_object() || !seed.contains("constraints")) return NAN;
-  const auto& cons = seed.at("constraints");
-  if (!cons.contains(arc)) return NAN;
-  for (const auto& e : cons.at(arc).at("points")) {
-    if (e.value("table", "") != table || e.value("i", -1) != i || e.value("j", -1) != j ||
-        e.value("side", "") != side)
-      continue;
-    if (!e.value("ok", false) || !e.contains("value_s")) return NAN;
-    return e.at("value_s").get<double>();
-  }
-  return NAN;
 }
 
 }  // namespace arcdelay::chr

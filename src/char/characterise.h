@@ -32,21 +32,7 @@ struct CharOptions {
   bool constraints = true;         // constraint tables (setup, hold, recovery, removal, pulse width)
   std::string run_tag;             // run folder under build/run/; default: char-CORNER
   bool progress = true;
-  // The store of the same cell at typ: a corner after typ seeds each constraint point's bracket
-  // from typ's value at the same point and side state (architecture §6.4; seeded_bracket).
-  nlohmann::json seed;             // null: every bracket from constraint_bracket
 };
-
-// The bracket of a corner after typ (architecture §6.4): typ's value v at the same point, widened
-// by 10 % and 20 ps each way, [v − (0.1 |v| + 20 ps), v + (0.1 |v| + 20 ps)] (a pulse's lower end
-// not below 0), with the fewest steps that reach the resolution (at most max_steps). It is proved
-// at both ends like any bracket; a seed that misses fails the point.
-Bracket seeded_bracket(const std::string& kind, double typ_value_s, const ConstraintSettings& s);
-
-// typ's value at one constraint point of a seed store, or NaN where it has none (no such arc,
-// table, point or side state, or the point failed).
-double seed_value(const nlohmann::json& seed, const std::string& arc, const std::string& table, int i,
-                  int j, const std::string& side);
 
 // One planned arc measurement: how a timing group of the skeleton is sensitised.
 struct ArcPlan {

@@ -92,8 +92,8 @@ struct UnseenDie {
 // (eq. L1) of the four grid points around it. Constraints: one point a class (setup, hold,
 // recovery, removal, pulse), each class taken from the first cell in the order given that has it
 // and has not yet given a class (else the first that has it), its rise_constraint table at
-// (index_1[1], index_2[0]) (a pulse: index_1[1]); the bisection at the truth is seeded from the
-// estimate's value (architecture §6.4: widened by 10 % and 20 ps, proved at both ends).
+// (index_1[1], index_2[0]) (a pulse: index_1[1]), its bisection re-run at the truth with the
+// characteriser's own bracket.
 struct UnseenSample {
   size_t gi = 2, gj = 2;                 // G
   size_t oi = 1, oj = 1;                 // O lies in the cell (oi..oi+1, oj..oj+1), at its centre

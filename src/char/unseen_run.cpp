@@ -122,7 +122,6 @@ UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const lib
       tru.index_2_pf = {g_load, o_load};
       tru.points = {{0, 0}, {1, 1}};
       const json se = characterise_cell(sk, hdr, kit, est);
-      tru.seed = se;  // the truth's brackets from the estimate's values (§6.4)
       const json st = characterise_cell(sk, hdr, kit, tru);
       for (const json* s : {&se, &st}) {
         run.cpu_s += s->at("cpu_seconds").get<double>();
@@ -246,9 +245,8 @@ UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const lib
     << "Delay and slew tables of the first delay arc of each kind (combinational, edge, clear or preset) of each cell:\n"
     << "the grid point G and the point O, off the grid in both axes. At the estimate, O is the bilinear interpolation\n"
     << "(eq. L1) of the four grid points around it. Constraints: one point a class, each from another cell where one\n"
-    << "has it, its bisection re-run at the true offsets from a bracket seeded by the estimate's value (10 % and 20 ps,\n"
-    << "proved at both ends). Bounds (eq. U1): delay and slew within 5 % or 2 ps, whichever is larger; constraints\n"
-    << "within 5 ps.\n\n"
+    << "has it, its bisection (the characteriser's bracket, proved at both ends) re-run at the true offsets.\n"
+    << "Bounds (eq. U1): delay and slew within 5 % or 2 ps, whichever is larger; constraints within 5 ps.\n\n"
     << "| part | sample |\n|---|---|\n"
     << "| G | " << g_text << " |\n| O | " << o_text << " |\n";
   for (const auto& a : smp.delay_arcs) o << "| delay arc | " << a << " |\n";

@@ -178,9 +178,7 @@ int main(int argc, char** argv) {
   ch->add_option("--build", build, "build folder");
   ch->add_option("--record", record, "write a run record (JSON) here");
   ch->add_option("--grid", grid, "sensor grid CSV on which --die is located");
-  std::string seed_corner;
-  ch->add_option("--seed-corner", seed_corner,
-                 "seed each constraint bracket from this corner's store of the cell (architecture §6.4)");
+
 
   // liberty
   auto* lb = app.add_subcommand("liberty", "write Liberty from the stores; runs no simulation");
@@ -336,11 +334,6 @@ int main(int argc, char** argv) {
         o.rows = rows;
         o.caps = !no_caps;
         o.constraints = !no_constraints;
-        if (!seed_corner.empty()) {
-          const std::string sp = chr::store_path(build, seed_corner, sk.cell);
-          if (!fs::exists(sp)) throw Error("--seed-corner " + seed_corner + ": no store " + sp);
-          o.seed = read_json(sp);
-        }
         const auto store = chr::characterise_cell(sk, hdr, kit, o);
         cpu += store.at("cpu_seconds").get<double>();
         std::vector<std::string> missing, notes;
@@ -386,7 +379,6 @@ int main(int argc, char** argv) {
                     {"cells", cells},
                     {"shift_mv", {{"dvth_p", dp}, {"dvth_n", dn}}},
                     {"die", at_die.empty() ? json(nullptr) : json(at_die)},
-                    {"seed_corner", seed_corner.empty() ? json(nullptr) : json(seed_corner)},
                     {"ngspice_cpu_s", cpu},
                     {"process_cpu_s", sec(self) + sec(kids)},
                     {"wall_s", wall},

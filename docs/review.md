@@ -74,3 +74,10 @@ its run and its fix; "The sensors as built", section 3, gives the same rows with
 | S5 | dlhq_1's Q node, unloaded, stops ngspice at the ramp's corner | "timestep too small" on node q at (−10, +10) and (+5, +20) (first grid run) | Q carries 1 fF; the dlhq_1 column re-run | reports/sensor-grid.dlhq1.run.json (no ngspice failure in 81 points) | held |
 | S6 | dlhq_1 is not a usable retention sensor on this kit | stored-1 survival not monotonic at 10 of 81 points; V_DR,0 bracketed at 8 of 25 fit-set points; the pair misses 54 of 56 held-out points (reports/fit.md) | none yet: the default pair (dfrbp_2 master and ring) carries the gate; dlhq_1's failures and misses stand in signoff/pending by name | `RetentionDecide.NonMonotonicSurvivalFails` (a non-monotonic search gets no number) | open |
 | S4 | the architecture's §4.5 V_DR,0 probe figures are the 0.5-rule readings of S1 | stored 0 at (0, 0) is censored in both latches | the grid stores the transient results and the folds side by side | reports/sensor-grid.csv | held |
+
+## 6. Findings from the runs of the characteriser
+
+| id | finding | failing case (run) | fix | held by | state |
+|---|---|---|---|---|---|
+| C1 | the seeded bracket of architecture §6.4 (a corner after typ: typ's value widened by 10 % and 20 ps) does not hold the die corner's constraints, and it spoils the capture reference | `arcdelay characterise --corner die --die tests/cases/dies/die_a.toml --seed-corner typ` at commit de05ecc (2933.5 s of ngspice CPU, 2 workers): 7 of 184 constraint points failed to prove their seeded bracket. dlhq_1 D hold_falling rise_constraint moved from −41.75 ps (typ) to −27.58 ps at (index_1[0], index_2[2]) and from −20.25 ps to above +1.8 ps at (index_1[0], index_2[3]): with a 2.5 ns related slew a few mV of threshold shift move the closing point by tens of ps. And where the seeded clean end lies near the constraint, its D→Q delay, the reference of the 1.1 × pushout criterion, is itself pushed out (dlhq_1 setup at (index_1[0], index_2[2]): 177.5 ps at the seeded clean end), which loosens the criterion | the die corner uses the characteriser's own bracket, proved at both ends, like typ; no seeding (the seeded bracket saved 2 to 4 of 14 transients a point) | the die library's run record (every point with its 12-step bracket) | held |
+
