@@ -1,13 +1,14 @@
 * {{title}}
-* zerooffset-arcdelay deck template cell_constraint.sp (architecture §6.4, issue 9): one kit
-* cell as xdut, every input driven by an ideal straight-ramp PWL source, an ideal capacitor on
+* zerooffset-arcdelay deck template cell_constraint.sp (architecture §6.4, issues 9 and 11): one
+* kit cell as xdut, every input driven by an ideal straight-ramp PWL source, an ideal capacitor on
 * each output. The separation under search is the parameter sep = s0 + k*ds: the related edge
-* (a latch's closing edge) has its 50 % at tc, the constrained edge at tc - sep (setup,
-* recovery) or tc + sep (hold, removal); a pulse leads at tc and trails at tc + sep, its trailing
-* ramp a second source in series (two ideal ramps superposed). ttc and ttr are the constrained
-* and related ramps, 0-100 % (slew / 0.6). The .control loop proves each point's bracket (k at
-* its clean end, then k = 0) and bisects on k, each trial being alterparam k, reset (which drops
-* instance alters), DELVTO alters, tran, meas and echo "@ point name value".
+* (the closing edge of a latch, or of a clock gate's enable latch) has its 50 % at tc, the
+* constrained edge at tc - sep (setup, recovery) or tc + sep (hold, removal); a pulse leads at tc
+* and trails at tc + sep, its trailing ramp a second source in series (two ideal ramps
+* superposed). ttc and ttr are the constrained and related ramps, 0-100 % (slew / 0.6). The
+* .control loop proves each point's bracket (k at its clean end, then k = 0) and bisects on k,
+* each trial being alterparam k, reset (which drops instance alters), DELVTO alters, tran, meas
+* and echo "@ point name value".
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .temp 25

@@ -9,6 +9,7 @@
 
 #include "char/bench.h"
 #include "char/constraint.h"
+#include "char/icg.h"
 #include "char/latch.h"
 #include "char/logic.h"
 #include "common/error.h"
@@ -60,6 +61,7 @@ std::string job_safe(std::string s) {
 }  // namespace
 
 std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
+  const IcgInfo gi = icg_of(sk);
   const LatchInfo li = latch_of(sk);
   const auto inputs = input_pins(sk);
   std::vector<ArcPlan> plans;
@@ -73,6 +75,42 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
       p.out_pin = pin.name;
       const std::string& tt = t.key.timing_type;
       if (tt != "combinational" && tt != "rising_edge" && tt != "falling_edge" && tt != "clear") continue;
+      if (gi.present && pin.name == gi.out) {
+        // A clock gate's output (issue 11): the clock's edge away from the transparent level
+        // raises GCLK where the latch takes 1; the edge back lowers it while the latch holds 1,
+        // whatever its inputs do meanwhile. Both are measured with the latch holding 1 (§6.3).
+        if (!t.key.when.empty()) throw Error(where + ": a clock gate arc with a when is not characterised yet");
+        if (tt != "combinational" || p.in_pin != gi.clock)
+          throw Error(where + ": " + tt + " arc from " + p.in_pin + " to the clock gate's output; its arc is "
+                      "combinational from " + gi.clock);
+        const bool th = gi.transparent_high;
+        const std::string sense = th ? "negative_unate" : "positive_unate";
+        if (t.timing_sense != sense)
+          throw Error(where + ": timing_sense " + t.timing_sense + ", but " + gi.clock + " moving away from its transparent level (" +
+                      (th ? "high" : "low") + ") raises " + pin.name + ": " + sense);
+        p.kind = "gate";
+        p.inverting = th;
+        p.clock_pin = gi.clock;
+        p.clock_first_rise = !th;
+        std::vector<std::string> side;
+        for (const auto& i : inputs)
+          if (i != gi.clock) {
+            if (std::find(gi.latch_inputs.begin(), gi.latch_inputs.end(), i) == gi.latch_inputs.end())
+              throw Error(where + ": input " + i + " of the clock gate is not an input of its statetable");
+            side.push_back(i);
+          }
+        const auto states = all_assignments(side);
+        std::vector<std::map<std::string, bool>> ones;
+        for (const auto& a : states)
+          if (gi.taken(a)) ones.push_back(a);
+        if (ones.empty()) throw Error(where + ": no state of the latch inputs makes the latch take 1");
+        for (const auto& a : states) {
+          p.side_states.push_back(a);
+          p.first_states.push_back(gi.taken(a) ? a : ones.front());
+        }
+        plans.push_back(p);
+        continue;
+      }
       const bool from_state = li.present && (pin.function == "IQ" || pin.function == "IQN" ||
                                              pin.function == "!IQ");
       const bool state_inverting = pin.function != "IQ";
@@ -279,6 +317,37 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
             const double r0 = out_rise_a ? 0 : vdd, r1 = out_rise_a ? vdd : 0;
             meta.levels = {{"va0", r0}, {"va1", r1}, {"vb1", r0}};
             meta.levels_tol = {"start", "settle", "settle"};
+          } else if (plan.kind == "gate") {
+            // The clock's first edge at t0 (measured: GCLK rises), the latch inputs moving to the
+            // side state at tM while the latch holds 1, the clock's second edge at t1 (measured:
+            // GCLK falls). GCLK must still stand at 1 at t1.
+            const auto& first = plan.first_states[s];
+            const double t0 = kFirstEdge, tM = t0 + tt + w, t1 = tM + kFastEdge + kGap;
+            pt.tstop = t1 + tt + w;
+            b.drives.clear();
+            for (const auto& in : input_pins(sk)) {
+              if (in == plan.clock_pin) {
+                b.drives.push_back({in, !plan.clock_first_rise, 2});
+                pt.edges[in] = {{t0, tt}, {t1, tt}};
+              } else if (first.at(in) != side.at(in)) {
+                b.drives.push_back({in, first.at(in), 1});
+                pt.edges[in] = {{tM, kFastEdge}};
+              } else {
+                b.drives.push_back({in, side.at(in), 0});
+              }
+            }
+            const bool out_rise_a = !plan.inverting;
+            pt.meas = {meas_delay("da", plan.in_pin, plan.clock_first_rise, out, out_rise_a, t0, vdd),
+                       meas_slew("sa", out, out_rise_a, t0, vdd, lo, hi),
+                       meas_delay("db", plan.in_pin, !plan.clock_first_rise, out, !out_rise_a, t1, vdd),
+                       meas_slew("sb", out, !out_rise_a, t1, vdd, lo, hi),
+                       meas_at("va0", out, t0), meas_at("va1", out, t1),
+                       meas_at("vb1", out, pt.tstop - 1e-12)};
+            pt.names = {"da", "sa", "db", "sb", "va0", "va1", "vb1"};
+            const double r0 = out_rise_a ? 0 : vdd, r1 = out_rise_a ? vdd : 0;
+            meta.levels = {{"va0", r0}, {"va1", r1}, {"vb1", r0}};
+            meta.levels_tol = {"start", "settle", "settle"};
+            if (first != side) meta.side += " (first edge at " + side_str(first) + ")";
           } else if (plan.kind == "clear") {
             // Clear arc: write 1 through the open latch (data 1 at t = 0), set the enable (tA)
             // and the data (tB) to the side state, then the clear's active edge (measured).
@@ -402,7 +471,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     const auto& ct = tit->second;
     for (bool edge : cp.edges) {
       const std::string table = edge ? "rise_constraint" : "fall_constraint";
-      for (size_t s = 0; s < cp.side_states.size(); ++s) {
+      const auto& sides = cp.sides(edge);
+      for (size_t s = 0; s < sides.size(); ++s) {
         ConstraintBench cb;
         cb.cell = sk.cell;
         cb.ports = base.ports;
@@ -413,7 +483,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         cb.devices = devices;
         cb.plan = cp;
         cb.edge_rise = edge;
-        cb.side = cp.side_states[s];
+        cb.side = sides[s];
         const std::vector<size_t> rows_i = [&] {
           std::vector<size_t> v;
           for (size_t i = 0; i < ct.index_1.size(); ++i)
@@ -556,7 +626,15 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     a["key"] = {{"cell", cp.key.cell}, {"pin", cp.key.pin}, {"related_pin", cp.key.related_pin},
                 {"timing_type", cp.key.timing_type}, {"when", cp.key.when}};
     a["kind"] = cp.kind;
-    a["criterion"] = criterion_name(cp.crit());
+    if (cp.icg) {
+      // A clock gate's criterion follows the edge (and the side state; the first is named).
+      json c = json::object();
+      for (bool e : cp.edges)
+        c[e ? "rise_constraint" : "fall_constraint"] = criterion_name(cp.crit(e, cp.sides(e).front()));
+      a["criterion"] = c;
+    } else {
+      a["criterion"] = criterion_name(cp.crit());
+    }
     a["template"] = ct.name;
     a["index_1_ns"] = ct.index_1;
     a["index_2_ns"] = ct.index_2;
@@ -565,6 +643,15 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     json sides = json::array();
     for (const auto& st : cp.side_states) sides.push_back(side_str(st));
     a["side_states"] = sides;
+    if (!cp.edge_side_states.empty()) {
+      json by = json::object();
+      for (bool e : cp.edges) {
+        json v = json::array();
+        for (const auto& st : cp.sides(e)) v.push_back(side_str(st));
+        by[e ? "rise_constraint" : "fall_constraint"] = v;
+      }
+      a["side_states_by_table"] = by;
+    }
     a["settings"] = {{"max_steps", csettings.max_steps}, {"resolution_s", csettings.resolution_s},
                      {"pushout", csettings.pushout}, {"level_tol", csettings.level_tol}};
     a["points"] = json::array();
@@ -636,7 +723,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         e["final_bracket_s"] = {sr.lo_s, sr.hi_s};
         e["width_s"] = sr.width_s;
         e["resolved"] = sr.resolved;
-        if (sp.crit == Criterion::Capture) e["ref_delay_s"] = sr.ref_delay_s;
+        if (sp.crit == Criterion::Capture || sp.crit == Criterion::GclkPulse) e["ref_delay_s"] = sr.ref_delay_s;
       } else {
         e["error"] = err;
       }

@@ -29,15 +29,22 @@ struct CharOptions {
 // One planned arc measurement: how a timing group of the skeleton is sensitised.
 struct ArcPlan {
   liberty::ArcKey key;
-  std::string kind;        // "combinational", "edge" or "clear"
+  std::string kind;        // "combinational", "edge", "clear" or "gate" (a clock gate's clock to GCLK)
   std::string in_pin;      // related_pin
   std::string out_pin;
   // Output edge opposite to the input (comb), to the data (edge), or falling with the clear's
   // active edge for an IQN output (clear).
   bool inverting = false;
   // comb: input values held; edge: values of the inputs other than in_pin and the data, held;
-  // clear: values of every other input after the write phase (the slowest is written).
+  // clear: values of every other input after the write phase (the slowest is written);
+  // gate: values of the latch inputs at the clock's second edge, the latch holding 1.
   std::vector<std::map<std::string, bool>> side_states;
+  // gate: for each side state, the values of the latch inputs at the clock's first edge: the side
+  // state itself where the latch takes 1 there, else the first state where it does (the inputs
+  // then move to the side state while the latch holds).
+  std::vector<std::map<std::string, bool>> first_states;
+  std::string clock_pin;          // gate: the clock
+  bool clock_first_rise = true;   // gate: the clock's first edge (away from the transparent level)
   std::string data_pin;    // edge, clear: the latch's data_in
   std::string enable_pin;  // edge, clear: the latch's enable
   bool enable_active_high = true;  // edge, clear: level of the enable that opens the latch

@@ -22,6 +22,10 @@ const char* criterion_name(Criterion c) {
     case Criterion::Capture: return "capture";
     case Criterion::Keep: return "keep";
     case Criterion::Pulse: return "pulse";
+    case Criterion::GclkPulse: return "gclk-pulse";
+    case Criterion::GclkLow: return "gclk-low";
+    case Criterion::GclkWhole: return "gclk-whole";
+    case Criterion::GclkPasses: return "gclk-passes";
   }
   return "?";
 }
@@ -39,6 +43,13 @@ bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double
     }
     case Criterion::Pulse:
       return std::fabs(end_v - new_rail) <= tol;
+    case Criterion::GclkPulse:
+      return std::fabs(end_v - vdd) <= tol && metric <= s.pushout * ref_delay_s;
+    case Criterion::GclkLow:
+      return std::fabs(metric) <= tol;
+    case Criterion::GclkWhole:
+    case Criterion::GclkPasses:
+      return std::fabs(metric - vdd) <= tol;
   }
   return false;
 }
@@ -103,9 +114,9 @@ SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord
   // The reference: the clean end's delay (Capture).
   const TrialRecord& t0 = trials[0];
   double ref = 0;
-  if (spec.crit == Criterion::Capture) {
+  if (spec.crit == Criterion::Capture || spec.crit == Criterion::GclkPulse) {
     if (!(t0.m > 0) || !(t0.m < 1))
-      return fail(fmt::format("clean end {:.3f} ps: Q did not cross 50 % or its delay {} s is not positive",
+      return fail(fmt::format("clean end {:.3f} ps: the output did not cross 50 % or its delay {} s is not positive",
                               ps(spec.sep(t0.k)), t0.m));
     ref = t0.m;
     r.ref_delay_s = ref;
@@ -150,6 +161,26 @@ Criterion ConstraintPlan::crit() const {
   return Criterion::Pulse;
 }
 
+const std::vector<std::map<std::string, bool>>& ConstraintPlan::sides(bool edge) const {
+  auto it = edge_side_states.find(edge);
+  return it == edge_side_states.end() ? side_states : it->second;
+}
+
+Criterion ConstraintPlan::crit(bool edge, const std::map<std::string, bool>& side) const {
+  if (!icg) return crit();
+  const bool closing = !gate.transparent_high;  // the clock level after the closing edge
+  if (kind == "pulse") return edge == gate.transparent_high ? Criterion::Pulse : Criterion::GclkPasses;
+  auto v_old = side, v_new = side;
+  v_old[pin] = !edge;
+  v_new[pin] = edge;
+  const bool g_old = gate.out_value(closing, gate.taken(v_old));
+  const bool g_new = gate.out_value(closing, gate.taken(v_new));
+  if (g_old == g_new) throw Error(key.str() + ": GCLK does not show " + pin + "'s edge in this side state");
+  if (kind == "setup") return g_new ? Criterion::GclkPulse : Criterion::GclkLow;
+  if (kind == "hold") return g_old ? Criterion::GclkWhole : Criterion::GclkLow;
+  throw Error(key.str() + ": " + kind + " of a clock gate is not characterised");
+}
+
 namespace {
 
 std::vector<std::string> input_names(const liberty::Skeleton& sk) {
@@ -159,9 +190,110 @@ std::vector<std::string> input_names(const liberty::Skeleton& sk) {
   return v;
 }
 
+std::string state_str(const std::map<std::string, bool>& s) {
+  std::string out;
+  for (const auto& [k, v] : s) out += (out.empty() ? "" : ",") + k + "=" + (v ? "1" : "0");
+  return out.empty() ? "-" : out;
+}
+
+// A clock gate's constraints (issue 11). The enable latch's transparent level comes from the
+// statetable (icg_of); its closing edge is the clock's edge away from it. Setup and hold of a
+// latch input are to that edge, in the side states (the other latch inputs) where the pin changes
+// the latch's next value (the Boolean difference of the statetable's next value, §6.3). The
+// clock's min_pulse_width: the pulse at the transparent level opens the latch, in every side
+// state (the latch first holds the other value); the pulse at the other level is passed to GCLK,
+// in the side states where the latch holds 1.
+std::vector<ConstraintPlan> plan_icg_constraints(const liberty::Skeleton& sk, const IcgInfo& gi) {
+  std::vector<ConstraintPlan> plans;
+  const bool th = gi.transparent_high;
+  const std::string closing = th ? "falling" : "rising";
+  for (const auto& pin : sk.pins) {
+    for (const auto& t : pin.timings) {
+      const std::string& tt = t.key.timing_type;
+      if (!liberty::is_constraint_type(tt)) continue;
+      const std::string where = sk.source + ":" + std::to_string(t.line);
+      ConstraintPlan p;
+      p.key = t.key;
+      p.pin = pin.name;
+      p.related = t.key.related_pin;
+      p.out_pin = gi.out;
+      p.icg = true;
+      p.gate = gi;
+      p.enable = gi.clock;
+      p.enable_high = th;
+      if (p.related != gi.clock)
+        throw Error(where + ": " + tt + " to " + p.related + ", which is not the clock gate's clock " + gi.clock);
+      std::vector<std::string> side;
+      for (const auto& i : gi.latch_inputs)
+        if (i != p.pin) side.push_back(i);
+      std::unique_ptr<Expr> when;
+      if (!t.key.when.empty()) {
+        when = std::make_unique<Expr>(Expr::parse(t.key.when, where));
+        for (const auto& n : when->names())
+          if (std::find(side.begin(), side.end(), n) == side.end())
+            throw Error(where + ": when '" + t.key.when + "' names " + n + ", not a side input");
+      }
+      auto admitted = [&](const std::map<std::string, bool>& a) { return !when || when->eval(a); };
+      if (tt == "min_pulse_width") {
+        p.kind = "pulse";
+        if (p.pin != gi.clock)
+          throw Error(where + ": min_pulse_width on " + p.pin + ", which is not the clock gate's clock " + gi.clock);
+        // Liberty: rise_constraint the high pulse, fall_constraint the low pulse.
+        p.edges = {true, false};
+        for (const bool high : p.edges) {
+          auto& v = p.edge_side_states[high];
+          for (const auto& a : all_assignments(side)) {
+            if (!admitted(a)) continue;
+            if (high == th) {
+              // The opening pulse: with the latch holding !taken(a), the clock's level decides the
+              // latch's next value (taken(a) open, the old value closed): the Boolean difference.
+              v.push_back(a);
+            } else if (gi.taken(a) && gi.out_value(!th, true) != gi.out_value(th, true)) {
+              // The passed pulse: the latch holds 1 and the clock moves GCLK.
+              v.push_back(a);
+            }
+          }
+          if (v.empty())
+            throw Error(where + ": no side state lets a " + (high ? "high" : "low") + " pulse of " + p.pin + " do its work");
+        }
+        p.side_states = p.edge_side_states.at(true);
+      } else {
+        const auto us = tt.find('_');
+        p.kind = tt.substr(0, us);
+        const std::string edge = tt.substr(us + 1);
+        if (p.kind != "setup" && p.kind != "hold")
+          throw Error(where + ": " + tt + " of a clock gate is not characterised");
+        if (edge != closing)
+          throw Error(where + ": " + tt + " is not on the closing edge of the enable latch, which the statetable makes "
+                      "transparent while " + gi.clock + " is " + (th ? "high" : "low") + " (" + closing + ")");
+        if (std::find(gi.latch_inputs.begin(), gi.latch_inputs.end(), p.pin) == gi.latch_inputs.end())
+          throw Error(where + ": " + tt + " on " + p.pin + ", which is not an input of the statetable");
+        p.edges = {true, false};
+        for (const auto& a : all_assignments(side)) {
+          if (!admitted(a)) continue;
+          auto v0 = a, v1 = a;
+          v0[p.pin] = false;
+          v1[p.pin] = true;
+          // §6.3: the pin changes the latch's next value (the Boolean difference of the statetable).
+          if (gi.taken(v0) == gi.taken(v1))
+            throw Error(where + ": when '" + t.key.when + "' admits " + state_str(a) + ", where " + p.pin +
+                        " does not change " + gi.node + "'s next value");
+          p.side_states.push_back(a);
+        }
+        if (p.side_states.empty())
+          throw Error(where + ": no side state lets " + p.pin + " change " + gi.node + "'s next value");
+      }
+      plans.push_back(p);
+    }
+  }
+  return plans;
+}
+
 }  // namespace
 
 std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk) {
+  const IcgInfo gi = icg_of(sk);
+  if (gi.present) return plan_icg_constraints(sk, gi);
   const LatchInfo li = latch_of(sk);
   const auto inputs = input_names(sk);
   std::vector<ConstraintPlan> plans;
@@ -337,7 +469,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
                                std::vector<ConstraintPoint>& points, const ConstraintSettings& s) {
   const ConstraintPlan& p = b.plan;
   if (points.empty()) throw Error("bench " + b.title + ": job " + job_id + " has no point");
-  const Criterion crit = p.crit();
+  const Criterion crit = p.crit(b.edge_rise, b.side);
   const bool setup_like = p.kind == "setup" || p.kind == "recovery";
   const std::string vh = num(b.vdd / 2);
   const std::string out = lower(p.out_pin);
@@ -352,7 +484,84 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
   if (!p.clear.empty()) li.clear = (p.clear_high ? "" : "!") + p.clear;
   std::string x_node;  // the constrained pin (Capture's delay starts at its 50 %)
   bool x_rise = b.edge_rise;
-  if (p.kind != "pulse") {
+  if (p.icg) {
+    // A clock gate (issue 11). The clock starts at the level at which the statetable makes the
+    // enable latch transparent, so the operating point sets the latch from the inputs.
+    const IcgInfo& g = p.gate;
+    const bool th = g.transparent_high;
+    const std::string clk = p.related;
+    auto constant = [&](const std::string& in) {
+      src << "V" << lower(in) << " " << in << " 0 " << (b.side.at(in) ? "{vdd}" : "0") << "\n";
+    };
+    if (p.kind != "pulse") {
+      // The clock closes the latch at tc; the pin moves at tc -/+ sep; GCLK observed.
+      auto v_old = b.side, v_new = b.side;
+      v_old[p.pin] = !b.edge_rise;
+      v_new[p.pin] = b.edge_rise;
+      const bool g_old = g.out_value(!th, g.taken(v_old)), g_new = g.out_value(!th, g.taken(v_new));
+      if (g_old == g_new) throw Error("bench " + b.title + ": GCLK does not show " + p.pin + "'s edge in this side state");
+      q_rises = g_new;
+      const std::string tx = setup_like ? "tc-sep" : "tc+sep";
+      for (const auto& in : b.inputs) {
+        if (in == clk) {
+          src << pwl(lower(in), in, "0", th, {{"{tc-ttr/2}", lv(th)}, {"{tc+ttr/2}", lv(!th)}});
+        } else if (in == p.pin) {
+          src << pwl(lower(in), in, "0", !b.edge_rise,
+                     {{"{" + tx + "-ttc/2}", lv(!b.edge_rise)}, {"{" + tx + "+ttc/2}", lv(b.edge_rise)}});
+        } else {
+          constant(in);
+        }
+      }
+      // GclkPulse: CLK->GCLK, from the clock's closing edge.
+      x_node = lower(clk);
+      x_rise = !th;
+    } else if (b.edge_rise == th) {
+      // The opening pulse: the latch takes the other value (the first state of the latch inputs
+      // whose taken value differs) while the clock is at its transparent level, the clock closes
+      // (tA), the inputs move to the side state (tB), then the clock pulses open at tc and closes
+      // at tc + sep. GCLK ends the next phase at the rail of the value taken.
+      const bool v_new = g.taken(b.side);
+      std::map<std::string, bool> w;
+      bool found = false;
+      for (const auto& a : all_assignments(g.latch_inputs))
+        if (g.taken(a) != v_new) {
+          w = a;
+          found = true;
+          break;
+        }
+      if (!found) throw Error("bench " + b.title + ": no state of the latch inputs makes it take " + (v_new ? "0" : "1"));
+      q_rises = g.out_value(!th, v_new);
+      if (q_rises == g.out_value(!th, !v_new)) throw Error("bench " + b.title + ": GCLK does not show the value taken");
+      const std::string sgn = th ? "{-vdd}" : "{vdd}";  // the trailing edge's step
+      for (const auto& in : b.inputs) {
+        if (in == clk) {
+          src << pwl(lower(in) + "a", in + "_a", "0", th,
+                     {{tA, lv(th)}, {tA1, lv(!th)}, {"{tc-ttc/2}", lv(!th)}, {"{tc+ttc/2}", lv(th)}});
+          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
+              << sgn << ")\n";
+        } else if (w.count(in) && w.at(in) != b.side.at(in)) {
+          src << pwl(lower(in), in, "0", w.at(in), {{tB, lv(w.at(in))}, {tB1, lv(b.side.at(in))}});
+        } else {
+          constant(in);
+        }
+      }
+    } else {
+      // The passed pulse: the latch holds 1 (the side state's taken value); the clock pulses away
+      // from its transparent level at tc and back at tc + sep; GCLK must follow it to the rail.
+      if (!g.taken(b.side)) throw Error("bench " + b.title + ": the latch does not hold 1 in this side state");
+      q_rises = true;
+      const std::string sgn = th ? "{vdd}" : "{-vdd}";
+      for (const auto& in : b.inputs) {
+        if (in == clk) {
+          src << pwl(lower(in) + "a", in + "_a", "0", th, {{"{tc-ttc/2}", lv(th)}, {"{tc+ttc/2}", lv(!th)}});
+          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
+              << sgn << ")\n";
+        } else {
+          constant(in);
+        }
+      }
+    }
+  } else if (p.kind != "pulse") {
     // The enable opens at t = 0 and closes at tc; the constrained pin moves at tc -/+ sep.
     auto v_old = b.side, v_new = b.side;
     v_old[p.pin] = !b.edge_rise;
@@ -467,7 +676,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
     for (const auto& a : alters) tr << a << "\n";
     tr << "tran " << num(tmax) << " " << num(tstop * 1.01 + 10e-12) << " 0 " << num(tmax) << "\n"
        << "meas tran qe find v(" << out << ") at=" << num(tstop) << "\n";
-    if (crit == Criterion::Capture) {
+    if (crit == Criterion::Capture || crit == Criterion::GclkPulse) {
       tr << "let qx = " << (q_rises ? "vecmax" : "vecmin") << "(v(" << out << "))\n"
          << "set dq = 1\n"
          << "if qx " << (q_rises ? "gt " : "lt ") << vh << "\n"
@@ -478,6 +687,27 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
          << "let p = (abs(qe - " << new_rail << ") le " << num(tol) << ") and ($dq le " << num(s.pushout)
          << " * $dref)\n"
          << "set mval = \"$dq\"\n";
+    } else if (crit == Criterion::GclkLow) {
+      tr << "meas tran qx max v(" << out << ") from=0 to=" << num(tstop) << "\n"
+         << "let p = abs(qx) le " << num(tol) << "\n"
+         << "set mval = \"$&qx\"\n";
+    } else if (crit == Criterion::GclkWhole) {
+      // From GCLK's first rise through 95 % of the supply to the end: its least level (0 V when it
+      // never got there).
+      const std::string top = num(b.vdd - tol / 2);
+      tr << "let qx = vecmax(v(" << out << "))\n"
+         << "let qm = 0\n"
+         << "if qx gt " << top << "\n"
+         << "  meas tran tw when v(" << out << ")=" << top << " rise=1\n"
+         << "  meas tran qn min v(" << out << ") from=$&tw to=" << num(tstop) << "\n"
+         << "  let qm = qn\n"
+         << "end\n"
+         << "let p = abs(qm - " << num(b.vdd) << ") le " << num(tol) << "\n"
+         << "set mval = \"$&qm\"\n";
+    } else if (crit == Criterion::GclkPasses) {
+      tr << "let qx = vecmax(v(" << out << "))\n"
+         << "let p = abs(qx - " << num(b.vdd) << ") le " << num(tol) << "\n"
+         << "set mval = \"$&qx\"\n";
     } else if (crit == Criterion::Keep) {
       const std::string old_rail = q_rises ? "0" : num(b.vdd);
       tr << "meas tran qx " << (q_rises ? "max" : "min") << " v(" << out << ") from=0 to=" << num(tstop) << "\n"
@@ -513,7 +743,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
         << "set kk = " << N << "\n"
         << trial
         << "set phi = \"$pass\"\n";
-    if (crit == Criterion::Capture)
+    if (crit == Criterion::Capture || crit == Criterion::GclkPulse)
       ctl << "if $phi eq 1\n"
           << "  set dref = \"$mval\"\n"
           << "end\n";

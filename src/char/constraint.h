@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "char/icg.h"
 #include "liberty/model.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
@@ -28,16 +29,30 @@ struct ConstraintSettings {
 //   Capture (setup, recovery): Q ends within level_tol of its new rail, and its delay, from the
 //     constrained pin's 50 % to Q's 50 %, is at most pushout times the clean end's delay.
 //   Keep (hold, removal): Q stays within level_tol of its old rail over the whole window.
-//   Pulse (min_pulse_width): Q ends within level_tol of its new rail.
-enum class Criterion { Capture, Keep, Pulse };
+//   Pulse (min_pulse_width): Q ends within level_tol of its new rail. For a clock gate, the
+//     pulse that opens the enable latch: GCLK ends the following phase within level_tol of the
+//     rail of the value the latch took.
+// The clock gate's (architecture §6.4, issue 11), on GCLK:
+//   GclkPulse (setup, enable rising): GCLK ends within level_tol of the supply, and its delay
+//     from the clock's 50 % to GCLK's 50 % is at most pushout times the clean end's delay.
+//   GclkLow (setup, enable falling; hold, enable rising): GCLK stays within level_tol of 0 V
+//     over the whole window, so through the clock's high phase.
+//   GclkWhole (hold, enable falling): GCLK rises through 95 % of the supply and from then on
+//     stays within level_tol of it to the end of the window: the pulse is neither cut short nor
+//     glitched.
+//   GclkPasses (min_pulse_width, the clock's pulse that the open gate passes): GCLK reaches
+//     within level_tol of the supply.
+enum class Criterion { Capture, Keep, Pulse, GclkPulse, GclkLow, GclkWhole, GclkPasses };
 
 const char* criterion_name(Criterion c);
 
-// Judges one trial from its figures: `metric` is the delay in s (Capture; 1 s when Q never
-// crossed 50 %), Q's extreme in V over the window (Keep), or Q's end level in V (Pulse);
+// Judges one trial from its figures: `metric` is the delay in s (Capture, GclkPulse; 1 s when
+// the output never crossed 50 %), the output's extreme in V over the window (Keep; GclkLow its
+// maximum; GclkPasses its maximum), GCLK's least level after it first reached 95 % of the supply
+// (GclkWhole; 0 V when it never did), or Q's end level in V (Pulse);
 // `end_v` is Q's level at the end of the window. `q_rises`: Capture and Pulse, Q's new rail is
-// the supply; Keep, Q's old rail is 0 V (a disturbance would raise Q). `ref_delay_s` is the
-// clean end's delay (Capture only).
+// the supply; Keep, Q's old rail is 0 V (a disturbance would raise Q). The Gclk criteria fix their
+// rails and ignore it. `ref_delay_s` is the clean end's delay (Capture, GclkPulse).
 bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
                   double vdd, const ConstraintSettings& s);
 
@@ -99,22 +114,36 @@ struct ConstraintPlan {
   std::string related;     // related_pin (the closing enable; the pin itself for a pulse)
   std::string out_pin;     // the latch output observed
   bool out_inverting = false;  // out_pin is IQN
-  // Latch roles (single pins).
+  // Latch roles (single pins). For a clock gate, `enable` is its clock and `enable_high` the
+  // clock level at which the enable latch is transparent, both from the statetable.
   std::string enable, data, clear;
   bool enable_high = true;  // level of `enable` that opens the latch
   bool clear_high = false;  // level of `clear` that clears (false: active low)
+  // A clock gate's constraint (issue 11): the gate as read from the skeleton; empty otherwise.
+  bool icg = false;
+  IcgInfo gate;
   // The constrained pin's edges measured: true is rise_constraint, false fall_constraint. For a
   // pulse, true is a high pulse and false a low pulse (Liberty's min_pulse_width convention).
   std::vector<bool> edges;
   // Values of the other inputs (the related pin excluded) where the constrained pin changes the
   // stored value (§6.3); for a pulse, where the pulse can do its work.
   std::vector<std::map<std::string, bool>> side_states;
+  // Where the side states differ by edge (a clock gate's clock pulse: the high pulse only where
+  // the latch holds 1, the low pulse in every state), the side states of each edge.
+  std::map<bool, std::vector<std::map<std::string, bool>>> edge_side_states;
+  const std::vector<std::map<std::string, bool>>& sides(bool edge) const;
+  // The latch's criterion by kind.
   Criterion crit() const;
+  // The criterion of one bench: a latch's by kind; a clock gate's by kind, edge and side state
+  // (what GCLK would show with the new or the old value).
+  Criterion crit(bool edge, const std::map<std::string, bool>& side) const;
 };
 
 // Plans every constraint timing group of a latch skeleton (setup_*, hold_*, recovery_*,
-// removal_*, min_pulse_width). A constraint whose bench is not known is an Error naming the
-// skeleton's line.
+// removal_*, min_pulse_width) or of a clock gate's (setup_*, hold_* of its latch inputs to the
+// clock's closing edge, min_pulse_width of the clock). A constraint whose bench is not known is
+// an Error naming the skeleton's line. A clock gate's constraint whose `when` admits a side state
+// where the pin does not change the latch's next value is an Error naming that state (§6.3).
 std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk);
 
 // The bracket of one constraint point (issue 9 §1): from the kind and the two ramps' slews
