@@ -1,10 +1,10 @@
 # zerooffset-arcdelay: make run (the main job on its embedded default), make test (the tests),
 # make library (regenerates the committed samples, outside CI), make reproduce (CI's
 # reproduction sample, compared with the committed one by signoff's [[rebuilt]] check),
-# make signoff. Every target installs what is missing first.
+# make relib (the committed libraries rewritten with the current skeletons), make signoff. Every target installs what is missing first.
 BUILD    ?= build/cmake
 ARCDELAY := $(BUILD)/arcdelay
-CELLS    := sg13g2_inv_1,sg13g2_dlhq_1,sg13g2_dllrq_1
+CELLS    := sg13g2_inv_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_lgcp_1,sg13g2_slgcp_1
 WORKERS  ?= $(shell nproc)
 
 # The reproduction sample of architecture §9: one delay arc a cell and one constraint table
@@ -17,7 +17,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die twins reproduce sense-check fit-gate bench signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die twins reproduce relib sense-check fit-gate bench signoff spice-facts \
         committed-sources kit-agreement clean
 
 deps:
@@ -88,6 +88,22 @@ reproduce: build
 	  --workers $(WORKERS) --build build/reproduce
 	$(ARCDELAY) liberty --corner typ --cells $(SAMPLE_CELLS) $(SAMPLE_ARCS) --build build/reproduce \
 	  --name $(SAMPLE_LIB) --out build/reproduce/typ/$(SAMPLE_LIB).lib
+
+# The committed libraries rewritten from themselves with the current skeletons (architecture §6.6):
+# each library's tables stand for the stores, so no simulation runs (the build of the planted fault
+# lgcp_wrong_level). On an unchanged tree both files come out byte for byte as they were. Its own
+# build folder, remade when it was configured for another source tree (a copy of the project).
+RELIB_BUILD := build/relib
+relib: deps
+	@if [ -f $(RELIB_BUILD)/CMakeCache.txt ] && \
+	  ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(RELIB_BUILD)/CMakeCache.txt; then rm -rf $(RELIB_BUILD); fi
+	cmake -S . -B $(RELIB_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build $(RELIB_BUILD) -j$(WORKERS) --target arcdelay
+	$(RELIB_BUILD)/arcdelay liberty --from-lib liberty/typ/arcdelay_typ.lib --cells $(CELLS) \
+	  --out liberty/typ/arcdelay_typ.lib
+	if [ -f liberty/die/arcdelay_die.lib ]; then \
+	  $(RELIB_BUILD)/arcdelay liberty --from-lib liberty/die/arcdelay_die.lib --cells $(CELLS) \
+	    --out liberty/die/arcdelay_die.lib; fi
 
 # CI's grid reproduction (architecture §9): the five fixed points, all three sensors,
 # re-simulated against reports/sensor-grid.csv (0.01 mV, 1e-4 relative).

@@ -1,6 +1,7 @@
 // arcdelay: the command line of zerooffset-arcdelay (architecture §11).
 //   arcdelay characterise  simulate a corner's arcs and capacitances into the store
-//   arcdelay liberty       write a Liberty library from the stores (no simulation)
+//   arcdelay liberty       write a Liberty library from the stores, or rewrite a committed one
+//                          with the current skeletons (--from-lib); no simulation
 //   arcdelay twin          write the series-gate twin netlist build/CORNER/CELL.sp
 #include <sys/resource.h>
 #include <unistd.h>
@@ -184,7 +185,11 @@ int main(int argc, char** argv) {
   lb->add_option("--corner", corner, "corner name");
   lb->add_option("--cells", cells, "cells")->required()->delimiter(',');
   lb->add_option("--out", out, "Liberty file to write")->required();
-  lb->add_option("--name", libname, "library name")->required();
+  std::string from_lib;
+  lb->add_option("--name", libname, "library name (with --from-lib: default the library's own)");
+  lb->add_option("--from-lib", from_lib,
+                 "rewrite this committed library with the current skeletons: its tables stand for the stores, "
+                 "its leading comment stands (architecture §6.6)");
   lb->add_option("--record", record, "run record that the library names");
   lb->add_option("--build", build, "build folder");
   lb->add_option("--die", at_die, "the stores were characterised at this die's estimated point (checked; named in the header)");
@@ -375,7 +380,37 @@ int main(int argc, char** argv) {
       }
       return 0;
     }
+    if (lb->parsed() && !from_lib.empty()) {
+      // The committed library as the store (§6.6): no simulation, no store; area, capacitances
+      // and tables as the library holds them, fitted to the current skeletons.
+      if (!at_die.empty() || !arcs.empty() || !record.empty())
+        throw Error("--from-lib rewrites a whole library as it stands: no --die, --arc or --record");
+      const auto hdr = liberty::read_header(kit.typ_liberty);
+      const auto sks = liberty::read_skeletons(cells_dir, cells);
+      const auto lib = liberty::read_library_tables(from_lib);
+      const auto comment = liberty::library_comment(from_lib);
+      const std::string name = libname.empty() ? liberty::library_name(from_lib) : libname;
+      std::map<std::string, liberty::CellData> data;
+      std::vector<std::string> left_out;
+      for (const auto& sk : sks) {
+        auto it = lib.find(sk.cell);
+        if (it == lib.end()) {
+          left_out.push_back(sk.cell + ": not in " + from_lib);
+          continue;
+        }
+        data[sk.cell] = liberty::fit_to_skeleton(it->second, sk, &left_out);
+      }
+      const std::string text = liberty::write_library(hdr, name, comment, sks, data, &left_out);
+      fs::create_directories(fs::path(out).parent_path());
+      std::ofstream f(out, std::ios::binary);
+      f << text;
+      if (!f) throw Error(out + ": write failed");
+      for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
+      std::cout << "wrote " << out << " from " << from_lib << "\n";
+      return 0;
+    }
     if (lb->parsed()) {
+      if (libname.empty()) throw Error("liberty: --name is needed (or --from-lib)");
       const auto hdr = liberty::read_header(kit.typ_liberty);
       auto sks = liberty::read_skeletons(cells_dir, cells);
       if (!arcs.empty()) sks = liberty::restrict_to_arcs(sks, arcs);

@@ -1,5 +1,8 @@
 #include "liberty/read_tables.h"
 
+#include <fstream>
+#include <sstream>
+
 #include "common/error.h"
 #include "liberty/parser.h"
 #include "liberty/skeleton.h"
@@ -111,6 +114,58 @@ std::map<std::string, CellData> read_library_tables(const std::string& path) {
     out[cd.cell] = std::move(cd);
   }
   return out;
+}
+
+CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<std::string>* dropped) {
+  CellData out;
+  out.cell = lib.cell;
+  out.area_um2 = lib.area_um2;
+  out.pin_cap_pf = lib.pin_cap_pf;
+  auto loose = [](const ArcKey& k) { return k.cell + "/" + k.pin + "/" + k.related_pin + "/" + k.timing_type; };
+  std::map<std::string, int> in_lib, in_sk;
+  for (const auto& [k, a] : lib.arcs) ++in_lib[loose(k)];
+  for (const auto& p : sk.pins)
+    for (const auto& t : p.timings) ++in_sk[loose(t.key)];
+  std::map<ArcKey, bool> taken;
+  for (const auto& p : sk.pins)
+    for (const auto& t : p.timings) {
+      auto it = lib.arcs.find(t.key);
+      if (it == lib.arcs.end() && in_lib[loose(t.key)] == 1 && in_sk[loose(t.key)] == 1)
+        for (auto j = lib.arcs.begin(); j != lib.arcs.end(); ++j)
+          if (loose(j->first) == loose(t.key)) it = j;
+      if (it == lib.arcs.end()) continue;
+      ArcTables a = it->second;
+      a.key = t.key;
+      out.arcs[t.key] = a;
+      taken[it->first] = true;
+    }
+  if (dropped)
+    for (const auto& [k, a] : lib.arcs)
+      if (!taken.count(k)) dropped->push_back(k.str() + ": in the library, not in the skeleton");
+  return out;
+}
+
+std::vector<std::string> library_comment(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) fail_at(path, 0, "cannot open Liberty file");
+  std::ostringstream ss;
+  ss << in.rdbuf();
+  const std::string text = ss.str();
+  std::vector<std::string> lines;
+  if (text.rfind("/*\n", 0) != 0) return lines;
+  const size_t end = text.find("*/");
+  if (end == std::string::npos) fail_at(path, 1, "the leading comment does not end");
+  std::istringstream body(text.substr(3, end - 3));
+  std::string l;
+  while (std::getline(body, l)) lines.push_back(l.empty() || l[0] != ' ' ? l : l.substr(1));
+  return lines;
+}
+
+std::string library_name(const std::string& path) {
+  const Group lib = parse_file(path);
+  if (lib.type != "library" || lib.args.size() != 1)
+    fail_at(path, lib.line, "expected library (NAME) { ... }, found " + lib.type);
+  return lib.args[0];
 }
 
 }  // namespace arcdelay::liberty

@@ -3,6 +3,7 @@
 #pragma once
 #include <map>
 #include <string>
+#include <vector>
 
 #include "liberty/model.h"
 
@@ -13,5 +14,20 @@ namespace arcdelay::liberty {
 // own index_1/index_2 takes its lu_table_template's. Fails with file:line on a table that does
 // not fit its index, a non-number, or two timing groups with equal ArcKey.
 std::map<std::string, CellData> read_library_tables(const std::string& path);
+
+// A cell's tables as read from a library, fitted to its skeleton (architecture §6.6; issue 11):
+// each timing group of the skeleton takes the library's group of equal key; where none is
+// equal, the library's one group of the same cell, pin, related_pin and timing_type, provided
+// the library and the skeleton each hold exactly one such group (the skeleton's `when` changed).
+// Area and capacitances are kept; groups of the library that the skeleton does not take are
+// dropped and named in *dropped (if given).
+CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<std::string>* dropped);
+
+// The lines of a library's leading comment (/* ... */), each without the one space the writer
+// puts before it; empty when the file does not start with a comment.
+std::vector<std::string> library_comment(const std::string& path);
+
+// The name of a library file's library group.
+std::string library_name(const std::string& path);
 
 }  // namespace arcdelay::liberty
