@@ -190,7 +190,8 @@ int main(int argc, char** argv) {
   lb->add_option("--from-lib", from_lib,
                  "rewrite this committed library with the current skeletons: its tables stand for the stores, "
                  "its leading comment stands (architecture §6.6)");
-  lb->add_option("--record", record, "run record that the library names");
+  std::vector<std::string> lib_records;
+  lb->add_option("--record", lib_records, "run record that the library names (once for each run that made its stores)");
   lb->add_option("--build", build, "build folder");
   lb->add_option("--die", at_die, "the stores were characterised at this die's estimated point (checked; named in the header)");
   lb->add_option("--grid", grid, "sensor grid CSV on which --die is located");
@@ -383,7 +384,7 @@ int main(int argc, char** argv) {
     if (lb->parsed() && !from_lib.empty()) {
       // The committed library as the store (§6.6): no simulation, no store; area, capacitances
       // and tables as the library holds them, fitted to the current skeletons.
-      if (!at_die.empty() || !arcs.empty() || !record.empty())
+      if (!at_die.empty() || !arcs.empty() || !lib_records.empty())
         throw Error("--from-lib rewrites a whole library as it stands: no --die, --arc or --record");
       const auto hdr = liberty::read_header(kit.typ_liberty);
       const auto sks = liberty::read_skeletons(cells_dir, cells);
@@ -447,7 +448,7 @@ int main(int argc, char** argv) {
         for (const auto& a : arcs) comment.push_back("  " + a);
         comment.push_back("with their cells' pins, groups and capacitances.");
       }
-      if (!record.empty()) comment.push_back("Run record: " + record + ".");
+      for (const auto& r : lib_records) comment.push_back("Run record: " + r + ".");
       write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out);
       for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
       std::cout << "wrote " << out << "\n";
