@@ -8,9 +8,10 @@ project's own ngspice runs on the kit's transistor netlists.
 
 What is built now, and what is not, is listed row by row in `signoff/pending`. Built:
 the job runner and deck writer (DELVTO alters and the series-gate twin), the Liberty reader and
-writer, sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 characterised at the zero-offset corner
-with their delay arcs, setup, hold, recovery, removal and pulse widths
-(`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
+writer, sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gates sg13g2_lgcp_1 and
+sg13g2_slgcp_1 characterised at the zero-offset corner with their delay arcs, setup, hold,
+recovery, removal and pulse widths (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is
+described in
 `docs/characterisation.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
 sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
@@ -35,7 +36,9 @@ Other targets: `make library` regenerates the committed reports, the Liberty at 
 reproduction sample (liberty/typ/arcdelay_typ_sample.lib) with their run records (outside CI;
 it refuses uncommitted changes under src/, decks/ and cells/); `make reproduce` re-simulates the
 sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares it with the
-committed sample (1 % or 0.5 ps); `make sense-check` re-simulates the five
+committed sample (1 % or 0.5 ps); `make relib` rewrites the committed libraries from
+themselves with the current skeletons, with no simulation (`arcdelay liberty --from-lib`);
+`make sense-check` re-simulates the five
 fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
 (0.01 mV, 1e-4 relative); `make fit-gate` runs the held-out inversion gate on the committed grid; `make bench` measures
 the sensors' CPU time on the five fixed points;

@@ -4,7 +4,9 @@ This document describes the arc, capacitance and constraint benches as the code 
 (src/char/, decks/cell_tran.sp, decks/cell_constraint.sp, decks/cap_compare.sp, cells/), where
 they follow the architecture (§6) and where they depart from it, with the figures that made each
 choice. Issue 9 added the constraint benches, the clear arc, edge arcs with side inputs,
-sg13g2_dllrq_1 and the second capacitance run; sections 3 to 6 are new with it.
+sg13g2_dllrq_1 and the second capacitance run; sections 3 to 6 are new with it. Issue 11 added
+the clock gates sg13g2_lgcp_1 and sg13g2_slgcp_1, their benches and `arcdelay liberty
+--from-lib`: section 10, with its own run.
 
 The typ run named below is `arcdelay characterise --corner typ --cells
 sg13g2_inv_1,sg13g2_dlhq_1,sg13g2_dllrq_1 --workers 4 --build build --record
@@ -301,5 +303,264 @@ constraints and capacitance only roughly.
 | # | architecture | as built | reason |
 |---|---|---|---|
 | 1 | §6.4: the bracket of a later corner seeded from typ's value | not built | only typ is characterised |
-| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone | section 7 |
+| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, and 108.3 CPU-min for the two clock gates' | sections 7 and 10.7 |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising → Q rising (the release of an open latch with D = 1) as a preset arc; the skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
+
+## 10. Clock gates: sg13g2_lgcp_1 and sg13g2_slgcp_1 (issue 11)
+
+The typ run of this section is `arcdelay characterise --corner typ --cells
+sg13g2_lgcp_1,sg13g2_slgcp_1 --workers 3 --build build --record
+liberty/typ/arcdelay_typ.icg.run.json` at commit d4346333786f (its run record, 2026-12-20 23:53
+UTC), written with the three cells of section 1 into liberty/typ/arcdelay_typ.lib by `arcdelay
+liberty --record liberty/typ/arcdelay_typ.run.json --record liberty/typ/arcdelay_typ.icg.run.json`.
+The three latch and inverter cells' text in that file is unchanged by it (a diff adds lines only).
+
+### 10.1 The cells, as the kit's netlists read
+
+In sg13g2_stdcell.spice (read, not copied), sg13g2_lgcp_1 (ports GCLK CLK GATE VDD VSS) inverts
+GATE through a clocked stage that conducts while CLK is low (its PMOS gated by CLKBB = CLK, its
+NMOS by CLKB = !CLK), inverts again into int_GATE, and holds int_GATE through a keeper clocked the
+other way; GCLK is the inverted NAND of CLK and int_GATE. sg13g2_slgcp_1 (GCLK CLK GATE SCE VDD
+VSS) forms the NOR of GATE and SCE ahead of a transmission gate open while CLK is low. So
+
+    int_GATE ← T(x) while CLK = 0,   held while CLK = 1,   GCLK = CLK · int_GATE          (C9)
+
+with x the latch inputs and T(x) = GATE (lgcp_1), GATE + SCE (slgcp_1). A throw-away deck (not
+committed; typ, zero offsets, 1 fF on GCLK) drove CLK low for 0–2 ns and 4–6 ns, high for 2–4 ns
+and 6–8 ns, and GATE high for 1–3 ns and 5–7 ns (SCE = 0):
+
+| time, ns | CLK | GATE | int_GATE of lgcp_1, V | GCLK of lgcp_1, V | GCLK of slgcp_1, V |
+|---|---|---|---|---|---|
+| 0.5 | 0 | 0 | 0.0000 | — | — |
+| 1.5 | 0 | 1 | 1.2001 | — | — |
+| 2.5 | 1 | 1 | — | 1.2000 | — |
+| 3.5 | 1 | 0 | 1.2000 | 1.2000 | 1.2000 |
+| 4.5 | 0 | 0 | 0.0000 | — | — |
+| 7.5 | 1 | 0 | 1.2000 | 1.2000 | 1.2000 |
+
+int_GATE follows GATE while CLK is low and holds 1 after GATE falls with CLK high (3.5 and 7.5
+ns), and GCLK passes CLK while it holds 1: (C9).
+
+### 10.2 The enable latch's level: one fact, in the statetable
+
+The skeletons (cells/sg13g2_lgcp_1.lib, cells/sg13g2_slgcp_1.lib) state (C9) as Liberty does:
+clock_gating_integrated_cell "latch_posedge" (slgcp_1: "latch_posedge_precontrol", its test
+enable ORed ahead of the latch), a statetable ("CLK GATE", "int_GATE") or ("CLK GATE SCE",
+"int_GATE"), the internal pin int_GATE (internal_node), GCLK's state_function "CLK * int_GATE",
+and clock_gate_clock_pin, clock_gate_enable_pin, clock_gate_out_pin and (slgcp_1, SCE)
+clock_gate_test_pin. The writer adds pg_pin, related_power_pin and related_ground_pin.
+
+The statetable is the only place that says at which level of CLK the latch is transparent.
+`chr::icg_of` (src/char/icg.cpp) reads it: with N(c, x, q) the statetable's next value for clock
+level c, latch inputs x and current value q, the transparent level c_t is the one where
+
+    N(c_t, x, 0) = N(c_t, x, 1) = T(x) for every x, each latch input changing T somewhere,
+    N(!c_t, x, q) = q for every x and q                                                   (C10)
+
+and exactly one level must be each; anything else is an error naming the file ("does not
+describe a latch on CLK"). It also requires GCLK's function to be 0 at c_t and to pass int_GATE at
+!c_t. The benches take everything from c_t: the clock starts at c_t, so that the operating point
+sets int_GATE to T(x); the closing edge, to which setup and hold are measured, is the edge away
+from c_t; a constraint written to the other edge is refused ("not on the closing edge of the
+enable latch, which the statetable makes transparent while CLK is …"); the opening pulse is a
+pulse to c_t; CLK→GCLK's timing_sense follows. Tests: `IcgLevel.TheStatetableStatesTheLevelForItselfAndForTheBenches`
+(the statetable's rows, and the benches' CLK sources, for the committed skeleton and for one with
+the CLK column turned over), `IcgStatetable.GarbledTablesFail` (a row that is not three fields, a
+word count that does not fit, X or R words, no table, two nodes, an input named twice, a state no
+row covers, two rows that disagree), `IcgStatetable.AClockGateWhoseTableOrPinsDoNotFitFails`.
+
+### 10.3 CLK→GCLK
+
+One combinational arc, positive_unate, both edges, measured with the latch holding 1 (§6.3). The
+bench (kind "gate", decks/cell_tran.sp) raises CLK at t_0 with the index slew, moves the latch
+inputs to the side state at t_M (50 ps edges) while CLK is high, and lowers CLK at t_1:
+
+| edge | legal side states | slgcp_1 |
+|---|---|---|
+| CLK rises, GCLK rises | T(x) = 1 just before the edge | (GATE, SCE) = (0, 1), (1, 0), (1, 1) |
+| CLK falls, GCLK falls | every x, int_GATE holding 1 since the rise | all four |
+
+Where T(x) = 0, the rise is taken in the first state with T = 1 and the inputs move to x at t_M;
+GCLK must still stand within 2 % of the supply at t_1. The table takes the largest delay and slew.
+In the typ run the fall was slowest with GATE = 0 at 34 of lgcp_1's 49 points; the side states
+differed by up to 1.7 % on the fall and 0.012 ps on the rise. Test: `IcgArcs.ClkToGclkIsMeasuredWithTheLatchHoldingOne`.
+
+### 10.4 Setup and hold: the ICG criteria (architecture §6.4, review finding O2)
+
+GATE and SCE are constrained to CLK rising, the latch's closing edge, by the bench of section 3.1
+with CLK as the related pin and GCLK observed. With V_DD = 1.20 V, ε = 0.10 and p = 1.10 as in
+(C3)–(C5), G(t) the voltage of GCLK, t_stop the end of the window (CLK stays high to it), d(σ) the
+delay from CLK's 50 % to GCLK's 50 % rising at separation σ and d_ref its value at the clean end:
+
+| constraint | criterion | clean when |
+|---|---|---|
+| setup, enable rising (rise_constraint) | gclk-pulse | \|G(t_stop) − V_DD\| ≤ ε V_DD and d(σ) ≤ p · d_ref (C11) |
+| setup, enable falling (fall_constraint) | gclk-low | max over the window of G ≤ ε V_DD (C12) |
+| hold, enable rising (rise_constraint) | gclk-low | (C12): GCLK not glitched |
+| hold, enable falling (fall_constraint) | gclk-whole | G reaches 0.95 V_DD, and from then to t_stop min G ≥ (1 − ε) V_DD (C13) |
+
+(C13) says the GCLK pulse is neither cut short (G falls back while CLK is high) nor glitched by
+more than 10 % of the rail; a pulse that never reaches 0.95 V_DD is reported as 0 V. The deck
+sets d = 1 s where GCLK never crosses 50 %, as for (C3). Which criterion a bench takes follows
+from the statetable: with T the taken value for the pin's old and new level, GCLK's new value
+F(!c_t, T_new) picks (C11) or (C12) for a setup, its old value F(!c_t, T_old) picks (C12) or (C13)
+for a hold (`ConstraintPlan::crit`). Tests, each just inside and just past its limit:
+`IcgCriterion.GclkPulseDelayJustInsideAndJustPastTenPercent` (76.99 and 77.01 ps against 1.1 ×
+70 ps; end level 1.0801 and 1.0799 V), `IcgCriterion.GclkLowStaysWithinTenPercentOfVss` (0.1199
+and 0.1201 V), `IcgCriterion.GclkWholeNeitherCutShortNorGlitched` (1.0801 and 1.0799 V, and 0 V),
+`IcgCriterion.GclkPulseTakesItsReferenceFromTheCleanEnd`.
+
+The search is that of section 3.3 unchanged: one session a job, the bracket (C7) proved at both
+ends, then at most 12 steps to 0.25 ps. SPICE test `IcgSpice.OneGateSetupPointOfLgcpLiesInItsProvedBracket`:
+lgcp_1's GATE setup_rising rise_constraint at (0.0186, 0.0186) ns (figures in section 10.8).
+
+### 10.5 CLK's pulse widths
+
+min_pulse_width on CLK, related_pin CLK, on mpw_CONSTRAINT_4x4 (section 4: rise_constraint the
+high pulse, fall_constraint the low pulse). Each pulse is measured by what it must do:
+
+| pulse | what it must do | bench | criterion |
+|---|---|---|---|
+| low (fall_constraint): the pulse at c_t | open the enable latch long enough to take T(x) | CLK low (latch takes the other value), CLK rises (tA), inputs move to x (tB), CLK pulses low at t_c for σ; CLK high to the end | pulse (C5): G(t_stop) within ε V_DD of F(!c_t, T(x)) |
+| high (rise_constraint): the pulse away from c_t | be passed to GCLK at full swing | latch holding T(x) = 1, CLK pulses high at t_c for σ | gclk-passes: max G ≥ (1 − ε) V_DD (C14) |
+
+Test: `IcgCriterion.GclkPassesReachesTheSupply` (1.0801 and 1.0799 V). The bracket is (C8). signoff
+judges the low pulse (section 10.9); it notes the high pulse as "not simulated, since no allowed
+input sequence shows them" (a high CLK pulse ends in the state it began), so (C14) is held by the
+project's criterion alone.
+
+### 10.6 Side states of the constraints (§6.3, review findings O3, L4)
+
+A constraint of a clock gate is measured where its pin changes int_GATE's next value: the Boolean
+difference of T (the statetable at c_t) with respect to the pin is true. A `when` that admits a
+state where it is false is an error naming the state (`plan_icg_constraints`). Where several
+states qualify, the table takes the largest value at each point.
+
+| constraint | side states | check |
+|---|---|---|
+| lgcp_1 GATE setup, hold | — (no other latch input) | T = GATE |
+| slgcp_1 GATE setup, hold, when "!SCE" | SCE = 0 | T(GATE, 0) = GATE; with SCE = 1, T = 1 whatever GATE does |
+| slgcp_1 SCE setup, hold, when "!GATE" | GATE = 0 | T(0, SCE) = SCE |
+| CLK low pulse | every x (the latch first holds !T(x)) | CLK's level decides the next value |
+| CLK high pulse | T(x) = 1: lgcp_1 GATE = 1; slgcp_1 (0, 1), (1, 0), (1, 1) | GCLK's function moves with CLK |
+
+Tests: `IcgPlan.EveryConstraintIsMeasuredWhereItsPinChangesTheLatchsNextValue` (every constraint
+of both cells: every planned state passes the Boolean difference, every state the `when` admits
+is planned, the criteria by edge), `IcgPlan.AWhenThatAdmitsAStateWhereThePinDoesNothingFails`
+(GATE when "SCE", GATE with no when, a when naming the pin itself), `IcgStore.LargestSideStateIsWrittenInBothOrders`
+(slgcp_1's low pulse in two side states, each larger at one point, given in both orders).
+
+### 10.7 The typ run
+
+All 232 constraint points proved their bracket and took 12 steps to a final width of 0.25 ps; no
+point failed and no table was left out.
+
+| table (ps) | rise_constraint | fall_constraint |
+|---|---|---|
+| lgcp_1 GATE setup_rising | 63.75 … 454.00 | −139.75 … 308.50 |
+| lgcp_1 GATE hold_rising | −385.25 … −34.00 | −308.25 … 157.25 |
+| lgcp_1 CLK min_pulse_width | 67.25 … 2117.75 | 80.00 … 2126.50 |
+| slgcp_1 GATE setup_rising, !SCE | 56.25 … 477.75 | −93.25 … 468.25 |
+| slgcp_1 GATE hold_rising, !SCE | −404.25 … −5.75 | −468.00 … 121.25 |
+| slgcp_1 SCE setup_rising, !GATE | 61.00 … 499.25 | −84.75 … 438.75 |
+| slgcp_1 SCE hold_rising, !GATE | −448.75 … −10.50 | −438.50 … 112.75 |
+| slgcp_1 CLK min_pulse_width | 67.25 … 2117.75 | 71.25 … 2127.25 |
+
+The values lay at least 12.75 ps inside a bracket end (slgcp_1's SCE setup rise, 499.25 ps against
+the long end 512 ps); the gclk-pulse references d_ref were 70.09 to 360.01 ps. At the slowest slew
+(t_t / 2 = 2089.5 ps) the CLK pulses lay 28 to 38 ps above t_t / 2. CLK→GCLK ran 71.9 to 1225.7 ps
+(rise) and 60.0 to 1051.1 ps (fall). Input capacitance (largest over side states, charge over
+swing): CLK 6.172 fF (both cells), GATE 3.097 fF (lgcp_1) and 2.798 fF (slgcp_1), SCE 2.670 fF.
+
+Cost, from liberty/typ/arcdelay_typ.icg.run.json (3 workers on 8 cores; ngspice CPU by job):
+
+| kind | points | transients | bisection steps | ngspice CPU, s |
+|---|---|---|---|---|
+| delay (CLK→GCLK, both cells) | 294 | 294 | — | 251.1 |
+| capacitance | 16 | 16 | — | 12.9 |
+| constraint | 232 | 3248 | 2784 | 6499.1 |
+| whole run | | 3558 | | 6763.2 (wall 2499.5 s) |
+
+| constraint table | points | transients | CPU, s (rise / fall) |
+|---|---|---|---|
+| lgcp_1 GATE setup_rising rise / fall | 16 / 16 | 224 / 224 | 390.5 / 384.3 |
+| lgcp_1 GATE hold_rising rise / fall | 16 / 16 | 224 / 224 | 403.5 / 415.3 |
+| lgcp_1 CLK min_pulse_width rise / fall | 4 / 8 | 56 / 112 | 116.5 / 241.3 |
+| slgcp_1 GATE setup_rising !SCE rise / fall | 16 / 16 | 224 / 224 | 456.8 / 417.5 |
+| slgcp_1 GATE hold_rising !SCE rise / fall | 16 / 16 | 224 / 224 | 428.5 / 475.2 |
+| slgcp_1 SCE setup_rising !GATE rise / fall | 16 / 16 | 224 / 224 | 391.3 / 441.5 |
+| slgcp_1 SCE hold_rising !GATE rise / fall | 16 / 16 | 224 / 224 | 442.8 / 483.4 |
+| slgcp_1 CLK min_pulse_width rise / fall | 12 / 16 | 168 / 224 | 490.5 / 520.2 |
+
+A constraint transient took 2.00 s of ngspice CPU on average. The two clock gates' constraints
+took 108.3 CPU-min, against §9's 45 CPU-min for the tables of all six cells (section 9, row 2).
+
+### 10.8 SPICE test
+
+`IcgSpice.OneGateSetupPointOfLgcpLiesInItsProvedBracket` runs lgcp_1's GATE setup_rising
+rise_constraint at (0.0186, 0.0186) ns in one session: 95.000 ps in the bracket −512 … +512 ps, the
+bracket proved at both ends, final width 0.250 ps, 14 transients (12 steps), CLK→GCLK reference
+70.483 ps, 14.2 s of ngspice CPU (the typ table holds 0.095 ns there).
+
+### 10.9 signoff on the typ library
+
+`signoff run /tmp/so11/arcdelay11.toml --only liberty,logic,arcs -j 3` (a scratch configuration
+outside the repository that includes signoff/arcdelay.limits.toml and names
+liberty/typ/arcdelay_typ.lib for typ; signoff 1.6c). Every item of the two clock gates passed:
+liberty (OpenSTA read the library with 0 complaints, Yosys read it; pins, tables and senses of
+each cell), logic (sg13g2_lgcp_1/typ/liberty/GCLK: 20 steps agree; sg13g2_slgcp_1: 55 steps
+agree), and arcs:
+
+| item | grid point (slews) | table, ps | works at, ps | disturbed at, ps |
+|---|---|---|---|---|
+| lgcp_1 setup CLK-GATE rise | CLK 18.6, GATE 516.4 | 229 | 240.5 | 160.3 |
+| lgcp_1 setup CLK-GATE fall | CLK 18.6, GATE 1263 | 233 | 244.7 | 127.8 |
+| lgcp_1 hold CLK-GATE rise | CLK 18.6, GATE 516.4 | −180.8 | −171.7 | −235 |
+| lgcp_1 hold CLK-GATE fall | CLK 18.6, GATE 516.4 | −156.2 | −148.4 | −203.1 |
+| lgcp_1 pulse CLK fall | 18.6 | 85.75 | 90.04 | 60.03 |
+| slgcp_1 setup CLK-GATE@!SCE rise | CLK 18.6, GATE 516.4 | 246.5 | 258.8 | 172.6 |
+| slgcp_1 setup CLK-GATE@!SCE fall | CLK 18.6, GATE 516.4 | 239.5 | 251.5 | 167.6 |
+| slgcp_1 hold CLK-GATE@!SCE rise | CLK 18.6, GATE 1263 | −301 | −285.9 | −406.2 |
+| slgcp_1 hold CLK-GATE@!SCE fall | CLK 1263, GATE 18.6 | 71 | 74.55 | −34.25 |
+| slgcp_1 setup CLK-SCE@!GATE rise | CLK 18.6, SCE 1263 | 389.2 | 408.7 | 272.5 |
+| slgcp_1 setup CLK-SCE@!GATE fall | CLK 516.4, SCE 1263 | 251.2 | 263.8 | 146 |
+| slgcp_1 hold CLK-SCE@!GATE rise | CLK 18.6, SCE 516.4 | −213 | −202.4 | −276.9 |
+| slgcp_1 hold CLK-SCE@!GATE fall | CLK 18.6, SCE 1263 | −332 | −315.4 | −437.2 |
+| slgcp_1 pulse CLK fall | 18.6 | 99.75 | 104.7 | 69.83 |
+
+| item | point | table, ps | ngspice, ps |
+|---|---|---|---|
+| lgcp_1 delay CLK-GCLK rise | slew 640.8 ps, 1 fF | 200.2 | 200.1 |
+| lgcp_1 delay CLK-GCLK rise, between | slew 135.3 ps, 86.4 fF | 354.2 | 355 |
+| lgcp_1 delay CLK-GCLK fall | slew 96.6 ps, 39 fF | 185.3 | 184 … 185.4 |
+| lgcp_1 delay CLK-GCLK fall, between | slew 251.7 ps, 31.2 fF | 216 | 216.8 … 217.3 |
+| slgcp_1 delay CLK-GCLK rise | slew 174 ps, 300 fF | 954.3 | 955.4 … 956.2 |
+| slgcp_1 delay CLK-GCLK rise, between | slew 1885 ps, 31.2 fF | 427.2 | 432.3 |
+| slgcp_1 delay CLK-GCLK fall | slew 329.4 ps, 180 fF | 565 | 562.6 … 564.8 |
+| slgcp_1 delay CLK-GCLK fall, between | slew 485.1 ps, 12.2 fF | 212.6 | 220.4 … 220.6 |
+
+The slews of the same points and the capacitances (charge over swing) passed too. The largest
+errors were both slgcp_1's fall between grid points: delay −3.5 % (212.6 against 220.4 ps) and
+slew +4.6 % (58.41 against 55.83 ps, 2.58 ps against the 2.79 ps allowed), interpolation across
+the kit's index points. The run's only failures
+were the cell and corner not built: sg13g2_sdfbbp_1/typ/present and die/present.
+
+### 10.10 Rewriting from the committed library, and the planted fault
+
+`arcdelay liberty --from-lib FILE --cells … --out FILE` reads FILE as the store (§6.6,
+`liberty::read_library_tables`): its area, capacitances and tables, fitted to the current
+skeletons by key (`liberty::fit_to_skeleton`: where the skeleton's `when` changed, the library's
+one group of that pin, related_pin and timing_type, if each side holds exactly one); its leading
+comment stands. `make relib` rewrites liberty/typ/arcdelay_typ.lib, and liberty/die/arcdelay_die.lib
+where it exists, from themselves with the current skeletons, in a build folder of its own
+(build/relib, remade when configured for another source tree, as in a copy of the project). On a
+clean copy both files came out byte for byte (the die file tried as a renamed copy of the typ
+one, since this branch has none); test `IcgFromLib.TheCommittedTypLibraryRewritesToItself`.
+
+tests/faults/lgcp_wrong_level.patch turns lgcp_1's statetable over (transparent while CLK is
+high). Built by `make relib` on a copy, it changes only those three rows of the written library,
+and signoff's logic check fails on it: "sg13g2_lgcp_1/typ/liberty/GCLK: 3 of 22 steps differ;
+first at step 4, after CLK=0 GATE=0, then CLK=1 GATE=0, then CLK=1 GATE=1: 0.000 V after 1.8 ns,
+and the model says 1 (at least 1.08 V)". With the patch, the characteriser refuses the skeleton
+(GCLK's "CLK * int_GATE" would pass CLK while the latch is transparent), so no bench runs on the
+wrong level.
