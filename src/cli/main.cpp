@@ -1,6 +1,7 @@
 // arcdelay: the command line of zerooffset-arcdelay (architecture §11).
 //   arcdelay characterise  simulate a corner's arcs and capacitances into the store
-//   arcdelay liberty       write a Liberty library from the stores (no simulation)
+//   arcdelay liberty       write a Liberty library from the stores, or rewrite a committed one
+//                          with the current skeletons (--from-lib); no simulation
 //   arcdelay twin          write the series-gate twin netlist build/CORNER/CELL.sp
 #include <sys/resource.h>
 #include <unistd.h>
@@ -187,8 +188,13 @@ int main(int argc, char** argv) {
   lb->add_option("--corner", corner, "corner name");
   lb->add_option("--cells", cells, "cells")->required()->delimiter(',');
   lb->add_option("--out", out, "Liberty file to write")->required();
-  lb->add_option("--name", libname, "library name")->required();
-  lb->add_option("--record", record, "run record that the library names");
+  std::string from_lib;
+  lb->add_option("--name", libname, "library name (with --from-lib: default the library's own)");
+  lb->add_option("--from-lib", from_lib,
+                 "rewrite this committed library with the current skeletons: its tables stand for the stores, "
+                 "its leading comment stands (architecture §6.6)");
+  std::vector<std::string> lib_records;
+  lb->add_option("--record", lib_records, "run record that the library names (once for each run that made its stores)");
   lb->add_option("--build", build, "build folder");
   lb->add_option("--die", at_die, "the stores were characterised at this die's estimated point (checked; named in the header)");
   lb->add_option("--grid", grid, "sensor grid CSV on which --die is located");
@@ -384,7 +390,37 @@ int main(int argc, char** argv) {
       }
       return 0;
     }
+    if (lb->parsed() && !from_lib.empty()) {
+      // The committed library as the store (§6.6): no simulation, no store; area, capacitances
+      // and tables as the library holds them, fitted to the current skeletons.
+      if (!at_die.empty() || !arcs.empty() || !lib_records.empty())
+        throw Error("--from-lib rewrites a whole library as it stands: no --die, --arc or --record");
+      const auto hdr = liberty::read_header(kit.typ_liberty);
+      const auto sks = liberty::read_skeletons(cells_dir, cells);
+      const auto lib = liberty::read_library_tables(from_lib);
+      const auto comment = liberty::library_comment(from_lib);
+      const std::string name = libname.empty() ? liberty::library_name(from_lib) : libname;
+      std::map<std::string, liberty::CellData> data;
+      std::vector<std::string> left_out;
+      for (const auto& sk : sks) {
+        auto it = lib.find(sk.cell);
+        if (it == lib.end()) {
+          left_out.push_back(sk.cell + ": not in " + from_lib);
+          continue;
+        }
+        data[sk.cell] = liberty::fit_to_skeleton(it->second, sk, &left_out);
+      }
+      const std::string text = liberty::write_library(hdr, name, comment, sks, data, &left_out);
+      fs::create_directories(fs::path(out).parent_path());
+      std::ofstream f(out, std::ios::binary);
+      f << text;
+      if (!f) throw Error(out + ": write failed");
+      for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
+      std::cout << "wrote " << out << " from " << from_lib << "\n";
+      return 0;
+    }
     if (lb->parsed()) {
+      if (libname.empty()) throw Error("liberty: --name is needed (or --from-lib)");
       const auto hdr = liberty::read_header(kit.typ_liberty);
       auto sks = liberty::read_skeletons(cells_dir, cells);
       if (!arcs.empty()) sks = liberty::restrict_to_arcs(sks, arcs);
@@ -421,7 +457,7 @@ int main(int argc, char** argv) {
         for (const auto& a : arcs) comment.push_back("  " + a);
         comment.push_back("with their cells' pins, groups and capacitances.");
       }
-      if (!record.empty()) comment.push_back("Run record: " + record + ".");
+      for (const auto& r : lib_records) comment.push_back("Run record: " + r + ".");
       write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out);
       for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
       std::cout << "wrote " << out << "\n";
