@@ -11,8 +11,10 @@ the job runner and deck writer (DELVTO alters and the series-gate twin), the Lib
 writer, sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gates sg13g2_lgcp_1 and
 sg13g2_slgcp_1 characterised at the zero-offset corner with their delay arcs, setup, hold,
 recovery, removal and pulse widths (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is
-described in
-`docs/characterisation.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
+described in `docs/characterisation.md`), the same cells at the default die's estimated point
+(`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins) with the unseen-point gate
+that holds tables at an estimated point against direct runs at the true offsets (both described
+in `docs/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
 sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 (`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the
@@ -33,8 +35,10 @@ nlohmann-json3-dev, libtomlplusplus-dev, tcl-dev) where they are missing, and fa
 machine's own tools are absent.
 
 Other targets: `make library` regenerates the committed reports, the Liberty at typ and its
-reproduction sample (liberty/typ/arcdelay_typ_sample.lib) with their run records (outside CI;
-it refuses uncommitted changes under src/, decks/ and cells/); `make reproduce` re-simulates the
+reproduction sample (liberty/typ/arcdelay_typ_sample.lib) and the Liberty at the die corner
+(liberty/die/arcdelay_die.lib) with their run records (outside CI; it refuses uncommitted changes
+under src/, decks/ and cells/); `make twins` writes the series-gate netlists that signoff
+simulates (build/typ/, build/die/); `make unseen-gate` runs the unseen-point gate (CI); `make reproduce` re-simulates the
 sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares it with the
 committed sample (1 % or 0.5 ps); `make relib` rewrites the committed libraries from
 themselves with the current skeletons, with no simulation (`arcdelay liberty --from-lib`);
