@@ -17,7 +17,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die twins reproduce relib sense-check fit-gate bench signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die twins unseen-gate reproduce relib sense-check fit-gate bench signoff spice-facts \
         committed-sources kit-agreement clean
 
 deps:
@@ -68,7 +68,7 @@ library-typ: committed-sources build
 DIE ?= tests/cases/dies/die_a.toml
 library-die: committed-sources build
 	$(ARCDELAY) characterise --corner die --die $(DIE) --cells $(CELLS) --workers $(WORKERS) \
-	  --seed-corner typ --build build --record liberty/die/arcdelay_die.run.json
+	  --build build --record liberty/die/arcdelay_die.run.json
 	$(ARCDELAY) liberty --corner die --die $(DIE) --cells $(CELLS) --build build --name arcdelay_die \
 	  --record liberty/die/arcdelay_die.run.json --out liberty/die/arcdelay_die.lib
 
@@ -78,6 +78,12 @@ library-die: committed-sources build
 twins: build
 	$(ARCDELAY) twin --corner typ --cells $(CELLS) --build build
 	$(ARCDELAY) twin --corner die --die $(DIE) --cells $(CELLS) --build build
+
+# The unseen-point gate (architecture §8.2): the fixed sample at each default die's estimated
+# point against direct runs at its true offsets; fails CI on a miss. Report in build/unseen/.
+unseen-gate: build
+	$(ARCDELAY) unseen-gate --cells $(CELLS) --workers $(WORKERS) --build build \
+	  --report build/unseen/report.md
 
 # CI's reproduction sample (architecture §9): the sample arcs and their cells' capacitances
 # re-simulated at typ and written by the same writer; signoff's [[rebuilt]] check compares the

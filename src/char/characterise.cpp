@@ -276,12 +276,21 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   auto wanted_arc = [&](const std::string& a) {
     return opt.arcs.empty() || std::find(opt.arcs.begin(), opt.arcs.end(), a) != opt.arcs.end();
   };
+  auto wanted_in = [](const std::vector<std::pair<int, int>>& v, size_t i, size_t j) {
+    return v.empty() || std::find(v.begin(), v.end(), std::pair<int, int>(static_cast<int>(i), static_cast<int>(j))) != v.end();
+  };
+  auto wanted_table = [&](const std::string& t) {
+    return opt.tables.empty() || std::find(opt.tables.begin(), opt.tables.end(), t) != opt.tables.end();
+  };
+  // The delay arcs' axes: the template's, or the sample's (ns, pF).
+  const std::vector<double> ax1 = opt.index_1_ns.empty() ? tmpl.index_1 : opt.index_1_ns;
+  const std::vector<double> ax2 = opt.index_2_pf.empty() ? tmpl.index_2 : opt.index_2_pf;
 
   for (const auto& plan : plans) {
     if (!wanted_arc(plan.key.str())) continue;
-    for (size_t i = 0; i < tmpl.index_1.size(); ++i) {
+    for (size_t i = 0; i < ax1.size(); ++i) {
       if (!wanted_row(static_cast<int>(i))) continue;
-      const double tt = tmpl.index_1[i] * ts / span;
+      const double tt = ax1[i] * ts / span;
       // One job a row and side state: a deck's constant inputs are fixed.
       for (size_t s = 0; s < plan.side_states.size(); ++s) {
         const auto& side = plan.side_states[s];
@@ -289,8 +298,9 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         b.title = fmt::format("{} {} row {} side {}", sk.cell, plan.key.str(), i, side_str(side));
         std::vector<BenchPoint> pts;
         std::vector<PointMeta> pm;
-        for (size_t j = 0; j < tmpl.index_2.size(); ++j) {
-          const double cl = tmpl.index_2[j] * cs;
+        for (size_t j = 0; j < ax2.size(); ++j) {
+          if (!wanted_in(opt.points, i, j)) continue;
+          const double cl = ax2[j] * cs;
           const double w = settle_window(tt, cl);
           BenchPoint pt;
           pt.id = fmt::format("{}_{}_s{}", i, j, s);
@@ -412,6 +422,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         const std::string jid = job_safe(fmt::format("{}.{}.{}.{}.r{}.s{}", sk.cell, plan.out_pin,
                                                      plan.in_pin, plan.key.timing_type, i, s) +
                                          (plan.key.when.empty() ? "" : ".w" + plan.key.when));
+        if (pts.empty()) continue;  // a sample with no point in this row
         jobs.push_back(make_job(jid, b, pts));
         metas.push_back(pm);
       }
@@ -458,7 +469,6 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     std::string arc, table, side;
     std::vector<ConstraintPoint> pts;
     std::vector<std::pair<int, int>> ij;
-    std::vector<bool> seeded;  // bracket seeded from typ's value (§6.4)
   };
   std::vector<CJob> cjobs;
   const ConstraintSettings csettings;
@@ -472,6 +482,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     const auto& ct = tit->second;
     for (bool edge : cp.edges) {
       const std::string table = edge ? "rise_constraint" : "fall_constraint";
+      if (!wanted_table(table)) continue;
       const auto& sides = cp.sides(edge);
       for (size_t s = 0; s < sides.size(); ++s) {
         ConstraintBench cb;
@@ -505,13 +516,9 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
           for (size_t i : g) {
             const size_t nj = pulse ? 1 : ct.index_2.size();
             for (size_t j = 0; j < nj; ++j) {
+              if (!wanted_in(opt.cpoints, i, j)) continue;
               const double sc = ct.index_1[i] * ts, sr = pulse ? 0.0 : ct.index_2[j] * ts;
-              const double seed = opt.seed.is_null()
-                                      ? NAN
-                                      : seed_value(opt.seed, cp.key.str(), table, static_cast<int>(i),
-                                                   static_cast<int>(j), side_str(cb.side));
-              const Bracket br = std::isfinite(seed) ? seeded_bracket(cp.kind, seed, csettings)
-                                                     : constraint_bracket(cp.kind, sc, sr, csettings);
+              const Bracket br = constraint_bracket(cp.kind, sc, sr, csettings);
               ConstraintPoint pt;
               pt.spec.id = pulse ? fmt::format("{}", i) : fmt::format("{}_{}", i, j);
               pt.spec.lo_s = br.lo_s;
@@ -522,7 +529,6 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
               pt.load_f = tmpl.index_2[0] * cs;  // the template's first load (0.001 pF)
               cj.pts.push_back(pt);
               cj.ij.push_back({static_cast<int>(i), static_cast<int>(j)});
-              cj.seeded.push_back(std::isfinite(seed));
             }
           }
           cb.title = fmt::format("{} {} {} side {}", sk.cell, cp.key.str(), table, cj.side);
@@ -530,6 +536,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
               job_safe(fmt::format("{}.{}.{}.{}.{}{}.s{}", sk.cell, cp.pin, cp.related, cp.key.timing_type,
                                    edge ? "rise" : "fall", pulse ? "" : ".r" + std::to_string(g.front()), s) +
                        (cp.key.when.empty() ? "" : ".w" + cp.key.when));
+          if (cj.pts.empty()) continue;  // a sample with no point in this row
           jobs.push_back(make_constraint_job(jid, cb, cj.pts, csettings));
           cjobs.push_back(std::move(cj));
         }
@@ -551,8 +558,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   store["corner"] = opt.corner;
   store["shift_v"] = {{"dvth_p", opt.shift.dvth_p}, {"dvth_n", opt.shift.dvth_n}};
   store["vdd"] = vdd;
-  store["index_1_ns"] = tmpl.index_1;
-  store["index_2_pf"] = tmpl.index_2;
+  store["index_1_ns"] = ax1;
+  store["index_2_pf"] = ax2;
   store["template"] = tmpl.name;
   store["cap_point"] = {{"slew_ns", tmpl.index_1[0]}, {"load_pf", tmpl.index_2[0]}};
   json arcs = json::object();
@@ -688,7 +695,6 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       e["criterion"] = criterion_name(sp.crit);
       e["q_rises"] = sp.q_rises;
       e["bracket_s"] = {sp.lo_s, sp.hi_s};
-      e["seeded"] = static_cast<bool>(cj.seeded[p]);
       e["steps_planned"] = sp.steps;
       const spice::PointResult* r = p < jr.points.size() ? &jr.points[p] : nullptr;
       std::string err;
@@ -758,7 +764,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
 
 liberty::CellData cell_data_from_store(const json& store, const liberty::Header& hdr,
                                        std::vector<std::string>* missing,
-                                       std::vector<std::string>* notes) {
+                                       std::vector<std::string>* notes, bool partial) {
   liberty::CellData cd;
   const double ts = hdr.time_scale(), cs = hdr.cap_scale();
   const double vdd = store.at("vdd").get<double>();
@@ -802,7 +808,10 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
       }
     if (!why.empty()) {
       if (missing) missing->push_back(name + ": " + why);
-      continue;
+      if (!partial) continue;
+      for (size_t i = 0; i < n1; ++i)
+        for (size_t j = 0; j < n2; ++j)
+          if (bad[i][j] || !seen[i][j]) da[i][j] = sa[i][j] = db[i][j] = sb[i][j] = NAN;
     }
     // Input edge a rises (combinational) or opens with data 1 (edge): the output rises
     // at a unless the arc inverts.
@@ -875,7 +884,10 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
           }
         if (!why.empty()) {
           why_tables.push_back(table + ": " + why);
-          continue;
+          if (!partial) continue;
+          for (size_t i = 0; i < n1; ++i)
+            for (size_t j = 0; j < n2; ++j)
+              if (bad[i][j] || !seen[i][j]) v[i][j] = NAN;
         }
         liberty::Table t;
         t.template_name = tmpl_c;
@@ -893,7 +905,7 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
       if (!why_tables.empty()) {
         if (missing)
           for (const auto& w : why_tables) missing->push_back(name + " " + w + " (constraint left out)");
-        continue;
+        if (!partial) continue;
       }
       cd.arcs[key] = at;
     }
@@ -923,35 +935,6 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
     cd.pin_cap_pf[pin] = cmax / cs;
   }
   return cd;
-}
-
-Bracket seeded_bracket(const std::string& kind, double v, const ConstraintSettings& s) {
-  if (!std::isfinite(v)) throw Error("seeded_bracket: the seed is not a number");
-  const double half = 0.10 * std::fabs(v) + 20e-12;
-  Bracket b;
-  b.lo_s = v - half;
-  b.hi_s = v + half;
-  if (kind == "pulse") b.lo_s = std::max(0.0, b.lo_s);
-  else if (kind != "setup" && kind != "hold" && kind != "recovery" && kind != "removal")
-    throw Error("seeded_bracket: unknown kind " + kind);
-  b.steps = 0;
-  while (b.steps < s.max_steps && (b.hi_s - b.lo_s) / static_cast<double>(1L << b.steps) > s.resolution_s) ++b.steps;
-  return b;
-}
-
-double seed_value(const json& seed, const std::string& arc, const std::string& table, int i, int j,
-                  const std::string& side) {
-  if (!seed.is_object() || !seed.contains("constraints")) return NAN;
-  const auto& cons = seed.at("constraints");
-  if (!cons.contains(arc)) return NAN;
-  for (const auto& e : cons.at(arc).at("points")) {
-    if (e.value("table", "") != table || e.value("i", -1) != i || e.value("j", -1) != j ||
-        e.value("side", "") != side)
-      continue;
-    if (!e.value("ok", false) || !e.contains("value_s")) return NAN;
-    return e.at("value_s").get<double>();
-  }
-  return NAN;
 }
 
 }  // namespace arcdelay::chr

@@ -20,26 +20,19 @@ struct CharOptions {
   int workers = 0;                 // 0: the machine's cores
   std::string build_dir = "build";
   std::vector<int> rows;           // index_1 rows to simulate; empty: all
+  // A sample instead of whole tables (the unseen-point gate, architecture §8.2): the delay
+  // arcs' axes (slews in ns, loads in pF; empty: the template's), the (i, j) of the delay
+  // points and of the constraint points to simulate (empty: all; a pulse's point is (i, 0)),
+  // and the constraint tables (rise_constraint, fall_constraint; empty: all).
+  std::vector<double> index_1_ns, index_2_pf;
+  std::vector<std::pair<int, int>> points, cpoints;
+  std::vector<std::string> tables;
   std::vector<std::string> arcs;   // ArcKey::str() of the arcs to simulate; empty: all
   bool caps = true;                // input pin capacitances
   bool constraints = true;         // constraint tables (setup, hold, recovery, removal, pulse width)
   std::string run_tag;             // run folder under build/run/; default: char-CORNER
   bool progress = true;
-  // The store of the same cell at typ: a corner after typ seeds each constraint point's bracket
-  // from typ's value at the same point and side state (architecture §6.4; seeded_bracket).
-  nlohmann::json seed;             // null: every bracket from constraint_bracket
 };
-
-// The bracket of a corner after typ (architecture §6.4): typ's value v at the same point, widened
-// by 10 % and 20 ps each way, [v − (0.1 |v| + 20 ps), v + (0.1 |v| + 20 ps)] (a pulse's lower end
-// not below 0), with the fewest steps that reach the resolution (at most max_steps). It is proved
-// at both ends like any bracket; a seed that misses fails the point.
-Bracket seeded_bracket(const std::string& kind, double typ_value_s, const ConstraintSettings& s);
-
-// typ's value at one constraint point of a seed store, or NaN where it has none (no such arc,
-// table, point or side state, or the point failed).
-double seed_value(const nlohmann::json& seed, const std::string& arc, const std::string& table, int i,
-                  int j, const std::string& side);
 
 // One planned arc measurement: how a timing group of the skeleton is sensitised.
 struct ArcPlan {
@@ -82,12 +75,15 @@ std::string store_path(const std::string& build_dir, const std::string& corner,
                        const std::string& cell);
 
 // Builds the tables of a store. A table with any failed or missing point is not built;
-// it is named in *missing with the reason. Capacitances likewise. A constraint table takes at
+// it is named in *missing with the reason. Capacitances likewise. With `partial` (a sample of
+// points, for the unseen-point gate) such a table is built with NaN at each point that was not
+// simulated or failed in any side state; the writer refuses such a table. A constraint table takes at
 // each grid point the largest value over its side states (§6.3); a constraint with any table
 // not built is left out whole, and each missing table is named. *notes (if given) lists the
 // constraint points whose final bracket is wider than the resolution (written, with the width).
 liberty::CellData cell_data_from_store(const nlohmann::json& store, const liberty::Header& hdr,
                                        std::vector<std::string>* missing,
-                                       std::vector<std::string>* notes = nullptr);
+                                       std::vector<std::string>* notes = nullptr,
+                                       bool partial = false);
 
 }  // namespace arcdelay::chr

@@ -21,6 +21,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.h"
+#include "char/unseen.h"
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/lef.h"
@@ -178,9 +179,7 @@ int main(int argc, char** argv) {
   ch->add_option("--build", build, "build folder");
   ch->add_option("--record", record, "write a run record (JSON) here");
   ch->add_option("--grid", grid, "sensor grid CSV on which --die is located");
-  std::string seed_corner;
-  ch->add_option("--seed-corner", seed_corner,
-                 "seed each constraint bracket from this corner's store of the cell (architecture §6.4)");
+
 
   // liberty
   auto* lb = app.add_subcommand("liberty", "write Liberty from the stores; runs no simulation");
@@ -289,6 +288,21 @@ int main(int argc, char** argv) {
   rn->add_option("--workers", workers, "ngspice workers");
   rn->add_option("--build", build, "build folder");
 
+  // unseen-gate: tables at each default die's estimate against direct runs at its truth (§8.2)
+  auto* ug = app.add_subcommand("unseen-gate", "the unseen-point gate of architecture §8.2; fails on a miss");
+  std::vector<std::string> die_files = {source_dir() + "/tests/cases/dies/die_a.toml", source_dir() + "/tests/cases/dies/die_b.toml",
+                                        source_dir() + "/tests/cases/dies/die_c.toml"};
+  std::string truth_file = source_dir() + "/tests/cases/dies/truth.csv";
+  std::string report_out = "build/unseen/report.md", typ_lib = source_dir() + "/liberty/typ/arcdelay_typ.lib";
+  ug->add_option("--dies", die_files, "die files (default: die_a, die_b, die_c)");
+  ug->add_option("--truth", truth_file, "true offsets of the dies (read only here)");
+  ug->add_option("--grid", grid, "sensor grid CSV on which the dies are located");
+  ug->add_option("--cells", cells, "cells of the sample")->required()->delimiter(',');
+  ug->add_option("--typ-lib", typ_lib, "committed typ Liberty, the (0, 0) point of the sensitivity plane");
+  ug->add_option("--report", report_out, "report (Markdown)");
+  ug->add_option("--workers", workers, "ngspice workers");
+  ug->add_option("--build", build, "build folder");
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -326,11 +340,6 @@ int main(int argc, char** argv) {
         o.rows = rows;
         o.caps = !no_caps;
         o.constraints = !no_constraints;
-        if (!seed_corner.empty()) {
-          const std::string sp = chr::store_path(build, seed_corner, sk.cell);
-          if (!fs::exists(sp)) throw Error("--seed-corner " + seed_corner + ": no store " + sp);
-          o.seed = read_json(sp);
-        }
         const auto store = chr::characterise_cell(sk, hdr, kit, o);
         cpu += store.at("cpu_seconds").get<double>();
         std::vector<std::string> missing, notes;
@@ -376,7 +385,6 @@ int main(int argc, char** argv) {
                     {"cells", cells},
                     {"shift_mv", {{"dvth_p", dp}, {"dvth_n", dn}}},
                     {"die", at_die.empty() ? json(nullptr) : json(at_die)},
-                    {"seed_corner", seed_corner.empty() ? json(nullptr) : json(seed_corner)},
                     {"ngspice_cpu_s", cpu},
                     {"process_cpu_s", sec(self) + sec(kids)},
                     {"wall_s", wall},
@@ -692,6 +700,43 @@ int main(int argc, char** argv) {
       std::cout << "3. wrote " << lib_out << "\n"
                 << "4. timing of the default design: not built (signoff/pending, project:calculator)\n";
       return 0;
+    }
+    if (ug->parsed()) {
+      const auto truth = chr::read_truth(truth_file);
+      std::vector<chr::UnseenDie> dies;
+      for (const auto& f : die_files) {
+        chr::UnseenDie d;
+        d.name = fs::path(f).stem().string();
+        auto it = truth.find(d.name);
+        if (it == truth.end()) throw Error(truth_file + ": no true offsets of die " + d.name);
+        const auto sol = located(f, grid);
+        d.est_p = sol.p;
+        d.est_n = sol.n;
+        d.true_p = it->second.first;
+        d.true_n = it->second.second;
+        dies.push_back(d);
+      }
+      const auto hdr = liberty::read_header(kit.typ_liberty);
+      const auto sks = liberty::read_skeletons(cells_dir, cells);
+      chr::UnseenOptions uo;
+      uo.build_dir = build + "/unseen";
+      uo.workers = workers;
+      uo.typ_lib = typ_lib;
+      const auto t0 = std::chrono::steady_clock::now();
+      const auto r = chr::run_unseen_gate(sks, hdr, kit, dies, uo,
+                                          fmt::format("Run: `{}` at commit {}, {}.", cmdline, git_commit(), now_utc()));
+      const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      fs::create_directories(fs::path(report_out).parent_path());
+      std::ofstream f(report_out);
+      f << r.report;
+      if (!f) throw Error(report_out + ": write failed");
+      for (const auto& j : r.verdict.judged)
+        if (j.miss) std::cout << "MISS " << j.line << "\n";
+      std::cout << fmt::format("unseen-point gate: {} dies, {} values, {} misses, largest use of a bound {:.3f}: {}; "
+                               "{} transients, ngspice CPU {:.0f} s, wall {:.0f} s; report {}\n",
+                               dies.size(), r.verdict.values, r.verdict.misses, r.verdict.worst_use,
+                               r.verdict.pass ? "PASS" : "FAIL", r.transients, r.cpu_s, wall, report_out);
+      return r.verdict.pass ? 0 : 1;
     }
     if (tw->parsed()) {
       if (!at_die.empty()) {
