@@ -81,3 +81,39 @@ fitted to the committed typ table at (0, 0) and the three estimates (a, b in % p
 location error in one axis at which the table's own change would reach its bound.
 
 ## 3. Figures
+
+### 3.1 The default die's point
+
+| die | located (p̂, n̂) (mV) | true (p, n) (mV) | run |
+|---|---|---|---|
+| die_a | (+7.355, −12.198) | (+7.300, −12.100) | `arcdelay locate tests/cases/dies/die_a.toml` on reports/sensor-grid.csv |
+
+### 3.2 Characterisation at the die corner
+
+| cells | transients by kind | ngspice CPU (s) | wall (s), workers | parts not built | run record |
+|---|---|---|---|---|---|
+| inv_1, dlhq_1, dllrq_1 | see the record | 5064.2 | 1432.7, 4 | 0 | liberty/die/arcdelay_die.run.json (commit 01f1b7b) |
+| lgcp_1, slgcp_1 | see the record | 6863.0 | 2442.5, 3 | 1 | liberty/die/arcdelay_die.icg.run.json (commit 363012a) |
+
+The part not built is one rise_constraint point of sg13g2_slgcp_1 GATE hold_rising (when "!SCE")
+at (index_1[3], index_2[1]): ngspice stopped with "Timestep too small" at 5.987 ns. The timing
+group is left out of the die library and stands in signoff/pending as
+`project:leftout:die/sg13g2_slgcp_1/GATE/CLK/hold_rising/!SCE`.
+
+### 3.3 signoff at the die corner
+
+`signoff run signoff/arcdelay.toml --only liberty,logic,arcs,reference` on the five cells, with
+the twins of `make twins` (issue-10 branch at 79fdb42): liberty passed every item of the five
+cells at both corners (the sdfbbp_1 presence items stand in pending); logic 10 of 10; arcs 194 of
+194 (delays, slews, constraints, pulse widths and capacitances at typ and die). The reference
+check does not compare the die corner with the kit (`unlike_kit`).
+
+### 3.4 The sign-swap fault at the die
+
+A scratch run, not a [[fault]] entry (a fault's build must not re-characterise): with the planted
+patch delvto_sign_swap applied to a copy, sg13g2_inv_1 was characterised at die_a's estimated
+point and signed off against the correct twins (`signoff run` of a scratch configuration,
+`--only arcs`). One item of inv_1's nine at die failed: the rise delay between grid points (slew
+951.9 ps, load 31.2 fF) gave 366.7 ps in the table against 402.2 ps in ngspice, −8.8 % (20.1 ps
+allowed); the other delay and slew items differed from ngspice by −3.2 % to +4.0 %. The same
+items pass on the committed die library.
