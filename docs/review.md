@@ -17,14 +17,14 @@ part not built yet, written here and in the pending row).
 | O4 | the two retention rows list storage nodes in opposite polarity | (node holding D, complement) = (net4, net6), (qint, qint_b) in `sense::dfrbp2_master`, `sense::dlhq1`; survival compares each node with its own pre-ramp value; test `RetentionSpice.StorageNodePolarity` (writing 1 leaves 1.2000 V on the D node and 0.0000 V on its complement, in both latches) | held |
 | L3 | held-out points on the edge land outside the square | `fit::solve` accepts a root up to 2 mV outside as "at edge, outside by x mV" and fails further out: tests `Newton.RootUpToTwoMillivoltsOutsideIsAtEdge` (1.9 mV), `Newton.RootMoreThanTwoMillivoltsOutsideFails` (2.1 mV); the held-out table of reports/fit.md shows which edge points landed outside | held |
 | L5 | miss rule against accuracy gates | `fit::heldout_gate` inverts all 56 held-out points and counts a failed solve or a failed sensor as a miss (`Gate.FailedSensorIsAMissNotLeftOut`); a point just over 1 mV fails the gate (`Gate.ErrorJustOverOneMillivoltFails`, `Gate.PlantedCopyOfTheCommittedGridFails`); CI runs it (`make fit-gate`) | held |
-| O2 | a falling ICG enable has no output edge | ICG criteria on GCLK (§6.4); pending `arcdelay:liberty:sg13g2_lgcp_1/typ/present` | open |
+| O2 | a falling ICG enable has no output edge | ICG criteria on GCLK (docs/characterisation.md §10): enable rising, setup: GCLK pulses with CLK→GCLK ≤ 1.1 × its clean-end value; enable falling, setup: GCLK stays within 10 % of VSS through the CLK-high phase; hold: the GCLK pulse is neither cut short nor glitched; tests `IcgCriterion.*` (each just inside and just past its limit); lgcp_1 and slgcp_1 setup and hold at typ and die pass signoff's arcs check | held |
 | O3, L4 | constraint side states where the pin does nothing; `when` on SCE | Boolean difference of next_state: `chr::sensitive` and its test `CharLogic.ExpressionsAndBooleanDifference` (SCE sensitive only where D ≠ SCD); skeleton sensitisation test with the scan cells; pending `arcdelay:liberty:sg13g2_sdfbbp_1/typ/present` | open (the Boolean difference is held; the cells are not built) |
 | O5 | the SDC front end rejects ordinary SDC | the calculator's SDC commands (§7.1); pending `project:calculator` | open |
 | B1 | CI overruns once every corner is counted | two tiers: `make library` writes the committed library and its sample (liberty/typ/arcdelay_typ_sample.lib: one arc a cell, every table in full) with a run record; CI runs `make reproduce`, which re-simulates the sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares the two (1 % or 0.5 ps); the grid's five fixed points are re-simulated by `make sense-check` (see B3) | held |
 | B2 | a constraint point counted as one transient | a constraint point is one bisection inside the .control loop of one session: the clean end, the disturbed end, then at most 12 steps (2 + 12 transients; docs/characterisation.md §3.3); a bracket that is not proved fails the point (`ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint`), more than 12 steps fail it (`ConstraintSearch.NotMonotonicOrTooManyStepsFails`); the run record counts transients and CPU per constraint table (liberty/typ/arcdelay_typ.run.json: 184 points, 2576 transients, 4660 s) | held (budget over the §9 target, pending `project:budget:constraints`) |
 | B3 | the 81-point grid cannot fit in 20 CPU-min | the DC fold seeds each search; the grid is made by `make library` outside CI and CI re-simulates the five fixed points (`make sense-check`, 0.01 mV, 1e-4 relative; comparison test `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); the grid's measured CPU time is in reports/sensor-grid.run.json and over the §9 target of 60 CPU-min (section 4) | held (budget over target, stated) |
-| B4 | fault builds that re-characterise | faults rewrite from committed tables: `arcdelay liberty` reads only stores, and `read_library_tables` reads a committed Liberty back (`LibertyWriter.RoundTripKeepsEveryNumberAndWhen`); the faults themselves are pending `project:fault:*` | open |
-| B5 | direct runs, RO study and SPICE tests had no budget line | SPICE tests counted in CI (section 4); unseen-point runs pending `project:gate:unseen-points` | open |
+| B4 | fault builds that re-characterise | a fault's build rewrites only what its catching check reads: `make relib` rewrites the committed libraries from themselves with the current skeletons (`arcdelay liberty --from-lib`, no simulation; `IcgFromLib.TheCommittedTypLibraryRewritesToItself`), the build of the fault lgcp_wrong_level; delvto_sign_swap builds only the SPICE fact tests (`make spice-facts`); the scan-when fault runs the sensitisation command (issue 12) | held |
+| B5 | direct runs, RO study and SPICE tests had no budget line | the unseen-point direct runs are a fixed sample counted by the gate (`make unseen-gate`: transients and CPU in its report; docs/die-corner.md §2); SPICE tests counted in CI (section 5) | held |
 
 ## 3. Second review
 
@@ -51,7 +51,7 @@ store; the choice between a `when` key and a fixed group name is to be made with
 | R1 | the reproduction sample was compared by the project's own copy of signoff's rebuilt check | `chr::compare_arc`, `arcdelay reproduce` and the tests `Reproduce.*` are gone; `make library` writes liberty/typ/arcdelay_typ_sample.lib, `make reproduce` writes build/reproduce/typ/arcdelay_typ_sample.lib, and signoff/arcdelay.toml's `[[rebuilt]]` compares them on every CI run | held |
 | R2 | a unit test ran OpenSTA and Yosys on a written library: a copy of signoff's liberty check | `LibertyTools.StaAndYosysReadASampleWithoutWarnings` removed; signoff's liberty check reads the committed libraries; the writer's own tests stay (`LibertyWriter.RoundTripKeepsEveryNumberAndWhen`, `LibertyWriter.MissingTablesAndDataAreLeftOutAndListed`) | held |
 | R3 | `arcdelay locate` answered through the uncalibrated dlhq_1 pair without a word | `fit::check_die` refuses a pair whose held-out gate misses on the grid in use, naming the pair, its misses of 56 and its largest error: `Cli.LocateAnswersOnlyThroughACalibratedPair` (die_a locates; die_a-dlhq1.toml is refused), `CheckDie.UncalibratedPairIsRefusedNamingItsHeldOutResult` (one planted miss of 1.02 mV refuses, 0.98 mV does not) | held |
-| R4 | the unseen-point gate cannot see a location error | the gate is to state its sensitivity in per cent per mV; built with the die corner (pending `project:gate:unseen-points`) | open |
+| R4 | the unseen-point gate cannot see a location error | the gate is said to hold tables, interpolation and characterisation, not location; its report gives the most sensitive sampled tables' change in % per mV of each axis (eq. D3) and the location error at which each would reach its bound (docs/die-corner.md §2.2; `Unseen.SensitivityPlaneRecoversAHandPlane`) | held |
 | R5 | `arcdelay run --die` skipped the checks of `locate`; both compared with a constant 0.45 V | V_RO is a column of reports/sensor-grid.csv (`Grid.VroIsReadAsDataAndMustBeOneValue`, `Grid.GarbledCsvFailsNamingTheLine`); `fit::check_die` holds every check of a die against a grid and `locate` and `run` call it: `Cli.RunAndLocateRefuseTheSameDies` (the same message from both on seven refused or garbled dies, and `run` writes nothing), `CheckDie.EachCheckFailsJustPastItsLimit`; `sense check` and `sense die` take V_RO from the grid | held |
 | R6 | a dfrbp_2 die governed by stored 0 was located as if governed by 1 | `fit::check_die` refuses a governing value with no fitted surface, naming it: tests/cases/dies/refused/dfrbp2_governing_0.toml in `Cli.RunAndLocateRefuseTheSameDies`, and `CheckDie.EachCheckFailsJustPastItsLimit` | held |
 | R7 | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` could not fail on a censored value | the test now requires the search's one trial to lie at V_floor and pass, and runs a second trial at 0.30 V (`sense::trial_job`) that must keep the value | held |
