@@ -85,15 +85,16 @@ struct UnseenDie {
 };
 
 // The fixed sample (the same on every run), sized to the count of architecture §9 (at most 800
-// transients on the three dies). Delay tables: for each cell, the first delay arc of each kind
-// (combinational; rising_edge or falling_edge; clear or preset), every table of it, at the grid
-// point G = (index_1[2], index_2[2]) and at the point O halfway between index_1[1..2] and
+// transients on the three dies). Delay tables: for each kind (combinational; rising_edge or
+// falling_edge; clear or preset), the arc of the library with the fewest side states, then for
+// each cell without one, its arc with the fewest; every table of each, at the grid point
+// G = (index_1[2], index_2[2]) and at the point O halfway between index_1[1..2] and
 // index_2[1..2], off the grid in both axes; at the estimate, O is the bilinear interpolation
-// (eq. L1) of the four grid points around it. Constraints: one point a class (setup, hold,
-// recovery, removal, pulse), each class taken from the first cell in the order given that has it
-// and has not yet given a class (else the first that has it), its rise_constraint table at
+// (eq. L1) of the four grid points around it. Constraints: one point a class, the classes in
+// order of scarcity (recovery, removal, setup, hold, pulse), each from a cell that has not given
+// one yet where there is one, then the fewest side states; its rise_constraint table at
 // (index_1[1], index_2[0]) (a pulse: index_1[1]), its bisection re-run at the truth with the
-// characteriser's own bracket.
+// characteriser's own bracket. Ties go to the order of the cells given.
 struct UnseenSample {
   size_t gi = 2, gj = 2;                 // G
   size_t oi = 1, oj = 1;                 // O lies in the cell (oi..oi+1, oj..oj+1), at its centre

@@ -116,24 +116,26 @@ TEST(Unseen, SensitivityPlaneRecoversAHandPlane) {
   EXPECT_THROW(fit_sensitivity({{{0, 0}, 1}, {{1, 1}, 2}, {{2, 2}, 3}}), Error);  // on one line
 }
 
-// The fixed sample's rule on the committed skeletons, in both orders of the cells: the first
-// delay arc of each kind of each cell, and each constraint class from a cell that has not given
-// one yet where there is one.
-TEST(Unseen, SampleRuleTakesEachClassFromAFreshCellInBothOrders) {
+// The fixed sample's rule on the committed skeletons, in both orders of the cells: for each delay
+// kind the arc with the fewest side states (ties: cell order), then each uncovered cell's arc with
+// the fewest; each constraint class from a cell that has not given one where there is one, then
+// the fewest side states, then cell order.
+TEST(Unseen, SampleRuleInBothOrdersOfTheCells) {
   const std::string dir = std::string(ARCDELAY_SOURCE_DIR) + "/cells";
   const auto a = unseen_sample(liberty::read_skeletons(dir, {"sg13g2_inv_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1"}));
-  const std::set<std::string> delay = {"sg13g2_inv_1/Y/A/combinational", "sg13g2_dlhq_1/Q/D/combinational",
-                                       "sg13g2_dlhq_1/Q/GATE/rising_edge", "sg13g2_dllrq_1/Q/D/combinational",
-                                       "sg13g2_dllrq_1/Q/GATE_N/falling_edge", "sg13g2_dllrq_1/Q/RESET_B/clear"};
-  EXPECT_EQ(a.delay_arcs, delay);
-  EXPECT_EQ(a.constraint_by_class.at("setup"), "sg13g2_dlhq_1/D/GATE/setup_falling");
-  EXPECT_EQ(a.constraint_by_class.at("hold"), "sg13g2_dllrq_1/D/GATE_N/hold_rising");
+  EXPECT_EQ(a.delay_arcs, (std::set<std::string>{"sg13g2_inv_1/Y/A/combinational", "sg13g2_dlhq_1/Q/GATE/rising_edge",
+                                                  "sg13g2_dllrq_1/Q/RESET_B/clear"}));
   EXPECT_EQ(a.constraint_by_class.at("recovery"), "sg13g2_dllrq_1/RESET_B/GATE_N/recovery_rising");
+  EXPECT_EQ(a.constraint_by_class.at("removal"), "sg13g2_dllrq_1/RESET_B/GATE_N/removal_rising");
+  EXPECT_EQ(a.constraint_by_class.at("setup"), "sg13g2_dlhq_1/D/GATE/setup_falling");  // a fresh cell
+  EXPECT_EQ(a.constraint_by_class.at("hold"), "sg13g2_dlhq_1/D/GATE/hold_falling");    // a tie: cell order
   EXPECT_EQ(a.constraint_by_class.at("pulse"), "sg13g2_dlhq_1/GATE/GATE/min_pulse_width");
   const auto b = unseen_sample(liberty::read_skeletons(dir, {"sg13g2_dllrq_1", "sg13g2_dlhq_1", "sg13g2_inv_1"}));
-  EXPECT_EQ(b.delay_arcs, delay);
-  EXPECT_EQ(b.constraint_by_class.at("setup"), "sg13g2_dllrq_1/D/GATE_N/setup_rising");
-  EXPECT_EQ(b.constraint_by_class.at("hold"), "sg13g2_dlhq_1/D/GATE/hold_falling");
+  EXPECT_EQ(b.delay_arcs, (std::set<std::string>{"sg13g2_dllrq_1/Q/D/combinational", "sg13g2_dllrq_1/Q/GATE_N/falling_edge",
+                                                  "sg13g2_dllrq_1/Q/RESET_B/clear", "sg13g2_dlhq_1/Q/D/combinational",
+                                                  "sg13g2_inv_1/Y/A/combinational"}));
+  EXPECT_EQ(b.constraint_by_class.at("setup"), "sg13g2_dlhq_1/D/GATE/setup_falling");
+  EXPECT_EQ(b.constraint_by_class.at("hold"), "sg13g2_dllrq_1/D/GATE_N/hold_rising");
   // dllrq_1's pulses are low pulses (fall_constraint only): the high pulse of dlhq_1 GATE stands.
   EXPECT_EQ(b.constraint_by_class.at("pulse"), "sg13g2_dlhq_1/GATE/GATE/min_pulse_width");
 }

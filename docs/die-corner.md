@@ -55,8 +55,13 @@ tests/cases/dies/truth.csv (read by this gate only), and simulates a fixed sampl
 
 | part | at the estimate | at the true offsets |
 |---|---|---|
-| delay arcs: the first of each kind (combinational, edge, clear or preset) of each cell | the grid point G = (index_1[2], index_2[2]) and the four grid points around O | G and O = the centre of (index_1[1..2], index_2[1..2]) |
-| constraints: one point a class, each class from a cell that has not given one where possible | the bisection at (index_1[1], index_2[0]) | the same bisection |
+| delay arcs: for each kind (combinational, edge, clear or preset) the arc of the library with the fewest side states; then, for each cell without one, its arc with the fewest | the grid point G = (index_1[2], index_2[2]) and the four grid points around O | G and O = the centre of (index_1[1..2], index_2[1..2]) |
+| constraints: one point a class, the classes in order of scarcity (recovery, removal, setup, hold, pulse), each from a cell that has not given one where there is one, then the fewest side states | the bisection of the rise_constraint at (index_1[1], index_2[0]) (a pulse: index_1[1]) | the same bisection |
+
+The rule is fixed in the code (`chr::unseen_sample`, test `Unseen.SampleRuleInBothOrdersOfTheCells`)
+and sized to the count of architecture §9: at most 800 transients on the three dies. It takes every
+kind of delay arc and every constraint class, and at least one table from each cell, but not every
+table of every cell: the count does not allow it.
 
 At the estimate, O is the bilinear interpolation of eq. (L1) (src/liberty/lookup.h, as OpenSTA's
 table model). A value passes when
