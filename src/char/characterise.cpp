@@ -9,6 +9,7 @@
 
 #include "char/bench.h"
 #include "char/constraint.h"
+#include "char/flipflop.h"
 #include "char/latch.h"
 #include "char/logic.h"
 #include "common/error.h"
@@ -60,6 +61,7 @@ std::string job_safe(std::string s) {
 }  // namespace
 
 std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
+  if (ff_of(sk).present) return plan_ff_arcs(sk);  // a flip-flop (issue 12)
   const LatchInfo li = latch_of(sk);
   const auto inputs = input_pins(sk);
   std::vector<ArcPlan> plans;
@@ -259,6 +261,17 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
           for (const auto& o : b.outputs) pt.loads_f[o] = cl;
           PointMeta meta{plan.key.str(), static_cast<int>(i), static_cast<int>(j), side_str(side), {}, {}};
           const std::string& out = plan.out_pin;
+          if (plan.ff) {
+            // A flip-flop's clock or clear/preset arc (issue 12): char/flipflop.cpp.
+            FfLevels fl;
+            ff_delay_point(plan, s, input_pins(sk), tt, w, vdd, lo, hi, &b.drives, &pt, &fl);
+            pt.tmax = step_bound(tt, cl);
+            pts.push_back(pt);
+            meta.levels = fl.levels;
+            meta.levels_tol = fl.tol;
+            pm.push_back(meta);
+            continue;
+          }
           if (plan.kind == "combinational") {
             const double t0 = kFirstEdge, t1 = t0 + tt + w;
             pt.tstop = t1 + tt + w;
@@ -435,7 +448,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
             const size_t nj = pulse ? 1 : ct.index_2.size();
             for (size_t j = 0; j < nj; ++j) {
               const double sc = ct.index_1[i] * ts, sr = pulse ? 0.0 : ct.index_2[j] * ts;
-              const Bracket br = constraint_bracket(cp.kind, sc, sr, csettings);
+              const Bracket br = cp.ff ? ff_constraint_bracket(cp.kind, sc, sr, csettings)  // issue 12
+                                       : constraint_bracket(cp.kind, sc, sr, csettings);
               ConstraintPoint pt;
               pt.spec.id = pulse ? fmt::format("{}", i) : fmt::format("{}_{}", i, j);
               pt.spec.lo_s = br.lo_s;
@@ -661,6 +675,13 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   return store;
 }
 
+namespace {
+
+// Arcs whose output moves one way only: a latch's clear, a flip-flop's clear or preset.
+bool one_edge(const std::string& kind) { return kind == "clear" || kind == "ff_async"; }
+
+}  // namespace
+
 liberty::CellData cell_data_from_store(const json& store, const liberty::Header& hdr,
                                        std::vector<std::string>* missing,
                                        std::vector<std::string>* notes) {
@@ -694,7 +715,7 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
       auto upd = [](double& dst, double x) { dst = std::isnan(dst) ? x : std::max(dst, x); };
       upd(da[i][j], v.at("da").get<double>() / ts);
       upd(sa[i][j], v.at("sa").get<double>() / ts);
-      if (a.value("kind", std::string()) != "clear") {
+      if (!one_edge(a.value("kind", std::string()))) {
         upd(db[i][j], v.at("db").get<double>() / ts);
         upd(sb[i][j], v.at("sb").get<double>() / ts);
       }
@@ -720,7 +741,7 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
     auto mk = [&](const std::vector<std::vector<double>>& v) {
       return liberty::Table{tmpl, idx1, idx2, v};
     };
-    if (a.value("kind", std::string()) == "clear") {
+    if (one_edge(a.value("kind", std::string()))) {
       // One output edge: the clear's active edge at a. IQ falls; an IQN output rises.
       if (inverting) {
         at.tables["cell_rise"] = mk(da);

@@ -2,6 +2,7 @@
 // (architecture §6.2, §6.3, §6.6): benches from the cell's skeleton, jobs through the runner,
 // every measured point kept in the measurement store build/char/CORNER/CELL.json.
 #pragma once
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -12,6 +13,8 @@
 #include "spice/kit.h"
 
 namespace arcdelay::chr {
+
+struct FlipFlopInfo;  // char/flipflop.h
 
 struct CharOptions {
   std::string corner = "typ";
@@ -42,6 +45,8 @@ struct ArcPlan {
   std::string enable_pin;  // edge, clear: the latch's enable
   bool enable_active_high = true;  // edge, clear: level of the enable that opens the latch
   bool clear_active_high = false;  // clear: level of in_pin that clears
+  // A flip-flop's arc (kinds "ff_edge", "ff_async"; issue 12): its ff group, set by plan_ff_arcs.
+  std::shared_ptr<const FlipFlopInfo> ff;
 };
 
 // Plans every delay arc of the skeleton; an arc whose sensitisation is not known is an Error.

@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "char/bench.h"
+#include "char/flipflop.h"
 #include "char/latch.h"
 #include "char/logic.h"
 #include "common/error.h"
@@ -162,6 +163,7 @@ std::vector<std::string> input_names(const liberty::Skeleton& sk) {
 }  // namespace
 
 std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk) {
+  if (ff_of(sk).present) return plan_ff_constraints(sk);  // a flip-flop (issue 12)
   const LatchInfo li = latch_of(sk);
   const auto inputs = input_names(sk);
   std::vector<ConstraintPlan> plans;
@@ -335,6 +337,7 @@ std::string pwl(const std::string& name, const std::string& np, const std::strin
 
 spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
                                std::vector<ConstraintPoint>& points, const ConstraintSettings& s) {
+  if (b.plan.ff) return make_ff_constraint_job(job_id, b, points, s);  // a flip-flop (issue 12)
   const ConstraintPlan& p = b.plan;
   if (points.empty()) throw Error("bench " + b.title + ": job " + job_id + " has no point");
   const Criterion crit = p.crit();

@@ -6,6 +6,7 @@
 // 12 steps. The deck prints every trial; the verdicts are judged again here from its figures.
 #pragma once
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -15,6 +16,8 @@
 #include "spice/runner.h"
 
 namespace arcdelay::chr {
+
+struct FlipFlopInfo;  // char/flipflop.h
 
 // The criteria (issue 9 §1, §2). "Within 10 % of a rail" is level_tol times the supply.
 struct ConstraintSettings {
@@ -109,6 +112,9 @@ struct ConstraintPlan {
   // Values of the other inputs (the related pin excluded) where the constrained pin changes the
   // stored value (§6.3); for a pulse, where the pulse can do its work.
   std::vector<std::map<std::string, bool>> side_states;
+  // A flip-flop's constraint (issue 12): its ff group, set by plan_ff_constraints; the bench is
+  // make_ff_constraint_job (char/flipflop.h). Null for a latch.
+  std::shared_ptr<const FlipFlopInfo> ff;
   Criterion crit() const;
 };
 

@@ -1,0 +1,500 @@
+// Flip-flop skeletons, plans, benches and the store (issue 12), without ngspice: the ff group
+// and its clear_preset_var, garbled skeletons, the flip-flop criteria just inside and just past
+// each limit, the side states of arcs with and without a when, the slowest side state in both
+// orders, and the event times of the constraint benches.
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+
+#include "char/characterise.h"
+#include "char/constraint.h"
+#include "char/flipflop.h"
+#include "common/error.h"
+#include "liberty/skeleton.h"
+#include "test_support.h"
+
+using namespace arcdelay;
+using namespace arcdelay::chr;
+using arcdelay::testing::error_of;
+using nlohmann::json;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string cell_file(const std::string& c) { return std::string(ARCDELAY_SOURCE_DIR) + "/cells/" + c + ".lib"; }
+
+liberty::Skeleton sdfbbp() { return liberty::read_skeleton(cell_file("sg13g2_sdfbbp_1")); }
+
+constexpr double kVdd = 1.2;
+const ConstraintSettings kS;
+
+// A made-up flip-flop skeleton (cell "nokitff") with `ff` as its ff group's body and `timings`
+// inside pin Q, written to a temporary file.
+struct TempSkeleton {
+  fs::path dir = fs::temp_directory_path() / ("arcdelay-ff-" + std::to_string(::getpid()));
+  TempSkeleton() { fs::create_directories(dir); }
+  ~TempSkeleton() { fs::remove_all(dir); }
+  liberty::Skeleton read(const std::string& ff, const std::string& q_timings = "",
+                         const std::string& d_timings = "") {
+    std::ofstream(dir / "nokitff.lib")
+        << "cell (nokitff) {\n ff (IQ, IQN) {\n" << ff << " }\n"
+        << " pin (CLK) { direction : input; clock : true; }\n"
+        << " pin (D) { direction : input;\n" << d_timings << " }\n"
+        << " pin (SE) { direction : input; }\n pin (SD) { direction : input; }\n"
+        << " pin (R) { direction : input; }\n pin (S) { direction : input; }\n"
+        << " pin (Q) { direction : output; function : \"IQ\";\n" << q_timings << " }\n}\n";
+    return liberty::read_skeleton((dir / "nokitff.lib").string());
+  }
+};
+
+const char* kGoodFf =
+    "clocked_on : \"CLK\"; next_state : \"(D&!SE)|(SD&SE)\"; clear : \"!R\"; preset : \"!S\";\n"
+    "clear_preset_var1 : L; clear_preset_var2 : H;\n";
+
+}  // namespace
+
+TEST(FlipFlopGroup, SdfbbpClearPresetVarsAreRead) {
+  const FlipFlopInfo ff = ff_of(sdfbbp());
+  ASSERT_TRUE(ff.present);
+  EXPECT_EQ(ff.clock, "CLK");
+  EXPECT_TRUE(ff.clock_rising);
+  EXPECT_EQ(ff.clear_pin, "RESET_B");
+  EXPECT_FALSE(ff.clear_high);
+  EXPECT_EQ(ff.preset_pin, "SET_B");
+  EXPECT_FALSE(ff.preset_high);
+  // As simulated (FlipFlopSpice.BothAsyncAssertedIsWhatTheSkeletonSays): IQ high, IQN low.
+  EXPECT_EQ(ff.var1, 'H');
+  EXPECT_EQ(ff.var2, 'L');
+  std::map<std::string, bool> v = {{"CLK", false}, {"D", false}, {"SCD", false}, {"SCE", false},
+                                   {"RESET_B", false}, {"SET_B", false}};
+  EXPECT_TRUE(ff_stored_value(ff, v));   // both asserted: clear_preset_var1 H
+  v["SET_B"] = true;
+  EXPECT_FALSE(ff_stored_value(ff, v));  // clear alone
+  v["RESET_B"] = true;
+  v["SET_B"] = false;
+  EXPECT_TRUE(ff_stored_value(ff, v));   // preset alone
+  v["SET_B"] = true;
+  EXPECT_FALSE(ff_stored_value(ff, v));  // next_state with D = 0, SCE = 0
+  v["D"] = true;
+  EXPECT_TRUE(ff_stored_value(ff, v));
+  v["SCE"] = true;
+  EXPECT_FALSE(ff_stored_value(ff, v));  // SCE selects SCD = 0
+}
+
+TEST(FlipFlopGroup, ClearPresetVarParsingAndGarbledGroupsFail) {
+  TempSkeleton t;
+  // L / H the other way round from sdfbbp_1: read as written.
+  FlipFlopInfo ff = ff_of(t.read(kGoodFf));
+  EXPECT_EQ(ff.var1, 'L');
+  EXPECT_EQ(ff.var2, 'H');
+  EXPECT_FALSE(ff_stored_value(ff, {{"D", true}, {"SE", false}, {"SD", true}, {"R", false}, {"S", false}}));
+  // X is a legal value, but gives IQ no one value with both asserted.
+  ff = ff_of(t.read("clocked_on : \"CLK\"; next_state : \"D\"; clear : \"!R\"; preset : \"!S\";\n"
+                    "clear_preset_var1 : X; clear_preset_var2 : X;\n"));
+  EXPECT_EQ(ff.var1, 'X');
+  EXPECT_NE(error_of([&] { ff_stored_value(ff, {{"D", true}, {"R", false}, {"S", false}}); })
+                .find("gives IQ no one value"),
+            std::string::npos);
+  auto err = [&](const std::string& body) { return error_of([&] { ff_of(t.read(body)); }); };
+  EXPECT_NE(err("clocked_on : \"CLK\"; next_state : \"D\"; clear : \"!R\"; preset : \"!S\";\n"
+                "clear_preset_var1 : Q; clear_preset_var2 : L;\n")
+                .find("clear_preset_var1 is 'Q', not one of L H N T X"),
+            std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK\"; next_state : \"D\"; clear : \"!R\"; preset : \"!S\";\n"
+                "clear_preset_var1 : HL; clear_preset_var2 : L;\n")
+                .find("not one of L H N T X"),
+            std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK\"; next_state : \"D\"; clear : \"!R\"; preset : \"!S\";\n")
+                .find("without clear_preset_var1 and clear_preset_var2"),
+            std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK\"; next_state : \"D\"; clear : \"!R\"; clear_preset_var1 : L;\n")
+                .find("clear_preset_var without both clear and preset"),
+            std::string::npos);
+  EXPECT_NE(err("next_state : \"D\";\n").find("no clocked_on"), std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK\";\n").find("no next_state"), std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK&D\"; next_state : \"D\";\n").find("is not one pin"), std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK\"; next_state : \"(D&\";\n").find("unexpected end"), std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK\"; next_state : \"D&NOPIN\";\n").find("names NOPIN, not a data input"),
+            std::string::npos);
+  EXPECT_NE(err("clocked_on : \"CLK\"; next_state : \"D\"; clocked_on_also : \"CLK\";\n")
+                .find("clocked_on_also is not characterised"),
+            std::string::npos);
+}
+
+TEST(FlipFlopPlan, GarbledArcsOfAFlipFlopFail) {
+  TempSkeleton t;
+  auto plan = [&](const std::string& q) { return error_of([&] { plan_arcs(t.read(kGoodFf, q)); }); };
+  const std::string clk = " timing () { related_pin : \"CLK\"; timing_type : ";
+  EXPECT_EQ(plan(clk + "rising_edge; timing_sense : non_unate; }\n"), "");
+  EXPECT_NE(plan(clk + "falling_edge; timing_sense : non_unate; }\n").find("is not the active edge"),
+            std::string::npos);
+  EXPECT_NE(plan(clk + "rising_edge; timing_sense : positive_unate; }\n").find("carries non_unate"),
+            std::string::npos);
+  EXPECT_NE(plan(clk + "combinational; timing_sense : positive_unate; }\n").find("not characterised"),
+            std::string::npos);
+  // R clears: Q falls, so R -> Q is a clear and positive_unate (R falls, Q falls).
+  const std::string r = " timing () { related_pin : \"R\"; timing_type : ";
+  EXPECT_EQ(plan(r + "clear; timing_sense : positive_unate; }\n"), "");
+  EXPECT_NE(plan(r + "preset; timing_sense : negative_unate; }\n").find("timing_type clear, not preset"),
+            std::string::npos);
+  EXPECT_NE(plan(r + "clear; timing_sense : negative_unate; }\n").find("timing_sense positive_unate"),
+            std::string::npos);
+  EXPECT_NE(plan(" timing () { related_pin : \"D\"; timing_type : clear; timing_sense : positive_unate; }\n")
+                .find("neither the clear"),
+            std::string::npos);
+}
+
+TEST(FlipFlopPlan, SdfbbpArcsTakeEveryLegalSideState) {
+  const auto plans = plan_arcs(sdfbbp());
+  ASSERT_EQ(plans.size(), 6u);
+  std::map<std::string, const ArcPlan*> by;
+  for (const auto& p : plans) by[p.out_pin + "/" + p.in_pin] = &p;
+  // CLK -> Q: D moves with SCE = 0 (SCD either), SCD with SCE = 1 (D either), SCE with D != SCD;
+  // clear and preset off in each.
+  const auto* cq = by.at("Q/CLK");
+  EXPECT_EQ(cq->kind, "ff_edge");
+  EXPECT_FALSE(cq->inverting);
+  ASSERT_EQ(cq->side_states.size(), 6u);
+  const FlipFlopInfo ff = ff_of(sdfbbp());
+  const std::vector<std::string> inputs = {"CLK", "D", "SCD", "SCE", "RESET_B", "SET_B"};
+  std::map<std::string, int> movers;
+  for (const auto& s : cq->side_states) {
+    EXPECT_TRUE(s.at("RESET_B"));
+    EXPECT_TRUE(s.at("SET_B"));
+    EXPECT_FALSE(s.count("CLK"));
+    ++movers[ff_toggle_pin(ff, inputs, s)];
+  }
+  EXPECT_EQ(movers, (std::map<std::string, int>{{"D", 2}, {"SCD", 2}, {"SCE", 2}}));
+  EXPECT_TRUE(by.at("Q_N/CLK")->inverting);
+  // Clear and preset: the other pin off, every state of CLK, D, SCD, SCE.
+  const auto* rq = by.at("Q/RESET_B");
+  EXPECT_EQ(rq->kind, "ff_async");
+  EXPECT_FALSE(rq->inverting);  // Q falls: cell_fall
+  ASSERT_EQ(rq->side_states.size(), 16u);
+  for (const auto& s : rq->side_states) EXPECT_TRUE(s.at("SET_B"));
+  EXPECT_TRUE(by.at("Q_N/RESET_B")->inverting);  // Q_N rises: cell_rise (preset)
+  EXPECT_TRUE(by.at("Q/SET_B")->inverting);
+  EXPECT_FALSE(by.at("Q_N/SET_B")->inverting);
+  for (const auto& s : by.at("Q/SET_B")->side_states) EXPECT_TRUE(s.at("RESET_B"));
+}
+
+TEST(FlipFlopPlan, AWhenArcIsMeasuredOnlyInItsState) {
+  // A delay arc with a when: only the states it holds, and no mover that it names.
+  TempSkeleton t;
+  const auto plans = plan_arcs(t.read(
+      kGoodFf, " timing () { related_pin : \"CLK\"; timing_type : rising_edge; timing_sense : non_unate; when : \"SE\"; }\n"
+               " timing () { related_pin : \"CLK\"; timing_type : rising_edge; timing_sense : non_unate; }\n"));
+  ASSERT_EQ(plans.size(), 2u);
+  ASSERT_EQ(plans[0].key.when, "SE");
+  ASSERT_EQ(plans[0].side_states.size(), 2u);  // SD moves, D either
+  for (const auto& s : plans[0].side_states) {
+    EXPECT_TRUE(s.at("SE"));
+    EXPECT_FALSE(s.count("SD"));
+  }
+  EXPECT_EQ(plans[1].side_states.size(), 6u);  // without a when: every legal state
+  // The constraints of sdfbbp_1: each when's states only, where the pin changes next_state.
+  const auto cons = plan_constraints(sdfbbp());
+  std::map<std::string, const ConstraintPlan*> by;
+  for (const auto& p : cons) by[p.key.str()] = &p;
+  const auto* d = by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE");
+  ASSERT_EQ(d->side_states.size(), 2u);  // SCD either
+  for (const auto& s : d->side_states) EXPECT_FALSE(s.at("SCE"));
+  for (const char* w : {"D&!SCD", "!D&SCD"}) {
+    for (const char* tt : {"setup_rising", "hold_rising"}) {
+      const auto* sce = by.at(std::string("sg13g2_sdfbbp_1/SCE/CLK/") + tt + "/" + w);
+      ASSERT_EQ(sce->side_states.size(), 1u) << w;
+      EXPECT_EQ(sce->side_states[0].at("D"), std::string(w) == "D&!SCD");
+      EXPECT_NE(sce->side_states[0].at("D"), sce->side_states[0].at("SCD"));
+      EXPECT_EQ(sce->edges, (std::vector<bool>{true, false}));
+    }
+  }
+  const auto* scd = by.at("sg13g2_sdfbbp_1/SCD/CLK/hold_rising/SCE");
+  ASSERT_EQ(scd->side_states.size(), 2u);
+  for (const auto& s : scd->side_states) EXPECT_TRUE(s.at("SCE"));
+  // Recovery of RESET_B: where the clock edge stores 1 (the release changes the stored value).
+  const FlipFlopInfo ff = ff_of(sdfbbp());
+  const auto* rec = by.at("sg13g2_sdfbbp_1/RESET_B/CLK/recovery_rising");
+  EXPECT_EQ(rec->edges, (std::vector<bool>{true}));
+  EXPECT_EQ(rec->crit(), Criterion::Capture);
+  ASSERT_EQ(rec->side_states.size(), 4u);
+  for (auto s : rec->side_states) {
+    s["RESET_B"] = true;
+    EXPECT_TRUE(ff_stored_value(ff, s));
+  }
+  const auto* sr = by.at("sg13g2_sdfbbp_1/SET_B/CLK/removal_rising");
+  EXPECT_EQ(sr->crit(), Criterion::Keep);
+  ASSERT_EQ(sr->side_states.size(), 4u);
+  for (auto s : sr->side_states) {
+    s["SET_B"] = true;
+    EXPECT_FALSE(ff_stored_value(ff, s));
+  }
+  // Pulse widths: CLK high and low, every state of the others with clear and preset off;
+  // RESET_B and SET_B low, the other off.
+  const auto* pc = by.at("sg13g2_sdfbbp_1/CLK/CLK/min_pulse_width");
+  EXPECT_EQ(pc->edges, (std::vector<bool>{true, false}));
+  EXPECT_EQ(pc->side_states.size(), 8u);
+  const auto* pr = by.at("sg13g2_sdfbbp_1/RESET_B/RESET_B/min_pulse_width");
+  EXPECT_EQ(pr->edges, (std::vector<bool>{false}));
+  EXPECT_EQ(pr->side_states.size(), 16u);
+  EXPECT_EQ(cons.size(), 15u);
+}
+
+TEST(FlipFlopPlan, ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail) {
+  TempSkeleton t;
+  auto plan = [&](const std::string& d) { return error_of([&] { plan_constraints(t.read(kGoodFf, "", d)); }); };
+  EXPECT_EQ(plan(" timing () { related_pin : \"CLK\"; timing_type : setup_rising; when : \"!SE\"; }\n"), "");
+  EXPECT_NE(plan(" timing () { related_pin : \"CLK\"; timing_type : setup_falling; }\n").find("not on the active edge"),
+            std::string::npos);
+  EXPECT_NE(plan(" timing () { related_pin : \"SE\"; timing_type : setup_rising; }\n").find("not the clock CLK"),
+            std::string::npos);
+  EXPECT_NE(plan(" timing () { related_pin : \"CLK\"; timing_type : recovery_rising; }\n").find("neither clear nor preset"),
+            std::string::npos);
+  // A when that leaves D no state where it matters.
+  EXPECT_NE(plan(" timing () { related_pin : \"CLK\"; timing_type : setup_rising; when : \"SE\"; }\n")
+                .find("no side state lets D change the stored value"),
+            std::string::npos);
+  EXPECT_NE(plan(" timing () { related_pin : \"CLK\"; timing_type : setup_rising; when : \"NOPIN\"; }\n")
+                .find("names NOPIN, not a side input"),
+            std::string::npos);
+}
+
+TEST(FlipFlopCriterion, CaptureOnTheClockDelayJustInsideAndJustPastTenPercent) {
+  // Setup: CLK->Q at the clean end 300 ps; 1.1 x is 330 ps. The trials' metrics are CLK->Q.
+  SearchSpec sp;
+  sp.id = "0_0";
+  sp.crit = Criterion::Capture;
+  sp.q_rises = true;
+  sp.lo_s = -512e-12;
+  sp.hi_s = 512e-12;
+  sp.steps = 1;
+  std::vector<TrialRecord> t = {{2, 1, 300e-12, 1.2}, {0, 0, 1.0, 0.0}, {1, 1, 329.99e-12, 1.2}};
+  auto r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_DOUBLE_EQ(r.ref_delay_s, 300e-12);
+  EXPECT_NEAR(r.value_s, 0.0, 1e-18);
+  t[2] = {1, 0, 330.01e-12, 1.2};  // just past: disturbed, and the value is the clean end
+  r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_NEAR(r.value_s, 512e-12, 1e-18);
+  // Q reached its new value but 0.1 mV short of 90 % of the rail: disturbed.
+  EXPECT_TRUE(trial_passes(Criterion::Capture, true, 310e-12, 1.0801, 300e-12, kVdd, kS));
+  EXPECT_FALSE(trial_passes(Criterion::Capture, true, 310e-12, 1.0799, 300e-12, kVdd, kS));
+  EXPECT_FALSE(trial_passes(Criterion::Capture, false, 310e-12, 0.1201, 300e-12, kVdd, kS));
+}
+
+TEST(FlipFlopCriterion, HoldKeepsQWithinTenPercentOfItsOldRail) {
+  // Q's old rail 0 V (it would rise): its maximum after the write phase is the metric.
+  EXPECT_TRUE(trial_passes(Criterion::Keep, true, 0.1199, 0.0, 0, kVdd, kS));
+  EXPECT_FALSE(trial_passes(Criterion::Keep, true, 0.1201, 0.0, 0, kVdd, kS));
+  // Old rail 1.2 V: the minimum.
+  EXPECT_TRUE(trial_passes(Criterion::Keep, false, 1.0801, 1.2, 0, kVdd, kS));
+  EXPECT_FALSE(trial_passes(Criterion::Keep, false, 1.0799, 1.2, 0, kVdd, kS));
+}
+
+TEST(FlipFlopBracket, TwelveStepsReachAQuarterPicosecondAndTheProbeValuesLieInside) {
+  const std::vector<double> slews = {0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9};
+  for (const char* kind : {"setup", "hold", "recovery", "removal", "pulse"})
+    for (double sc : slews)
+      for (double sr : slews) {
+        const Bracket b = ff_constraint_bracket(kind, sc, sr, kS);
+        EXPECT_EQ(b.steps, 12);
+        EXPECT_NEAR((b.hi_s - b.lo_s) / 4096, 0.25e-12, 1e-21) << kind;
+      }
+  EXPECT_THROW(ff_constraint_bracket("nokit", 1e-11, 1e-11, kS), Error);
+  // The extremes of the probes at the grid's corners (docs/characterisation.md §10.5), ps:
+  // each lies at least 100 ps inside its bracket.
+  struct Probe {
+    const char* kind;
+    int i, j;
+    double value_ps;
+  };
+  const Probe probes[] = {{"setup", 3, 0, 649.00},     {"setup", 3, 0, 539.50},   {"setup", 0, 3, -117.50},
+                          {"setup", 0, 0, 213.75},     {"setup", 3, 3, 473.75},   {"recovery", 0, 3, -290.25},
+                          {"recovery", 3, 0, 452.75},  {"hold", 3, 0, -616.00},   {"hold", 3, 3, -466.50},
+                          {"hold", 0, 3, 163.75},      {"hold", 0, 0, -161.50},   {"removal", 0, 3, 325.50},
+                          {"removal", 3, 3, 83.75},    {"removal", 3, 0, -404.50}};
+  for (const auto& p : probes) {
+    const Bracket b = ff_constraint_bracket(p.kind, slews[p.i], slews[p.j], kS);
+    EXPECT_GT(p.value_ps * 1e-12, b.lo_s + 100e-12) << p.kind << " " << p.i << p.j;
+    EXPECT_LT(p.value_ps * 1e-12, b.hi_s - 100e-12) << p.kind << " " << p.i << p.j;
+  }
+  // The latches' rule would not hold the flip-flop's slow-data setup.
+  EXPECT_LT(constraint_bracket("setup", slews[3], slews[0], kS).hi_s, 649.00e-12);
+}
+
+namespace {
+
+ConstraintBench bench_of(const ConstraintPlan& p, bool edge, size_t side) {
+  ConstraintBench b;
+  b.title = "test";
+  b.cell = "sg13g2_sdfbbp_1";
+  b.ports = {"Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"};
+  b.inputs = {"CLK", "D", "SCD", "SCE", "RESET_B", "SET_B"};
+  b.outputs = {"Q", "Q_N"};
+  b.plan = p;
+  b.edge_rise = edge;
+  b.side = p.side_states.at(side);
+  return b;
+}
+
+ConstraintPoint point(double slew_c, double slew_r, const std::string& kind) {
+  const Bracket br = ff_constraint_bracket(kind, slew_c, slew_r, kS);
+  ConstraintPoint pt;
+  pt.spec.id = "0_0";
+  pt.spec.lo_s = br.lo_s;
+  pt.spec.hi_s = br.hi_s;
+  pt.spec.steps = br.steps;
+  pt.tt_c = slew_c / 0.6;
+  pt.tt_r = kind == "pulse" ? 0 : slew_r / 0.6;
+  pt.load_f = 1e-15;
+  return pt;
+}
+
+}  // namespace
+
+TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePhase) {
+  const auto cons = plan_constraints(sdfbbp());
+  std::map<std::string, const ConstraintPlan*> by;
+  for (const auto& p : cons) by[p.key.str()] = &p;
+  // Setup: CLK's active edge to Q's 50 %, both after the write phase; pushout 1.1 x the clean end.
+  {
+    const auto& p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE");
+    std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "setup")};
+    const auto job = make_constraint_job("j", bench_of(p, true, 0), pts, kS);
+    const FfTimes t = ff_times(p, pts[0]);
+    const std::string tobs = spice::num(t.t_obs);
+    EXPECT_NE(job.deck.find("trig v(clk) val=0.6 td=" + tobs + " rise=1 targ v(q) val=0.6 td=" + tobs + " rise=1"),
+              std::string::npos);
+    EXPECT_NE(job.deck.find("le 1.1 * $dref"), std::string::npos);
+    EXPECT_NE(job.deck.find("ff_constraint.sp"), std::string::npos);
+    EXPECT_EQ(pts[0].spec.crit, Criterion::Capture);
+    EXPECT_TRUE(pts[0].spec.q_rises);  // D rises with SCE = 0: Q rises
+    // The fall table: D falls, Q falls.
+    std::vector<ConstraintPoint> pf = {point(18.6e-12, 18.6e-12, "setup")};
+    const auto jf = make_constraint_job("j", bench_of(p, false, 0), pf, kS);
+    EXPECT_FALSE(pf[0].spec.q_rises);
+    EXPECT_NE(jf.deck.find("targ v(q) val=0.6 td=" + tobs + " fall=1"), std::string::npos);
+  }
+  // Hold: Q's extreme from the end of the write phase, not from t = 0.
+  {
+    const auto& p = *by.at("sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD");
+    std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "hold")};
+    const auto job = make_constraint_job("j", bench_of(p, true, 0), pts, kS);
+    EXPECT_FALSE(pts[0].spec.q_rises);  // SCE rises with D = 1, SCD = 0: next_state falls
+    const FfTimes t = ff_times(p, pts[0]);
+    EXPECT_NE(job.deck.find("meas tran qx min v(q) from=" + spice::num(t.t_obs)), std::string::npos);
+    EXPECT_EQ(job.deck.find("from=0 "), std::string::npos);
+  }
+  // A side state in which the pin does not change Q is refused by the bench.
+  {
+    auto p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE");
+    p.side_states = {{{"SCD", false}, {"SCE", true}, {"RESET_B", true}, {"SET_B", true}}};
+    std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "setup")};
+    EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("does not let D change Q"),
+              std::string::npos);
+  }
+}
+
+TEST(FlipFlopDeck, EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow) {
+  const auto cons = plan_constraints(sdfbbp());
+  const std::vector<double> slews = {0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9};
+  for (const auto& p : cons)
+    for (double sc : slews)
+      for (double sr : slews) {
+        const ConstraintPoint pt = point(sc, sr, p.kind);
+        const FfTimes t = ff_times(p, pt);
+        const double ttc = pt.tt_c, ttr = pt.tt_r;
+        SCOPED_TRACE(p.key.str());
+        if (p.kind == "pulse") {
+          EXPECT_GE(t.tc - ttc / 2, t.write_end - 1e-18);
+          EXPECT_LE(t.tc + pt.spec.hi_s + ttc / 2, t.tlast + 1e-18);
+        } else {
+          const bool setup_like = p.kind == "setup" || p.kind == "recovery";
+          // The constrained edge at either end of the bracket, and the related edge.
+          for (double sep : {pt.spec.lo_s, pt.spec.hi_s}) {
+            const double tx = setup_like ? t.tc - sep : t.tc + sep;
+            EXPECT_GE(tx - ttc / 2, t.write_end - 1e-18);
+            EXPECT_LE(tx + ttc / 2, t.tlast + 1e-18);
+          }
+          EXPECT_GE(t.tc - ttr / 2, t.write_end - 1e-18);
+          EXPECT_LE(t.tc + ttr / 2, t.tlast + 1e-18);
+        }
+        EXPECT_NEAR(t.tstop - t.tlast, 0.5e-9 + 15e3 * pt.load_f, 1e-15);
+        EXPECT_DOUBLE_EQ(t.t_obs, t.write_end);
+      }
+}
+
+namespace {
+
+// A store of one flip-flop arc on a 2x2 grid with two side states; `d(i, j, s)` gives "da" in s.
+// Points are listed side 0 first, or side 1 first with `reversed`.
+json ff_store(const std::string& kind, bool inverting, double (*d)(int, int, int), bool reversed) {
+  json pts = json::array();
+  for (int n = 0; n < 2; ++n) {
+    const int s = reversed ? 1 - n : n;
+    for (int i = 0; i < 2; ++i)
+      for (int j = 0; j < 2; ++j) {
+        json v = {{"da", d(i, j, s)}, {"sa", 20e-12 + s * 1e-12}};
+        if (kind == "ff_edge") {
+          v["db"] = d(j, i, 1 - s);
+          v["sb"] = 40e-12;
+        }
+        pts.push_back({{"job", "j"}, {"point", "p"}, {"i", i}, {"j", j}, {"side", s ? "SCE=1" : "SCE=0"},
+                       {"ok", true}, {"values", v}});
+      }
+  }
+  json arc = {{"key", {{"cell", "c"}, {"pin", "Q"}, {"related_pin", "CLK"}, {"timing_type", "rising_edge"}, {"when", ""}}},
+              {"kind", kind}, {"inverting", inverting}, {"points", pts}};
+  return {{"cell", "c"}, {"vdd", 1.2}, {"index_1_ns", {0.01, 0.1}}, {"index_2_pf", {0.001, 0.01}}, {"template", "T2x2"},
+          {"arcs", {{"c/Q/CLK/rising_edge", arc}}}, {"caps", json::object()}};
+}
+
+liberty::Header ns_pf_header() {
+  liberty::Header h;
+  h.time_unit = "1ns";
+  h.capacitive_load_unit_value = 1;
+  h.capacitive_load_unit_name = "pf";
+  return h;
+}
+
+}  // namespace
+
+TEST(FlipFlopStore, SlowestSideStateIsTakenInBothOrders) {
+  // Side 1 slower at (0, 0), side 0 slower at (1, 1), equal elsewhere.
+  auto d = [](int i, int j, int s) {
+    if (i == 0 && j == 0) return s == 1 ? 300e-12 : 280e-12;
+    if (i == 1 && j == 1) return s == 0 ? 410e-12 : 400e-12;
+    return 350e-12;
+  };
+  for (bool reversed : {false, true}) {
+    std::vector<std::string> missing;
+    const auto cd = cell_data_from_store(ff_store("ff_edge", false, d, reversed), ns_pf_header(), &missing);
+    ASSERT_TRUE(missing.empty()) << missing.front();
+    const auto& at = cd.arcs.begin()->second;
+    EXPECT_NEAR(at.tables.at("cell_rise").values[0][0], 0.300, 1e-12) << reversed;
+    EXPECT_NEAR(at.tables.at("cell_rise").values[1][1], 0.410, 1e-12) << reversed;
+    EXPECT_NEAR(at.tables.at("cell_rise").values[0][1], 0.350, 1e-12);
+    EXPECT_NEAR(at.tables.at("rise_transition").values[0][0], 0.021, 1e-12);  // side 1's slew
+    // "db": d(j, i, 1 - s): the fall takes its own slowest side.
+    EXPECT_NEAR(at.tables.at("cell_fall").values[0][0], 0.300, 1e-12);
+    EXPECT_NEAR(at.tables.at("cell_fall").values[1][1], 0.410, 1e-12);
+  }
+}
+
+TEST(FlipFlopStore, ClearAndPresetArcsWriteOneEdge) {
+  auto d = [](int, int, int s) { return s ? 120e-12 : 110e-12; };
+  for (bool inverting : {false, true}) {
+    std::vector<std::string> missing;
+    const auto cd = cell_data_from_store(ff_store("ff_async", inverting, d, inverting), ns_pf_header(), &missing);
+    ASSERT_TRUE(missing.empty()) << missing.front();
+    const auto& at = cd.arcs.begin()->second;
+    ASSERT_EQ(at.tables.size(), 2u);
+    const char* delay = inverting ? "cell_rise" : "cell_fall";
+    EXPECT_NEAR(at.tables.at(delay).values[1][0], 0.120, 1e-12);
+    EXPECT_TRUE(at.tables.count(inverting ? "rise_transition" : "fall_transition"));
+  }
+}
