@@ -18,7 +18,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
 SAMPLE_LIB   := arcdelay_typ_sample
 
 .PHONY: deps build test run library library-sensors library-typ library-die twins reproduce sense-check fit-gate bench signoff spice-facts \
-        committed-sources kit-agreement clean
+        committed-sources kit-agreement sensitisation clean
 
 deps:
 	@scripts/install-deps.sh
@@ -125,6 +125,15 @@ spice-facts: deps
 	cmake --build build/spice-facts -j$(WORKERS) --target spice_facts
 	ARCDELAY_BUILD=$(CURDIR)/build/spice-facts build/spice-facts/spice_facts \
 	  --gtest_filter='SpiceFacts.DelvtoMatchesTwin*'
+
+# The skeleton sensitisation test of architecture §6.3 (issue 12) on every skeleton in cells/: for
+# each constraint's when, the Boolean difference of next_state (latch data_in, statetable) with
+# respect to the constrained pin is true in that state and false in the states it leaves out. It
+# reads skeletons only; the catching command of the planted fault scan_when_inverted.
+sensitisation: deps
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build $(BUILD) -j$(WORKERS) --target arcdelay
+	$(ARCDELAY) skeleton-check --dir cells
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.h"
+#include "char/sensitisation.h"
 #include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/lef.h"
@@ -280,7 +281,17 @@ int main(int argc, char** argv) {
   rn->add_option("--workers", workers, "ngspice workers");
   rn->add_option("--build", build, "build folder");
 
+  // skeleton-check: the sensitisation test of §6.3 (issue 12); reads skeletons only.
+  auto* kc = app.add_subcommand("skeleton-check",
+                                "sensitisation test of every constraint's when (§6.3); exits 1 on a failure");
+  std::vector<std::string> check_cells;
+  bool check_verbose = false;
+  kc->add_option("--cells", check_cells, "cells (default: every skeleton in --dir)")->delimiter(',');
+  kc->add_option("--dir", cells_dir, "folder of the skeletons (default: cells/)");
+  kc->add_flag("-v,--verbose", check_verbose, "print the groups that pass too");
+
   CLI11_PARSE(app, argc, argv);
+  if (kc->parsed()) return chr::run_skeleton_check(cells_dir, check_cells, check_verbose, std::cout);
 
   try {
     const auto kit = spice::kit_paths();
