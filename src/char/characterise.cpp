@@ -624,7 +624,14 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
           err = jr.run_dir + ": point " + sp.id + ": garbled trials: " + g;
         } else {
           counted = true;
-          sr = decide_search(sp, trials, vdd, csettings);
+          SearchSpec spd = sp;
+          if (r->values.count("rm")) {  // a reference measured apart (a flip-flop's capture; issue 12)
+            spd.ref_apart = true;
+            spd.ref_delay_s = r->values.at("rm");
+            spd.ref_end_v = r->values.at("re");
+            spd.ref_runs = static_cast<int>(r->values.at("rn"));
+          }
+          sr = decide_search(spd, trials, vdd, csettings);
           if (!sr.ok) err = jr.run_dir + ": point " + sp.id + ": " + sr.error;
         }
       }
@@ -651,6 +658,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         e["width_s"] = sr.width_s;
         e["resolved"] = sr.resolved;
         if (sp.crit == Criterion::Capture) e["ref_delay_s"] = sr.ref_delay_s;
+        if (sp.ref_sep_s != 0) e["ref_sep_s"] = sp.ref_sep_s;
       } else {
         e["error"] = err;
       }

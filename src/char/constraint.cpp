@@ -88,6 +88,7 @@ SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord
   r.trials = trials;
   r.transients = static_cast<int>(trials.size());
   r.steps = std::max(0, r.transients - 2);
+  r.transients += spec.ref_runs;  // a reference run apart (flip-flop)
   auto fail = [&](const std::string& why) {
     r.ok = false;
     r.error = why;
@@ -101,10 +102,17 @@ SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord
   if (r.steps > spec.steps || r.steps > s.max_steps)
     return fail(fmt::format("{} bisection steps, more than the count {}", r.steps,
                             std::min(spec.steps, s.max_steps)));
-  // The reference: the clean end's delay (Capture).
+  // The reference: the clean end's delay (Capture), or one measured apart.
   const TrialRecord& t0 = trials[0];
   double ref = 0;
-  if (spec.crit == Criterion::Capture) {
+  if (spec.crit == Criterion::Capture && spec.ref_apart) {
+    const double new_rail = spec.q_rises ? vdd : 0.0;
+    if (!(spec.ref_delay_s > 0) || !(spec.ref_delay_s < 1) || std::fabs(spec.ref_end_v - new_rail) > s.level_tol * vdd)
+      return fail(fmt::format("the reference at {:.3f} ps: Q did not reach its new value (delay {} s, end {} V)",
+                              ps(spec.ref_sep_s), spec.ref_delay_s, spec.ref_end_v));
+    ref = spec.ref_delay_s;
+    r.ref_delay_s = ref;
+  } else if (spec.crit == Criterion::Capture) {
     if (!(t0.m > 0) || !(t0.m < 1))
       return fail(fmt::format("clean end {:.3f} ps: Q did not cross 50 % or its delay {} s is not positive",
                               ps(spec.sep(t0.k)), t0.m));

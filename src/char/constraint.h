@@ -53,6 +53,13 @@ struct SearchSpec {
   bool q_rises = true;
   double lo_s = 0, hi_s = 0;
   int steps = 12;
+  // A capture whose reference delay is measured apart (a flip-flop, issue 12): the deck prints rm
+  // (the delay, 1 s where Q never crossed 50 %), re (Q's end level) and rn (1 when the reference
+  // was a run of its own at large separation, 0 when it was the clean end); they are set here from
+  // the results before decide_search. ref_sep_s is the reference's separation.
+  bool ref_apart = false;
+  double ref_delay_s = 0, ref_end_v = 0, ref_sep_s = 0;
+  int ref_runs = 0;
   long grid() const { return 1L << steps; }
   double sep(long k) const { return lo_s + (hi_s - lo_s) * static_cast<double>(k) / grid(); }
 };

@@ -411,6 +411,9 @@ constexpr double kGap = 0.4e-9;    // between write-phase edges, s
 // Time after the last input edge for Q to settle: 0.5 ns and 15 kOhm times the load.
 double settle(double load_f) { return 0.5e-9 + 15e3 * load_f; }
 
+// A capture's reference run: the constrained edge ends this long before the clock edge starts.
+constexpr double kRefLead = 0.3e-9;
+
 std::string lv(bool high) { return high ? "{vdd}" : "0"; }
 
 // A PWL source from (time, level) pairs after t = 0.
@@ -692,6 +695,53 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
        << "set n = \"$&nn\"\n";
     const std::string trial = tr.str();
 
+    // The capture's reference (§6.4: CLK->Q at large separation): the constrained edge ends
+    // kRefLead before the clock edge starts. Where the clean end is that far already, it is the
+    // reference; otherwise the reference is a run of its own, before the search.
+    std::string ref_run, ref_after_clean;
+    if (crit == Criterion::Capture) {
+      const double sep_ref = std::max(sp.hi_s, pt.tt_c / 2 + pt.tt_r / 2 + kRefLead);
+      sp.ref_sep_s = sep_ref;
+      if (sep_ref > sp.hi_s) {
+        const double tc_ref = t.write_end + std::max(pt.tt_r / 2, sep_ref + pt.tt_c / 2);
+        const double tstop_ref = tc_ref + std::max(pt.tt_r / 2, -sep_ref + pt.tt_c / 2) + settle(pt.load_f);
+        const std::string ts = num(tstop_ref);
+        std::ostringstream rr;
+        rr << fmt::format("* The reference: separation {:.3f} ps, the constrained edge done {:.0f} ps before the "
+                          "clock edge starts.\n", sep_ref * 1e12, kRefLead * 1e12)
+           << "alterparam tc=" << num(tc_ref) << "\n"
+           << "alterparam s0=" << num(sep_ref) << "\n"
+           << "alterparam k=0\n"
+           << "reset\n";
+        for (const auto& a : alters) rr << a << "\n";
+        rr << "tran " << num(tmax) << " " << num(tstop_ref * 1.01 + 10e-12) << " 0 " << num(tmax) << "\n"
+           << "meas tran qe find v(" << out << ") at=" << ts << "\n"
+           << "meas tran qx " << (q_rises ? "max" : "min") << " v(" << out << ") from=" << tobs << " to=" << ts << "\n"
+           << "set dq = 1\n"
+           << "if qx " << (q_rises ? "gt " : "lt ") << vh << "\n"
+           << "  meas tran dqm trig v(" << clk << ") val=" << vh << " td=" << tobs << " " << (act ? "rise" : "fall")
+           << "=1 targ v(" << out << ") val=" << vh << " td=" << tobs << " " << (q_rises ? "rise" : "fall") << "=1\n"
+           << "  set dq = \"$&dqm\"\n"
+           << "end\n"
+           << "let okr = (abs(qe - " << new_rail << ") le " << num(tol) << ") and ($dq lt 1)\n"
+           << "set rok = \"$&okr\"\n"
+           << "set rm = \"$dq\"\n"
+           << "set re = \"$&qe\"\n"
+           << "destroy all\n"
+           << "set rn = 1\n"
+           << "* A reference that did not capture leaves no delay to compare with: every trial is disturbed.\n"
+           << "set dref = 0\n"
+           << "if $rok eq 1\n"
+           << "  set dref = \"$rm\"\n"
+           << "end\n"
+           << "alterparam tc=" << num(t.tc) << "\n"
+           << "alterparam s0=" << num(sp.lo_s) << "\n";
+        ref_run = rr.str();
+      } else {
+        ref_after_clean = "set rm = \"$mval\"\nset re = \"$eval\"\nset rn = 0\n";
+      }
+    }
+
     ctl << "echo \"@@ point " << id << "\"\n"
         << fmt::format("* {} search of {}: separation = s0 + k ds, k in 0..{}; bracket {:.3f} to {:.3f} ps;\n",
                        criterion_name(crit), p.key.str(), N, sp.lo_s * 1e12, sp.hi_s * 1e12)
@@ -705,12 +755,15 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
         << "alterparam cl=" << num(pt.load_f) << "\n"
         << "set n = 0\n"
         << "set dref = 1\n"
-        << "* The clean end first: for a capture it is also the reference delay.\n"
+        << ref_run
+        << (ref_run.empty() ? "* The clean end first: for a capture it is also the reference delay.\n"
+                            : "* The clean end first.\n")
         << "set kk = " << N << "\n"
         << trial
         << "set phi = \"$pass\"\n";
-    if (crit == Criterion::Capture)
-      ctl << "if $phi eq 1\n"
+    if (crit == Criterion::Capture && ref_run.empty())
+      ctl << ref_after_clean
+          << "if $phi eq 1\n"
           << "  set dref = \"$mval\"\n"
           << "end\n";
     ctl << "* The disturbed end.\n"
@@ -752,7 +805,14 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
         << "  let nn = $n + 1\n"
         << "  set n = \"$&nn\"\n"
         << "end\n";
-    specs.push_back({id, names});
+    auto pnames = names;
+    if (crit == Criterion::Capture) {
+      ctl << "echo \"@ " << id << " rm $rm\"\n"
+          << "echo \"@ " << id << " re $re\"\n"
+          << "echo \"@ " << id << " rn $rn\"\n";
+      pnames.insert(pnames.end(), {"rm", "re", "rn"});
+    }
+    specs.push_back({id, pnames});
   }
   const auto& p0 = points.front();
   const std::string params =

@@ -6,6 +6,7 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -280,6 +281,30 @@ TEST(FlipFlopCriterion, CaptureOnTheClockDelayJustInsideAndJustPastTenPercent) {
   r = decide_search(sp, t, kVdd, kS);
   ASSERT_TRUE(r.ok) << r.error;
   EXPECT_NEAR(r.value_s, 512e-12, 1e-18);
+  // The reference measured apart at large separation (rm, re, rn of the deck): 300 ps again, so
+  // the clean end's own delay (320 ps) is judged against it, and the count holds the extra run.
+  sp.ref_apart = true;
+  sp.ref_delay_s = 300e-12;
+  sp.ref_end_v = 1.2;
+  sp.ref_runs = 1;
+  sp.ref_sep_s = 4479e-12;
+  t = {{2, 1, 320e-12, 1.2}, {0, 0, 1.0, 0.0}, {1, 1, 329.99e-12, 1.2}};
+  r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_DOUBLE_EQ(r.ref_delay_s, 300e-12);
+  EXPECT_EQ(r.transients, 4);
+  EXPECT_EQ(r.steps, 1);
+  t[2] = {1, 1, 330.01e-12, 1.2};  // the deck called it clean, 0.01 ps past 1.1 x the reference
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the deck judged clean and the criterion disturbed"),
+            std::string::npos);
+  // A reference that never captured: no value.
+  sp.ref_delay_s = 1.0;
+  r = decide_search(sp, t, kVdd, kS);
+  EXPECT_FALSE(r.ok);
+  EXPECT_NE(r.error.find("the reference at 4479.000 ps: Q did not reach its new value"), std::string::npos) << r.error;
+  sp.ref_delay_s = 300e-12;
+  sp.ref_end_v = 1.0799;  // crossed 50 %, but ended short of 90 % of the rail
+  EXPECT_FALSE(decide_search(sp, t, kVdd, kS).ok);
   // Q reached its new value but 0.1 mV short of 90 % of the rail: disturbed.
   EXPECT_TRUE(trial_passes(Criterion::Capture, true, 310e-12, 1.0801, 300e-12, kVdd, kS));
   EXPECT_FALSE(trial_passes(Criterion::Capture, true, 310e-12, 1.0799, 300e-12, kVdd, kS));
@@ -370,6 +395,19 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
     EXPECT_NE(job.deck.find("trig v(clk) val=0.6 td=" + tobs + " rise=1 targ v(q) val=0.6 td=" + tobs + " rise=1"),
               std::string::npos);
     EXPECT_NE(job.deck.find("le 1.1 * $dref"), std::string::npos);
+    // At the fastest slews the clean end (514 ps) is already far: it is the reference.
+    EXPECT_NEAR(pts[0].spec.ref_sep_s, pts[0].spec.hi_s, 1e-18);
+    EXPECT_NE(job.deck.find("set rn = 0"), std::string::npos);
+    EXPECT_EQ(job.deck.find("* The reference:"), std::string::npos);
+    ASSERT_EQ(job.points.size(), 1u);
+    const auto& names = job.points[0].names;
+    EXPECT_NE(std::find(names.begin(), names.end(), "rm"), names.end());
+    // At the slowest, a run of its own with the data edge done 300 ps before the clock edge starts.
+    std::vector<ConstraintPoint> slow = {point(2.5074e-9, 2.5074e-9, "setup")};
+    const auto js = make_constraint_job("j", bench_of(p, true, 0), slow, kS);
+    EXPECT_NEAR(slow[0].spec.ref_sep_s, 2.5074e-9 / 0.6 + 0.3e-9, 1e-15);
+    EXPECT_NE(js.deck.find("* The reference: separation 4479.000 ps"), std::string::npos);
+    EXPECT_NE(js.deck.find("set rn = 1"), std::string::npos);
     EXPECT_NE(job.deck.find("ff_constraint.sp"), std::string::npos);
     EXPECT_EQ(pts[0].spec.crit, Criterion::Capture);
     EXPECT_TRUE(pts[0].spec.q_rises);  // D rises with SCE = 0: Q rises
