@@ -4,7 +4,7 @@
 # make relib (the committed libraries rewritten with the current skeletons), make signoff. Every target installs what is missing first.
 BUILD    ?= build/cmake
 ARCDELAY := $(BUILD)/arcdelay
-CELLS    := sg13g2_inv_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_lgcp_1,sg13g2_slgcp_1
+CELLS    := sg13g2_inv_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_lgcp_1,sg13g2_slgcp_1,sg13g2_sdfbbp_1
 WORKERS  ?= $(shell nproc)
 
 # The reproduction sample of architecture §9: one delay arc a cell and one constraint table
@@ -18,7 +18,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
 SAMPLE_LIB   := arcdelay_typ_sample
 
 .PHONY: deps build test run library library-sensors library-typ library-die twins unseen-gate reproduce relib sense-check fit-gate bench signoff spice-facts \
-        committed-sources kit-agreement clean
+        committed-sources kit-agreement sensitisation clean
 
 deps:
 	@scripts/install-deps.sh
@@ -100,11 +100,14 @@ reproduce: build
 # lgcp_wrong_level). On an unchanged tree both files come out byte for byte as they were. Its own
 # build folder, remade when it was configured for another source tree (a copy of the project).
 RELIB_BUILD := build/relib
-relib: deps
+define own_build
 	@if [ -f $(RELIB_BUILD)/CMakeCache.txt ] && \
 	  ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(RELIB_BUILD)/CMakeCache.txt; then rm -rf $(RELIB_BUILD); fi
 	cmake -S . -B $(RELIB_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
 	cmake --build $(RELIB_BUILD) -j$(WORKERS) --target arcdelay
+endef
+relib: deps
+	$(own_build)
 	$(RELIB_BUILD)/arcdelay liberty --from-lib liberty/typ/arcdelay_typ.lib --cells $(CELLS) \
 	  --out liberty/typ/arcdelay_typ.lib
 	if [ -f liberty/die/arcdelay_die.lib ]; then \
@@ -147,6 +150,15 @@ spice-facts: deps
 	cmake --build build/spice-facts -j$(WORKERS) --target spice_facts
 	ARCDELAY_BUILD=$(CURDIR)/build/spice-facts build/spice-facts/spice_facts \
 	  --gtest_filter='SpiceFacts.DelvtoMatchesTwin*'
+
+# The skeleton sensitisation test of architecture §6.3 (issue 12) on every skeleton in cells/: for
+# each constraint's when, the Boolean difference of next_state (latch data_in, statetable) with
+# respect to the constrained pin is true in that state and false in the states it leaves out. It
+# reads skeletons only; the catching command of the planted fault scan_when_inverted. It builds in
+# relib's folder, remade in a copy of the project.
+sensitisation: deps
+	$(own_build)
+	$(RELIB_BUILD)/arcdelay skeleton-check --dir cells
 
 clean:
 	rm -rf build

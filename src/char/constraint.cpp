@@ -7,6 +7,7 @@
 #include <fmt/format.h>
 
 #include "char/bench.h"
+#include "char/flipflop.h"
 #include "char/latch.h"
 #include "char/logic.h"
 #include "common/error.h"
@@ -98,6 +99,7 @@ SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord
   r.trials = trials;
   r.transients = static_cast<int>(trials.size());
   r.steps = std::max(0, r.transients - 2);
+  r.transients += spec.ref_runs;  // a reference run apart (flip-flop)
   auto fail = [&](const std::string& why) {
     r.ok = false;
     r.error = why;
@@ -111,10 +113,17 @@ SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord
   if (r.steps > spec.steps || r.steps > s.max_steps)
     return fail(fmt::format("{} bisection steps, more than the count {}", r.steps,
                             std::min(spec.steps, s.max_steps)));
-  // The reference: the clean end's delay (Capture).
+  // The reference: the clean end's delay (Capture), or one measured apart.
   const TrialRecord& t0 = trials[0];
   double ref = 0;
-  if (spec.crit == Criterion::Capture || spec.crit == Criterion::GclkPulse) {
+  if (spec.crit == Criterion::Capture && spec.ref_apart) {
+    const double new_rail = spec.q_rises ? vdd : 0.0;
+    if (!(spec.ref_delay_s > 0) || !(spec.ref_delay_s < 1) || std::fabs(spec.ref_end_v - new_rail) > s.level_tol * vdd)
+      return fail(fmt::format("the reference at {:.3f} ps: Q did not reach its new value (delay {} s, end {} V)",
+                              ps(spec.ref_sep_s), spec.ref_delay_s, spec.ref_end_v));
+    ref = spec.ref_delay_s;
+    r.ref_delay_s = ref;
+  } else if (spec.crit == Criterion::Capture || spec.crit == Criterion::GclkPulse) {
     if (!(t0.m > 0) || !(t0.m < 1))
       return fail(fmt::format("clean end {:.3f} ps: the output did not cross 50 % or its delay {} s is not positive",
                               ps(spec.sep(t0.k)), t0.m));
@@ -292,6 +301,7 @@ std::vector<ConstraintPlan> plan_icg_constraints(const liberty::Skeleton& sk, co
 }  // namespace
 
 std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk) {
+  if (ff_of(sk).present) return plan_ff_constraints(sk);  // a flip-flop (issue 12)
   const IcgInfo gi = icg_of(sk);
   if (gi.present) return plan_icg_constraints(sk, gi);
   const LatchInfo li = latch_of(sk);
@@ -467,6 +477,7 @@ std::string pwl(const std::string& name, const std::string& np, const std::strin
 
 spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
                                std::vector<ConstraintPoint>& points, const ConstraintSettings& s) {
+  if (b.plan.ff) return make_ff_constraint_job(job_id, b, points, s);  // a flip-flop (issue 12)
   const ConstraintPlan& p = b.plan;
   if (points.empty()) throw Error("bench " + b.title + ": job " + job_id + " has no point");
   const Criterion crit = p.crit(b.edge_rise, b.side);

@@ -6,6 +6,7 @@
 // 12 steps. The deck prints every trial; the verdicts are judged again here from its figures.
 #pragma once
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -16,6 +17,8 @@
 #include "spice/runner.h"
 
 namespace arcdelay::chr {
+
+struct FlipFlopInfo;  // char/flipflop.h
 
 // The criteria (issue 9 §1, §2). "Within 10 % of a rail" is level_tol times the supply.
 struct ConstraintSettings {
@@ -65,6 +68,13 @@ struct SearchSpec {
   bool q_rises = true;
   double lo_s = 0, hi_s = 0;
   int steps = 12;
+  // A capture whose reference delay is measured apart (a flip-flop, issue 12): the deck prints rm
+  // (the delay, 1 s where Q never crossed 50 %), re (Q's end level) and rn (1 when the reference
+  // was a run of its own at large separation, 0 when it was the clean end); they are set here from
+  // the results before decide_search. ref_sep_s is the reference's separation.
+  bool ref_apart = false;
+  double ref_delay_s = 0, ref_end_v = 0, ref_sep_s = 0;
+  int ref_runs = 0;
   long grid() const { return 1L << steps; }
   double sep(long k) const { return lo_s + (hi_s - lo_s) * static_cast<double>(k) / grid(); }
 };
@@ -132,6 +142,9 @@ struct ConstraintPlan {
   // the latch holds 1, the low pulse in every state), the side states of each edge.
   std::map<bool, std::vector<std::map<std::string, bool>>> edge_side_states;
   const std::vector<std::map<std::string, bool>>& sides(bool edge) const;
+  // A flip-flop's constraint (issue 12): its ff group, set by plan_ff_constraints; the bench is
+  // make_ff_constraint_job (char/flipflop.h). Null for a latch or a clock gate.
+  std::shared_ptr<const FlipFlopInfo> ff;
   // The latch's criterion by kind.
   Criterion crit() const;
   // The criterion of one bench: a latch's by kind; a clock gate's by kind, edge and side state
