@@ -564,3 +564,391 @@ first at step 4, after CLK=0 GATE=0, then CLK=1 GATE=0, then CLK=1 GATE=1: 0.000
 and the model says 1 (at least 1.08 V)". With the patch, the characteriser refuses the skeleton
 (GCLK's "CLK * int_GATE" would pass CLK while the latch is transparent), so no bench runs on the
 wrong level.
+
+## 11. The scan flip-flop sg13g2_sdfbbp_1 (issue 12)
+
+Issue 12 added the sixth cell: its skeleton (cells/sg13g2_sdfbbp_1.lib), the flip-flop benches
+(src/char/flipflop.cpp, decks/ff_constraint.sp), the skeleton sensitisation test of architecture
+§6.3 (src/char/sensitisation.cpp, `arcdelay skeleton-check`, `make sensitisation`) and the planted
+fault scan_when_inverted. This section describes them as the code and its tests read. No
+characterisation run of the cell is committed yet: liberty/typ and liberty/die hold no run record
+of it, and signoff/pending still lists sg13g2_sdfbbp_1/typ/present and die/present. No table
+value, run time or CPU figure of the cell is known here; section 11.9 is kept for them.
+
+### 11.1 The cell, as its skeleton reads
+
+The skeleton gives the kit's ports as Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS, Q's function
+"IQ", Q_N's "IQN", and one ff group:
+
+| attribute | value | what it says |
+|---|---|---|
+| ff | (IQ, IQN) | the two state names |
+| clocked_on | "CLK" | the state is stored on CLK rising |
+| next_state | "(D&!SCE)\|(SCD&SCE)" | SCE selects SCD over D |
+| clear | "!RESET_B" | RESET_B low forces IQ to 0 |
+| preset | "!SET_B" | SET_B low forces IQ to 1 |
+| clear_preset_var1 | H | IQ with RESET_B and SET_B both low |
+| clear_preset_var2 | L | IQN with RESET_B and SET_B both low |
+
+With v the levels of the inputs, the value stored at CLK rising is
+
+    f(v) = D·!SCE + SCD·SCE                                                              (C15)
+
+and the value the benches expect IQ to hold (`chr::ff_stored_value`) is
+
+    S(v) = var1    where RESET_B = 0 and SET_B = 0   (L: 0, H: 1)
+           0       where RESET_B = 0 and SET_B = 1
+           1       where RESET_B = 1 and SET_B = 0
+           f(v)    where RESET_B = 1 and SET_B = 1   (after a CLK rising edge)             (C16)
+
+A var1 of N, T or X gives IQ no one value, and S is then an error. `chr::ff_of` reads the group.
+It refuses a second ff group, a missing clocked_on or next_state, a clocked_on, clear or preset that
+is not one pin, a next_state that does not parse or names a pin that is not a data input, a
+clear_preset_var that is not one of L H N T X, a clear_preset_var without both clear and preset,
+clear and preset without both vars, and any other attribute; each error names the skeleton.
+
+The values H and L come from simulating the kit's netlist, and a SPICE test checks them.
+`FlipFlopSpice.BothAsyncAssertedIsWhatTheSkeletonSays` drives RESET_B and SET_B low from t = 0 and
+releases them one at a time, at 1 ns and at 2 ns (50 ps edges), at each level of CLK and D
+(SCE = SCD = 0), in both orders: four jobs of two points, 8 transients of 3 ns at a 2 ps step
+bound, 1 fF on Q and on Q_N. With both pins low (read at 0.9 ns), Q and Q_N must lie within
+0.12 V (10 % of 1.20 V) of the rails var1 and var2 name. After the first release (read at 1.9 ns)
+the pin still low decides: Q within 0.12 V of 1.20 V where RESET_B was released first, of 0 V
+where SET_B was, and Q_N at the other rail. The skeleton's leading comment records the result on
+which H and L rest: with both pins low the kit's subcircuit (mos_tt, 25 °C, 1.2 V, ngspice) holds
+Q at 1.2 V and Q_N at 0 V, at either level of CLK and D. The test prints its voltages and its
+ngspice CPU; no committed file holds that output, so no figure of it is given here.
+
+### 11.2 Delay arcs and their side states
+
+`chr::plan_ff_arcs` plans six arcs from the skeleton:
+
+| arc | timing_type | timing_sense | tables | side states |
+|---|---|---|---|---|
+| CLK→Q | rising_edge | non_unate | cell_rise, cell_fall, rise_transition, fall_transition | 6 |
+| CLK→Q_N | rising_edge | non_unate | as CLK→Q | 6 |
+| RESET_B→Q | clear | positive_unate | cell_fall, fall_transition | 16 |
+| RESET_B→Q_N | preset | negative_unate | cell_rise, rise_transition | 16 |
+| SET_B→Q | preset | negative_unate | cell_rise, rise_transition | 16 |
+| SET_B→Q_N | clear | positive_unate | cell_fall, fall_transition | 16 |
+
+The planner checks each arc against the ff group. A clock arc must come from the clocked_on pin,
+on its active edge, and be non_unate. A clear or preset arc's timing_type must follow the way the
+output moves (IQ to 0 under the clear, to 1 under the preset; Q_N the other way), and its
+timing_sense must relate the pin's asserting edge to that move. Any other arc on Q or Q_N is an
+error naming the skeleton's line (test `FlipFlopPlan.GarbledArcsOfAFlipFlopFail`).
+
+**Clock arcs** (kind "ff_edge"). A legal side state (architecture §6.3) has RESET_B = SET_B = 1
+and leaves out one input of f, the pin the bench moves, where f depends on that pin:
+
+| moved pin | side states (RESET_B = SET_B = 1) |
+|---|---|
+| D | SCE = 0; SCD = 0 and SCD = 1 |
+| SCD | SCE = 1; D = 0 and D = 1 |
+| SCE | (D, SCD) = (1, 0) and (0, 1) |
+
+A `when` on a clock arc would keep only the states it holds, and its pins would not be moved; the
+skeleton's clock arcs carry none. The bench (decks/cell_tran.sp, `chr::ff_delay_point`) first
+stores 0, then measures IQ rising and IQ falling. With t_t the index ramp's 0–100 % time (C1),
+C_L the load and
+
+    w = t_t + 0.3 ns + R_s C_L,     R_s = 15 kΩ                                         (C17)
+
+the settling window after a measured edge, the edges start at:
+
+| start, ns | pin | edge | what it does |
+|---|---|---|---|
+| 0.20 | CLK | rise, 50 ps | stores f = 0 (the moved pin at its level for 0) |
+| 0.65 | CLK | fall, 50 ps | |
+| 1.10 | moved pin | 50 ps | f becomes 1 |
+| t_1 = 1.55 | CLK | rise, t_t | measured: IQ rises (Q rises, Q_N falls) |
+| t_C = t_1 + t_t + w | CLK | fall, 50 ps | |
+| t_C + 0.45 | moved pin | 50 ps | f becomes 0 |
+| t_2 = t_C + 0.90 | CLK | rise, t_t | measured: IQ falls |
+
+The transient ends at t_2 + t_t + w. Each point also reads the output at t_1, t_C, t_2 and 1 ps
+before the end, against the rail it must hold there (the "start" and "settle" tolerances of
+characterise.cpp).
+
+**Clear and preset arcs** (kind "ff_async"). The side states are every state of CLK, D, SCD and
+SCE with the other asynchronous pin off: 16 each. CLK is held at its level. The other pin, low from
+t = 0, writes the opposite value and is released at 0.20 ns (50 ps). The measured pin's asserting
+(falling) edge starts at t_1 = 0.65 ns with the index ramp, and the transient ends at
+t_1 + t_t + w. The output moves one way only, so each arc has one delay and one transition table.
+
+**The slowest side state.** `cell_data_from_store` takes, at each grid point, the largest delay and
+the largest transition over the side states, each table on its own: cell_rise and cell_fall may
+come from different states. Tests: `FlipFlopPlan.SdfbbpArcsTakeEveryLegalSideState` (the six arcs,
+6 and 16 states, two states for each moved pin), `FlipFlopStore.SlowestSideStateIsTakenInBothOrders`,
+`FlipFlopStore.ClearAndPresetArcsWriteOneEdge`.
+
+### 11.3 Constraint benches: the write phase and the separation
+
+A flip-flop changes its state only at a clock edge or under its asynchronous pins. So, unlike the
+latch benches (section 3.1), every flip-flop constraint bench begins with a write phase that sets
+Q to its old value, and every criterion looks at Q only after it, from the time t_w. The deck
+template decks/ff_constraint.sp drives every input by an ideal ramp (PWL) source and loads Q and Q_N
+with ideal capacitors (mos_tt, 25 °C, `.option reltol=1e-4 method=gear`). The benches observe Q,
+the first output that carries IQ.
+
+| bench | write phase | t_w, ns |
+|---|---|---|
+| setup, hold (D, SCD, SCE) | CLK rises at 0.20 ns and falls at 0.65 ns (50 ps edges); the constrained pin stands at its old level | 1.10 |
+| recovery, removal (RESET_B, SET_B) | the pin is low from t = 0, so Q holds the forced value; the same CLK pair runs | 1.10 |
+| CLK high pulse (rise_constraint) | the CLK pair at 0.20 and 0.65 ns stores !f, the moved pin at its other level; the moved pin goes to the side state at 1.10 ns | 1.55 |
+| CLK low pulse (fall_constraint) | CLK rises at 0.20 ns and stays high, storing !f; the moved pin goes to the side state at 1.10 ns | 1.55 |
+| RESET_B, SET_B low pulse | the other pin is low from t = 0 and released at 0.20 ns, so Q holds the opposite value | 0.65 |
+
+For a CLK pulse the moved pin is the first input of f, in the skeleton's pin order, on which f
+depends in the side state: D where SCE = 0, SCD where SCE = 1.
+
+The separation σ is that of (C2), with t_c now the 50 % crossing of CLK's rising edge: the
+constrained edge at t_c − σ (setup, recovery) or t_c + σ (hold, removal); a pulse leads at t_c and
+trails at t_c + σ, its trailing ramp a second source in series (section 4). With T_x and T_r the
+0–100 % times of the constrained and the related ramp (C1), and [σ_lo, σ_hi] the bracket of the
+point,
+
+    setup, recovery:  t_c = t_w + max(T_r/2, σ_hi + T_x/2),   t_last = t_c + max(T_r/2, T_x/2 − σ_lo)
+    hold, removal:    t_c = t_w + max(T_r/2, T_x/2 − σ_lo),   t_last = t_c + max(T_r/2, σ_hi + T_x/2)
+    pulse:            t_c = t_w + T_x/2,                      t_last = t_c + σ_hi + T_x/2          (C18)
+
+    t_stop = t_last + 0.5 ns + R_s C_L                                                          (C19)
+
+so that every edge, at either end of the bracket, starts after t_w and ends by t_last. C_L is the
+template's first load, 1 fF, so t_stop − t_last = 0.515 ns. Test
+`FlipFlopDeck.EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow` checks (C18) and (C19) for all
+15 constraints at all 16 slew pairs.
+
+Apart from the reference run of section 11.4, the search is that of section 3.3: one ngspice session
+a job (one constraint, table, side state and row of index_1; a pulse's job holds all its rows), the
+clean end, then the disturbed end, then at most 12 bisection steps on the integer grid (C6), each
+trial printed and re-judged by `chr::decide_search`.
+
+### 11.4 Criteria
+
+With V_DD = 1.20 V, ε = 0.10 and p = 1.10 (`ConstraintSettings`), Q_old and Q_new the rails Q
+moves from and to, that is S of (C16) with the constrained pin at its old and at its new level:
+
+| kind | criterion | clean when |
+|---|---|---|
+| setup, recovery | capture | \|Q(t_stop) − Q_new\| ≤ ε V_DD and d_K(σ) ≤ p · d_K,ref (C20) |
+| hold, removal | keep | max over t_w ≤ t ≤ t_stop of \|Q(t) − Q_old\| ≤ ε V_DD (C21) |
+| min_pulse_width (CLK, RESET_B, SET_B) | pulse | \|Q(t_stop) − Q_new\| ≤ ε V_DD, as (C5) |
+
+d_K(σ) is the delay from CLK's 50 % to Q's 50 %, both taken after t_w: the clock's delay, as
+architecture §6.4 asks for a flip-flop, where the latches take the constrained pin's (section 3.2).
+The deck sets d_K = 1 s where Q never crosses 50 %. For a CLK pulse Q_new is f; for a RESET_B
+pulse 0 and for a SET_B pulse 1, Q_old being the other rail. A bench whose side state gives
+Q_old = Q_new is refused ("the side state does not let D change Q").
+
+The reference d_K,ref is CLK→Q at large separation. Its separation is
+
+    σ_ref = max(σ_hi, T_x/2 + T_r/2 + 0.3 ns)                                             (C22)
+
+at which the constrained edge ends 300 ps before the clock edge starts. Where σ_ref = σ_hi, the
+clean end is the reference, as for the latches, and the deck prints rn = 0. Otherwise the
+reference is a run of its own at σ_ref, before the clean end; the deck prints rn = 1, and the run
+counts as one more transient of the point (at most 15). A reference in which Q does not end within
+ε V_DD of Q_new, or never crosses 50 %, leaves every trial disturbed, and `chr::decide_search`
+fails the point ("the reference at … ps: Q did not reach its new value"). By (C22) and the bracket
+rule (C23), the clean end is the reference only at (0.0186, 0.0186) ns (σ_hi = 514 ps); at the
+other 15 slew pairs of a capture table the reference is a run of its own, 745.8 to 4479.0 ps.
+
+Tests: `FlipFlopCriterion.CaptureOnTheClockDelayJustInsideAndJustPastTenPercent` (329.99 and 330.01 ps
+against 1.1 × 300 ps; with a reference apart, a clean end of 320 ps judged against 300 ps and the
+reference counted as a fourth transient; a deck verdict that disagrees fails; a reference that never
+captured, or ended at 1.0799 V, fails the point; end levels 1.0801 and 1.0799 V),
+`FlipFlopCriterion.HoldKeepsQWithinTenPercentOfItsOldRail` (0.1199 and 0.1201 V from 0 V, 1.0801
+and 1.0799 V from 1.2 V), `FlipFlopDeck.CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePhase`
+(the meas trigger on CLK and target on Q with td = t_w, the 1.1 × $dref test, the reference at the
+clean end at the fastest slews and apart at 4479.000 ps at the slowest, a hold's extreme taken from
+t_w and never from t = 0, a side state that does not move Q refused).
+
+### 11.5 Brackets and step bound
+
+The bracket of a flip-flop setup, hold, recovery or removal point (`chr::ff_constraint_bracket`)
+is 2^12 × 0.25 ps = 1.024 ns wide, so that 12 steps reach 0.25 ps, and follows the two ramps:
+
+    c = sign · (0.10 T_x − 0.05 T_r), rounded to 1 ps;   [σ_lo, σ_hi] = [c − 512 ps, c + 512 ps]     (C23)
+
+with sign = +1 for setup and recovery and −1 for hold and removal. Pulse widths keep (C8). The
+centres c on the grid, in ps, for setup and recovery (hold and removal: −c):
+
+| constrained slew \ related slew, ns | 0.0186 | 0.51636 | 1.263 | 2.5074 |
+|---|---|---|---|---|
+| 0.0186 | 2 | −40 | −102 | −206 |
+| 0.51636 | 85 | 43 | −19 | −123 |
+| 1.263 | 209 | 167 | 105 | 2 |
+| 2.5074 | 416 | 375 | 313 | 209 |
+
+The rule rests on a probe at the grid's corners. The probe itself is not committed; its extremes
+stand only in test `FlipFlopBracket.TwelveStepsReachAQuarterPicosecondAndTheProbeValuesLieInside`,
+which requires each to lie at least 100 ps inside its bracket (the bracket ends below are (C23)):
+
+| constraint | constrained, related slew, ns | probe value, ps | bracket, ps | to the nearer end, ps |
+|---|---|---|---|---|
+| setup | 2.5074, 0.0186 | 649.00 | −96 … 928 | 279.00 |
+| setup | 2.5074, 0.0186 | 539.50 | −96 … 928 | 388.50 |
+| setup | 0.0186, 2.5074 | −117.50 | −718 … 306 | 423.50 |
+| setup | 0.0186, 0.0186 | 213.75 | −510 … 514 | 300.25 |
+| setup | 2.5074, 2.5074 | 473.75 | −303 … 721 | 247.25 |
+| recovery | 0.0186, 2.5074 | −290.25 | −718 … 306 | 427.75 |
+| recovery | 2.5074, 0.0186 | 452.75 | −96 … 928 | 475.25 |
+| hold | 2.5074, 0.0186 | −616.00 | −928 … 96 | 312.00 |
+| hold | 2.5074, 2.5074 | −466.50 | −721 … 303 | 254.50 |
+| hold | 0.0186, 2.5074 | 163.75 | −306 … 718 | 469.75 |
+| hold | 0.0186, 0.0186 | −161.50 | −514 … 510 | 352.50 |
+| removal | 0.0186, 2.5074 | 325.50 | −306 … 718 | 392.50 |
+| removal | 2.5074, 2.5074 | 83.75 | −721 … 303 | 219.25 |
+| removal | 2.5074, 0.0186 | −404.50 | −928 … 96 | 500.50 |
+
+The latches' fixed bracket (C7), −512 … +512 ps, would not hold the setup of 649.00 ps; the test
+checks that too. The comments of `chr::ff_constraint_bracket` and of that test point to "§10.5" of
+this document for the probe; section 10.5 is about the clock gates' pulse widths and holds no such
+probe.
+
+The step bound is that of section 3.6: a twentieth of the faster of T_x and T_r (a pulse: T_x) and
+of a 15 ps output edge at 1 fF (0.75 ps), shrunk by 3 % at a time until none of T_x, T_r, the
+write phase's 50 ps edge and its 400 ps gap lies within 1 % of a whole number of steps
+(`chr::tmax_off_grid`). A reference run apart takes the same bound. The delay benches of section
+11.2 take the bound of the other delay benches, `step_bound(t_t, C_L)`.
+
+### 11.6 Side states of the constraints (§6.3)
+
+A constraint is measured only where its pin changes the stored value. For a data pin P that is the
+Boolean difference of f,
+
+    ∂f/∂P (s) = f(s, P = 0) ⊕ f(s, P = 1),                                                (C24)
+
+which from (C15) is !SCE for D, SCE for SCD and D ⊕ SCD for SCE. `chr::plan_ff_constraints` takes:
+
+* setup and hold of an input of f, to CLK rising: clear and preset off, the `when` holds, and
+  (C24) is true;
+* recovery and removal of RESET_B or SET_B, to CLK rising, on the release (rising) edge: the other
+  pin off, and S of (C16) with the pin asserted differs from S with it released, so that the clock
+  edge stores the value the pin did not force;
+* min_pulse_width of CLK: a high and a low pulse, clear and preset off, every state of D, SCD and
+  SCE in which f depends on some input (all eight);
+* min_pulse_width of RESET_B or SET_B: the low (asserting) pulse only, the other pin off, every
+  state of CLK, D, SCD and SCE.
+
+Anything else (a constraint off the active edge, to a pin other than CLK, on a pin f does not name,
+or with no state left) is an error naming the skeleton's line. Where several states qualify, the
+table takes the largest value at each point, as in section 3.5. The counts below follow from these
+rules; a point is one search, 16 to a CONSTRAINT_4x4 table and 4 to an mpw_CONSTRAINT_4x4 table,
+for each side state.
+
+| timing group (pin, timing_type, when) | tables | side states | states | points |
+|---|---|---|---|---|
+| D setup_rising, "!SCE" | rise, fall | RESET_B = SET_B = 1, SCE = 0; SCD = 0, 1 | 2 | 64 |
+| D hold_rising, "!SCE" | rise, fall | as D setup | 2 | 64 |
+| SCD setup_rising, "SCE" | rise, fall | RESET_B = SET_B = 1, SCE = 1; D = 0, 1 | 2 | 64 |
+| SCD hold_rising, "SCE" | rise, fall | as SCD setup | 2 | 64 |
+| SCE setup_rising, "D&!SCD" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 32 |
+| SCE setup_rising, "!D&SCD" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 32 |
+| SCE hold_rising, "D&!SCD" | rise, fall | as its setup | 1 | 32 |
+| SCE hold_rising, "!D&SCD" | rise, fall | as its setup | 1 | 32 |
+| RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0, 1; SCE = 1, SCD = 1, D = 0, 1 | 4 | 64 |
+| RESET_B removal_rising | rise | as RESET_B recovery | 4 | 64 |
+| SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0, 1; SCE = 1, SCD = 0, D = 0, 1 | 4 | 64 |
+| SET_B removal_rising | rise | as SET_B recovery | 4 | 64 |
+| CLK min_pulse_width | rise (high), fall (low) | RESET_B = SET_B = 1; every (D, SCD, SCE) | 8 | 64 |
+| RESET_B min_pulse_width | fall (low) | SET_B = 1; every (CLK, D, SCD, SCE) | 16 | 64 |
+| SET_B min_pulse_width | fall (low) | RESET_B = 1; every (CLK, D, SCD, SCE) | 16 | 64 |
+| 15 groups | | | | 832 |
+
+The two SCE groups of each timing_type are separate tables, kept apart by their `when` (the store's
+key holds it). A full run of the cell thus plans 832 constraint points, each at most 14 transients
+(15 with a reference apart); architecture §9 budgets 576 constraint points for all six cells
+(section 7). Test `FlipFlopPlan.AWhenArcIsMeasuredOnlyInItsState` asserts the D setup, SCD hold,
+SCE, RESET_B recovery, SET_B removal, CLK pulse and RESET_B pulse rows (with their edges, and that
+each RESET_B recovery state stores 1 and each SET_B removal state 0) and the 15 groups; the other rows
+follow from the same rules and are not counted by a test.
+`FlipFlopPlan.ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail` holds the errors on a made-up
+skeleton.
+
+### 11.7 The sensitisation test and the planted fault scan_when_inverted
+
+Architecture §6.3 asks for a skeleton test of every constraint's `when`. `chr::check_sensitisation`
+takes the skeleton's data function f (an ff group's next_state, a latch's data_in, or a statetable's
+next value at some level of the related pin) and groups the constraint timing groups by (pin P,
+related_pin, timing_type): every setup_* and hold_*, and any other that carries a `when`. Over the
+states s of the inputs that f or the whens name, P and the related pin aside, it requires
+
+    each when W holds in some s, and (C24) is true in every s where W holds                (C25)
+    every s where (C24) is true is held by one of the group's whens (a group without a when
+    holds every s)                                                                       (C26)
+
+((C24) to (C26) are (S1) to (S3) of src/char/sensitisation.h.) A check that cannot run (no data
+function, a `when` or statetable that does not parse, a `when` that names the constrained pin, the
+related pin or a pin the cell does not have) is a failure, never a pass. For sdfbbp_1 the states are
+those of D, SCD and SCE less P. Recovery, removal and the pulse widths carry no `when` and are not
+checked. On the committed skeleton the eight groups of D, SCD and SCE pass
+(`Sensitisation.EveryCommittedSkeletonPasses`, which also runs the command on every committed
+skeleton and reads "0 failure(s): pass").
+
+`arcdelay skeleton-check [--dir DIR] [--cells CELL,…] [-v]` checks every *.lib of DIR (default
+cells/) in name order, or the cells named, and prints
+
+    FAIL CELL pin P, timing group (related_pin R, timing_type T, when "W"): REASON      (each failure)
+    pass CELL pin P, timing group (related_pin R, timing_type T, when "W"): REASON      (with -v)
+    sensitisation: CELL: N timing group(s) pass, M failure(s)                           (each cell)
+    sensitisation: K skeleton(s), N timing group(s) pass, M failure(s): pass            (or FAIL)
+
+It exits 1 on any failure; a skeleton that cannot be read and an empty folder are failures.
+`make sensitisation` builds arcdelay in build/relib (remade when configured for another source
+tree, as for `make relib`) and runs `arcdelay skeleton-check --dir cells`. It reads skeletons only
+and runs no simulation.
+
+tests/faults/scan_when_inverted.patch, whose first lines say it is a deliberate test bug, inverts
+the scan select in the `when` of D's and SCD's groups: D's setup and hold say "SCE", SCD's "!SCE",
+states in which f does not depend on the pin. signoff's [[fault]] scan_when_inverted applies it to
+a copy, runs `make sensitisation` and requires the output to contain
+
+    FAIL sg13g2_sdfbbp_1 pin D, timing group (related_pin CLK, timing_type setup_rising, when "SCE")
+
+Test `Sensitisation.InvertedScanSelectFailsNamingTheGroup` makes the same swap in a temporary
+folder (without the patch's comment) and finds that the command exits 1 and prints
+
+    FAIL sg13g2_sdfbbp_1 pin D, timing group (related_pin CLK, timing_type setup_rising, when "SCE"):
+    the Boolean difference of next_state "(D&!SCE)|(SCD&SCE)" with respect to D is false at
+    SCD=0,SCE=1, a state the when holds
+
+(one line of output), and a FAIL line for SCD's hold_rising group with when "!SCE". The four SCE
+groups still pass; the four swapped groups give 8 failures, since each breaks both (C25) and (C26).
+No record of a signoff run of this fault is committed, and signoff/pending still holds the row
+project:fault:scan-when-inverted. Architecture §8.6 names a second catch, signoff arcs on the
+rewritten Liberty; the committed [[fault]] runs only `make sensitisation`. The characteriser would
+refuse the patched skeleton as well: under "SCE" no state lets D change the stored value, and
+`chr::plan_ff_constraints` stops with "no side state lets D change the stored value" (the rule held
+on a made-up skeleton by `FlipFlopPlan.ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail`).
+
+### 11.8 Tests
+
+| test | what it holds |
+|---|---|
+| `FlipFlopGroup.SdfbbpClearPresetVarsAreRead` | sdfbbp_1's ff group: CLK rising, RESET_B and SET_B active low, var1 H, var2 L; (C16) with both asserted, each alone, and next_state with SCE 0 and 1 |
+| `FlipFlopGroup.ClearPresetVarParsingAndGarbledGroupsFail` | vars read as written (L, H the other way round); X gives IQ no one value; each refusal of `chr::ff_of` |
+| `FlipFlopPlan.GarbledArcsOfAFlipFlopFail` | clock arc off the active edge or not non_unate; a combinational arc; clear arc with the wrong timing_type or timing_sense; a clear arc from a data pin |
+| `FlipFlopPlan.SdfbbpArcsTakeEveryLegalSideState` | the six arcs, their kinds and which way each output moves; 6 clock side states, two for each moved pin; 16 for each clear and preset arc with the other pin off |
+| `FlipFlopPlan.AWhenArcIsMeasuredOnlyInItsState` | a delay arc with a `when` takes only its states; the constraint side states of section 11.6; 15 constraint groups |
+| `FlipFlopPlan.ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail` | setup off the active edge, to a pin other than the clock, recovery on a data pin, a `when` that leaves no state, a `when` naming a pin that is no side input |
+| `FlipFlopCriterion.CaptureOnTheClockDelayJustInsideAndJustPastTenPercent` | (C20) and (C22): limits just inside and just past, the reference apart and its failures |
+| `FlipFlopCriterion.HoldKeepsQWithinTenPercentOfItsOldRail` | (C21) from either rail, just inside and just past |
+| `FlipFlopBracket.TwelveStepsReachAQuarterPicosecondAndTheProbeValuesLieInside` | (C23): 0.25 ps after 12 steps at every slew pair and kind; the probe values at least 100 ps inside |
+| `FlipFlopDeck.CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePhase` | the deck's capture measure CLK→Q after t_w, the reference at the clean end or apart, the keep extreme from t_w, a side state that does not move Q refused |
+| `FlipFlopDeck.EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow` | (C18), (C19) for every constraint and slew pair |
+| `FlipFlopStore.SlowestSideStateIsTakenInBothOrders` | the largest delay and transition over side states at each point, points given in either order |
+| `FlipFlopStore.ClearAndPresetArcsWriteOneEdge` | a clear or preset arc writes one delay and one transition table |
+| `FlipFlopSpice.BothAsyncAssertedIsWhatTheSkeletonSays` | against ngspice: Q and Q_N with RESET_B and SET_B both low, and after one release, as var1 and var2 say (section 11.1) |
+| `FlipFlopSpice.OneDSetupPointLiesInItsProvedBracket` | against ngspice: D setup_rising "!SCE" rise_constraint, SCD = 0, at (0.0186, 0.0186) ns: the bracket −510 … +514 ps proved, the value inside it, at most 12 steps and 14 transients, resolved to 0.25 ps, a positive CLK→Q reference; its printed figures are not committed |
+| `Sensitisation.EveryCommittedSkeletonPasses` | (C25), (C26) on every skeleton in cells/; 8 passing groups of sdfbbp_1 |
+| `Sensitisation.InvertedScanSelectFailsNamingTheGroup` | the swap of scan_when_inverted: exit 1, the D and SCD lines, 4 passed and 8 failures |
+| `Sensitisation.GarbledOrForeignWhenFails` | a `when` that does not parse, names a pin the cell lacks, the constrained pin or the clock, or holds nowhere |
+| `Sensitisation.AStateNoWhenHoldsFails` | one SCE setup group removed: the state D = 0, SCD = 1 held by no `when`; D's setup without a `when` |
+| `Sensitisation.StatetableAndLatchDataFunctions` | the statetable of a precontrolled gate latch and a latch's data_in as f |
+| `Sensitisation.NoDataFunctionUnreadableSkeletonOrEmptyFolderFails` | no data function, an unreadable skeleton, an empty folder: each a failure |
+
+### 11.9 The typ and die runs
+
+Figures follow from the run records liberty/typ/arcdelay_typ.sdfbbp.run.json and liberty/die/arcdelay_die.sdfbbp.run.json.
