@@ -803,9 +803,8 @@ which requires each to lie at least 100 ps inside its bracket (the bracket ends 
 | removal | 2.5074, 0.0186 | −404.50 | −928 … 96 | 500.50 |
 
 The latches' fixed bracket (C7), −512 … +512 ps, would not hold the setup of 649.00 ps; the test
-checks that too. The comments of `chr::ff_constraint_bracket` and of that test point to "§10.5" of
-this document for the probe; section 10.5 is about the clock gates' pulse widths and holds no such
-probe.
+checks that too. The comments of `chr::ff_constraint_bracket` and of that test point to this
+section for the probe.
 
 The step bound is that of section 3.6: a twentieth of the faster of T_x and T_r (a pulse: T_x) and
 of a 15 ps output edge at 1 fF (0.75 ps), shrunk by 3 % at a time until none of T_x, T_r, the
