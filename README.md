@@ -9,10 +9,13 @@ project's own ngspice runs on the kit's transistor netlists.
 What is built now, and what is not, is listed row by row in `signoff/pending`. Built:
 the job runner and deck writer (DELVTO alters and the series-gate twin), the Liberty reader and
 writer, sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gates sg13g2_lgcp_1 and
-sg13g2_slgcp_1 characterised at the zero-offset corner with their delay arcs, setup, hold,
-recovery, removal and pulse widths (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is
-described in `docs/characterisation.md`), the same cells at the default die's estimated point
-(`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins) with the unseen-point gate
+sg13g2_slgcp_1 and the scan flip-flop sg13g2_sdfbbp_1 characterised at the zero-offset corner
+with their delay arcs, setup, hold, recovery, removal and pulse widths
+(`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
+`docs/characterisation.md`, the flip-flop in its section 11), the same cells at the default die's
+estimated point (`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins; of
+sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in `signoff/pending`), the
+skeleton sensitisation test of every constraint's `when` (`make sensitisation`), with the unseen-point gate
 that holds tables at an estimated point against direct runs at the true offsets (both described
 in `docs/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
 sensors: the 19-stage ring, the retention search on
@@ -25,8 +28,9 @@ sensors as built are described in `docs/sensors.md`.
 
     make run     installs what is missing, builds, and runs the main job on its embedded
                  default: locates the default die (tests/cases/dies/die_a.toml) on the
-                 committed sensor grid, characterises the built cells at its estimated point
-                 and writes their Liberty to build/main/liberty/
+                 committed sensor grid, characterises sg13g2_inv_1, sg13g2_dlhq_1 and
+                 sg13g2_dllrq_1 (its default; `build/cmake/arcdelay run --cells` takes others)
+                 at its estimated point and writes their Liberty to build/main/liberty/
     make test    installs what is missing, builds, and runs the tests (ctest)
 
 Both start from a fresh machine of this project's kind: `scripts/install-deps.sh` installs the
@@ -46,7 +50,8 @@ themselves with the current skeletons, with no simulation (`arcdelay liberty --f
 fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
 (0.01 mV, 1e-4 relative); `make fit-gate` runs the held-out inversion gate on the committed grid; `make bench` measures
 the sensors' CPU time on the five fixed points;
-`make signoff` runs the sign-off.
+`make sensitisation` runs the skeleton sensitisation test of architecture §6.3 on cells/ (the
+catching command of the planted fault scan_when_inverted); `make signoff` runs the sign-off.
 
 ## 2. Tools the project needs
 

@@ -302,9 +302,10 @@ constraints and capacitance only roughly.
 
 | # | architecture | as built | reason |
 |---|---|---|---|
-| 1 | §6.4: the bracket of a later corner seeded from typ's value | not built | only typ is characterised |
+| 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: the die corner takes the characteriser's own bracket, proved at both ends, like typ | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, docs/review.md §6) |
 | 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, and 108.3 CPU-min for the two clock gates' | sections 7 and 10.7 |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising → Q rising (the release of an open latch with D = 1) as a preset arc; the skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
+| 4 | §9: the reproduction sample, one arc a cell at typ | one delay arc of sg13g2_inv_1 and of sg13g2_dlhq_1 and dlhq_1's GATE min_pulse_width (Makefile SAMPLE_ARCS) | the sample was fixed with the first two cells; dllrq_1, lgcp_1, slgcp_1 and sdfbbp_1 have no arc in it. It stands in signoff/pending as `project:reproduce:one-arc-a-cell` |
 
 ## 10. Clock gates: sg13g2_lgcp_1 and sg13g2_slgcp_1 (issue 11)
 
