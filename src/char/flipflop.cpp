@@ -445,7 +445,12 @@ void ff_delay_point(const ArcPlan& plan, size_t side_index, const std::vector<st
     const Expr next = Expr::parse(ff.next_state, ff.source + ": next_state");
     const bool m_for_1 = next.eval(v1);  // level of the mover that makes next_state 1
     const double tA = kT0, tA1 = tA + kFast + kGap, tB = tA1 + kFast + kGap;
-    const double t1 = tB + kFast + kGap, tC = t1 + tt + w, tD = tC + kFast + kGap, t2 = tD + kFast + kGap;
+    // The operating point may hold IQ at 1; then the write edge at tA moves the output, and it
+    // must settle before the first measured edge: the window w less the index ramp (0.3 ns and
+    // 15 kOhm times the load) after the write edge ends. Below 66.7 fF the write-phase gaps
+    // are the longer.
+    const double t1 = std::max(tB + kFast + kGap, tA + kFast + (w - tt));
+    const double tC = t1 + tt + w, tD = tC + kFast + kGap, t2 = tD + kFast + kGap;
     pt->tstop = t2 + tt + w;
     const bool act = ff.clock_rising;
     for (const auto& in : inputs) {

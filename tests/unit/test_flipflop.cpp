@@ -536,3 +536,46 @@ TEST(FlipFlopStore, ClearAndPresetArcsWriteOneEdge) {
     EXPECT_TRUE(at.tables.count(inverting ? "rise_transition" : "fall_transition"));
   }
 }
+
+// Review finding C2 (docs/review.md §6): the operating point may hold IQ at 1, so the write edge
+// at 0.2 ns moves the output, and at the largest load the output had not settled by the first
+// measured clock edge (die corner, CLK->Q_N at 0.3 pF: Q_N at 0.764 V at 1.55 ns). The first
+// measured edge waits 0.3 ns and 15 kOhm times the load after the write edge ends (0.25 ns);
+// below 66.7 fF the write phase's own 1.55 ns stands. w is characterise.cpp's window,
+// t_t + 0.3 ns + 15 kOhm x C_L.
+TEST(FlipFlopDeck, TheFirstMeasuredClockEdgeWaitsForTheWriteEdgeToSettle) {
+  const auto sk = sdfbbp();
+  std::vector<std::string> inputs;
+  for (const auto& p : sk.pins)
+    if (p.direction == "input") inputs.push_back(p.name);
+  const auto plans = plan_arcs(sk);
+  const auto it = std::find_if(plans.begin(), plans.end(), [](const ArcPlan& p) {
+    return p.key.pin == "Q_N" && p.key.related_pin == "CLK" && p.key.timing_type == "rising_edge";
+  });
+  ASSERT_NE(it, plans.end());
+  const double tt = 0.0186e-9;
+  // (load, expected start of the first measured clock edge), s: 1 fF, just below and just above
+  // 66.7 fF, 108 fF, 300 fF.
+  const std::vector<std::pair<double, double>> cases = {{1e-15, 1.55e-9},
+                                                        {66e-15, 1.55e-9},
+                                                        {68e-15, 0.55e-9 + 15e3 * 68e-15},
+                                                        {108e-15, 2.17e-9},
+                                                        {300e-15, 5.05e-9}};
+  for (const auto& [cl, t1_expected] : cases) {
+    for (size_t s = 0; s < it->side_states.size(); ++s) {
+      std::vector<DriveShape> drives;
+      BenchPoint pt;
+      FfLevels lv;
+      const double w = tt + 0.3e-9 + 15e3 * cl;
+      ff_delay_point(*it, s, inputs, tt, w, kVdd, 30, 70, &drives, &pt, &lv);
+      const auto& clk = pt.edges.at("CLK");
+      ASSERT_EQ(clk.size(), 5u);
+      EXPECT_NEAR(clk[2].first, t1_expected, 1e-15) << cl << " side " << s;
+      // The write edge ends at 0.25 ns; the output has 0.3 ns + 15 kOhm x C_L after it.
+      EXPECT_GE(clk[2].first + 1e-15, 0.25e-9 + 0.3e-9 + 15e3 * cl) << cl;
+      // The second measured edge and the stop keep their windows after the first.
+      EXPECT_NEAR(pt.tstop, clk[4].first + tt + w, 1e-15);
+      EXPECT_GE(clk[3].first, clk[2].first + tt + w - 1e-15);
+    }
+  }
+}
