@@ -777,11 +777,46 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   store["cpu_seconds"] = cpu;
   store["jobs"] = jobs.size();
   const std::string path = store_path(opt.build_dir, opt.corner, sk.cell);
+  if (opt.keep) {
+    std::ifstream in(path);
+    if (!in) throw Error(path + ": no store to keep parts of (--keep)");
+    json old;
+    try {
+      old = json::parse(in);
+    } catch (const json::exception& e) {
+      throw Error(path + ": not a JSON store: " + e.what());
+    }
+    store = keep_store_parts(store, old);
+  }
   fs::create_directories(fs::path(path).parent_path());
   std::ofstream f(path);
   f << store.dump(1) << "\n";
   if (!f) throw Error(path + ": write failed");
   return store;
+}
+
+json keep_store_parts(const json& fresh, const json& old) {
+  for (const char* k : {"cell", "corner", "vdd", "template", "index_1_ns", "index_2_pf", "shift_v"}) {
+    if (!fresh.contains(k) || !old.contains(k))
+      throw Error(std::string("keep: a store has no '") + k + "'");
+    if (fresh.at(k) != old.at(k))
+      throw Error(std::string("keep: the stores differ in '") + k + "': " + fresh.at(k).dump() + " against " +
+                  old.at(k).dump());
+  }
+  json out = fresh;
+  json kept = {{"arcs", json::array()}, {"constraints", json::array()}, {"caps", json::array()},
+               {"from_jobs", old.value("jobs", 0)}, {"from_cpu_seconds", old.value("cpu_seconds", 0.0)}};
+  for (const char* part : {"arcs", "constraints", "caps"}) {
+    if (!old.contains(part)) continue;
+    if (!out.contains(part)) out[part] = json::object();
+    for (const auto& [k, v] : old.at(part).items())
+      if (!out[part].contains(k)) {
+        out[part][k] = v;
+        kept[part].push_back(k);
+      }
+  }
+  out["kept"] = kept;
+  return out;
 }
 
 namespace {

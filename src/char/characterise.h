@@ -35,7 +35,17 @@ struct CharOptions {
   bool constraints = true;         // constraint tables (setup, hold, recovery, removal, pulse width)
   std::string run_tag;             // run folder under build/run/; default: char-CORNER
   bool progress = true;
+  // Keep what this run does not measure from the cell's store as it stands (a re-run of some
+  // arcs): see keep_store_parts. The store must exist.
+  bool keep = false;
 };
+
+// A store of a re-run (`fresh`) with what it did not measure taken from the store it replaces
+// (`old`): every arc and constraint group whose key fresh lacks, and every pin capacitance fresh
+// lacks. Both must be of one cell, corner, supply, template, axes and offsets, or an Error names
+// the field that differs. fresh's cost stays its own; "kept" lists what came from old, with old's
+// job count and ngspice CPU.
+nlohmann::json keep_store_parts(const nlohmann::json& fresh, const nlohmann::json& old);
 
 // One planned arc measurement: how a timing group of the skeleton is sensitised.
 struct ArcPlan {

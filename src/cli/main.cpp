@@ -175,6 +175,10 @@ int main(int argc, char** argv) {
   ch->add_option("--arc", arcs, "only these arcs (CELL/PIN/RELATED/TYPE)");
   ch->add_option("--row", rows, "only these index_1 rows");
   ch->add_flag("--no-caps", no_caps, "skip input capacitances");
+  bool keep = false;
+  ch->add_flag("--keep", keep,
+               "keep the arcs, constraint groups and capacitances that this run does not measure from the "
+               "cell's store as it stands (a re-run of some arcs)");
   bool no_constraints = false;
   ch->add_flag("--no-constraints", no_constraints, "skip constraint tables (setup, hold, recovery, removal, pulse width)");
   ch->add_option("--build", build, "build folder");
@@ -332,7 +336,7 @@ int main(int argc, char** argv) {
       int failed = 0;
       // Cost by kind (architecture §9) and by constraint table, from the stores: transients
       // are counted from the trials each deck printed.
-      json by_kind = json::object(), by_table = json::object();
+      json by_kind = json::object(), by_table = json::object(), kept = json::object();
       auto add = [](json& dst, const json& src) {
         for (const auto& [k, v] : src.items()) {
           if (!dst.contains(k)) dst[k] = v;
@@ -350,7 +354,9 @@ int main(int argc, char** argv) {
         o.rows = rows;
         o.caps = !no_caps;
         o.constraints = !no_constraints;
+        o.keep = keep;
         const auto store = chr::characterise_cell(sk, hdr, kit, o);
+        if (store.contains("kept")) kept[sk.cell] = store.at("kept");
         cpu += store.at("cpu_seconds").get<double>();
         std::vector<std::string> missing, notes;
         chr::cell_data_from_store(store, hdr, &missing, &notes);
@@ -367,8 +373,12 @@ int main(int argc, char** argv) {
           if (!by_kind.contains(kind)) by_kind[kind] = json::object();
           add(by_kind[kind], c);
         }
+        std::set<std::string> kept_groups;
+        if (store.contains("kept"))
+          for (const auto& k : store.at("kept").at("constraints")) kept_groups.insert(k.get<std::string>());
         for (const auto& [arc, a] : store.at("constraints").items())
           for (const auto& [table, c] : a.at("cost").items()) {
+            if (kept_groups.count(arc)) break;  // measured by the earlier run, not by this one
             json row = c;
             row["kind"] = a.at("kind");
             by_table[arc + " " + table] = row;
@@ -401,6 +411,7 @@ int main(int argc, char** argv) {
                     {"cost_by_kind", by_kind},
                     {"constraint_tables", by_table},
                     {"parts_not_built", failed}};
+        if (!kept.empty()) rec["kept_from_store"] = kept;  // --keep: parts measured by an earlier run
         fs::create_directories(fs::path(record).parent_path());
         std::ofstream rf(record);
         rf << rec.dump(1) << "\n";
