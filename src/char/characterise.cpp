@@ -809,8 +809,13 @@ json keep_store_parts(const json& fresh, const json& old) {
   for (const char* part : {"arcs", "constraints", "caps"}) {
     if (!old.contains(part)) continue;
     if (!out.contains(part)) out[part] = json::object();
+    // An arc or constraint group that this run did not simulate stands in its store with no
+    // points; a capacitance it did not measure is absent.
+    auto measured = [&](const json& e) {
+      return std::string(part) == "caps" || (e.contains("points") && !e.at("points").empty());
+    };
     for (const auto& [k, v] : old.at(part).items())
-      if (!out[part].contains(k)) {
+      if (measured(v) && (!out[part].contains(k) || !measured(out[part].at(k)))) {
         out[part][k] = v;
         kept[part].push_back(k);
       }

@@ -41,8 +41,8 @@ struct CharOptions {
 };
 
 // A store of a re-run (`fresh`) with what it did not measure taken from the store it replaces
-// (`old`): every arc and constraint group whose key fresh lacks, and every pin capacitance fresh
-// lacks. Both must be of one cell, corner, supply, template, axes and offsets, or an Error names
+// (`old`): every arc and constraint group that fresh lacks or holds with no points (not
+// simulated by it), and every pin capacitance fresh lacks. Both must be of one cell, corner, supply, template, axes and offsets, or an Error names
 // the field that differs. fresh's cost stays its own; "kept" lists what came from old, with old's
 // job count and ngspice CPU.
 nlohmann::json keep_store_parts(const nlohmann::json& fresh, const nlohmann::json& old);

@@ -30,19 +30,30 @@ json store(double cpu, const json& arcs, const json& cons, const json& caps) {
           {"jobs", 7}};
 }
 
+// A measured entry: a value and one point.
+json e(int v) { return {{"v", v}, {"points", {1}}}; }
+
 }  // namespace
 
 TEST(KeepStore, ReRunArcsReplaceTheirOwnAndTheRestIsKept) {
-  const json old = store(100.0, {{"A", {{"v", 1}}}, {"B", {{"v", 2}}}}, {{"S", {{"v", 3}}}}, {{"D", 2.1e-15}, {"CLK", 3.7e-15}});
-  const json fresh = store(10.0, {{"B", {{"v", 20}}}}, json::object(), {{"CLK", 3.8e-15}});
+  const json old = store(100.0, {{"A", e(1)}, {"B", e(2)}}, {{"S", e(3)}}, {{"D", 2.1e-15}, {"CLK", 3.7e-15}});
+  // B re-run; C planned but not simulated (no points), as a store of an --arc run holds it.
+  const json old_c = {{"v", 4}, {"points", {1, 2}}};
+  json old2 = old;
+  old2["arcs"]["C"] = old_c;
+  const json fresh = store(10.0, {{"B", e(20)}, {"C", {{"v", 40}, {"points", json::array()}}}},
+                           json::object(), {{"CLK", 3.8e-15}});
+  EXPECT_EQ(chr::keep_store_parts(fresh, old2).at("arcs").at("C").at("v"), 4);
   const json out = chr::keep_store_parts(fresh, old);
   EXPECT_EQ(out.at("arcs").at("A").at("v"), 1);   // kept
   EXPECT_EQ(out.at("arcs").at("B").at("v"), 20);  // re-run: the fresh one
+  EXPECT_EQ(out.at("arcs").at("C").at("v"), 40);  // not in old: the fresh entry stands
   EXPECT_EQ(out.at("constraints").at("S").at("v"), 3);
   EXPECT_DOUBLE_EQ(out.at("caps").at("CLK").get<double>(), 3.8e-15);
   EXPECT_DOUBLE_EQ(out.at("caps").at("D").get<double>(), 2.1e-15);
   EXPECT_DOUBLE_EQ(out.at("cpu_seconds").get<double>(), 10.0);  // the cost stays the re-run's
   EXPECT_EQ(out.at("kept").at("arcs"), json::array({"A"}));
+  EXPECT_EQ(chr::keep_store_parts(fresh, old2).at("kept").at("arcs"), json::array({"A", "C"}));
   EXPECT_EQ(out.at("kept").at("constraints"), json::array({"S"}));
   EXPECT_EQ(out.at("kept").at("caps"), json::array({"D"}));
   EXPECT_DOUBLE_EQ(out.at("kept").at("from_cpu_seconds").get<double>(), 100.0);
