@@ -58,10 +58,13 @@ tests/cases/dies/truth.csv (read by this gate only), and simulates a fixed sampl
 | delay arcs: for each kind (combinational, edge, clear or preset) the arc of the library with the fewest side states; then, for each cell without one, its arc with the fewest | the grid point G = (index_1[2], index_2[2]) and the four grid points around O | G and O = the centre of (index_1[1..2], index_2[1..2]) |
 | constraints: one point a class, the classes in order of scarcity (recovery, removal, setup, hold, pulse), each from a cell that has not given one where there is one, then the fewest side states | the bisection of the rise_constraint at (index_1[1], index_2[0]) (a pulse: index_1[1]) | the same bisection |
 
-The rule is fixed in the code (`chr::unseen_sample`, test `Unseen.SampleRuleInBothOrdersOfTheCells`)
-and sized to the count of architecture §9: at most 800 transients on the three dies. It takes every
-kind of delay arc and every constraint class, and at least one table from each cell, but not every
-table of every cell: the count does not allow it.
+The rule is fixed in the code (`chr::unseen_sample`, test `Unseen.SampleRuleInBothOrdersOfTheCells`).
+It was sized to the count of architecture §9, at most 800 transients on the three dies, with five
+cells (672 transients). With sg13g2_sdfbbp_1 the same rule takes its CLK→Q arc (6 side states) and
+its RESET_B removal_rising (4 side states), and the gate takes 1146 transients (section 3.5); the
+excess stands in signoff/pending as `project:budget:unseen-gate`. It takes every kind of delay arc
+and every constraint class, and at least one table from each cell, but not every table of every
+cell: the count does not allow it.
 
 At the estimate, O is the bilinear interpolation of eq. (L1) (src/liberty/lookup.h, as OpenSTA's
 table model). A value passes when
@@ -99,8 +102,18 @@ location error in one axis at which the table's own change would reach its bound
 |---|---|---|---|---|---|
 | inv_1, dlhq_1, dllrq_1 | see the record | 5064.2 | 1432.7, 4 | 0 | liberty/die/arcdelay_die.run.json (commit 01f1b7b) |
 | lgcp_1, slgcp_1 | see the record | 6863.0 | 2442.5, 3 | 1 | liberty/die/arcdelay_die.icg.run.json (commit 363012a) |
+| sdfbbp_1: its six delay arcs, capacitances and the four SCE groups | delay 3724, capacitance 192, constraint 1852 | 13899.9 | 7756.4, 2 | 2 | liberty/die/arcdelay_die.sdfbbp.run.json (commit 7579be9) |
+| sdfbbp_1: CLK→Q and CLK→Q_N again, the rest kept (`--keep`) | delay 588 | 1718.8 | 881.0, 2 | 0 | liberty/die/arcdelay_die.sdfbbp-clk.run.json (commit da92cbf) |
 
-The part not built is one rise_constraint point of sg13g2_slgcp_1 GATE hold_rising (when "!SCE")
+The two parts not built in the first sdfbbp_1 run are CLK→Q and CLK→Q_N: at the largest loads
+the output did not start at its rail at the first measured clock edge (review finding C2). The
+bench was repaired and the two arcs run again; the second run's store keeps every other part of
+the first (`arcdelay characterise --keep`, `chr::keep_store_parts`). Of sg13g2_sdfbbp_1's 15
+constraint groups, the die corner holds the four SCE groups; the other eleven were not run (the
+whole cell's constraints cost about 16 CPU-h a corner at typ) and stand in signoff/pending as
+`project:leftout:die/sg13g2_sdfbbp_1/...`.
+
+The other part not built is one rise_constraint point of sg13g2_slgcp_1 GATE hold_rising (when "!SCE")
 at (index_1[3], index_2[1]): ngspice stopped with "Timestep too small" at 5.987 ns. The timing
 group is left out of the die library and stands in signoff/pending as
 `project:leftout:die/sg13g2_slgcp_1/GATE/CLK/hold_rising/!SCE`.
@@ -122,3 +135,18 @@ point and signed off against the correct twins (`signoff run` of a scratch confi
 951.9 ps, load 31.2 fF) gave 366.7 ps in the table against 402.2 ps in ngspice, −8.8 % (20.1 ps
 allowed); the other delay and slew items differed from ngspice by −3.2 % to +4.0 %. The same
 items pass on the committed die library.
+
+### 3.5 The unseen-point gate on six cells
+
+`make unseen-gate` in a CI run of a clean clone at commit d1d9fab (2 cores, `taskset -c 0,1`, while
+other characterisation runs shared the machine), log of `.ci/run`:
+
+| dies | values | misses | largest use of a bound | transients | ngspice CPU (s) | wall (s), workers |
+|---|---|---|---|---|---|---|
+| die_a, die_b, die_c | 147 | 0 | 0.341 (die_b inv_1 fall_transition off the grid: 103.479 ps in the table, 101.742 ps direct) | 1146 | 1986 | 1838, 2 |
+
+The sdfbbp_1 values: CLK→Q cell_rise, cell_fall and both transitions at G and O on each die, the
+largest error −1.059 ps (die_a cell_fall off the grid, 343.095 ps against 344.154 ps, 17.208 ps
+allowed); RESET_B removal_rising at (index_1[1], index_2[0]): −185.250, −193.250 and −202.500 ps in
+the tables at the three estimates, the direct runs within 0.250 ps of them.
+
