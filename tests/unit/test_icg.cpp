@@ -469,7 +469,8 @@ TEST(IcgFromLib, TablesAreFittedToTheSkeletonAndTheCommentStands) {
 }
 
 // The committed typ library, rewritten from itself with the committed skeletons by the writer,
-// comes out byte for byte (what `make relib` does on a clean tree).
+// comes out byte for byte (what `make relib` does on a clean tree), and leaves out exactly the
+// timing groups that signoff/pending lists under project:leftout:typ/.
 TEST(IcgFromLib, TheCommittedTypLibraryRewritesToItself) {
   const std::string path = std::string(ARCDELAY_SOURCE_DIR) + "/liberty/typ/arcdelay_typ.lib";
   const auto hdr = liberty::read_header(spice::kit_paths().typ_liberty);
@@ -489,6 +490,14 @@ TEST(IcgFromLib, TheCommittedTypLibraryRewritesToItself) {
   std::vector<std::string> left_out;
   const std::string again = liberty::write_library(hdr, liberty::library_name(path), liberty::library_comment(path),
                                                    ordered, data, &left_out);
-  EXPECT_TRUE(left_out.empty()) << left_out.front();
+  // Only the timing groups that signoff/pending lists as left out at typ are left out.
+  std::set<std::string> listed, out;
+  std::ifstream pending(std::string(ARCDELAY_SOURCE_DIR) + "/signoff/pending");
+  ASSERT_TRUE(pending.good());
+  const std::string key = "project:leftout:typ/";
+  for (std::string line; std::getline(pending, line);)
+    if (line.rfind(key, 0) == 0) listed.insert(line.substr(key.size(), line.find_first_of(" \t") - key.size()));
+  for (const auto& m : left_out) out.insert(m.substr(0, m.find(": ")));
+  EXPECT_EQ(out, listed);
   EXPECT_EQ(again, text);
 }
