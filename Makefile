@@ -53,11 +53,15 @@ library-sensors: committed-sources build
 	  --workers $(WORKERS) --build build
 	$(ARCDELAY) fit --grid reports/sensor-grid.csv --out reports/fit.md --misses build/fit-dlhq1-misses.txt
 
+# Timing groups whose model misses a check (architecture §8.5): left out of the written Liberty
+# and listed by name, with the measured error, in signoff/pending.
+LEAVE_OUT_TYP := --leave-out sg13g2_sdfbbp_1/SET_B/CLK/removal_rising
+
 # The typ corner: the Liberty and its reproduction sample, from the same stores and writer.
 library-typ: committed-sources build
 	$(ARCDELAY) characterise --corner typ --cells $(CELLS) --workers $(WORKERS) --build build \
 	  --record liberty/typ/arcdelay_typ.run.json
-	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build --name arcdelay_typ \
+	$(ARCDELAY) liberty --corner typ --cells $(CELLS) --build build --name arcdelay_typ $(LEAVE_OUT_TYP) \
 	  --record liberty/typ/arcdelay_typ.run.json --out liberty/typ/arcdelay_typ.lib
 	$(ARCDELAY) liberty --corner typ --cells $(SAMPLE_CELLS) $(SAMPLE_ARCS) --build build \
 	  --name $(SAMPLE_LIB) --record liberty/typ/arcdelay_typ.run.json \

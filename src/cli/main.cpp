@@ -52,7 +52,17 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
                         const std::string& libname, const std::vector<std::string>& comment,
                         const std::vector<liberty::Skeleton>& sks,
                         const std::map<std::string, json>& stores, const std::string& out,
-                        std::vector<std::string>* left_out) {
+                        std::vector<std::string>* left_out,
+                        const std::vector<std::string>& leave_out = {}) {
+  // Timing groups whose model misses (architecture §8.5): named on the command line, left out
+  // and listed; a name that no skeleton holds is an error.
+  for (const auto& a : leave_out) {
+    bool found = false;
+    for (const auto& sk : sks)
+      for (const auto& p : sk.pins)
+        for (const auto& t : p.timings) found = found || t.key.str() == a;
+    if (!found) throw Error("--leave-out " + a + ": no skeleton of --cells holds this timing group");
+  }
   std::map<std::string, liberty::CellData> data;
   for (const auto& sk : sks) {
     auto it = stores.find(sk.cell);
@@ -68,6 +78,14 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
       for (const auto& t : p.timings) in_skeleton.insert(t.key.str());
     for (auto a = cd.arcs.begin(); a != cd.arcs.end();)
       a = in_skeleton.count(a->first.str()) ? std::next(a) : cd.arcs.erase(a);
+    for (auto a = cd.arcs.begin(); a != cd.arcs.end();) {
+      if (std::find(leave_out.begin(), leave_out.end(), a->first.str()) == leave_out.end()) {
+        ++a;
+        continue;
+      }
+      left_out->push_back(a->first.str() + ": left out (--leave-out: its model misses; signoff/pending names the error)");
+      a = cd.arcs.erase(a);
+    }
     for (const auto& m : missing) {
       const std::string arc = m.substr(0, m.find(": "));
       if (in_skeleton.count(arc) || m.find("/capacitance:") != std::string::npos) left_out->push_back(m);
@@ -200,6 +218,9 @@ int main(int argc, char** argv) {
   std::vector<std::string> lib_records;
   lb->add_option("--record", lib_records, "run record that the library names (once for each run that made its stores)");
   lb->add_option("--build", build, "build folder");
+  std::vector<std::string> leave_out;
+  lb->add_option("--leave-out", leave_out,
+                 "timing groups (CELL/PIN/RELATED/TYPE[/WHEN]) left out because their model misses (listed in signoff/pending)");
   lb->add_option("--die", at_die, "the stores were characterised at this die's estimated point (checked; named in the header)");
   lb->add_option("--grid", grid, "sensor grid CSV on which --die is located");
   lb->add_option("--arc", arcs,
@@ -487,7 +508,7 @@ int main(int argc, char** argv) {
         comment.push_back("with their cells' pins, groups and capacitances.");
       }
       for (const auto& r : lib_records) comment.push_back("Run record: " + r + ".");
-      write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out);
+      write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out, leave_out);
       for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
       std::cout << "wrote " << out << "\n";
       return 0;

@@ -303,7 +303,7 @@ constraints and capacitance only roughly.
 | # | architecture | as built | reason |
 |---|---|---|---|
 | 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: the die corner takes the characteriser's own bracket, proved at both ends, like typ | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, docs/review.md §6) |
-| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, and 108.3 CPU-min for the two clock gates' | sections 7 and 10.7 |
+| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, 108.3 CPU-min for the two clock gates', and 961.8 CPU-min for sg13g2_sdfbbp_1's | sections 7, 10.7 and 11.9 |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising → Q rising (the release of an open latch with D = 1) as a preset arc; the skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
 | 4 | §9: the reproduction sample, one arc a cell at typ | one delay arc of sg13g2_inv_1 and of sg13g2_dlhq_1 and dlhq_1's GATE min_pulse_width (Makefile SAMPLE_ARCS) | the sample was fixed with the first two cells; dllrq_1, lgcp_1, slgcp_1 and sdfbbp_1 have no arc in it. It stands in signoff/pending as `project:reproduce:one-arc-a-cell` |
 
@@ -571,10 +571,8 @@ wrong level.
 Issue 12 added the sixth cell: its skeleton (cells/sg13g2_sdfbbp_1.lib), the flip-flop benches
 (src/char/flipflop.cpp, decks/ff_constraint.sp), the skeleton sensitisation test of architecture
 §6.3 (src/char/sensitisation.cpp, `arcdelay skeleton-check`, `make sensitisation`) and the planted
-fault scan_when_inverted. This section describes them as the code and its tests read. No
-characterisation run of the cell is committed yet: liberty/typ and liberty/die hold no run record
-of it, and signoff/pending still lists sg13g2_sdfbbp_1/typ/present and die/present. No table
-value, run time or CPU figure of the cell is known here; section 11.9 is kept for them.
+fault scan_when_inverted. This section describes them as the code and its tests read; section 11.9 gives
+the runs at typ and at the die corner.
 
 ### 11.1 The cell, as its skeleton reads
 
@@ -662,12 +660,17 @@ the settling window after a measured edge, the edges start at:
 | 0.20 | CLK | rise, 50 ps | stores f = 0 (the moved pin at its level for 0) |
 | 0.65 | CLK | fall, 50 ps | |
 | 1.10 | moved pin | 50 ps | f becomes 1 |
-| t_1 = 1.55 | CLK | rise, t_t | measured: IQ rises (Q rises, Q_N falls) |
+| t_1 = max(1.55, 0.25 + w − t_t) | CLK | rise, t_t | measured: IQ rises (Q rises, Q_N falls) |
 | t_C = t_1 + t_t + w | CLK | fall, 50 ps | |
 | t_C + 0.45 | moved pin | 50 ps | f becomes 0 |
 | t_2 = t_C + 0.90 | CLK | rise, t_t | measured: IQ falls |
 
-The transient ends at t_2 + t_t + w. Each point also reads the output at t_1, t_C, t_2 and 1 ps
+The transient ends at t_2 + t_t + w. The operating point of the unforced flip-flop may hold IQ
+at 1; then the write edge at 0.20 ns moves the output, which must settle before t_1. So t_1 waits
+w − t_t (0.3 ns and R_s C_L) after the write edge ends at 0.25 ns; below 66.7 fF the write phase's
+own 1.55 ns is the later (review finding C2; test
+`FlipFlopDeck.TheFirstMeasuredClockEdgeWaitsForTheWriteEdgeToSettle`). The typ run and the first
+die run predate this repair (section 11.9). Each point also reads the output at t_1, t_C, t_2 and 1 ps
 before the end, against the rail it must hold there (the "start" and "settle" tolerances of
 characterise.cpp).
 
@@ -951,4 +954,42 @@ on a made-up skeleton by `FlipFlopPlan.ConstraintsOffTheActiveEdgeOrOnTheWrongPi
 
 ### 11.9 The typ and die runs
 
-Figures follow from the run records liberty/typ/arcdelay_typ.sdfbbp.run.json and liberty/die/arcdelay_die.sdfbbp.run.json.
+Typ: `arcdelay characterise --corner typ --cells sg13g2_sdfbbp_1 --workers 6` at commit 7579be9
+(liberty/typ/arcdelay_typ.sdfbbp.run.json; 8 cores, 6 workers):
+
+| kind | points | transients | bisection steps | ngspice CPU, s | CPU a transient, s |
+|---|---|---|---|---|---|
+| delay | 3724 | 3724 | — | 5284.7 | 1.42 |
+| capacitance | 192 | 192 | — | 228.4 | 1.19 |
+| setup | 192 | 2868 | | 13562.2 | 4.73 |
+| hold | 192 | 2688 | | 12885.1 | 4.79 |
+| recovery | 128 | 1864 | | 9382.6 | 5.03 |
+| removal | 128 | 1792 | | 9084.7 | 5.07 |
+| min_pulse_width | 192 | 2688 | | 12796.1 | 4.76 |
+| constraint, all | 832 | 11900 | 9936 | 57710.8 | 4.85 |
+| whole run | | 15816 | | 63223.9 (wall 11398.4 s) | |
+
+The constraints alone took 962 CPU-min, against the 45 CPU-min that architecture §9 gives the
+tables of all six cells at a corner (signoff/pending, `project:budget:constraints`).
+
+One part was not built at typ: SET_B recovery_rising, rise_constraint at (index_1[3], index_2[0])
+(SET_B ramp 2.5074 ns, CLK ramp 0.0186 ns), side state s0. Its bracket was not proved: at the long
+end, 928 ps, CLK→Q was 269.4 ps against a reference of 234.1 ps at large separation, 1.151 times it
+(the criterion allows 1.1). The timing group is left out of both libraries and stands in
+signoff/pending as `project:leftout:typ/sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising`. The bracket
+rule (C23) is too narrow at this corner of the grid for this side state.
+
+The typ run's clock arcs were made before the repair of the delay bench's write phase (review
+finding C2, docs/review.md §6): at typ the operating point held IQ at 0, and every first measured
+edge started within 27.3 mV of its rail (the start check allows 120 mV). Signoff's arcs check
+compares sampled entries of these arcs with ngspice (section 11.10).
+
+Die: two runs (docs/die-corner.md §3.2). The first, at commit 7579be9, took the six delay arcs,
+the capacitances and the four SCE groups; CLK→Q and CLK→Q_N failed at the largest loads (finding
+C2). The second, at commit da92cbf, re-ran those two arcs with the repaired bench and kept the rest
+of the first run's store (`--keep`). The other eleven constraint groups were not run at the die
+corner and stand in signoff/pending under `project:leftout:die/`.
+
+### 11.10 signoff on the two libraries
+
+SIGNOFF_PLACEHOLDER
