@@ -136,3 +136,35 @@ TEST(Scripts, RequireCommittedRefusesADirtyTree) {
   EXPECT_NE(run("cd / && " + script + " src").first, 0);  // no work tree
   fs::remove_all(d);
 }
+
+// `arcdelay liberty --leave-out` (architecture §8.5): a timing group whose model misses is left
+// out of the written library and listed; a name that no skeleton holds fails. The store is the
+// committed case tests/cases/stores/char/typ/sg13g2_inv_1.json (written by arcdelay
+// characterise at typ).
+TEST(Cli, LeaveOutOmitsTheNamedTimingGroupAndRefusesAnUnknownOne) {
+  ASSERT_TRUE(fs::exists(arcdelay())) << arcdelay();
+  const fs::path d = scratch("leaveout");
+  const std::string base = arcdelay() + " liberty --corner typ --cells sg13g2_inv_1 --build " + src() +
+                           "/tests/cases/stores --name x ";
+  auto whole = run(base + "--out " + (d / "whole.lib").string());
+  ASSERT_EQ(whole.first, 0) << whole.second;
+  std::ifstream w(d / "whole.lib");
+  const std::string wt((std::istreambuf_iterator<char>(w)), std::istreambuf_iterator<char>());
+  EXPECT_NE(wt.find("related_pin : \"A\""), std::string::npos);
+
+  auto left = run(base + "--leave-out sg13g2_inv_1/Y/A/combinational --out " + (d / "left.lib").string());
+  ASSERT_EQ(left.first, 0) << left.second;
+  EXPECT_NE(left.second.find("left out: sg13g2_inv_1/Y/A/combinational: left out (--leave-out"), std::string::npos)
+      << left.second;
+  std::ifstream l(d / "left.lib");
+  const std::string lt((std::istreambuf_iterator<char>(l)), std::istreambuf_iterator<char>());
+  EXPECT_EQ(lt.find("related_pin : \"A\""), std::string::npos);
+  EXPECT_NE(lt.find("cell (sg13g2_inv_1)"), std::string::npos);
+
+  auto bad = run(base + "--leave-out sg13g2_inv_1/Y/B/combinational --out " + (d / "bad.lib").string());
+  EXPECT_NE(bad.first, 0) << bad.second;
+  EXPECT_NE(error_line(bad.second).find("no skeleton of --cells holds this timing group"), std::string::npos)
+      << bad.second;
+  EXPECT_FALSE(fs::exists(d / "bad.lib"));
+  fs::remove_all(d);
+}
