@@ -992,4 +992,19 @@ corner and stand in signoff/pending under `project:leftout:die/`.
 
 ### 11.10 signoff on the two libraries
 
-SIGNOFF_PLACEHOLDER
+`signoff run signoff/arcdelay.toml` at commit 7070448 (both libraries with six cells, the twins of
+`make twins`, the reproduction sample of an earlier `make reproduce`): SIGNOFF PASS. liberty 44 of
+44 items (6 of sdfbbp_1: pins, tables, senses at typ and die), logic 14 of 14 (4 of sdfbbp_1: Q and
+Q_N at typ and die), arcs 300 of 300 (60 of sdfbbp_1 at typ, 46 at die: delays, slews,
+capacitances, and the constraints in the libraries), faults 3 of 3 (602 s), reference 1 of 1
+(kit_median_error_typ_plain_pct 1.580, kit_median_error_typ_constraints_pct 12.019;
+reports/kit-agreement.md). The liberty check notes the groups that the libraries leave out
+(signoff/pending).
+
+An earlier run of the same libraries, before SET_B removal_rising was left out, failed one item:
+`sg13g2_sdfbbp_1/typ/removal/CLK-SET_B/rise`: the table gave −133.2 ps at slews CLK 18.6 ps and
+SET_B 1263 ps, and in ngspice the cell still failed at −124.9 ps, from CLK=0 D=0 SCD=1 SCE=0
+RESET_B=1 SET_B=0 (Q moved by its whole swing). The project's bench had found Q within 10 % of
+1.2 V at −133.25 ps in all four side states. Where the two benches part is not found yet; the
+group is left out of the typ library (`arcdelay liberty --leave-out`, Makefile LEAVE_OUT_TYP) and
+stands in signoff/pending with this error.

@@ -126,6 +126,10 @@ cells at both corners (the sdfbbp_1 presence items stand in pending); logic 10 o
 194 (delays, slews, constraints, pulse widths and capacitances at typ and die). The reference
 check does not compare the die corner with the kit (`unlike_kit`).
 
+With sg13g2_sdfbbp_1 in both libraries, `signoff run signoff/arcdelay.toml` at commit 7070448:
+SIGNOFF PASS; logic 14 of 14, arcs 300 of 300 (46 items of sdfbbp_1 at die: its six delay arcs,
+slews, capacitances and the four SCE groups), liberty 44 of 44 (docs/characterisation.md §11.10).
+
 ### 3.4 The sign-swap fault at the die
 
 A scratch run, not a [[fault]] entry (a fault's build must not re-characterise): with the planted
