@@ -21,7 +21,7 @@ part not built yet, written here and in the pending row).
 | O3, L4 | constraint side states where the pin does nothing; `when` on SCE | Boolean difference of next_state: `chr::sensitive` and its test `CharLogic.ExpressionsAndBooleanDifference` (SCE sensitive only where D ≠ SCD); every flip-flop constraint is measured only in side states where its pin changes the stored value (`chr::plan_ff_constraints`, test `FlipFlopPlan.AWhenArcIsMeasuredOnlyInItsState`; docs/characterisation.md §11.6); the skeleton sensitisation test of §6.3 (`make sensitisation`, tests `Sensitisation.*`) checks every constraint's `when` of the six skeletons; the planted fault scan_when_inverted is caught by it in signoff's faults check; sg13g2_sdfbbp_1's SCE groups when "D&!SCD" and "!D&SCD" are in both libraries | held |
 | O5 | the SDC front end rejects ordinary SDC | the calculator's SDC commands (§7.1); pending `project:calculator` | open |
 | B1 | CI overruns once every corner is counted | two tiers: `make library` writes the committed library and its sample (liberty/typ/arcdelay_typ_sample.lib: one arc a cell, every table in full) with a run record; CI runs `make reproduce`, which re-simulates the sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares the two (1 % or 0.5 ps); the grid's five fixed points are re-simulated by `make sense-check` (see B3) | held |
-| B2 | a constraint point counted as one transient | a constraint point is one bisection inside the .control loop of one session: the clean end, the disturbed end, then at most 12 steps (2 + 12 transients; docs/characterisation.md §3.3); a bracket that is not proved fails the point (`ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint`), more than 12 steps fail it (`ConstraintSearch.NotMonotonicOrTooManyStepsFails`); the run record counts transients and CPU per constraint table (liberty/typ/arcdelay_typ.run.json: 184 points, 2576 transients, 4660 s) | held (budget over the §9 target, pending `project:budget:constraints`) |
+| B2 | a constraint point counted as one transient | a constraint point is one bisection inside the .control loop of one session: the clean end, the disturbed end, then at most 12 steps (2 + 12 transients; docs/characterisation.md §3.3); a bracket that is not proved fails the point (`ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint`), more than 12 steps fail it (`ConstraintSearch.NotMonotonicOrTooManyStepsFails`); the run record counts transients and CPU per constraint table (liberty/typ/arcdelay_typ.run.json: 184 points, 2576 transients, 4660 s; sg13g2_sdfbbp_1: 832 points, 11900 transients, 57711 s, liberty/typ/arcdelay_typ.sdfbbp.run.json) | held (budget over the §9 target, pending `project:budget:constraints`) |
 | B3 | the 81-point grid cannot fit in 20 CPU-min | the DC fold seeds each search; the grid is made by `make library` outside CI and CI re-simulates the five fixed points (`make sense-check`, 0.01 mV, 1e-4 relative; comparison test `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); the grid's measured CPU time is in reports/sensor-grid.run.json and over the §9 target of 60 CPU-min (section 4) | held (budget over target, stated) |
 | B4 | fault builds that re-characterise | a fault's build rewrites only what its catching check reads: `make relib` rewrites the committed libraries from themselves with the current skeletons (`arcdelay liberty --from-lib`, no simulation; `IcgFromLib.TheCommittedTypLibraryRewritesToItself`), the build of the fault lgcp_wrong_level; delvto_sign_swap builds only the SPICE fact tests (`make spice-facts`); the scan-when fault scan_when_inverted runs the skeleton sensitisation test (`make sensitisation`), which reads skeletons only; signoff's faults check catches all three (CI run at commit d1d9fab: 3 of 3, 972 s on 2 cores). Architecture §8.6 also names signoff arcs on the rewritten Liberty for this fault: with the store keyed by `when` (case 2) a skeleton whose `when` is inverted finds no committed table, so the rewritten Liberty leaves the group out and there is nothing for the arcs check to fail on; that second catch is not built | held (the arcs-check catch of scan_when_inverted not built) |
 | B5 | direct runs, RO study and SPICE tests had no budget line | the unseen-point direct runs are a fixed sample counted by the gate (`make unseen-gate`: transients and CPU in its report; docs/die-corner.md §2); SPICE tests counted in CI (section 5) | held |
