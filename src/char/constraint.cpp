@@ -438,8 +438,6 @@ constexpr double kT0 = 0.2e-9;     // quiet start before the first edge, s
 constexpr double kFast = 0.05e-9;  // 0-100 % time of the write phase's edges, s
 constexpr double kGap = 0.4e-9;    // between write-phase edges, s
 
-// Time after the last input edge for Q to settle: 0.5 ns and 15 kOhm times the load.
-double settle(double load_f) { return 0.5e-9 + 15e3 * load_f; }
 
 }  // namespace
 
@@ -461,19 +459,60 @@ double tmax_off_grid(double tmax, const std::vector<double>& ramps) {
   throw Error("no step bound keeps the ramps off the step grid");
 }
 
-namespace {
+std::string pwl_level(bool high) { return high ? "{vdd}" : "0"; }
 
-std::string lv(bool high) { return high ? "{vdd}" : "0"; }
-
-// A PWL source from (time, level) pairs after t = 0.
-std::string pwl(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
-                const std::vector<std::pair<std::string, std::string>>& pts) {
-  std::string s = "V" + name + " " + np + " " + nn + " pwl(0 " + lv(start_high);
+std::string pwl_source(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
+                       const std::vector<std::pair<std::string, std::string>>& pts) {
+  std::string s = "V" + name + " " + np + " " + nn + " pwl(0 " + pwl_level(start_high);
   for (const auto& [t, l] : pts) s += " " + t + " " + l;
   return s + ")\n";
 }
 
-}  // namespace
+double constraint_settle(double load_f) { return 0.5e-9 + 15e3 * load_f; }
+
+std::string bisection_control(const std::string& id, const std::string& trial, long N, int steps, int max_trials) {
+  std::ostringstream ctl;
+  ctl << "* The disturbed end.\n"
+        << "set kk = 0\n"
+        << trial
+        << "set plo = \"$pass\"\n"
+        << "set klo = 0\n"
+        << "set khi = " << N << "\n"
+        << "* Bisection, only on a proved bracket: clean above khi, disturbed at klo.\n"
+        << "if $phi eq 1\n"
+        << "  if $plo eq 0\n"
+        << "    repeat " << steps << "\n"
+        << "      let w = $khi - $klo\n"
+        << "      if w le 1\n"
+        << "        break\n"
+        << "      end\n"
+        << "      let mid = floor(($khi + $klo) / 2)\n"
+        << "      set kk = \"$&mid\"\n"
+        << trial
+        << "      if $pass eq 1\n"
+        << "        set khi = \"$kk\"\n"
+        << "      else\n"
+        << "        set klo = \"$kk\"\n"
+        << "      end\n"
+        << "    end\n"
+        << "  end\n"
+        << "end\n"
+        << "echo \"@ " << id << " ntrials $n\"\n"
+        << "* Unused trial slots: k = p = -1.\n"
+        << "repeat " << max_trials << "\n"
+        << "  let more = $n lt " << max_trials << "\n"
+        << "  if more eq 0\n"
+        << "    break\n"
+        << "  end\n"
+        << "  echo \"@ " << id << " k_$n -1\"\n"
+        << "  echo \"@ " << id << " p_$n -1\"\n"
+        << "  echo \"@ " << id << " m_$n 0\"\n"
+        << "  echo \"@ " << id << " e_$n 0\"\n"
+        << "  let nn = $n + 1\n"
+        << "  set n = \"$&nn\"\n"
+        << "end\n";
+  return ctl.str();
+}
 
 spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
                                std::vector<ConstraintPoint>& points, const ConstraintSettings& s) {
@@ -515,10 +554,10 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       const std::string tx = setup_like ? "tc-sep" : "tc+sep";
       for (const auto& in : b.inputs) {
         if (in == clk) {
-          src << pwl(lower(in), in, "0", th, {{"{tc-ttr/2}", lv(th)}, {"{tc+ttr/2}", lv(!th)}});
+          src << pwl_source(lower(in), in, "0", th, {{"{tc-ttr/2}", pwl_level(th)}, {"{tc+ttr/2}", pwl_level(!th)}});
         } else if (in == p.pin) {
-          src << pwl(lower(in), in, "0", !b.edge_rise,
-                     {{"{" + tx + "-ttc/2}", lv(!b.edge_rise)}, {"{" + tx + "+ttc/2}", lv(b.edge_rise)}});
+          src << pwl_source(lower(in), in, "0", !b.edge_rise,
+                     {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
         } else {
           constant(in);
         }
@@ -546,12 +585,12 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       const std::string sgn = th ? "{-vdd}" : "{vdd}";  // the trailing edge's step
       for (const auto& in : b.inputs) {
         if (in == clk) {
-          src << pwl(lower(in) + "a", in + "_a", "0", th,
-                     {{tA, lv(th)}, {tA1, lv(!th)}, {"{tc-ttc/2}", lv(!th)}, {"{tc+ttc/2}", lv(th)}});
+          src << pwl_source(lower(in) + "a", in + "_a", "0", th,
+                     {{tA, pwl_level(th)}, {tA1, pwl_level(!th)}, {"{tc-ttc/2}", pwl_level(!th)}, {"{tc+ttc/2}", pwl_level(th)}});
           src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
               << sgn << ")\n";
         } else if (w.count(in) && w.at(in) != b.side.at(in)) {
-          src << pwl(lower(in), in, "0", w.at(in), {{tB, lv(w.at(in))}, {tB1, lv(b.side.at(in))}});
+          src << pwl_source(lower(in), in, "0", w.at(in), {{tB, pwl_level(w.at(in))}, {tB1, pwl_level(b.side.at(in))}});
         } else {
           constant(in);
         }
@@ -564,7 +603,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       const std::string sgn = th ? "{vdd}" : "{-vdd}";
       for (const auto& in : b.inputs) {
         if (in == clk) {
-          src << pwl(lower(in) + "a", in + "_a", "0", th, {{"{tc-ttc/2}", lv(th)}, {"{tc+ttc/2}", lv(!th)}});
+          src << pwl_source(lower(in) + "a", in + "_a", "0", th, {{"{tc-ttc/2}", pwl_level(th)}, {"{tc+ttc/2}", pwl_level(!th)}});
           src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
               << sgn << ")\n";
         } else {
@@ -584,11 +623,11 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
     const std::string tx = setup_like ? "tc-sep" : "tc+sep";
     for (const auto& in : b.inputs) {
       if (in == p.related) {
-        src << pwl(lower(in), in, "0", p.enable_high,
-                   {{"{tc-ttr/2}", lv(p.enable_high)}, {"{tc+ttr/2}", lv(!p.enable_high)}});
+        src << pwl_source(lower(in), in, "0", p.enable_high,
+                   {{"{tc-ttr/2}", pwl_level(p.enable_high)}, {"{tc+ttr/2}", pwl_level(!p.enable_high)}});
       } else if (in == p.pin) {
-        src << pwl(lower(in), in, "0", !b.edge_rise,
-                   {{"{" + tx + "-ttc/2}", lv(!b.edge_rise)}, {"{" + tx + "+ttc/2}", lv(b.edge_rise)}});
+        src << pwl_source(lower(in), in, "0", !b.edge_rise,
+                   {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
       } else {
         src << "V" << lower(in) << " " << in << " 0 " << (b.side.at(in) ? "{vdd}" : "0") << "\n";
       }
@@ -606,13 +645,13 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       q_rises = stored_value(li, v_new) != p.out_inverting;
       for (const auto& in : b.inputs) {
         if (in == p.pin) {
-          src << pwl(lower(in) + "a", in + "_a", "0", p.enable_high,
-                     {{tA, lv(p.enable_high)}, {tA1, lv(!p.enable_high)},
-                      {"{tc-ttc/2}", lv(!p.enable_high)}, {"{tc+ttc/2}", lv(p.enable_high)}});
+          src << pwl_source(lower(in) + "a", in + "_a", "0", p.enable_high,
+                     {{tA, pwl_level(p.enable_high)}, {tA1, pwl_level(!p.enable_high)},
+                      {"{tc-ttc/2}", pwl_level(!p.enable_high)}, {"{tc+ttc/2}", pwl_level(p.enable_high)}});
           src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
               << sgn << ")\n";
         } else if (in == p.data) {
-          src << pwl(lower(in), in, "0", !d_new, {{tB, lv(!d_new)}, {tB1, lv(d_new)}});
+          src << pwl_source(lower(in), in, "0", !d_new, {{tB, pwl_level(!d_new)}, {tB1, pwl_level(d_new)}});
         } else {
           src << "V" << lower(in) << " " << in << " 0 " << (b.side.at(in) ? "{vdd}" : "0") << "\n";
         }
@@ -623,18 +662,18 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       q_rises = p.out_inverting;  // a clear drives IQ to 0
       for (const auto& in : b.inputs) {
         if (in == p.pin) {
-          src << pwl(lower(in) + "a", in + "_a", "0", !p.clear_high,
-                     {{"{tc-ttc/2}", lv(!p.clear_high)}, {"{tc+ttc/2}", lv(p.clear_high)}});
+          src << pwl_source(lower(in) + "a", in + "_a", "0", !p.clear_high,
+                     {{"{tc-ttc/2}", pwl_level(!p.clear_high)}, {"{tc+ttc/2}", pwl_level(p.clear_high)}});
           src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
               << sgn << ")\n";
         } else if (in == p.enable) {
           const bool e = b.side.at(in);
           if (e == p.enable_high) throw Error("bench " + b.title + ": the clear pulse needs the latch closed");
-          src << pwl(lower(in), in, "0", p.enable_high, {{tA, lv(p.enable_high)}, {tA1, lv(e)}});
+          src << pwl_source(lower(in), in, "0", p.enable_high, {{tA, pwl_level(p.enable_high)}, {tA1, pwl_level(e)}});
         } else if (in == p.data) {
           const bool d = b.side.at(in);
           if (d) src << "V" << lower(in) << " " << in << " 0 {vdd}\n";
-          else src << pwl(lower(in), in, "0", true, {{tB, "{vdd}"}, {tB1, "0"}});
+          else src << pwl_source(lower(in), in, "0", true, {{tB, "{vdd}"}, {tB1, "0"}});
         } else {
           src << "V" << lower(in) << " " << in << " 0 " << (b.side.at(in) ? "{vdd}" : "0") << "\n";
         }
@@ -672,7 +711,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       tc = kT0 + std::max(pt.tt_r / 2, -sp.lo_s + pt.tt_c / 2);
       tlast = tc + std::max(pt.tt_r / 2, sp.hi_s + pt.tt_c / 2);
     }
-    const double tstop = tlast + settle(pt.load_f);
+    const double tstop = tlast + constraint_settle(pt.load_f);
     const double tmax =
         tmax_off_grid(step_bound(p.kind == "pulse" ? pt.tt_c : std::min(pt.tt_c, pt.tt_r), pt.load_f),
                       {pt.tt_c, pt.tt_r, kFast, kGap});
@@ -758,45 +797,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       ctl << "if $phi eq 1\n"
           << "  set dref = \"$mval\"\n"
           << "end\n";
-    ctl << "* The disturbed end.\n"
-        << "set kk = 0\n"
-        << trial
-        << "set plo = \"$pass\"\n"
-        << "set klo = 0\n"
-        << "set khi = " << N << "\n"
-        << "* Bisection, only on a proved bracket: clean above khi, disturbed at klo.\n"
-        << "if $phi eq 1\n"
-        << "  if $plo eq 0\n"
-        << "    repeat " << sp.steps << "\n"
-        << "      let w = $khi - $klo\n"
-        << "      if w le 1\n"
-        << "        break\n"
-        << "      end\n"
-        << "      let mid = floor(($khi + $klo) / 2)\n"
-        << "      set kk = \"$&mid\"\n"
-        << trial
-        << "      if $pass eq 1\n"
-        << "        set khi = \"$kk\"\n"
-        << "      else\n"
-        << "        set klo = \"$kk\"\n"
-        << "      end\n"
-        << "    end\n"
-        << "  end\n"
-        << "end\n"
-        << "echo \"@ " << id << " ntrials $n\"\n"
-        << "* Unused trial slots: k = p = -1.\n"
-        << "repeat " << max_trials << "\n"
-        << "  let more = $n lt " << max_trials << "\n"
-        << "  if more eq 0\n"
-        << "    break\n"
-        << "  end\n"
-        << "  echo \"@ " << id << " k_$n -1\"\n"
-        << "  echo \"@ " << id << " p_$n -1\"\n"
-        << "  echo \"@ " << id << " m_$n 0\"\n"
-        << "  echo \"@ " << id << " e_$n 0\"\n"
-        << "  let nn = $n + 1\n"
-        << "  set n = \"$&nn\"\n"
-        << "end\n";
+    ctl << bisection_control(id, trial, N, sp.steps, max_trials);
     specs.push_back({id, names});
   }
   const auto& p0 = points.front();

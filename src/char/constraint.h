@@ -195,6 +195,20 @@ struct ConstraintPoint {
 // 1 % of a whole number of steps (see constraint.cpp).
 double tmax_off_grid(double tmax, const std::vector<double>& ramps);
 
+// Pieces of the constraint decks that the latch and clock-gate benches (make_constraint_job) and
+// the flip-flop benches (make_ff_constraint_job) share. pwl_level: "{vdd}" or "0".
+// pwl_source: a PWL source from (time, level) pairs after t = 0. constraint_settle: the time after
+// the last input edge for Q to settle, 0.5 ns and 15 kOhm times the load, s. bisection_control:
+// the .control lines after the clean end (variables phi, n, mval set): the disturbed end at k = 0,
+// the clean end at k = N,
+// at most `steps` bisection steps on a proved bracket, the trial count, and the unused trial slots up to
+// max_trials; `trial` is the deck text of one trial.
+std::string pwl_level(bool high);
+std::string pwl_source(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
+                       const std::vector<std::pair<std::string, std::string>>& pts);
+double constraint_settle(double load_f);
+std::string bisection_control(const std::string& id, const std::string& trial, long N, int steps, int max_trials);
+
 // Renders the job. Fills each point's spec.crit and spec.q_rises from the bench.
 spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
                                std::vector<ConstraintPoint>& points, const ConstraintSettings& s);

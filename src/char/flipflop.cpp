@@ -408,21 +408,10 @@ constexpr double kT0 = 0.2e-9;     // quiet start before the first edge, s
 constexpr double kFast = 0.05e-9;  // 0-100 % time of the write phase's edges, s
 constexpr double kGap = 0.4e-9;    // between write-phase edges, s
 
-// Time after the last input edge for Q to settle: 0.5 ns and 15 kOhm times the load.
-double settle(double load_f) { return 0.5e-9 + 15e3 * load_f; }
 
 // A capture's reference run: the constrained edge ends this long before the clock edge starts.
 constexpr double kRefLead = 0.3e-9;
 
-std::string lv(bool high) { return high ? "{vdd}" : "0"; }
-
-// A PWL source from (time, level) pairs after t = 0.
-std::string pwl(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
-                const std::vector<std::pair<std::string, std::string>>& pts) {
-  std::string s = "V" + name + " " + np + " " + nn + " pwl(0 " + lv(start_high);
-  for (const auto& [t, l] : pts) s += " " + t + " " + l;
-  return s + ")\n";
-}
 
 }  // namespace
 
@@ -525,7 +514,7 @@ FfTimes ff_times(const ConstraintPlan& p, const ConstraintPoint& pt) {
     t.tc = t.write_end + std::max(pt.tt_r / 2, before + pt.tt_c / 2);
     t.tlast = t.tc + std::max(pt.tt_r / 2, after + pt.tt_c / 2);
   }
-  t.tstop = t.tlast + settle(pt.load_f);
+  t.tstop = t.tlast + constraint_settle(pt.load_f);
   t.t_obs = t.write_end;
   return t;
 }
@@ -568,12 +557,12 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     const std::string tx = setup_like ? "tc-sep" : "tc+sep";
     for (const auto& in : b.inputs) {
       if (in == ff.clock) {
-        src << pwl(lower(in), in, "0", !act,
-                   {{tA, lv(!act)}, {tA0, lv(act)}, {tA1, lv(act)}, {tA11, lv(!act)},
-                    {"{tc-ttr/2}", lv(!act)}, {"{tc+ttr/2}", lv(act)}});
+        src << pwl_source(lower(in), in, "0", !act,
+                   {{tA, pwl_level(!act)}, {tA0, pwl_level(act)}, {tA1, pwl_level(act)}, {tA11, pwl_level(!act)},
+                    {"{tc-ttr/2}", pwl_level(!act)}, {"{tc+ttr/2}", pwl_level(act)}});
       } else if (in == p.pin) {
-        src << pwl(lower(in), in, "0", !b.edge_rise,
-                   {{"{" + tx + "-ttc/2}", lv(!b.edge_rise)}, {"{" + tx + "+ttc/2}", lv(b.edge_rise)}});
+        src << pwl_source(lower(in), in, "0", !b.edge_rise,
+                   {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
       } else {
         static_src(in);
       }
@@ -588,17 +577,17 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     v_old[mover] = !b.side.at(mover);
     q_old = q_of(v_old);
     q_new = q_of(b.side);
-    std::vector<std::pair<std::string, std::string>> pts = {{tA, lv(!act)}, {tA0, lv(act)}};
-    if (L == act) pts.insert(pts.end(), {{tA1, lv(act)}, {tA11, lv(!act)}});
-    pts.insert(pts.end(), {{"{tc-ttc/2}", lv(!L)}, {"{tc+ttc/2}", lv(L)}});
+    std::vector<std::pair<std::string, std::string>> pts = {{tA, pwl_level(!act)}, {tA0, pwl_level(act)}};
+    if (L == act) pts.insert(pts.end(), {{tA1, pwl_level(act)}, {tA11, pwl_level(!act)}});
+    pts.insert(pts.end(), {{"{tc-ttc/2}", pwl_level(!L)}, {"{tc+ttc/2}", pwl_level(L)}});
     for (const auto& in : b.inputs) {
       if (in == ff.clock) {
-        src << pwl(lower(in) + "a", in + "_a", "0", !act, pts);
+        src << pwl_source(lower(in) + "a", in + "_a", "0", !act, pts);
         src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
             << (L ? "{-vdd}" : "{vdd}") << ")\n";
       } else if (in == mover) {
         const bool m = b.side.at(in);
-        src << pwl(lower(in), in, "0", !m, {{tB, lv(!m)}, {tB1, lv(m)}});
+        src << pwl_source(lower(in), in, "0", !m, {{tB, pwl_level(!m)}, {tB1, pwl_level(m)}});
       } else {
         static_src(in);
       }
@@ -619,11 +608,11 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     q_old = !q_new;                          // written by the other pin
     for (const auto& in : b.inputs) {
       if (in == p.pin) {
-        src << pwl(lower(in) + "a", in + "_a", "0", !L, {{"{tc-ttc/2}", lv(!L)}, {"{tc+ttc/2}", lv(L)}});
+        src << pwl_source(lower(in) + "a", in + "_a", "0", !L, {{"{tc-ttc/2}", pwl_level(!L)}, {"{tc+ttc/2}", pwl_level(L)}});
         src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
             << (L ? "{-vdd}" : "{vdd}") << ")\n";
       } else if (in == other) {
-        src << pwl(lower(in), in, "0", other_high, {{tA, lv(other_high)}, {tA0, lv(!other_high)}});
+        src << pwl_source(lower(in), in, "0", other_high, {{tA, pwl_level(other_high)}, {tA0, pwl_level(!other_high)}});
       } else {
         static_src(in);
       }
@@ -709,7 +698,7 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
       sp.ref_sep_s = sep_ref;
       if (sep_ref > sp.hi_s) {
         const double tc_ref = t.write_end + std::max(pt.tt_r / 2, sep_ref + pt.tt_c / 2);
-        const double tstop_ref = tc_ref + std::max(pt.tt_r / 2, -sep_ref + pt.tt_c / 2) + settle(pt.load_f);
+        const double tstop_ref = tc_ref + std::max(pt.tt_r / 2, -sep_ref + pt.tt_c / 2) + constraint_settle(pt.load_f);
         const std::string ts = num(tstop_ref);
         std::ostringstream rr;
         rr << fmt::format("* The reference: separation {:.3f} ps, the constrained edge done {:.0f} ps before the "
@@ -771,45 +760,7 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
           << "if $phi eq 1\n"
           << "  set dref = \"$mval\"\n"
           << "end\n";
-    ctl << "* The disturbed end.\n"
-        << "set kk = 0\n"
-        << trial
-        << "set plo = \"$pass\"\n"
-        << "set klo = 0\n"
-        << "set khi = " << N << "\n"
-        << "* Bisection, only on a proved bracket: clean above khi, disturbed at klo.\n"
-        << "if $phi eq 1\n"
-        << "  if $plo eq 0\n"
-        << "    repeat " << sp.steps << "\n"
-        << "      let w = $khi - $klo\n"
-        << "      if w le 1\n"
-        << "        break\n"
-        << "      end\n"
-        << "      let mid = floor(($khi + $klo) / 2)\n"
-        << "      set kk = \"$&mid\"\n"
-        << trial
-        << "      if $pass eq 1\n"
-        << "        set khi = \"$kk\"\n"
-        << "      else\n"
-        << "        set klo = \"$kk\"\n"
-        << "      end\n"
-        << "    end\n"
-        << "  end\n"
-        << "end\n"
-        << "echo \"@ " << id << " ntrials $n\"\n"
-        << "* Unused trial slots: k = p = -1.\n"
-        << "repeat " << max_trials << "\n"
-        << "  let more = $n lt " << max_trials << "\n"
-        << "  if more eq 0\n"
-        << "    break\n"
-        << "  end\n"
-        << "  echo \"@ " << id << " k_$n -1\"\n"
-        << "  echo \"@ " << id << " p_$n -1\"\n"
-        << "  echo \"@ " << id << " m_$n 0\"\n"
-        << "  echo \"@ " << id << " e_$n 0\"\n"
-        << "  let nn = $n + 1\n"
-        << "  set n = \"$&nn\"\n"
-        << "end\n";
+    ctl << bisection_control(id, trial, N, sp.steps, max_trials);
     auto pnames = names;
     if (crit == Criterion::Capture) {
       ctl << "echo \"@ " << id << " rm $rm\"\n"
