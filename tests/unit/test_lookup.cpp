@@ -72,3 +72,37 @@ TEST(Lookup, OneDimensionalAndGarbledTables) {
   EXPECT_THROW(lookup(hand_table(), NAN, 1), Error);
   EXPECT_THROW(interval({}, 1.0), Error);
 }
+
+namespace {
+
+// The kit's 7 slews and its 7 loads with two added, unequal points (0.0043 and 0.0122 pF): a
+// 7 x 9 table with v[i][j] = 10 i + j² + i j / 2, no two entries equal.
+Table added_points_table() {
+  Table t{"TIMING_DELAY_7x7ds1",
+          {0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074},
+          {0.001, 0.0043, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3},
+          {}};
+  for (size_t i = 0; i < 7; ++i) {
+    t.values.emplace_back();
+    for (size_t j = 0; j < 9; ++j) t.values[i].push_back(10.0 * i + j * j + 0.5 * i * j);
+  }
+  return t;
+}
+
+}  // namespace
+
+TEST(Lookup, HandValuesOnAGridWithAddedPoints) {
+  const Table t = added_points_table();
+  // Inside the added interval (0.0043, 0.0122) at u = 1/4, x2 = 0.006275, and halfway in
+  // (0.0966, 0.174), x1 = 0.1353: corners 11.5, 15, 22, 26;
+  // 0.375·11.5 + 0.125·15 + 0.375·22 + 0.125·26 = 17.6875.
+  EXPECT_NEAR(lookup(t, 0.1353, 0.006275), 17.6875, 1e-9);
+  // Last interval of both axes, t = 3/4 (x1 = 2.1963), u = 1/2 (x2 = 0.24): corners 116.5, 134,
+  // 130, 148; 0.125·116.5 + 0.125·134 + 0.375·130 + 0.375·148 = 135.5625.
+  EXPECT_NEAR(lookup(t, 2.1963, 0.24), 135.5625, 1e-9);
+  // Last slew interval at t = 1/4 (x1 = 1.5741), first load interval halfway (x2 = 0.00265):
+  // corners 50, 53.5, 60, 64; 0.375·50 + 0.375·53.5 + 0.125·60 + 0.125·64 = 54.3125.
+  EXPECT_NEAR(lookup(t, 1.5741, 0.00265), 54.3125, 1e-9);
+  // On an added point the lookup is the entry: (0.174, 0.0122) is v[2][2] = 26.
+  EXPECT_NEAR(lookup(t, 0.174, 0.0122), 26.0, 1e-12);
+}

@@ -1,0 +1,137 @@
+// Delay and slew tables between their index points (architecture §6.1): the index points added
+// to the kit's delay template, and the between-point sweep that checks every interval centre
+// against ngspice and proposes points where a centre misses.
+//
+// A centre passes when
+//
+//   |v_table − v_spice| ≤ max(2.5 % · |v_spice|, 1 ps)                                     (B1)
+//
+// with v_table the table interpolated by eq. (L1) and v_spice a run at the centre, the slowest of
+// the side states the table was measured in. Its use is |v_table − v_spice| over that bound.
+#pragma once
+#include <cmath>
+#include <set>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "liberty/model.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+
+namespace arcdelay::chr {
+
+// The delay template's axes: the kit's points and the points added between them
+// (cells/delay_index.toml).
+struct DelayGrid {
+  std::string template_name;
+  std::vector<double> added_1_ns, added_2_pf;   // as the file gives them, increasing
+  std::vector<double> index_1_ns, index_2_pf;   // the kit's points and the added ones, merged
+};
+
+// Reads the added points of `tmpl` from a TOML file:
+//
+//   [TIMING_DELAY_7x7ds1]
+//   index_1 = [0.0576]            # ns
+//   index_2 = [0.0043, 0.0122]    # pF
+//
+// Each added point lies strictly inside the kit's axis and on none of its points; the lists
+// increase. A missing file, a garbled or unknown key, another template or a point that breaks
+// these rules is an Error naming the file and line.
+DelayGrid read_delay_grid(const std::string& path, const liberty::Template& tmpl);
+
+// The kit's axis and the added points, merged in order; a point on a kit point, outside the
+// axis or given twice is an Error.
+std::vector<double> merge_axis(const std::vector<double>& kit, const std::vector<double>& added,
+                               const std::string& what);
+
+// The centres of an axis's intervals.
+std::vector<double> centres(const std::vector<double>& axis);
+
+struct BetweenBounds {
+  double pct = 2.5, ps = 1.0;
+};
+
+// Eq. (B1) on values in seconds: the bound, and the use (error over bound).
+double between_allowed_s(double spice_s, const BetweenBounds& b = {});
+double between_use(double table_s, double spice_s, const BetweenBounds& b = {});
+
+// One interval centre of one table.
+struct Centre {
+  std::string cell, arc, table;  // arc: ArcKey::str(); table: cell_rise ... fall_transition
+  size_t i = 0, j = 0;           // the interval (index_1[i..i+1], index_2[j..j+1])
+  double slew_ns = NAN, load_pf = NAN;
+  double table_s = NAN, spice_s = NAN;
+  double use = NAN;
+  bool miss = false;
+};
+
+// The worst centre (largest use) of a list; the first of equal uses. An empty list is an Error.
+const Centre& worst_centre(const std::vector<Centre>& v);
+
+// Compares a centre table (values at the interval centres, from the sweep's runs) with the
+// library's table: one Centre for each entry. The centre table's axes must be the centres of the
+// library table's axes; a NaN run value is an Error (a failed run fails the sweep).
+std::vector<Centre> compare_centres(const std::string& cell, const std::string& arc, const std::string& table,
+                                    const liberty::Table& lib, const liberty::Table& at_centres,
+                                    const BetweenBounds& b = {});
+
+// Where a centre misses, which axis to split: the edge midpoints of its interval are run too,
+// (c_i, x2_j), (c_i, x2_j+1) along index_1 and (x1_i, c_j), (x1_i+1, c_j) along index_2, and
+// each axis's use is the larger of its two. An axis is split where its use is at least half of
+// the bound, or where it is the larger of the two; so at least one axis is split.
+struct SplitChoice {
+  bool split_1 = false, split_2 = false;
+};
+SplitChoice choose_split(double use_1, double use_2);
+
+// The point that splits an interval: its midpoint, to three significant digits (kept strictly
+// inside the interval).
+double split_point(double lo, double hi);
+
+// The sweep of one library at one offset point.
+struct BetweenOptions {
+  std::string corner;            // a name for the run folders and the report
+  spice::Shift shift;            // the offsets the library was characterised at
+  std::string build_dir = "build/between";
+  int workers = 0;
+  bool propose = false;          // run the edge midpoints of missed intervals and propose points
+  BetweenBounds bounds;
+};
+
+struct TableSweep {
+  std::string cell, arc, table;
+  std::vector<Centre> centres;
+};
+
+struct BetweenResult {
+  std::string corner;
+  std::vector<TableSweep> tables;
+  std::vector<std::string> failures;            // failed or missing runs, and tables not found
+  std::vector<double> propose_1_ns, propose_2_pf;  // points to add (with propose)
+  long transients = 0;
+  double cpu_s = 0;
+  int centres = 0, misses = 0;
+};
+
+// Judges one cell's runs at the centres (a store of characterise_cell on the centre axes) against
+// its library tables, for the arcs named: a TableSweep for each delay and slew table of each arc.
+// A failed or missing run is named in r->failures and its arc is not compared; the failed arcs are
+// returned.
+std::set<std::string> judge_cell(const liberty::CellData& lib_cell, const nlohmann::json& centre_store,
+                                 const liberty::Header& hdr, const std::vector<std::string>& arcs,
+                                 const BetweenOptions& opt, BetweenResult* r, std::vector<TableSweep>* tables);
+
+// Sweeps every delay and slew table of the given cells in the library at `lib_path`. A cell's
+// tables must share one grid. A failed or missing run is named in `failures` and fails the sweep.
+BetweenResult sweep_library(const std::string& lib_path, const std::vector<liberty::Skeleton>& cells,
+                            const liberty::Header& hdr, const spice::KitPaths& kit,
+                            const BetweenOptions& opt);
+
+// reports/between-points.md from one or more sweeps; `run_line` names the run, `grid` the axes
+// in use with their added points.
+std::string between_report(const std::vector<BetweenResult>& sweeps, const DelayGrid& grid,
+                           const std::string& run_line);
+
+}  // namespace arcdelay::chr
