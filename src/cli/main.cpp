@@ -21,6 +21,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.h"
+#include "cli/common.h"
 #include "char/sensitisation.h"
 #include "char/unseen.h"
 #include "common/error.h"
@@ -41,126 +42,7 @@
 namespace fs = std::filesystem;
 using nlohmann::json;
 using namespace arcdelay;
-
-namespace {
-
-std::string source_dir() { return ARCDELAY_SOURCE_DIR; }
-
-// Writes a Liberty library from measurement stores (cell -> store): the tables of each store,
-// the area from the kit's LEF; a missing store or table is left out and listed.
-void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
-                        const std::string& libname, const std::vector<std::string>& comment,
-                        const std::vector<liberty::Skeleton>& sks,
-                        const std::map<std::string, json>& stores, const std::string& out,
-                        std::vector<std::string>* left_out,
-                        const std::vector<std::string>& leave_out = {}) {
-  // Timing groups whose model misses (architecture §8.5): named on the command line, left out
-  // and listed; a name that no skeleton holds is an error.
-  for (const auto& a : leave_out) {
-    bool found = false;
-    for (const auto& sk : sks)
-      for (const auto& p : sk.pins)
-        for (const auto& t : p.timings) found = found || t.key.str() == a;
-    if (!found) throw Error("--leave-out " + a + ": no skeleton of --cells holds this timing group");
-  }
-  std::map<std::string, liberty::CellData> data;
-  for (const auto& sk : sks) {
-    auto it = stores.find(sk.cell);
-    if (it == stores.end()) {
-      left_out->push_back(sk.cell + ": no measurement store");
-      continue;
-    }
-    std::vector<std::string> missing;
-    auto cd = chr::cell_data_from_store(it->second, hdr, &missing);
-    // Only the skeleton's timing groups are written and listed (a sample's skeletons hold fewer).
-    std::set<std::string> in_skeleton;
-    for (const auto& p : sk.pins)
-      for (const auto& t : p.timings) in_skeleton.insert(t.key.str());
-    for (auto a = cd.arcs.begin(); a != cd.arcs.end();)
-      a = in_skeleton.count(a->first.str()) ? std::next(a) : cd.arcs.erase(a);
-    for (auto a = cd.arcs.begin(); a != cd.arcs.end();) {
-      if (std::find(leave_out.begin(), leave_out.end(), a->first.str()) == leave_out.end()) {
-        ++a;
-        continue;
-      }
-      left_out->push_back(a->first.str() + ": left out (--leave-out: its model misses; signoff/pending names the error)");
-      a = cd.arcs.erase(a);
-    }
-    for (const auto& m : missing) {
-      const std::string arc = m.substr(0, m.find(": "));
-      if (in_skeleton.count(arc) || m.find("/capacitance:") != std::string::npos) left_out->push_back(m);
-    }
-    cd.area_um2 = liberty::lef_cell_area_um2(kit.lef, sk.cell);
-    data[sk.cell] = cd;
-  }
-  const std::string text = liberty::write_library(hdr, libname, comment, sks, data, left_out);
-  fs::create_directories(fs::path(out).parent_path());
-  std::ofstream f(out);
-  f << text;
-  if (!f) throw Error(out + ": write failed");
-}
-
-// Ring settings at V_RO with the expected period from the zero-point chain (§4.1).
-sense::RingSettings ring_at(double vro, spice::RunOptions ro) {
-  sense::RingSettings r;
-  r.vro = vro;
-  ro.run_root += "/chain";
-  const auto chain = sense::zero_point_period(r, ro);
-  if (!chain.zero.ok) throw Error("ring period chain at the zero point failed: " + chain.zero.error);
-  r.expected_period_s = chain.zero.period_s;
-  return r;
-}
-
-// Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
-constexpr double kDefaultVro = 0.45;
-
-std::string read_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw Error(path + ": cannot open");
-  std::stringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-json read_json(const std::string& path) {
-  try {
-    return json::parse(read_text(path));
-  } catch (const json::exception& e) {
-    throw Error(path + ": not a JSON store: " + e.what());
-  }
-}
-
-spice::Shift shift_mv(double p_mv, double n_mv) { return {p_mv * 1e-3, n_mv * 1e-3}; }
-
-// A die located on a grid: every check of fit::check_die, then the Newton solve; an Error when
-// either fails. locate, run, characterise --die and twin --die all come through here.
-fit::Solution located(const std::string& die_file, const std::string& grid) {
-  const auto die = fit::read_die(die_file);
-  const auto rows = sense::read_grid_csv(grid);
-  const auto pf = fit::check_die(die, rows);
-  const auto sol = fit::locate_die(pf, die);
-  if (!sol.ok) throw Error(die_file + ": the die cannot be located: " + sol.error);
-  return sol;
-}
-
-std::string git_commit() {
-  FILE* f = popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
-  if (!f) return "unknown";
-  char buf[64] = {0};
-  std::string s = fgets(buf, sizeof buf, f) ? buf : "";
-  pclose(f);
-  while (!s.empty() && (s.back() == '\n' || s.back() == ' ')) s.pop_back();
-  return s.empty() ? "unknown" : s;
-}
-
-std::string now_utc() {
-  std::time_t t = std::time(nullptr);
-  char buf[32];
-  std::strftime(buf, sizeof buf, "%Y-%m-%d %H:%M UTC", std::gmtime(&t));
-  return buf;
-}
-
-}  // namespace
+using namespace arcdelay::cli;
 
 int main(int argc, char** argv) {
   CLI::App app{"arcdelay: threshold-space location and latch/clock-gate characterisation on IHP SG13G2"};

@@ -1,0 +1,49 @@
+// Helpers shared by the arcdelay commands
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "fit/newton.h"
+#include "liberty/model.h"
+#include "sense/ring.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "spice/runner.h"
+
+namespace arcdelay::cli {
+
+// Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
+inline constexpr double kDefaultVro = 0.45;
+
+std::string source_dir();
+std::string default_grid();
+std::string default_cells_dir();
+
+// Writes a Liberty library from measurement stores (cell -> store): the tables of each store,
+// the area from the kit's LEF; a missing store or table is left out and listed.
+void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
+                        const std::string& libname, const std::vector<std::string>& comment,
+                        const std::vector<liberty::Skeleton>& sks,
+                        const std::map<std::string, nlohmann::json>& stores, const std::string& out,
+                        std::vector<std::string>* left_out,
+                        const std::vector<std::string>& leave_out = {});
+
+// Ring settings at V_RO with the expected period from the zero-point chain (§4.1).
+sense::RingSettings ring_at(double vro, spice::RunOptions ro);
+
+std::string read_text(const std::string& path);
+nlohmann::json read_json(const std::string& path);
+spice::Shift shift_mv(double p_mv, double n_mv);
+
+// A die located on a grid: every check of fit::check_die, then the Newton solve; an Error when
+// either fails. locate, run, characterise --die and twin --die all come through here.
+fit::Solution located(const std::string& die_file, const std::string& grid);
+
+std::string git_commit();
+std::string now_utc();
+
+}  // namespace arcdelay::cli
