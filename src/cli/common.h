@@ -1,6 +1,7 @@
-// Helpers shared by the arcdelay commands
+// Context, command registration and helpers shared by the arcdelay commands
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -14,7 +15,38 @@
 #include "spice/kit.h"
 #include "spice/runner.h"
 
+namespace CLI {
+class App;
+}
+
 namespace arcdelay::cli {
+
+// What every command sees: the command line as typed, and the kit, found once the command line
+// has been parsed.
+struct Context {
+  std::string cmdline;
+  spice::KitPaths kit;
+};
+
+// A registered subcommand and the handler that main calls when it was parsed. The kit is found
+// before the handler runs unless needs_kit is false.
+struct Command {
+  CLI::App* sub = nullptr;
+  std::function<int()> run;
+  bool needs_kit = true;
+};
+
+// Commands, in the order of `arcdelay --help`
+Command add_characterise(CLI::App& app, Context& context);
+Command add_liberty(CLI::App& app, Context& context);
+Command add_twin(CLI::App& app, Context& context);
+Command add_retention(CLI::App& app, Context& context);
+Command add_sense(CLI::App& app, Context& context);
+Command add_fit(CLI::App& app, Context& context);
+Command add_locate(CLI::App& app, Context& context);
+Command add_run(CLI::App& app, Context& context);
+Command add_unseen_gate(CLI::App& app, Context& context);
+Command add_skeleton_check(CLI::App& app, Context& context);
 
 // Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
 inline constexpr double kDefaultVro = 0.45;
