@@ -64,8 +64,11 @@ int Characterise::run(const Context& context) {
       else if (v.is_number()) dst[k] = dst[k].get<double>() + v.get<double>();
     }
   };
+  const auto axes = delay_grid(hdr, cells_dir);
   for (const auto& sk : sks) {
     chr::CharOptions o;
+    o.index_1_ns = axes.index_1_ns;
+    o.index_2_pf = axes.index_2_pf;
     o.corner = corner;
     o.shift = shift_mv(dp, dn);
     o.workers = workers;
@@ -130,7 +133,8 @@ int Characterise::run(const Context& context) {
                 {"wall_s", wall},
                 {"cost_by_kind", by_kind},
                 {"constraint_tables", by_table},
-                {"parts_not_built", failed}};
+                {"parts_not_built", failed},
+                {"delay_grid_added", {{"index_1_ns", axes.added_1_ns}, {"index_2_pf", axes.added_2_pf}}}};
     if (!kept.empty()) rec["kept_from_store"] = kept;  // --keep: parts measured by an earlier run
     fs::create_directories(fs::path(record).parent_path());
     std::ofstream rf(record);

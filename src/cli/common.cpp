@@ -28,6 +28,12 @@ std::string default_grid() { return source_dir() + "/reports/sensor-grid.csv"; }
 
 std::string default_cells_dir() { return source_dir() + "/cells"; }
 
+chr::DelayGrid delay_grid(const liberty::Header& hdr, const std::string& cells_dir) {
+  auto it = hdr.templates.find("TIMING_DELAY_7x7ds1");
+  if (it == hdr.templates.end()) throw Error(hdr.source + ": no TIMING_DELAY_7x7ds1");
+  return chr::read_delay_grid(cells_dir + "/delay_index.toml", it->second);
+}
+
 void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
                         const std::string& libname, const std::vector<std::string>& comment,
                         const std::vector<liberty::Skeleton>& sks,

@@ -8,6 +8,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "char/between.h"
 #include "fit/newton.h"
 #include "liberty/model.h"
 #include "sense/ring.h"
@@ -47,6 +48,7 @@ Command add_locate(CLI::App& app, Context& context);
 Command add_run(CLI::App& app, Context& context);
 Command add_unseen_gate(CLI::App& app, Context& context);
 Command add_skeleton_check(CLI::App& app, Context& context);
+Command add_between_points(CLI::App& app, Context& context);
 
 // Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
 inline constexpr double kDefaultVro = 0.45;
@@ -54,6 +56,10 @@ inline constexpr double kDefaultVro = 0.45;
 std::string source_dir();
 std::string default_grid();
 std::string default_cells_dir();
+
+// The delay and slew tables' axes: the kit template's points and the points added between them in
+// CELLS_DIR/delay_index.toml (architecture §6.1).
+chr::DelayGrid delay_grid(const liberty::Header& hdr, const std::string& cells_dir);
 
 // Writes a Liberty library from measurement stores (cell -> store): the tables of each store,
 // the area from the kit's LEF; a missing store or table is left out and listed.

@@ -1,0 +1,115 @@
+// arcdelay between-points: the between-point sweep of the written libraries (architecture §6.1)
+#include <chrono>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <memory>
+
+#include <CLI/CLI.hpp>
+#include <fmt/format.h>
+
+#include "char/between.h"
+#include "cli/common.h"
+#include "common/error.h"
+#include "liberty/header.h"
+#include "liberty/skeleton.h"
+
+namespace arcdelay::cli {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+struct BetweenPoints {
+  std::vector<std::string> sweeps;  // CORNER:LIBRARY:CELL,CELL...
+  std::string at_die, grid = default_grid(), cells_dir = default_cells_dir();
+  std::string report, build = "build";
+  int workers = 0;
+  bool propose = false;
+
+  int run(const Context& context);
+};
+
+int BetweenPoints::run(const Context& context) {
+  const auto hdr = liberty::read_header(context.kit.typ_liberty);
+  const auto axes = delay_grid(hdr, cells_dir);
+  const auto t0 = std::chrono::steady_clock::now();
+  std::vector<chr::BetweenResult> results;
+  for (const auto& s : sweeps) {
+    const auto a = s.find(':'), b = s.rfind(':');
+    if (a == std::string::npos || a == b)
+      throw Error("--sweep " + s + ": expected CORNER:LIBRARY:CELL,CELL,...");
+    chr::BetweenOptions o;
+    o.corner = s.substr(0, a);
+    const std::string lib = s.substr(a + 1, b - a - 1);
+    std::vector<std::string> cells;
+    for (size_t p = b + 1; p <= s.size();) {
+      const size_t q = std::min(s.find(',', p), s.size());
+      if (q > p) cells.push_back(s.substr(p, q - p));
+      p = q + 1;
+    }
+    if (cells.empty()) throw Error("--sweep " + s + ": no cell");
+    // The library's offsets: zero at typ, the die's estimated point elsewhere.
+    if (o.corner != "typ") {
+      if (at_die.empty()) throw Error("--sweep " + s + ": corner " + o.corner + " needs --die");
+      const auto sol = located(at_die, grid);
+      o.shift = shift_mv(sol.p, sol.n);
+    }
+    o.build_dir = build + "/between";
+    o.workers = workers;
+    o.propose = propose;
+    const auto sks = liberty::read_skeletons(cells_dir, cells);
+    results.push_back(chr::sweep_library(lib, sks, hdr, context.kit, o));
+    const auto& r = results.back();
+    std::cout << fmt::format("{}: {} tables, {} centres, {} misses, {} failures; {} transients, ngspice CPU {:.0f} s\n",
+                             o.corner, r.tables.size(), r.centres, r.misses, r.failures.size(), r.transients, r.cpu_s);
+  }
+  const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  const std::string run_line = fmt::format("Run: `{}` at commit {}, {}, {} workers, {:.0f} s wall.", context.cmdline,
+                                           git_commit(), now_utc(),
+                                           workers > 0 ? workers : spice::default_workers(), wall);
+  if (!report.empty()) {
+    fs::create_directories(fs::path(report).parent_path());
+    std::ofstream f(report);
+    f << chr::between_report(results, axes, run_line);
+    if (!f) throw Error(report + ": write failed");
+    std::cout << "wrote " << report << "\n";
+  }
+  int misses = 0, failures = 0;
+  for (const auto& r : results) {
+    misses += r.misses;
+    failures += static_cast<int>(r.failures.size());
+    for (const auto& f : r.failures) std::cout << "FAILED " << f << "\n";
+    for (const auto& t : r.tables)
+      for (const auto& c : t.centres)
+        if (c.miss)
+          std::cout << fmt::format("MISS {} {} {} {} at ({:g} ns, {:g} pF): table {:.3f} ps, ngspice {:.3f} ps, use {:.3f}\n",
+                                   r.corner, c.cell, c.arc, c.table, c.slew_ns, c.load_pf, c.table_s * 1e12,
+                                   c.spice_s * 1e12, c.use);
+    if (propose)
+      std::cout << fmt::format("{}: proposed index_1 [{}] ns, index_2 [{}] pF\n", r.corner,
+                               fmt::join(r.propose_1_ns, ", "), fmt::join(r.propose_2_pf, ", "));
+  }
+  std::cout << fmt::format("between-point sweep: {} misses, {} failures: {}\n", misses, failures,
+                           misses == 0 && failures == 0 ? "PASS" : "FAIL");
+  return misses == 0 && failures == 0 ? 0 : 1;
+}
+
+}  // namespace
+
+Command add_between_points(CLI::App& app, Context& context) {
+  auto command = std::make_shared<BetweenPoints>();
+  auto* sub = app.add_subcommand("between-points",
+                                 "run every delay and slew table at the centre of each interval (§6.1); exits 1 on a miss");
+  sub->add_option("--sweep", command->sweeps, "CORNER:LIBRARY:CELL,CELL,... (repeatable)")->required();
+  sub->add_option("--die", command->at_die, "the die whose estimated point the non-typ libraries were characterised at");
+  sub->add_option("--grid", command->grid, "sensor grid CSV on which --die is located");
+  sub->add_option("--cells-dir", command->cells_dir, "folder of the skeletons and delay_index.toml");
+  sub->add_option("--report", command->report, "report (Markdown)");
+  sub->add_option("--workers", command->workers, "ngspice workers");
+  sub->add_option("--build", command->build, "build folder");
+  sub->add_flag("--propose", command->propose, "run the edge midpoints of missed intervals and propose points to add");
+  return {sub, [command, &context] { return command->run(context); }};
+}
+
+}  // namespace arcdelay::cli
