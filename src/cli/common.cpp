@@ -14,6 +14,7 @@
 #include "fit/die.h"
 #include "fit/gate.h"
 #include "liberty/lef.h"
+#include "liberty/read_tables.h"
 #include "liberty/writer.h"
 #include "sense/grid.h"
 
@@ -34,12 +35,20 @@ chr::DelayGrid delay_grid(const liberty::Header& hdr, const std::string& cells_d
   return chr::read_delay_grid(cells_dir + "/delay_index.toml", it->second);
 }
 
+bool is_constraint_group(const liberty::ArcTables& at) {
+  if (at.tables.empty()) return false;
+  for (const auto& [name, t] : at.tables)
+    if (name != "rise_constraint" && name != "fall_constraint") return false;
+  return true;
+}
+
 void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
                         const std::string& libname, const std::vector<std::string>& comment,
                         const std::vector<liberty::Skeleton>& sks,
                         const std::map<std::string, json>& stores, const std::string& out,
                         std::vector<std::string>* left_out,
-                        const std::vector<std::string>& leave_out) {
+                        const std::vector<std::string>& leave_out,
+                        const std::map<std::string, liberty::CellData>* constraints_from) {
   // Timing groups whose model misses (architecture §8.5): named on the command line, left out
   // and listed; a name that no skeleton holds is an error.
   for (const auto& a : leave_out) {
@@ -56,12 +65,27 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
       left_out->push_back(sk.cell + ": no measurement store");
       continue;
     }
+    if (constraints_from) {
+      const auto& st = it->second;
+      if (st.contains("constraints"))
+        for (const auto& [k, a] : st.at("constraints").items())
+          if (!a.at("points").empty())
+            throw Error(sk.cell + ": the store holds constraint points (" + k + "), and the constraint tables "
+                        "were to come from another library");
+    }
     std::vector<std::string> missing;
     auto cd = chr::cell_data_from_store(it->second, hdr, &missing);
     // Only the skeleton's timing groups are written and listed (a sample's skeletons hold fewer).
     std::set<std::string> in_skeleton;
     for (const auto& p : sk.pins)
       for (const auto& t : p.timings) in_skeleton.insert(t.key.str());
+    if (constraints_from) {
+      // Constraint groups from another library, as it holds them; the store holds none.
+      auto lc = constraints_from->find(sk.cell);
+      if (lc != constraints_from->end())
+        for (const auto& [key, at] : liberty::fit_to_skeleton(lc->second, sk, nullptr).arcs)
+          if (is_constraint_group(at)) cd.arcs[key] = at;
+    }
     for (auto a = cd.arcs.begin(); a != cd.arcs.end();)
       a = in_skeleton.count(a->first.str()) ? std::next(a) : cd.arcs.erase(a);
     for (auto a = cd.arcs.begin(); a != cd.arcs.end();) {
@@ -74,6 +98,7 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
     }
     for (const auto& m : missing) {
       const std::string arc = m.substr(0, m.find(": "));
+      if (constraints_from && m.find("(constraint left out)") != std::string::npos) continue;
       if (in_skeleton.count(arc) || m.find("/capacitance:") != std::string::npos) left_out->push_back(m);
     }
     cd.area_um2 = liberty::lef_cell_area_um2(kit.lef, sk.cell);

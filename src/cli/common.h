@@ -62,13 +62,20 @@ std::string default_cells_dir();
 chr::DelayGrid delay_grid(const liberty::Header& hdr, const std::string& cells_dir);
 
 // Writes a Liberty library from measurement stores (cell -> store): the tables of each store,
-// the area from the kit's LEF; a missing store or table is left out and listed.
+// the area from the kit's LEF; a missing store or table is left out and listed. With
+// constraints_from, every constraint group comes from that library's cells as they stand, and the
+// stores must hold none.
 void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
                         const std::string& libname, const std::vector<std::string>& comment,
                         const std::vector<liberty::Skeleton>& sks,
                         const std::map<std::string, nlohmann::json>& stores, const std::string& out,
                         std::vector<std::string>* left_out,
-                        const std::vector<std::string>& leave_out = {});
+                        const std::vector<std::string>& leave_out = {},
+                        const std::map<std::string, liberty::CellData>* constraints_from = nullptr);
+
+// A timing group whose tables are all rise_constraint or fall_constraint (setup, hold,
+// recovery, removal, pulse width).
+bool is_constraint_group(const liberty::ArcTables& at);
 
 // Ring settings at V_RO with the expected period from the zero-point chain (§4.1).
 sense::RingSettings ring_at(double vro, spice::RunOptions ro);

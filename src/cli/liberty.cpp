@@ -27,7 +27,7 @@ using nlohmann::json;
 struct Liberty {
   std::string corner = "typ", build = "build", cells_dir = default_cells_dir(), grid = default_grid();
   std::vector<std::string> cells;
-  std::string out, libname, from_lib, at_die;
+  std::string out, libname, from_lib, at_die, constraints_from;
   std::vector<std::string> lib_records, leave_out, arcs;
 
   int run(const Context& context);
@@ -106,7 +106,19 @@ int Liberty::run(const Context& context) {
     comment.push_back("with their cells' pins, groups and capacitances.");
   }
   for (const auto& r : lib_records) comment.push_back("Run record: " + r + ".");
-  write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out, leave_out);
+  std::map<std::string, liberty::CellData> cons;
+  if (!constraints_from.empty()) {
+    // The constraint tables of another library, unchanged, with the records of the runs that
+    // made them.
+    cons = liberty::read_library_tables(constraints_from);
+    comment.push_back("Constraint tables (setup, hold, recovery, removal, pulse width) as " + constraints_from);
+    comment.push_back("held them at commit " + git_commit() + ", made by the runs of its records:");
+    for (const auto& line : liberty::library_comment(constraints_from))
+      if (line.rfind("Run record: ", 0) == 0 || line.rfind("  Run record: ", 0) == 0)
+        comment.push_back("  " + line.substr(line.find("Run record: ")));
+  }
+  write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out, leave_out,
+                     constraints_from.empty() ? nullptr : &cons);
   for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
   std::cout << "wrote " << out << "\n";
   return 0;
@@ -127,6 +139,8 @@ Command add_liberty(CLI::App& app, Context& context) {
   sub->add_option("--record", command->lib_records,
                   "run record that the library names (once for each run that made its stores)");
   sub->add_option("--build", command->build, "build folder");
+  sub->add_option("--constraints-from", command->constraints_from,
+                  "take every constraint group from this library as it stands; the stores hold none");
   sub->add_option("--leave-out", command->leave_out,
                   "timing groups (CELL/PIN/RELATED/TYPE[/WHEN]) left out because their model misses (listed in signoff/pending)");
   sub->add_option("--die", command->at_die,

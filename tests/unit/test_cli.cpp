@@ -14,6 +14,8 @@
 #include <fstream>
 #include <string>
 
+#include <nlohmann/json.hpp>
+
 namespace fs = std::filesystem;
 
 namespace {
@@ -165,6 +167,56 @@ TEST(Cli, LeaveOutOmitsTheNamedTimingGroupAndRefusesAnUnknownOne) {
   EXPECT_NE(bad.first, 0) << bad.second;
   EXPECT_NE(error_line(bad.second).find("no skeleton of --cells holds this timing group"), std::string::npos)
       << bad.second;
+  EXPECT_FALSE(fs::exists(d / "bad.lib"));
+  fs::remove_all(d);
+}
+
+// `arcdelay liberty --constraints-from` (architecture §6.6): a store of delay arcs and
+// capacitances only, with every constraint group taken from a committed library as it stands; a
+// store that holds constraint points is refused. The store is written here: sg13g2_dlhq_1 on a
+// 1 x 2 grid.
+TEST(Cli, ConstraintsFromAnotherLibraryJoinTheStoresDelayTables) {
+  ASSERT_TRUE(fs::exists(arcdelay())) << arcdelay();
+  const fs::path d = scratch("consfrom");
+  using nlohmann::json;
+  auto point = [](int j, double base) {
+    return json{{"job", "j"}, {"point", "p"}, {"i", 0}, {"j", j}, {"side", "-"}, {"ok", true},
+                {"values", {{"da", base}, {"sa", base * 1.1}, {"db", base * 1.2}, {"sb", base * 1.3}}}};
+  };
+  auto arc = [&](const std::string& pin, const std::string& type, double base) {
+    return json{{"key", {{"cell", "sg13g2_dlhq_1"}, {"pin", "Q"}, {"related_pin", pin}, {"timing_type", type}, {"when", ""}}},
+                {"kind", type == "combinational" ? "combinational" : "edge"}, {"inverting", false},
+                {"points", {point(0, base), point(1, 2 * base)}}};
+  };
+  auto cap = [](double q) {
+    return json{{"points", {{{"i", 0}, {"j", 0}, {"ok", true}, {"values", {{"qr", -q}, {"qf", q}}}}}}};
+  };
+  json store = {{"cell", "sg13g2_dlhq_1"}, {"corner", "typ"}, {"vdd", 1.2}, {"index_1_ns", {0.0186}},
+                {"index_2_pf", {0.001, 0.0234}}, {"template", "TIMING_DELAY_7x7ds1"},
+                {"shift_v", {{"dvth_p", 0.0}, {"dvth_n", 0.0}}},
+                {"arcs", {{"sg13g2_dlhq_1/Q/D/combinational", arc("D", "combinational", 50e-12)},
+                          {"sg13g2_dlhq_1/Q/GATE/rising_edge", arc("GATE", "rising_edge", 60e-12)}}},
+                {"caps", {{"D", cap(2.4e-15)}, {"GATE", cap(3.6e-15)}}},
+                {"constraints", json::object()}};
+  fs::create_directories(d / "char" / "typ");
+  std::ofstream(d / "char" / "typ" / "sg13g2_dlhq_1.json") << store.dump();
+  const std::string base = arcdelay() + " liberty --corner typ --cells sg13g2_dlhq_1 --build " + d.string() +
+                           " --name x --constraints-from " + src() + "/liberty/typ/arcdelay_typ.lib ";
+  auto ok = run(base + "--out " + (d / "x.lib").string());
+  ASSERT_EQ(ok.first, 0) << ok.second;
+  EXPECT_EQ(ok.second.find("left out"), std::string::npos) << ok.second;
+  std::ifstream f(d / "x.lib");
+  const std::string t((std::istreambuf_iterator<char>(f)), std::istreambuf_iterator<char>());
+  for (const char* type : {"setup_falling", "hold_falling", "min_pulse_width", "combinational", "rising_edge"})
+    EXPECT_NE(t.find(std::string("timing_type : ") + type), std::string::npos) << type;
+  EXPECT_NE(t.find("index_2 (\"0.001, 0.0234\")"), std::string::npos);
+  EXPECT_NE(t.find("Constraint tables (setup, hold, recovery, removal, pulse width) as"), std::string::npos);
+
+  store["constraints"]["sg13g2_dlhq_1/D/GATE/setup_falling"] = {{"points", {point(0, 1e-12)}}};
+  std::ofstream(d / "char" / "typ" / "sg13g2_dlhq_1.json") << store.dump();
+  auto bad = run(base + "--out " + (d / "bad.lib").string());
+  EXPECT_NE(bad.first, 0) << bad.second;
+  EXPECT_NE(error_line(bad.second).find("the store holds constraint points"), std::string::npos) << bad.second;
   EXPECT_FALSE(fs::exists(d / "bad.lib"));
   fs::remove_all(d);
 }
