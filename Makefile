@@ -17,7 +17,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die twins unseen-gate reproduce relib sense-check fit-gate bench signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench signoff spice-facts \
         committed-sources kit-agreement sensitisation clean
 
 deps:
@@ -44,7 +44,7 @@ committed-sources:
 
 # Regenerates the committed reports and samples with their run records (commit them with the
 # sources): the ring-supply study, the 81-point sensor grid, the Liberty at typ and its sample.
-library: library-sensors library-typ library-die
+library: library-sensors library-typ library-die between-points
 
 # The sensors: the ring-supply study, the 81-point grid and the fit report.
 library-sensors: committed-sources build
@@ -75,6 +75,15 @@ library-die: committed-sources build
 	  --build build --record liberty/die/arcdelay_die.run.json
 	$(ARCDELAY) liberty --corner die --die $(DIE) --cells $(CELLS) --build build --name arcdelay_die \
 	  --record liberty/die/arcdelay_die.run.json --out liberty/die/arcdelay_die.lib
+
+# The between-point sweep (architecture §6.1): every delay and slew table of the committed
+# libraries run at the centre of each interval and compared with the table (2.5 % or 1 ps);
+# reports/between-points.md. Exits 1 on a miss or a failed run.
+BETWEEN_DIE_CELLS ?= sg13g2_inv_1,sg13g2_dlhq_1
+between-points: build
+	$(ARCDELAY) between-points --sweep typ:liberty/typ/arcdelay_typ.lib:$(CELLS) \
+	  --sweep die:liberty/die/arcdelay_die.lib:$(BETWEEN_DIE_CELLS) --die $(DIE) \
+	  --workers $(WORKERS) --build build --report reports/between-points.md
 
 # The netlists that signoff simulates (signoff/arcdelay.toml, [library] netlist): the
 # series-gate twins of eq. (1), at zero offsets for typ and at the default die's estimated point

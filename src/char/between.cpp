@@ -165,20 +165,29 @@ std::vector<Centre> compare_centres(const std::string& cell, const std::string& 
 SplitChoice choose_split(double use_1, double use_2) {
   if (!std::isfinite(use_1) || !std::isfinite(use_2)) throw Error("split choice on a use that is not finite");
   SplitChoice s;
-  s.split_1 = use_1 >= 0.5 || use_1 >= use_2;
-  s.split_2 = use_2 >= 0.5 || use_2 > use_1;
+  s.split_1 = use_1 > 1 || use_1 >= use_2;
+  s.split_2 = use_2 > 1 || use_2 > use_1;
   return s;
 }
 
-double split_point(double lo, double hi) {
-  if (!(hi > lo)) throw Error(fmt::format("split of an empty interval ({:g}, {:g})", lo, hi));
-  const double mid = (lo + hi) / 2;
-  const double scale = std::pow(10.0, std::floor(std::log10(std::fabs(mid))) - 2);
-  for (double s = scale; s > 1e-15 * std::fabs(mid); s /= 10) {
-    const double r = std::round(mid / s) * s;
-    if (r > lo && r < hi) return r;
+std::vector<double> split_points(double lo, double hi, double use) {
+  if (!(hi > lo) || !(lo > 0)) throw Error(fmt::format("split of the interval ({:g}, {:g})", lo, hi));
+  if (!std::isfinite(use) || use < 0) throw Error("split on a use that is not finite");
+  const int parts = std::max(2, static_cast<int>(std::ceil(std::sqrt(use / 0.8))));
+  std::vector<double> out;
+  for (int k = 1; k < parts; ++k) {
+    const double x = lo * std::pow(hi / lo, static_cast<double>(k) / parts);
+    double r = x;
+    for (int digits = 2; digits <= 12; ++digits) {
+      const double inverse = std::pow(10.0, (digits - 1) - std::floor(std::log10(x)));
+      r = std::round(x * inverse) / inverse;
+      if (r > lo && r < hi && (out.empty() || r > out.back())) break;
+    }
+    if (!(r > lo && r < hi) || (!out.empty() && !(r > out.back())))
+      throw Error(fmt::format("no split point of ({:g}, {:g}) near {:g}", lo, hi, x));
+    out.push_back(r);
   }
-  return mid;
+  return out;
 }
 
 std::set<std::string> judge_cell(const liberty::CellData& lib_cell, const json& centre_store,
@@ -309,6 +318,7 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
     e.index_2_pf = m2;
     e.points.assign(pts.begin(), pts.end());
     const json estore = characterise_cell(sk, hdr, kit, e);
+    std::map<size_t, double> use_1, use_2;  // interval -> the largest use of the axis split there
     r.cpu_s += estore.at("cost").at("delay").at("cpu_s").get<double>();
     r.transients += estore.at("cost").at("delay").at("transients").get<long>();
     std::vector<std::string> emissing;
@@ -335,10 +345,14 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
         const double u2 = std::max(use_at(2 * c.i, 2 * c.j + 1), use_at(2 * c.i + 2, 2 * c.j + 1));
         if (!std::isfinite(u1) || !std::isfinite(u2)) continue;
         const auto s = choose_split(u1, u2);
-        if (s.split_1) prop_1.insert(split_point(grid->index_1[c.i], grid->index_1[c.i + 1]));
-        if (s.split_2) prop_2.insert(split_point(grid->index_2[c.j], grid->index_2[c.j + 1]));
+        if (s.split_1) use_1[c.i] = std::max(use_1[c.i], u1);
+        if (s.split_2) use_2[c.j] = std::max(use_2[c.j], u2);
       }
     }
+    for (const auto& [i, u] : use_1)
+      for (double x : split_points(grid->index_1[i], grid->index_1[i + 1], u)) prop_1.insert(x);
+    for (const auto& [j, u] : use_2)
+      for (double x : split_points(grid->index_2[j], grid->index_2[j + 1], u)) prop_2.insert(x);
   }
   r.propose_1_ns.assign(prop_1.begin(), prop_1.end());
   r.propose_2_pf.assign(prop_2.begin(), prop_2.end());

@@ -79,16 +79,18 @@ std::vector<Centre> compare_centres(const std::string& cell, const std::string& 
 
 // Where a centre misses, which axis to split: the edge midpoints of its interval are run too,
 // (c_i, x2_j), (c_i, x2_j+1) along index_1 and (x1_i, c_j), (x1_i+1, c_j) along index_2, and
-// each axis's use is the larger of its two. An axis is split where its use is at least half of
-// the bound, or where it is the larger of the two; so at least one axis is split.
+// each axis's use is the larger of its two. The axis with the larger use is split, and the other
+// as well where its own use is past the bound; so at least one axis is split.
 struct SplitChoice {
   bool split_1 = false, split_2 = false;
 };
 SplitChoice choose_split(double use_1, double use_2);
 
-// The point that splits an interval: its midpoint, to three significant digits (kept strictly
-// inside the interval).
-double split_point(double lo, double hi);
+// The points that split an interval whose axis use is `use`: k = max(2, ceil(sqrt(use / 0.8)))
+// parts of equal ratio (the kit's axes are close to geometric, and the error of a linear
+// interpolation falls with the square of the interval), each point to two significant digits and
+// strictly inside the interval.
+std::vector<double> split_points(double lo, double hi, double use);
 
 // The sweep of one library at one offset point.
 struct BetweenOptions {

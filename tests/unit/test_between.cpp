@@ -97,9 +97,19 @@ TEST(Between, SplitChoiceTakesTheAxisThatCarriesTheError) {
   s = choose_split(0.1, 1.2);
   EXPECT_FALSE(s.split_1);
   EXPECT_TRUE(s.split_2);
-  s = choose_split(0.6, 0.7);  // both at least half the bound
+  s = choose_split(0.65, 5.0);  // the other axis under the bound stays
+  EXPECT_FALSE(s.split_1);
+  EXPECT_TRUE(s.split_2);
+  s = choose_split(5.0, 0.65);
+  EXPECT_TRUE(s.split_1);
+  EXPECT_FALSE(s.split_2);
+  s = choose_split(1.01, 5.0);  // both past the bound
   EXPECT_TRUE(s.split_1 && s.split_2);
-  s = choose_split(0.3, 0.2);  // neither: the larger
+  s = choose_split(5.0, 1.01);
+  EXPECT_TRUE(s.split_1 && s.split_2);
+  s = choose_split(0.99, 5.0);  // just inside
+  EXPECT_FALSE(s.split_1);
+  s = choose_split(0.3, 0.2);  // neither past: the larger
   EXPECT_TRUE(s.split_1);
   EXPECT_FALSE(s.split_2);
   s = choose_split(0.2, 0.3);
@@ -108,14 +118,24 @@ TEST(Between, SplitChoiceTakesTheAxisThatCarriesTheError) {
   EXPECT_THROW(choose_split(NAN, 0.2), Error);
 }
 
-TEST(Between, SplitPointIsTheRoundedMidpoint) {
-  EXPECT_DOUBLE_EQ(split_point(0.001, 0.0234), 0.0122);
-  EXPECT_DOUBLE_EQ(split_point(0.0186, 0.0966), 0.0576);
-  EXPECT_NEAR(split_point(0.001, 0.0122), 0.0066, 1e-15);
-  const double p = split_point(0.1, 0.1000001);
-  EXPECT_GT(p, 0.1);
-  EXPECT_LT(p, 0.1000001);
-  EXPECT_THROW(split_point(0.2, 0.1), Error);
+TEST(Between, SplitPointsAreGeometricAndRounded) {
+  // Use up to 3.2: two parts at the geometric mean of 1 and 23.4 fF, 4.837 fF: 4.8 fF.
+  EXPECT_EQ(split_points(0.001, 0.0234, 1.3), std::vector<double>({0.0048}));
+  EXPECT_EQ(split_points(0.001, 0.0234, 3.2), std::vector<double>({0.0048}));
+  // Just past 3.2 (sqrt(3.21 / 0.8) > 2): three parts, 23.4^(1/3) = 2.86 and 8.18 fF.
+  const auto three = split_points(0.001, 0.0234, 3.21);
+  ASSERT_EQ(three.size(), 2u);
+  EXPECT_NEAR(three[0], 0.0029, 1e-12);
+  EXPECT_NEAR(three[1], 0.0082, 1e-12);
+  // The slew axis's first interval: sqrt(0.0186 * 0.0966) = 0.0424 ns.
+  EXPECT_EQ(split_points(0.0186, 0.0966, 0.5), std::vector<double>({0.042}));
+  // A narrow interval keeps more digits to stay inside.
+  const auto narrow = split_points(0.1, 0.1000001, 1.0);
+  ASSERT_EQ(narrow.size(), 1u);
+  EXPECT_GT(narrow[0], 0.1);
+  EXPECT_LT(narrow[0], 0.1000001);
+  EXPECT_THROW(split_points(0.2, 0.1, 1.0), Error);
+  EXPECT_THROW(split_points(0.1, 0.2, NAN), Error);
 }
 
 TEST(Between, AddedPointsAreMergedWithTheKits) {
@@ -193,7 +213,7 @@ TEST(Between, AFailedRunFailsTheSweepAndItsArcIsNotCompared) {
 // Two intervals of sg13g2_inv_1's committed typ tables, written as a 2 x 2 library and swept:
 // index_1 (0.0966, 0.174) ns with index_2 (0.0234, 0.039) pF, and with the first load interval
 // (0.001, 0.0234) pF, which misses by several per cent at its centre; the proposal there
-// splits the load interval at 0.0122 pF.
+// splits the load interval.
 TEST(BetweenSpice, Inv1SweepOfTwoIntervals) {
   const auto kit = spice::kit_paths();
   const auto hdr = liberty::read_header(kit.typ_liberty);
@@ -235,5 +255,6 @@ TEST(BetweenSpice, Inv1SweepOfTwoIntervals) {
   EXPECT_TRUE(first.failures.empty());
   EXPECT_GT(first.misses, 0);
   ASSERT_FALSE(first.propose_2_pf.empty());
-  EXPECT_DOUBLE_EQ(first.propose_2_pf.front(), 0.0122);
+  EXPECT_LT(first.propose_2_pf.front(), 0.0234);
+  EXPECT_GT(first.propose_2_pf.front(), 0.001);
 }
