@@ -24,27 +24,37 @@ liberty::Header ns_pf_header() {
   return h;
 }
 
-// A store of one arc on a 2x2 grid with two side states; `d` gives the delay "da" in
-// seconds at (i, j, side); the other results are fixed.
+// A store of one arc on a 2x3 grid with two side states; `d` gives the delay "da" in
+// seconds at (i, j, side). The other results differ at every point, by 3i + j ps, so that a
+// transposed table cannot pass.
 json two_state_store(double (*d)(int, int, int), bool fail_one = false) {
   json pts = json::array();
   for (int s = 0; s < 2; ++s)
     for (int i = 0; i < 2; ++i)
-      for (int j = 0; j < 2; ++j) {
+      for (int j = 0; j < 3; ++j) {
         json e = {{"job", "j"}, {"point", "p"}, {"i", i}, {"j", j}, {"side", s ? "B=1" : "B=0"}};
         if (fail_one && s == 1 && i == 1 && j == 0) {
           e["ok"] = false;
           e["error"] = "run: point 1_0_s1: ngspice error at line 9";
         } else {
+          const double step = (3 * i + j) * 1e-12;
           e["ok"] = true;
-          e["values"] = {{"da", d(i, j, s)}, {"sa", 20e-12 + s * 1e-12}, {"db", 30e-12}, {"sb", 40e-12}};
+          e["values"] = {{"da", d(i, j, s)}, {"sa", 20e-12 + step + s * 1e-12}, {"db", 30e-12 + step}, {"sb", 40e-12 + step}};
         }
         pts.push_back(e);
       }
   json arc = {{"key", {{"cell", "c"}, {"pin", "Y"}, {"related_pin", "A"}, {"timing_type", "combinational"}, {"when", ""}}},
               {"kind", "combinational"}, {"inverting", false}, {"points", pts}};
-  return {{"cell", "c"}, {"vdd", 1.2}, {"index_1_ns", {0.01, 0.1}}, {"index_2_pf", {0.001, 0.01}},
-          {"template", "T2x2"}, {"arcs", {{"c/Y/A/combinational", arc}}}, {"caps", json::object()}};
+  return {{"cell", "c"}, {"vdd", 1.2}, {"index_1_ns", {0.01, 0.1}}, {"index_2_pf", {0.001, 0.01, 0.1}},
+          {"template", "T2x3"}, {"arcs", {{"c/Y/A/combinational", arc}}}, {"caps", json::object()}};
+}
+
+// Both off-diagonal entries of a 2x3 table, in ns.
+void expect_off_diagonal(const liberty::Table& t, double at_01, double at_10) {
+  ASSERT_EQ(t.values.size(), 2u);
+  ASSERT_EQ(t.values[0].size(), 3u);
+  EXPECT_NEAR(t.values[0][1], at_01, 1e-12);
+  EXPECT_NEAR(t.values[1][0], at_10, 1e-12);
 }
 
 }  // namespace
@@ -71,21 +81,26 @@ TEST(CharPlan, LatchDataArcIsMeasuredTransparentAndGateArcOnItsOpeningEdge) {
 }
 
 TEST(CharStore, SlowestSideStateIsTakenInBothOrders) {
-  // Side state 1 slower at (0,0), side state 0 slower at (1,1): the table takes each maximum.
+  // Side 1 slower at (0,0), side 0 slower at (1,1); elsewhere 10 (1 + 3i + j) ps in both.
   auto d = [](int i, int j, int s) {
-    if (i == 0 && j == 0) return s == 1 ? 50e-12 : 40e-12;
-    if (i == 1 && j == 1) return s == 0 ? 70e-12 : 60e-12;
-    return 10e-12;
+    const double base = 10e-12 * (1 + 3 * i + j);
+    if (i == 0 && j == 0) return s == 1 ? base + 5e-12 : base;
+    if (i == 1 && j == 1) return s == 0 ? base + 5e-12 : base;
+    return base;
   };
   std::vector<std::string> missing;
   const auto cd = chr::cell_data_from_store(two_state_store(d), ns_pf_header(), &missing);
   EXPECT_TRUE(missing.empty());
-  const auto& t = cd.arcs.begin()->second.tables.at("cell_rise");
-  EXPECT_NEAR(t.values[0][0], 0.050, 1e-12);
-  EXPECT_NEAR(t.values[1][1], 0.070, 1e-12);
-  EXPECT_NEAR(cd.arcs.begin()->second.tables.at("rise_transition").values[0][1], 0.021, 1e-12);
+  const auto& tables = cd.arcs.begin()->second.tables;
+  const auto& t = tables.at("cell_rise");
+  EXPECT_NEAR(t.values[0][0], 0.015, 1e-12);
+  EXPECT_NEAR(t.values[1][1], 0.055, 1e-12);
+  EXPECT_NEAR(t.values[1][2], 0.060, 1e-12);
+  expect_off_diagonal(t, 0.020, 0.040);
+  expect_off_diagonal(tables.at("rise_transition"), 0.022, 0.024);
   // Non-inverting: input edge a (rise) gives cell_rise, edge b gives cell_fall.
-  EXPECT_NEAR(cd.arcs.begin()->second.tables.at("cell_fall").values[0][0], 0.030, 1e-12);
+  expect_off_diagonal(tables.at("cell_fall"), 0.031, 0.033);
+  expect_off_diagonal(tables.at("fall_transition"), 0.041, 0.043);
 }
 
 TEST(CharStore, InvertingArcSwapsTheEdges) {

@@ -249,7 +249,7 @@ liberty::Header ns_header() {
   return h;
 }
 
-// A store holding one constraint on a 2x2 grid, rise_constraint only, with two side states;
+// A store holding one constraint on a 2x3 grid, rise_constraint only, with two side states;
 // `v(i, j, side)` gives each point's value in seconds. Points are listed side 0 first, or
 // side 1 first with `reversed`.
 json constraint_store(double (*v)(int, int, int), bool reversed, bool fail_one = false) {
@@ -257,7 +257,7 @@ json constraint_store(double (*v)(int, int, int), bool reversed, bool fail_one =
   for (int n = 0; n < 2; ++n) {
     const int s = reversed ? 1 - n : n;
     for (int i = 0; i < 2; ++i)
-      for (int j = 0; j < 2; ++j) {
+      for (int j = 0; j < 3; ++j) {
         json e = {{"job", "j"}, {"point", "p"}, {"table", "rise_constraint"}, {"i", i}, {"j", j},
                   {"side", s ? "D=1" : "D=0"}};
         if (fail_one && s == 1 && i == 1 && j == 1) {
@@ -272,7 +272,7 @@ json constraint_store(double (*v)(int, int, int), bool reversed, bool fail_one =
       }
   }
   json con = {{"key", {{"cell", "c"}, {"pin", "D"}, {"related_pin", "G"}, {"timing_type", "setup_falling"}, {"when", ""}}},
-              {"kind", "setup"}, {"template", "C2x2"}, {"index_1_ns", {0.01, 0.1}}, {"index_2_ns", {0.01, 0.1}},
+              {"kind", "setup"}, {"template", "C2x3"}, {"index_1_ns", {0.01, 0.1}}, {"index_2_ns", {0.01, 0.1, 1.0}},
               {"tables", {"rise_constraint"}}, {"points", pts}, {"cost", json::object()}};
   return {{"cell", "c"}, {"vdd", 1.2}, {"index_1_ns", {0.01}}, {"index_2_pf", {0.001}}, {"template", "T"},
           {"arcs", json::object()}, {"caps", json::object()}, {"constraints", {{"c/D/G/setup_falling", con}}}};
@@ -281,12 +281,12 @@ json constraint_store(double (*v)(int, int, int), bool reversed, bool fail_one =
 }  // namespace
 
 TEST(ConstraintStore, LargestSideStateIsWrittenInBothOrders) {
-  // Side 1 larger at (0,0), side 0 larger at (1,1); the other points equal. Negative values
-  // too: the largest is the least negative.
+  // Side 1 larger at (0,0), side 0 larger at (1,1); elsewhere 10 (1 + 3i + j) ps in both, so
+  // that every entry differs. Negative values too: the largest is the least negative.
   auto v = [](int i, int j, int s) {
     if (i == 0 && j == 0) return s == 1 ? 50e-12 : 40e-12;
     if (i == 1 && j == 1) return s == 0 ? -20e-12 : -30e-12;
-    return 10e-12;
+    return 10e-12 * (1 + 3 * i + j);
   };
   for (bool reversed : {false, true}) {
     std::vector<std::string> missing;
@@ -294,10 +294,14 @@ TEST(ConstraintStore, LargestSideStateIsWrittenInBothOrders) {
     EXPECT_TRUE(missing.empty()) << missing.front();
     ASSERT_EQ(cd.arcs.size(), 1u);
     const auto& t = cd.arcs.begin()->second.tables.at("rise_constraint");
-    EXPECT_EQ(t.template_name, "C2x2");
+    EXPECT_EQ(t.template_name, "C2x3");
+    ASSERT_EQ(t.values.size(), 2u);
+    ASSERT_EQ(t.values[0].size(), 3u);
     EXPECT_NEAR(t.values[0][0], 0.050, 1e-12) << "reversed " << reversed;
     EXPECT_NEAR(t.values[1][1], -0.020, 1e-12) << "reversed " << reversed;
-    EXPECT_NEAR(t.values[0][1], 0.010, 1e-12);
+    EXPECT_NEAR(t.values[0][1], 0.020, 1e-12);
+    EXPECT_NEAR(t.values[1][0], 0.040, 1e-12);
+    EXPECT_NEAR(t.values[1][2], 0.060, 1e-12);
   }
 }
 
