@@ -22,8 +22,21 @@ class HeaderReader {
  public:
   HeaderReader(const std::string& path, const Group& lib) : path_(path), lib_(lib) {}
 
+  // The one attribute of that name in `g`, or nullptr; a second one fails at its line rather
+  // than the first being taken.
+  const Attr* once(const Group& g, const std::string& name) const {
+    const Attr* first = nullptr;
+    for (const Attr& a : g.attrs) {
+      if (a.name != name) continue;
+      if (first)
+        fail_at(path_, a.line, name + " is given twice (first at line " + std::to_string(first->line) + ")");
+      first = &a;
+    }
+    return first;
+  }
+
   const Attr& simple(const std::string& name) const {
-    const Attr* a = lib_.attr(name);
+    const Attr* a = once(lib_, name);
     if (!a) fail_at(path_, lib_.line, "library " + lib_.args.at(0) + " has no " + name);
     if (a->complex || a->values.size() != 1)
       fail_at(path_, a->line, name + " must be a simple attribute (" + name + " : value ;)");
@@ -56,7 +69,7 @@ class HeaderReader {
     Template t;
     t.name = g.args[0];
     auto var = [&](const std::string& name, bool required) -> std::string {
-      const Attr* a = g.attr(name);
+      const Attr* a = once(g, name);
       if (!a) {
         if (required) fail_at(path_, g.line, "lu_table_template " + t.name + " has no " + name);
         return "";
@@ -66,7 +79,7 @@ class HeaderReader {
       return a->values[0];
     };
     auto index = [&](const std::string& name, bool required) -> std::vector<double> {
-      const Attr* a = g.attr(name);
+      const Attr* a = once(g, name);
       if (!a) {
         if (required) fail_at(path_, g.line, "lu_table_template " + t.name + " has no " + name);
         return {};
@@ -86,6 +99,17 @@ class HeaderReader {
     if (t.variable_2.empty() != t.index_2.empty())
       fail_at(path_, g.line, "lu_table_template " + t.name + " has only one of variable_2, index_2");
     return t;
+  }
+
+  // A template's variable_N must read exactly as `expected`; "" means the template has none.
+  void expect_variable(const Group& g, const std::string& name, const std::string& expected) const {
+    const Attr* a = once(g, name);
+    const std::string found = a && a->values.size() == 1 ? a->values[0] : "";
+    if (found == expected) return;
+    const std::string what = "lu_table_template " + g.args.at(0) + " " + name;
+    if (!a) fail_at(path_, g.line, what + " is missing, expected " + expected);
+    if (expected.empty()) fail_at(path_, a->line, what + " is " + found + ", expected none");
+    fail_at(path_, a->line, what + " is " + found + ", expected " + expected);
   }
 
  private:
@@ -130,7 +154,7 @@ Header read_header(const std::string& path) {
   r.expect_text("leakage_power_unit", h.leakage_power_unit, "1pW");
   r.expect_text("pulling_resistance_unit", h.pulling_resistance_unit, "1kohm");
 
-  const Attr* cap = lib.attr("capacitive_load_unit");
+  const Attr* cap = r.once(lib, "capacitive_load_unit");
   if (!cap) fail_at(path, lib.line, "library " + h.library_name + " has no capacitive_load_unit");
   if (!cap->complex || cap->values.size() != 2)
     fail_at(path, cap->line, "capacitive_load_unit must be capacitive_load_unit (N,unit);");
@@ -158,7 +182,7 @@ Header read_header(const std::string& path) {
       {"slew_upper_threshold_pct_fall", &h.slew_upper_threshold_pct_fall, 80},
       {"slew_derate_from_library", &h.slew_derate_from_library, 1},
       {"nom_process", &h.nom_process, any},
-      {"nom_temperature", &h.nom_temperature, any},
+      {"nom_temperature", &h.nom_temperature, 25},  // every deck's .temp
       {"nom_voltage", &h.nom_voltage, any},
   };
   for (const Num& n : nums) {
@@ -166,27 +190,36 @@ Header read_header(const std::string& path) {
     if (!std::isnan(n.expected)) r.expect_number(n.name, *n.field, n.expected);
   }
 
-  std::map<std::string, int> template_line;
+  std::map<std::string, const Group*> template_group;
   for (const Group& g : lib.groups) {
     if (g.type != "lu_table_template") continue;
     Template t = r.read_template(g);
     if (h.templates.count(t.name))
       fail_at(path, g.line, "lu_table_template " + t.name + " appears twice");
-    template_line[t.name] = g.line;
+    template_group[t.name] = &g;
     h.templates[t.name] = t;
   }
-  // The three templates the project writes, with the point counts their names state.
+  // The three templates the project writes: their axes, as the characteriser reads index_1 and
+  // index_2, and the point counts their names state.
   struct Shape {
     const char* name;
     size_t n1, n2;
+    const char* variable_1;
+    const char* variable_2;
   };
-  for (const Shape& s : {Shape{"TIMING_DELAY_7x7ds1", 7, 7}, Shape{"CONSTRAINT_4x4", 4, 4},
-                         Shape{"mpw_CONSTRAINT_4x4", 4, 0}}) {
+  for (const Shape& s :
+       {Shape{"TIMING_DELAY_7x7ds1", 7, 7, "input_net_transition", "total_output_net_capacitance"},
+        Shape{"CONSTRAINT_4x4", 4, 4, "constrained_pin_transition", "related_pin_transition"},
+        Shape{"mpw_CONSTRAINT_4x4", 4, 0, "constrained_pin_transition", ""}}) {
     auto it = h.templates.find(s.name);
     if (it == h.templates.end())
       fail_at(path, lib.line, "library " + h.library_name + " has no lu_table_template " + s.name);
+    const Group& g = *template_group.at(s.name);
+    r.expect_variable(g, "variable_1", s.variable_1);
+    r.expect_variable(g, "variable_2", s.variable_2);
+    r.expect_variable(g, "variable_3", "");
     if (it->second.index_1.size() != s.n1 || it->second.index_2.size() != s.n2)
-      fail_at(path, template_line[s.name],
+      fail_at(path, g.line,
               std::string("lu_table_template ") + s.name + " has " +
                   std::to_string(it->second.index_1.size()) + "x" +
                   std::to_string(it->second.index_2.size()) + " points, expected " +

@@ -13,8 +13,9 @@ std::string kit_typical_library();
 
 // Parses the whole library and fills Header from the library group: units, thresholds,
 // slew_derate_from_library, nom_*, delay_model and every lu_table_template. Fails with the file
-// and line on a missing or unparsable attribute, a missing template, or a value other than the
-// one the architecture fixes. No table value of the library is read.
+// and line on a missing, repeated or unparsable attribute, a missing template, a template whose
+// variables are not the kit's, or a value other than the one the architecture fixes
+// (nom_temperature: the decks' 25). No table value of the library is read.
 Header read_header(const std::string& path);
 
 }  // namespace arcdelay::liberty

@@ -207,6 +207,56 @@ TEST(LibertyHeader, GarbledCopiesFailNamingFileAndLine) {
   fs::remove_all(dir);
 }
 
+// Copies of the kit's header alone (the library group up to its first cell): a template's axes
+// swapped or extended, a temperature other than the decks', a unit given twice.
+TEST(LibertyHeader, TemplateAxesTemperatureAndRepeatedUnitsFail) {
+  const std::string kit = read_text(kit_typical_library());
+  const std::string header = kit.substr(0, kit.find("\n  cell (") + 1) + "}\n";
+  fs::path dir = temp_dir("header_axes");
+  write_text(dir / "as_kit.lib", header);
+  EXPECT_EQ(read_header((dir / "as_kit.lib").string()).templates.size(), 3u);
+
+  // Each case: the text replaced, the text it becomes, and what the error must say at its line.
+  struct Case {
+    std::string name, from, to, says;
+  };
+  const std::vector<Case> cases = {
+      {"delay_swapped", "(TIMING_DELAY_7x7ds1) {\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+       "(TIMING_DELAY_7x7ds1) {\n    variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;",
+       "lu_table_template TIMING_DELAY_7x7ds1 variable_1 is total_output_net_capacitance, expected input_net_transition"},
+      {"constraint_swapped",
+       "(CONSTRAINT_4x4) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+       "(CONSTRAINT_4x4) {\n    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+       "lu_table_template CONSTRAINT_4x4 variable_1 is related_pin_transition, expected constrained_pin_transition"},
+      {"mpw_related", "(mpw_CONSTRAINT_4x4) {\n    variable_1 : constrained_pin_transition;",
+       "(mpw_CONSTRAINT_4x4) {\n    variable_1 : related_pin_transition;",
+       "lu_table_template mpw_CONSTRAINT_4x4 variable_1 is related_pin_transition, expected constrained_pin_transition"},
+      {"delay_third_axis", "(TIMING_DELAY_7x7ds1) {\n    variable_1 : input_net_transition;\n",
+       "(TIMING_DELAY_7x7ds1) {\n    variable_1 : input_net_transition;\n    variable_3 : related_pin_transition;\n",
+       "lu_table_template TIMING_DELAY_7x7ds1 variable_3 is related_pin_transition, expected none"},
+      {"temperature_125", "nom_temperature : 25;", "nom_temperature : 125;", "nom_temperature is 125, expected 25"},
+      {"time_unit_twice", "  time_unit : \"1ns\";", "  time_unit : \"1ns\";\n  time_unit : \"1ps\";",
+       "time_unit is given twice (first at line " + std::to_string(line_of(header, "time_unit")) + ")"},
+      {"cap_unit_twice", "  capacitive_load_unit (1,pf);", "  capacitive_load_unit (1,pf);\n  capacitive_load_unit (1,ff);",
+       "capacitive_load_unit is given twice"},
+  };
+  for (const Case& c : cases) {
+    std::string text = header;
+    ASSERT_NE(text.find(c.from), std::string::npos) << c.name;
+    text.replace(text.find(c.from), c.from.size(), c.to);
+    const fs::path f = dir / (c.name + ".lib");
+    write_text(f, text);
+    // The line that differs from the kit's header.
+    size_t at = 0;
+    while (at < text.size() && text[at] == header[at]) ++at;
+    const int line = 1 + static_cast<int>(std::count(text.begin(), text.begin() + at, '\n'));
+    const std::string e = error_of([&] { read_header(f.string()); });
+    EXPECT_NE(e.find(f.string() + ":" + std::to_string(line) + ":"), std::string::npos) << c.name << ": " << e;
+    EXPECT_NE(e.find(c.says), std::string::npos) << c.name << ": " << e;
+  }
+  fs::remove_all(dir);
+}
+
 TEST(LibertyParser, ErrorsNameTheLine) {
   std::string e = error_of([] { parse_string("library (x) {\n  a : 1\n  b : 2;\n}\n", "t.lib"); });
   EXPECT_NE(e.find("t.lib:2: expected ';'"), std::string::npos) << e;

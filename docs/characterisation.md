@@ -26,6 +26,15 @@ carry ideal capacitors. Delays run from the input's 50 % to the output's 50 %, s
 (or trial) is `alterparam`, `reset`, the DELVTO alters, `tran`, `meas` and `echo "@ point name
 value"`, parsed by the strict protocol of src/spice/protocol.cpp.
 
+The benches read index_1 as the input slew and index_2 as the load (or, for a constraint, the
+constrained and the related pin's slew), so `liberty::read_header` requires the three templates'
+variables to read exactly as the kit has them: input_net_transition and
+total_output_net_capacitance for TIMING_DELAY_7x7ds1, constrained_pin_transition and
+related_pin_transition for CONSTRAINT_4x4, constrained_pin_transition alone for
+mpw_CONSTRAINT_4x4, and no variable_3. It also requires nom_temperature to be 25, the `.temp` of
+every deck, and fails on an attribute it reads that is given twice rather than taking the first.
+Each failure names the file and line (`LibertyHeader.TemplateAxesTemperatureAndRepeatedUnitsFail`).
+
 | bench | deck | points a job | what a point measures |
 |---|---|---|---|
 | combinational | cell_tran.sp | the 7 loads of one slew row and side state | rise and fall delay and slew |
