@@ -1,8 +1,7 @@
 * {{title}}
-* zerooffset-arcdelay deck template cap_compare.sp (issue 9 §4): an input pin's capacitance
-* three ways in one circuit, the other inputs held at one side state, each output loaded by cl.
-* (c) Instance xc's pin is driven by an ideal ramp (ttq, the characteriser's capacitance bench);
-*     its charge over the swing is the figure under test.
+* zerooffset-arcdelay deck template cap_compare.sp: an input pin's capacitance two ways in one
+* circuit, set beside the characteriser's charge over swing, the other inputs held at one side
+* state, each output loaded by cl.
 * (d) A fixed current i0, switched on at t0, charges the pin of xd from 0 V (and discharges the
 *     pin of xe from the supply); the time to cross the far rail is matched against the same
 *     current into the swept ideal capacitors cd and ce.
@@ -16,11 +15,10 @@
 .include sg13g2_stdcell.spice
 .temp 25
 .option reltol=1e-4 method=gear
-.param vdd={{vdd}} r={{r}} c=1f ttd={{ttd}} ttq={{ttq}} t0={{t0}} t1={{t1}} cl={{cl}} i0={{i0}}
+.param vdd={{vdd}} r={{r}} c=1f ttd={{ttd}} t0={{t0}} t1={{t1}} cl={{cl}} i0={{i0}}
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vin vin 0 pwl(0 0 {t0} 0 {t0+ttd} {vdd} {t1} {vdd} {t1+ttd} 0)
-Vq pin_c 0 pwl(0 0 {t0} 0 {t0+ttq} {vdd} {t1} {vdd} {t1+ttq} 0)
 Ra vin pin_a {r}
 Rb vin cb {r}
 Cb cb 0 {c}
@@ -36,7 +34,6 @@ Rec ce VDD 1e8
 Ce ce 0 {c}
 {{sides}}
 xa {{pins_a}} {{cell}}
-xc {{pins_c}} {{cell}}
 xd {{pins_d}} {{cell}}
 xe {{pins_e}} {{cell}}
 {{loads}}

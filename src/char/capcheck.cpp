@@ -40,13 +40,12 @@ CapCompare compare_pin_capacitance(const std::string& cell, const std::string& p
   // comes within 70 ps of the ramp.
   const double t0 = 0.1e-9, t1 = t0 + 0.7e-9;
   const double tstop = std::max(t1 + 0.7e-9, t0 + 1.1 * sweep.back() * vdd / s.i0_a), tmax = 1e-12;
-  std::string pins_a, pins_c, pins_d, pins_e, sides, loads;
+  std::string pins_a, pins_d, pins_e, sides, loads;
   bool found = false;
   for (const auto& p : it->second.ports) {
-    std::string na = p, nc = p, nd = p, ne = p;
+    std::string na = p, nd = p, ne = p;
     if (p == pin) {
       na = "pin_a";
-      nc = "pin_c";
       nd = "pin_d";
       ne = "pin_e";
       found = true;
@@ -54,13 +53,11 @@ CapCompare compare_pin_capacitance(const std::string& cell, const std::string& p
       sides += fmt::format("V{} {} 0 {}\n", lower(p), p, side.at(p) ? "{vdd}" : "0");
     } else if (p != "VDD" && p != "VSS") {
       na = "a_" + p;  // an output: one load each
-      nc = "c_" + p;
       nd = "d_" + p;
       ne = "e_" + p;
-      for (const char* x : {"a", "c", "d", "e"}) loads += fmt::format("C{0}_{1} {0}_{1} 0 {{cl}}\n", x, p);
+      for (const char* x : {"a", "d", "e"}) loads += fmt::format("C{0}_{1} {0}_{1} 0 {{cl}}\n", x, p);
     }
     pins_a += (pins_a.empty() ? "" : " ") + na;
-    pins_c += (pins_c.empty() ? "" : " ") + nc;
     pins_d += (pins_d.empty() ? "" : " ") + nd;
     pins_e += (pins_e.empty() ? "" : " ") + ne;
   }
@@ -68,8 +65,8 @@ CapCompare compare_pin_capacitance(const std::string& cell, const std::string& p
   for (const auto& [p, v] : side)
     if (std::find(it->second.ports.begin(), it->second.ports.end(), p) == it->second.ports.end())
       throw Error(cell + " has no port " + p + " (side state)");
-  const std::vector<std::string> names = {"tpr", "tpf", "tbr", "tbf", "qr", "qf",
-                                          "tdr", "tdf", "tcr", "tcf", "vd0", "ve0"};
+  const std::vector<std::string> names = {"tpr", "tpf", "tbr", "tbf", "tdr", "tdf",
+                                          "tcr", "tcf", "vd0", "ve0"};
   std::ostringstream ctl;
   std::vector<spice::PointSpec> specs;
   const std::string vh = num(vdd / 2);
@@ -83,8 +80,6 @@ CapCompare compare_pin_capacitance(const std::string& cell, const std::string& p
         << "meas tran tpf trig v(vin) val=" << vh << " fall=1 targ v(pin_a) val=" << vh << " fall=1\n"
         << "meas tran tbr trig v(vin) val=" << vh << " rise=1 targ v(cb) val=" << vh << " rise=1\n"
         << "meas tran tbf trig v(vin) val=" << vh << " fall=1 targ v(cb) val=" << vh << " fall=1\n"
-        << "meas tran qr integ i(vq) from=" << num(t0) << " to=" << num(t1) << "\n"
-        << "meas tran qf integ i(vq) from=" << num(t1) << " to=" << num(tstop) << "\n"
         << "meas tran tdr trig at=" << num(t0) << " targ v(pin_d) val=" << num(vdd) << " rise=1\n"
         << "meas tran tcr trig at=" << num(t0) << " targ v(cd) val=" << num(vdd) << " rise=1\n"
         << "meas tran tdf trig at=" << num(t0) << " targ v(pin_e) val=0 fall=1\n"
@@ -97,18 +92,16 @@ CapCompare compare_pin_capacitance(const std::string& cell, const std::string& p
   }
   const std::string deck = spice::render(
       spice::read_deck_template("cap_compare.sp"),
-      {{"title", fmt::format("{} pin {}: delay through {} ohm against a swept capacitor, and charge over swing",
+      {{"title", fmt::format("{} pin {}: a fixed current and a ramp through {} ohm against a swept capacitor",
                              cell, pin, num(s.r_ohm))},
        {"vdd", num(vdd)},
        {"r", num(s.r_ohm)},
        {"ttd", num(s.ttd_s)},
-       {"ttq", num(s.ttq_s)},
        {"t0", num(t0)},
        {"t1", num(t1)},
        {"cl", num(s.cl_f)},
        {"sides", sides},
        {"pins_a", pins_a},
-       {"pins_c", pins_c},
        {"pins_d", pins_d},
        {"pins_e", pins_e},
        {"i0", num(s.i0_a)},
@@ -142,8 +135,6 @@ CapCompare compare_pin_capacitance(const std::string& cell, const std::string& p
       out.t_cur_fall_s = p.values.at("tdf");
       out.t_pin_rise_s = p.values.at("tpr");
       out.t_pin_fall_s = p.values.at("tpf");
-      out.c_charge_rise_f = -p.values.at("qr") / vdd;  // charge drawn from the source on the rise
-      out.c_charge_fall_f = p.values.at("qf") / vdd;
     }
   }
   out.c_current_rise_f = interpolate_cap(sweep, tcr, out.t_cur_rise_s);
@@ -158,10 +149,6 @@ CapCompare compare_pin_capacitance(const std::string& cell, const std::string& p
   if (std::isnan(out.c_delay_rise_f) || std::isnan(out.c_delay_fall_f)) {
     out.error = fmt::format("the pin's delays {:.3f} / {:.3f} ps lie outside the swept capacitors' {:.3f} ... {:.3f} ps",
                             out.t_pin_rise_s * 1e12, out.t_pin_fall_s * 1e12, tbr.front() * 1e12, tbr.back() * 1e12);
-    return out;
-  }
-  if (!(out.c_charge_rise_f > 0) || !(out.c_charge_fall_f > 0)) {
-    out.error = "charge over swing not positive";
     return out;
   }
   out.ok = true;

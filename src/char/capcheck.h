@@ -1,6 +1,6 @@
-// Input capacitance a second way (issue 9 §4, architecture §8.3), in one ngspice session
-// (decks/cap_compare.sp): beside the characteriser's charge over swing, the time a fixed
-// driver takes to move the pin, matched against the same driver into a swept ideal capacitor.
+// Input capacitance a second way (architecture §8.3), in one ngspice session
+// (decks/cap_compare.sp): the time a fixed driver takes to move the pin, matched against the
+// same driver into a swept ideal capacitor, to be set beside the characteriser's written value.
 // Two drivers: a constant current to the far rail (the full swing, as charge over swing counts
 // it), and an ideal ramp through a resistor to 50 % (the lower half of the swing only).
 #pragma once
@@ -15,7 +15,6 @@ namespace arcdelay::chr {
 struct CapCompareSettings {
   double r_ohm = 20e3;          // the driver's resistor
   double ttd_s = 5e-12;         // the driver's ideal ramp, 0-100 %
-  double ttq_s = 31e-12;        // the charge bench's ramp: 18.6 ps slew / 0.6, as characterise
   double cl_f = 1e-15;          // each output's load
   double i0_a = 2e-6;           // the constant-current driver
   std::vector<double> sweep_f;  // ideal capacitors; empty: 1 fF to 5 fF in 0.5 fF steps
@@ -24,7 +23,6 @@ struct CapCompareSettings {
 struct CapCompare {
   bool ok = false;
   std::string error;
-  double c_charge_rise_f = 0, c_charge_fall_f = 0;  // charge over swing, rising and falling pin
   double c_current_rise_f = 0, c_current_fall_f = 0;  // the capacitor with the pin's full-swing time
   double t_cur_rise_s = 0, t_cur_fall_s = 0;          // the current driver's time to the far rail
   double c_delay_rise_f = 0, c_delay_fall_f = 0;      // the capacitor with the pin's 50 % delay

@@ -1,5 +1,5 @@
-// Constraint bench and capacitance against ngspice (issue 9 §1, §4, §6): one setup point of
-// dlhq_1 at typ searched inside one session, and dllrq_1's D capacitance two ways.
+// Constraint bench and capacitance against ngspice: one setup point of dlhq_1 at typ searched
+// inside one session, and dllrq_1's D capacitance as written against a fixed driver.
 #include <gtest/gtest.h>
 
 #include "test_support.h"
@@ -9,7 +9,9 @@
 #include <fmt/format.h>
 
 #include "char/capcheck.h"
+#include "char/characterise.h"
 #include "char/constraint.h"
+#include "liberty/header.h"
 #include "liberty/skeleton.h"
 #include "spice/kit.h"
 
@@ -77,25 +79,41 @@ TEST(CapCompare, InterpolationIsLinearAndRefusesOutsideTheSweep) {
   EXPECT_TRUE(std::isnan(interpolate_cap(c, {10e-12, 9e-12, 30e-12}, 15e-12)));  // not ascending
 }
 
-// Issue 9 §4: dllrq_1's D, charge over swing against the time a constant current takes to move
-// the pin over the full swing (the same quantity by another kind of run): within 10 %, which
-// catches a factor of 2 either way (a swapped edge, a charge counted twice or half). The 50 %
-// delay through a resistor sees only the lower half of the swing, where the gate's capacitance
-// is smaller: it lies below the charge over swing, and above half of it.
+// dllrq_1's D as the characteriser writes it (its capacitance benches alone, the value read
+// from its store by the table builder) against the time a constant current takes to move the
+// pin over the full swing (the same quantity by another kind of run): within 10 %, which
+// catches a factor of 2 either way (a swapped edge, a charge counted twice or half, a swing
+// halved). The store takes the largest over four side states, which differ by under 0.1 % for
+// this pin, so one side state of the fixed driver stands for it. The 50 % delay through a
+// resistor sees only the lower half of the swing, where the gate's capacitance is smaller: it
+// lies below the written value, and above half of it.
 TEST(CapCompare, DllrqDChargeOverSwingAgreesWithAFixedDriver) {
-  const auto r = compare_pin_capacitance("sg13g2_dllrq_1", "D", {{"GATE_N", false}, {"RESET_B", true}},
-                                         CapCompareSettings{},
-                                         arcdelay::testing::test_run_options("capcompare", "dllrq"));
+  const std::string cell = "sg13g2_dllrq_1";
+  auto sk = liberty::read_skeleton(std::string(ARCDELAY_SOURCE_DIR) + "/cells/" + cell + ".lib");
+  for (auto& p : sk.pins) p.timings.clear();
+  const auto hdr = liberty::read_header(liberty::kit_typical_library());
+  const auto ro = arcdelay::testing::test_run_options("capcompare", "dllrq");
+  CharOptions opt;
+  opt.workers = ro.workers;
+  opt.build_dir = ro.run_root;
+  opt.constraints = false;
+  opt.progress = false;
+  std::vector<std::string> missing;
+  const auto cd = cell_data_from_store(characterise_cell(sk, hdr, spice::kit_paths(), opt), hdr, &missing);
+  ASSERT_TRUE(missing.empty()) << missing.front();
+  const double written_f = cd.pin_cap_pf.at("D") * 1e-12;
+
+  const auto r = compare_pin_capacitance(cell, "D", {{"GATE_N", false}, {"RESET_B", true}}, CapCompareSettings{}, ro);
   ASSERT_TRUE(r.ok) << r.error;
-  const double ir = r.c_current_rise_f / r.c_charge_rise_f, ifa = r.c_current_fall_f / r.c_charge_fall_f;
-  const double rr = r.c_delay_rise_f / r.c_charge_rise_f, rf = r.c_delay_fall_f / r.c_charge_fall_f;
-  std::printf("dllrq_1 D (GATE_N = 0, RESET_B = 1): charge over swing %.4f / %.4f fF (rise / fall); "
+  const double ir = r.c_current_rise_f / written_f, ifa = r.c_current_fall_f / written_f;
+  const double rr = r.c_delay_rise_f / written_f, rf = r.c_delay_fall_f / written_f;
+  std::printf("dllrq_1 D: written %.4f fF; (GATE_N = 0, RESET_B = 1) "
               "2 uA to the far rail %.2f / %.2f ps = %.4f / %.4f fF (ratio %.3f / %.3f); "
               "20 kOhm to 50 %% %.3f / %.3f ps = %.4f / %.4f fF (ratio %.3f / %.3f); "
               "%d transients, ngspice CPU %.1f s\n",
-              r.c_charge_rise_f * 1e15, r.c_charge_fall_f * 1e15, r.t_cur_rise_s * 1e12, r.t_cur_fall_s * 1e12,
-              r.c_current_rise_f * 1e15, r.c_current_fall_f * 1e15, ir, ifa, r.t_pin_rise_s * 1e12,
-              r.t_pin_fall_s * 1e12, r.c_delay_rise_f * 1e15, r.c_delay_fall_f * 1e15, rr, rf, r.transients, r.cpu_s);
+              written_f * 1e15, r.t_cur_rise_s * 1e12, r.t_cur_fall_s * 1e12, r.c_current_rise_f * 1e15,
+              r.c_current_fall_f * 1e15, ir, ifa, r.t_pin_rise_s * 1e12, r.t_pin_fall_s * 1e12,
+              r.c_delay_rise_f * 1e15, r.c_delay_fall_f * 1e15, rr, rf, r.transients, r.cpu_s);
   EXPECT_GT(ir, 0.9);
   EXPECT_LT(ir, 1.1);
   EXPECT_GT(ifa, 0.9);

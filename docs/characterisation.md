@@ -202,32 +202,39 @@ slowest slew (t_t = 4.179 ns) every width lay within 40 ps of t_t / 2, where suc
 touches 50 %; dlhq_1's GATE and dllrq_1's RESET_B work with a pulse that stays 8 mV and 2 mV
 short of 50 % (2062.5 and 2082.75 ps against t_t / 2 = 2089.5 ps).
 
-## 5. Capacitance, a second way (issue 9 §4)
+## 5. Capacitance, a second way
 
 The characteriser's input capacitance is the charge an ideal ramp (18.6 ps slew) delivers over
 the swing, divided by the swing, in each side state and edge; Liberty takes the largest. signoff
-compares it only within a factor of 1.35. decks/cap_compare.sp measures dllrq_1's D (GATE_N = 0,
-RESET_B = 1) three ways in one session: the charge over swing; a constant 2 µA into the pin, whose
-time to the far rail is matched against the same current into ideal capacitors swept from 1 to
-5 fF; and an ideal 5 ps ramp through 20 kΩ, matched the same way at 50 %.
+compares it only within a factor of 1.35. The test `CapCompare.DllrqDChargeOverSwingAgreesWithAFixedDriver`
+checks the value as written. It runs the characteriser on dllrq_1 with its capacitance benches
+alone (the skeleton's timing groups removed, no constraints) and reads D's capacitance from the
+store through `chr::cell_data_from_store`, the path the writer takes. decks/cap_compare.sp then
+measures the same pin (GATE_N = 0, RESET_B = 1) two other ways in one session: a constant 2 µA
+into the pin, whose time to the far rail is matched against the same current into ideal
+capacitors swept from 1 to 5 fF, and an ideal 5 ps ramp through 20 kΩ, matched the same way at
+50 %.
 
-| figure (test `CapCompare.DllrqDChargeOverSwingAgreesWithAFixedDriver`) | rise | fall |
+| figure | rise | fall |
 |---|---|---|
-| charge over swing, fF | 2.7951 | 2.7968 |
+| written by the characteriser, fF (largest of both edges and four side states) | 2.7976 | |
 | 2 µA to the far rail: time, ps / equal capacitor, fF | 1682.76 / 2.7954 | 1682.37 / 2.7947 |
-| ratio to charge over swing (bound 0.9 … 1.1) | 1.000 | 0.999 |
+| ratio to the written value (bound 0.9 … 1.1) | 0.999 | 0.999 |
 | 20 kΩ to 50 %: delay, ps / equal capacitor, fF | 27.846 / 2.0070 | 27.248 / 1.9636 |
-| ratio to charge over swing (bound 0.5 … 1.0) | 0.718 | 0.702 |
-| the test's cost | 9 transients, 38.4 s ngspice CPU | |
+| ratio to the written value (bound 0.5 … 1.0) | 0.717 | 0.702 |
+| the test's cost | the characteriser's 12 capacitance transients (3 pins, 4 side states); the deck's 9 transients, 24.0 s ngspice CPU | |
 
-The current drive counts the whole swing, as charge over swing does, and agrees to 0.1 %; the
-bound of 10 % catches a factor of 2 either way. The resistor's 50 % point sees only the lower half
-of the swing, where the gate's capacitance is smaller, and gives 0.70 of it. The first version
-of the current bench fixed the pin's DC level by 1e12 Ω and read 1.46 fF: the gate's leakage held
-the pin near 0.6 V before the current started, so the current moved half the swing; with 1e9 Ω the
-pin sat at 13 mV; the deck uses 1e8 Ω and fails a run whose pins start more than 10 mV from
-their rails. signoff's arcs check at typ read 2.797 to 2.799 fF by charge over swing for this pin
-against the table's 2.798 fF.
+D's charge over swing lies between 2.7970 and 2.7976 fF in its four side states, so the fixed
+driver's one side state stands for the largest. The current drive counts the whole swing, as
+charge over swing does, and agrees to 0.1 %. The bound of 10 % catches a factor of 2 either way:
+a build that divides the charge by half the swing writes 5.5952 fF, the ratios fall to 0.500 and
+0.499, and the test fails. The resistor's 50 % point sees only the lower half of the swing, where
+the gate's capacitance is smaller, and gives 0.70 of it. The first version of the current bench
+fixed the pin's DC level by 1e12 Ω and read 1.46 fF: the gate's leakage held the pin near 0.6 V
+before the current started, so the current moved half the swing; with 1e9 Ω the pin sat at 13 mV;
+the deck uses 1e8 Ω and fails a run whose pins start more than 10 mV from their rails. signoff's
+arcs check at typ read 2.797 to 2.799 fF by charge over swing for this pin against the table's
+2.798 fF.
 
 ## 6. Store and run record
 
