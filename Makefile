@@ -164,11 +164,12 @@ spice-facts: deps
 	ARCDELAY_BUILD=$(CURDIR)/build/spice-facts build/spice-facts/spice_facts \
 	  --gtest_filter='SpiceFacts.DelvtoMatchesTwin*'
 
-# The skeleton sensitisation test of architecture §6.3 (issue 12) on every skeleton in cells/: for
-# each constraint's when, the Boolean difference of next_state (latch data_in, statetable) with
-# respect to the constrained pin is true in that state and false in the states it leaves out. It
-# reads skeletons only; the catching command of the planted fault scan_when_inverted. It builds in
-# relib's folder, remade in a copy of the project.
+# The skeleton sensitisation test of architecture §6.3 on every skeleton in cells/: for each
+# constraint's when, the Boolean difference of the stored value (clear ? 0 : preset ? 1 : next
+# state, or the statetable) with respect to the constrained pin, the asynchronous pin for recovery
+# and removal, is true in that state and false in the states it leaves out. It reads skeletons
+# only; the catching command of the planted fault scan_when_inverted. It builds in relib's folder,
+# remade in a copy of the project.
 sensitisation: deps
 	$(own_build)
 	$(RELIB_BUILD)/arcdelay skeleton-check --dir cells

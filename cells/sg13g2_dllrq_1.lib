@@ -2,8 +2,9 @@
    latch, transparent while GATE_N is low, with an active-low clear RESET_B. Kit ports:
    Q D GATE_N RESET_B VDD VSS. Pins, functions, the latch group and arcs only; the writer
    fills area, pg_pins, capacitance and the tables. Constraints are to GATE_N rising, the
-   closing edge; RESET_B's recovery and removal are on its release (rising); the
-   min_pulse_width groups are GATE_N's low (open) pulse and RESET_B's low (clear) pulse. */
+   closing edge; D's are measured with RESET_B high, where D can change the stored value (§6.3);
+   RESET_B's recovery and removal are on its release (rising); the min_pulse_width groups are
+   GATE_N's low (open) pulse and RESET_B's low (clear) pulse. */
 cell (sg13g2_dllrq_1) {
   latch (IQ, IQN) {
     enable : "!GATE_N";
@@ -15,10 +16,12 @@ cell (sg13g2_dllrq_1) {
     timing () {
       related_pin : "GATE_N";
       timing_type : setup_rising;
+      when : "RESET_B";
     }
     timing () {
       related_pin : "GATE_N";
       timing_type : hold_rising;
+      when : "RESET_B";
     }
   }
   pin (GATE_N) {

@@ -1,4 +1,4 @@
-/* Liberty skeleton of sg13g2_sdfbbp_1 (zerooffset-arcdelay, architecture §6.5; issue 12): a
+/* Liberty skeleton of sg13g2_sdfbbp_1 (zerooffset-arcdelay, architecture §6.5): a
    flip-flop on CLK rising with a scan mux (SCE selects SCD over D) and active-low asynchronous
    clear RESET_B and preset SET_B. Kit ports: Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS. Pins,
    functions, the ff group and arcs only; the writer fills area, pg_pins, capacitance and the
@@ -8,9 +8,10 @@
    H and IQN is L; released one at a time, the pin still low decides (RESET_B first: Q stays at
    1.2 V; SET_B first: Q falls to 0 V). Test FlipFlopSpice.BothAsyncAssertedIsWhatTheSkeletonSays
    simulates it.
-   Constraints are to CLK rising. D's are measured with SCE low, SCD's with SCE high, and SCE's
-   where it changes the stored value: D high with SCD low, and D low with SCD high, two timing
-   groups kept apart by their when (§6.3). RESET_B and SET_B have recovery and removal on their
+   Constraints are to CLK rising, with RESET_B and SET_B high, since a data pin changes the
+   stored value only there. D's are measured with SCE low, SCD's with SCE high, and SCE's where
+   it changes the stored value: D high with SCD low, and D low with SCD high, two timing groups
+   kept apart by their when (§6.3). RESET_B and SET_B have recovery and removal on their
    release (rising) and a low min_pulse_width; CLK has a high and a low min_pulse_width. */
 cell (sg13g2_sdfbbp_1) {
   ff (IQ, IQN) {
@@ -34,12 +35,12 @@ cell (sg13g2_sdfbbp_1) {
     timing () {
       related_pin : "CLK";
       timing_type : setup_rising;
-      when : "!SCE";
+      when : "!SCE&RESET_B&SET_B";
     }
     timing () {
       related_pin : "CLK";
       timing_type : hold_rising;
-      when : "!SCE";
+      when : "!SCE&RESET_B&SET_B";
     }
   }
   pin (SCD) {
@@ -47,12 +48,12 @@ cell (sg13g2_sdfbbp_1) {
     timing () {
       related_pin : "CLK";
       timing_type : setup_rising;
-      when : "SCE";
+      when : "SCE&RESET_B&SET_B";
     }
     timing () {
       related_pin : "CLK";
       timing_type : hold_rising;
-      when : "SCE";
+      when : "SCE&RESET_B&SET_B";
     }
   }
   pin (SCE) {
@@ -60,22 +61,22 @@ cell (sg13g2_sdfbbp_1) {
     timing () {
       related_pin : "CLK";
       timing_type : setup_rising;
-      when : "D&!SCD";
+      when : "D&!SCD&RESET_B&SET_B";
     }
     timing () {
       related_pin : "CLK";
       timing_type : setup_rising;
-      when : "!D&SCD";
+      when : "!D&SCD&RESET_B&SET_B";
     }
     timing () {
       related_pin : "CLK";
       timing_type : hold_rising;
-      when : "D&!SCD";
+      when : "D&!SCD&RESET_B&SET_B";
     }
     timing () {
       related_pin : "CLK";
       timing_type : hold_rising;
-      when : "!D&SCD";
+      when : "!D&SCD&RESET_B&SET_B";
     }
   }
   pin (RESET_B) {

@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -24,8 +25,10 @@ using State = std::map<std::string, bool>;
 // The data function of a skeleton: its value (0 or 1) under an assignment of `names`, or -1
 // where it gives none (a statetable row that holds the state, or no row).
 struct DataFunction {
-  std::string what;  // e.g. next_state "(D&!SCE)|(SCD&SCE)"
+  std::string what;  // e.g. clear "!RESET_B" ? 0 : next_state "D"
   std::set<std::string> names;
+  std::set<std::string> async;  // the pins that clear or preset name
+  std::optional<Expr> clear, preset;
   std::function<int(const State&)> eval;
 };
 
@@ -106,34 +109,64 @@ DataFunction statetable_function(const liberty::Group& g, const std::string& whe
   return df;
 }
 
-// The data function of a skeleton, or nullopt-like (names empty, eval null) when it has none.
+int var_value(const std::string& v) { return v == "L" ? 0 : v == "H" ? 1 : -1; }
+
+// The stored next value of an ff or latch group: clear ? 0 : preset ? 1 : next, where next is
+// the ff's next_state or the latch's data_in while its enable is asserted (closed, it gives
+// none). With clear and preset both asserted, clear_preset_var1 where it is L or H, else none.
+DataFunction state_function(const liberty::Group& g, const std::string& where) {
+  auto text = [&](const std::string& name) -> std::string {
+    const liberty::Attr* a = g.attr(name);
+    if (!a) return "";
+    if (a->values.size() != 1) throw Error(where + ": " + name + " must be one value");
+    return a->values[0];
+  };
+  auto parse = [&](const std::string& t) { return t.empty() ? std::optional<Expr>() : Expr::parse(t, where); };
+  const bool ff = g.type == "ff";
+  const std::string next_text = text(ff ? "next_state" : "data_in");
+  const std::string enable_text = ff ? "" : text("enable");
+  const std::string clear_text = text("clear"), preset_text = text("preset");
+  if (next_text.empty()) throw Error(where + (ff ? ": no next_state" : ": no data_in"));
+  if (!ff && enable_text.empty()) throw Error(where + ": no enable");
+  const Expr next = Expr::parse(next_text, where);
+  const auto enable = parse(enable_text), clear = parse(clear_text), preset = parse(preset_text);
+
+  DataFunction df;
+  df.what = ff ? "next_state \"" + next_text + "\""
+               : "enable \"" + enable_text + "\" ? data_in \"" + next_text + "\" : " +
+                     (g.args.empty() ? std::string("the held value") : g.args[0]);
+  if (preset) df.what = "preset \"" + preset_text + "\" ? 1 : " + df.what;
+  if (clear) df.what = "clear \"" + clear_text + "\" ? 0 : " + df.what;
+  df.names = next.names();
+  for (const auto* e : {&enable, &clear, &preset})
+    if (*e)
+      for (const auto& n : (*e)->names()) df.names.insert(n);
+  for (const auto* e : {&clear, &preset})
+    if (*e)
+      for (const auto& n : (*e)->names()) df.async.insert(n);
+  df.clear = clear;
+  df.preset = preset;
+  const int both = var_value(text("clear_preset_var1"));
+  df.eval = [next, enable, clear, preset, both](const State& s) {
+    const bool c = clear && clear->eval(s), p = preset && preset->eval(s);
+    if (c && p) return both;
+    if (c) return 0;
+    if (p) return 1;
+    if (enable && !enable->eval(s)) return -1;
+    return next.eval(s) ? 1 : 0;
+  };
+  return df;
+}
+
+// The data function of a skeleton; false with *why when it has none, or more than one.
 bool data_function(const liberty::Skeleton& sk, DataFunction* out, std::string* why) {
   int found = 0;
   for (const auto& text : sk.state_groups) {
     const liberty::Group g = liberty::parse_string(text, sk.source);
     const std::string where = sk.source + ": " + g.type + " group";
-    std::string expr_text, what;
-    if (g.type == "ff") {
-      const auto* a = g.attr("next_state");
-      if (!a || a->values.size() != 1) throw Error(where + ": no next_state");
-      expr_text = a->values[0];
-      what = "next_state \"" + expr_text + "\"";
-    } else if (g.type == "latch") {
-      const auto* a = g.attr("data_in");
-      if (!a || a->values.size() != 1) throw Error(where + ": no data_in");
-      expr_text = a->values[0];
-      what = "latch data_in \"" + expr_text + "\"";
-    } else if (g.type == "statetable") {
-      *out = statetable_function(g, where);
-      ++found;
-      continue;
-    } else {
-      continue;
-    }
-    const Expr e = Expr::parse(expr_text, where);
-    out->what = what;
-    out->names = e.names();
-    out->eval = [e](const State& s) { return e.eval(s) ? 1 : 0; };
+    if (g.type == "ff" || g.type == "latch") *out = state_function(g, where);
+    else if (g.type == "statetable") *out = statetable_function(g, where);
+    else continue;
     ++found;
   }
   if (found > 1) {
@@ -190,6 +223,11 @@ SensitisationResult check_sensitisation(const liberty::Skeleton& sk) {
     };
     if (!have_df) {
       for (const auto& key : keys) fail(key, "cannot be checked: " + no_df);
+      continue;
+    }
+    const bool async_kind = tt.rfind("recovery_", 0) == 0 || tt.rfind("removal_", 0) == 0;
+    if (async_kind && !df.async.count(pin)) {
+      for (const auto& key : keys) fail(key, "cannot be checked: " + pin + " is named by no clear or preset of " + df.what);
       continue;
     }
     // The whens, parsed; the side inputs: the data function's and the whens' names, less the
@@ -292,6 +330,30 @@ SensitisationResult check_sensitisation(const liberty::Skeleton& sk) {
                                                   "leaves out"));
   }
   return res;
+}
+
+bool same_when_released(const liberty::Skeleton& sk, const liberty::ArcKey& key, const std::string& other) {
+  if (!liberty::is_constraint_type(key.timing_type)) return false;
+  try {
+    DataFunction df;
+    std::string why;
+    if (!data_function(sk, &df, &why)) return false;
+    const auto parse = [&](const std::string& w) {
+      return w.empty() ? std::optional<Expr>() : Expr::parse(w, sk.source);
+    };
+    auto a = parse(key.when), b = parse(other);
+    std::set<std::string> names;
+    for (const auto* e : {&a, &b, &df.clear, &df.preset})
+      if (*e)
+        for (const auto& n : (*e)->names()) names.insert(n);
+    for (const auto& s : all_assignments(std::vector<std::string>(names.begin(), names.end()))) {
+      if ((df.clear && df.clear->eval(s)) || (df.preset && df.preset->eval(s))) continue;
+      if ((!a || a->eval(s)) != (!b || b->eval(s))) return false;
+    }
+    return true;
+  } catch (const Error&) {
+    return false;
+  }
 }
 
 int run_skeleton_check(const std::string& dir, const std::vector<std::string>& cells, bool verbose,

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "char/characterise.h"
+#include "char/sensitisation.h"
 #include "common/error.h"
 #include "fit/die.h"
 #include "fit/gate.h"
@@ -82,8 +83,11 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
     if (constraints_from) {
       // Constraint groups from another library, as it holds them; the store holds none.
       auto lc = constraints_from->find(sk.cell);
+      const auto same_when = [&sk](const liberty::ArcKey& k, const std::string& w) {
+        return chr::same_when_released(sk, k, w);
+      };
       if (lc != constraints_from->end())
-        for (const auto& [key, at] : liberty::fit_to_skeleton(lc->second, sk, nullptr).arcs)
+        for (const auto& [key, at] : liberty::fit_to_skeleton(lc->second, sk, nullptr, same_when).arcs)
           if (is_constraint_group(at)) cd.arcs[key] = at;
     }
     for (auto a = cd.arcs.begin(); a != cd.arcs.end();)

@@ -10,6 +10,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/characterise.h"
+#include "char/sensitisation.h"
 #include "cli/common.h"
 #include "common/error.h"
 #include "liberty/header.h"
@@ -53,7 +54,10 @@ int Liberty::rewrite(const Context& context) {
       left_out.push_back(sk.cell + ": not in " + from_lib);
       continue;
     }
-    data[sk.cell] = liberty::fit_to_skeleton(it->second, sk, &left_out);
+    const auto same_when = [&sk](const liberty::ArcKey& k, const std::string& w) {
+      return chr::same_when_released(sk, k, w);
+    };
+    data[sk.cell] = liberty::fit_to_skeleton(it->second, sk, &left_out, same_when);
   }
   const std::string text = liberty::write_library(hdr, name, comment, sks, data, &left_out);
   fs::create_directories(fs::path(out).parent_path());

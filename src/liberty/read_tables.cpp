@@ -116,7 +116,8 @@ std::map<std::string, CellData> read_library_tables(const std::string& path) {
   return out;
 }
 
-CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<std::string>* dropped) {
+CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<std::string>* dropped,
+                         const WhenMatch& same_when) {
   CellData out;
   out.cell = lib.cell;
   out.area_um2 = lib.area_um2;
@@ -124,8 +125,12 @@ CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<st
   auto loose = [](const ArcKey& k) { return k.cell + "/" + k.pin + "/" + k.related_pin + "/" + k.timing_type; };
   std::map<std::string, int> in_lib, in_sk;
   for (const auto& [k, a] : lib.arcs) ++in_lib[loose(k)];
+  std::map<ArcKey, bool> exact;
   for (const auto& p : sk.pins)
-    for (const auto& t : p.timings) ++in_sk[loose(t.key)];
+    for (const auto& t : p.timings) {
+      ++in_sk[loose(t.key)];
+      if (lib.arcs.count(t.key)) exact[t.key] = true;
+    }
   std::map<ArcKey, bool> taken;
   for (const auto& p : sk.pins)
     for (const auto& t : p.timings) {
@@ -133,6 +138,15 @@ CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<st
       if (it == lib.arcs.end() && in_lib[loose(t.key)] == 1 && in_sk[loose(t.key)] == 1)
         for (auto j = lib.arcs.begin(); j != lib.arcs.end(); ++j)
           if (loose(j->first) == loose(t.key)) it = j;
+      if (it == lib.arcs.end() && same_when) {
+        int found = 0;
+        for (auto j = lib.arcs.begin(); j != lib.arcs.end(); ++j)
+          if (loose(j->first) == loose(t.key) && !exact.count(j->first) && same_when(t.key, j->first.when)) {
+            it = j;
+            ++found;
+          }
+        if (found != 1 || taken.count(it->first)) it = lib.arcs.end();
+      }
       if (it == lib.arcs.end()) continue;
       ArcTables a = it->second;
       a.key = t.key;

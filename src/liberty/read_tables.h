@@ -1,6 +1,7 @@
 // Reads a full Liberty (one the writer wrote) back into CellData: the committed Liberty as a
 // store (architecture §6.6).
 #pragma once
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -15,13 +16,19 @@ namespace arcdelay::liberty {
 // not fit its index, a non-number, or two timing groups with equal ArcKey.
 std::map<std::string, CellData> read_library_tables(const std::string& path);
 
-// A cell's tables as read from a library, fitted to its skeleton (architecture §6.6; issue 11):
-// each timing group of the skeleton takes the library's group of equal key; where none is
-// equal, the library's one group of the same cell, pin, related_pin and timing_type, provided
-// the library and the skeleton each hold exactly one such group (the skeleton's `when` changed).
-// Area and capacitances are kept; groups of the library that the skeleton does not take are
-// dropped and named in *dropped (if given).
-CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<std::string>* dropped);
+// Whether the library's group with the `when` given may stand for the skeleton's group `key`
+// of the same cell, pin, related_pin and timing_type.
+using WhenMatch = std::function<bool(const ArcKey& key, const std::string& library_when)>;
+
+// A cell's tables as read from a library, fitted to its skeleton (architecture §6.6): each
+// timing group of the skeleton takes the library's group of equal key; where none is equal,
+// the library's one group of the same cell, pin, related_pin and timing_type, provided the
+// library and the skeleton each hold exactly one such group (the skeleton's `when` changed);
+// else, with `same_when`, the one such group that no skeleton group takes by equal key and
+// whose `when` it accepts. Area and capacitances are kept; groups of the library that the
+// skeleton does not take are dropped and named in *dropped (if given).
+CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<std::string>* dropped,
+                         const WhenMatch& same_when = nullptr);
 
 // The lines of a library's leading comment (/* ... */), each without the one space the writer
 // puts before it; empty when the file does not start with a comment.

@@ -1,4 +1,4 @@
-// Flip-flop skeletons, plans, benches and the store (issue 12), without ngspice: the ff group
+// Flip-flop skeletons, plans, benches and the store, without ngspice: the ff group
 // and its clear_preset_var, garbled skeletons, the flip-flop criteria just inside and just past
 // each limit, the side states of arcs with and without a when, the slowest side state in both
 // orders, and the event times of the constraint benches.
@@ -201,19 +201,19 @@ TEST(FlipFlopPlan, AWhenArcIsMeasuredOnlyInItsState) {
   const auto cons = plan_constraints(sdfbbp());
   std::map<std::string, const ConstraintPlan*> by;
   for (const auto& p : cons) by[p.key.str()] = &p;
-  const auto* d = by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE");
+  const auto* d = by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B");
   ASSERT_EQ(d->side_states.size(), 2u);  // SCD either
   for (const auto& s : d->side_states) EXPECT_FALSE(s.at("SCE"));
-  for (const char* w : {"D&!SCD", "!D&SCD"}) {
+  for (const char* w : {"D&!SCD&RESET_B&SET_B", "!D&SCD&RESET_B&SET_B"}) {
     for (const char* tt : {"setup_rising", "hold_rising"}) {
       const auto* sce = by.at(std::string("sg13g2_sdfbbp_1/SCE/CLK/") + tt + "/" + w);
       ASSERT_EQ(sce->side_states.size(), 1u) << w;
-      EXPECT_EQ(sce->side_states[0].at("D"), std::string(w) == "D&!SCD");
+      EXPECT_EQ(sce->side_states[0].at("D"), w[0] == 'D');
       EXPECT_NE(sce->side_states[0].at("D"), sce->side_states[0].at("SCD"));
       EXPECT_EQ(sce->edges, (std::vector<bool>{true, false}));
     }
   }
-  const auto* scd = by.at("sg13g2_sdfbbp_1/SCD/CLK/hold_rising/SCE");
+  const auto* scd = by.at("sg13g2_sdfbbp_1/SCD/CLK/hold_rising/SCE&RESET_B&SET_B");
   ASSERT_EQ(scd->side_states.size(), 2u);
   for (const auto& s : scd->side_states) EXPECT_TRUE(s.at("SCE"));
   // Recovery of RESET_B: where the clock edge stores 1 (the release changes the stored value).
@@ -387,7 +387,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   for (const auto& p : cons) by[p.key.str()] = &p;
   // Setup: CLK's active edge to Q's 50 %, both after the write phase; pushout 1.1 x the clean end.
   {
-    const auto& p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE");
+    const auto& p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B");
     std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "setup")};
     const auto job = make_constraint_job("j", bench_of(p, true, 0), pts, kS);
     const FfTimes t = ff_times(p, pts[0]);
@@ -419,7 +419,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   }
   // Hold: Q's extreme from the end of the write phase, not from t = 0.
   {
-    const auto& p = *by.at("sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD");
+    const auto& p = *by.at("sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD&RESET_B&SET_B");
     std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "hold")};
     const auto job = make_constraint_job("j", bench_of(p, true, 0), pts, kS);
     EXPECT_FALSE(pts[0].spec.q_rises);  // SCE rises with D = 1, SCD = 0: next_state falls
@@ -429,7 +429,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   }
   // A side state in which the pin does not change Q is refused by the bench.
   {
-    auto p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE");
+    auto p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B");
     p.side_states = {{{"SCD", false}, {"SCE", true}, {"RESET_B", true}, {"SET_B", true}}};
     std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "setup")};
     EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("does not let D change Q"),

@@ -1,4 +1,4 @@
-// The flip-flop against ngspice (issue 12): what the kit's sg13g2_sdfbbp_1 does with RESET_B
+// The flip-flop against ngspice: what the kit's sg13g2_sdfbbp_1 does with RESET_B
 // and SET_B both low, against the skeleton's clear_preset_var1 / var2, and one D setup point
 // searched inside one session in its proved bracket.
 #include <gtest/gtest.h>
@@ -88,9 +88,9 @@ TEST(FlipFlopSpice, BothAsyncAssertedIsWhatTheSkeletonSays) {
   std::printf("8 transients, ngspice CPU %.1f s\n", cpu);
 }
 
-// One point of sg13g2_sdfbbp_1's D setup_rising when "!SCE" (rise_constraint, SCD = 0) at the
-// grid's first slews, typ, zero offsets: the bracket is proved, the value lies in it, the
-// bisection takes at most 12 steps to 0.25 ps.
+// One point of sg13g2_sdfbbp_1's D setup_rising when "!SCE&RESET_B&SET_B" (rise_constraint,
+// SCD = 0) at the grid's first slews, typ, zero offsets: the bracket is proved, the value lies in
+// it, the bisection takes at most 12 steps to 0.25 ps.
 TEST(FlipFlopSpice, OneDSetupPointLiesInItsProvedBracket) {
   const auto sk = sdfbbp();
   const auto kit = spice::kit_paths();
@@ -98,7 +98,7 @@ TEST(FlipFlopSpice, OneDSetupPointLiesInItsProvedBracket) {
   const ConstraintPlan* plan = nullptr;
   const auto plans = plan_constraints(sk);
   for (const auto& p : plans)
-    if (p.key.str() == "sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE") plan = &p;
+    if (p.key.str() == "sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B") plan = &p;
   ASSERT_NE(plan, nullptr);
   const ConstraintSettings s;
   ConstraintBench b;
@@ -137,7 +137,7 @@ TEST(FlipFlopSpice, OneDSetupPointLiesInItsProvedBracket) {
   EXPECT_LE(r.value_s, br.hi_s);
   EXPECT_TRUE(r.resolved) << r.width_s;
   EXPECT_GT(r.ref_delay_s, 0);
-  std::printf("sdfbbp_1 D setup_rising !SCE rise at (0.0186, 0.0186) ns: %.3f ps, bracket %.3f ... %.3f ps, "
+  std::printf("sdfbbp_1 D setup_rising !SCE&RESET_B&SET_B rise at (0.0186, 0.0186) ns: %.3f ps, bracket %.3f ... %.3f ps, "
               "final width %.3f ps, %d transients, CLK->Q reference %.3f ps, ngspice CPU %.1f s\n",
               r.value_s * 1e12, br.lo_s * 1e12, br.hi_s * 1e12, r.width_s * 1e12, r.transients,
               r.ref_delay_s * 1e12, res[0].cpu_seconds);

@@ -135,7 +135,7 @@ TEST(Unseen, SampleRuleInBothOrdersOfTheCells) {
                                                   "sg13g2_dllrq_1/Q/RESET_B/clear", "sg13g2_dlhq_1/Q/D/combinational",
                                                   "sg13g2_inv_1/Y/A/combinational"}));
   EXPECT_EQ(b.constraint_by_class.at("setup"), "sg13g2_dlhq_1/D/GATE/setup_falling");
-  EXPECT_EQ(b.constraint_by_class.at("hold"), "sg13g2_dllrq_1/D/GATE_N/hold_rising");
+  EXPECT_EQ(b.constraint_by_class.at("hold"), "sg13g2_dllrq_1/D/GATE_N/hold_rising/RESET_B");
   // dllrq_1's pulses are low pulses (fall_constraint only): the high pulse of dlhq_1 GATE stands.
   EXPECT_EQ(b.constraint_by_class.at("pulse"), "sg13g2_dlhq_1/GATE/GATE/min_pulse_width");
 }
