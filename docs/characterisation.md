@@ -166,7 +166,7 @@ several qualify, the table takes the largest value at each point.
 
 | constraint | side states |
 |---|---|
-| dllrq_1 D setup, hold | RESET_B = 1 |
+| dllrq_1 D setup, hold (when "RESET_B") | RESET_B = 1 |
 | dllrq_1 RESET_B recovery, removal | D = 1 |
 | enable pulse (GATE, GATE_N) | clear off; D = 0 and D = 1 (Q moves to D from the other value, written first) |
 | clear pulse (RESET_B) | the latch closed (GATE_N = 1), D = 0 and D = 1; a stored 1 is written first |
@@ -567,8 +567,11 @@ were the cell and corner not built: sg13g2_sdfbbp_1/typ/present and die/present.
 `arcdelay liberty --from-lib FILE --cells … --out FILE` reads FILE as the store (§6.6,
 `liberty::read_library_tables`): its area, capacitances and tables, fitted to the current
 skeletons by key (`liberty::fit_to_skeleton`: where the skeleton's `when` changed, the library's
-one group of that pin, related_pin and timing_type, if each side holds exactly one); its leading
-comment stands. `make relib` rewrites liberty/typ/arcdelay_typ.lib, and liberty/die/arcdelay_die.lib
+one group of that pin, related_pin and timing_type, if each side holds exactly one; else, for a
+constraint, the one such group whose `when` holds in the same states as the skeleton's wherever
+no clear or preset is asserted, `chr::same_when_released`, since a constraint is measured only
+there); its leading comment stands. `arcdelay liberty --constraints-from` fits its groups the
+same way. `make relib` rewrites liberty/typ/arcdelay_typ.lib, and liberty/die/arcdelay_die.lib
 where it exists, from themselves with the current skeletons, in a build folder of its own
 (build/relib, remade when configured for another source tree, as in a copy of the project). On a
 clean copy both files came out byte for byte (the die file tried as a renamed copy of the typ
@@ -859,14 +862,14 @@ for each side state.
 
 | timing group (pin, timing_type, when) | tables | side states | states | points |
 |---|---|---|---|---|
-| D setup_rising, "!SCE" | rise, fall | RESET_B = SET_B = 1, SCE = 0; SCD = 0, 1 | 2 | 64 |
-| D hold_rising, "!SCE" | rise, fall | as D setup | 2 | 64 |
-| SCD setup_rising, "SCE" | rise, fall | RESET_B = SET_B = 1, SCE = 1; D = 0, 1 | 2 | 64 |
-| SCD hold_rising, "SCE" | rise, fall | as SCD setup | 2 | 64 |
-| SCE setup_rising, "D&!SCD" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 32 |
-| SCE setup_rising, "!D&SCD" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 32 |
-| SCE hold_rising, "D&!SCD" | rise, fall | as its setup | 1 | 32 |
-| SCE hold_rising, "!D&SCD" | rise, fall | as its setup | 1 | 32 |
+| D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0; SCD = 0, 1 | 2 | 64 |
+| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 64 |
+| SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1; D = 0, 1 | 2 | 64 |
+| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 64 |
+| SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 32 |
+| SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 32 |
+| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 32 |
+| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 32 |
 | RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0, 1; SCE = 1, SCD = 1, D = 0, 1 | 4 | 64 |
 | RESET_B removal_rising | rise | as RESET_B recovery | 4 | 64 |
 | SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0, 1; SCE = 1, SCD = 0, D = 0, 1 | 4 | 64 |
@@ -889,21 +892,40 @@ skeleton.
 ### 11.7 The sensitisation test and the planted fault scan_when_inverted
 
 Architecture §6.3 asks for a skeleton test of every constraint's `when`. `chr::check_sensitisation`
-takes the skeleton's data function f (an ff group's next_state, a latch's data_in, or a statetable's
-next value at some level of the related pin) and groups the constraint timing groups by (pin P,
-related_pin, timing_type): every setup_* and hold_*, and any other that carries a `when`. Over the
-states s of the inputs that f or the whens name, P and the related pin aside, it requires
+takes the skeleton's stored next value f and groups the constraint timing groups by (pin P,
+related_pin, timing_type): every setup_* and hold_*, and any other that carries a `when`. For an
+ff or latch group f is the whole function of the group,
 
-    each when W holds in some s, and (C24) is true in every s where W holds                (C25)
+    f = clear ? 0 : preset ? 1 : next,                                                   (C25)
+
+where next is the ff's next_state, or the latch's data_in while its enable is asserted (a closed
+latch gives no value), and where clear and preset are both asserted f is clear_preset_var1 (L or
+H; anything else gives no value). A statetable gives its own next value. f is taken at some level
+of the related pin where it names it. For recovery and removal P is the asynchronous pin itself,
+which clear or preset must name. Over the states s of the inputs that f or the whens name, P and
+the related pin aside, the test requires
+
+    each when W holds in some s, and (C24) is true in every s where W holds                (C26)
     every s where (C24) is true is held by one of the group's whens (a group without a when
-    holds every s)                                                                       (C26)
+    holds every s)                                                                       (C27)
 
-((C24) to (C26) are (S1) to (S3) of src/char/sensitisation.h.) A check that cannot run (no data
-function, a `when` or statetable that does not parse, a `when` that names the constrained pin, the
-related pin or a pin the cell does not have) is a failure, never a pass. For sdfbbp_1 the states are
-those of D, SCD and SCE less P. Recovery, removal and the pulse widths carry no `when` and are not
-checked. On the committed skeleton the eight groups of D, SCD and SCE pass
-(`Sensitisation.EveryCommittedSkeletonPasses`, which also runs the command on every committed
+((C24), (C26) and (C27) are (S1) to (S3) of src/char/sensitisation.h.) A check that cannot run (no
+data function, a `when` or statetable that does not parse, a `when` that names the constrained pin,
+the related pin or a pin the cell does not have, a recovery or removal on a pin that no clear or
+preset names) is a failure, never a pass.
+
+With clear and preset in f, a data pin of sdfbbp_1 changes the stored value only with RESET_B and
+SET_B high, so a `when` must say so: "!SCE" on D admits RESET_B = 0, where D cannot change IQ, and
+fails; the kit's form "!SCE&RESET_B&SET_B" passes. The skeleton's D, SCD and SCE groups carry
+"!SCE&RESET_B&SET_B", "SCE&RESET_B&SET_B", "D&!SCD&RESET_B&SET_B" and "!D&SCD&RESET_B&SET_B", and
+dllrq_1's D setup and hold carry "RESET_B" (without a when, the group held RESET_B = 0 as well).
+The characteriser measured these groups in exactly those states before (section 11.6, section
+3.5), so `make relib` carried every table across unchanged and only the `when` strings of the two
+committed libraries changed. Recovery and removal carry no `when` in the committed skeletons and
+are then not checked; one with a `when` is judged on the asynchronous pin (for RESET_B of sdfbbp_1,
+"SET_B&((D&!SCE)|(SCD&SCE))" passes and "SET_B&!SCE" fails). The pulse widths are not checked. On
+the committed skeletons the eight groups of sdfbbp_1's D, SCD and SCE and dllrq_1's two D groups
+pass (`Sensitisation.EveryCommittedSkeletonPasses`, which also runs the command on every committed
 skeleton and reads "0 failure(s): pass").
 
 `arcdelay skeleton-check [--dir DIR] [--cells CELL,…] [-v]` checks every *.lib of DIR (default
@@ -920,27 +942,31 @@ tree, as for `make relib`) and runs `arcdelay skeleton-check --dir cells`. It re
 and runs no simulation.
 
 tests/faults/scan_when_inverted.patch, whose first lines say it is a deliberate test bug, inverts
-the scan select in the `when` of D's and SCD's groups: D's setup and hold say "SCE", SCD's "!SCE",
-states in which f does not depend on the pin. signoff's [[fault]] scan_when_inverted applies it to
-a copy, runs `make sensitisation` and requires the output to contain
+the scan select in the `when` of D's and SCD's groups: D's setup and hold say "SCE&RESET_B&SET_B",
+SCD's "!SCE&RESET_B&SET_B", states in which f does not depend on the pin. signoff's [[fault]]
+scan_when_inverted applies it to a copy, runs `make sensitisation` and requires the output to
+contain
 
-    FAIL sg13g2_sdfbbp_1 pin D, timing group (related_pin CLK, timing_type setup_rising, when "SCE")
+    FAIL sg13g2_sdfbbp_1 pin D, timing group (related_pin CLK, timing_type setup_rising, when "SCE&RESET_B&SET_B")
 
-Test `Sensitisation.InvertedScanSelectFailsNamingTheGroup` makes the same swap in a temporary
-folder (without the patch's comment) and finds that the command exits 1 and prints
+On a copy with the patch applied the command exits 1 with that line first. Test
+`Sensitisation.InvertedScanSelectFailsNamingTheGroup` makes the same swap in a temporary folder
+(without the patch's comment) and finds that the command exits 1 and prints
 
-    FAIL sg13g2_sdfbbp_1 pin D, timing group (related_pin CLK, timing_type setup_rising, when "SCE"):
-    the Boolean difference of next_state "(D&!SCE)|(SCD&SCE)" with respect to D is false at
-    SCD=0,SCE=1, a state the when holds
+    FAIL sg13g2_sdfbbp_1 pin D, timing group (related_pin CLK, timing_type setup_rising, when
+    "SCE&RESET_B&SET_B"): the Boolean difference of clear "!RESET_B" ? 0 : preset "!SET_B" ? 1 :
+    next_state "(D&!SCE)|(SCD&SCE)" with respect to D is false at RESET_B=1,SCD=0,SCE=1,SET_B=1,
+    a state the when holds
 
-(one line of output), and a FAIL line for SCD's hold_rising group with when "!SCE". The four SCE
-groups still pass; the four swapped groups give 8 failures, since each breaks both (C25) and (C26).
-No record of a signoff run of this fault is committed, and signoff/pending still holds the row
-project:fault:scan-when-inverted. Architecture §8.6 names a second catch, signoff arcs on the
-rewritten Liberty; the committed [[fault]] runs only `make sensitisation`. The characteriser would
-refuse the patched skeleton as well: under "SCE" no state lets D change the stored value, and
-`chr::plan_ff_constraints` stops with "no side state lets D change the stored value" (the rule held
-on a made-up skeleton by `FlipFlopPlan.ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail`).
+(one line of output), and a FAIL line for SCD's hold_rising group with when "!SCE&RESET_B&SET_B".
+The four SCE groups still pass; the four swapped groups give 8 failures, since each breaks both
+(C26) and (C27). No record of a signoff run of this fault is committed, and signoff/pending still
+holds the row project:fault:scan-when-inverted. Architecture §8.6 names a second catch, signoff
+arcs on the rewritten Liberty; the committed [[fault]] runs only `make sensitisation`. The
+characteriser would refuse the patched skeleton as well: under "SCE&RESET_B&SET_B" no state lets
+D change the stored value, and `chr::plan_ff_constraints` stops with "no side state lets D change
+the stored value" (the rule held on a made-up skeleton by
+`FlipFlopPlan.ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail`).
 
 ### 11.8 Tests
 
@@ -960,11 +986,14 @@ on a made-up skeleton by `FlipFlopPlan.ConstraintsOffTheActiveEdgeOrOnTheWrongPi
 | `FlipFlopStore.SlowestSideStateIsTakenInBothOrders` | the largest delay and transition over side states at each point, points given in either order |
 | `FlipFlopStore.ClearAndPresetArcsWriteOneEdge` | a clear or preset arc writes one delay and one transition table |
 | `FlipFlopSpice.BothAsyncAssertedIsWhatTheSkeletonSays` | against ngspice: Q and Q_N with RESET_B and SET_B both low, and after one release, as var1 and var2 say (section 11.1) |
-| `FlipFlopSpice.OneDSetupPointLiesInItsProvedBracket` | against ngspice: D setup_rising "!SCE" rise_constraint, SCD = 0, at (0.0186, 0.0186) ns: the bracket −510 … +514 ps proved, the value inside it, at most 12 steps and 14 transients, resolved to 0.25 ps, a positive CLK→Q reference; its printed figures are not committed |
-| `Sensitisation.EveryCommittedSkeletonPasses` | (C25), (C26) on every skeleton in cells/; 8 passing groups of sdfbbp_1 |
+| `FlipFlopSpice.OneDSetupPointLiesInItsProvedBracket` | against ngspice: D setup_rising "!SCE&RESET_B&SET_B" rise_constraint, SCD = 0, at (0.0186, 0.0186) ns: the bracket −510 … +514 ps proved, the value inside it, at most 12 steps and 14 transients, resolved to 0.25 ps, a positive CLK→Q reference; its printed figures are not committed |
+| `Sensitisation.EveryCommittedSkeletonPasses` | (C26), (C27) on every skeleton in cells/; 8 passing groups of sdfbbp_1 |
 | `Sensitisation.InvertedScanSelectFailsNamingTheGroup` | the swap of scan_when_inverted: exit 1, the D and SCD lines, 4 passed and 8 failures |
 | `Sensitisation.GarbledOrForeignWhenFails` | a `when` that does not parse, names a pin the cell lacks, the constrained pin or the clock, or holds nowhere |
 | `Sensitisation.AStateNoWhenHoldsFails` | one SCE setup group removed: the state D = 0, SCD = 1 held by no `when`; D's setup without a `when` |
+| `Sensitisation.AWhenThatAdmitsAnAssertedClearOrPresetFails` | D's when "!SCE", "!SCE&SET_B" and "!SCE&RESET_B" fail, naming the state with RESET_B or SET_B low; "!SCE&RESET_B&SET_B" passes; dllrq_1's D without a when fails at RESET_B = 0, with "RESET_B" passes |
+| `Sensitisation.RecoveryAndRemovalWhensAreJudgedOnTheAsynchronousPin` | a `when` on RESET_B's recovery of sdfbbp_1 that passes and one that fails; the same passing `when` fails once clear_preset_var1 is L; dllrq_1's RESET_B removal when "D" passes and "!D" fails; a recovery on D cannot be checked and fails |
+| `Sensitisation.WhensThatAgreeWhereReleasedShareATable` | `chr::same_when_released` in both ways, a garbled `when` and a delay arc refused; `liberty::fit_to_skeleton` gives each of the SCE pair its old table, and guesses nothing where two library groups agree |
 | `Sensitisation.StatetableAndLatchDataFunctions` | the statetable of a precontrolled gate latch and a latch's data_in as f |
 | `Sensitisation.NoDataFunctionUnreadableSkeletonOrEmptyFolderFails` | no data function, an unreadable skeleton, an empty folder: each a failure |
 
