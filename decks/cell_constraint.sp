@@ -1,5 +1,5 @@
 * {{title}}
-* zerooffset-arcdelay deck template cell_constraint.sp (architecture §6.4, issues 9 and 11): one
+* zerooffset-arcdelay deck template cell_constraint.sp (architecture §6.4): one
 * kit cell as xdut, every input driven by an ideal straight-ramp PWL source, an ideal capacitor on
 * each output. The separation under search is the parameter sep = s0 + k*ds: the related edge
 * (the closing edge of a latch, or of a clock gate's enable latch) has its 50 % at tc, the
@@ -8,9 +8,10 @@
 * superposed). ttc and ttr are the constrained and related ramps, 0-100 % (slew / 0.6). The
 * .control loop proves each point's bracket (k at its clean end, then k = 0) and bisects on k,
 * each trial being alterparam k, reset (which drops instance alters), DELVTO alters, tran, meas
-* and echo "@ point name value".
+* and echo "@ point name value". In place of the kit's netlist a deck can hold a subcircuit of
+* the same name and ports (a series-gate twin); it then has no DELVTO alter.
 .lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
+{{netlist}}
 .temp 25
 .option reltol=1e-4 method=gear
 .param vdd={{vdd}}

@@ -1,5 +1,5 @@
 * {{title}}
-* zerooffset-arcdelay deck template ff_constraint.sp (architecture §6.4, issue 12): one kit
+* zerooffset-arcdelay deck template ff_constraint.sp (architecture §6.4): one kit
 * flip-flop as xdut, every input driven by an ideal straight-ramp PWL source, an ideal capacitor
 * on each output. A write phase first sets Q to its old value: a fast clock edge pair with the
 * constrained pin at its old level (setup, hold, recovery, removal), a clock edge (pair) and a
@@ -10,9 +10,10 @@
 * are the constrained and related ramps, 0-100 % (slew / 0.6). Q is judged only after the write
 * phase. The .control loop proves each point's bracket (k at its clean end, then k = 0) and
 * bisects on k, each trial being alterparam k, reset, DELVTO alters, tran, meas and
-* echo "@ point name value".
+* echo "@ point name value". In place of the kit's netlist a deck can hold a subcircuit of the
+* same name and ports (a series-gate twin); it then has no DELVTO alter.
 .lib cornerMOSlv.lib mos_tt
-.include sg13g2_stdcell.spice
+{{netlist}}
 .temp 25
 .option reltol=1e-4 method=gear
 .param vdd={{vdd}}

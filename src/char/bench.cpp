@@ -54,7 +54,7 @@ spice::Job make_job(const std::string& job_id, const Bench& b,
   }
   std::string pins;
   for (const auto& p : b.ports) pins += (pins.empty() ? "" : " ") + p;
-  const auto alters = spice::delvto_alters("xdut", b.devices, b.shift);
+  const auto alters = spice::bench_alters("xdut", b.devices, b.shift, b.netlist);
   std::vector<spice::PointSpec> specs;
   for (const auto& pt : points) {
     ctl << "echo \"@@ point " << pt.id << "\"\n";
@@ -100,6 +100,7 @@ spice::Job make_job(const std::string& job_id, const Bench& b,
        {"sources", sources.str()},
        {"pins", pins},
        {"cell", b.cell},
+       {"netlist", spice::cell_netlist(b.netlist)},
        {"loads", loads.str()},
        {"points", ctl.str()}},
       "decks/cell_tran.sp");

@@ -39,6 +39,7 @@ struct Bench {
   double vdd = 1.2;
   spice::Shift shift;
   std::vector<spice::Mos> devices;  // from flatten_cell: the DELVTO alter list
+  std::string netlist;              // in place of the kit's cell, with no alter; empty: the kit's
 };
 
 // Renders the job: one ngspice session for all `points`, in order. Fails (Error) on a

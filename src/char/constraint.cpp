@@ -685,7 +685,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
   for (const auto& o : b.outputs) loads << "C" << lower(o) << " " << o << " 0 {cl}\n";
   std::string pins;
   for (const auto& port : b.ports) pins += (pins.empty() ? "" : " ") + port;
-  const auto alters = spice::delvto_alters("xdut", b.devices, b.shift);
+  const auto alters = spice::bench_alters("xdut", b.devices, b.shift, b.netlist);
   const int max_trials = 2 + s.max_steps;
   const auto names = constraint_names(max_trials);
 
@@ -811,6 +811,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
                                           {"sources", src.str()},
                                           {"pins", pins},
                                           {"cell", b.cell},
+                                          {"netlist", spice::cell_netlist(b.netlist)},
                                           {"loads", loads.str()},
                                           {"points", ctl.str()}},
                                          "decks/cell_constraint.sp");

@@ -178,6 +178,7 @@ struct ConstraintBench {
   double vdd = 1.2;
   spice::Shift shift;
   std::vector<spice::Mos> devices;
+  std::string netlist;               // in place of the kit's cell, with no alter; empty: the kit's
   ConstraintPlan plan;
   bool edge_rise = true;             // the constrained edge (or pulse polarity: true = high)
   std::map<std::string, bool> side;  // side state

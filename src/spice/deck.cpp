@@ -108,4 +108,17 @@ std::string write_twin_file(const std::string& build_dir, const std::string& cor
   return f.string();
 }
 
+std::string cell_netlist(const std::string& netlist) {
+  return netlist.empty() ? ".include sg13g2_stdcell.spice" : netlist;
+}
+
+std::vector<std::string> bench_alters(const std::string& top, const std::vector<Mos>& devices,
+                                      const Shift& shift, const std::string& netlist) {
+  if (netlist.empty()) return delvto_alters(top, devices, shift);
+  if (shift.dvth_p != 0 || shift.dvth_n != 0)
+    throw Error(fmt::format("a bench on its own netlist takes no DELVTO shift (given p {} V, n {} V)",
+                            num(shift.dvth_p), num(shift.dvth_n)));
+  return {};
+}
+
 }  // namespace arcdelay::spice

@@ -42,4 +42,13 @@ std::string write_twin_file(const std::string& build_dir, const std::string& cor
 // Formats a number for a deck: %.9g.
 std::string num(double v);
 
+// The deck lines that bring in the cell under test: the kit's netlist, or `netlist` in its place
+// (a subcircuit of the same name and ports, such as a twin).
+std::string cell_netlist(const std::string& netlist);
+
+// The DELVTO alters of a bench. A bench on a netlist of its own gets none, because its offsets
+// are built into it, and its shift must then be zero.
+std::vector<std::string> bench_alters(const std::string& top, const std::vector<Mos>& devices,
+                                      const Shift& shift, const std::string& netlist);
+
 }  // namespace arcdelay::spice
