@@ -264,6 +264,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   base.vdd = vdd;
   base.shift = opt.shift;
   base.devices = devices;
+  base.netlist = opt.netlist;
   base.outputs = output_pins(sk);
   for (const auto& p : base.ports)
     if (p != "VDD" && p != "VSS" && !sk.pin(p))
@@ -281,8 +282,19 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   auto wanted_in = [](const std::vector<std::pair<int, int>>& v, size_t i, size_t j) {
     return v.empty() || std::find(v.begin(), v.end(), std::pair<int, int>(static_cast<int>(i), static_cast<int>(j))) != v.end();
   };
-  auto wanted_table = [&](const std::string& t) {
-    return opt.tables.empty() || std::find(opt.tables.begin(), opt.tables.end(), t) != opt.tables.end();
+  auto wanted_row_of = [](const std::vector<std::pair<int, int>>& v, size_t i) {
+    return v.empty() || std::any_of(v.begin(), v.end(), [&](const auto& p) { return p.first == static_cast<int>(i); });
+  };
+  auto wanted_table = [&](const std::string& arc, const std::string& t) {
+    auto it = opt.constraint_table.find(arc);
+    return it == opt.constraint_table.end() || it->second == t;
+  };
+  // The constraint tables' axes: the template's, or the sample's (ns). A pulse has index_1 alone.
+  auto constraint_axes = [&](const liberty::Template& ct, bool pulse) {
+    std::pair<std::vector<double>, std::vector<double>> ax{ct.index_1, ct.index_2};
+    if (!opt.constraint_index_1_ns.empty()) ax.first = opt.constraint_index_1_ns;
+    if (!pulse && !opt.constraint_index_2_ns.empty()) ax.second = opt.constraint_index_2_ns;
+    return ax;
   };
   // The delay arcs' axes: the template's, or the sample's (ns, pF).
   const std::vector<double> ax1 = opt.index_1_ns.empty() ? tmpl.index_1 : opt.index_1_ns;
@@ -493,9 +505,10 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     auto tit = hdr.templates.find(tname);
     if (tit == hdr.templates.end()) throw Error(hdr.source + ": no " + tname);
     const auto& ct = tit->second;
+    const auto cax = constraint_axes(ct, pulse);
     for (bool edge : cp.edges) {
       const std::string table = edge ? "rise_constraint" : "fall_constraint";
-      if (!wanted_table(table)) continue;
+      if (!wanted_table(cp.key.str(), table)) continue;
       const auto& sides = cp.sides(edge);
       for (size_t s = 0; s < sides.size(); ++s) {
         ConstraintBench cb;
@@ -505,13 +518,14 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         cb.outputs = base.outputs;
         cb.vdd = vdd;
         cb.shift = opt.shift;
+        cb.netlist = opt.netlist;
         cb.devices = devices;
         cb.plan = cp;
         cb.edge_rise = edge;
         cb.side = sides[s];
         const std::vector<size_t> rows_i = [&] {
           std::vector<size_t> v;
-          for (size_t i = 0; i < ct.index_1.size(); ++i)
+          for (size_t i = 0; i < cax.first.size(); ++i)
             if (wanted_row(static_cast<int>(i))) v.push_back(i);
           return v;
         }();
@@ -527,10 +541,10 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
           cj.table = table;
           cj.side = side_str(cb.side);
           for (size_t i : g) {
-            const size_t nj = pulse ? 1 : ct.index_2.size();
+            const size_t nj = pulse ? 1 : cax.second.size();
             for (size_t j = 0; j < nj; ++j) {
-              if (!wanted_in(opt.cpoints, i, j)) continue;
-              const double sc = ct.index_1[i] * ts, sr = pulse ? 0.0 : ct.index_2[j] * ts;
+              if (pulse ? !wanted_row_of(opt.cpoints, i) : !wanted_in(opt.cpoints, i, j)) continue;
+              const double sc = cax.first[i] * ts, sr = pulse ? 0.0 : cax.second[j] * ts;
               const Bracket br = cp.ff ? ff_constraint_bracket(cp.kind, sc, sr, csettings)  // issue 12
                                        : constraint_bracket(cp.kind, sc, sr, csettings);
               ConstraintPoint pt;
@@ -571,6 +585,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   store["cell"] = sk.cell;
   store["corner"] = opt.corner;
   store["shift_v"] = {{"dvth_p", opt.shift.dvth_p}, {"dvth_n", opt.shift.dvth_n}};
+  if (!opt.netlist.empty()) store["netlist"] = opt.netlist;
   store["vdd"] = vdd;
   store["index_1_ns"] = ax1;
   store["index_2_pf"] = ax2;
@@ -664,10 +679,13 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       a["criterion"] = criterion_name(cp.crit());
     }
     a["template"] = ct.name;
-    a["index_1_ns"] = ct.index_1;
-    a["index_2_ns"] = ct.index_2;
+    const auto cax = constraint_axes(ct, pulse);
+    a["index_1_ns"] = cax.first;
+    a["index_2_ns"] = cax.second;
     a["tables"] = json::array();
-    for (bool e : cp.edges) a["tables"].push_back(e ? "rise_constraint" : "fall_constraint");
+    for (bool e : cp.edges)
+      if (wanted_table(cp.key.str(), e ? "rise_constraint" : "fall_constraint"))
+        a["tables"].push_back(e ? "rise_constraint" : "fall_constraint");
     json sides = json::array();
     for (const auto& st : cp.side_states) sides.push_back(side_str(st));
     a["side_states"] = sides;

@@ -2,6 +2,7 @@
 // (architecture §6.2, §6.3, §6.6): benches from the cell's skeleton, jobs through the runner,
 // every measured point kept in the measurement store build/char/CORNER/CELL.json.
 #pragma once
+#include <map>
 #include <memory>
 #include <string>
 #include <vector>
@@ -23,14 +24,22 @@ struct CharOptions {
   int workers = 0;                 // 0: the machine's cores
   std::string build_dir = "build";
   std::vector<int> rows;           // index_1 rows to simulate; empty: all
-  // A sample instead of whole tables (the unseen-point gate, architecture §8.2): the delay
-  // arcs' axes (slews in ns, loads in pF; empty: the template's), the (i, j) of the delay
-  // points and of the constraint points to simulate (empty: all; a pulse's point is (i, 0)),
-  // and the constraint tables (rise_constraint, fall_constraint; empty: all).
+  // The delay arcs' axes (slews in ns, loads in pF; empty: the template's) and the (i, j) of the
+  // delay points to simulate (empty: all).
   std::vector<double> index_1_ns, index_2_pf;
-  std::vector<std::pair<int, int>> points, cpoints;
-  std::vector<std::string> tables;
+  std::vector<std::pair<int, int>> points;
+  // A sample of constraint points (the unseen-point gate, architecture §8.2): the constraint
+  // tables' axes (constrained and related slews, ns; empty: the templates'; a pulse takes
+  // index_1 alone), the (i, j) to simulate (empty: all; a pulse takes row i where any point
+  // names i), and the one table to simulate of each constraint named here (ArcKey::str() ->
+  // rise_constraint or fall_constraint; a constraint not named: every table).
+  std::vector<double> constraint_index_1_ns, constraint_index_2_ns;
+  std::vector<std::pair<int, int>> cpoints;
+  std::map<std::string, std::string> constraint_table;
   std::vector<std::string> arcs;   // ArcKey::str() of the arcs to simulate; empty: all
+  // The cell's subcircuit text in place of the kit's (a series-gate twin: same name and ports).
+  // Its benches then carry no DELVTO alter, and `shift` must be zero.
+  std::string netlist;
   bool caps = true;                // input pin capacitances
   bool constraints = true;         // constraint tables (setup, hold, recovery, removal, pulse width)
   std::string run_tag;             // run folder under build/run/; default: char-CORNER

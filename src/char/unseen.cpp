@@ -1,18 +1,22 @@
 #include "char/unseen.h"
 
 #include <algorithm>
-#include <fstream>
 #include <cstdlib>
+#include <fstream>
 #include <sstream>
 
 #include <Eigen/Dense>
 #include <fmt/format.h>
 
+#include "char/constraint.h"
 #include "common/error.h"
+#include "liberty/lookup.h"
 
 namespace arcdelay::chr {
 
-UnseenVerdict judge_unseen(const std::vector<UnseenValue>& values, const UnseenBounds& b) {
+using nlohmann::json;
+
+UnseenVerdict judge_unseen(const std::vector<UnseenValue>& values, double bound_s) {
   UnseenVerdict out;
   for (const auto& v : values) {
     UnseenJudged j;
@@ -20,16 +24,16 @@ UnseenVerdict judge_unseen(const std::vector<UnseenValue>& values, const UnseenB
     const std::string where = fmt::format("{} {} {} at {}", v.die, v.arc, v.table, v.point);
     if (!std::isfinite(v.estimate_s) || !std::isfinite(v.truth_s)) {
       j.miss = true;
-      j.line = fmt::format("{}: {}: {}", where, !std::isfinite(v.estimate_s) ? "no table value at the estimate" : "the direct run at the true offsets failed",
+      j.line = fmt::format("{}: {}: {}", where,
+                           !std::isfinite(v.estimate_s) ? "no value in the written library"
+                                                        : "the twin run at the true offsets failed",
                            v.why.empty() ? "no reason given" : v.why);
     } else {
       j.error_s = v.estimate_s - v.truth_s;
-      j.allowed_s = v.constraint ? b.constraint_ps * 1e-12 : std::max(b.pct / 100 * std::fabs(v.truth_s), b.ps * 1e-12);
-      j.use = std::fabs(j.error_s) / j.allowed_s;
+      j.use = std::fabs(j.error_s) / bound_s;
       j.miss = !(j.use <= 1);
-      j.line = fmt::format("{}: table {:.3f} ps, direct run {:.3f} ps, error {:+.3f} ps ({:+.2f} %), allowed {:.3f} ps", where,
-                           v.estimate_s * 1e12, v.truth_s * 1e12, j.error_s * 1e12,
-                           v.truth_s != 0 ? 100 * j.error_s / std::fabs(v.truth_s) : NAN, j.allowed_s * 1e12);
+      j.line = fmt::format("{}: library {:.3f} ps, twin {:.3f} ps, error {:+.3f} ps, allowed {:.3f} ps", where,
+                           v.estimate_s * 1e12, v.truth_s * 1e12, j.error_s * 1e12, bound_s * 1e12);
       if (out.worst.empty() || j.use > out.worst_use) {
         out.worst_use = j.use;
         out.worst = j.line;
@@ -76,8 +80,140 @@ std::map<std::string, std::pair<double, double>> read_truth(const std::string& p
   return out;
 }
 
+std::pair<double, double> truth_of(const std::string& path, const std::string& die) {
+  const auto all = read_truth(path);
+  auto it = all.find(die);
+  if (it == all.end()) fail_at(path, 0, "no row of die " + die);
+  return it->second;
+}
+
+std::set<std::string> left_out_groups(const std::string& pending, const std::string& corner) {
+  std::ifstream in(pending);
+  if (!in) fail_at(pending, 0, "cannot open the pending list");
+  std::set<std::string> out;
+  const std::vector<std::string> keys = {"project:leftout:typ/", "project:leftout:" + corner + "/"};
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream ls(line);
+    std::string k;
+    ls >> k;
+    for (const auto& key : keys)
+      if (k.size() > key.size() && k.compare(0, key.size(), key) == 0) out.insert(k.substr(key.size()));
+  }
+  return out;
+}
+
+int fewest_sides(const std::vector<UnseenPick>& candidates) {
+  int best = -1;
+  for (size_t k = 0; k < candidates.size(); ++k)
+    if (best < 0 || candidates[k].sides < candidates[best].sides) best = static_cast<int>(k);
+  return best;
+}
+
+std::vector<UnseenPick> unseen_sample(const std::vector<liberty::Skeleton>& cells,
+                                      const std::set<std::string>& left_out) {
+  std::vector<UnseenPick> out;
+  for (const auto& sk : cells) {
+    const auto plans = plan_constraints(sk);
+    for (const char* kind : {"setup", "hold", "recovery", "removal", "pulse"}) {
+      std::vector<UnseenPick> candidates;
+      for (const auto& cp : plans) {
+        if (cp.kind != kind || left_out.count(cp.key.str()) || cp.edges.empty()) continue;
+        const bool rise = std::find(cp.edges.begin(), cp.edges.end(), true) != cp.edges.end();
+        candidates.push_back({sk.cell, kind, cp.key.str(), rise ? "rise_constraint" : "fall_constraint",
+                              cp.sides(rise).size()});
+      }
+      const int k = fewest_sides(candidates);
+      if (k >= 0) out.push_back(candidates[k]);
+    }
+  }
+  return out;
+}
+
+UnseenPoints unseen_points(const liberty::Template& t) {
+  if (t.index_1.size() < 2) throw Error("template " + t.name + ": fewer than two points on index_1");
+  UnseenPoints p;
+  p.g1 = t.index_1[1];
+  p.o1 = (t.index_1[0] + t.index_1[1]) / 2;
+  if (!t.index_2.empty()) {
+    if (t.index_2.size() < 2) throw Error("template " + t.name + ": fewer than two points on index_2");
+    p.g2 = t.index_2[1];
+    p.o2 = (t.index_2[0] + t.index_2[1]) / 2;
+  }
+  return p;
+}
+
+double library_value(const liberty::CellData* cell, const std::string& arc, const std::string& table,
+                     double x1, double x2, bool on_grid, std::string* why) {
+  auto none = [&](const std::string& w) {
+    if (why) *why = w;
+    return NAN;
+  };
+  if (!cell) return none("the cell is not in the library");
+  const liberty::Table* t = nullptr;
+  for (const auto& [k, a] : cell->arcs)
+    if (k.str() == arc) {
+      auto it = a.tables.find(table);
+      if (it == a.tables.end()) return none("the timing group has no " + table);
+      t = &it->second;
+    }
+  if (!t) return none("no timing group " + arc + " in the library");
+  double v = NAN;
+  if (on_grid) {
+    auto at = [](const std::vector<double>& axis, double x) {
+      for (size_t k = 0; k < axis.size(); ++k)
+        if (std::fabs(axis[k] - x) <= 1e-9 * std::max(1.0, std::fabs(x))) return static_cast<long>(k);
+      return -1L;
+    };
+    const long i = at(t->index_1, x1);
+    if (i < 0) return none(fmt::format("{:g} is not on the table's index_1", x1));
+    if (t->index_2.empty()) {
+      if (t->values.size() != 1 || t->values[0].size() != t->index_1.size()) return none("the table does not fit its index");
+      v = t->values[0][i];
+    } else {
+      const long j = at(t->index_2, x2);
+      if (j < 0) return none(fmt::format("{:g} is not on the table's index_2", x2));
+      if (t->values.size() != t->index_1.size() || t->values[i].size() != t->index_2.size())
+        return none("the table does not fit its index");
+      v = t->values[i][j];
+    }
+  } else {
+    v = liberty::lookup(*t, x1, x2);
+  }
+  if (!std::isfinite(v)) return none("the table's value is not a number");
+  return v;
+}
+
+double truth_from_store(const json& store, const std::string& arc, const std::string& table, int i, int j,
+                        std::string* why) {
+  auto none = [&](const std::string& w) {
+    if (why) *why = w;
+    return NAN;
+  };
+  if (!store.contains("constraints") || !store.at("constraints").contains(arc))
+    return none("the twin run's store has no group " + arc);
+  const json& g = store.at("constraints").at(arc);
+  const json& sides = g.contains("side_states_by_table") && g.at("side_states_by_table").contains(table)
+                          ? g.at("side_states_by_table").at(table)
+                          : g.at("side_states");
+  double v = NAN;
+  for (const auto& s : sides) {
+    const std::string side = s.get<std::string>();
+    const json* hit = nullptr;
+    for (const auto& e : g.at("points"))
+      if (e.at("table") == table && e.at("i") == i && e.at("j") == j && e.at("side") == side) hit = &e;
+    if (!hit) return none(fmt::format("{} point ({}, {}) side {} was not simulated", table, i, j, side));
+    if (!hit->at("ok").get<bool>())
+      return none(fmt::format("{} point ({}, {}) side {} failed: {}", table, i, j, side,
+                              hit->value("error", std::string("no reason given"))));
+    const double x = hit->at("value_s").get<double>();
+    v = std::isnan(v) ? x : std::max(v, x);
+  }
+  if (std::isnan(v)) return none("the group has no side state");
+  return v;
+}
+
 Sensitivity fit_sensitivity(const std::vector<std::pair<std::pair<double, double>, double>>& samples) {
-  // v = c0 + c1 p + c2 n, then v0 = c0, a = 100 c1 / c0, b = 100 c2 / c0.
   if (samples.size() < 3) throw Error("sensitivity: fewer than three offsets");
   Eigen::MatrixXd A(samples.size(), 3);
   Eigen::VectorXd y(samples.size());
@@ -90,8 +226,22 @@ Sensitivity fit_sensitivity(const std::vector<std::pair<std::pair<double, double
   Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(A);
   if (qr.rank() < 3) throw Error("sensitivity: the offsets lie on one line");
   const Eigen::VectorXd c = qr.solve(y);
-  if (!(c(0) != 0)) throw Error("sensitivity: the value at zero offset is zero");
-  return {c(0), 100 * c(1) / c(0), 100 * c(2) / c(0)};
+  return {c(0), c(1), c(2)};
+}
+
+int most_sensitive(const std::vector<TableChange>& changes) {
+  int best = -1;
+  double best_rate = 0;
+  for (size_t k = 0; k < changes.size(); ++k) {
+    const auto& c = changes[k];
+    if (!std::isfinite(c.typ_s) || !std::isfinite(c.die_s) || !(c.distance_mv > 0)) continue;
+    const double rate = std::fabs(c.die_s - c.typ_s) / c.distance_mv;
+    if (best < 0 || rate > best_rate) {
+      best = static_cast<int>(k);
+      best_rate = rate;
+    }
+  }
+  return best;
 }
 
 }  // namespace arcdelay::chr

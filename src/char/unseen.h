@@ -1,15 +1,10 @@
-// The unseen-point gate (architecture §8.2): tables at a die's estimated point against direct
-// transistor runs at its true offsets, on a fixed sample. This header holds the judgement and
-// the reading of the truth file; the runs are made by the characteriser.
+// The unseen-point gate for constraints (architecture §8.2): a written die library's constraint
+// tables against the project's bisection on the series-gate twin at the die's true offsets, on
+// a fixed sample. The two arms share no table code: the estimate is read from the library file
+// and interpolated by eq. (L1), the truth is simulated on the twin netlist with no DELVTO alter.
 //
-// A delay or slew value passes when
-//
-//   |v_est − v_true| ≤ max(p_lim · |v_true|, t_lim)                                   (U1)
-//
-// with p_lim = 5 % and t_lim = 2 ps; a constraint value (setup, hold, recovery, removal, pulse
-// width) when |v_est − v_true| ≤ c_lim = 5 ps. v_est is the table's value at the sample point
-// (a grid point, or the bilinear interpolation of eq. (L1) between grid points) at the
-// estimated offsets; v_true the direct run at the true offsets, at the same point.
+// A value passes when |v_est − v_true| ≤ 5 ps. Delay and slew at unseen points are held by
+// signoff's arcs check on the twins, so the gate compares none.
 #pragma once
 #include <cmath>
 #include <map>
@@ -18,110 +13,137 @@
 #include <utility>
 #include <vector>
 
-#include "char/characterise.h"
+#include <nlohmann/json.hpp>
+
 #include "liberty/model.h"
 #include "spice/kit.h"
 
 namespace arcdelay::chr {
 
-struct UnseenValue {
-  std::string die, cell, arc, table;  // arc: ArcKey::str(); table: cell_rise ... fall_constraint
-  std::string point;                  // e.g. "grid (0.3294 ns, 0.039 pF)"
-  bool constraint = false;
-  double estimate_s = NAN;            // NaN: not available (the reason in `why`)
-  double truth_s = NAN;               // NaN: the direct run failed (the reason in `why`)
-  std::string why;
-};
+inline constexpr double kUnseenBoundS = 5e-12;
 
-struct UnseenBounds {
-  double pct = 5, ps = 2, constraint_ps = 5;
+struct UnseenValue {
+  std::string die, cell, arc, table;  // arc: ArcKey::str(); table: rise_constraint or fall_constraint
+  std::string point;                  // e.g. "grid (0.51636, 0.51636) ns"
+  double estimate_s = NAN;            // NaN: no value in the written library (the reason in `why`)
+  double truth_s = NAN;               // NaN: the twin run failed (the reason in `why`)
+  std::string why;
 };
 
 struct UnseenJudged {
   UnseenValue v;
   bool miss = false;
-  double error_s = NAN;    // v_est − v_true
-  double allowed_s = NAN;  // the bound of eq. (U1), or c_lim
-  double use = NAN;        // |error| / allowed (> 1: a miss)
-  std::string line;        // one line naming die, cell, arc, table, point, both values, error
+  double error_s = NAN;  // v_est − v_true
+  double use = NAN;      // |error| / bound (> 1: a miss)
+  std::string line;      // die, arc, table, point, both values and the error
 };
 
 struct UnseenVerdict {
   bool pass = false;
   int values = 0, misses = 0;
-  double worst_use = 0;    // the largest |error| / allowed over every value that has both
-  std::string worst;       // its line
+  double worst_use = 0;  // the largest |error| / bound over the values that have both arms
+  std::string worst;     // its line
   std::vector<UnseenJudged> judged;
 };
 
-// Judges every value (none is left out before the verdict). A value without an estimate or a
-// truth is a miss; an empty list fails.
-UnseenVerdict judge_unseen(const std::vector<UnseenValue>& values, const UnseenBounds& b = {});
+// Judges every value before the verdict. A value without an estimate or a truth is a miss, and
+// an empty list fails.
+UnseenVerdict judge_unseen(const std::vector<UnseenValue>& values, double bound_s = kUnseenBoundS);
 
 // tests/cases/dies/truth.csv: '#' comments, the header "die,dvth_p_mv,dvth_n_mv", one row a die.
 // A garbled line, a die given twice or a missing file is an Error naming the line.
 std::map<std::string, std::pair<double, double>> read_truth(const std::string& path);
 
-// Sensitivity of one table value to the offsets: the least-squares plane
-//   v(p, n) = v0 · (1 + a·p + b·n)                                                        (U2)
-// through values at known offsets (mV), a and b in per cent per mV. At least three offsets
-// not on one line; otherwise an Error.
+// One die's true offsets (mV) from the truth file; a missing file or row is an Error.
+std::pair<double, double> truth_of(const std::string& path, const std::string& die);
+
+// Timing groups that signoff/pending lists as left out of the library of `corner`: the rows
+// project:leftout:CORNER/ARC and project:leftout:typ/ARC (a group left out at typ is absent at
+// every corner). Keys are ArcKey::str(). A missing file is an Error.
+std::set<std::string> left_out_groups(const std::string& pending, const std::string& corner);
+
+// The fixed sample: for each cell and each constraint class its skeleton has (setup, hold,
+// recovery, removal, pulse), one timing group not left out. The group's table is its
+// rise_constraint, or its fall_constraint where it has none (a low pulse). Among a class's
+// groups the one with the fewest side states of that table is taken, ties in skeleton order.
+struct UnseenPick {
+  std::string cell, kind, arc, table;
+  size_t sides = 0;
+};
+std::vector<UnseenPick> unseen_sample(const std::vector<liberty::Skeleton>& cells,
+                                      const std::set<std::string>& left_out);
+
+// The index of the candidate with the fewest side states, ties to the first; -1 for none.
+int fewest_sides(const std::vector<UnseenPick>& candidates);
+
+// The two points of a table: the grid point G = (index_1[1], index_2[1]) of the template and
+// O, the centre of the interval (index_1[0..1], index_2[0..1]), off the grid in both axes. A
+// pulse table is 1-D: G = index_1[1], O the centre of index_1[0..1].
+struct UnseenPoints {
+  double g1 = 0, g2 = 0, o1 = 0, o2 = 0;  // ns
+};
+UnseenPoints unseen_points(const liberty::Template& t);
+
+// The written library's value at (x1, x2) in its own units: at G the table's entry, which must
+// lie on its index (1e-9 relative); at O the interpolation of eq. (L1). NaN with *why where the
+// table is missing, G is not on its index or the entry is not finite.
+double library_value(const liberty::CellData* cell, const std::string& arc, const std::string& table,
+                     double x1, double x2, bool on_grid, std::string* why);
+
+// The truth at (i, j) of a twin run's store: the largest value over the group's side states, as
+// the table takes it (§6.3). NaN with *why where the group, its table or the point is missing,
+// or any side state failed.
+double truth_from_store(const nlohmann::json& store, const std::string& arc, const std::string& table,
+                        int i, int j, std::string* why);
+
+// Sensitivity of one table value to the offsets, the least-squares plane
+//   v(p, n) = v0 + a·p + b·n                                                              (U1)
+// through values at known offsets (p, n in mV; v in s). At least three offsets not on one line;
+// otherwise an Error.
 struct Sensitivity {
-  double v0 = NAN, a_pct_per_mv = NAN, b_pct_per_mv = NAN;
+  double v0_s = NAN, a_s_per_mv = NAN, b_s_per_mv = NAN;
 };
 Sensitivity fit_sensitivity(const std::vector<std::pair<std::pair<double, double>, double>>& samples);
 
-}  // namespace arcdelay::chr
-
-namespace arcdelay::chr {
+// The most sensitive of several tables, by the change between the typ library and a die library
+// at G over the distance of the die's estimated point from (0, 0): |v_die − v_typ| / |(p, n)|.
+// Returns the index of the largest, ties to the first; -1 when none has both values.
+struct TableChange {
+  std::string key;
+  double typ_s = NAN, die_s = NAN, distance_mv = NAN;
+};
+int most_sensitive(const std::vector<TableChange>& changes);
 
 // ---- The gate's runs ----------------------------------------------------------------------
 
-// One default die: its estimated point (located on the committed grid) and its true offsets
-// (truth file), mV.
-struct UnseenDie {
-  std::string name;
+// A written die library and its die: the die's estimated point (located on the committed grid),
+// its true offsets (truth file), mV, and the groups left out of the library (left_out_groups).
+struct UnseenLibrary {
+  std::string die, path, corner;
   double est_p = 0, est_n = 0, true_p = 0, true_n = 0;
+  std::set<std::string> left_out;
 };
-
-// The fixed sample (the same on every run), sized to the count of architecture §9 (at most 800
-// transients on the three dies). Delay tables: for each kind (combinational; rising_edge or
-// falling_edge; clear or preset), the arc of the library with the fewest side states, then for
-// each cell without one, its arc with the fewest; every table of each, at the grid point
-// G = (index_1[2], index_2[2]) and at the point O halfway between index_1[1..2] and
-// index_2[1..2], off the grid in both axes; at the estimate, O is the bilinear interpolation
-// (eq. L1) of the four grid points around it. Constraints: one point a class, the classes in
-// order of scarcity (recovery, removal, setup, hold, pulse), each from a cell that has not given
-// one yet where there is one, then the fewest side states; its rise_constraint table at
-// (index_1[1], index_2[0]) (a pulse: index_1[1]), its bisection re-run at the truth with the
-// characteriser's own bracket. Ties go to the order of the cells given.
-struct UnseenSample {
-  size_t gi = 2, gj = 2;                 // G
-  size_t oi = 1, oj = 1;                 // O lies in the cell (oi..oi+1, oj..oj+1), at its centre
-  size_t ci = 1, cj = 0;                 // the constraint point
-  std::set<std::string> delay_arcs;      // ArcKey::str()
-  std::map<std::string, std::string> constraint_by_class;  // class -> ArcKey::str()
-};
-UnseenSample unseen_sample(const std::vector<liberty::Skeleton>& cells);
 
 struct UnseenOptions {
-  std::string build_dir = "build/unseen";
+  std::string build_dir = "build";
   int workers = 0;
-  std::string typ_lib;   // the committed typ Liberty: the (0, 0) point of the sensitivity plane
+  std::string typ_lib;  // the committed typ Liberty: the (0, 0) point of the sensitivity plane
+  // Further dies whose true offsets are simulated for the sensitivity plane alone (not judged).
+  std::map<std::string, std::pair<double, double>> extra_dies;
+  long transient_budget = 400;  // architecture §9
 };
 
 struct UnseenRun {
   UnseenVerdict verdict;
-  std::string report;      // Markdown: sample, values, verdict, sensitivity, cost
+  std::string report;  // Markdown
   long transients = 0;
   double cpu_s = 0;
 };
 
-// Simulates the sample at each die's estimate and at its true offsets (DELVTO, the
-// characteriser's benches), judges every value (eq. U1) and writes the report. `run_line` names
-// the command that made it.
+// Reads each library's sample values, simulates the sample on the twins at each die's true
+// offsets, judges every value and writes the report. `run_line` names the command that made it.
 UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const liberty::Header& hdr,
-                          const spice::KitPaths& kit, const std::vector<UnseenDie>& dies,
+                          const spice::KitPaths& kit, const std::vector<UnseenLibrary>& libraries,
                           const UnseenOptions& opt, const std::string& run_line);
 
 }  // namespace arcdelay::chr

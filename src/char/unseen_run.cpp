@@ -1,326 +1,248 @@
-// The unseen-point gate's runs (architecture §8.2): the fixed sample at each default die's
-// estimated point and at its true offsets, judged by eq. (U1), with the sensitivity of eq. (U2).
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
-#include <set>
 #include <sstream>
 
 #include <fmt/format.h>
 
-#include "char/constraint.h"
+#include "char/characterise.h"
 #include "char/unseen.h"
 #include "common/error.h"
-#include "liberty/lookup.h"
 #include "liberty/read_tables.h"
+#include "spice/deck.h"
 
-namespace fs = std::filesystem;
 using nlohmann::json;
 
 namespace arcdelay::chr {
 
 namespace {
 
-const char* const kClasses[] = {"setup", "hold", "recovery", "removal", "pulse"};
-const char* const kDelayTables[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+struct Cost {
+  long transients = 0, uncounted = 0;
+  double cpu_s = 0;
+  void add(const json& store) {
+    cpu_s += store.at("cpu_seconds").get<double>();
+    const json& c = store.at("cost").at("constraint");
+    transients += c.value("transients", 0L);
+    uncounted += c.value("points_without_count", 0L);
+  }
+};
 
-// The table's value at a grid point (i, j) (a 1-D table: index i), in Liberty units; NaN where
-// the table or the point is missing.
-double at_point(const liberty::Table* t, size_t i, size_t j) {
-  if (!t) return NAN;
-  if (t->index_2.empty()) return i < t->values.at(0).size() ? t->values[0][i] : NAN;
-  return i < t->values.size() && j < t->values[i].size() ? t->values[i][j] : NAN;
+// The picked groups of one cell simulated on its twin at (p, n) mV, on the sample axes.
+json twin_run(const liberty::Skeleton& sk, const liberty::Header& hdr, const spice::KitPaths& kit,
+              const std::map<std::string, spice::Subckt>& subckts, const std::vector<const UnseenPick*>& picks,
+              double p_mv, double n_mv, const std::string& tag, const std::vector<double>& axis_1,
+              const std::vector<double>& axis_2, const std::vector<std::pair<int, int>>& points,
+              const UnseenOptions& opt) {
+  CharOptions o;
+  o.corner = tag;
+  o.build_dir = opt.build_dir;
+  o.workers = opt.workers;
+  o.caps = false;
+  o.constraint_index_1_ns = axis_1;
+  o.constraint_index_2_ns = axis_2;
+  o.cpoints = points;
+  for (const auto* pk : picks) {
+    o.arcs.push_back(pk->arc);
+    o.constraint_table[pk->arc] = pk->table;
+  }
+  o.netlist = spice::twin_subckt(subckts.at(sk.cell), spice::flatten_cell(subckts, sk.cell),
+                                 spice::Shift{p_mv * 1e-3, n_mv * 1e-3});
+  return characterise_cell(sk, hdr, kit, o);
 }
 
-const liberty::Table* table_of(const liberty::CellData& cd, const std::string& arc, const std::string& name) {
-  for (const auto& [k, a] : cd.arcs)
-    if (k.str() == arc) {
-      auto it = a.tables.find(name);
-      return it == a.tables.end() ? nullptr : &it->second;
-    }
-  return nullptr;
+std::string point_text(bool grid, bool pulse, const UnseenPoints& p) {
+  const double x1 = grid ? p.g1 : p.o1, x2 = grid ? p.g2 : p.o2;
+  return pulse ? fmt::format("{} {:g} ns", grid ? "grid" : "off-grid", x1)
+               : fmt::format("{} ({:g}, {:g}) ns", grid ? "grid" : "off-grid", x1, x2);
 }
 
 }  // namespace
 
-UnseenSample unseen_sample(const std::vector<liberty::Skeleton>& cells) {
-  UnseenSample s;
-  // Delay arcs: for each kind, the arc of the library with the fewest side states (ties: cell
-  // order, then skeleton order); then, for each cell that has none yet, its arc with the fewest.
-  struct Cand {
-    std::string arc, cell, kind;
-    size_t sides;
-  };
-  std::vector<Cand> arcs;
-  for (const auto& sk : cells)
-    for (const auto& p : plan_arcs(sk)) {
-      const std::string& t = p.key.timing_type;
-      const std::string kind = t == "combinational" ? "combinational"
-                               : (t == "clear" || t == "preset") ? "clear" : "edge";
-      arcs.push_back({p.key.str(), sk.cell, kind, p.side_states.size()});
-    }
-  auto fewest = [](const std::vector<const Cand*>& v) {
-    const Cand* best = nullptr;
-    for (const Cand* c : v)
-      if (!best || c->sides < best->sides) best = c;
-    return best;
-  };
-  std::set<std::string> covered;
-  for (const char* kind : {"combinational", "edge", "clear"}) {
-    std::vector<const Cand*> v;
-    for (const auto& c : arcs)
-      if (c.kind == kind) v.push_back(&c);
-    if (const Cand* b = fewest(v)) {
-      s.delay_arcs.insert(b->arc);
-      covered.insert(b->cell);
-    }
-  }
-  for (const auto& sk : cells) {
-    if (covered.count(sk.cell)) continue;
-    std::vector<const Cand*> v;
-    for (const auto& c : arcs)
-      if (c.cell == sk.cell) v.push_back(&c);
-    if (const Cand* b = fewest(v)) s.delay_arcs.insert(b->arc);
-  }
-  // Constraints: the classes in order of scarcity (recovery, removal, setup, hold, pulse); each
-  // from a cell that has not given one yet where there is one, then the fewest side states of the
-  // rise_constraint, then cell order.
-  std::set<std::string> used;
-  for (const char* cls : {"recovery", "removal", "setup", "hold", "pulse"}) {
-    std::string pick, pick_cell;
-    size_t pick_sides = 0;
-    bool pick_fresh = false;
-    for (const auto& sk : cells)
-      for (const auto& cp : plan_constraints(sk)) {
-        if (cp.kind != cls || std::find(cp.edges.begin(), cp.edges.end(), true) == cp.edges.end()) continue;
-        const bool fresh = !used.count(sk.cell);
-        const size_t n = cp.sides(true).size();
-        if (pick.empty() || (fresh && !pick_fresh) || (fresh == pick_fresh && n < pick_sides)) {
-          pick = cp.key.str();
-          pick_cell = sk.cell;
-          pick_sides = n;
-          pick_fresh = fresh;
-        }
-      }
-    if (pick.empty()) continue;
-    s.constraint_by_class[cls] = pick;
-    used.insert(pick_cell);
-  }
-  return s;
-}
-
 UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const liberty::Header& hdr,
-                          const spice::KitPaths& kit, const std::vector<UnseenDie>& dies,
+                          const spice::KitPaths& kit, const std::vector<UnseenLibrary>& libraries,
                           const UnseenOptions& opt, const std::string& run_line) {
-  if (dies.empty()) throw Error("unseen-point gate: no die");
-  const auto& tmpl = hdr.templates.at("TIMING_DELAY_7x7ds1");
+  if (libraries.empty()) throw Error("unseen-point gate: no library");
   const double ts = hdr.time_scale();
-  const UnseenSample smp = unseen_sample(cells);
-  const double g_slew = tmpl.index_1.at(smp.gi), g_load = tmpl.index_2.at(smp.gj);
-  const double o_slew = (tmpl.index_1.at(smp.oi) + tmpl.index_1.at(smp.oi + 1)) / 2;
-  const double o_load = (tmpl.index_2.at(smp.oj) + tmpl.index_2.at(smp.oj + 1)) / 2;
-  const std::string g_text = fmt::format("grid ({:g} ns, {:g} pF)", g_slew, g_load);
-  const std::string o_text = fmt::format("off-grid ({:g} ns, {:g} pF)", o_slew, o_load);
-  std::set<std::string> sampled_constraints;
-  for (const auto& [k, a] : smp.constraint_by_class) sampled_constraints.insert(a);
+  const UnseenPoints two = unseen_points(hdr.templates.at("CONSTRAINT_4x4"));
+  const UnseenPoints one = unseen_points(hdr.templates.at("mpw_CONSTRAINT_4x4"));
+  // One twin run a cell takes every picked group on one pair of axes.
+  if (one.g1 != two.g1 || one.o1 != two.o1)
+    throw Error(hdr.source + ": CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4 differ on index_1");
+  const auto subckts = spice::read_subckts(kit.stdcell_spice);
+  std::map<std::string, liberty::CellData> typ;
+  if (!opt.typ_lib.empty()) typ = liberty::read_library_tables(opt.typ_lib);
 
   UnseenRun run;
+  Cost judged_cost, sens_cost;
   std::vector<UnseenValue> values;
-  // Values at each die's estimate, for the sensitivity plane: key -> (die, value in s).
-  std::map<std::string, std::vector<std::pair<std::string, double>>> at_estimate;
-  std::map<std::string, std::string> what;  // key -> "cell arc table point"
+  std::ostringstream sample;
+  std::vector<TableChange> changes;
+  struct Source {
+    const UnseenLibrary* lib;
+    const liberty::Skeleton* sk;
+    const UnseenPick* pick;
+    double est_s, truth_s;
+  };
+  std::vector<Source> sources;
+  std::vector<std::vector<UnseenPick>> picks_of(libraries.size());
 
-  for (const auto& d : dies) {
+  for (size_t l = 0; l < libraries.size(); ++l) {
+    const auto& L = libraries[l];
+    picks_of[l] = unseen_sample(cells, L.left_out);
+    const auto& picks = picks_of[l];
+    const auto written = liberty::read_library_tables(L.path);
     for (const auto& sk : cells) {
-      std::vector<std::string> arcs;
-      for (const auto& p : plan_arcs(sk))
-        if (smp.delay_arcs.count(p.key.str())) arcs.push_back(p.key.str());
-      for (const auto& cp : plan_constraints(sk))
-        if (sampled_constraints.count(cp.key.str())) arcs.push_back(cp.key.str());
-      if (arcs.empty()) continue;
-      CharOptions base;
-      base.workers = opt.workers;
-      base.build_dir = opt.build_dir;
-      base.arcs = arcs;
-      base.caps = false;
-      base.tables = {"rise_constraint"};
-      base.cpoints = {{static_cast<int>(smp.ci), static_cast<int>(smp.cj)}};
-      base.progress = false;
-      CharOptions est = base, tru = base;
-      est.corner = "unseen-" + d.name + "-estimate";
-      est.shift = {d.est_p * 1e-3, d.est_n * 1e-3};
-      est.points = {{static_cast<int>(smp.oi), static_cast<int>(smp.oj)},
-                    {static_cast<int>(smp.oi), static_cast<int>(smp.oj + 1)},
-                    {static_cast<int>(smp.oi + 1), static_cast<int>(smp.oj)},
-                    {static_cast<int>(smp.oi + 1), static_cast<int>(smp.oj + 1)},
-                    {static_cast<int>(smp.gi), static_cast<int>(smp.gj)}};
-      tru.corner = "unseen-" + d.name + "-true";
-      tru.shift = {d.true_p * 1e-3, d.true_n * 1e-3};
-      tru.index_1_ns = {g_slew, o_slew};
-      tru.index_2_pf = {g_load, o_load};
-      tru.points = {{0, 0}, {1, 1}};
-      const json se = characterise_cell(sk, hdr, kit, est);
-      const json st = characterise_cell(sk, hdr, kit, tru);
-      for (const json* s : {&se, &st}) {
-        run.cpu_s += s->at("cpu_seconds").get<double>();
-        for (const auto& [kind, c] : s->at("cost").items()) run.transients += c.value("transients", 0L);
-      }
-      std::vector<std::string> miss_e, miss_t;
-      const auto ce = cell_data_from_store(se, hdr, &miss_e, nullptr, true);
-      const auto ct = cell_data_from_store(st, hdr, &miss_t, nullptr, true);
-      auto why_of = [](const std::vector<std::string>& m, const std::string& arc) {
-        for (const auto& x : m)
-          if (x.rfind(arc, 0) == 0) return x;
-        return std::string();
-      };
-      for (const auto& p : plan_arcs(sk)) {
-        const std::string arc = p.key.str();
-        if (!smp.delay_arcs.count(arc)) continue;
-        for (const char* tn : kDelayTables) {
-          const liberty::Table* te = table_of(ce, arc, tn);
-          const liberty::Table* tt = table_of(ct, arc, tn);
-          if (!te && !tt && p.kind == "clear") continue;  // a clear has one output edge
-          for (int which = 0; which < 2; ++which) {
-            UnseenValue v;
-            v.die = d.name;
-            v.cell = sk.cell;
-            v.arc = arc;
-            v.table = tn;
-            v.point = which == 0 ? g_text : o_text;
-            if (te) {
-              const double x = which == 0 ? at_point(te, smp.gi, smp.gj) : liberty::lookup(*te, o_slew, o_load);
-              v.estimate_s = x * ts;
-            }
-            if (tt) v.truth_s = at_point(tt, which == 0 ? 0 : 1, which == 0 ? 0 : 1) * ts;
-            if (!std::isfinite(v.estimate_s)) v.why = why_of(miss_e, arc);
-            else if (!std::isfinite(v.truth_s)) v.why = why_of(miss_t, arc);
-            if (!te) v.why = "no " + std::string(tn) + " table at the estimate";
-            values.push_back(v);
-            const std::string key = arc + " " + tn + " " + v.point;
-            what[key] = key;
-            at_estimate[key].push_back({d.name, v.estimate_s});
+      std::vector<const UnseenPick*> mine;
+      for (const auto& pk : picks)
+        if (pk.cell == sk.cell) mine.push_back(&pk);
+      if (mine.empty()) continue;
+      const json store = twin_run(sk, hdr, kit, subckts, mine, L.true_p, L.true_n, "unseen-" + L.die,
+                                  {two.g1, two.o1}, {two.g2, two.o2}, {{0, 0}, {1, 1}}, opt);
+      judged_cost.add(store);
+      auto wit = written.find(sk.cell);
+      const liberty::CellData* wcell = wit == written.end() ? nullptr : &wit->second;
+      for (const auto* pk : mine) {
+        const bool pulse = pk->kind == "pulse";
+        const UnseenPoints& pts = pulse ? one : two;
+        for (const bool grid : {true, false}) {
+          UnseenValue v;
+          v.die = L.die;
+          v.cell = sk.cell;
+          v.arc = pk->arc;
+          v.table = pk->table;
+          v.point = point_text(grid, pulse, pts);
+          std::string why_e, why_t;
+          v.estimate_s = library_value(wcell, pk->arc, pk->table, grid ? pts.g1 : pts.o1, grid ? pts.g2 : pts.o2,
+                                       grid, &why_e) * ts;
+          const int k = grid ? 0 : 1;
+          v.truth_s = truth_from_store(store, pk->arc, pk->table, k, pulse ? 0 : k, &why_t);
+          v.why = !std::isfinite(v.estimate_s) ? L.path + ": " + why_e : why_t;
+          values.push_back(v);
+          if (grid) {
+            std::string why;
+            const liberty::CellData* tcell = typ.count(sk.cell) ? &typ.at(sk.cell) : nullptr;
+            TableChange c;
+            c.key = fmt::format("{} {} at {}", pk->arc, pk->table, v.point);
+            c.typ_s = tcell ? library_value(tcell, pk->arc, pk->table, pts.g1, pts.g2, true, &why) * ts : NAN;
+            c.die_s = v.estimate_s;
+            c.distance_mv = std::hypot(L.est_p, L.est_n);
+            changes.push_back(c);
+            sources.push_back({&L, &sk, pk, v.estimate_s, v.truth_s});
           }
         }
-      }
-      for (const auto& cp : plan_constraints(sk)) {
-        if (!sampled_constraints.count(cp.key.str())) continue;
-        const std::string arc = cp.key.str();
-        UnseenValue v;
-        v.die = d.name;
-        v.cell = sk.cell;
-        v.arc = arc;
-        v.table = "rise_constraint";
-        v.constraint = true;
-        v.point = cp.kind == "pulse" ? fmt::format("index_1[{}]", smp.ci)
-                                     : fmt::format("(index_1[{}], index_2[{}])", smp.ci, smp.cj);
-        v.estimate_s = at_point(table_of(ce, arc, "rise_constraint"), smp.ci, smp.cj) * ts;
-        v.truth_s = at_point(table_of(ct, arc, "rise_constraint"), smp.ci, smp.cj) * ts;
-        if (!std::isfinite(v.estimate_s)) v.why = why_of(miss_e, arc);
-        else if (!std::isfinite(v.truth_s)) v.why = why_of(miss_t, arc);
-        values.push_back(v);
-        const std::string key = arc + " rise_constraint " + v.point;
-        what[key] = key;
-        at_estimate[key].push_back({d.name, v.estimate_s});
       }
     }
   }
   run.verdict = judge_unseen(values);
 
-  // Sensitivity (eq. U2): the committed typ tables at (0, 0) and the three estimates.
+  // Sensitivity: the most sensitive table at G, its plane (eq. U1) through the typ library at
+  // (0, 0), each library's estimate, each judged twin run and the further dies' twin runs.
   std::ostringstream sens;
-  if (!opt.typ_lib.empty()) {
-    const auto typ = liberty::read_library_tables(opt.typ_lib);
-    struct Row { std::string key; Sensitivity s; double bound_pct; };
-    std::vector<Row> rows;
-    for (const auto& [key, ests] : at_estimate) {
-      // key: "ARC TABLE POINT..."
-      const std::string arc = key.substr(0, key.find(' '));
-      const std::string rest = key.substr(key.find(' ') + 1);
-      const std::string tn = rest.substr(0, rest.find(' '));
-      const std::string cell = arc.substr(0, arc.find('/'));
-      auto cit = typ.find(cell);
-      if (cit == typ.end()) continue;
-      const liberty::Table* t = table_of(cit->second, arc, tn);
-      if (!t) continue;
-      double v0 = NAN;
-      if (tn == "rise_constraint") v0 = at_point(t, smp.ci, smp.cj);
-      else if (rest.find("off-grid") != std::string::npos) v0 = liberty::lookup(*t, o_slew, o_load);
-      else v0 = at_point(t, smp.gi, smp.gj);
-      std::vector<std::pair<std::pair<double, double>, double>> pts = {{{0, 0}, v0 * ts}};
-      bool all = std::isfinite(v0);
-      for (const auto& [die, x] : ests) {
-        const auto it = std::find_if(dies.begin(), dies.end(), [&](const UnseenDie& u) { return u.name == die; });
-        pts.push_back({{it->est_p, it->est_n}, x});
-        all = all && std::isfinite(x);
+  const int best = most_sensitive(changes);
+  if (best < 0) {
+    sens << "No sampled table has a value in both the typ library and a die library, so no plane was fitted.\n";
+  } else {
+    const Source& src = sources[best];
+    const UnseenPick& pk = *src.pick;
+    const bool pulse = pk.kind == "pulse";
+    const UnseenPoints& pts = pulse ? one : two;
+    std::vector<std::pair<std::pair<double, double>, double>> samples;
+    std::ostringstream rows;
+    auto add = [&](const std::string& what, double p, double n, double v) {
+      rows << fmt::format("| {} | ({:+.3f}, {:+.3f}) | {} |\n", what, p, n,
+                          std::isfinite(v) ? fmt::format("{:.3f}", v * 1e12) : std::string("failed"));
+      if (std::isfinite(v)) samples.push_back({{p, n}, v});
+    };
+    add("typ library", 0, 0, changes[best].typ_s);
+    for (const auto& s : sources)
+      if (s.pick->arc == pk.arc && s.pick->table == pk.table) {
+        add(s.lib->die + " library, at its estimate", s.lib->est_p, s.lib->est_n, s.est_s);
+        add(s.lib->die + " twin, at its true offsets (judged)", s.lib->true_p, s.lib->true_n, s.truth_s);
       }
-      if (!all || pts.size() < 3) continue;
-      Row r{key, fit_sensitivity(pts), 0};
-      const bool cons = tn == "rise_constraint";
-      r.bound_pct = cons ? 100 * 5e-12 / std::fabs(r.s.v0) : std::max(5.0, 100 * 2e-12 / std::fabs(r.s.v0));
-      rows.push_back(r);
+    for (const auto& [die, pn] : opt.extra_dies) {
+      const json store = twin_run(*src.sk, hdr, kit, subckts, {&pk}, pn.first, pn.second, "unseen-sensitivity-" + die,
+                                  {pts.g1}, {pts.g2}, {{0, 0}}, opt);
+      sens_cost.add(store);
+      std::string why;
+      add(die + " twin, at its true offsets (not judged)", pn.first, pn.second,
+          truth_from_store(store, pk.arc, pk.table, 0, 0, &why));
     }
-    std::sort(rows.begin(), rows.end(), [](const Row& a, const Row& b) {
-      const double sa = std::max(std::fabs(a.s.a_pct_per_mv), std::fabs(a.s.b_pct_per_mv));
-      const double sb = std::max(std::fabs(b.s.a_pct_per_mv), std::fabs(b.s.b_pct_per_mv));
-      if (sa != sb) return sa > sb;
-      return a.key < b.key;
-    });
-    sens << "| table and point | value at (0, 0) (ps) | a (% per mV of ΔV_TH,p) | b (% per mV of ΔV_TH,n) | bound (%) | location error to miss in p (mV) | in n (mV) |\n"
-         << "|---|---|---|---|---|---|---|\n";
-    for (size_t k = 0; k < rows.size() && k < 5; ++k) {
-      const auto& r = rows[k];
-      sens << fmt::format("| {} | {:.3f} | {:+.4f} | {:+.4f} | {:.2f} | {:.1f} | {:.1f} |\n", r.key, r.s.v0 * 1e12,
-                          r.s.a_pct_per_mv, r.s.b_pct_per_mv, r.bound_pct, r.bound_pct / std::fabs(r.s.a_pct_per_mv),
-                          r.bound_pct / std::fabs(r.s.b_pct_per_mv));
+    sens << fmt::format("The table whose value at G moves most between the typ library and a die library, per mV of "
+                        "the die's estimated point, is {} ({:.3f} ps at typ, {:.3f} ps at the die).\n\n",
+                        changes[best].key, changes[best].typ_s * 1e12, changes[best].die_s * 1e12)
+         << "| source | (ΔV_TH,p, ΔV_TH,n) (mV) | value (ps) |\n|---|---|---|\n"
+         << rows.str() << "\n";
+    try {
+      const Sensitivity s = fit_sensitivity(samples);
+      const double a = s.a_s_per_mv * 1e12, b = s.b_s_per_mv * 1e12, bound = kUnseenBoundS * 1e12;
+      sens << "The plane v = v0 + a·p + b·n through these values:\n\n"
+           << "| v0 (ps) | a (ps per mV of ΔV_TH,p) | b (ps per mV of ΔV_TH,n) | location error to miss 5 ps, in p alone (mV) | in n alone (mV) | along the gradient (mV) |\n"
+           << "|---|---|---|---|---|---|\n"
+           << fmt::format("| {:.3f} | {:+.4f} | {:+.4f} | {:.1f} | {:.1f} | {:.1f} |\n\n", s.v0_s * 1e12, a, b,
+                          bound / std::fabs(a), bound / std::fabs(b), bound / std::hypot(a, b));
+    } catch (const Error& e) {
+      sens << "No plane: " << e.what() << ".\n\n";
     }
-    if (rows.empty()) sens << "| (no table with values at every offset) | | | | | | |\n";
   }
+  run.transients = judged_cost.transients + sens_cost.transients;
+  run.cpu_s = judged_cost.cpu_s + sens_cost.cpu_s;
 
   std::ostringstream o;
-  o << "# Unseen-point gate: tables at each die's estimated point against direct runs at its true offsets\n\n"
+  o << "# Unseen-point gate: constraint tables of the written die libraries against the twins\n\n"
     << "Generated by `arcdelay unseen-gate` (src/char/unseen_run.cpp); do not edit. " << run_line << "\n\n"
     << "## 1. Sample\n\n"
-    << "Delay and slew tables: for each kind of delay arc (combinational, edge, clear or preset) the arc of the\n"
-    << "library with the fewest side states, then for each cell without one its arc with the fewest; every table\n"
-    << "at the grid point G and at the point O, off the grid in both axes. At the estimate, O is the bilinear\n"
-    << "interpolation (eq. L1) of the four grid points around it. Constraints: one point a class, each from a cell\n"
-    << "that has not given one where there is one, its bisection (the characteriser's bracket, proved at both ends)\n"
-    << "re-run at the true offsets. Bounds (eq. U1): delay and slew within 5 % or 2 ps, whichever is larger;\n"
-    << "constraints within 5 ps.\n\n"
-    << "| part | sample |\n|---|---|\n"
-    << "| G | " << g_text << " |\n| O | " << o_text << " |\n";
-  for (const auto& a : smp.delay_arcs) o << "| delay arc | " << a << " |\n";
-  for (const auto& [cls, arc] : smp.constraint_by_class)
-    o << "| " << cls << " | " << arc << " rise_constraint at (index_1[" << smp.ci << "]"
-      << (cls == "pulse" ? "" : fmt::format(", index_2[{}]", smp.cj)) << ") |\n";
-  for (const char* c : kClasses)
-    if (!smp.constraint_by_class.count(c)) o << "| " << c << " | no cell of the sample has this class |\n";
-  o << "\n## 2. Dies\n\n| die | estimated (p, n) (mV) | true (p, n) (mV) | location error (p, n) (mV) |\n|---|---|---|---|\n";
-  for (const auto& d : dies)
-    o << fmt::format("| {} | ({:+.3f}, {:+.3f}) | ({:+.3f}, {:+.3f}) | ({:+.3f}, {:+.3f}) |\n", d.name, d.est_p, d.est_n,
-                     d.true_p, d.true_n, d.est_p - d.true_p, d.est_n - d.true_n);
-  o << fmt::format("\n## 3. Verdict\n\n{} values, {} misses: {}. Largest use of its bound: {:.3f} ({}).\n\n",
+    << "For each cell and each constraint class of its skeleton, one timing group that the library does not\n"
+    << "leave out (signoff/pending), the one with the fewest side states, ties in skeleton order. Its table is\n"
+    << "rise_constraint, or fall_constraint where the group has none. Two points a table:\n\n"
+    << "| point | CONSTRAINT_4x4 (constrained, related slew) | mpw_CONSTRAINT_4x4 (slew) |\n|---|---|---|\n"
+    << fmt::format("| G, on the grid | ({:g}, {:g}) ns | {:g} ns |\n", two.g1, two.g2, one.g1)
+    << fmt::format("| O, the centre of the first interval | ({:g}, {:g}) ns | {:g} ns |\n\n", two.o1, two.o2, one.o1)
+    << "The estimate is the library's entry at G and its interpolation (eq. L1) at O. The truth is the\n"
+    << "characteriser's bisection in every side state of the group, the larger value taken, on the\n"
+    << "series-gate twin at the die's true offsets with no DELVTO alter. Bound: 5 ps.\n\n";
+  for (size_t l = 0; l < libraries.size(); ++l) {
+    const auto& L = libraries[l];
+    o << "| " << L.die << ": cell | class | timing group | table | side states |\n|---|---|---|---|---|\n";
+    for (const auto& pk : picks_of[l])
+      o << fmt::format("| {} | {} | {} | {} | {} |\n", pk.cell, pk.kind, pk.arc, pk.table, pk.sides);
+    o << "\n";
+    if (!L.left_out.empty()) {
+      o << "Groups left out of " << L.path << ", so not sampled:\n\n";
+      for (const auto& g : L.left_out) o << "- " << g << "\n";
+      o << "\n";
+    }
+  }
+  o << "## 2. Libraries and dies\n\n"
+    << "| die | library | estimated (p, n) (mV) | true (p, n) (mV) |\n|---|---|---|---|\n";
+  for (const auto& L : libraries)
+    o << fmt::format("| {} | {} | ({:+.3f}, {:+.3f}) | ({:+.3f}, {:+.3f}) |\n", L.die, L.path, L.est_p, L.est_n,
+                     L.true_p, L.true_n);
+  o << fmt::format("\n## 3. Verdict\n\n{} values, {} misses: {}. Largest use of the bound: {:.3f} ({}).\n\n",
                    run.verdict.values, run.verdict.misses, run.verdict.pass ? "PASS" : "FAIL", run.verdict.worst_use,
-                   run.verdict.worst);
+                   run.verdict.worst.empty() ? "none" : run.verdict.worst);
   if (run.verdict.misses) {
     o << "Misses:\n\n";
     for (const auto& j : run.verdict.judged)
       if (j.miss) o << "- " << j.line << "\n";
     o << "\n";
   }
-  o << "## 4. What the gate can see\n\n"
-    << "A threshold shift of ±20 mV moves a delay by a few per cent, so the 5 % bound cannot detect a location error;\n"
-    << "the held-out inversion gate does that. The gate holds the tables, their interpolation and the DELVTO\n"
-    << "characterisation against direct runs. The most sensitive sampled tables, by the plane of eq. (U2),\n"
-    << "v(p, n) = v0 (1 + a p + b n), fitted to the committed typ table (0, 0) and the values at the estimates:\n\n"
-    << sens.str()
-    << "\nThe last two columns give the location error, in one axis, at which the table's own change would reach its bound.\n\n";
-  o << fmt::format("## 5. Cost\n\n{} transients, {:.0f} s of ngspice CPU.\n\n## 6. Every value\n\n", run.transients, run.cpu_s)
-    << "| die | arc | table | point | table at estimate (ps) | direct run (ps) | error (ps) | allowed (ps) | verdict |\n"
-    << "|---|---|---|---|---|---|---|---|---|\n";
+  o << "## 4. Sensitivity\n\n" << sens.str();
+  const long over = run.transients - opt.transient_budget;
+  o << "## 5. Cost\n\n"
+    << "| runs | transients | ngspice CPU (s) | points without a count |\n|---|---|---|---|\n"
+    << fmt::format("| judged sample | {} | {:.0f} | {} |\n", judged_cost.transients, judged_cost.cpu_s, judged_cost.uncounted)
+    << fmt::format("| sensitivity | {} | {:.0f} | {} |\n", sens_cost.transients, sens_cost.cpu_s, sens_cost.uncounted)
+    << fmt::format("| whole gate | {} | {:.0f} | {} |\n\n", run.transients, run.cpu_s,
+                   judged_cost.uncounted + sens_cost.uncounted)
+    << (over > 0 ? fmt::format("The budget of architecture §9 is {} transients; the gate took {} more.\n\n",
+                               opt.transient_budget, over)
+                 : fmt::format("Within the budget of architecture §9, {} transients.\n\n", opt.transient_budget))
+    << "## 6. Every value\n\n"
+    << "| die | timing group | table | point | library (ps) | twin (ps) | error (ps) | verdict |\n"
+    << "|---|---|---|---|---|---|---|---|\n";
   for (const auto& j : run.verdict.judged)
-    o << fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f} | {:+.3f} | {:.3f} | {} |\n", j.v.die, j.v.arc, j.v.table, j.v.point,
-                     j.v.estimate_s * 1e12, j.v.truth_s * 1e12, j.error_s * 1e12, j.allowed_s * 1e12, j.miss ? "miss" : "pass");
+    o << fmt::format("| {} | {} | {} | {} | {:.3f} | {:.3f} | {:+.3f} | {} |\n", j.v.die, j.v.arc, j.v.table, j.v.point,
+                     j.v.estimate_s * 1e12, j.v.truth_s * 1e12, j.error_s * 1e12, j.miss ? "miss" : "pass");
   run.report = o.str();
   return run;
 }
