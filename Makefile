@@ -86,17 +86,21 @@ between-points: build
 	  --workers $(WORKERS) --build build --report reports/between-points.md
 
 # The netlists that signoff simulates (signoff/arcdelay.toml, [library] netlist): the
-# series-gate twins of eq. (1), at zero offsets for typ and at the default die's estimated point
-# for die.
+# series-gate twins of eq. (1), at zero offsets for typ and at the default die's true offsets for
+# die, so that signoff's arcs check at the die corner runs at a point the fit never saw.
+TRUTH    ?= tests/cases/dies/truth.csv
+DIE_NAME ?= die_a
 twins: build
 	$(ARCDELAY) twin --corner typ --cells $(CELLS) --build build
-	$(ARCDELAY) twin --corner die --die $(DIE) --cells $(CELLS) --build build
+	$(ARCDELAY) twin --corner die --truth $(TRUTH) --die-name $(DIE_NAME) --cells $(CELLS) --build build
 
-# The unseen-point gate (architecture §8.2): the fixed sample at each default die's estimated
-# point against direct runs at its true offsets; fails CI on a miss. Report in build/unseen/.
+# The unseen-point gate for constraints (architecture §8.2): the written die library's tables on
+# a fixed sample against the characteriser's bisection on the twins at the die's true offsets;
+# fails CI on a miss. Report in build/unseen/report.md.
+UNSEEN_LIBRARIES ?= --library die_a=liberty/die/arcdelay_die.lib
 unseen-gate: build
-	$(ARCDELAY) unseen-gate --cells $(CELLS) --workers $(WORKERS) --build build \
-	  --report build/unseen/report.md
+	$(ARCDELAY) unseen-gate --cells $(CELLS) $(UNSEEN_LIBRARIES) --truth $(TRUTH) --workers $(WORKERS) \
+	  --build build --report build/unseen/report.md
 
 # CI's reproduction sample (architecture §9): the sample arcs and their cells' capacitances
 # re-simulated at typ and written by the same writer; signoff's [[rebuilt]] check compares the

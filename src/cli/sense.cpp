@@ -240,7 +240,7 @@ Command add_sense(CLI::App& app, Context& context) {
   die->add_option("--dvth-n", command->dn, "mV")->required();
   die->add_option("--grid", command->grid, "sensor grid CSV whose V_RO the die's ring runs at");
   die->add_option("--dir", command->out, "folder of the die files")->required();
-  die->add_option("--truth", command->truth, "file of true offsets to append to (read only by the unseen-point gate)")
+  die->add_option("--truth", command->truth, "file of true offsets to append to (read only by the unseen-point gate and twin --truth)")
       ->required();
   die->add_option("--workers", command->workers, "ngspice workers");
   die->add_option("--build", command->build, "build folder");

@@ -1,9 +1,11 @@
 // arcdelay twin: write the series-gate twin netlist build/CORNER/CELL.sp
 #include <iostream>
 #include <memory>
+#include <tuple>
 
 #include <CLI/CLI.hpp>
 
+#include "char/unseen.h"
 #include "cli/common.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
@@ -16,7 +18,7 @@ struct Twin {
   std::string corner = "typ", build = "build", grid = default_grid();
   std::vector<std::string> cells;
   double dp = 0, dn = 0;
-  std::string at_die;
+  std::string at_die, truth, die_name;
 
   int run(const Context& context);
 };
@@ -28,6 +30,7 @@ int Twin::run(const Context& context) {
     dp = sol.p;
     dn = sol.n;
   }
+  if (!truth.empty()) std::tie(dp, dn) = chr::truth_of(truth, die_name);
   const auto libsc = spice::read_subckts(kit.stdcell_spice);
   for (const auto& c : cells) {
     const auto devs = spice::flatten_cell(libsc, c);
@@ -46,8 +49,13 @@ Command add_twin(CLI::App& app, Context& context) {
   sub->add_option("--dvth-p", command->dp, "mV");
   sub->add_option("--dvth-n", command->dn, "mV");
   auto* die = sub->add_option("--die", command->at_die, "at this die's estimated point (located on --grid)");
-  sub->get_option("--dvth-p")->excludes(die);
-  sub->get_option("--dvth-n")->excludes(die);
+  auto* truth = sub->add_option("--truth", command->truth, "at the true offsets of --die-name in this file");
+  auto* name = sub->add_option("--die-name", command->die_name, "the die's row in --truth");
+  truth->needs(name);
+  name->needs(truth);
+  for (auto* o : {die, truth})
+    for (const char* s : {"--dvth-p", "--dvth-n"}) sub->get_option(s)->excludes(o);
+  die->excludes(truth);
   sub->add_option("--build", command->build, "build folder");
   sub->add_option("--grid", command->grid, "sensor grid CSV on which --die is located");
   return {sub, [command, &context] { return command->run(context); }};

@@ -12,6 +12,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <string>
 
 #include <nlohmann/json.hpp>
@@ -218,5 +219,31 @@ TEST(Cli, ConstraintsFromAnotherLibraryJoinTheStoresDelayTables) {
   EXPECT_NE(bad.first, 0) << bad.second;
   EXPECT_NE(error_line(bad.second).find("the store holds constraint points"), std::string::npos) << bad.second;
   EXPECT_FALSE(fs::exists(d / "bad.lib"));
+  fs::remove_all(d);
+}
+
+// `arcdelay twin --truth FILE --die-name DIE` writes the twin at the die's true offsets and
+// refuses a missing file or row, writing nothing.
+TEST(Cli, TwinAtTrueOffsetsRefusesAMissingFileOrRow) {
+  ASSERT_TRUE(fs::exists(arcdelay())) << arcdelay();
+  const fs::path d = scratch("twin");
+  const std::string base = arcdelay() + " twin --corner die --cells sg13g2_inv_1 --build " + d.string();
+  const auto good = run(base + " --truth " + src() + "/tests/cases/dies/truth.csv --die-name die_a");
+  ASSERT_EQ(good.first, 0) << good.second;
+  std::ifstream in(d / "die" / "sg13g2_inv_1.sp");
+  std::stringstream text;
+  text << in.rdbuf();
+  EXPECT_NE(text.str().find("with dVth_p = 0.0073 V, dVth_n = -0.0121 V"), std::string::npos) << text.str();
+
+  fs::remove_all(d / "die");
+  const auto no_row = run(base + " --truth " + src() + "/tests/cases/dies/truth.csv --die-name nodie");
+  EXPECT_NE(no_row.first, 0);
+  EXPECT_NE(error_line(no_row.second).find("no row of die nodie"), std::string::npos) << no_row.second;
+  const auto no_file = run(base + " --truth " + (d / "absent.csv").string() + " --die-name die_a");
+  EXPECT_NE(no_file.first, 0);
+  EXPECT_NE(error_line(no_file.second).find("cannot open the truth file"), std::string::npos) << no_file.second;
+  const auto no_name = run(base + " --truth " + src() + "/tests/cases/dies/truth.csv");
+  EXPECT_NE(no_name.first, 0);
+  EXPECT_FALSE(fs::exists(d / "die" / "sg13g2_inv_1.sp"));
   fs::remove_all(d);
 }
