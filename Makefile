@@ -68,7 +68,8 @@ library-typ: committed-sources build
 	  --out liberty/typ/$(SAMPLE_LIB).lib
 
 # The die corner (architecture §6.7): every built cell characterised with DELVTO at the default
-# die's estimated point on the committed grid; signoff simulates the series-gate twins there.
+# die's estimated point on the committed grid; signoff simulates the series-gate twins at the
+# die's true offsets (make twins).
 DIE ?= tests/cases/dies/die_a.toml
 library-die: committed-sources build
 	$(ARCDELAY) characterise --corner die --die $(DIE) --cells $(CELLS) --workers $(WORKERS) \

@@ -13,11 +13,12 @@ sg13g2_slgcp_1 and the scan flip-flop sg13g2_sdfbbp_1 characterised at the zero-
 with their delay arcs, setup, hold, recovery, removal and pulse widths
 (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
 `docs/characterisation.md`, the flip-flop in its section 11), the same cells at the default die's
-estimated point (`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins; of
-sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in `signoff/pending`), the
-skeleton sensitisation test of every constraint's `when` (`make sensitisation`), with the unseen-point gate
-that holds tables at an estimated point against direct runs at the true offsets (both described
-in `docs/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
+estimated point (`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the
+die's true offsets; of sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in
+`signoff/pending`), the skeleton sensitisation test of every constraint's `when` (`make
+sensitisation`), with the unseen-point gate that holds the die library's constraint tables
+against the characteriser's bisection on the twins at the true offsets (both described in
+`docs/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
 sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 (`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the

@@ -1,8 +1,9 @@
 # The die corner and the unseen-point gate as built
 
 This document describes the second corner of the libraries, at the default die's estimated
-point, and the accuracy gate that holds tables at an estimated point against transistor runs at
-the die's true offsets (architecture §6.7, §8.2; issue 10). Figures name the run that made them.
+point, and how its tables are held at a point the fit never saw: delay and slew by signoff on
+the twins at the die's true offsets, constraints by the project's unseen-point gate (architecture
+§6.7, §8.2). Figures name the run that made them.
 
 ## 1. The die corner
 
@@ -22,14 +23,24 @@ locates the die again and refuses a store characterised at another point (1e-12 
 signoff cannot `alter` DELVTO, so at both corners it simulates the series-gate twins of
 architecture eq. (1), written by `make twins` before signoff:
 
-| corner | offsets | netlist |
+| corner | library written at | netlist signoff simulates |
 |---|---|---|
 | typ | (0, 0) | build/typ/CELL.sp: the kit's subcircuit with 0 V gate sources |
-| die | (p̂, n̂) of eq. (D1) | build/die/CELL.sp |
+| die | (p̂, n̂) of eq. (D1), the estimate | build/die/CELL.sp at die_a's true offsets (p, n) |
 
-signoff/arcdelay.toml names them with `[library] netlist = "build/{corner}/{cell}.sp"`. The twin
-writer is separate code from the DELVTO alter writer; both are the same function of the offsets
-(`SpiceFacts.DelvtoMatchesTwin*`).
+signoff/arcdelay.toml names them with `[library] netlist = "build/{corner}/{cell}.sp"`. The die
+twins take their offsets from tests/cases/dies/truth.csv (`arcdelay twin --truth
+tests/cases/dies/truth.csv --die-name die_a`), which refuses a missing file or row
+(`Cli.TwinAtTrueOffsetsRefusesAMissingFileOrRow`). Only this command and the unseen-point gate
+read that file.
+
+So signoff's arcs check at the die corner compares the library, made with DELVTO at the
+estimate, with direct runs at the truth, on and off the grid, through netlist code apart from
+the DELVTO writer. This is the project's check of delay and slew at unseen points, and we write
+no comparison of our own beside it. The location error of die_a, (+0.055, −0.098) mV, moves a
+delay by far less than the 5 % bound, so the check sees the tables, their interpolation and the
+DELVTO characterisation, not the location; the inversion gate holds that. The twin and DELVTO
+writers are the same function of the offsets (`SpiceFacts.DelvtoMatchesTwin*`).
 
 ### 1.3 Brackets
 
@@ -47,46 +58,61 @@ value.
 
 ## 2. The unseen-point gate
 
-### 2.1 Sample and bounds
+### 2.1 Sample and bound
 
-`make unseen-gate` (`arcdelay unseen-gate`, src/char/unseen_run.cpp) locates each default die
-(die_a, die_b, die_c) on the committed grid, reads its true offsets from
-tests/cases/dies/truth.csv (read by this gate only), and simulates a fixed sample at both:
+`make unseen-gate` (`arcdelay unseen-gate`, src/char/unseen_run.cpp) holds the constraint tables
+of each written die library. It takes die=library pairs (`--library die_a=liberty/die/arcdelay_die.lib`,
+the default; die_b is added once its library is written) and a fixed sample:
 
-| part | at the estimate | at the true offsets |
-|---|---|---|
-| delay arcs: for each kind (combinational, edge, clear or preset) the arc of the library with the fewest side states; then, for each cell without one, its arc with the fewest | the grid point G = (index_1[2], index_2[2]) and the four grid points around O | G and O = the centre of (index_1[1..2], index_2[1..2]) |
-| constraints: one point a class, the classes in order of scarcity (recovery, removal, setup, hold, pulse), each from a cell that has not given one where there is one, then the fewest side states | the bisection of the rise_constraint at (index_1[1], index_2[0]) (a pulse: index_1[1]) | the same bisection |
+| part | rule |
+|---|---|
+| timing groups | for each cell and each constraint class of its skeleton (setup, hold, recovery, removal, pulse width), the group with the fewest side states, ties in skeleton order; a group that signoff/pending lists as left out of that library (`project:leftout:die/...`, or `project:leftout:typ/...`, which is absent at every corner) is not taken |
+| table | the group's rise_constraint, or its fall_constraint where it has none (a low pulse) |
+| G, on the grid | (index_1[1], index_2[1]) of CONSTRAINT_4x4 = (0.51636, 0.51636) ns; a pulse: index_1[1] |
+| O, off the grid | the centre of (index_1[0..1], index_2[0..1]) = (0.26748, 0.26748) ns; a pulse: 0.26748 ns |
+| estimate | read from the written library file (src/liberty/read_tables.h): the entry at G, which must lie on the table's own index, and the bilinear interpolation of eq. (L1) at O |
+| truth | the characteriser's bisection (its bench, criteria, bracket and search) in every side state of the group, the larger value taken as the table takes it, on the twin at the die's true offsets |
+| bound | \|estimate − truth\| ≤ 5 ps |
 
-The rule is fixed in the code (`chr::unseen_sample`, test `Unseen.SampleRuleInBothOrdersOfTheCells`).
-It was sized to the count of architecture §9, at most 800 transients on the three dies, with five
-cells (672 transients). With sg13g2_sdfbbp_1 the same rule takes its CLK→Q arc (6 side states) and
-its RESET_B removal_rising (4 side states), and the gate takes 1146 transients (section 3.5); the
-excess stands in signoff/pending as `project:budget:unseen-gate`. It takes every kind of delay arc
-and every constraint class, and at least one table from each cell, but not every table of every
-cell: the count does not allow it.
+Every value is judged before the verdict. A group or table missing from the written library, a
+grid point that is not on the table's index, a die without a row in the truth file, a failed or
+missing side state of a twin run and an empty sample are all misses, never skips (`Unseen.*`). A
+miss fails CI and names the die, group, table, point, both values and the error. The gate never
+stands on the pending list.
 
-At the estimate, O is the bilinear interpolation of eq. (L1) (src/liberty/lookup.h, as OpenSTA's
-table model). A value passes when
+### 2.2 The two arms
 
-    |v_est − v_true| ≤ max(0.05 |v_true|, 2 ps)    (delay, slew)
-    |v_est − v_true| ≤ 5 ps                         (setup, hold, recovery, removal, pulse width)   (D2)
+The two arms share no table code. The estimate never passes through the characteriser: it is the
+number in the library file. The truth runs on the twin netlist: the characteriser's decks take a
+subcircuit of the same name and ports in place of the kit's `.include`
+(`CharOptions::netlist`, `spice::cell_netlist`), and such a bench carries no DELVTO alter and
+refuses a shift (`TwinBench.HasNoAlterAndRefusesAShift`). A fault of the DELVTO writer (swapped
+signs, a shift not applied) therefore moves the library and not the truth.
 
-Every value is judged before the verdict; a missing table value at the estimate, a failed direct
-run and an empty sample are misses (`Unseen.*`). A miss fails CI and names the die, cell, arc,
-table, point, both values and the error. The gate never stands on the pending list.
+What the arms do share is the bench's criteria and search. Those are held apart by signoff's
+arcs check, which requires each constraint to work at its table value and fail 30 % short of it.
 
-### 2.2 What it can see
+Two SPICE tests hold the netlist switch on sg13g2_dlhq_1 D setup_falling (rise_constraint) at
+(0.0186, 0.0186) ns, on a narrow bracket of the characteriser's 0.25 ps lattice (9 transients a
+search):
 
-A threshold shift over ±20 mV moves a delay by a few per cent, so the 5 % bound of eq. (D2)
-cannot detect a location error; the held-out inversion gate does (architecture §5.4). The gate
-holds the tables, their interpolation and the DELVTO characterisation against direct runs. Its
-report gives, for the most sensitive sampled tables, the plane
+| test | result |
+|---|---|
+| `UnseenSpice.TwinAtZeroOffsetsAgreesWithTheKitCell` | 96.500 ps through the kit's cell and on the twin at (0, 0) |
+| `UnseenSpice.TwinAtAnOffsetMovesTheValueAsDelvtoDoes` | 96.500 ps at (0, 0); 98.000 ps at (+20, −20) mV both by DELVTO and on the twin (bound 0.5 ps) |
 
-    v(p, n) = v0 (1 + a p + b n)                                                          (D3)
+### 2.3 Sensitivity
 
-fitted to the committed typ table at (0, 0) and the three estimates (a, b in % per mV), and the
-location error in one axis at which the table's own change would reach its bound.
+A threshold shift of a few mV moves a constraint by a few ps, so the bound says little about
+location. The report therefore picks the sampled table whose value at G moves most between the
+typ library and the die library, per mV of the die's estimated point, and fits the plane
+
+    v(p, n) = v0 + a·p + b·n                                                              (D3)
+
+through the typ library at (0, 0), the die library at the estimate, the judged twin run at
+die_a's truth and twin runs at die_b's and die_c's true offsets (run for this figure alone, not
+judged). It gives a and b in ps per mV, and the location error, in each axis alone and along the
+gradient, at which the table's own change would reach 5 ps.
 
 ## 3. Figures
 
@@ -118,10 +144,11 @@ at (index_1[3], index_2[1]): ngspice stopped with "Timestep too small" at 5.987 
 group is left out of the die library and stands in signoff/pending as
 `project:leftout:die/sg13g2_slgcp_1/GATE/CLK/hold_rising/!SCE`.
 
-### 3.3 signoff at the die corner
+### 3.3 signoff at the die corner, twins at the estimate
 
-`signoff run signoff/arcdelay.toml --only liberty,logic,arcs,reference` on the five cells, with
-the twins of `make twins` (issue-10 branch at 79fdb42): liberty passed every item of the five
+These two runs simulated the die twins at the estimated point, as `make twins` wrote them then.
+`signoff run signoff/arcdelay.toml --only liberty,logic,arcs,reference` on the five cells, at
+79fdb42: liberty passed every item of the five
 cells at both corners (the sdfbbp_1 presence items stand in pending); logic 10 of 10; arcs 194 of
 194 (delays, slews, constraints, pulse widths and capacitances at typ and die). The reference
 check does not compare the die corner with the kit (`unlike_kit`).
@@ -132,25 +159,67 @@ slews, capacitances and the four SCE groups), liberty 44 of 44 (docs/characteris
 
 ### 3.4 The sign-swap fault at the die
 
-A scratch run, not a [[fault]] entry (a fault's build must not re-characterise): with the planted
-patch delvto_sign_swap applied to a copy, sg13g2_inv_1 was characterised at die_a's estimated
-point and signed off against the correct twins (`signoff run` of a scratch configuration,
-`--only arcs`). One item of inv_1's nine at die failed: the rise delay between grid points (slew
-951.9 ps, load 31.2 fF) gave 366.7 ps in the table against 402.2 ps in ngspice, −8.8 % (20.1 ps
-allowed); the other delay and slew items differed from ngspice by −3.2 % to +4.0 %. The same
-items pass on the committed die library.
+A scratch run, not a [[fault]] entry (a fault's build must not re-characterise). In a copy of
+the project at commit 9005282 with the planted patch delvto_sign_swap applied, sg13g2_inv_1 was
+characterised at die_a's estimated point and written as a die library; the same was done with
+the unpatched code for a control. Both were signed off on the twin at die_a's true offsets, by a
+scratch configuration of that one cell at the die corner (`signoff run ... --only arcs`):
 
-### 3.5 The unseen-point gate on six cells
+| library | arcs items | the item that moved |
+|---|---|---|
+| control | 9 of 9 pass | sg13g2_inv_1/die/delay/A-Y/rise/between: 392.7 ps in the table, 402.1 ps in ngspice (−2.3 %) |
+| sign swap | 8 of 9 pass | the same item: 366.7 ps in the table, 402.1 ps in ngspice (−8.8 %, 20.1 ps allowed) |
 
-`make unseen-gate` in a CI run of a clean clone at commit d1d9fab (2 cores, `taskset -c 0,1`, while
-other characterisation runs shared the machine), log of `.ci/run`:
+The other items of the swapped library differed from ngspice by −3.2 % to +4.0 %. The earlier
+scratch run, with the twins at the estimate, failed the same item by the same −8.8 %.
 
-| dies | values | misses | largest use of a bound | transients | ngspice CPU (s) | wall (s), workers |
-|---|---|---|---|---|---|---|
-| die_a, die_b, die_c | 147 | 0 | 0.341 (die_b inv_1 fall_transition off the grid: 103.479 ps in the table, 101.742 ps direct) | 1146 | 1986 | 1838, 2 |
+### 3.5 signoff at the die corner on the twins at the true offsets
 
-The sdfbbp_1 values: CLK→Q cell_rise, cell_fall and both transitions at G and O on each die, the
-largest error −1.059 ps (die_a cell_fall off the grid, 343.095 ps against 344.154 ps, 17.208 ps
-allowed); RESET_B removal_rising at (index_1[1], index_2[0]): −185.250, −193.250 and −202.500 ps in
-the tables at the three estimates, the direct runs within 0.250 ps of them.
+`signoff run signoff/arcdelay.toml --only arcs -j 3` with the twins of `make twins` (die at
+die_a's true offsets), commit 9005282: arcs 300 of 300, of which 142 at the die corner. Of the
+92 die delay and slew items the largest use of its bound was 0.53
+(sg13g2_sdfbbp_1/die/delay/RESET_B-Q_N/rise/between: 411.1 ps in the table, 422.2 ps in ngspice).
 
+### 3.6 The unseen-point gate
+
+`make unseen-gate WORKERS=3` at commit 9005282 (build/unseen/report.md), die_a's library
+liberty/die/arcdelay_die.lib, 16 timing groups of five cells:
+
+| values | misses | largest use of the bound | transients | ngspice CPU (s) | wall (s), workers |
+|---|---|---|---|---|---|
+| 32 | 8 | 3.225 | 590 (562 judged, 28 for the sensitivity) | 747 | 323, 3 |
+
+Every grid point G agrees within 0.25 ps, one step of the bisection. Every miss lies at O, in the
+first interval of the kit's constraint index (18.6 to 516.4 ps), where the tables are not linear:
+
+| group | table | library at O (ps) | twin at O (ps) | error (ps) |
+|---|---|---|---|---|
+| sg13g2_dlhq_1/D/GATE/hold_falling | rise_constraint | −125.937 | −134.750 | +8.812 |
+| sg13g2_dlhq_1/GATE/GATE/min_pulse_width | rise_constraint | 259.250 | 250.750 | +8.500 |
+| sg13g2_dllrq_1/RESET_B/GATE_N/recovery_rising | rise_constraint | −41.625 | −46.750 | +5.125 |
+| sg13g2_dllrq_1/GATE_N/GATE_N/min_pulse_width | fall_constraint | 285.375 | 269.250 | +16.125 |
+| sg13g2_lgcp_1/GATE/CLK/setup_rising | rise_constraint | 141.187 | 131.750 | +9.438 |
+| sg13g2_lgcp_1/CLK/CLK/min_pulse_width | rise_constraint | 260.750 | 255.000 | +5.750 |
+| sg13g2_slgcp_1/SCE/CLK/hold_rising/!GATE | rise_constraint | −114.125 | −121.500 | +7.375 |
+| sg13g2_slgcp_1/CLK/CLK/min_pulse_width | rise_constraint | 260.750 | 255.000 | +5.750 |
+
+The other eight values at O are within 4.75 ps. As for delays (§6.1 of the architecture), the
+kit's constraint index does not hold a constraint between its first two points; the gate fails
+until index points are added there.
+
+The most sensitive table was sg13g2_dlhq_1 D hold_falling rise_constraint at G:
+
+| source | (ΔV_TH,p, ΔV_TH,n) (mV) | value (ps) |
+|---|---|---|
+| typ library | (0, 0) | −171.500 |
+| die_a library, at the estimate | (+7.355, −12.198) | −159.000 |
+| die_a twin, at the truth | (+7.300, −12.100) | −159.250 |
+| die_b twin, at the truth | (−16.400, +3.700) | −179.250 |
+| die_c twin, at the truth | (+11.800, +17.200) | −183.250 |
+
+| v0 (ps) | a (ps per mV) | b (ps per mV) | location error to miss 5 ps: p alone, n alone, along the gradient (mV) |
+|---|---|---|---|
+| −171.582 | +0.271 | −0.863 | 18.4, 5.8, 5.5 |
+
+The gate took 590 transients against the 400 of architecture §9, 190 over, and 12.5 CPU-min
+against 10. It keeps the sample the architecture asks for.
