@@ -101,6 +101,10 @@ search):
 | `UnseenSpice.TwinAtZeroOffsetsAgreesWithTheKitCell` | 96.500 ps through the kit's cell and on the twin at (0, 0) |
 | `UnseenSpice.TwinAtAnOffsetMovesTheValueAsDelvtoDoes` | 96.500 ps at (0, 0); 98.000 ps at (+20, −20) mV both by DELVTO and on the twin (bound 0.5 ps) |
 
+The offsets of the second test differ in sign, so it also sees a DELVTO writer that swaps them:
+in a copy with the planted patch delvto_sign_swap (commit 9005282) DELVTO gave 95.250 ps against
+the twin's 98.000 ps, and the test failed.
+
 ### 2.3 Sensitivity
 
 A threshold shift of a few mV moves a constraint by a few ps, so the bound says little about
