@@ -206,16 +206,16 @@ TEST(Unseen, SampleOfTheCommittedSkeletons) {
   std::map<std::string, std::string> got;
   for (const auto& p : picks) got[p.cell + " " + p.kind] = p.arc + " " + p.table;
   EXPECT_EQ(got, (std::map<std::string, std::string>{
-                     {"sg13g2_dllrq_1 setup", "sg13g2_dllrq_1/D/GATE_N/setup_rising rise_constraint"},
-                     {"sg13g2_dllrq_1 hold", "sg13g2_dllrq_1/D/GATE_N/hold_rising rise_constraint"},
+                     {"sg13g2_dllrq_1 setup", "sg13g2_dllrq_1/D/GATE_N/setup_rising/RESET_B rise_constraint"},
+                     {"sg13g2_dllrq_1 hold", "sg13g2_dllrq_1/D/GATE_N/hold_rising/RESET_B rise_constraint"},
                      {"sg13g2_dllrq_1 recovery", "sg13g2_dllrq_1/RESET_B/GATE_N/recovery_rising rise_constraint"},
                      {"sg13g2_dllrq_1 removal", "sg13g2_dllrq_1/RESET_B/GATE_N/removal_rising rise_constraint"},
                      {"sg13g2_dllrq_1 pulse", "sg13g2_dllrq_1/GATE_N/GATE_N/min_pulse_width fall_constraint"},
                      {"sg13g2_slgcp_1 setup", "sg13g2_slgcp_1/GATE/CLK/setup_rising/!SCE rise_constraint"},
                      {"sg13g2_slgcp_1 hold", "sg13g2_slgcp_1/SCE/CLK/hold_rising/!GATE rise_constraint"},
                      {"sg13g2_slgcp_1 pulse", "sg13g2_slgcp_1/CLK/CLK/min_pulse_width rise_constraint"},
-                     {"sg13g2_sdfbbp_1 setup", "sg13g2_sdfbbp_1/SCE/CLK/setup_rising/D&!SCD rise_constraint"},
-                     {"sg13g2_sdfbbp_1 hold", "sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD rise_constraint"},
+                     {"sg13g2_sdfbbp_1 setup", "sg13g2_sdfbbp_1/SCE/CLK/setup_rising/D&!SCD&RESET_B&SET_B rise_constraint"},
+                     {"sg13g2_sdfbbp_1 hold", "sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD&RESET_B&SET_B rise_constraint"},
                      {"sg13g2_sdfbbp_1 recovery", "sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising rise_constraint"},
                      {"sg13g2_sdfbbp_1 removal", "sg13g2_sdfbbp_1/RESET_B/CLK/removal_rising rise_constraint"},
                      {"sg13g2_sdfbbp_1 pulse", "sg13g2_sdfbbp_1/CLK/CLK/min_pulse_width rise_constraint"}}));
