@@ -71,37 +71,44 @@ std::vector<double> merge_axis(const std::vector<double>& kit, const std::vector
   return out;
 }
 
-DelayGrid read_delay_grid(const std::string& path, const liberty::Template& tmpl) {
+std::map<std::string, TableGrid> read_index_points(const std::string& path, const liberty::Header& hdr) {
   toml::table doc;
   try {
     doc = toml::parse_file(path);
   } catch (const toml::parse_error& e) {
     fail_at(path, static_cast<int>(e.source().begin.line), std::string("not TOML: ") + std::string(e.description()));
   }
-  DelayGrid g;
-  g.template_name = tmpl.name;
-  bool found = false;
+  std::map<std::string, TableGrid> out;
+  for (const auto& [name, tmpl] : hdr.templates) {
+    TableGrid g;
+    g.template_name = name;
+    g.index_1 = tmpl.index_1;
+    g.index_2 = tmpl.index_2;
+    out[name] = g;
+  }
   for (const auto& [k, v] : doc) {
     const std::string name(k.str());
-    if (name != tmpl.name) fail_at(path, line_of(v), "unknown table [" + name + "]; the delay template is " + tmpl.name);
+    auto it = out.find(name);
+    if (it == out.end()) fail_at(path, line_of(v), "unknown table [" + name + "]: no such template in the kit's header");
     const toml::table* t = v.as_table();
     if (!t) fail_at(path, line_of(v), name + " must be a table");
+    const liberty::Template& tmpl = hdr.templates.at(name);
+    const bool two_d = !tmpl.index_2.empty();
     for (const auto& [kk, vv] : *t)
-      if (kk.str() != "index_1" && kk.str() != "index_2")
+      if (kk.str() != "index_1" && (kk.str() != "index_2" || !two_d))
         fail_at(path, line_of(vv), "unknown key " + std::string(kk.str()) + " in [" + name + "]");
     const int line = line_of(v);
-    g.added_1_ns = number_list(path, *t, "index_1", line);
-    g.added_2_pf = number_list(path, *t, "index_2", line);
-    found = true;
+    TableGrid& g = it->second;
+    g.added_1 = number_list(path, *t, "index_1", line);
+    if (two_d) g.added_2 = number_list(path, *t, "index_2", line);
+    try {
+      g.index_1 = merge_axis(tmpl.index_1, g.added_1, path + ": [" + name + "] index_1");
+      if (two_d) g.index_2 = merge_axis(tmpl.index_2, g.added_2, path + ": [" + name + "] index_2");
+    } catch (const Error& e) {
+      fail_at(path, line, e.what());
+    }
   }
-  if (!found) fail_at(path, 0, "no [" + tmpl.name + "] table");
-  try {
-    g.index_1_ns = merge_axis(tmpl.index_1, g.added_1_ns, path + ": index_1");
-    g.index_2_pf = merge_axis(tmpl.index_2, g.added_2_pf, path + ": index_2");
-  } catch (const Error& e) {
-    fail_at(path, 0, e.what());
-  }
-  return g;
+  return out;
 }
 
 std::vector<double> centres(const std::vector<double>& axis) {
@@ -359,7 +366,7 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
   return r;
 }
 
-std::string between_report(const std::vector<BetweenResult>& sweeps, const DelayGrid& grid,
+std::string between_report(const std::vector<BetweenResult>& sweeps, const TableGrid& grid,
                            const std::string& run_line) {
   std::ostringstream o;
   o << "# Delay and slew tables between their index points\n\n"
@@ -370,9 +377,9 @@ std::string between_report(const std::vector<BetweenResult>& sweeps, const Delay
 
   o << "## Grid of " << grid.template_name << "\n\n"
     << "| axis | points (the kit's and the added ones) | added |\n|---|---|---|\n"
-    << "| index_1, input_net_transition (ns) | " << axis_str(grid.index_1_ns) << " | " << axis_str(grid.added_1_ns) << " |\n"
-    << "| index_2, total_output_net_capacitance (pF) | " << axis_str(grid.index_2_pf) << " | "
-    << axis_str(grid.added_2_pf) << " |\n\n";
+    << "| index_1, input_net_transition (ns) | " << axis_str(grid.index_1) << " | " << axis_str(grid.added_1) << " |\n"
+    << "| index_2, total_output_net_capacitance (pF) | " << axis_str(grid.index_2) << " | "
+    << axis_str(grid.added_2) << " |\n\n";
 
   o << "## Summary\n\n| corner | tables | centres | misses | largest use | transients | ngspice CPU (s) | failures |\n"
     << "|---|---|---|---|---|---|---|---|\n";

@@ -10,6 +10,7 @@
 // the side states the table was measured in. Its use is |v_table − v_spice| over that bound.
 #pragma once
 #include <cmath>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -22,24 +23,28 @@
 
 namespace arcdelay::chr {
 
-// The delay template's axes: the kit's points and the points added between them
-// (cells/delay_index.toml).
-struct DelayGrid {
+// A template's axes: the kit's points and the points added between them (cells/index_points.toml).
+struct TableGrid {
   std::string template_name;
-  std::vector<double> added_1_ns, added_2_pf;   // as the file gives them, increasing
-  std::vector<double> index_1_ns, index_2_pf;   // the kit's points and the added ones, merged
+  std::vector<double> added_1, added_2;   // as the file gives them, increasing
+  std::vector<double> index_1, index_2;   // the kit's points and the added ones, merged
 };
 
-// Reads the added points of `tmpl` from a TOML file:
+// Reads the points added to the header's templates from a TOML file, a table a template:
 //
 //   [TIMING_DELAY_7x7ds1]
-//   index_1 = [0.0576]            # ns
-//   index_2 = [0.0043, 0.0122]    # pF
+//   index_1 = [0.042]             # ns
+//   index_2 = [0.0029, 0.0082]    # pF
+//   [CONSTRAINT_4x4]
+//   index_1 = [0.098]
+//   index_2 = [0.098]
+//   [mpw_CONSTRAINT_4x4]
+//   index_1 = [0.098]             # a one-axis template has no index_2
 //
-// Each added point lies strictly inside the kit's axis and on none of its points; the lists
-// increase. A missing file, a garbled or unknown key, another template or a point that breaks
-// these rules is an Error naming the file and line.
-DelayGrid read_delay_grid(const std::string& path, const liberty::Template& tmpl);
+// A template the file does not name keeps the kit's points. Each added point lies strictly inside
+// the kit's axis and on none of its points; the lists increase. A missing file, a garbled or
+// unknown key or table, or a point that breaks these rules is an Error naming the file and line.
+std::map<std::string, TableGrid> read_index_points(const std::string& path, const liberty::Header& hdr);
 
 // The kit's axis and the added points, merged in order; a point on a kit point, outside the
 // axis or given twice is an Error.
@@ -133,7 +138,7 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
 
 // reports/between-points.md from one or more sweeps; `run_line` names the run, `grid` the axes
 // in use with their added points.
-std::string between_report(const std::vector<BetweenResult>& sweeps, const DelayGrid& grid,
+std::string between_report(const std::vector<BetweenResult>& sweeps, const TableGrid& grid,
                            const std::string& run_line);
 
 }  // namespace arcdelay::chr

@@ -292,7 +292,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   // The constraint tables' axes: the template's, or the sample's (ns). A pulse has index_1 alone.
   auto constraint_axes = [&](const liberty::Template& ct, bool pulse) {
     std::pair<std::vector<double>, std::vector<double>> ax{ct.index_1, ct.index_2};
-    if (!opt.constraint_index_1_ns.empty()) ax.first = opt.constraint_index_1_ns;
+    if (pulse && !opt.pulse_index_1_ns.empty()) ax.first = opt.pulse_index_1_ns;
+    else if (!opt.constraint_index_1_ns.empty()) ax.first = opt.constraint_index_1_ns;
     if (!pulse && !opt.constraint_index_2_ns.empty()) ax.second = opt.constraint_index_2_ns;
     return ax;
   };

@@ -34,6 +34,7 @@ struct CharOptions {
   // names i), and the one table to simulate of each constraint named here (ArcKey::str() ->
   // rise_constraint or fall_constraint; a constraint not named: every table).
   std::vector<double> constraint_index_1_ns, constraint_index_2_ns;
+  std::vector<double> pulse_index_1_ns;  // a pulse table's axis; empty: as above
   std::vector<std::pair<int, int>> cpoints;
   std::map<std::string, std::string> constraint_table;
   std::vector<std::string> arcs;   // ArcKey::str() of the arcs to simulate; empty: all

@@ -32,7 +32,7 @@ struct BetweenPoints {
 
 int BetweenPoints::run(const Context& context) {
   const auto hdr = liberty::read_header(context.kit.typ_liberty);
-  const auto axes = delay_grid(hdr, cells_dir);
+  const auto grids = index_points(hdr, cells_dir);
   const auto t0 = std::chrono::steady_clock::now();
   std::vector<chr::BetweenResult> results;
   for (const auto& s : sweeps) {
@@ -71,7 +71,7 @@ int BetweenPoints::run(const Context& context) {
   if (!report.empty()) {
     fs::create_directories(fs::path(report).parent_path());
     std::ofstream f(report);
-    f << chr::between_report(results, axes, run_line);
+    f << chr::between_report(results, grids.at("TIMING_DELAY_7x7ds1"), run_line);
     if (!f) throw Error(report + ": write failed");
     std::cout << "wrote " << report << "\n";
   }
@@ -104,7 +104,7 @@ Command add_between_points(CLI::App& app, Context& context) {
   sub->add_option("--sweep", command->sweeps, "CORNER:LIBRARY:CELL,CELL,... (repeatable)")->required();
   sub->add_option("--die", command->at_die, "the die whose estimated point the non-typ libraries were characterised at");
   sub->add_option("--grid", command->grid, "sensor grid CSV on which --die is located");
-  sub->add_option("--cells-dir", command->cells_dir, "folder of the skeletons and delay_index.toml");
+  sub->add_option("--cells-dir", command->cells_dir, "folder of the skeletons and index_points.toml");
   sub->add_option("--report", command->report, "report (Markdown)");
   sub->add_option("--workers", command->workers, "ngspice workers");
   sub->add_option("--build", command->build, "build folder");

@@ -64,11 +64,10 @@ int Characterise::run(const Context& context) {
       else if (v.is_number()) dst[k] = dst[k].get<double>() + v.get<double>();
     }
   };
-  const auto axes = delay_grid(hdr, cells_dir);
+  const auto grids = index_points(hdr, cells_dir);
   for (const auto& sk : sks) {
     chr::CharOptions o;
-    o.index_1_ns = axes.index_1_ns;
-    o.index_2_pf = axes.index_2_pf;
+    set_axes(grids, &o);
     o.corner = corner;
     o.shift = shift_mv(dp, dn);
     o.workers = workers;
@@ -134,7 +133,7 @@ int Characterise::run(const Context& context) {
                 {"cost_by_kind", by_kind},
                 {"constraint_tables", by_table},
                 {"parts_not_built", failed},
-                {"delay_grid_added", {{"index_1_ns", axes.added_1_ns}, {"index_2_pf", axes.added_2_pf}}}};
+                {"index_points_added", added_points_json(grids)}};
     if (!kept.empty()) rec["kept_from_store"] = kept;  // --keep: parts measured by an earlier run
     fs::create_directories(fs::path(record).parent_path());
     std::ofstream rf(record);
@@ -168,6 +167,7 @@ Command add_characterise(CLI::App& app, Context& context) {
   sub->add_option("--build", command->build, "build folder");
   sub->add_option("--record", command->record, "write a run record (JSON) here");
   sub->add_option("--grid", command->grid, "sensor grid CSV on which --die is located");
+  sub->add_option("--cells-dir", command->cells_dir, "folder of the skeletons and index_points.toml");
   return {sub, [command, &context] { return command->run(context); }};
 }
 

@@ -30,10 +30,30 @@ std::string default_grid() { return source_dir() + "/reports/sensor-grid.csv"; }
 
 std::string default_cells_dir() { return source_dir() + "/cells"; }
 
-chr::DelayGrid delay_grid(const liberty::Header& hdr, const std::string& cells_dir) {
-  auto it = hdr.templates.find("TIMING_DELAY_7x7ds1");
-  if (it == hdr.templates.end()) throw Error(hdr.source + ": no TIMING_DELAY_7x7ds1");
-  return chr::read_delay_grid(cells_dir + "/delay_index.toml", it->second);
+std::map<std::string, chr::TableGrid> index_points(const liberty::Header& hdr, const std::string& cells_dir) {
+  return chr::read_index_points(cells_dir + "/index_points.toml", hdr);
+}
+
+void set_axes(const std::map<std::string, chr::TableGrid>& grids, chr::CharOptions* o) {
+  auto at = [&](const char* name) -> const chr::TableGrid& {
+    auto it = grids.find(name);
+    if (it == grids.end()) throw Error(std::string("no template ") + name + " in the kit's header");
+    return it->second;
+  };
+  o->index_1_ns = at("TIMING_DELAY_7x7ds1").index_1;
+  o->index_2_pf = at("TIMING_DELAY_7x7ds1").index_2;
+  o->constraint_index_1_ns = at("CONSTRAINT_4x4").index_1;
+  o->constraint_index_2_ns = at("CONSTRAINT_4x4").index_2;
+  o->pulse_index_1_ns = at("mpw_CONSTRAINT_4x4").index_1;
+}
+
+nlohmann::json added_points_json(const std::map<std::string, chr::TableGrid>& grids) {
+  nlohmann::json j = nlohmann::json::object();
+  for (const auto& [name, g] : grids) {
+    if (g.added_1.empty() && g.added_2.empty()) continue;
+    j[name] = {{"index_1", g.added_1}, {"index_2", g.added_2}};
+  }
+  return j;
 }
 
 bool is_constraint_group(const liberty::ArcTables& at) {

@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/between.h"
+#include "char/characterise.h"
 #include "fit/newton.h"
 #include "liberty/model.h"
 #include "sense/ring.h"
@@ -57,9 +58,15 @@ std::string source_dir();
 std::string default_grid();
 std::string default_cells_dir();
 
-// The delay and slew tables' axes: the kit template's points and the points added between them in
-// CELLS_DIR/delay_index.toml (architecture §6.1).
-chr::DelayGrid delay_grid(const liberty::Header& hdr, const std::string& cells_dir);
+// The tables' axes: each template's points in the kit's header and the points added between them
+// in CELLS_DIR/index_points.toml (architecture §6.1), by template name.
+std::map<std::string, chr::TableGrid> index_points(const liberty::Header& hdr, const std::string& cells_dir);
+
+// The delay axes and the constraint axes of `grids` set on a characterisation's options.
+void set_axes(const std::map<std::string, chr::TableGrid>& grids, chr::CharOptions* o);
+
+// The added points of every template, for a run record.
+nlohmann::json added_points_json(const std::map<std::string, chr::TableGrid>& grids);
 
 // Writes a Liberty library from measurement stores (cell -> store): the tables of each store,
 // the area from the kit's LEF; a missing store or table is left out and listed. With

@@ -34,14 +34,13 @@ int Run::run(const Context& context) {
                            sol.p, sol.n, sol.iterations, sol.at_edge ? "; " + sol.note : "");
   const auto hdr = liberty::read_header(kit.typ_liberty);
   const auto sks = liberty::read_skeletons(cells_dir, cells);
-  const auto axes = delay_grid(hdr, cells_dir);
+  const auto grids = index_points(hdr, cells_dir);
   std::map<std::string, json> stores;
   std::vector<std::string> left_out;
   double cpu = 0;
   for (const auto& sk : sks) {
     chr::CharOptions o;
-    o.index_1_ns = axes.index_1_ns;
-    o.index_2_pf = axes.index_2_pf;
+    set_axes(grids, &o);
     o.corner = "die";
     o.shift = shift_mv(sol.p, sol.n);
     o.workers = workers;

@@ -26,9 +26,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const liberty::Template& kit_delay_template() {
+const liberty::Header& kit_header() {
   static const liberty::Header hdr = liberty::read_header(spice::kit_paths().typ_liberty);
-  return hdr.templates.at("TIMING_DELAY_7x7ds1");
+  return hdr;
 }
 
 fs::path write_file(const std::string& name, const std::string& text) {
@@ -139,21 +139,31 @@ TEST(Between, SplitPointsAreGeometricAndRounded) {
 }
 
 TEST(Between, AddedPointsAreMergedWithTheKits) {
-  const auto& t = kit_delay_template();
-  const auto f = write_file("grid_ok.toml", "[TIMING_DELAY_7x7ds1]\nindex_1 = [0.0576]\nindex_2 = [0.0043, 0.0122]\n");
-  const auto g = read_delay_grid(f.string(), t);
-  EXPECT_EQ(g.index_1_ns.size(), t.index_1.size() + 1);
-  EXPECT_EQ(g.index_2_pf.size(), t.index_2.size() + 2);
-  EXPECT_DOUBLE_EQ(g.index_1_ns[1], 0.0576);
-  EXPECT_DOUBLE_EQ(g.index_2_pf[1], 0.0043);
-  EXPECT_DOUBLE_EQ(g.index_2_pf[2], 0.0122);
-  EXPECT_DOUBLE_EQ(g.index_2_pf[3], t.index_2[1]);
+  const auto& hdr = kit_header();
+  const auto& t = hdr.templates.at("TIMING_DELAY_7x7ds1");
+  const auto& c = hdr.templates.at("CONSTRAINT_4x4");
+  const auto f = write_file("grid_ok.toml",
+                            "[TIMING_DELAY_7x7ds1]\nindex_1 = [0.0576]\nindex_2 = [0.0043, 0.0122]\n"
+                            "[mpw_CONSTRAINT_4x4]\nindex_1 = [0.098]\n");
+  const auto grids = read_index_points(f.string(), hdr);
+  const auto& g = grids.at("TIMING_DELAY_7x7ds1");
+  EXPECT_EQ(g.index_1.size(), t.index_1.size() + 1);
+  EXPECT_EQ(g.index_2.size(), t.index_2.size() + 2);
+  EXPECT_DOUBLE_EQ(g.index_1[1], 0.0576);
+  EXPECT_DOUBLE_EQ(g.index_2[1], 0.0043);
+  EXPECT_DOUBLE_EQ(g.index_2[2], 0.0122);
+  EXPECT_DOUBLE_EQ(g.index_2[3], t.index_2[1]);
+  // A template the file does not name keeps the kit's points; a one-axis template has no index_2.
+  EXPECT_EQ(grids.at("CONSTRAINT_4x4").index_1, c.index_1);
+  EXPECT_EQ(grids.at("CONSTRAINT_4x4").index_2, c.index_2);
+  EXPECT_DOUBLE_EQ(grids.at("mpw_CONSTRAINT_4x4").index_1[1], 0.098);
+  EXPECT_TRUE(grids.at("mpw_CONSTRAINT_4x4").index_2.empty());
   const auto none = write_file("grid_none.toml", "[TIMING_DELAY_7x7ds1]\nindex_1 = []\nindex_2 = []\n");
-  EXPECT_EQ(read_delay_grid(none.string(), t).index_2_pf, t.index_2);
+  EXPECT_EQ(read_index_points(none.string(), hdr).at("TIMING_DELAY_7x7ds1").index_2, t.index_2);
 }
 
 TEST(Between, GarbledAddedPointsFail) {
-  const auto& t = kit_delay_template();
+  const auto& hdr = kit_header();
   const std::vector<std::pair<std::string, std::string>> cases = {
       {"missing.toml", ""},
       {"garbled.toml", "[TIMING_DELAY_7x7ds1\nindex_1 = [0.05]\n"},
@@ -162,13 +172,14 @@ TEST(Between, GarbledAddedPointsFail) {
       {"order.toml", "[TIMING_DELAY_7x7ds1]\nindex_1 = []\nindex_2 = [0.012, 0.004]\n"},
       {"word.toml", "[TIMING_DELAY_7x7ds1]\nindex_1 = [\"0.05\"]\nindex_2 = []\n"},
       {"key.toml", "[TIMING_DELAY_7x7ds1]\nindex_1 = []\nindex_2 = []\nindex_3 = []\n"},
-      {"other.toml", "[CONSTRAINT_4x4]\nindex_1 = []\nindex_2 = []\n"},
+      {"other.toml", "[nokit_TEMPLATE]\nindex_1 = []\nindex_2 = []\n"},
       {"no_axis.toml", "[TIMING_DELAY_7x7ds1]\nindex_1 = []\n"},
+      {"mpw_two.toml", "[mpw_CONSTRAINT_4x4]\nindex_1 = []\nindex_2 = []\n"},
   };
   for (const auto& [name, text] : cases) {
     fs::path p = arcdelay::testing::test_run_root("between", name);
     if (name != "missing.toml") p = write_file(name, text);
-    const std::string e = error_of([&] { read_delay_grid(p.string(), t); });
+    const std::string e = error_of([&] { read_index_points(p.string(), hdr); });
     EXPECT_NE(e.find(p.string()), std::string::npos) << name << ": " << e;
   }
 }
