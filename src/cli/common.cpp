@@ -86,29 +86,25 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
       left_out->push_back(sk.cell + ": no measurement store");
       continue;
     }
-    if (constraints_from) {
-      const auto& st = it->second;
-      if (st.contains("constraints"))
-        for (const auto& [k, a] : st.at("constraints").items())
-          if (!a.at("points").empty())
-            throw Error(sk.cell + ": the store holds constraint points (" + k + "), and the constraint tables "
-                        "were to come from another library");
-    }
     std::vector<std::string> missing;
     auto cd = chr::cell_data_from_store(it->second, hdr, &missing);
     // Only the skeleton's timing groups are written and listed (a sample's skeletons hold fewer).
     std::set<std::string> in_skeleton;
     for (const auto& p : sk.pins)
       for (const auto& t : p.timings) in_skeleton.insert(t.key.str());
+    // Constraint groups that the store did not measure, from another library as it holds them.
+    std::set<std::string> measured;
+    if (it->second.contains("constraints"))
+      for (const auto& [k, a] : it->second.at("constraints").items())
+        if (!a.at("points").empty()) measured.insert(k);
     if (constraints_from) {
-      // Constraint groups from another library, as it holds them; the store holds none.
       auto lc = constraints_from->find(sk.cell);
       const auto same_when = [&sk](const liberty::ArcKey& k, const std::string& w) {
         return chr::same_when_released(sk, k, w);
       };
       if (lc != constraints_from->end())
         for (const auto& [key, at] : liberty::fit_to_skeleton(lc->second, sk, nullptr, same_when).arcs)
-          if (is_constraint_group(at)) cd.arcs[key] = at;
+          if (is_constraint_group(at) && !measured.count(key.str())) cd.arcs[key] = at;
     }
     for (auto a = cd.arcs.begin(); a != cd.arcs.end();)
       a = in_skeleton.count(a->first.str()) ? std::next(a) : cd.arcs.erase(a);
@@ -122,7 +118,7 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
     }
     for (const auto& m : missing) {
       const std::string arc = m.substr(0, m.find(": "));
-      if (constraints_from && m.find("(constraint left out)") != std::string::npos) continue;
+      if (constraints_from && m.find("(constraint left out)") != std::string::npos && !measured.count(arc)) continue;
       if (in_skeleton.count(arc) || m.find("/capacitance:") != std::string::npos) left_out->push_back(m);
     }
     cd.area_um2 = liberty::lef_cell_area_um2(kit.lef, sk.cell);

@@ -112,10 +112,10 @@ int Liberty::run(const Context& context) {
   for (const auto& r : lib_records) comment.push_back("Run record: " + r + ".");
   std::map<std::string, liberty::CellData> cons;
   if (!constraints_from.empty()) {
-    // The constraint tables of another library, unchanged, with the records of the runs that
-    // made them.
+    // The constraint tables that the stores did not measure, from another library unchanged, with
+    // the records of the runs that made them.
     cons = liberty::read_library_tables(constraints_from);
-    comment.push_back("Constraint tables (setup, hold, recovery, removal, pulse width) as " + constraints_from);
+    comment.push_back("Constraint tables (setup, hold, recovery, removal, pulse width) not in the stores: as " + constraints_from);
     comment.push_back("held them at commit " + git_commit() + ", made by the runs of its records:");
     for (const auto& line : liberty::library_comment(constraints_from))
       if (line.rfind("Run record: ", 0) == 0 || line.rfind("  Run record: ", 0) == 0)
@@ -144,7 +144,7 @@ Command add_liberty(CLI::App& app, Context& context) {
                   "run record that the library names (once for each run that made its stores)");
   sub->add_option("--build", command->build, "build folder");
   sub->add_option("--constraints-from", command->constraints_from,
-                  "take every constraint group from this library as it stands; the stores hold none");
+                  "take every constraint group that the stores did not measure from this library as it stands");
   sub->add_option("--leave-out", command->leave_out,
                   "timing groups (CELL/PIN/RELATED/TYPE[/WHEN]) left out because their model misses (listed in signoff/pending)");
   sub->add_option("--die", command->at_die,

@@ -174,7 +174,7 @@ TEST(Cli, LeaveOutOmitsTheNamedTimingGroupAndRefusesAnUnknownOne) {
 
 // `arcdelay liberty --constraints-from` (architecture §6.6): a store of delay arcs and
 // capacitances only, with every constraint group taken from a committed library as it stands; a
-// store that holds constraint points is refused. The store is written here: sg13g2_dlhq_1 on a
+// group that the store measured is the store's. The store is written here: sg13g2_dlhq_1 on a
 // 1 x 2 grid.
 TEST(Cli, ConstraintsFromAnotherLibraryJoinTheStoresDelayTables) {
   ASSERT_TRUE(fs::exists(arcdelay())) << arcdelay();
@@ -211,14 +211,24 @@ TEST(Cli, ConstraintsFromAnotherLibraryJoinTheStoresDelayTables) {
   for (const char* type : {"setup_falling", "hold_falling", "min_pulse_width", "combinational", "rising_edge"})
     EXPECT_NE(t.find(std::string("timing_type : ") + type), std::string::npos) << type;
   EXPECT_NE(t.find("index_2 (\"0.001, 0.0234\")"), std::string::npos);
-  EXPECT_NE(t.find("Constraint tables (setup, hold, recovery, removal, pulse width) as"), std::string::npos);
+  EXPECT_NE(t.find("Constraint tables (setup, hold, recovery, removal, pulse width) not in the stores"), std::string::npos);
 
-  store["constraints"]["sg13g2_dlhq_1/D/GATE/setup_falling"] = {{"points", {point(0, 1e-12)}}};
+  // A group the store measured is its own; the library's stands in for the others.
+  json setup = {{"key", {{"cell", "sg13g2_dlhq_1"}, {"pin", "D"}, {"related_pin", "GATE"}, {"timing_type", "setup_falling"}, {"when", ""}}},
+                {"kind", "setup"}, {"template", "CONSTRAINT_4x4"}, {"index_1_ns", {0.0186}}, {"index_2_ns", {0.0186, 0.5}},
+                {"tables", {"rise_constraint", "fall_constraint"}}, {"points", json::array()}};
+  for (const char* table : {"rise_constraint", "fall_constraint"})
+    for (int j = 0; j < 2; ++j)
+      setup["points"].push_back({{"table", table}, {"i", 0}, {"j", j}, {"side", "-"}, {"ok", true}, {"value_s", 0.123456e-9}});
+  store["constraints"]["sg13g2_dlhq_1/D/GATE/setup_falling"] = setup;
   std::ofstream(d / "char" / "typ" / "sg13g2_dlhq_1.json") << store.dump();
-  auto bad = run(base + "--out " + (d / "bad.lib").string());
-  EXPECT_NE(bad.first, 0) << bad.second;
-  EXPECT_NE(error_line(bad.second).find("the store holds constraint points"), std::string::npos) << bad.second;
-  EXPECT_FALSE(fs::exists(d / "bad.lib"));
+  auto mixed = run(base + "--out " + (d / "mixed.lib").string());
+  ASSERT_EQ(mixed.first, 0) << mixed.second;
+  std::ifstream m(d / "mixed.lib");
+  const std::string mt((std::istreambuf_iterator<char>(m)), std::istreambuf_iterator<char>());
+  EXPECT_NE(mt.find("0.123456"), std::string::npos);
+  EXPECT_NE(mt.find("timing_type : hold_falling"), std::string::npos);
+  EXPECT_NE(mt.find("timing_type : min_pulse_width"), std::string::npos);
   fs::remove_all(d);
 }
 
