@@ -43,6 +43,76 @@ Each failure names the file and line (`LibertyHeader.TemplateAxesTemperatureAndR
 | capacitance | cell_tran.sp | 1 (slew 18.6 ps, load 1 fF) | charge over swing, rising and falling |
 | constraint | cell_constraint.sp | the 4 related slews of one constrained slew (a pulse: its 4 slews) | one bisection (section 3) |
 
+## 1.1 The table grid
+
+The kit's 7 × 7 delay template does not hold a delay between its points: at the centre of every
+interval of sg13g2_inv_1's tables against ngspice, the first load interval (1 to 23.4 fF, where
+most nets sit) missed by −5.4 % to −14.1 % (architecture §6.1). So we add index points between
+the kit's, the same for every delay and slew table, until the centre of every interval of every
+table is within 2.5 % or 1 ps of ngspice (eq. B1 of src/char/between.h, half the unseen-point
+bound). The kit's points are kept and the header's templates stay the kit's; each table writes its
+own index_1 and index_2. The points live in cells/index_points.toml, which `arcdelay characterise`
+and `arcdelay run` read.
+
+The between-point sweep (`make between-points`, `arcdelay between-points`) runs every delay and
+slew table of a written library at the centre of each interval, in every side state the table was
+measured in (the slowest taken, as the table takes it), and compares it with the table
+interpolated by the project's lookup. With `--propose`, where a centre misses it also runs the four
+edge midpoints of that interval, (c_i, x2_j), (c_i, x2_j+1) along index_1 and (x1_i, c_j),
+(x1_i+1, c_j) along index_2. The axis with the larger use (error over bound) is split, and the
+other as well where its own use is past the bound. An interval whose axis use is u is split into
+k = max(2, ⌈√(u / 0.8)⌉) parts of equal ratio, each point rounded to two significant digits: the
+kit's axes are close to geometric, and a linear interpolation's error falls with the square of the
+interval. A failed or missing run fails the sweep.
+
+The points came from three rounds, each a full characterisation of the delay tables at typ on the
+grid of the round before and a sweep with `--propose`:
+
+| round | grid (index_1 × index_2) | cells swept | centres | misses | largest use | points proposed |
+|---|---|---|---|---|---|---|
+| 1 | 7 × 7, the kit's | six | 1656 | 110 | 5.65 (inv_1 cell_rise, 485 ps, 12.2 fF) | index_1 0.042, 0.9, 1.8 ns; index_2 2.9, 4.8, 8.2 fF |
+| 2 | 10 × 10 | six | 3726 | 36 | 1.83 (inv_1 cell_rise, 485 ps, 15.8 fF) | index_1 0.064, 0.46 ns; index_2 14 fF |
+| 3 | 12 × 11 | inv_1, lgcp_1, slgcp_1 (the cells that missed in round 2) | 1320 | 0 | 0.97 (inv_1 cell_rise, 252 ps, 1.95 fF) | none |
+
+Round 1 is the sweep of the committed libraries at commit 6cf700f (625 s wall, 8 workers, 4786 s
+of ngspice CPU); round 2 characterised the six cells at typ with `--no-constraints` (11605 s of
+ngspice CPU) and swept them (7421 s); round 3 took 655 s and 455 s. Before round 1 the same sweep
+on the die library gave 107 misses of 1656 centres, largest use 5.69. The grid of round 3 is the
+one in cells/index_points.toml:
+
+| axis | kit points | added points |
+|---|---|---|
+| index_1, input_net_transition (ns) | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.042, 0.064, 0.46, 0.9, 1.8 |
+| index_2, total_output_net_capacitance (pF) | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 0.0029, 0.0048, 0.0082, 0.014 |
+
+The sweep on the libraries written with this grid is reports/between-points.md; that report, not
+the rounds above, is what holds the tables between their points.
+
+The constraint templates' points come from the unseen-point gate (docs/die-corner.md): its
+off-grid point, the centre of the kit's first interval (0.26748 ns on both axes), missed by up to
+16.1 ps on the kit's 4 × 4 grid, all misses positive, largest use 3.23. By the same rule, three
+parts of equal ratio: 0.056 and 0.17 ns, added to both axes of CONSTRAINT_4x4 and to
+mpw_CONSTRAINT_4x4. A study at die_a's estimated point on sg13g2_dlhq_1, sg13g2_dllrq_1,
+sg13g2_lgcp_1 and sg13g2_slgcp_1 (`arcdelay characterise --corner die --die
+tests/cases/dies/die_a.toml --cells-dir` with a scratch index file of 0.0563, 0.098, 0.17 and
+0.26748 ns, at commit c6d63e9) gave these errors at 0.26748 ns:
+
+| table | kit grid | with 0.098 | with 0.0563 and 0.17 |
+|---|---|---|---|
+| dlhq_1 GATE min_pulse_width rise | +8.50 | −0.17 | −0.02 |
+| dllrq_1 GATE_N min_pulse_width fall | +16.12 | +1.95 | +1.03 |
+| lgcp_1 CLK min_pulse_width fall | +12.00 | +1.80 | +1.03 |
+| slgcp_1 CLK min_pulse_width fall | +19.75 | +1.71 | +0.99 |
+| dlhq_1 D hold_falling rise | — | +6.50 | +3.29 |
+| dllrq_1 RESET_B recovery_rising rise | — | +2.79 | +1.39 |
+| lgcp_1 GATE setup_rising rise | — | +0.70 | −0.43 |
+| slgcp_1 SCE hold_rising (!GATE) rise | — | +6.43 | +3.19 |
+
+(ps; "—": the study ran the two-axis tables on rows 0.098 to 0.516 ns only.) One point at 0.098
+ns leaves two hold tables past 5 ps; 0.056 and 0.17 ns bring every table within 3.3 ps. Pulse
+widths grow almost linearly with the slew above 0.1 ns; below it they bend, which is where most
+clock and data slews of a design lie.
+
 ## 2. Side states of the delay arcs (architecture §6.3)
 
 An arc without a `when` is measured in every legal side state and the table takes the largest
