@@ -4,6 +4,8 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <set>
+#include <tuple>
 
 #include <fmt/format.h>
 
@@ -234,6 +236,41 @@ std::string store_path(const std::string& build_dir, const std::string& corner,
 
 namespace {
 
+bool row_wanted(const CharOptions& opt, int i) {
+  return opt.rows.empty() || std::find(opt.rows.begin(), opt.rows.end(), i) != opt.rows.end();
+}
+
+bool arc_wanted(const CharOptions& opt, const std::string& a) {
+  return opt.arcs.empty() || std::find(opt.arcs.begin(), opt.arcs.end(), a) != opt.arcs.end();
+}
+
+bool point_wanted(const std::vector<std::pair<int, int>>& v, size_t i, size_t j) {
+  return v.empty() || std::find(v.begin(), v.end(), std::pair<int, int>(static_cast<int>(i), static_cast<int>(j))) != v.end();
+}
+
+bool row_of_wanted(const std::vector<std::pair<int, int>>& v, size_t i) {
+  return v.empty() || std::any_of(v.begin(), v.end(), [&](const auto& p) { return p.first == static_cast<int>(i); });
+}
+
+bool table_wanted(const CharOptions& opt, const std::string& arc, const std::string& t) {
+  auto it = opt.constraint_table.find(arc);
+  return it == opt.constraint_table.end() || it->second == t;
+}
+
+bool listed(const std::vector<std::string>& v, const std::string& x) {
+  return v.empty() || std::find(v.begin(), v.end(), x) != v.end();
+}
+
+// The constraint tables' axes: the template's, or the sample's (ns). A pulse has index_1 alone.
+std::pair<std::vector<double>, std::vector<double>> constraint_axes(const CharOptions& opt, const liberty::Template& ct,
+                                                                    bool pulse) {
+  std::pair<std::vector<double>, std::vector<double>> ax{ct.index_1, ct.index_2};
+  if (pulse && !opt.pulse_index_1_ns.empty()) ax.first = opt.pulse_index_1_ns;
+  else if (!opt.constraint_index_1_ns.empty()) ax.first = opt.constraint_index_1_ns;
+  if (!pulse && !opt.constraint_index_2_ns.empty()) ax.second = opt.constraint_index_2_ns;
+  return ax;
+}
+
 struct PointMeta {
   std::string arc;     // ArcKey::str() or "cap:PIN"
   int i = 0, j = 0;    // table indices (caps: 0, 0)
@@ -244,6 +281,138 @@ struct PointMeta {
 };
 
 }  // namespace
+
+std::vector<ConstraintJob> constraint_jobs(const liberty::Skeleton& sk, const liberty::Header& hdr,
+                                           const std::vector<std::string>& ports,
+                                           const std::vector<spice::Mos>& devices,
+                                           const std::vector<ConstraintPlan>& plans, const CharOptions& opt,
+                                           const ConstraintSettings& s) {
+  auto tmpl_it = hdr.templates.find("TIMING_DELAY_7x7ds1");
+  if (tmpl_it == hdr.templates.end()) throw Error(hdr.source + ": no TIMING_DELAY_7x7ds1");
+  const auto& tmpl = tmpl_it->second;
+  const double ts = hdr.time_scale(), cs = hdr.cap_scale();
+  const double span = (hdr.slew_upper_threshold_pct_rise - hdr.slew_lower_threshold_pct_rise) / 100.0;
+  std::vector<ConstraintJob> out;
+  for (const auto& cp : plans) {
+    if (!arc_wanted(opt, cp.key.str())) continue;
+    const bool pulse = cp.kind == "pulse";
+    const std::string tname = pulse ? "mpw_CONSTRAINT_4x4" : "CONSTRAINT_4x4";
+    auto tit = hdr.templates.find(tname);
+    if (tit == hdr.templates.end()) throw Error(hdr.source + ": no " + tname);
+    const auto cax = constraint_axes(opt, tit->second, pulse);
+    std::vector<size_t> rows;
+    for (size_t i = 0; i < cax.first.size(); ++i)
+      if (row_wanted(opt, static_cast<int>(i))) rows.push_back(i);
+    // A pulse has one job of every row; a two-pin constraint one job a row.
+    std::vector<std::vector<size_t>> groups;
+    if (pulse) groups.push_back(rows);
+    else
+      for (size_t i : rows) groups.push_back({i});
+    for (bool edge : cp.edges) {
+      const std::string table = edge ? "rise_constraint" : "fall_constraint";
+      if (!table_wanted(opt, cp.key.str(), table)) continue;
+      const auto& sides = cp.sides(edge);
+      for (size_t si = 0; si < sides.size(); ++si) {
+        if (!listed(opt.side_states, side_str(sides[si]))) continue;
+        for (const auto& history : constraint_histories(cp)) {
+          if (!listed(opt.histories, history)) continue;
+          ConstraintBench cb;
+          cb.cell = sk.cell;
+          cb.ports = ports;
+          cb.inputs = input_pins(sk);
+          cb.outputs = output_pins(sk);
+          cb.vdd = hdr.nom_voltage;
+          cb.shift = opt.shift;
+          cb.netlist = opt.netlist;
+          cb.devices = devices;
+          cb.plan = cp;
+          cb.edge_rise = edge;
+          cb.side = sides[si];
+          cb.history = history;
+          for (const auto& g : groups) {
+            ConstraintJob cj;
+            cj.arc = cp.key.str();
+            cj.table = table;
+            cj.side = side_str(cb.side);
+            cj.history = history;
+            for (size_t i : g) {
+              const size_t nj = pulse ? 1 : cax.second.size();
+              for (size_t j = 0; j < nj; ++j) {
+                if (pulse ? !row_of_wanted(opt.cpoints, i) : !point_wanted(opt.cpoints, i, j)) continue;
+                const double sc = cax.first[i] * ts, sr = pulse ? 0.0 : cax.second[j] * ts;
+                ConstraintPoint pt;
+                pt.spec = plan_search(cp, sc, sr, s);
+                pt.spec.id = pulse ? fmt::format("{}", i) : fmt::format("{}_{}", i, j);
+                pt.tt_c = sc / span;
+                pt.tt_r = sr / span;
+                pt.load_f = tmpl.index_2[0] * cs;  // the template's first load (0.001 pF)
+                pt.step_s = opt.constraint_step_s;
+                cj.pts.push_back(pt);
+                cj.ij.push_back({static_cast<int>(i), static_cast<int>(j)});
+              }
+            }
+            if (cj.pts.empty()) continue;  // a sample with no point in this row
+            cb.title = fmt::format("{} {} {} side {}{}", sk.cell, cp.key.str(), table, cj.side,
+                                   history.empty() ? "" : " from history " + history);
+            const std::string jid =
+                job_safe(fmt::format("{}.{}.{}.{}.{}{}.s{}", sk.cell, cp.pin, cp.related, cp.key.timing_type,
+                                     edge ? "rise" : "fall", pulse ? "" : ".r" + std::to_string(g.front()), si) +
+                         (history.empty() ? "" : ".h" + history) + (cp.key.when.empty() ? "" : ".w" + cp.key.when));
+            cj.job = make_constraint_job(jid, cb, cj.pts, s);
+            out.push_back(std::move(cj));
+          }
+        }
+      }
+    }
+  }
+  return out;
+}
+
+std::vector<DecidedPoint> decide_constraint_job(const ConstraintJob& cj, const spice::JobResult& jr, double vdd,
+                                                const ConstraintSettings& s) {
+  std::vector<DecidedPoint> out;
+  SearchResult previous;
+  long previous_anchor = 0;
+  bool previous_read = true;  // the point before was read (the first point has none)
+  bool has_previous = false;
+  for (size_t p = 0; p < cj.pts.size(); ++p) {
+    DecidedPoint d;
+    d.spec = cj.pts[p].spec;
+    const spice::PointResult* r = p < jr.points.size() ? &jr.points[p] : nullptr;
+    if (!r) {
+      d.error = jr.run_dir + ": point " + d.spec.id + ": no result";
+    } else if (!r->ok) {
+      d.error = r->error;
+    } else {
+      std::vector<TrialRecord> trials;
+      const std::string g = read_search(r->values, &d.spec, &trials);
+      if (!g.empty()) {
+        d.error = jr.run_dir + ": point " + d.spec.id + ": garbled output: " + g;
+      } else {
+        d.counted = true;
+        d.result = decide_search(d.spec, trials, vdd, s);
+        // The seed must be the previous point's proved clean end, where that point was read.
+        long want = 0;
+        const bool seeded = expected_seed(has_previous ? &previous : nullptr, previous_anchor, d.spec, &want);
+        if (previous_read && (seeded != d.spec.seeded || (seeded && want != d.spec.seed_k))) {
+          d.result.ok = false;
+          d.result.error = fmt::format("the deck seeded the point {} and the job's previous point gives {}",
+                                       d.spec.seeded ? fmt::format("at {:.3f} ps", d.spec.sep(d.spec.seed_k) * 1e12)
+                                                     : std::string("not at all"),
+                                       seeded ? fmt::format("{:.3f} ps", d.spec.sep(want) * 1e12)
+                                              : std::string("no seed"));
+        }
+        if (!d.result.ok) d.error = jr.run_dir + ": point " + d.spec.id + ": " + d.result.error;
+      }
+    }
+    out.push_back(d);
+    previous = d.result;
+    has_previous = d.counted;
+    previous_read = d.counted;
+    previous_anchor = d.spec.anchor;
+  }
+  return out;
+}
 
 json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
                        const spice::KitPaths& kit, const CharOptions& opt) {
@@ -273,30 +442,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   std::vector<spice::Job> jobs;
   std::vector<std::vector<PointMeta>> metas;
   const auto plans = plan_arcs(sk);
-  auto wanted_row = [&](int i) {
-    return opt.rows.empty() || std::find(opt.rows.begin(), opt.rows.end(), i) != opt.rows.end();
-  };
-  auto wanted_arc = [&](const std::string& a) {
-    return opt.arcs.empty() || std::find(opt.arcs.begin(), opt.arcs.end(), a) != opt.arcs.end();
-  };
-  auto wanted_in = [](const std::vector<std::pair<int, int>>& v, size_t i, size_t j) {
-    return v.empty() || std::find(v.begin(), v.end(), std::pair<int, int>(static_cast<int>(i), static_cast<int>(j))) != v.end();
-  };
-  auto wanted_row_of = [](const std::vector<std::pair<int, int>>& v, size_t i) {
-    return v.empty() || std::any_of(v.begin(), v.end(), [&](const auto& p) { return p.first == static_cast<int>(i); });
-  };
-  auto wanted_table = [&](const std::string& arc, const std::string& t) {
-    auto it = opt.constraint_table.find(arc);
-    return it == opt.constraint_table.end() || it->second == t;
-  };
-  // The constraint tables' axes: the template's, or the sample's (ns). A pulse has index_1 alone.
-  auto constraint_axes = [&](const liberty::Template& ct, bool pulse) {
-    std::pair<std::vector<double>, std::vector<double>> ax{ct.index_1, ct.index_2};
-    if (pulse && !opt.pulse_index_1_ns.empty()) ax.first = opt.pulse_index_1_ns;
-    else if (!opt.constraint_index_1_ns.empty()) ax.first = opt.constraint_index_1_ns;
-    if (!pulse && !opt.constraint_index_2_ns.empty()) ax.second = opt.constraint_index_2_ns;
-    return ax;
-  };
+  auto wanted_row = [&](int i) { return row_wanted(opt, i); };
+  auto wanted_arc = [&](const std::string& a) { return arc_wanted(opt, a); };
   // The delay arcs' axes: the template's, or the sample's (ns, pF).
   const std::vector<double> ax1 = opt.index_1_ns.empty() ? tmpl.index_1 : opt.index_1_ns;
   const std::vector<double> ax2 = opt.index_2_pf.empty() ? tmpl.index_2 : opt.index_2_pf;
@@ -314,7 +461,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         std::vector<BenchPoint> pts;
         std::vector<PointMeta> pm;
         for (size_t j = 0; j < ax2.size(); ++j) {
-          if (!wanted_in(opt.points, i, j)) continue;
+          if (!point_wanted(opt.points, i, j)) continue;
           const double cl = ax2[j] * cs;
           const double w = settle_window(tt, cl);
           BenchPoint pt;
@@ -488,90 +635,12 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     }
   }
 
-  // Constraint jobs (§6.4): one a constraint, table (edge), side state and row of index_1, its
-  // points the related pin's slews (min_pulse_width: one job, its points the rows).
+  // Constraint jobs (§6.4)
   const size_t n_delay_jobs = jobs.size();
-  struct CJob {
-    std::string arc, table, side;
-    std::vector<ConstraintPoint> pts;
-    std::vector<std::pair<int, int>> ij;
-  };
-  std::vector<CJob> cjobs;
   const ConstraintSettings csettings;
   const auto cplans = opt.constraints ? plan_constraints(sk) : std::vector<ConstraintPlan>{};
-  for (const auto& cp : cplans) {
-    if (!wanted_arc(cp.key.str())) continue;
-    const bool pulse = cp.kind == "pulse";
-    const std::string tname = pulse ? "mpw_CONSTRAINT_4x4" : "CONSTRAINT_4x4";
-    auto tit = hdr.templates.find(tname);
-    if (tit == hdr.templates.end()) throw Error(hdr.source + ": no " + tname);
-    const auto& ct = tit->second;
-    const auto cax = constraint_axes(ct, pulse);
-    for (bool edge : cp.edges) {
-      const std::string table = edge ? "rise_constraint" : "fall_constraint";
-      if (!wanted_table(cp.key.str(), table)) continue;
-      const auto& sides = cp.sides(edge);
-      for (size_t s = 0; s < sides.size(); ++s) {
-        ConstraintBench cb;
-        cb.cell = sk.cell;
-        cb.ports = base.ports;
-        cb.inputs = input_pins(sk);
-        cb.outputs = base.outputs;
-        cb.vdd = vdd;
-        cb.shift = opt.shift;
-        cb.netlist = opt.netlist;
-        cb.devices = devices;
-        cb.plan = cp;
-        cb.edge_rise = edge;
-        cb.side = sides[s];
-        const std::vector<size_t> rows_i = [&] {
-          std::vector<size_t> v;
-          for (size_t i = 0; i < cax.first.size(); ++i)
-            if (wanted_row(static_cast<int>(i))) v.push_back(i);
-          return v;
-        }();
-        // A pulse has one job of every row; a two-pin constraint one job a row.
-        std::vector<std::vector<size_t>> groups;
-        if (pulse) groups.push_back(rows_i);
-        else
-          for (size_t i : rows_i) groups.push_back({i});
-        for (const auto& g : groups) {
-          if (g.empty()) continue;
-          CJob cj;
-          cj.arc = cp.key.str();
-          cj.table = table;
-          cj.side = side_str(cb.side);
-          for (size_t i : g) {
-            const size_t nj = pulse ? 1 : cax.second.size();
-            for (size_t j = 0; j < nj; ++j) {
-              if (pulse ? !wanted_row_of(opt.cpoints, i) : !wanted_in(opt.cpoints, i, j)) continue;
-              const double sc = cax.first[i] * ts, sr = pulse ? 0.0 : cax.second[j] * ts;
-              const Bracket br = cp.ff ? ff_constraint_bracket(cp.kind, sc, sr, csettings)  // issue 12
-                                       : constraint_bracket(cp.kind, sc, sr, csettings);
-              ConstraintPoint pt;
-              pt.spec.id = pulse ? fmt::format("{}", i) : fmt::format("{}_{}", i, j);
-              pt.spec.lo_s = br.lo_s;
-              pt.spec.hi_s = br.hi_s;
-              pt.spec.steps = br.steps;
-              pt.tt_c = sc / span;
-              pt.tt_r = sr / span;
-              pt.load_f = tmpl.index_2[0] * cs;  // the template's first load (0.001 pF)
-              cj.pts.push_back(pt);
-              cj.ij.push_back({static_cast<int>(i), static_cast<int>(j)});
-            }
-          }
-          cb.title = fmt::format("{} {} {} side {}", sk.cell, cp.key.str(), table, cj.side);
-          const std::string jid =
-              job_safe(fmt::format("{}.{}.{}.{}.{}{}.s{}", sk.cell, cp.pin, cp.related, cp.key.timing_type,
-                                   edge ? "rise" : "fall", pulse ? "" : ".r" + std::to_string(g.front()), s) +
-                       (cp.key.when.empty() ? "" : ".w" + cp.key.when));
-          if (cj.pts.empty()) continue;  // a sample with no point in this row
-          jobs.push_back(make_constraint_job(jid, cb, cj.pts, csettings));
-          cjobs.push_back(std::move(cj));
-        }
-      }
-    }
-  }
+  const auto cjobs = constraint_jobs(sk, hdr, base.ports, devices, cplans, opt, csettings);
+  for (const auto& cj : cjobs) jobs.push_back(cj.job);
 
   spice::RunOptions ro;
   ro.run_root = (fs::path(opt.build_dir) / "run" /
@@ -662,6 +731,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   json cons = json::object();
   long con_points = 0, con_trans = 0, con_steps = 0, con_unknown = 0;
   double cpu_cons = 0;
+  json by_class = json::object();
+  std::map<std::string, std::string> class_of;
   for (const auto& cp : cplans) {
     if (!wanted_arc(cp.key.str())) continue;
     const bool pulse = cp.kind == "pulse";
@@ -670,6 +741,8 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     a["key"] = {{"cell", cp.key.cell}, {"pin", cp.key.pin}, {"related_pin", cp.key.related_pin},
                 {"timing_type", cp.key.timing_type}, {"when", cp.key.when}};
     a["kind"] = cp.kind;
+    a["bench"] = bench_family(cp);
+    class_of[cp.key.str()] = bench_family(cp) + "/" + cp.kind;
     if (cp.icg) {
       // A clock gate's criterion follows the edge (and the side state; the first is named).
       json c = json::object();
@@ -680,12 +753,12 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       a["criterion"] = criterion_name(cp.crit());
     }
     a["template"] = ct.name;
-    const auto cax = constraint_axes(ct, pulse);
+    const auto cax = constraint_axes(opt, ct, pulse);
     a["index_1_ns"] = cax.first;
     a["index_2_ns"] = cax.second;
     a["tables"] = json::array();
     for (bool e : cp.edges)
-      if (wanted_table(cp.key.str(), e ? "rise_constraint" : "fall_constraint"))
+      if (table_wanted(opt, cp.key.str(), e ? "rise_constraint" : "fall_constraint"))
         a["tables"].push_back(e ? "rise_constraint" : "fall_constraint");
     json sides = json::array();
     for (const auto& st : cp.side_states) sides.push_back(side_str(st));
@@ -699,12 +772,23 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       }
       a["side_states_by_table"] = by;
     }
-    a["settings"] = {{"max_steps", csettings.max_steps}, {"resolution_s", csettings.resolution_s},
-                     {"pushout", csettings.pushout}, {"level_tol", csettings.level_tol}};
+    const auto hs = constraint_histories(cp);
+    if (hs.size() > 1) a["histories"] = hs;
+    a["settings"] = {{"max_steps", csettings.max_steps},       {"resolution_s", csettings.resolution_s},
+                     {"pushout", csettings.pushout},           {"level_tol", csettings.level_tol},
+                     {"seed_margin_s", csettings.seed_margin_s}, {"widenings", csettings.widenings},
+                     {"flat_units", csettings.flat_units},     {"ref_lead_s", csettings.ref_lead_s},
+                     {"step_s", opt.constraint_step_s > 0 ? opt.constraint_step_s : class_step_bound(cp)}};
     a["points"] = json::array();
     a["cost"] = json::object();
     cons[cp.key.str()] = a;
   }
+  auto counts = [](json& c, long points, long transients, double cpu) {
+    if (c.is_null()) c = {{"points", 0}, {"transients", 0}, {"cpu_s", 0.0}};
+    c["points"] = c["points"].get<long>() + points;
+    c["transients"] = c["transients"].get<long>() + transients;
+    c["cpu_s"] = c["cpu_s"].get<double>() + cpu;
+  };
   for (size_t c = 0; c < cjobs.size(); ++c) {
     const auto& cj = cjobs[c];
     const auto& jr = results[n_delay_jobs + c];
@@ -712,12 +796,17 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
     cpu_cons += jr.cpu_seconds;
     json& a = cons[cj.arc];
     json& cost = a["cost"][cj.table];
-    if (cost.is_null()) cost = {{"jobs", 0}, {"points", 0}, {"transients", 0}, {"bisection_steps", 0},
-                                {"points_without_count", 0}, {"cpu_s", 0.0}};
+    if (cost.is_null())
+      cost = {{"jobs", 0}, {"points", 0}, {"transients", 0}, {"proof_transients", 0}, {"narrowing_steps", 0},
+              {"interpolations", 0}, {"reference_runs", 0}, {"points_without_count", 0}, {"cpu_s", 0.0}};
     cost["jobs"] = cost["jobs"].get<long>() + 1;
     cost["cpu_s"] = cost["cpu_s"].get<double>() + jr.cpu_seconds;
+    const auto decided = decide_constraint_job(cj, jr, vdd, csettings);
+    long job_trans = 0;
     for (size_t p = 0; p < cj.pts.size(); ++p) {
-      const auto& sp = cj.pts[p].spec;
+      const DecidedPoint& d = decided[p];
+      const SearchSpec& sp = d.spec;
+      const SearchResult& sr = d.result;
       json e;
       e["job"] = jr.id;
       e["point"] = sp.id;
@@ -725,74 +814,65 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       e["i"] = cj.ij[p].first;
       e["j"] = cj.ij[p].second;
       e["side"] = cj.side;
+      if (!cj.history.empty()) e["history"] = cj.history;
       e["criterion"] = criterion_name(sp.crit);
       e["q_rises"] = sp.q_rises;
-      e["bracket_s"] = {sp.lo_s, sp.hi_s};
-      e["steps_planned"] = sp.steps;
-      const spice::PointResult* r = p < jr.points.size() ? &jr.points[p] : nullptr;
-      std::string err;
-      SearchResult sr;
-      bool counted = false;
-      if (!r) {
-        err = jr.run_dir + ": point " + sp.id + ": no result";
-      } else if (!r->ok) {
-        err = r->error;
-      } else {
-        std::vector<TrialRecord> trials;
-        const std::string g = read_trials(r->values, sp, 2 + csettings.max_steps, &trials);
-        if (!g.empty()) {
-          err = jr.run_dir + ": point " + sp.id + ": garbled trials: " + g;
-        } else {
-          counted = true;
-          SearchSpec spd = sp;
-          if (r->values.count("rm")) {  // a reference measured apart (a flip-flop's capture; issue 12)
-            spd.ref_apart = true;
-            spd.ref_delay_s = r->values.at("rm");
-            spd.ref_end_v = r->values.at("re");
-            spd.ref_runs = static_cast<int>(r->values.at("rn"));
-          }
-          sr = decide_search(spd, trials, vdd, csettings);
-          if (!sr.ok) err = jr.run_dir + ": point " + sp.id + ": " + sr.error;
-        }
-      }
-      if (counted) {
+      e["bracket_s"] = {sp.sep(sp.k_min), sp.sep(sp.k_max)};
+      if (d.counted) {
+        e["seeded"] = sp.seeded;
+        if (sp.seeded) e["seed_s"] = sp.sep(sp.seed_k);
+        e["first_bracket_s"] = {sr.first_lo_s, sr.first_hi_s};
         e["transients"] = sr.transients;
-        e["bisection_steps"] = sr.steps;
+        e["proof_transients"] = sr.proofs;
+        e["narrowing_steps"] = sr.steps;
+        e["interpolations"] = sr.interpolations;
         json tr = json::array();
-        for (const auto& t : sr.trials) tr.push_back({sp.sep(t.k), t.pass, t.m, t.e});
-        e["trials"] = tr;  // [separation s, clean, metric, Q's end level V]
-        cost["transients"] = cost["transients"].get<long>() + sr.transients;
-        cost["bisection_steps"] = cost["bisection_steps"].get<long>() + sr.steps;
+        for (const auto& t : sr.trials) tr.push_back({sp.sep(t.k), t.pass, t.m, t.e, t.y, t.u});
+        e["trials"] = tr;  // [separation s, clean, metric, output's end level V, measure, usable]
+        for (const auto& [k, v] : std::vector<std::pair<const char*, long>>{{"transients", sr.transients},
+                                                                            {"proof_transients", sr.proofs},
+                                                                            {"narrowing_steps", sr.steps},
+                                                                            {"interpolations", sr.interpolations},
+                                                                            {"reference_runs", sp.ref_runs}})
+          cost[k] = cost[k].get<long>() + v;
         con_trans += sr.transients;
         con_steps += sr.steps;
+        job_trans += sr.transients;
       } else {
         cost["points_without_count"] = cost["points_without_count"].get<long>() + 1;
         ++con_unknown;
       }
       cost["points"] = cost["points"].get<long>() + 1;
       ++con_points;
-      e["ok"] = err.empty();
-      if (err.empty()) {
+      e["ok"] = d.error.empty();
+      if (d.error.empty()) {
         e["value_s"] = sr.value_s;
         e["final_bracket_s"] = {sr.lo_s, sr.hi_s};
         e["width_s"] = sr.width_s;
         e["resolved"] = sr.resolved;
-        if (sp.crit == Criterion::Capture || sp.crit == Criterion::GclkPulse) e["ref_delay_s"] = sr.ref_delay_s;
-        if (sp.ref_sep_s != 0) e["ref_sep_s"] = sp.ref_sep_s;
+        if (sp.capture()) {
+          e["ref_delay_s"] = sr.ref_delay_s;
+          e["ref_sep_s"] = sp.sep(sp.k_ref);
+        }
       } else {
-        e["error"] = err;
+        e["error"] = d.error;
       }
       a["points"].push_back(e);
     }
+    // The run record counts each history's searches and the class's cost.
+    if (!cj.history.empty())
+      counts(cost["by_history"][cj.history], static_cast<long>(cj.pts.size()), job_trans, jr.cpu_seconds);
+    counts(by_class[class_of.at(cj.arc)], static_cast<long>(cj.pts.size()), job_trans, jr.cpu_seconds);
   }
   store["constraints"] = cons;
   store["cost"] = {{"delay", {{"points", delay_points}, {"transients", delay_points}, {"cpu_s", cpu_delay}}},
                    {"capacitance", {{"points", cap_points}, {"transients", cap_points}, {"cpu_s", cpu_caps}}},
                    {"constraint", {{"points", con_points},
                                    {"transients", con_trans},
-                                   {"bisection_steps", con_steps},
+                                   {"narrowing_steps", con_steps},
                                    {"points_without_count", con_unknown},
                                    {"cpu_s", cpu_cons}}}};
+  store["constraint_cost_by_class"] = by_class;
   store["cpu_seconds"] = cpu;
   store["jobs"] = jobs.size();
   const std::string path = store_path(opt.build_dir, opt.corner, sk.cell);
@@ -946,12 +1026,17 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
         std::vector<std::vector<double>> v(n1, std::vector<double>(n2, NAN));
         std::vector<std::vector<int>> seen(n1, std::vector<int>(n2, 0)), bad = seen;
         std::string first_error;
+        // A recovery or removal takes the larger of its histories: each must be there.
+        std::vector<std::string> histories;
+        if (a.contains("histories")) histories = a.at("histories").get<std::vector<std::string>>();
+        std::map<std::tuple<int, int, std::string>, std::set<std::string>> histories_seen;
         for (const auto& e : a.at("points")) {
           if (e.at("table").get<std::string>() != table) continue;
           const int i = e.at("i"), j = e.at("j");
           if (i < 0 || j < 0 || i >= static_cast<int>(n1) || j >= static_cast<int>(n2))
             throw Error("store of " + cd.cell + ": constraint point index out of range in " + name);
           seen[i][j] = 1;
+          histories_seen[{i, j, e.value("side", std::string("-"))}].insert(e.value("history", std::string()));
           if (!e.at("ok").get<bool>()) {
             bad[i][j] = 1;
             if (first_error.empty()) first_error = e.value("error", std::string("failed"));
@@ -965,6 +1050,13 @@ liberty::CellData cell_data_from_store(const json& store, const liberty::Header&
                                          e.value("width_s", 0.0) * 1e12));
         }
         std::string why;
+        for (const auto& [at, got] : histories_seen)
+          for (const auto& h : histories)
+            if (!got.count(h) && why.empty()) {
+              const auto& [i, j, side] = at;
+              why = fmt::format("point ({}, {}) side {} from history {} was not simulated", i, j, side, h);
+              bad[i][j] = 1;
+            }
         for (size_t i = 0; i < n1 && why.empty(); ++i)
           for (size_t j = 0; j < n2 && why.empty(); ++j) {
             if (!seen[i][j]) why = fmt::format("point ({}, {}) was not simulated", i, j);

@@ -13,6 +13,7 @@
 #include "liberty/model.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
+#include "spice/runner.h"
 
 namespace arcdelay::chr {
 
@@ -38,6 +39,11 @@ struct CharOptions {
   std::vector<std::pair<int, int>> cpoints;
   std::map<std::string, std::string> constraint_table;
   std::vector<std::string> arcs;   // ArcKey::str() of the arcs to simulate; empty: all
+  // Constraint side states (as the store names them, "D=0,SCD=1") and histories ("op", "write")
+  // to simulate; empty: all. A step bound for every constraint point in place of the class
+  // bounds (the step-halving study); 0: the class bounds.
+  std::vector<std::string> side_states, histories;
+  double constraint_step_s = 0;
   // The cell's subcircuit text in place of the kit's (a series-gate twin: same name and ports).
   // Its benches then carry no DELVTO alter, and `shift` must be zero.
   std::string netlist;
@@ -90,6 +96,38 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk);
 // Side states (values of the other inputs) for an input pin's capacitance bench.
 std::vector<std::map<std::string, bool>> cap_side_states(const liberty::Skeleton& sk,
                                                          const std::string& pin);
+
+// One planned constraint job of a cell: a constraint, table (edge), side state, history and row
+// of index_1, its points the related pin's slews in order so that each point is seeded from the
+// one before (min_pulse_width: one job a side state and history, its points the rows).
+struct ConstraintJob {
+  std::string arc, table, side, history;
+  std::vector<ConstraintPoint> pts;
+  std::vector<std::pair<int, int>> ij;
+  spice::Job job;
+};
+
+// The constraint jobs of `plans` that `opt` asks for. `ports` is the kit subcircuit's port order
+// and `devices` its flattened device list (the DELVTO alters).
+std::vector<ConstraintJob> constraint_jobs(const liberty::Skeleton& sk, const liberty::Header& hdr,
+                                           const std::vector<std::string>& ports,
+                                           const std::vector<spice::Mos>& devices,
+                                           const std::vector<ConstraintPlan>& plans, const CharOptions& opt,
+                                           const ConstraintSettings& s);
+
+// A constraint point decided from its job's output: the spec as the deck printed it (seed,
+// reference), the search, and the error that fails the point (empty when it holds a value).
+struct DecidedPoint {
+  SearchSpec spec;
+  SearchResult result;
+  bool counted = false;  // the deck's trials were read
+  std::string error;
+};
+
+// Decides a job's points in order. Each point's printed seed must be the one the job's previous
+// point gives (expected_seed), where that point could be read.
+std::vector<DecidedPoint> decide_constraint_job(const ConstraintJob& cj, const spice::JobResult& jr, double vdd,
+                                                const ConstraintSettings& s);
 
 // Simulates and returns the store (also written to build/char/CORNER/CELL.json).
 nlohmann::json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,

@@ -18,152 +18,6 @@ namespace arcdelay::chr {
 
 using spice::num;
 
-const char* criterion_name(Criterion c) {
-  switch (c) {
-    case Criterion::Capture: return "capture";
-    case Criterion::Keep: return "keep";
-    case Criterion::Pulse: return "pulse";
-    case Criterion::GclkPulse: return "gclk-pulse";
-    case Criterion::GclkLow: return "gclk-low";
-    case Criterion::GclkWhole: return "gclk-whole";
-    case Criterion::GclkPasses: return "gclk-passes";
-  }
-  return "?";
-}
-
-bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
-                  double vdd, const ConstraintSettings& s) {
-  const double tol = s.level_tol * vdd;
-  const double new_rail = q_rises ? vdd : 0.0;
-  switch (c) {
-    case Criterion::Capture:
-      return std::fabs(end_v - new_rail) <= tol && metric <= s.pushout * ref_delay_s;
-    case Criterion::Keep: {
-      const double old_rail = q_rises ? 0.0 : vdd;  // a disturbance moves Q away from it
-      return std::fabs(metric - old_rail) <= tol;
-    }
-    case Criterion::Pulse:
-      return std::fabs(end_v - new_rail) <= tol;
-    case Criterion::GclkPulse:
-      return std::fabs(end_v - vdd) <= tol && metric <= s.pushout * ref_delay_s;
-    case Criterion::GclkLow:
-      return std::fabs(metric) <= tol;
-    case Criterion::GclkWhole:
-    case Criterion::GclkPasses:
-      return std::fabs(metric - vdd) <= tol;
-  }
-  return false;
-}
-
-std::vector<std::string> constraint_names(int max_trials) {
-  std::vector<std::string> n = {"ntrials"};
-  for (int t = 0; t < max_trials; ++t)
-    for (const char* p : {"k", "p", "m", "e"}) n.push_back(fmt::format("{}_{}", p, t));
-  return n;
-}
-
-std::string read_trials(const std::map<std::string, double>& v, const SearchSpec& spec,
-                        int max_trials, std::vector<TrialRecord>* out) {
-  out->clear();
-  auto get = [&](const std::string& name, double* x) {
-    auto it = v.find(name);
-    if (it == v.end()) return false;
-    *x = it->second;
-    return true;
-  };
-  double nt = 0;
-  if (!get("ntrials", &nt)) return "result 'ntrials' missing";
-  if (nt != std::floor(nt) || nt < 0 || nt > max_trials)
-    return fmt::format("ntrials = {} is not a count in 0..{}", nt, max_trials);
-  const int n = static_cast<int>(nt);
-  for (int t = 0; t < max_trials; ++t) {
-    double k = 0, p = 0, m = 0, e = 0;
-    if (!get(fmt::format("k_{}", t), &k) || !get(fmt::format("p_{}", t), &p) ||
-        !get(fmt::format("m_{}", t), &m) || !get(fmt::format("e_{}", t), &e))
-      return fmt::format("trial slot {} missing", t);
-    if (t >= n) {
-      if (k != -1 || p != -1) return fmt::format("trial slot {} used past ntrials = {}", t, n);
-      continue;
-    }
-    if (k != std::floor(k) || k < 0 || k > spec.grid())
-      return fmt::format("trial {}: k = {} is not a grid index in 0..{}", t, k, spec.grid());
-    if (p != 0 && p != 1) return fmt::format("trial {}: verdict {} is not 0 or 1", t, p);
-    out->push_back({static_cast<long>(k), static_cast<int>(p), m, e});
-  }
-  return "";
-}
-
-SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord>& trials,
-                           double vdd, const ConstraintSettings& s) {
-  SearchResult r;
-  r.trials = trials;
-  r.transients = static_cast<int>(trials.size());
-  r.steps = std::max(0, r.transients - 2);
-  r.transients += spec.ref_runs;  // a reference run apart (flip-flop)
-  auto fail = [&](const std::string& why) {
-    r.ok = false;
-    r.error = why;
-    return r;
-  };
-  auto ps = [](double t) { return t * 1e12; };
-  if (trials.size() < 2) return fail(fmt::format("{} trial(s): the bracket needs two", trials.size()));
-  if (trials[0].k != spec.grid() || trials[1].k != 0)
-    return fail(fmt::format("the first two trials are k = {}, {}, not the bracket's ends {}, 0",
-                            trials[0].k, trials[1].k, spec.grid()));
-  if (r.steps > spec.steps || r.steps > s.max_steps)
-    return fail(fmt::format("{} bisection steps, more than the count {}", r.steps,
-                            std::min(spec.steps, s.max_steps)));
-  // The reference: the clean end's delay (Capture), or one measured apart.
-  const TrialRecord& t0 = trials[0];
-  double ref = 0;
-  if (spec.crit == Criterion::Capture && spec.ref_apart) {
-    const double new_rail = spec.q_rises ? vdd : 0.0;
-    if (!(spec.ref_delay_s > 0) || !(spec.ref_delay_s < 1) || std::fabs(spec.ref_end_v - new_rail) > s.level_tol * vdd)
-      return fail(fmt::format("the reference at {:.3f} ps: Q did not reach its new value (delay {} s, end {} V)",
-                              ps(spec.ref_sep_s), spec.ref_delay_s, spec.ref_end_v));
-    ref = spec.ref_delay_s;
-    r.ref_delay_s = ref;
-  } else if (spec.crit == Criterion::Capture || spec.crit == Criterion::GclkPulse) {
-    if (!(t0.m > 0) || !(t0.m < 1))
-      return fail(fmt::format("clean end {:.3f} ps: the output did not cross 50 % or its delay {} s is not positive",
-                              ps(spec.sep(t0.k)), t0.m));
-    ref = t0.m;
-    r.ref_delay_s = ref;
-  }
-  for (size_t t = 0; t < trials.size(); ++t) {
-    const bool mine = trial_passes(spec.crit, spec.q_rises, trials[t].m, trials[t].e, ref, vdd, s);
-    if (mine != (trials[t].pass == 1))
-      return fail(fmt::format("trial {} at {:.3f} ps: the deck judged {} and the criterion {} (metric {}, end {} V)",
-                              t, ps(spec.sep(trials[t].k)), trials[t].pass ? "clean" : "disturbed",
-                              mine ? "clean" : "disturbed", trials[t].m, trials[t].e));
-  }
-  if (trials[0].pass != 1)
-    return fail(fmt::format("bracket not proved: its long end {:.3f} ps is disturbed (metric {}, end {} V)",
-                            ps(spec.hi_s), trials[0].m, trials[0].e));
-  if (trials[1].pass != 0)
-    return fail(fmt::format("bracket not proved: its short end {:.3f} ps is clean (metric {}, end {} V)",
-                            ps(spec.lo_s), trials[1].m, trials[1].e));
-  long kpass = spec.grid(), kfail = 0;
-  for (const auto& t : trials) {
-    if (t.pass) kpass = std::min(kpass, t.k);
-    else kfail = std::max(kfail, t.k);
-  }
-  if (kfail >= kpass)
-    return fail(fmt::format("not monotonic: disturbed at {:.3f} ps, clean at {:.3f} ps",
-                            ps(spec.sep(kfail)), ps(spec.sep(kpass))));
-  // A search that stopped short of its count must have closed its bracket.
-  if (r.steps < spec.steps && kpass - kfail != 1)
-    return fail(fmt::format("stopped after {} of {} steps with the bracket open ({:.3f} to {:.3f} ps)",
-                            r.steps, spec.steps, ps(spec.sep(kfail)), ps(spec.sep(kpass))));
-  r.ok = true;
-  r.value_s = spec.sep(kpass);
-  r.lo_s = spec.sep(kfail);
-  r.hi_s = r.value_s;
-  r.width_s = r.hi_s - r.lo_s;
-  r.resolved = r.width_s <= s.resolution_s * (1 + 1e-9);
-  return r;
-}
-
 Criterion ConstraintPlan::crit() const {
   if (kind == "setup" || kind == "recovery") return Criterion::Capture;
   if (kind == "hold" || kind == "removal") return Criterion::Keep;
@@ -470,48 +324,238 @@ std::string pwl_source(const std::string& name, const std::string& np, const std
 
 double constraint_settle(double load_f) { return 0.5e-9 + 15e3 * load_f; }
 
-std::string bisection_control(const std::string& id, const std::string& trial, long N, int steps, int max_trials) {
-  std::ostringstream ctl;
-  ctl << "* The disturbed end.\n"
-        << "set kk = 0\n"
-        << trial
-        << "set plo = \"$pass\"\n"
-        << "set klo = 0\n"
-        << "set khi = " << N << "\n"
-        << "* Bisection, only on a proved bracket: clean above khi, disturbed at klo.\n"
-        << "if $phi eq 1\n"
-        << "  if $plo eq 0\n"
-        << "    repeat " << steps << "\n"
-        << "      let w = $khi - $klo\n"
-        << "      if w le 1\n"
-        << "        break\n"
-        << "      end\n"
-        << "      let mid = floor(($khi + $klo) / 2)\n"
-        << "      set kk = \"$&mid\"\n"
-        << trial
-        << "      if $pass eq 1\n"
-        << "        set khi = \"$kk\"\n"
-        << "      else\n"
-        << "        set klo = \"$kk\"\n"
-        << "      end\n"
-        << "    end\n"
-        << "  end\n"
-        << "end\n"
-        << "echo \"@ " << id << " ntrials $n\"\n"
-        << "* Unused trial slots: k = p = -1.\n"
-        << "repeat " << max_trials << "\n"
-        << "  let more = $n lt " << max_trials << "\n"
-        << "  if more eq 0\n"
-        << "    break\n"
-        << "  end\n"
-        << "  echo \"@ " << id << " k_$n -1\"\n"
-        << "  echo \"@ " << id << " p_$n -1\"\n"
-        << "  echo \"@ " << id << " m_$n 0\"\n"
-        << "  echo \"@ " << id << " e_$n 0\"\n"
-        << "  let nn = $n + 1\n"
-        << "  set n = \"$&nn\"\n"
+std::string bench_family(const ConstraintPlan& p) { return p.ff ? "flip-flop" : p.icg ? "clock gate" : "latch"; }
+
+std::vector<std::string> constraint_histories(const ConstraintPlan& p) {
+  if (p.kind == "recovery" || p.kind == "removal") return {"op", "write"};
+  return {""};
+}
+
+double class_step_bound(const ConstraintPlan& p) {
+  const std::string f = bench_family(p);
+  (void)f;
+  return 0.75e-12;
+}
+
+SearchSpec plan_search(const ConstraintPlan& p, double slew_c, double slew_r, const ConstraintSettings& s) {
+  const Bracket br = p.ff ? ff_constraint_bracket(p.kind, slew_c, slew_r, s) : constraint_bracket(p.kind, slew_c, slew_r, s);
+  const double ds = s.resolution_s;
+  const double tt_c = slew_c / 0.6, tt_r = slew_r / 0.6;  // 20-80 % to 0-100 % (read_header holds 20 / 80)
+  auto down = [&](double t) { return static_cast<long>(std::floor(t / ds + 1e-6)); };
+  auto up = [&](double t) { return static_cast<long>(std::ceil(t / ds - 1e-6)); };
+  SearchSpec sp;
+  sp.crit = p.crit();
+  sp.ds = ds;
+  sp.k_lo = down(br.lo_s);
+  sp.k_hi = up(br.hi_s);
+  sp.k_min = sp.k_lo;
+  sp.k_max = sp.k_hi;
+  const bool setup_like = p.kind == "setup" || p.kind == "recovery";
+  if (setup_like) sp.k_max = std::max(sp.k_hi, up(tt_c / 2 + s.ref_lead_s));
+  sp.k_ref = sp.k_hi;
+  if (setup_like && (p.ff || p.icg)) sp.k_ref = std::max(sp.k_hi, up(tt_c / 2 + tt_r / 2 + s.ref_lead_s));
+  sp.anchor = p.kind == "pulse" ? std::lround(tt_c / 2 / ds) : 0;
+  sp.margin = std::max(1L, std::lround(s.seed_margin_s / ds));
+  sp.widenings = s.widenings;
+  sp.budget = s.budget();
+  sp.flat = s.flat_units;
+  return sp;
+}
+
+double TrialWindow::tc(double sep) const { return t_w + std::max(half_r, pre0 + pre1 * sep); }
+
+double TrialWindow::tstop(double sep) const { return tc(sep) + std::max(half_r, post0 + post1 * sep) + settle; }
+
+TrialWindow trial_window(const ConstraintBench& b, const ConstraintPoint& pt) {
+  const ConstraintPlan& p = b.plan;
+  const bool pulse = p.kind == "pulse";
+  const bool setup_like = p.kind == "setup" || p.kind == "recovery";
+  const double written = kT0 + 2 * kFast + 2 * kGap;  // after a write pulse (an edge pair)
+  TrialWindow w;
+  if (p.ff) {
+    if (pulse) w.t_w = p.pin == p.ff->clock ? written + kFast + kGap : kT0 + kFast + kGap;
+    else w.t_w = b.history == "op" ? kT0 : written;
+    w.t_obs = w.t_w;
+  } else {
+    w.t_w = pulse || b.history == "write" ? written : kT0;
+    w.t_obs = b.history == "write" ? w.t_w : 0;
+  }
+  w.half_r = pulse ? 0 : pt.tt_r / 2;
+  w.pre0 = w.post0 = pt.tt_c / 2;
+  w.pre1 = pulse ? 0 : setup_like ? 1 : -1;
+  w.post1 = pulse ? 1 : setup_like ? -1 : 1;
+  w.settle = constraint_settle(pt.load_f);
+  return w;
+}
+
+void check_point(const ConstraintBench& b, const ConstraintPoint& pt, const ConstraintSettings& s) {
+  const SearchSpec& sp = pt.spec;
+  auto bad = [&](const std::string& why) { throw Error("bench " + b.title + ": point " + sp.id + ": " + why); };
+  if (sp.budget < 2 || sp.budget > s.budget()) bad(fmt::format("{} transients outside 2..{}", sp.budget, s.budget()));
+  if (!(sp.ds > 0)) bad("no search grid");
+  if (sp.k_min >= sp.k_max) bad("empty bracket");
+  if (sp.k_lo < sp.k_min || sp.k_hi > sp.k_max || sp.k_lo >= sp.k_hi) bad("first bracket outside the rule's");
+  if (sp.margin < 1 || sp.widenings < 0) bad("no seed margin");
+  if (sp.capture() && sp.k_ref < sp.k_hi) bad("reference inside the first bracket");
+  if (b.plan.kind == "pulse" && sp.sep(sp.k_min) < 0) bad("negative width");
+}
+
+namespace {
+
+// One transient at grid index $kk: the window, the DELVTO alters, tran, Q's end level (eval).
+std::string trial_sim(const SearchSpec& sp, const TrialWindow& w, const TrialProbe& pr,
+                      const std::vector<std::string>& alters, double tmax) {
+  std::ostringstream t;
+  auto maxed = [&](const std::string& u) {
+    return "(" + num(w.half_r) + " + " + u + " + abs(" + num(w.half_r) + " - " + u + ")) / 2";
+  };
+  t << "let xsg = " << num(sp.s0) << " + ($kk) * " << num(sp.ds) << "\n"
+    << "let xu1 = " << num(w.pre0) << " + " << num(w.pre1) << " * xsg\n"
+    << "let xtc = " << num(w.t_w) << " + " << maxed("xu1") << "\n"
+    << "let xu2 = " << num(w.post0) << " + " << num(w.post1) << " * xsg\n"
+    << "let xts = xtc + " << maxed("xu2") << " + " << num(w.settle) << "\n"
+    << "let xte = xts * 1.01 + 1e-11\n"
+    << "set tcs = \"$&xtc\"\n"
+    << "set tss = \"$&xts\"\n"
+    << "set tes = \"$&xte\"\n"
+    << "alterparam tc=$tcs\n"
+    << "alterparam k=$kk\n"
+    << "reset\n";
+  for (const auto& a : alters) t << a << "\n";
+  t << "tran " << num(tmax) << " $tes 0 " << num(tmax) << "\n"
+    << "meas tran qe find v(" << pr.out << ") at=$tss\n"
+    << "set eval = \"$&qe\"\n";
+  return t.str();
+}
+
+// A capture's delay into dq (1 where the output never crossed 50 %).
+std::string trial_delay(const TrialWindow& w, const TrialProbe& pr, double vdd) {
+  const std::string vh = num(vdd / 2), tobs = num(w.t_obs);
+  std::ostringstream t;
+  t << "meas tran qx " << (pr.q_rises ? "max" : "min") << " v(" << pr.out << ") from=" << tobs << " to=$tss\n"
+    << "set dq = 1\n"
+    << "if qx " << (pr.q_rises ? "gt " : "lt ") << vh << "\n"
+    << "  meas tran dqm trig v(" << pr.trig << ") val=" << vh << " td=" << tobs << " " << (pr.trig_rise ? "rise" : "fall")
+    << "=1 targ v(" << pr.out << ") val=" << vh << " td=" << tobs << " " << (pr.q_rises ? "rise" : "fall") << "=1\n"
+    << "  set dq = \"$&dqm\"\n"
+    << "end\n";
+  return t.str();
+}
+
+}  // namespace
+
+std::string point_control(const ConstraintBench& b, const ConstraintPoint& pt, const TrialProbe& pr,
+                          const ConstraintSettings& s) {
+  const ConstraintPlan& p = b.plan;
+  const SearchSpec& sp = pt.spec;
+  const TrialWindow w = trial_window(b, pt);
+  const double step = pt.step_s > 0 ? pt.step_s : class_step_bound(p);
+  const double tmax = tmax_off_grid(step, {pt.tt_c, pt.tt_r, kFast, kGap});
+  const auto alters = spice::bench_alters("xdut", b.devices, b.shift, b.netlist);
+  const std::string sim = trial_sim(sp, w, pr, alters, tmax);
+  const std::string tol = num(s.level_tol * b.vdd), vdd = num(b.vdd), tobs = num(w.t_obs);
+  const std::string new_rail = pr.q_rises ? vdd : "0";
+  const Criterion crit = sp.crit;
+
+  // Judgement and measure of one trial, from the figures as printed
+  std::ostringstream j;
+  std::string held;  // the rail a non-capture criterion holds its figure to
+  if (is_capture(crit)) {
+    j << trial_delay(w, pr, b.vdd)
+      << "set mval = \"$dq\"\n"
+      << "let p = (abs($eval - " << new_rail << ") le " << tol << ") and ($dq le " << num(s.pushout) << " * $dref)\n"
+      << "set yu = 0\n"
+      << "set yv = 0\n"
+      << "if $dq lt 1\n"
+      << "  if $dref lt 1\n"
+      << "    if $dref gt 0\n"
+      << "      let xy = floor(($dq / $dref - " << num(s.pushout) << ") * " << num(kMeasureUnits) << " + 0.5)\n"
+      << "      if abs(xy) lt 900000\n"
+      << "        set yv = \"$&xy\"\n"
+      << "        set yu = 1\n"
+      << "      end\n"
+      << "    end\n"
+      << "  end\n"
+      << "end\n";
+  } else {
+    if (crit == Criterion::Keep) {
+      held = pr.q_rises ? "0" : vdd;
+      j << "meas tran qx " << (pr.q_rises ? "max" : "min") << " v(" << pr.out << ") from=" << tobs << " to=$tss\n"
+        << "set mval = \"$&qx\"\n";
+    } else if (crit == Criterion::GclkLow) {
+      held = "0";
+      j << "meas tran qx max v(" << pr.out << ") from=" << tobs << " to=$tss\n"
+        << "set mval = \"$&qx\"\n";
+    } else if (crit == Criterion::GclkWhole) {
+      // From GCLK's first rise through 95 % of the supply to the end: its least level (0 V when it
+      // never got there).
+      const std::string top = num(b.vdd - s.level_tol * b.vdd / 2);
+      held = vdd;
+      j << "let qx = vecmax(v(" << pr.out << "))\n"
+        << "set mval = 0\n"
+        << "if qx gt " << top << "\n"
+        << "  meas tran tw when v(" << pr.out << ")=" << top << " rise=1\n"
+        << "  meas tran qn min v(" << pr.out << ") from=$&tw to=$tss\n"
+        << "  set mval = \"$&qn\"\n"
         << "end\n";
-  return ctl.str();
+    } else if (crit == Criterion::GclkPasses) {
+      held = vdd;
+      j << "let qx = vecmax(v(" << pr.out << "))\n"
+        << "set mval = \"$&qx\"\n";
+    } else {
+      held = new_rail;
+      j << "set mval = \"$eval\"\n";
+    }
+    j << "let p = abs($mval - " << held << ") le " << tol << "\n"
+      << "let xy = floor((abs($mval - " << held << ") - " << tol << ") / " << vdd << " * " << num(kMeasureUnits)
+      << " + 0.5)\n"
+      << "set yv = \"$&xy\"\n"
+      << "let xu = abs($mval - " << held << ") lt " << num((1 - s.level_tol) * b.vdd) << "\n"
+      << "set yu = \"$&xu\"\n";
+  }
+  std::ostringstream tr;
+  tr << sim << j.str() << "set pass = \"$&p\"\n"
+     << "destroy all\n";
+  for (const auto& [name, var] : std::vector<std::pair<std::string, std::string>>{
+           {"k", "$kk"}, {"p", "$pass"}, {"m", "$mval"}, {"e", "$eval"}, {"y", "$yv"}, {"u", "$yu"}})
+    tr << "echo \"@ " << sp.id << " " << name << "_$n " << var << "\"\n";
+  tr << "let xnn = $n + 1\n"
+     << "set n = \"$&xnn\"\n";
+
+  // The capture's reference, a run of its own at k_ref
+  std::string ref;
+  if (is_capture(crit)) {
+    std::ostringstream r;
+    r << fmt::format("* The reference at {:.3f} ps.\n", sp.sep(sp.k_ref) * 1e12) << "set kk = " << sp.k_ref << "\n"
+      << sim << trial_delay(w, pr, b.vdd)
+      << "let okr = (abs($eval - " << new_rail << ") le " << tol << ") and ($dq lt 1)\n"
+      << "set rm = \"$dq\"\n"
+      << "set re = \"$eval\"\n"
+      << "set dref = 0\n"
+      << "if okr eq 1\n"
+      << "  set dref = \"$dq\"\n"
+      << "else\n"
+      << "  * A reference that did not capture leaves nothing to compare with: no search.\n"
+      << "  set ph = -1\n"
+      << "end\n"
+      << "destroy all\n";
+    ref = r.str();
+  }
+
+  std::ostringstream c;
+  c << "echo \"@@ point " << sp.id << "\"\n"
+    << fmt::format("* {} search of {}{}: separation = k x {:.2f} ps; the rule's bracket k = {} .. {} ({:.3f} to "
+                   "{:.3f} ps), unseeded k = {} .. {}; step bound {:.4f} ps\n",
+                   criterion_name(crit), p.key.str(), b.history.empty() ? "" : " from history " + b.history,
+                   sp.ds * 1e12, sp.k_min, sp.k_max, sp.sep(sp.k_min) * 1e12, sp.sep(sp.k_max) * 1e12, sp.k_lo,
+                   sp.k_hi, tmax * 1e12)
+    << "alterparam ttc=" << num(pt.tt_c) << "\n"
+    << "alterparam ttr=" << num(pt.tt_r > 0 ? pt.tt_r : pt.tt_c) << "\n"
+    << "alterparam cl=" << num(pt.load_f) << "\n"
+    << "alterparam s0=" << num(sp.s0) << "\n"
+    << "alterparam ds=" << num(sp.ds) << "\n"
+    << search_control(sp, tr.str(), ref);
+  return c.str();
 }
 
 spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
@@ -519,9 +563,11 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
   if (b.plan.ff) return make_ff_constraint_job(job_id, b, points, s);  // a flip-flop (issue 12)
   const ConstraintPlan& p = b.plan;
   if (points.empty()) throw Error("bench " + b.title + ": job " + job_id + " has no point");
+  const auto hs = constraint_histories(p);
+  if (std::find(hs.begin(), hs.end(), b.history) == hs.end())
+    throw Error("bench " + b.title + ": " + p.kind + " has no history '" + b.history + "'");
   const Criterion crit = p.crit(b.edge_rise, b.side);
   const bool setup_like = p.kind == "setup" || p.kind == "recovery";
-  const std::string vh = num(b.vdd / 2);
   const std::string out = lower(p.out_pin);
   // Q's old and new stored values, and the direction Q would move.
   bool q_rises = true;
@@ -621,10 +667,14 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
     if (q_old == q_new) throw Error("bench " + b.title + ": the side state does not let " + p.pin + " change Q");
     q_rises = q_new;
     const std::string tx = setup_like ? "tc-sep" : "tc+sep";
+    const bool open = p.enable_high;
+    std::vector<std::pair<std::string, std::string>> enable;
+    if (b.history == "write")  // the write pulse: the enable closes and opens again with the clear asserted
+      enable = {{tA, pwl_level(open)}, {tA1, pwl_level(!open)}, {tB, pwl_level(!open)}, {tB1, pwl_level(open)}};
+    enable.insert(enable.end(), {{"{tc-ttr/2}", pwl_level(open)}, {"{tc+ttr/2}", pwl_level(!open)}});
     for (const auto& in : b.inputs) {
       if (in == p.related) {
-        src << pwl_source(lower(in), in, "0", p.enable_high,
-                   {{"{tc-ttr/2}", pwl_level(p.enable_high)}, {"{tc+ttr/2}", pwl_level(!p.enable_high)}});
+        src << pwl_source(lower(in), in, "0", open, enable);
       } else if (in == p.pin) {
         src << pwl_source(lower(in), in, "0", !b.edge_rise,
                    {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
@@ -685,120 +735,18 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
   for (const auto& o : b.outputs) loads << "C" << lower(o) << " " << o << " 0 {cl}\n";
   std::string pins;
   for (const auto& port : b.ports) pins += (pins.empty() ? "" : " ") + port;
-  const auto alters = spice::bench_alters("xdut", b.devices, b.shift, b.netlist);
-  const int max_trials = 2 + s.max_steps;
-  const auto names = constraint_names(max_trials);
+  const TrialProbe probe{out, x_node, x_rise, q_rises};
 
   std::ostringstream ctl;
+  ctl << "set vfound = 0\n";
   std::vector<spice::PointSpec> specs;
   for (auto& pt : points) {
     SearchSpec& sp = pt.spec;
     sp.crit = crit;
     sp.q_rises = q_rises;
-    if (sp.steps < 1 || sp.steps > s.max_steps)
-      throw Error(fmt::format("bench {}: point {}: {} steps outside 1..{}", b.title, sp.id, sp.steps, s.max_steps));
-    if (!(sp.hi_s > sp.lo_s)) throw Error("bench " + b.title + ": point " + sp.id + ": empty bracket");
-    if (p.kind == "pulse" && sp.lo_s < 0) throw Error("bench " + b.title + ": point " + sp.id + ": negative width");
-    // Event times: tc is the related edge's 50 % (the pulse's leading 50 %).
-    double tc = 0, tlast = 0;
-    if (p.kind == "pulse") {
-      tc = kT0 + 2 * kFast + 2 * kGap + pt.tt_c / 2;
-      tlast = tc + sp.hi_s + pt.tt_c / 2;
-    } else if (setup_like) {
-      tc = kT0 + std::max(pt.tt_r / 2, sp.hi_s + pt.tt_c / 2);
-      tlast = tc + std::max(pt.tt_r / 2, -sp.lo_s + pt.tt_c / 2);
-    } else {
-      tc = kT0 + std::max(pt.tt_r / 2, -sp.lo_s + pt.tt_c / 2);
-      tlast = tc + std::max(pt.tt_r / 2, sp.hi_s + pt.tt_c / 2);
-    }
-    const double tstop = tlast + constraint_settle(pt.load_f);
-    const double tmax =
-        tmax_off_grid(step_bound(p.kind == "pulse" ? pt.tt_c : std::min(pt.tt_c, pt.tt_r), pt.load_f),
-                      {pt.tt_c, pt.tt_r, kFast, kGap});
-    const double tol = s.level_tol * b.vdd;
-    const std::string id = sp.id;
-    const std::string new_rail = q_rises ? num(b.vdd) : "0";
-    const long N = sp.grid();
-
-    std::ostringstream tr;  // one trial at grid index $kk
-    tr << "alterparam k=$kk\n"
-       << "reset\n";
-    for (const auto& a : alters) tr << a << "\n";
-    tr << "tran " << num(tmax) << " " << num(tstop * 1.01 + 10e-12) << " 0 " << num(tmax) << "\n"
-       << "meas tran qe find v(" << out << ") at=" << num(tstop) << "\n";
-    if (crit == Criterion::Capture || crit == Criterion::GclkPulse) {
-      tr << "let qx = " << (q_rises ? "vecmax" : "vecmin") << "(v(" << out << "))\n"
-         << "set dq = 1\n"
-         << "if qx " << (q_rises ? "gt " : "lt ") << vh << "\n"
-         << "  meas tran dqm trig v(" << x_node << ") val=" << vh << " " << (x_rise ? "rise" : "fall")
-         << "=1 targ v(" << out << ") val=" << vh << " " << (q_rises ? "rise" : "fall") << "=1\n"
-         << "  set dq = \"$&dqm\"\n"
-         << "end\n"
-         << "let p = (abs(qe - " << new_rail << ") le " << num(tol) << ") and ($dq le " << num(s.pushout)
-         << " * $dref)\n"
-         << "set mval = \"$dq\"\n";
-    } else if (crit == Criterion::GclkLow) {
-      tr << "meas tran qx max v(" << out << ") from=0 to=" << num(tstop) << "\n"
-         << "let p = abs(qx) le " << num(tol) << "\n"
-         << "set mval = \"$&qx\"\n";
-    } else if (crit == Criterion::GclkWhole) {
-      // From GCLK's first rise through 95 % of the supply to the end: its least level (0 V when it
-      // never got there).
-      const std::string top = num(b.vdd - tol / 2);
-      tr << "let qx = vecmax(v(" << out << "))\n"
-         << "let qm = 0\n"
-         << "if qx gt " << top << "\n"
-         << "  meas tran tw when v(" << out << ")=" << top << " rise=1\n"
-         << "  meas tran qn min v(" << out << ") from=$&tw to=" << num(tstop) << "\n"
-         << "  let qm = qn\n"
-         << "end\n"
-         << "let p = abs(qm - " << num(b.vdd) << ") le " << num(tol) << "\n"
-         << "set mval = \"$&qm\"\n";
-    } else if (crit == Criterion::GclkPasses) {
-      tr << "let qx = vecmax(v(" << out << "))\n"
-         << "let p = abs(qx - " << num(b.vdd) << ") le " << num(tol) << "\n"
-         << "set mval = \"$&qx\"\n";
-    } else if (crit == Criterion::Keep) {
-      const std::string old_rail = q_rises ? "0" : num(b.vdd);
-      tr << "meas tran qx " << (q_rises ? "max" : "min") << " v(" << out << ") from=0 to=" << num(tstop) << "\n"
-         << "let p = abs(qx - " << old_rail << ") le " << num(tol) << "\n"
-         << "set mval = \"$&qx\"\n";
-    } else {
-      tr << "let p = abs(qe - " << new_rail << ") le " << num(tol) << "\n"
-         << "set mval = \"$&qe\"\n";
-    }
-    tr << "set pass = \"$&p\"\n"
-       << "set eval = \"$&qe\"\n"
-       << "destroy all\n"
-       << "echo \"@ " << id << " k_$n $kk\"\n"
-       << "echo \"@ " << id << " p_$n $pass\"\n"
-       << "echo \"@ " << id << " m_$n $mval\"\n"
-       << "echo \"@ " << id << " e_$n $eval\"\n"
-       << "let nn = $n + 1\n"
-       << "set n = \"$&nn\"\n";
-    const std::string trial = tr.str();
-
-    ctl << "echo \"@@ point " << id << "\"\n"
-        << fmt::format("* {} search of {}: separation = s0 + k ds, k in 0..{}; bracket {:.3f} to {:.3f} ps\n",
-                       criterion_name(crit), p.key.str(), N, sp.lo_s * 1e12, sp.hi_s * 1e12)
-        << "alterparam ttc=" << num(pt.tt_c) << "\n"
-        << "alterparam ttr=" << num(pt.tt_r > 0 ? pt.tt_r : pt.tt_c) << "\n"
-        << "alterparam tc=" << num(tc) << "\n"
-        << "alterparam s0=" << num(sp.lo_s) << "\n"
-        << "alterparam ds=" << num((sp.hi_s - sp.lo_s) / static_cast<double>(N)) << "\n"
-        << "alterparam cl=" << num(pt.load_f) << "\n"
-        << "set n = 0\n"
-        << "set dref = 1\n"
-        << "* The clean end first: for a capture it is also the reference delay.\n"
-        << "set kk = " << N << "\n"
-        << trial
-        << "set phi = \"$pass\"\n";
-    if (crit == Criterion::Capture || crit == Criterion::GclkPulse)
-      ctl << "if $phi eq 1\n"
-          << "  set dref = \"$mval\"\n"
-          << "end\n";
-    ctl << bisection_control(id, trial, N, sp.steps, max_trials);
-    specs.push_back({id, names});
+    check_point(b, pt, s);
+    ctl << point_control(b, pt, probe, s);
+    specs.push_back({sp.id, constraint_names(sp.budget, is_capture(crit))});
   }
   const auto& p0 = points.front();
   const std::string params =

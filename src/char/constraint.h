@@ -1,9 +1,9 @@
-// Constraint benches of a latch (architecture §6.3, §6.4; issue 9): setup and hold of the data
-// pin, recovery and removal of the clear pin, each to the closing edge of the enable, and the
-// minimum pulse width of the enable and of the clear. Each constraint point is one bisection
-// on a separation, run inside the .control loop of one ngspice session (decks/cell_constraint.sp):
-// the bracket is proved first (clean at its long end, disturbed at its short end), then at most
-// 12 steps. The deck prints every trial; the verdicts are judged again here from its figures.
+// Constraint benches of a latch (architecture §6.3, §6.4): setup and hold of the data pin,
+// recovery and removal of the clear pin, each to the closing edge of the enable, and the minimum
+// pulse width of the enable and of the clear; the clock gates' and the flip-flop's plans and
+// benches share the pieces here. Each constraint point is one search (char/search.h) inside the
+// .control loop of one ngspice session; the deck prints every trial and the search is judged
+// again here from its figures.
 #pragma once
 #include <map>
 #include <memory>
@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "char/icg.h"
+#include "char/search.h"
 #include "liberty/model.h"
 #include "spice/deck.h"
 #include "spice/kit.h"
@@ -19,102 +20,6 @@
 namespace arcdelay::chr {
 
 struct FlipFlopInfo;  // char/flipflop.h
-
-// The criteria (issue 9 §1, §2). "Within 10 % of a rail" is level_tol times the supply.
-struct ConstraintSettings {
-  int max_steps = 12;              // bisection steps a point (architecture §9: N_b = 12)
-  double resolution_s = 0.25e-12;  // bracket width the steps are to reach
-  double pushout = 1.10;           // capture: delay at most this times its value at the clean end
-  double level_tol = 0.10;         // of the supply
-};
-
-// What a trial must show to be clean.
-//   Capture (setup, recovery): Q ends within level_tol of its new rail, and its delay, from the
-//     constrained pin's 50 % to Q's 50 %, is at most pushout times the clean end's delay.
-//   Keep (hold, removal): Q stays within level_tol of its old rail over the whole window.
-//   Pulse (min_pulse_width): Q ends within level_tol of its new rail. For a clock gate, the
-//     pulse that opens the enable latch: GCLK ends the following phase within level_tol of the
-//     rail of the value the latch took.
-// The clock gate's (architecture §6.4, issue 11), on GCLK:
-//   GclkPulse (setup, enable rising): GCLK ends within level_tol of the supply, and its delay
-//     from the clock's 50 % to GCLK's 50 % is at most pushout times the clean end's delay.
-//   GclkLow (setup, enable falling; hold, enable rising): GCLK stays within level_tol of 0 V
-//     over the whole window, so through the clock's high phase.
-//   GclkWhole (hold, enable falling): GCLK rises through 95 % of the supply and from then on
-//     stays within level_tol of it to the end of the window: the pulse is neither cut short nor
-//     glitched.
-//   GclkPasses (min_pulse_width, the clock's pulse that the open gate passes): GCLK reaches
-//     within level_tol of the supply.
-enum class Criterion { Capture, Keep, Pulse, GclkPulse, GclkLow, GclkWhole, GclkPasses };
-
-const char* criterion_name(Criterion c);
-
-// Judges one trial from its figures: `metric` is the delay in s (Capture, GclkPulse; 1 s when
-// the output never crossed 50 %), the output's extreme in V over the window (Keep; GclkLow its
-// maximum; GclkPasses its maximum), GCLK's least level after it first reached 95 % of the supply
-// (GclkWhole; 0 V when it never did), or Q's end level in V (Pulse);
-// `end_v` is Q's level at the end of the window. `q_rises`: Capture and Pulse, Q's new rail is
-// the supply; Keep, Q's old rail is 0 V (a disturbance would raise Q). The Gclk criteria fix their
-// rails and ignore it. `ref_delay_s` is the clean end's delay (Capture, GclkPulse).
-bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
-                  double vdd, const ConstraintSettings& s);
-
-// One constraint point as searched: separations s = lo_s + k (hi_s - lo_s) / 2^steps for
-// integer k in [0, 2^steps]; k = 2^steps is the clean end, k = 0 the disturbed end. A larger
-// separation is always the easier one (longer setup, hold, width).
-struct SearchSpec {
-  std::string id;
-  Criterion crit = Criterion::Capture;
-  bool q_rises = true;
-  double lo_s = 0, hi_s = 0;
-  int steps = 12;
-  // A capture whose reference delay is measured apart (a flip-flop, issue 12): the deck prints rm
-  // (the delay, 1 s where Q never crossed 50 %), re (Q's end level) and rn (1 when the reference
-  // was a run of its own at large separation, 0 when it was the clean end); they are set here from
-  // the results before decide_search. ref_sep_s is the reference's separation.
-  bool ref_apart = false;
-  double ref_delay_s = 0, ref_end_v = 0, ref_sep_s = 0;
-  int ref_runs = 0;
-  long grid() const { return 1L << steps; }
-  double sep(long k) const { return lo_s + (hi_s - lo_s) * static_cast<double>(k) / grid(); }
-};
-
-// A trial as the deck printed it.
-struct TrialRecord {
-  long k = -1;      // grid index
-  int pass = -1;    // the deck's verdict, 0 or 1
-  double m = 0;     // metric (see trial_passes)
-  double e = 0;     // Q's end level, V
-};
-
-struct SearchResult {
-  bool ok = false;
-  double value_s = 0;          // least clean separation found (the final bracket's clean end)
-  double lo_s = 0, hi_s = 0;   // final bracket: disturbed, clean
-  double width_s = 0;          // hi_s - lo_s
-  bool resolved = false;       // width_s at most the resolution
-  int transients = 0;          // trials run
-  int steps = 0;               // bisection steps (transients - 2)
-  double ref_delay_s = 0;      // Capture: the clean end's delay
-  std::vector<TrialRecord> trials;
-  std::string error;
-};
-
-// Decides a search from its trials: trial 0 is the clean end (k = 2^steps) and must pass;
-// trial 1 the disturbed end (k = 0) and must fail, else the bracket is not proved and the point
-// fails. Each deck verdict must agree with trial_passes, every passing k lie above every failing
-// k, and the steps stay within the count. The value is the least passing separation.
-SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord>& trials,
-                           double vdd, const ConstraintSettings& s);
-
-// Reads a point's printed results (names of constraint_names) into trials; a garbled slot
-// (k outside the grid, a verdict that is not 0 or 1, a used slot past ntrials) is an error
-// string, else empty.
-std::string read_trials(const std::map<std::string, double>& values, const SearchSpec& spec,
-                        int max_trials, std::vector<TrialRecord>* out);
-
-// Result names a constraint point prints: ntrials, then k_n, p_n, m_n, e_n for each slot.
-std::vector<std::string> constraint_names(int max_trials);
 
 // A planned constraint (one timing group of a skeleton).
 struct ConstraintPlan {
@@ -159,8 +64,8 @@ struct ConstraintPlan {
 // where the pin does not change the latch's next value is an Error naming that state (§6.3).
 std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk);
 
-// The bracket of one constraint point (issue 9 §1): from the kind and the two ramps' slews
-// (20-80 %, s). See docs/characterisation.md §3 for the probe behind it.
+// The bracket rule of one constraint point: from the kind and the two ramps' slews (20-80 %, s),
+// 2^12 grid steps wide. The characteriser's document, §3.4, gives the probe behind it.
 struct Bracket {
   double lo_s = 0, hi_s = 0;
   int steps = 12;
@@ -168,7 +73,30 @@ struct Bracket {
 Bracket constraint_bracket(const std::string& kind, double slew_constrained_s,
                            double slew_related_s, const ConstraintSettings& s);
 
-// Bench of one job: a constraint, one edge, one side state; its points share the sources.
+// The bench family of a plan: "latch", "clock gate" or "flip-flop".
+std::string bench_family(const ConstraintPlan& p);
+
+// The histories a point is searched from: recovery and removal from the operating point with the
+// asynchronous pin asserted ("op") and after the write pulse ("write"), the larger separation
+// being written (architecture §6.4, review finding K1); every other constraint from its bench's
+// one history ("").
+std::vector<std::string> constraint_histories(const ConstraintPlan& p);
+
+// The step bound of a constraint class (its family and kind), from the step-halving study.
+double class_step_bound(const ConstraintPlan& p);
+
+// The search of one point on the grid of s.resolution_s: the rule's bracket (the clean end of a
+// setup or recovery at least half the constrained ramp and the reference lead past the related
+// edge, review finding K2), an unseeded search's first bracket (the rule's own), the capture
+// reference (the rule's clean end where the delay starts at the constrained pin, a latch; where
+// it starts at the related edge, at least until the constrained edge ends the reference lead
+// before the related edge starts), and the seed anchor (a pulse: half its ramp). Criterion and
+// q_rises are the bench's (make_constraint_job).
+SearchSpec plan_search(const ConstraintPlan& p, double slew_constrained_s, double slew_related_s,
+                       const ConstraintSettings& s);
+
+// Bench of one job: a constraint, one edge, one side state, one history; its points share the
+// sources.
 struct ConstraintBench {
   std::string title;
   std::string cell;
@@ -182,33 +110,61 @@ struct ConstraintBench {
   ConstraintPlan plan;
   bool edge_rise = true;             // the constrained edge (or pulse polarity: true = high)
   std::map<std::string, bool> side;  // side state
+  std::string history;               // one of constraint_histories(plan)
 };
 
-// One point of a job: ramps, load, bracket.
+// One point of a job: ramps, load, search.
 struct ConstraintPoint {
   SearchSpec spec;
-  double tt_c = 0;   // constrained pin ramp, 0-100 %, s
-  double tt_r = 0;   // related pin ramp, 0-100 %, s (pulse: unused)
+  double tt_c = 0;    // constrained pin ramp, 0-100 %, s
+  double tt_r = 0;    // related pin ramp, 0-100 %, s (pulse: unused)
   double load_f = 0;
+  double step_s = 0;  // step bound before tmax_off_grid; 0: class_step_bound
 };
 
 // The step bound of a point: `tmax` shrunk by 3 % at a time until no ramp in `ramps` is within
 // 1 % of a whole number of steps (see constraint.cpp).
 double tmax_off_grid(double tmax, const std::vector<double>& ramps);
 
+// The window of one trial at separation sep. The first edge starts at t_w (after the write phase
+// or the quiet start), so that every trial has the same history before it; the related (or a
+// pulse's leading) edge has its 50 % at tc(sep), the last edge ends tstop(sep) - settle.
+struct TrialWindow {
+  double t_w = 0, t_obs = 0;  // criteria look at the output from t_obs
+  double half_r = 0;          // the related ramp's half (0 for a pulse)
+  double pre0 = 0, pre1 = 0;  // the first edge's start before tc: max(half_r, pre0 + pre1 sep)
+  double post0 = 0, post1 = 0;  // the last edge's end after tc: max(half_r, post0 + post1 sep)
+  double settle = 0;
+  double tc(double sep) const;
+  double tstop(double sep) const;
+};
+TrialWindow trial_window(const ConstraintBench& b, const ConstraintPoint& pt);
+
+// How a bench's trial is observed: the output, the start of a capture's delay, and the time from
+// which delays and extremes are taken.
+struct TrialProbe {
+  std::string out;
+  std::string trig;
+  bool trig_rise = true;
+  bool q_rises = true;
+};
+
 // Pieces of the constraint decks that the latch and clock-gate benches (make_constraint_job) and
 // the flip-flop benches (make_ff_constraint_job) share. pwl_level: "{vdd}" or "0".
 // pwl_source: a PWL source from (time, level) pairs after t = 0. constraint_settle: the time after
-// the last input edge for Q to settle, 0.5 ns and 15 kOhm times the load, s. bisection_control:
-// the .control lines after the clean end (variables phi, n, mval set): the disturbed end at k = 0,
-// the clean end at k = N,
-// at most `steps` bisection steps on a proved bracket, the trial count, and the unused trial slots up to
-// max_trials; `trial` is the deck text of one trial.
+// the last input edge for Q to settle, 0.5 ns and 15 kOhm times the load, s. point_control: the
+// .control text of one point: its parameters, the window of each trial, the trial and reference
+// texts and the search (search_control).
 std::string pwl_level(bool high);
 std::string pwl_source(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
                        const std::vector<std::pair<std::string, std::string>>& pts);
 double constraint_settle(double load_f);
-std::string bisection_control(const std::string& id, const std::string& trial, long N, int steps, int max_trials);
+// An Error where a point's search cannot run: no grid, an empty bracket, a first bracket or a
+// reference that does not fit the rule's bracket, a negative width, more transients than the
+// settings allow.
+void check_point(const ConstraintBench& b, const ConstraintPoint& pt, const ConstraintSettings& s);
+std::string point_control(const ConstraintBench& b, const ConstraintPoint& pt, const TrialProbe& probe,
+                          const ConstraintSettings& s);
 
 // Renders the job. Fills each point's spec.crit and spec.q_rises from the bench.
 spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,

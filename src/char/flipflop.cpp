@@ -409,10 +409,6 @@ constexpr double kFast = 0.05e-9;  // 0-100 % time of the write phase's edges, s
 constexpr double kGap = 0.4e-9;    // between write-phase edges, s
 
 
-// A capture's reference run: the constrained edge ends this long before the clock edge starts.
-constexpr double kRefLead = 0.3e-9;
-
-
 }  // namespace
 
 void ff_delay_point(const ArcPlan& plan, size_t side_index, const std::vector<std::string>& inputs,
@@ -493,41 +489,17 @@ void ff_delay_point(const ArcPlan& plan, size_t side_index, const std::vector<st
   }
 }
 
-FfTimes ff_times(const ConstraintPlan& p, const ConstraintPoint& pt) {
-  if (!p.ff) throw Error("ff_times: " + p.key.str() + " has no ff group");
-  const SearchSpec& sp = pt.spec;
-  FfTimes t;
-  const double tA = kT0, tA1 = tA + kFast + kGap, tB = tA1 + kFast + kGap;
-  if (p.kind == "pulse") {
-    // Clock pulse: a write edge pair (or edge) and a data move; clear or preset pulse: the
-    // other pin's release.
-    t.write_end = p.pin == p.ff->clock ? tB + kFast + kGap : tA + kFast + kGap;
-    t.tc = t.write_end + pt.tt_c / 2;
-    t.tlast = t.tc + sp.hi_s + pt.tt_c / 2;
-  } else {
-    // A clock edge pair writes the old value; then the related edge at tc and the
-    // constrained edge at tc -/+ sep, sep anywhere in the bracket.
-    const bool setup_like = p.kind == "setup" || p.kind == "recovery";
-    t.write_end = tA1 + kFast + kGap;
-    const double before = setup_like ? sp.hi_s : -sp.lo_s;  // the constrained edge's lead on tc
-    const double after = setup_like ? -sp.lo_s : sp.hi_s;
-    t.tc = t.write_end + std::max(pt.tt_r / 2, before + pt.tt_c / 2);
-    t.tlast = t.tc + std::max(pt.tt_r / 2, after + pt.tt_c / 2);
-  }
-  t.tstop = t.tlast + constraint_settle(pt.load_f);
-  t.t_obs = t.write_end;
-  return t;
-}
-
 spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBench& b,
                                   std::vector<ConstraintPoint>& points, const ConstraintSettings& s) {
   const ConstraintPlan& p = b.plan;
   if (!p.ff) throw Error("bench " + b.title + ": not a flip-flop constraint");
   const FlipFlopInfo& ff = *p.ff;
   if (points.empty()) throw Error("bench " + b.title + ": job " + job_id + " has no point");
+  const auto hs = constraint_histories(p);
+  if (std::find(hs.begin(), hs.end(), b.history) == hs.end())
+    throw Error("bench " + b.title + ": " + p.kind + " has no history '" + b.history + "'");
   const Criterion crit = p.crit();
   const bool setup_like = p.kind == "setup" || p.kind == "recovery";
-  const std::string vh = num(b.vdd / 2);
   const std::string out = lower(p.out_pin);
   const bool act = ff.clock_rising;  // the clock level after its active edge
   const std::string tA = num(kT0), tA0 = num(kT0 + kFast);
@@ -555,11 +527,13 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     q_old = q_of(v_old);
     q_new = q_of(v_new);
     const std::string tx = setup_like ? "tc-sep" : "tc+sep";
+    std::vector<std::pair<std::string, std::string>> clock;
+    if (b.history != "op")
+      clock = {{tA, pwl_level(!act)}, {tA0, pwl_level(act)}, {tA1, pwl_level(act)}, {tA11, pwl_level(!act)}};
+    clock.insert(clock.end(), {{"{tc-ttr/2}", pwl_level(!act)}, {"{tc+ttr/2}", pwl_level(act)}});
     for (const auto& in : b.inputs) {
       if (in == ff.clock) {
-        src << pwl_source(lower(in), in, "0", !act,
-                   {{tA, pwl_level(!act)}, {tA0, pwl_level(act)}, {tA1, pwl_level(act)}, {tA11, pwl_level(!act)},
-                    {"{tc-ttr/2}", pwl_level(!act)}, {"{tc+ttr/2}", pwl_level(act)}});
+        src << pwl_source(lower(in), in, "0", !act, clock);
       } else if (in == p.pin) {
         src << pwl_source(lower(in), in, "0", !b.edge_rise,
                    {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
@@ -625,150 +599,19 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
   for (const auto& o : b.outputs) loads << "C" << lower(o) << " " << o << " 0 {cl}\n";
   std::string pins;
   for (const auto& port : b.ports) pins += (pins.empty() ? "" : " ") + port;
-  const auto alters = spice::bench_alters("xdut", b.devices, b.shift, b.netlist);
-  const int max_trials = 2 + s.max_steps;
-  const auto names = constraint_names(max_trials);
-  const std::string clk = lower(ff.clock);
+  // A capture's delay is the clock's: its active edge's 50 % to Q's 50 %, after the write phase.
+  const TrialProbe probe{out, lower(ff.clock), act, q_rises};
 
   std::ostringstream ctl;
+  ctl << "set vfound = 0\n";
   std::vector<spice::PointSpec> specs;
   for (auto& pt : points) {
     SearchSpec& sp = pt.spec;
     sp.crit = crit;
     sp.q_rises = q_rises;
-    if (sp.steps < 1 || sp.steps > s.max_steps)
-      throw Error(fmt::format("bench {}: point {}: {} steps outside 1..{}", b.title, sp.id, sp.steps, s.max_steps));
-    if (!(sp.hi_s > sp.lo_s)) throw Error("bench " + b.title + ": point " + sp.id + ": empty bracket");
-    if (p.kind == "pulse" && sp.lo_s < 0) throw Error("bench " + b.title + ": point " + sp.id + ": negative width");
-    const FfTimes t = ff_times(p, pt);
-    const double tmax =
-        tmax_off_grid(step_bound(p.kind == "pulse" ? pt.tt_c : std::min(pt.tt_c, pt.tt_r), pt.load_f),
-                      {pt.tt_c, pt.tt_r, kFast, kGap});
-    const double tol = s.level_tol * b.vdd;
-    const std::string id = sp.id;
-    const std::string new_rail = q_rises ? num(b.vdd) : "0";
-    const std::string tobs = num(t.t_obs), tstop = num(t.tstop);
-    const long N = sp.grid();
-
-    std::ostringstream tr;  // one trial at grid index $kk
-    tr << "alterparam k=$kk\n"
-       << "reset\n";
-    for (const auto& a : alters) tr << a << "\n";
-    tr << "tran " << num(tmax) << " " << num(t.tstop * 1.01 + 10e-12) << " 0 " << num(tmax) << "\n"
-       << "meas tran qe find v(" << out << ") at=" << tstop << "\n";
-    if (crit == Criterion::Capture) {
-      // The flip-flop's delay is the clock's: active edge 50 % to Q's 50 % (§6.4), both after
-      // the write phase.
-      tr << "meas tran qx " << (q_rises ? "max" : "min") << " v(" << out << ") from=" << tobs << " to=" << tstop << "\n"
-         << "set dq = 1\n"
-         << "if qx " << (q_rises ? "gt " : "lt ") << vh << "\n"
-         << "  meas tran dqm trig v(" << clk << ") val=" << vh << " td=" << tobs << " " << (act ? "rise" : "fall")
-         << "=1 targ v(" << out << ") val=" << vh << " td=" << tobs << " " << (q_rises ? "rise" : "fall") << "=1\n"
-         << "  set dq = \"$&dqm\"\n"
-         << "end\n"
-         << "let p = (abs(qe - " << new_rail << ") le " << num(tol) << ") and ($dq le " << num(s.pushout)
-         << " * $dref)\n"
-         << "set mval = \"$dq\"\n";
-    } else if (crit == Criterion::Keep) {
-      const std::string old_rail = q_rises ? "0" : num(b.vdd);
-      tr << "meas tran qx " << (q_rises ? "max" : "min") << " v(" << out << ") from=" << tobs << " to=" << tstop << "\n"
-         << "let p = abs(qx - " << old_rail << ") le " << num(tol) << "\n"
-         << "set mval = \"$&qx\"\n";
-    } else {
-      tr << "let p = abs(qe - " << new_rail << ") le " << num(tol) << "\n"
-         << "set mval = \"$&qe\"\n";
-    }
-    tr << "set pass = \"$&p\"\n"
-       << "set eval = \"$&qe\"\n"
-       << "destroy all\n"
-       << "echo \"@ " << id << " k_$n $kk\"\n"
-       << "echo \"@ " << id << " p_$n $pass\"\n"
-       << "echo \"@ " << id << " m_$n $mval\"\n"
-       << "echo \"@ " << id << " e_$n $eval\"\n"
-       << "let nn = $n + 1\n"
-       << "set n = \"$&nn\"\n";
-    const std::string trial = tr.str();
-
-    // The capture's reference (§6.4: CLK->Q at large separation): the constrained edge ends
-    // kRefLead before the clock edge starts. Where the clean end is that far already, it is the
-    // reference; otherwise the reference is a run of its own, before the search.
-    std::string ref_run, ref_after_clean;
-    if (crit == Criterion::Capture) {
-      const double sep_ref = std::max(sp.hi_s, pt.tt_c / 2 + pt.tt_r / 2 + kRefLead);
-      sp.ref_sep_s = sep_ref;
-      if (sep_ref > sp.hi_s) {
-        const double tc_ref = t.write_end + std::max(pt.tt_r / 2, sep_ref + pt.tt_c / 2);
-        const double tstop_ref = tc_ref + std::max(pt.tt_r / 2, -sep_ref + pt.tt_c / 2) + constraint_settle(pt.load_f);
-        const std::string ts = num(tstop_ref);
-        std::ostringstream rr;
-        rr << fmt::format("* The reference: separation {:.3f} ps, the constrained edge done {:.0f} ps before the "
-                          "clock edge starts.\n", sep_ref * 1e12, kRefLead * 1e12)
-           << "alterparam tc=" << num(tc_ref) << "\n"
-           << "alterparam s0=" << num(sep_ref) << "\n"
-           << "alterparam k=0\n"
-           << "reset\n";
-        for (const auto& a : alters) rr << a << "\n";
-        rr << "tran " << num(tmax) << " " << num(tstop_ref * 1.01 + 10e-12) << " 0 " << num(tmax) << "\n"
-           << "meas tran qe find v(" << out << ") at=" << ts << "\n"
-           << "meas tran qx " << (q_rises ? "max" : "min") << " v(" << out << ") from=" << tobs << " to=" << ts << "\n"
-           << "set dq = 1\n"
-           << "if qx " << (q_rises ? "gt " : "lt ") << vh << "\n"
-           << "  meas tran dqm trig v(" << clk << ") val=" << vh << " td=" << tobs << " " << (act ? "rise" : "fall")
-           << "=1 targ v(" << out << ") val=" << vh << " td=" << tobs << " " << (q_rises ? "rise" : "fall") << "=1\n"
-           << "  set dq = \"$&dqm\"\n"
-           << "end\n"
-           << "let okr = (abs(qe - " << new_rail << ") le " << num(tol) << ") and ($dq lt 1)\n"
-           << "set rok = \"$&okr\"\n"
-           << "set rm = \"$dq\"\n"
-           << "set re = \"$&qe\"\n"
-           << "destroy all\n"
-           << "set rn = 1\n"
-           << "* A reference that did not capture leaves no delay to compare with: every trial is disturbed.\n"
-           << "set dref = 0\n"
-           << "if $rok eq 1\n"
-           << "  set dref = \"$rm\"\n"
-           << "end\n"
-           << "alterparam tc=" << num(t.tc) << "\n"
-           << "alterparam s0=" << num(sp.lo_s) << "\n";
-        ref_run = rr.str();
-      } else {
-        ref_after_clean = "set rm = \"$mval\"\nset re = \"$eval\"\nset rn = 0\n";
-      }
-    }
-
-    ctl << "echo \"@@ point " << id << "\"\n"
-        << fmt::format("* {} search of {}: separation = s0 + k ds, k in 0..{}; bracket {:.3f} to {:.3f} ps;\n",
-                       criterion_name(crit), p.key.str(), N, sp.lo_s * 1e12, sp.hi_s * 1e12)
-        << fmt::format("* write phase ends at {:.3f} ps, related edge 50 % at {:.3f} ps, Q observed from {:.3f} ps\n",
-                       t.write_end * 1e12, t.tc * 1e12, t.t_obs * 1e12)
-        << "alterparam ttc=" << num(pt.tt_c) << "\n"
-        << "alterparam ttr=" << num(pt.tt_r > 0 ? pt.tt_r : pt.tt_c) << "\n"
-        << "alterparam tc=" << num(t.tc) << "\n"
-        << "alterparam s0=" << num(sp.lo_s) << "\n"
-        << "alterparam ds=" << num((sp.hi_s - sp.lo_s) / static_cast<double>(N)) << "\n"
-        << "alterparam cl=" << num(pt.load_f) << "\n"
-        << "set n = 0\n"
-        << "set dref = 1\n"
-        << ref_run
-        << (ref_run.empty() ? "* The clean end first: for a capture it is also the reference delay.\n"
-                            : "* The clean end first.\n")
-        << "set kk = " << N << "\n"
-        << trial
-        << "set phi = \"$pass\"\n";
-    if (crit == Criterion::Capture && ref_run.empty())
-      ctl << ref_after_clean
-          << "if $phi eq 1\n"
-          << "  set dref = \"$mval\"\n"
-          << "end\n";
-    ctl << bisection_control(id, trial, N, sp.steps, max_trials);
-    auto pnames = names;
-    if (crit == Criterion::Capture) {
-      ctl << "echo \"@ " << id << " rm $rm\"\n"
-          << "echo \"@ " << id << " re $re\"\n"
-          << "echo \"@ " << id << " rn $rn\"\n";
-      pnames.insert(pnames.end(), {"rm", "re", "rn"});
-    }
-    specs.push_back({id, pnames});
+    check_point(b, pt, s);
+    ctl << point_control(b, pt, probe, s);
+    specs.push_back({sp.id, constraint_names(sp.budget, is_capture(crit))});
   }
   const auto& p0 = points.front();
   const std::string params =

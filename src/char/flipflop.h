@@ -1,8 +1,7 @@
 // Flip-flop skeletons and benches (architecture §6.3 to §6.5; issue 12): the ff group as the
 // benches read it, the plans of a flip-flop's delay arcs and constraints, the points of its
 // delay benches and the jobs of its constraint benches (decks/ff_constraint.sp). The search
-// itself (proved bracket, at most 12 steps inside the .control loop, the trial protocol and
-// decide_search) is the one of char/constraint.h.
+// itself is the one of char/search.h.
 #pragma once
 #include <map>
 #include <string>
@@ -99,14 +98,6 @@ struct FfLevels {
 void ff_delay_point(const ArcPlan& plan, size_t side_index, const std::vector<std::string>& inputs,
                     double tt, double w, double vdd, double lo_pct, double hi_pct,
                     std::vector<DriveShape>* drives, BenchPoint* pt, FfLevels* levels);
-
-// The event times of one flip-flop constraint point (s): the write phase ends at write_end, the
-// related (or pulse's leading) edge has its 50 % at tc, the last edge ends at tlast; Q is
-// observed from t_obs (the end of the write phase) to tstop.
-struct FfTimes {
-  double write_end = 0, tc = 0, tlast = 0, tstop = 0, t_obs = 0;
-};
-FfTimes ff_times(const ConstraintPlan& p, const ConstraintPoint& pt);
 
 // Renders a flip-flop constraint job (decks/ff_constraint.sp): one bench (constraint, edge, side
 // state), its points' searches in one ngspice session, printed with the names of

@@ -196,18 +196,26 @@ double truth_from_store(const json& store, const std::string& arc, const std::st
   const json& sides = g.contains("side_states_by_table") && g.at("side_states_by_table").contains(table)
                           ? g.at("side_states_by_table").at(table)
                           : g.at("side_states");
+  // Every side state, and for a recovery or removal every history; the largest value.
+  std::vector<std::string> histories = {""};
+  if (g.contains("histories")) histories = g.at("histories").get<std::vector<std::string>>();
   double v = NAN;
   for (const auto& s : sides) {
     const std::string side = s.get<std::string>();
-    const json* hit = nullptr;
-    for (const auto& e : g.at("points"))
-      if (e.at("table") == table && e.at("i") == i && e.at("j") == j && e.at("side") == side) hit = &e;
-    if (!hit) return none(fmt::format("{} point ({}, {}) side {} was not simulated", table, i, j, side));
-    if (!hit->at("ok").get<bool>())
-      return none(fmt::format("{} point ({}, {}) side {} failed: {}", table, i, j, side,
-                              hit->value("error", std::string("no reason given"))));
-    const double x = hit->at("value_s").get<double>();
-    v = std::isnan(v) ? x : std::max(v, x);
+    for (const auto& h : histories) {
+      const json* hit = nullptr;
+      for (const auto& e : g.at("points"))
+        if (e.at("table") == table && e.at("i") == i && e.at("j") == j && e.at("side") == side &&
+            e.value("history", std::string()) == h)
+          hit = &e;
+      const std::string where = fmt::format("{} point ({}, {}) side {}{}", table, i, j, side,
+                                            h.empty() ? "" : " from history " + h);
+      if (!hit) return none(where + " was not simulated");
+      if (!hit->at("ok").get<bool>())
+        return none(where + " failed: " + hit->value("error", std::string("no reason given")));
+      const double x = hit->at("value_s").get<double>();
+      v = std::isnan(v) ? x : std::max(v, x);
+    }
   }
   if (std::isnan(v)) return none("the group has no side state");
   return v;

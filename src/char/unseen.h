@@ -1,5 +1,5 @@
 // The unseen-point gate for constraints (architecture §8.2): a written die library's constraint
-// tables against the project's bisection on the series-gate twin at the die's true offsets, on
+// tables against the project's constraint search on the series-gate twin at the die's true offsets, on
 // a fixed sample. The two arms share no table code: the estimate is read from the library file
 // and interpolated by eq. (L1), the truth is simulated on the twin netlist with no DELVTO alter.
 //
@@ -90,9 +90,9 @@ UnseenPoints unseen_points(const liberty::Template& t);
 double library_value(const liberty::CellData* cell, const std::string& arc, const std::string& table,
                      double x1, double x2, bool on_grid, std::string* why);
 
-// The truth at (i, j) of a twin run's store: the largest value over the group's side states, as
-// the table takes it (§6.3). NaN with *why where the group, its table or the point is missing,
-// or any side state failed.
+// The truth at (i, j) of a twin run's store: the largest value over the group's side states and,
+// for a recovery or removal, its histories, as the table takes it (§6.3, §6.4). NaN with *why where
+// the group, its table or the point is missing, or any side state or history failed.
 double truth_from_store(const nlohmann::json& store, const std::string& arc, const std::string& table,
                         int i, int j, std::string* why);
 

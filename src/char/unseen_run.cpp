@@ -198,7 +198,7 @@ UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const lib
     << fmt::format("| G, on the grid | ({:g}, {:g}) ns | {:g} ns |\n", two.g1, two.g2, one.g1)
     << fmt::format("| O, the centre of the first interval | ({:g}, {:g}) ns | {:g} ns |\n\n", two.o1, two.o2, one.o1)
     << "The estimate is the library's entry at G and its interpolation (eq. L1) at O. The truth is the\n"
-    << "characteriser's bisection in every side state of the group, the larger value taken, on the\n"
+    << "characteriser's search in every side state (and history) of the group, the larger value taken, on the\n"
     << "series-gate twin at the die's true offsets with no DELVTO alter. Bound: 5 ps.\n\n";
   for (size_t l = 0; l < libraries.size(); ++l) {
     const auto& L = libraries[l];

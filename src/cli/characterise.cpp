@@ -34,6 +34,7 @@ struct Characterise {
   int workers = 0;
   std::vector<std::string> arcs;
   std::vector<int> rows;
+  std::vector<std::string> sides, histories;
   bool no_caps = false, keep = false, no_constraints = false;
 
   int run(const Context& context);
@@ -56,7 +57,7 @@ int Characterise::run(const Context& context) {
   int failed = 0;
   // Cost by kind (architecture §9) and by constraint table, from the stores: transients
   // are counted from the trials each deck printed.
-  json by_kind = json::object(), by_table = json::object(), kept = json::object();
+  json by_kind = json::object(), by_table = json::object(), by_class = json::object(), kept = json::object();
   auto add = [](json& dst, const json& src) {
     for (const auto& [k, v] : src.items()) {
       if (!dst.contains(k)) dst[k] = v;
@@ -74,6 +75,8 @@ int Characterise::run(const Context& context) {
     o.build_dir = build;
     o.arcs = arcs;
     o.rows = rows;
+    o.side_states = sides;
+    o.histories = histories;
     o.caps = !no_caps;
     o.constraints = !no_constraints;
     o.keep = keep;
@@ -95,6 +98,11 @@ int Characterise::run(const Context& context) {
       if (!by_kind.contains(kind)) by_kind[kind] = json::object();
       add(by_kind[kind], c);
     }
+    const json classes = store.value("constraint_cost_by_class", json::object());
+    for (const auto& [cls, c] : classes.items()) {
+      if (!by_class.contains(cls)) by_class[cls] = json::object();
+      add(by_class[cls], c);
+    }
     std::set<std::string> kept_groups;
     if (store.contains("kept"))
       for (const auto& k : store.at("kept").at("constraints")) kept_groups.insert(k.get<std::string>());
@@ -108,6 +116,17 @@ int Characterise::run(const Context& context) {
   }
   const double wall =
       std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  // The cost of a constraint point by class: searches (a recovery or removal point has two),
+  // transients a search, ngspice CPU a transient.
+  for (auto& [cls, c] : by_class.items()) {
+    const double n = c.at("points").get<double>(), t = c.at("transients").get<double>();
+    c["transients_a_point"] = n > 0 ? t / n : 0.0;
+    c["cpu_s_a_transient"] = t > 0 ? c.at("cpu_s").get<double>() / t : 0.0;
+    std::cout << fmt::format("constraint {}: {} search(es), {:.2f} transients a search, {:.2f} s of ngspice CPU a "
+                             "transient, {:.1f} s in all\n",
+                             cls, c.at("points").get<long>(), c.at("transients_a_point").get<double>(),
+                             c.at("cpu_s_a_transient").get<double>(), c.at("cpu_s").get<double>());
+  }
   std::cout << fmt::format("characterise {}: ngspice CPU {:.1f} s, wall {:.1f} s, {} part(s) not built\n",
                            corner, cpu, wall, failed);
   if (!record.empty()) {
@@ -132,6 +151,7 @@ int Characterise::run(const Context& context) {
                 {"wall_s", wall},
                 {"cost_by_kind", by_kind},
                 {"constraint_tables", by_table},
+                {"constraint_by_class", by_class},
                 {"parts_not_built", failed},
                 {"index_points_added", added_points_json(grids)}};
     if (!kept.empty()) rec["kept_from_store"] = kept;  // --keep: parts measured by an earlier run
@@ -158,6 +178,9 @@ Command add_characterise(CLI::App& app, Context& context) {
   sub->add_option("--workers", command->workers, "ngspice workers (default: cores)");
   sub->add_option("--arc", command->arcs, "only these arcs (CELL/PIN/RELATED/TYPE)");
   sub->add_option("--row", command->rows, "only these index_1 rows");
+  sub->add_option("--side", command->sides,
+                  "only these constraint side states, as the store names them (D=0,SCD=1; repeat for more)");
+  sub->add_option("--history", command->histories, "only these recovery and removal histories (op, write)");
   sub->add_flag("--no-caps", command->no_caps, "skip input capacitances");
   sub->add_flag("--keep", command->keep,
                 "keep the arcs, constraint groups and capacitances that this run does not measure from the "

@@ -1,6 +1,7 @@
-// Constraint benches without ngspice (issue 9 §1, §2, §6): each criterion just inside and just
-// past its limit, the bracket's proof, the bisection's bookkeeping, garbled deck output, the
-// largest of the side states in both orders, and the plans of dlhq_1 and dllrq_1.
+// Constraint benches without ngspice: each criterion just inside and just past its limit, the
+// search rule (proofs, widenings, regula falsi and its fallbacks, the count, the seed), garbled
+// deck output, the largest of the side states and of the two histories in both orders, the
+// bracket rule, the windows, and the plans of dlhq_1 and dllrq_1.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -12,12 +13,15 @@
 #include "spice/protocol.h"
 #include "test_support.h"
 
+#include <algorithm>
+
 #include <filesystem>
 #include <fstream>
 #include <unistd.h>
 
 using namespace arcdelay;
 using namespace arcdelay::chr;
+using arcdelay::testing::error_of;
 using nlohmann::json;
 
 namespace {
@@ -65,164 +69,405 @@ TEST(ConstraintCriterion, PulseDoesItsWork) {
 
 namespace {
 
-// A keep-criterion search on [-512, +512] ps whose true value is `truth`: the trials a correct
-// deck prints (clean end, disturbed end, then bisection to the count).
+// A keep-criterion search on the grid of 0.25 ps, the rule's bracket -512 ... +512 ps.
 SearchSpec keep_spec() {
   SearchSpec sp;
   sp.id = "0_0";
   sp.crit = Criterion::Keep;
   sp.q_rises = true;
-  sp.lo_s = -512e-12;
-  sp.hi_s = 512e-12;
-  sp.steps = 12;
+  sp.ds = 0.25e-12;
+  sp.k_min = sp.k_lo = -2048;
+  sp.k_max = sp.k_hi = 2048;
+  sp.budget = 14;
+  sp.margin = 64;
+  sp.widenings = 3;
+  sp.flat = 100;
   return sp;
 }
 
-std::vector<TrialRecord> bisect(const SearchSpec& sp, double truth) {
-  auto rec = [&](long k) {
-    const bool clean = sp.sep(k) >= truth;
-    return TrialRecord{k, clean ? 1 : 0, clean ? 0.01 : 1.1, clean ? 0.0 : 1.2};
-  };
-  std::vector<TrialRecord> t = {rec(sp.grid()), rec(0)};
-  long lo = 0, hi = sp.grid();
-  for (int s = 0; s < sp.steps && hi - lo > 1; ++s) {
-    const long m = (lo + hi) / 2;
-    t.push_back(rec(m));
-    (t.back().pass ? hi : lo) = m;
+// A keep trial at k whose output's extreme is m (V), judged and measured as a correct deck does.
+TrialRecord keep_trial(const SearchSpec& sp, long k, double m) {
+  const TrialMeasure y = trial_measure(sp.crit, sp.q_rises, m, 0.0, 0, kVdd, kS);
+  return {k, trial_passes(sp.crit, sp.q_rises, m, 0.0, 0, kVdd, kS) ? 1 : 0, m, 0.0, y.y, y.usable ? 1 : 0};
+}
+
+// The trials a correct deck prints for a keep search whose output extreme at k is extreme(k),
+// and its final phase.
+template <class F>
+std::vector<TrialRecord> run_deck(SearchSpec* sp, F extreme) {
+  SearchRule rule(*sp);
+  std::vector<TrialRecord> t;
+  long k = 0;
+  while (rule.next(&k)) {
+    t.push_back(keep_trial(*sp, k, extreme(k)));
+    rule.observe(k, t.back().pass == 1, TrialMeasure{t.back().u == 1, t.back().y});
   }
+  sp->deck_phase = rule.phase() == SearchRule::kNarrow ? 3 : -1;
   return t;
+}
+
+// Disturbed (Q flips to the other rail) below `truth` grid steps, clean (no glitch) from it.
+auto step_at(long truth) {
+  return [truth](long k) { return k >= truth ? 0.01 : 1.19; };
+}
+
+std::vector<long> ks(const std::vector<TrialRecord>& t) {
+  std::vector<long> v;
+  for (const auto& x : t) v.push_back(x.k);
+  return v;
 }
 
 }  // namespace
 
 TEST(ConstraintSearch, TwelveStepsReachAQuarterPicosecondInsideTheProvedBracket) {
-  const SearchSpec sp = keep_spec();
-  const double truth = 123.4e-12;
-  const auto r = decide_search(sp, bisect(sp, truth), kVdd, kS);
+  SearchSpec sp = keep_spec();
+  const long truth = 494;  // 123.5 ps
+  const auto t = run_deck(&sp, step_at(truth));
+  const auto r = decide_search(sp, t, kVdd, kS);
   ASSERT_TRUE(r.ok) << r.error;
   EXPECT_EQ(r.transients, 14);
+  EXPECT_EQ(r.proofs, 2);
   EXPECT_EQ(r.steps, 12);
+  EXPECT_EQ(r.interpolations, 0);  // a saturated measure: every step halves
   EXPECT_NEAR(r.width_s, 0.25e-12, 1e-18);
   EXPECT_TRUE(r.resolved);
-  EXPECT_GE(r.value_s, truth);
-  EXPECT_LT(r.value_s - truth, 0.25e-12);
-  EXPECT_GE(r.value_s, sp.lo_s);
-  EXPECT_LE(r.value_s, sp.hi_s);
+  EXPECT_NEAR(r.value_s, 123.5e-12, 1e-18);
+  EXPECT_EQ(ks(t), (std::vector<long>{2048, -2048, 0, 1024, 512, 256, 384, 448, 480, 496, 488, 492, 494, 493}));
 }
 
 TEST(ConstraintSearch, ABracketThatCannotBeProvedFailsThePoint) {
-  const SearchSpec sp = keep_spec();
-  // The long end disturbed: the deck stops after the two ends.
-  auto t = bisect(sp, 600e-12);
-  t.resize(2);
+  SearchSpec sp = keep_spec();
+  // The rule's long end disturbed: one trial, no value.
+  auto t = run_deck(&sp, step_at(2100));
+  ASSERT_EQ(t.size(), 1u);
   auto r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
   EXPECT_NE(r.error.find("bracket not proved: its long end 512.000 ps is disturbed"), std::string::npos) << r.error;
   // The short end clean.
-  t = bisect(sp, -600e-12);
-  t.resize(2);
+  sp = keep_spec();
+  t = run_deck(&sp, step_at(-2100));
+  ASSERT_EQ(t.size(), 2u);
   r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
   EXPECT_NE(r.error.find("bracket not proved: its short end -512.000 ps is clean"), std::string::npos) << r.error;
-  // Only one trial.
-  t.resize(1);
-  EXPECT_FALSE(decide_search(sp, t, kVdd, kS).ok);
-}
-
-TEST(ConstraintSearch, ADeckVerdictThatDisagreesWithTheCriterionFails) {
-  const SearchSpec sp = keep_spec();
-  auto t = bisect(sp, 10e-12);
-  t[5].m = 0.1201;  // the deck said clean, the figure is 0.2 mV past the 10 % limit
-  t[5].pass = 1;
-  const auto r = decide_search(sp, t, kVdd, kS);
+  // A deck that reports its bracket proved where the rule does not.
+  sp.deck_phase = 3;
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the deck ended in phase 3 and the search rule in phase -1"),
+            std::string::npos);
+  // The count spent on widenings before both ends are proved: a seeded search whose clean end
+  // keeps failing, with too few transients for the widenings.
+  sp = keep_spec();
+  sp.seeded = true;
+  sp.seed_k = 0;
+  sp.budget = 3;
+  t = run_deck(&sp, step_at(2000));
+  EXPECT_EQ(ks(t), (std::vector<long>{64, 192, 448}));
+  r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find("the deck judged clean and the criterion disturbed"), std::string::npos) << r.error;
+  EXPECT_NE(r.error.find("bracket not proved within 3 transients"), std::string::npos) << r.error;
 }
 
-TEST(ConstraintSearch, NotMonotonicOrTooManyStepsFails) {
-  const SearchSpec sp = keep_spec();
-  auto t = bisect(sp, 10e-12);
-  // A failure above a pass.
-  t.push_back({sp.grid() - 1, 0, 1.1, 1.2});
-  t.erase(t.begin() + 2);  // keep 14 trials
+TEST(ConstraintSearch, ASeededBracketWhoseProofFailsWidensThenProvesOrFails) {
+  // Seeded at 0 ps with a 16 ps margin: the clean end at +16 ps fails, so it is the disturbed end
+  // and the clean end moves 32 ps further, where it holds.
+  SearchSpec sp = keep_spec();
+  sp.seeded = true;
+  sp.seed_k = 0;
+  auto t = run_deck(&sp, step_at(160));
+  auto r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_EQ(ks(t), (std::vector<long>{64, 192, 128, 160, 144, 152, 156, 158, 159}));
+  EXPECT_EQ(r.proofs, 2);
+  EXPECT_NEAR(r.first_lo_s, -16e-12, 1e-18);
+  EXPECT_NEAR(r.first_hi_s, 16e-12, 1e-18);
+  EXPECT_NEAR(r.value_s, 40e-12, 1e-18);
+  EXPECT_TRUE(r.resolved);
+  // The disturbed end at -16 ps is clean: it becomes the clean end, and the disturbed end moves
+  // 32, then 64 ps further down.
+  sp = keep_spec();
+  sp.seeded = true;
+  sp.seed_k = 0;
+  t = run_deck(&sp, step_at(-200));
+  r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  auto first = ks(t);
+  first.resize(4);
+  EXPECT_EQ(first, (std::vector<long>{64, -64, -192, -448}));
+  EXPECT_NEAR(r.value_s, -50e-12, 1e-18);
+  // Three widenings (+32, +64, +128 ps), then the rule's long end, which is disturbed: no value.
+  sp = keep_spec();
+  sp.seeded = true;
+  sp.seed_k = 0;
+  t = run_deck(&sp, step_at(2100));
+  EXPECT_EQ(ks(t), (std::vector<long>{64, 192, 448, 960, 2048}));
+  r = decide_search(sp, t, kVdd, kS);
+  EXPECT_FALSE(r.ok);
+  EXPECT_NE(r.error.find("its long end 512.000 ps is disturbed"), std::string::npos) << r.error;
+  // A seed beyond the rule's bracket is held inside it.
+  sp = keep_spec();
+  sp.seeded = true;
+  sp.seed_k = 2048;
+  SearchRule rule(sp);
+  EXPECT_EQ(rule.first_hi(), 2048);
+  EXPECT_EQ(rule.first_lo(), 1984);
+}
+
+TEST(ConstraintSearch, ATrialOutsideTheBracketIsClampedToIt) {
+  const TrialMeasure d{true, 50000}, c0{true, 0}, c{true, -20000};
+  bool rf = false;
+  // The clean end's measure at the limit: regula falsi gives the clean end itself.
+  EXPECT_EQ(narrowing_trial(100, d, 200, c0, 10, 100, &rf), 199);
+  EXPECT_TRUE(rf);
+  // A disturbed end barely past the limit: regula falsi gives the disturbed end itself.
+  EXPECT_EQ(narrowing_trial(100, TrialMeasure{true, 100}, 200, TrialMeasure{true, -9000000}, 10, 100, &rf), 101);
+  EXPECT_TRUE(rf);
+  // Inside: kd + yd (kc - kd) / (yd - yc) = 100 + 50000 x 100 / 70000 = 171.43, rounded.
+  EXPECT_EQ(narrowing_trial(100, d, 200, c, 10, 100, &rf), 171);
+  EXPECT_TRUE(rf);
+  // Negative grid indices round the same way.
+  EXPECT_EQ(narrowing_trial(-200, d, -100, c, 10, 100, &rf), -129);
+}
+
+TEST(ConstraintSearch, AFlatUnusableOrNonMonotonicMeasureFallsBackToTheMidpoint) {
+  const TrialMeasure d{true, 50000}, c{true, -20000};
+  bool rf = true;
+  // Flat: the ends' measures differ by 99 units, one short of the 100 that allows interpolation.
+  EXPECT_EQ(narrowing_trial(100, TrialMeasure{true, 49}, 200, TrialMeasure{true, -50}, 10, 100, &rf), 150);
+  EXPECT_FALSE(rf);
+  EXPECT_EQ(narrowing_trial(100, TrialMeasure{true, 50}, 200, TrialMeasure{true, -50}, 10, 100, &rf), 150);
+  EXPECT_TRUE(rf);  // 100 units: interpolated (to the midpoint here)
+  // Unusable at either end (an output that never crossed 50 %, or a measure run out).
+  EXPECT_EQ(narrowing_trial(100, TrialMeasure{false, 50000}, 200, c, 10, 100, &rf), 150);
+  EXPECT_FALSE(rf);
+  EXPECT_EQ(narrowing_trial(100, d, 200, TrialMeasure{false, -20000}, 10, 100, &rf), 150);
+  EXPECT_FALSE(rf);
+  // Not monotonic: the disturbed end's measure on the clean side, or the clean end's on the
+  // disturbed side.
+  EXPECT_EQ(narrowing_trial(100, TrialMeasure{true, 0}, 200, c, 10, 100, &rf), 150);
+  EXPECT_FALSE(rf);
+  EXPECT_EQ(narrowing_trial(100, d, 200, TrialMeasure{true, 1}, 10, 100, &rf), 150);
+  EXPECT_FALSE(rf);
+  // No transient to spare: 100 grid steps need 7 halvings; 7 left allows none, 8 allows it.
+  EXPECT_EQ(narrowing_trial(100, d, 200, c, 7, 100, &rf), 150);
+  EXPECT_FALSE(rf);
+  EXPECT_EQ(narrowing_trial(100, d, 200, c, 8, 100, &rf), 171);
+  EXPECT_TRUE(rf);
+  // Odd and negative midpoints round down.
+  EXPECT_EQ(narrowing_trial(-7, d, 0, c, 1, 100, &rf), -4);
+}
+
+TEST(ConstraintSearch, RegulaFalsiOnAGradedMeasureAndItsIllinoisStep) {
+  // Q's extreme falls linearly through the 0.12 V limit at k = 533.3 (0.0006 V a grid step), from
+  // a seed at 128 ps (k = 512): the proofs, then regula falsi.
+  SearchSpec sp = keep_spec();
+  sp.seeded = true;
+  sp.seed_k = 512;
+  auto extreme = [](long k) { return 0.12 - 0.0006 * (static_cast<double>(k) - 533.3); };
+  const auto t = run_deck(&sp, extreme);
+  const auto r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_EQ(r.value_s, sp.sep(534));
+  EXPECT_TRUE(r.resolved);
+  EXPECT_GE(r.interpolations, 1);
+  EXPECT_LT(r.transients, 9);  // halving alone: 2 proofs and 7 steps
+  // Illinois: a clean end kept twice has its measure halved for the next trial. Ends at 0
+  // (disturbed, y = 1000) and 100 (clean, y = -1000); trials at 50 and 25 both disturbed, so the
+  // third interpolates with the clean end's measure at -500.
+  SearchSpec lin = keep_spec();
+  lin.k_lo = lin.k_min = 0;
+  lin.k_hi = lin.k_max = 100;
+  SearchRule rule(lin);
+  auto obs = [&](long k, bool pass, long y) { rule.observe(k, pass, TrialMeasure{true, y}); };
+  long k = 0;
+  ASSERT_TRUE(rule.next(&k));
+  obs(k, true, -1000);   // 100
+  ASSERT_TRUE(rule.next(&k));
+  obs(k, false, 1000);   // 0
+  bool rf = false;
+  ASSERT_TRUE(rule.next(&k, &rf));
+  EXPECT_EQ(k, 50);
+  EXPECT_TRUE(rf);
+  obs(k, false, 600);
+  ASSERT_TRUE(rule.next(&k));
+  EXPECT_EQ(k, 69);  // 50 + 600 x 50 / 1600 = 68.75
+  obs(k, false, 300);
+  ASSERT_TRUE(rule.next(&k));
+  EXPECT_EQ(k, 81);  // the clean end kept twice, its -1000 halved: 69 + 300 x 31 / 800; without it 76
+}
+
+TEST(ConstraintSearch, ADeckVerdictMeasureOrGridIndexThatDisagreesFails) {
+  SearchSpec sp = keep_spec();
+  auto good = run_deck(&sp, step_at(40));
+  ASSERT_TRUE(decide_search(sp, good, kVdd, kS).ok);
+  auto t = good;
+  t[5].m = 0.1201;  // the deck said clean, the figure is 0.1 mV past the 10 % limit
+  t[5].pass = 1;
+  t[5].y = trial_measure(sp.crit, sp.q_rises, 0.1201, 0, 0, kVdd, kS).y;
   auto r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find("not monotonic"), std::string::npos) << r.error;
-  // Thirteen bisection steps.
-  t = bisect(sp, 10e-12);
-  t.push_back(t.back());
+  EXPECT_NE(r.error.find("the deck judged clean and the criterion disturbed"), std::string::npos) << r.error;
+  // A measure two units off its figures, and one that calls a run-out measure usable.
+  t = good;
+  t[3].y += 2;
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("does not follow from its figures"), std::string::npos);
+  t = good;
+  t[1].u = 1;
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("does not follow from its figures"), std::string::npos);
+  // The deck tried another grid index than the rule gives.
+  t = good;
+  t[4] = keep_trial(sp, t[4].k + 1, t[4].m);
   r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find("13 bisection steps, more than the count 12"), std::string::npos) << r.error;
-  // Stopped early with the bracket open.
-  t = bisect(sp, 10e-12);
-  t.resize(8);
-  r = decide_search(sp, t, kVdd, kS);
-  EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find("stopped after 6 of 12 steps"), std::string::npos) << r.error;
+  EXPECT_NE(r.error.find("trial 4: the deck tried"), std::string::npos) << r.error;
+  // The deck stopped early.
+  t = good;
+  t.resize(9);
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the deck stopped after 9 trial(s)"), std::string::npos);
 }
 
-TEST(ConstraintSearch, CaptureTakesItsReferenceFromTheCleanEnd) {
+TEST(ConstraintSearch, MoreThanTwelveStepsFail) {
+  SearchSpec sp = keep_spec();
+  auto t = run_deck(&sp, step_at(40));
+  ASSERT_EQ(t.size(), 14u);
+  ASSERT_TRUE(decide_search(sp, t, kVdd, kS).ok);
+  t.push_back(t.back());
+  const auto r = decide_search(sp, t, kVdd, kS);
+  EXPECT_FALSE(r.ok);
+  EXPECT_NE(r.error.find("15 transients, more than the count 14 (12 steps after the two proofs)"), std::string::npos)
+      << r.error;
+}
+
+TEST(ConstraintSearch, CaptureTakesItsReferenceFromTheCleanEndOrApart) {
+  // Unseeded with the first clean end at the reference: the deck judges that trial against a
+  // placeholder of 1 s, then takes its delay as the reference.
   SearchSpec sp = keep_spec();
   sp.crit = Criterion::Capture;
-  // Delay 200 ps at the clean end; 1.1 x is 220 ps. Trials: clean end, disturbed end, one step.
-  sp.steps = 1;  // grid 0..2
-  std::vector<TrialRecord> t = {{2, 1, 200e-12, 1.2}, {0, 0, 1.0, 0.0}, {1, 1, 219.9e-12, 1.2}};
+  sp.k_ref = sp.k_hi;
+  sp.k_lo = sp.k_min = 0;
+  sp.k_hi = sp.k_max = sp.k_ref = 2;
+  sp.deck_phase = 3;
+  auto cap = [&](long k, double d, double end, double ref) {
+    const TrialMeasure y = trial_measure(Criterion::Capture, true, d, end, ref, kVdd, kS);
+    return TrialRecord{k, trial_passes(Criterion::Capture, true, d, end, ref, kVdd, kS) ? 1 : 0, d, end, y.y,
+                       y.usable ? 1 : 0};
+  };
+  std::vector<TrialRecord> t = {cap(2, 200e-12, 1.2, 1.0), cap(0, 1.0, 0.0, 200e-12), cap(1, 219.9e-12, 1.2, 200e-12)};
   auto r = decide_search(sp, t, kVdd, kS);
   ASSERT_TRUE(r.ok) << r.error;
   EXPECT_DOUBLE_EQ(r.ref_delay_s, 200e-12);
-  EXPECT_NEAR(r.value_s, 0.0, 1e-18);
-  EXPECT_FALSE(r.resolved);  // one step of a 1.024 ns bracket: width 512 ps, recorded
-  EXPECT_NEAR(r.width_s, 512e-12, 1e-18);
-  // Just past 1.1 x the reference: the deck's "clean" verdict no longer agrees.
+  EXPECT_EQ(r.transients, 3);
+  EXPECT_EQ(t[0].u, 0);  // judged against the placeholder: no measure
+  EXPECT_EQ(t[2].y, -50);  // 219.9 / 200 - 1.1 = -0.0005
+  // Just past 1.1 x the reference: the deck's "clean" no longer agrees.
   t[2].m = 220.1e-12;
   EXPECT_FALSE(decide_search(sp, t, kVdd, kS).ok);
-  // A clean end whose Q never crossed 50 % has no reference.
-  t = {{2, 1, 1.0, 1.2}, {0, 0, 1.0, 0.0}};
+  // A clean end that never crossed 50 % is no reference: the point fails at its first trial.
+  sp.deck_phase = -1;
+  t = {cap(2, 1.0, 0.0, 1.0)};
   r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find("did not cross 50 %"), std::string::npos) << r.error;
+  EXPECT_NE(r.error.find("the reference, is disturbed"), std::string::npos) << r.error;
+  // Seeded, the reference is a run of its own (rn = 1) and counts as a transient.
+  sp.seeded = true;
+  sp.seed_k = 1;
+  sp.margin = 1;
+  sp.deck_phase = 3;
+  sp.ref_runs = 1;
+  sp.ref_delay_s = 200e-12;
+  sp.ref_end_v = 1.2;
+  t = {cap(2, 210e-12, 1.2, 200e-12), cap(0, 1.0, 0.0, 200e-12), cap(1, 219.9e-12, 1.2, 200e-12)};
+  r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_EQ(r.transients, 4);
+  // A reference that did not capture: no value.
+  sp.ref_delay_s = 1.0;
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the reference at 0.500 ps: the output did not reach"),
+            std::string::npos);
+  // The deck took its reference apart where the rule takes the clean end.
+  sp.seeded = false;
+  sp.ref_delay_s = 200e-12;
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the deck took its reference apart and the search rule from the clean end"),
+            std::string::npos);
+}
+
+TEST(ConstraintSearch, EachPointIsSeededFromTheJobsPreviousPoint) {
+  SearchSpec sp = keep_spec();
+  SearchResult prev;
+  long k = 0;
+  EXPECT_FALSE(expected_seed(nullptr, 0, sp, &k));
+  EXPECT_FALSE(expected_seed(&prev, 0, sp, &k));  // the previous point proved no bracket
+  prev.found = true;
+  prev.found_k = 400;
+  ASSERT_TRUE(expected_seed(&prev, 0, sp, &k));
+  EXPECT_EQ(k, 400);
+  // A pulse's seed keeps its distance from half the ramp.
+  sp.anchor = 1000;
+  ASSERT_TRUE(expected_seed(&prev, 300, sp, &k));
+  EXPECT_EQ(k, 1100);
+  // Held inside the rule's bracket.
+  prev.found_k = 5000;
+  ASSERT_TRUE(expected_seed(&prev, 0, sp, &k));
+  EXPECT_EQ(k, 2048);
+  // What the deck proved by its own verdicts is the seed, whatever the re-judgement says.
+  SearchSpec a = keep_spec();
+  auto t = run_deck(&a, step_at(40));
+  long f = 0;
+  EXPECT_TRUE(deck_outcome(a, t, &f));
+  EXPECT_EQ(f, 40);
+  t.resize(1);
+  EXPECT_FALSE(deck_outcome(a, t, &f));
 }
 
 TEST(ConstraintDeckOutput, GarbledOrMissingResultsFailThePoint) {
-  const SearchSpec sp = keep_spec();
-  const int max_trials = 14;
-  std::map<std::string, double> v{{"ntrials", 2}};
-  for (int t = 0; t < max_trials; ++t) {
-    const bool used = t < 2;
-    v["k_" + std::to_string(t)] = used ? (t == 0 ? 4096 : 0) : -1;
-    v["p_" + std::to_string(t)] = used ? (t == 0 ? 1 : 0) : -1;
-    v["m_" + std::to_string(t)] = 0;
-    v["e_" + std::to_string(t)] = 0;
+  SearchSpec sp = keep_spec();
+  const auto t = run_deck(&sp, step_at(40));
+  std::map<std::string, double> v{{"ntrials", static_cast<double>(t.size())}, {"sf", 0}, {"sk", 0}, {"ph", 3}};
+  for (int n = 0; n < sp.budget; ++n) {
+    const bool used = n < static_cast<int>(t.size());
+    v["k_" + std::to_string(n)] = used ? t[n].k : -1;
+    v["p_" + std::to_string(n)] = used ? t[n].pass : -1;
+    v["m_" + std::to_string(n)] = used ? t[n].m : 0;
+    v["e_" + std::to_string(n)] = used ? t[n].e : 0;
+    v["y_" + std::to_string(n)] = used ? t[n].y : 0;
+    v["u_" + std::to_string(n)] = used ? t[n].u : 0;
   }
   std::vector<TrialRecord> out;
-  EXPECT_EQ(read_trials(v, sp, max_trials, &out), "");
-  EXPECT_EQ(out.size(), 2u);
-  auto bad = v;
-  bad["k_1"] = 4097;
-  EXPECT_NE(read_trials(bad, sp, max_trials, &out).find("not a grid index"), std::string::npos);
-  bad = v;
-  bad["k_1"] = 0.5;
-  EXPECT_NE(read_trials(bad, sp, max_trials, &out).find("not a grid index"), std::string::npos);
-  bad = v;
-  bad["p_0"] = 2;
-  EXPECT_NE(read_trials(bad, sp, max_trials, &out).find("verdict 2 is not 0 or 1"), std::string::npos);
-  bad = v;
-  bad["k_5"] = 7;
-  EXPECT_NE(read_trials(bad, sp, max_trials, &out).find("used past ntrials"), std::string::npos);
-  bad = v;
-  bad.erase("m_3");
-  EXPECT_NE(read_trials(bad, sp, max_trials, &out).find("slot 3 missing"), std::string::npos);
-  bad = v;
-  bad["ntrials"] = 15;
-  EXPECT_NE(read_trials(bad, sp, max_trials, &out).find("not a count"), std::string::npos);
-  bad = v;
-  bad.erase("ntrials");
-  EXPECT_NE(read_trials(bad, sp, max_trials, &out).find("'ntrials' missing"), std::string::npos);
+  SearchSpec rd = keep_spec();
+  EXPECT_EQ(read_search(v, &rd, &out), "");
+  EXPECT_EQ(out.size(), t.size());
+  EXPECT_EQ(rd.deck_phase, 3);
+  EXPECT_TRUE(decide_search(rd, out, kVdd, kS).ok);
+  auto bad_of = [&](const std::string& name, double x) {
+    auto bad = v;
+    if (std::isnan(x)) bad.erase(name);
+    else bad[name] = x;
+    SearchSpec b = keep_spec();
+    return read_search(bad, &b, &out);
+  };
+  EXPECT_NE(bad_of("k_1", 2049).find("not a grid index"), std::string::npos);
+  EXPECT_NE(bad_of("k_1", 0.5).find("not a grid index"), std::string::npos);
+  EXPECT_NE(bad_of("p_0", 2).find("verdict 2 is not 0 or 1"), std::string::npos);
+  EXPECT_NE(bad_of("u_0", 0.5).find("usable flag"), std::string::npos);
+  EXPECT_NE(bad_of("y_0", 0.5).find("not a whole number"), std::string::npos);
+  EXPECT_NE(bad_of("ntrials", 13).find("used past ntrials"), std::string::npos);
+  EXPECT_NE(bad_of("m_3", NAN).find("slot 3 missing"), std::string::npos);
+  EXPECT_NE(bad_of("ntrials", 15).find("not a count"), std::string::npos);
+  EXPECT_NE(bad_of("ntrials", NAN).find("'ntrials' missing"), std::string::npos);
+  EXPECT_NE(bad_of("sk", NAN).find("missing"), std::string::npos);
+  EXPECT_NE(bad_of("ph", 2).find("final phase 2"), std::string::npos);
+  auto seeded = v;
+  seeded["sf"] = 1;
+  seeded["sk"] = 3000;
+  SearchSpec b = keep_spec();
+  EXPECT_NE(read_search(seeded, &b, &out).find("seed k = 3000"), std::string::npos);
+  // A capture also prints its reference.
+  b = keep_spec();
+  b.crit = Criterion::Capture;
+  EXPECT_NE(read_search(v, &b, &out).find("'rm', 're' or 'rn' missing"), std::string::npos);
 
   // Through the protocol: a garbled value or a point the deck never finished fails.
-  const auto names = constraint_names(max_trials);
-  ASSERT_EQ(names.size(), 1u + 4u * max_trials);
+  const auto names = constraint_names(sp.budget, false);
+  ASSERT_EQ(names.size(), 1u + 6u * sp.budget + 3u);
   std::string text = "@@ point 0_0\n";
   for (const auto& [n, x] : v) text += "@ 0_0 " + n + " " + std::to_string(x) + "\n";
   auto pr = spice::parse_output(text, 0, {{"0_0", names}}, "run");
@@ -302,6 +547,53 @@ TEST(ConstraintStore, LargestSideStateIsWrittenInBothOrders) {
     EXPECT_NEAR(t.values[0][1], 0.020, 1e-12);
     EXPECT_NEAR(t.values[1][0], 0.040, 1e-12);
     EXPECT_NEAR(t.values[1][2], 0.060, 1e-12);
+  }
+}
+
+TEST(ConstraintStore, LargerHistoryIsWrittenInBothOrders) {
+  // A removal searched from the operating point and after the write pulse: the operating point
+  // larger at (0, 0), the write pulse at (1, 2); the entries given in both orders.
+  auto v = [](int i, int j, int s) { return 10e-12 * (1 + 3 * i + j) + (s ? 1e-12 : 0); };
+  for (bool reversed : {false, true}) {
+    json st = constraint_store(v, false);
+    auto& con = st["constraints"]["c/D/G/setup_falling"];
+    con["key"]["timing_type"] = "removal_rising";
+    con["histories"] = {"op", "write"};
+    json pts = json::array();
+    for (const auto& e0 : con["points"]) {
+      if (e0["side"] != "D=0") continue;
+      for (const char* h : {"op", "write"}) {
+        json e = e0;
+        e["history"] = h;
+        const int i = e["i"], j = e["j"];
+        const bool op = std::string(h) == "op";
+        if (i == 0 && j == 0) e["value_s"] = op ? -124.5e-12 : -133.25e-12;
+        if (i == 1 && j == 2) e["value_s"] = op ? 20e-12 : 31.5e-12;
+        pts.push_back(e);
+      }
+    }
+    if (reversed) std::reverse(pts.begin(), pts.end());
+    con["points"] = pts;
+    std::vector<std::string> missing;
+    const auto cd = cell_data_from_store(st, ns_header(), &missing);
+    ASSERT_TRUE(missing.empty()) << missing.front();
+    const auto& t = cd.arcs.begin()->second.tables.at("rise_constraint");
+    EXPECT_NEAR(t.values[0][0], -0.1245, 1e-12) << "reversed " << reversed;
+    EXPECT_NEAR(t.values[1][2], 0.0315, 1e-12) << "reversed " << reversed;
+    EXPECT_NEAR(t.values[0][1], 0.020, 1e-12);
+    // One history missing at one point: the table is not built, and the point is named.
+    json cut = st;
+    auto& cp = cut["constraints"]["c/D/G/setup_falling"]["points"];
+    for (size_t n = 0; n < cp.size(); ++n)
+      if (cp[n]["i"] == 1 && cp[n]["j"] == 1 && cp[n]["history"] == "op") {
+        cp.erase(n);
+        break;
+      }
+    missing.clear();
+    EXPECT_TRUE(cell_data_from_store(cut, ns_header(), &missing).arcs.empty());
+    ASSERT_EQ(missing.size(), 1u);
+    EXPECT_NE(missing[0].find("point (1, 1) side D=0 from history op was not simulated"), std::string::npos)
+        << missing[0];
   }
 }
 
@@ -416,6 +708,115 @@ TEST(ConstraintBracketRule, TwelveStepsReachAQuarterPicosecondOnTheWholeGrid) {
         }
       }
   EXPECT_THROW(constraint_bracket("nokit", 1e-11, 1e-11, kS), Error);
+}
+
+TEST(ConstraintBracketRule, TheCleanEndOfASetupOrRecoveryPassesTheConstrainedRampAndTheReferenceLead) {
+  const auto dllrq = plan_constraints(liberty::read_skeleton(cell_file("sg13g2_dllrq_1")));
+  const ConstraintPlan* recovery = nullptr;
+  const ConstraintPlan* removal = nullptr;
+  for (const auto& p : dllrq) {
+    if (p.kind == "recovery") recovery = &p;
+    if (p.kind == "removal") removal = &p;
+  }
+  ASSERT_NE(recovery, nullptr);
+  ASSERT_NE(removal, nullptr);
+  // A 2.5074 ns constrained slew: the ramp is 4179 ps, so the clean end lies at least 2089.5 +
+  // 300 ps out; the first bracket is the rule's 2^12 steps, the reference (a latch's, from the
+  // constrained pin) its clean end.
+  SearchSpec sp = plan_search(*recovery, 2.5074e-9, 18.6e-12, kS);
+  EXPECT_EQ(sp.k_min, -2048);
+  EXPECT_EQ(sp.k_lo, -2048);
+  EXPECT_EQ(sp.k_hi, 2048);
+  EXPECT_EQ(sp.k_max, 9558);  // 2389.5 ps
+  EXPECT_EQ(sp.k_ref, 2048);
+  EXPECT_EQ(sp.budget, 14);
+  EXPECT_EQ(sp.margin, 64);
+  // Just short of it: a ramp of 2 x (512 - 300) ps = 424 ps (a slew of 254.4 ps) needs no more.
+  EXPECT_EQ(plan_search(*recovery, 254.4e-12, 18.6e-12, kS).k_max, 2048);
+  EXPECT_EQ(plan_search(*recovery, 254.6e-12, 18.6e-12, kS).k_max, 2049);
+  // A removal's clean end is its long end as the rule has it.
+  EXPECT_EQ(plan_search(*removal, 2.5074e-9, 18.6e-12, kS).k_max, 2048);
+  // A pulse's seed moves with half its ramp.
+  const auto dlhq = plan_constraints(liberty::read_skeleton(cell_file("sg13g2_dlhq_1")));
+  EXPECT_EQ(plan_search(dlhq[2], 1.263e-9, 0, kS).anchor, 4210);  // 1052.5 ps
+  EXPECT_EQ(plan_search(dlhq[0], 1.263e-9, 0.0186e-9, kS).anchor, 0);
+}
+
+TEST(ConstraintBench, RecoveryAndRemovalAreSearchedFromBothHistories) {
+  const auto plans = plan_constraints(liberty::read_skeleton(cell_file("sg13g2_dllrq_1")));
+  for (const auto& p : plans) {
+    const auto hs = constraint_histories(p);
+    if (p.kind == "recovery" || p.kind == "removal") {
+      EXPECT_EQ(hs, (std::vector<std::string>{"op", "write"})) << p.key.str();
+    } else {
+      EXPECT_EQ(hs, (std::vector<std::string>{""})) << p.key.str();
+    }
+  }
+  const ConstraintPlan* rem = nullptr;
+  for (const auto& p : plans)
+    if (p.kind == "removal") rem = &p;
+  ASSERT_NE(rem, nullptr);
+  ConstraintBench b;
+  b.title = "test";
+  b.cell = "sg13g2_dllrq_1";
+  b.ports = {"Q", "D", "GATE_N", "RESET_B", "VDD", "VSS"};
+  b.inputs = {"D", "GATE_N", "RESET_B"};
+  b.outputs = {"Q"};
+  b.plan = *rem;
+  b.edge_rise = true;
+  b.side = rem->side_states.at(0);
+  auto deck_of = [&](const std::string& history, std::vector<ConstraintPoint>* pts) {
+    b.history = history;
+    ConstraintPoint pt;
+    pt.spec = plan_search(*rem, 18.6e-12, 18.6e-12, kS);
+    pt.spec.id = "0_0";
+    pt.tt_c = pt.tt_r = 31e-12;
+    pt.load_f = 1e-15;
+    *pts = {pt};
+    return make_constraint_job("j", b, *pts, kS).deck;
+  };
+  std::vector<ConstraintPoint> pts;
+  // From the operating point the enable only closes at tc; after the write pulse it first closes
+  // and opens again (0.2 and 0.65 ns) with the clear asserted, and Q is judged from 1.1 ns.
+  const std::string op = deck_of("op", &pts);
+  EXPECT_NE(op.find("Vgate_n GATE_N 0 pwl(0 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"), std::string::npos);
+  EXPECT_NE(op.find("meas tran qx max v(q) from=0 to=$tss"), std::string::npos);
+  EXPECT_NE(op.find("from history op"), std::string::npos);
+  const std::string wr = deck_of("write", &pts);
+  EXPECT_NE(wr.find("Vgate_n GATE_N 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} 6.5e-10 {vdd} 7e-10 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"),
+            std::string::npos);
+  EXPECT_NE(wr.find("meas tran qx max v(q) from=1.1e-09 to=$tss"), std::string::npos);
+  EXPECT_NE(error_of([&] { deck_of("", &pts); }).find("removal has no history ''"), std::string::npos);
+}
+
+TEST(ConstraintBench, EachTrialStartsItsFirstEdgeAtTheSameTime) {
+  // The window follows the trial: the first edge starts at t_w whatever the separation, the last
+  // ends settle before the stop.
+  const auto plans = plan_constraints(liberty::read_skeleton(cell_file("sg13g2_dlhq_1")));
+  for (const auto& p : plans) {
+    ConstraintBench b;
+    b.plan = p;
+    for (double sc : {18.6e-12, 2.5074e-9})
+      for (double sr : {18.6e-12, 2.5074e-9}) {
+        ConstraintPoint pt;
+        pt.tt_c = sc / 0.6;
+        pt.tt_r = p.kind == "pulse" ? 0 : sr / 0.6;
+        pt.load_f = 1e-15;
+        const TrialWindow w = trial_window(b, pt);
+        const bool setup_like = p.kind == "setup";
+        for (double sep : {-512e-12, -3e-12, 40e-12, 900e-12}) {
+          if (p.kind == "pulse" && sep < 0) continue;
+          const double tc = w.tc(sep);
+          double first = tc - pt.tt_r / 2, last = tc + pt.tt_r / 2;
+          const double tx = p.kind == "pulse" ? tc + sep : setup_like ? tc - sep : tc + sep;
+          if (p.kind == "pulse") first = tc - pt.tt_c / 2;
+          first = std::min(first, tx - pt.tt_c / 2);
+          last = std::max(last, tx + pt.tt_c / 2);
+          EXPECT_NEAR(first, w.t_w, 1e-18) << p.key.str() << " " << sep;
+          EXPECT_NEAR(w.tstop(sep) - last, 0.5e-9 + 15e3 * 1e-15, 1e-18) << p.key.str() << " " << sep;
+        }
+      }
+  }
 }
 
 TEST(ConstraintStepBound, RampsStayOffTheStepGrid) {

@@ -19,7 +19,7 @@ using namespace arcdelay;
 using namespace arcdelay::chr;
 
 // One point of sg13g2_dlhq_1's D setup_falling (rise_constraint) at the grid's first slews,
-// typ, zero offsets: the bracket is proved, the value lies in it, the bisection takes at most
+// typ, zero offsets: the bracket is proved, the value lies in it, the search takes at most
 // 12 steps, and its trials are ordered.
 TEST(ConstraintSpice, OneSetupPointOfDlhqLiesInItsProvedBracket) {
   const std::string cell = "sg13g2_dlhq_1";
@@ -40,12 +40,9 @@ TEST(ConstraintSpice, OneSetupPointOfDlhqLiesInItsProvedBracket) {
   b.edge_rise = true;
   b.side = plans[0].side_states.at(0);
   const double slew = 0.0186e-9;
-  const Bracket br = constraint_bracket("setup", slew, slew, s);
   ConstraintPoint pt;
+  pt.spec = plan_search(b.plan, slew, slew, s);
   pt.spec.id = "0_0";
-  pt.spec.lo_s = br.lo_s;
-  pt.spec.hi_s = br.hi_s;
-  pt.spec.steps = br.steps;
   pt.tt_c = pt.tt_r = slew / 0.6;
   pt.load_f = 1e-15;
   std::vector<ConstraintPoint> pts = {pt};
@@ -55,18 +52,19 @@ TEST(ConstraintSpice, OneSetupPointOfDlhqLiesInItsProvedBracket) {
   const auto& pr = res[0].points[0];
   ASSERT_TRUE(pr.ok) << pr.error;
   std::vector<TrialRecord> trials;
-  ASSERT_EQ(read_trials(pr.values, pts[0].spec, 2 + s.max_steps, &trials), "");
-  const auto r = decide_search(pts[0].spec, trials, 1.2, s);
+  SearchSpec spec = pts[0].spec;
+  ASSERT_EQ(read_search(pr.values, &spec, &trials), "");
+  const auto r = decide_search(spec, trials, 1.2, s);
   ASSERT_TRUE(r.ok) << r.error;
   EXPECT_LE(r.steps, 12);
   EXPECT_LE(r.transients, 14);
-  EXPECT_GT(r.value_s, br.lo_s);
-  EXPECT_LE(r.value_s, br.hi_s);
+  EXPECT_GT(r.value_s, spec.sep(spec.k_min));
+  EXPECT_LE(r.value_s, spec.sep(spec.k_max));
   EXPECT_TRUE(r.resolved) << r.width_s;
   EXPECT_GT(r.ref_delay_s, 0);
   std::printf("dlhq_1 D setup_falling rise at (0.0186, 0.0186) ns: %.3f ps, bracket %.3f ... %.3f ps, "
               "final width %.3f ps, %d transients, D->Q reference %.3f ps, ngspice CPU %.1f s\n",
-              r.value_s * 1e12, br.lo_s * 1e12, br.hi_s * 1e12, r.width_s * 1e12, r.transients,
+              r.value_s * 1e12, spec.sep(spec.k_min) * 1e12, spec.sep(spec.k_max) * 1e12, r.width_s * 1e12, r.transients,
               r.ref_delay_s * 1e12, res[0].cpu_seconds);
 }
 

@@ -264,44 +264,47 @@ TEST(FlipFlopPlan, ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail) {
 }
 
 TEST(FlipFlopCriterion, CaptureOnTheClockDelayJustInsideAndJustPastTenPercent) {
-  // Setup: CLK->Q at the clean end 300 ps; 1.1 x is 330 ps. The trials' metrics are CLK->Q.
+  // Setup: CLK->Q against a reference of 300 ps measured apart at large separation; 1.1 x is
+  // 330 ps. The trials' metrics are CLK->Q. A seeded search: clean end, disturbed end, one step.
   SearchSpec sp;
   sp.id = "0_0";
   sp.crit = Criterion::Capture;
   sp.q_rises = true;
-  sp.lo_s = -512e-12;
-  sp.hi_s = 512e-12;
-  sp.steps = 1;
-  std::vector<TrialRecord> t = {{2, 1, 300e-12, 1.2}, {0, 0, 1.0, 0.0}, {1, 1, 329.99e-12, 1.2}};
+  sp.k_lo = sp.k_min = 0;
+  sp.k_hi = sp.k_max = 2;
+  sp.k_ref = 17916;
+  sp.seeded = true;
+  sp.seed_k = 1;
+  sp.margin = 1;
+  sp.deck_phase = 3;
+  sp.ref_runs = 1;
+  sp.ref_delay_s = 300e-12;
+  sp.ref_end_v = 1.2;
+  auto trial = [&](long k, double d, double end) {
+    const TrialMeasure y = trial_measure(sp.crit, true, d, end, 300e-12, kVdd, kS);
+    return TrialRecord{k, trial_passes(sp.crit, true, d, end, 300e-12, kVdd, kS) ? 1 : 0, d, end, y.y, y.usable ? 1 : 0};
+  };
+  std::vector<TrialRecord> t = {trial(2, 320e-12, 1.2), trial(0, 1.0, 0.0), trial(1, 329.99e-12, 1.2)};
   auto r = decide_search(sp, t, kVdd, kS);
   ASSERT_TRUE(r.ok) << r.error;
   EXPECT_DOUBLE_EQ(r.ref_delay_s, 300e-12);
-  EXPECT_NEAR(r.value_s, 0.0, 1e-18);
-  t[2] = {1, 0, 330.01e-12, 1.2};  // just past: disturbed, and the value is the clean end
-  r = decide_search(sp, t, kVdd, kS);
-  ASSERT_TRUE(r.ok) << r.error;
-  EXPECT_NEAR(r.value_s, 512e-12, 1e-18);
-  // The reference measured apart at large separation (rm, re, rn of the deck): 300 ps again, so
-  // the clean end's own delay (320 ps) is judged against it, and the count holds the extra run.
-  sp.ref_apart = true;
-  sp.ref_delay_s = 300e-12;
-  sp.ref_end_v = 1.2;
-  sp.ref_runs = 1;
-  sp.ref_sep_s = 4479e-12;
-  t = {{2, 1, 320e-12, 1.2}, {0, 0, 1.0, 0.0}, {1, 1, 329.99e-12, 1.2}};
-  r = decide_search(sp, t, kVdd, kS);
-  ASSERT_TRUE(r.ok) << r.error;
-  EXPECT_DOUBLE_EQ(r.ref_delay_s, 300e-12);
-  EXPECT_EQ(r.transients, 4);
+  EXPECT_NEAR(r.value_s, 0.25e-12, 1e-18);
+  EXPECT_EQ(r.transients, 4);  // the reference apart is one more
   EXPECT_EQ(r.steps, 1);
-  t[2] = {1, 1, 330.01e-12, 1.2};  // the deck called it clean, 0.01 ps past 1.1 x the reference
+  t[2] = trial(1, 330.01e-12, 1.2);  // just past: disturbed, and the value is the clean end
+  r = decide_search(sp, t, kVdd, kS);
+  ASSERT_TRUE(r.ok) << r.error;
+  EXPECT_NEAR(r.value_s, 0.5e-12, 1e-18);
+  t[2].pass = 1;  // the deck called it clean, 0.01 ps past 1.1 x the reference
   EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the deck judged clean and the criterion disturbed"),
             std::string::npos);
   // A reference that never captured: no value.
+  t[2] = trial(1, 329.99e-12, 1.2);
   sp.ref_delay_s = 1.0;
   r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find("the reference at 4479.000 ps: Q did not reach its new value"), std::string::npos) << r.error;
+  EXPECT_NE(r.error.find("the reference at 4479.000 ps: the output did not reach its new value"), std::string::npos)
+      << r.error;
   sp.ref_delay_s = 300e-12;
   sp.ref_end_v = 1.0799;  // crossed 50 %, but ended short of 90 % of the rail
   EXPECT_FALSE(decide_search(sp, t, kVdd, kS).ok);
@@ -351,9 +354,37 @@ TEST(FlipFlopBracket, TwelveStepsReachAQuarterPicosecondAndTheProbeValuesLieInsi
   EXPECT_LT(constraint_bracket("setup", slews[3], slews[0], kS).hi_s, 649.00e-12);
 }
 
+TEST(FlipFlopBracket, TheRecoveryCleanEndPassesTheSlowRampAndTheReferenceLead) {
+  // Review finding K2: SET_B recovery at a 2.5074 ns SET_B ramp and an 18.6 ps clock. The rule's
+  // bracket, -96 ... 928 ps, had SET_B at about 0.87 V when CLK rose at its clean end; the clean
+  // end may now reach 2089.5 + 300 ps, and the reference lies where SET_B ends 300 ps before the
+  // clock edge starts (2405 ps).
+  const auto cons = plan_constraints(sdfbbp());
+  for (const auto& p : cons) {
+    if (p.kind != "recovery" && p.kind != "setup") continue;
+    const SearchSpec sp = plan_search(p, 2.5074e-9, 0.0186e-9, kS);
+    EXPECT_EQ(sp.k_lo, -384) << p.key.str();
+    EXPECT_EQ(sp.k_hi, 3712) << p.key.str();
+    EXPECT_EQ(sp.k_max, 9558) << p.key.str();
+    EXPECT_EQ(sp.k_ref, 9620) << p.key.str();
+    // At the fastest slews nothing moves: the clean end, 514 ps, is also the reference.
+    const SearchSpec fast = plan_search(p, 0.0186e-9, 0.0186e-9, kS);
+    EXPECT_EQ(fast.k_max, fast.k_hi);
+    EXPECT_EQ(fast.k_ref, 2056);
+    EXPECT_TRUE(fast.capture() && fast.k_ref == fast.k_hi);
+  }
+  // A hold or removal keeps the rule's bracket.
+  for (const auto& p : cons)
+    if (p.kind == "removal") {
+      const SearchSpec sp = plan_search(p, 2.5074e-9, 0.0186e-9, kS);
+      EXPECT_EQ(sp.k_max, sp.k_hi);
+      EXPECT_EQ(sp.k_min, -3712);
+    }
+}
+
 namespace {
 
-ConstraintBench bench_of(const ConstraintPlan& p, bool edge, size_t side) {
+ConstraintBench bench_of(const ConstraintPlan& p, bool edge, size_t side, const std::string& history = "") {
   ConstraintBench b;
   b.title = "test";
   b.cell = "sg13g2_sdfbbp_1";
@@ -363,18 +394,16 @@ ConstraintBench bench_of(const ConstraintPlan& p, bool edge, size_t side) {
   b.plan = p;
   b.edge_rise = edge;
   b.side = p.side_states.at(side);
+  b.history = history;
   return b;
 }
 
-ConstraintPoint point(double slew_c, double slew_r, const std::string& kind) {
-  const Bracket br = ff_constraint_bracket(kind, slew_c, slew_r, kS);
+ConstraintPoint point(const ConstraintPlan& p, double slew_c, double slew_r) {
   ConstraintPoint pt;
+  pt.spec = plan_search(p, slew_c, p.kind == "pulse" ? 0 : slew_r, kS);
   pt.spec.id = "0_0";
-  pt.spec.lo_s = br.lo_s;
-  pt.spec.hi_s = br.hi_s;
-  pt.spec.steps = br.steps;
   pt.tt_c = slew_c / 0.6;
-  pt.tt_r = kind == "pulse" ? 0 : slew_r / 0.6;
+  pt.tt_r = p.kind == "pulse" ? 0 : slew_r / 0.6;
   pt.load_f = 1e-15;
   return pt;
 }
@@ -385,34 +414,35 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   const auto cons = plan_constraints(sdfbbp());
   std::map<std::string, const ConstraintPlan*> by;
   for (const auto& p : cons) by[p.key.str()] = &p;
-  // Setup: CLK's active edge to Q's 50 %, both after the write phase; pushout 1.1 x the clean end.
+  // Setup: CLK's active edge to Q's 50 %, both after the write phase; pushout 1.1 x the reference.
   {
     const auto& p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B");
-    std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "setup")};
-    const auto job = make_constraint_job("j", bench_of(p, true, 0), pts, kS);
-    const FfTimes t = ff_times(p, pts[0]);
-    const std::string tobs = spice::num(t.t_obs);
+    std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
+    const auto b = bench_of(p, true, 0);
+    const auto job = make_constraint_job("j", b, pts, kS);
+    const std::string tobs = spice::num(trial_window(b, pts[0]).t_obs);
+    EXPECT_EQ(tobs, "1.1e-09");
     EXPECT_NE(job.deck.find("trig v(clk) val=0.6 td=" + tobs + " rise=1 targ v(q) val=0.6 td=" + tobs + " rise=1"),
               std::string::npos);
     EXPECT_NE(job.deck.find("le 1.1 * $dref"), std::string::npos);
-    // At the fastest slews the clean end (514 ps) is already far: it is the reference.
-    EXPECT_NEAR(pts[0].spec.ref_sep_s, pts[0].spec.hi_s, 1e-18);
-    EXPECT_NE(job.deck.find("set rn = 0"), std::string::npos);
-    EXPECT_EQ(job.deck.find("* The reference:"), std::string::npos);
+    // At the fastest slews the first clean end (514 ps) is already far: unseeded, it is the reference.
+    EXPECT_EQ(pts[0].spec.k_ref, pts[0].spec.k_hi);
+    EXPECT_NE(job.deck.find("* Unseeded, the first clean end is the reference.\nif $sf eq 0\n  set rn = 0\nend"),
+              std::string::npos);
     ASSERT_EQ(job.points.size(), 1u);
     const auto& names = job.points[0].names;
     EXPECT_NE(std::find(names.begin(), names.end(), "rm"), names.end());
     // At the slowest, a run of its own with the data edge done 300 ps before the clock edge starts.
-    std::vector<ConstraintPoint> slow = {point(2.5074e-9, 2.5074e-9, "setup")};
+    std::vector<ConstraintPoint> slow = {point(p, 2.5074e-9, 2.5074e-9)};
     const auto js = make_constraint_job("j", bench_of(p, true, 0), slow, kS);
-    EXPECT_NEAR(slow[0].spec.ref_sep_s, 2.5074e-9 / 0.6 + 0.3e-9, 1e-15);
-    EXPECT_NE(js.deck.find("* The reference: separation 4479.000 ps"), std::string::npos);
-    EXPECT_NE(js.deck.find("set rn = 1"), std::string::npos);
+    EXPECT_NEAR(slow[0].spec.sep(slow[0].spec.k_ref), 2.5074e-9 / 0.6 + 0.3e-9, 1e-15);
+    EXPECT_NE(js.deck.find("* The reference at 4479.000 ps."), std::string::npos);
+    EXPECT_EQ(js.deck.find("set rn = 0"), std::string::npos);
     EXPECT_NE(job.deck.find("ff_constraint.sp"), std::string::npos);
     EXPECT_EQ(pts[0].spec.crit, Criterion::Capture);
     EXPECT_TRUE(pts[0].spec.q_rises);  // D rises with SCE = 0: Q rises
     // The fall table: D falls, Q falls.
-    std::vector<ConstraintPoint> pf = {point(18.6e-12, 18.6e-12, "setup")};
+    std::vector<ConstraintPoint> pf = {point(p, 18.6e-12, 18.6e-12)};
     const auto jf = make_constraint_job("j", bench_of(p, false, 0), pf, kS);
     EXPECT_FALSE(pf[0].spec.q_rises);
     EXPECT_NE(jf.deck.find("targ v(q) val=0.6 td=" + tobs + " fall=1"), std::string::npos);
@@ -420,18 +450,33 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   // Hold: Q's extreme from the end of the write phase, not from t = 0.
   {
     const auto& p = *by.at("sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD&RESET_B&SET_B");
-    std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "hold")};
+    std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
     const auto job = make_constraint_job("j", bench_of(p, true, 0), pts, kS);
     EXPECT_FALSE(pts[0].spec.q_rises);  // SCE rises with D = 1, SCD = 0: next_state falls
-    const FfTimes t = ff_times(p, pts[0]);
-    EXPECT_NE(job.deck.find("meas tran qx min v(q) from=" + spice::num(t.t_obs)), std::string::npos);
+    EXPECT_NE(job.deck.find("meas tran qx min v(q) from=1.1e-09 to=$tss"), std::string::npos);
     EXPECT_EQ(job.deck.find("from=0 "), std::string::npos);
+  }
+  // Removal from both histories: the write pulse is the clock pair with SET_B low; from the
+  // operating point the clock stays low until the edge under test, and Q is judged from 0.2 ns.
+  {
+    const auto& p = *by.at("sg13g2_sdfbbp_1/SET_B/CLK/removal_rising");
+    std::vector<ConstraintPoint> pts = {point(p, 1.263e-9, 18.6e-12)};
+    const auto wr = make_constraint_job("j", bench_of(p, true, 0, "write"), pts, kS).deck;
+    EXPECT_NE(wr.find("Vclk CLK 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} 6.5e-10 {vdd} 7e-10 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"),
+              std::string::npos);
+    EXPECT_NE(wr.find("from=1.1e-09 to=$tss"), std::string::npos);
+    const auto op = make_constraint_job("j", bench_of(p, true, 0, "op"), pts, kS).deck;
+    EXPECT_NE(op.find("Vclk CLK 0 pwl(0 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"), std::string::npos);
+    EXPECT_NE(op.find("meas tran qx min v(q) from=2e-10 to=$tss"), std::string::npos);
+    EXPECT_NE(op.find("Vset_b SET_B 0 pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} {vdd})"), std::string::npos);
+    EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("no history ''"),
+              std::string::npos);
   }
   // A side state in which the pin does not change Q is refused by the bench.
   {
     auto p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B");
     p.side_states = {{{"SCD", false}, {"SCE", true}, {"RESET_B", true}, {"SET_B", true}}};
-    std::vector<ConstraintPoint> pts = {point(18.6e-12, 18.6e-12, "setup")};
+    std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
     EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("does not let D change Q"),
               std::string::npos);
   }
@@ -441,29 +486,34 @@ TEST(FlipFlopDeck, EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow) {
   const auto cons = plan_constraints(sdfbbp());
   const std::vector<double> slews = {0.0186e-9, 0.51636e-9, 1.263e-9, 2.5074e-9};
   for (const auto& p : cons)
-    for (double sc : slews)
-      for (double sr : slews) {
-        const ConstraintPoint pt = point(sc, sr, p.kind);
-        const FfTimes t = ff_times(p, pt);
-        const double ttc = pt.tt_c, ttr = pt.tt_r;
-        SCOPED_TRACE(p.key.str());
-        if (p.kind == "pulse") {
-          EXPECT_GE(t.tc - ttc / 2, t.write_end - 1e-18);
-          EXPECT_LE(t.tc + pt.spec.hi_s + ttc / 2, t.tlast + 1e-18);
-        } else {
-          const bool setup_like = p.kind == "setup" || p.kind == "recovery";
-          // The constrained edge at either end of the bracket, and the related edge.
-          for (double sep : {pt.spec.lo_s, pt.spec.hi_s}) {
-            const double tx = setup_like ? t.tc - sep : t.tc + sep;
-            EXPECT_GE(tx - ttc / 2, t.write_end - 1e-18);
-            EXPECT_LE(tx + ttc / 2, t.tlast + 1e-18);
+    for (const auto& history : constraint_histories(p))
+      for (double sc : slews)
+        for (double sr : slews) {
+          const ConstraintPoint pt = point(p, sc, sr);
+          const TrialWindow w = trial_window(bench_of(p, true, 0, history), pt);
+          const double ttc = pt.tt_c, ttr = pt.tt_r;
+          SCOPED_TRACE(p.key.str() + " " + history);
+          EXPECT_DOUBLE_EQ(w.t_obs, w.t_w);
+          EXPECT_GE(w.t_w, history == "op" ? 0.2e-9 - 1e-18 : 0.65e-9 - 1e-18);
+          // Every trial of the search (the rule's ends, the reference, one between): the first edge
+          // starts at t_w, the last ends settle before the stop.
+          std::vector<long> ks = {pt.spec.k_min, pt.spec.k_max, (pt.spec.k_min + pt.spec.k_max) / 2};
+          if (p.kind == "setup" || p.kind == "recovery") ks.push_back(pt.spec.k_ref);
+          for (long k : ks) {
+            const double sep = pt.spec.sep(k), tc = w.tc(sep);
+            double first = 0, last = 0;
+            if (p.kind == "pulse") {
+              first = tc - ttc / 2;
+              last = tc + sep + ttc / 2;
+            } else {
+              const double tx = p.kind == "setup" || p.kind == "recovery" ? tc - sep : tc + sep;
+              first = std::min(tc - ttr / 2, tx - ttc / 2);
+              last = std::max(tc + ttr / 2, tx + ttc / 2);
+            }
+            EXPECT_NEAR(first, w.t_w, 1e-18) << sep;
+            EXPECT_NEAR(w.tstop(sep) - last, 0.5e-9 + 15e3 * pt.load_f, 1e-18) << sep;
           }
-          EXPECT_GE(t.tc - ttr / 2, t.write_end - 1e-18);
-          EXPECT_LE(t.tc + ttr / 2, t.tlast + 1e-18);
         }
-        EXPECT_NEAR(t.tstop - t.tlast, 0.5e-9 + 15e3 * pt.load_f, 1e-15);
-        EXPECT_DOUBLE_EQ(t.t_obs, t.write_end);
-      }
 }
 
 namespace {

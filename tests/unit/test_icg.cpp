@@ -92,12 +92,9 @@ std::string deck_of(const ConstraintPlan& p, bool edge, const std::map<std::stri
   b.plan = p;
   b.edge_rise = edge;
   b.side = side;
-  const Bracket br = constraint_bracket(p.kind, 0.0186e-9, 0.0186e-9, kS);
   ConstraintPoint pt;
+  pt.spec = plan_search(p, 0.0186e-9, 0.0186e-9, kS);
   pt.spec.id = "0_0";
-  pt.spec.lo_s = br.lo_s;
-  pt.spec.hi_s = br.hi_s;
-  pt.spec.steps = br.steps;
   pt.tt_c = pt.tt_r = 0.0186e-9 / 0.6;
   pt.load_f = 1e-15;
   std::vector<ConstraintPoint> pts = {pt};
@@ -204,23 +201,38 @@ TEST(IcgCriterion, GclkPassesReachesTheSupply) {
 }
 
 TEST(IcgCriterion, GclkPulseTakesItsReferenceFromTheCleanEnd) {
+  // Unseeded at the grid's first slews the first clean end is the reference: judged against a
+  // placeholder of 1 s, then its CLK->GCLK delay is the reference.
   SearchSpec sp;
   sp.id = "0_0";
   sp.crit = Criterion::GclkPulse;
   sp.q_rises = true;
-  sp.lo_s = -512e-12;
-  sp.hi_s = 512e-12;
-  sp.steps = 1;
-  std::vector<TrialRecord> t = {{2, 1, 70e-12, 1.2}, {0, 0, 1.0, 0.0}, {1, 1, 76.9e-12, 1.2}};
+  sp.k_lo = sp.k_min = 0;
+  sp.k_hi = sp.k_max = sp.k_ref = 2;
+  sp.deck_phase = 3;
+  auto trial = [&](long k, double d, double end, double ref) {
+    const TrialMeasure y = trial_measure(sp.crit, true, d, end, ref, kVdd, kS);
+    return TrialRecord{k, trial_passes(sp.crit, true, d, end, ref, kVdd, kS) ? 1 : 0, d, end, y.y, y.usable ? 1 : 0};
+  };
+  std::vector<TrialRecord> t = {trial(2, 70e-12, 1.2, 1.0), trial(0, 1.0, 0.0, 70e-12), trial(1, 76.9e-12, 1.2, 70e-12)};
   auto r = decide_search(sp, t, kVdd, kS);
   ASSERT_TRUE(r.ok) << r.error;
   EXPECT_DOUBLE_EQ(r.ref_delay_s, 70e-12);
   t[2].m = 77.1e-12;  // past 1.1 x: the deck's clean verdict no longer agrees
   EXPECT_FALSE(decide_search(sp, t, kVdd, kS).ok);
-  t = {{2, 1, 1.0, 1.2}, {0, 0, 1.0, 0.0}};  // GCLK never crossed 50 % at the clean end
+  sp.deck_phase = -1;
+  t = {trial(2, 1.0, 0.0, 1.0)};  // GCLK never crossed 50 % at the clean end: no reference
   r = decide_search(sp, t, kVdd, kS);
   EXPECT_FALSE(r.ok);
-  EXPECT_NE(r.error.find("did not cross 50 %"), std::string::npos) << r.error;
+  EXPECT_NE(r.error.find("the reference, is disturbed"), std::string::npos) << r.error;
+  // Where the clock's delay starts at the related edge, the reference lies where the constrained
+  // edge ends 300 ps before the clock edge starts: at (2.5074, 2.5074) ns, 4479 ps.
+  const auto plans = plan_constraints(liberty::read_skeleton(std::string(ARCDELAY_SOURCE_DIR) + "/cells/sg13g2_lgcp_1.lib"));
+  for (const auto& p : plans)
+    if (p.kind == "setup") {
+      EXPECT_EQ(plan_search(p, 0.0186e-9, 0.0186e-9, kS).k_ref, 2048);
+      EXPECT_EQ(plan_search(p, 2.5074e-9, 2.5074e-9, kS).k_ref, 17916);
+    }
 }
 
 // §6.3 on the statetable, for every constraint of both clock gates: each planned side state lets

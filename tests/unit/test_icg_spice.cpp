@@ -13,7 +13,7 @@ using namespace arcdelay::chr;
 
 // sg13g2_lgcp_1's GATE setup_rising, rise_constraint (GATE rising: GCLK must pulse with CLK->GCLK
 // at most 1.1 x its value at the clean end) at the grid's first slews, typ, zero offsets: the
-// bracket is proved, the value lies in it, the bisection takes at most 12 steps.
+// bracket is proved, the value lies in it, the search takes at most 12 steps.
 TEST(IcgSpice, OneGateSetupPointOfLgcpLiesInItsProvedBracket) {
   const std::string cell = "sg13g2_lgcp_1";
   const auto sk = liberty::read_skeleton(std::string(ARCDELAY_SOURCE_DIR) + "/cells/" + cell + ".lib");
@@ -37,12 +37,9 @@ TEST(IcgSpice, OneGateSetupPointOfLgcpLiesInItsProvedBracket) {
   b.side = su->side_states.at(0);
   ASSERT_EQ(su->crit(true, b.side), Criterion::GclkPulse);
   const double slew = 0.0186e-9;
-  const Bracket br = constraint_bracket("setup", slew, slew, s);
   ConstraintPoint pt;
+  pt.spec = plan_search(b.plan, slew, slew, s);
   pt.spec.id = "0_0";
-  pt.spec.lo_s = br.lo_s;
-  pt.spec.hi_s = br.hi_s;
-  pt.spec.steps = br.steps;
   pt.tt_c = pt.tt_r = slew / 0.6;
   pt.load_f = 1e-15;
   std::vector<ConstraintPoint> pts = {pt};
@@ -52,20 +49,21 @@ TEST(IcgSpice, OneGateSetupPointOfLgcpLiesInItsProvedBracket) {
   const auto& pr = res[0].points[0];
   ASSERT_TRUE(pr.ok) << pr.error;
   std::vector<TrialRecord> trials;
-  ASSERT_EQ(read_trials(pr.values, pts[0].spec, 2 + s.max_steps, &trials), "");
-  const auto r = decide_search(pts[0].spec, trials, 1.2, s);
+  SearchSpec spec = pts[0].spec;
+  ASSERT_EQ(read_search(pr.values, &spec, &trials), "");
+  const auto r = decide_search(spec, trials, 1.2, s);
   ASSERT_TRUE(r.ok) << r.error;
   // The bracket was proved: its long end clean, its short end disturbed.
   EXPECT_EQ(trials.at(0).pass, 1);
   EXPECT_EQ(trials.at(1).pass, 0);
   EXPECT_LE(r.steps, 12);
   EXPECT_LE(r.transients, 14);
-  EXPECT_GT(r.value_s, br.lo_s);
-  EXPECT_LE(r.value_s, br.hi_s);
+  EXPECT_GT(r.value_s, spec.sep(spec.k_min));
+  EXPECT_LE(r.value_s, spec.sep(spec.k_max));
   EXPECT_TRUE(r.resolved) << r.width_s;
   EXPECT_GT(r.ref_delay_s, 0);
   std::printf("lgcp_1 GATE setup_rising rise at (0.0186, 0.0186) ns: %.3f ps, bracket %.3f ... %.3f ps, "
               "final width %.3f ps, %d transients, CLK->GCLK reference %.3f ps, ngspice CPU %.1f s\n",
-              r.value_s * 1e12, br.lo_s * 1e12, br.hi_s * 1e12, r.width_s * 1e12, r.transients,
+              r.value_s * 1e12, spec.sep(spec.k_min) * 1e12, spec.sep(spec.k_max) * 1e12, r.width_s * 1e12, r.transients,
               r.ref_delay_s * 1e12, res[0].cpu_seconds);
 }

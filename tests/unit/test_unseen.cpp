@@ -149,6 +149,27 @@ TEST(Unseen, TruthTakesTheLargerSideStateInBothOrders) {
               97e-12, 1e-18);
 }
 
+TEST(Unseen, TruthTakesTheLargerHistoryInBothOrdersAndNeedsBoth) {
+  auto at = [](const std::string& side, const std::string& history, double ps) {
+    json e = point(side, ps);
+    e["history"] = history;
+    return e;
+  };
+  auto with_histories = [](json st) {
+    st["constraints"][kArc]["histories"] = {"op", "write"};
+    return st;
+  };
+  std::string why;
+  const std::vector<json> pts = {at("GATE=0", "op", 90), at("GATE=0", "write", 95), at("GATE=1", "op", 93),
+                                 at("GATE=1", "write", 92)};
+  std::vector<json> rev(pts.rbegin(), pts.rend());
+  EXPECT_NEAR(truth_from_store(with_histories(store_of(pts)), kArc, "rise_constraint", 0, 0, &why), 95e-12, 1e-18);
+  EXPECT_NEAR(truth_from_store(with_histories(store_of(rev)), kArc, "rise_constraint", 0, 0, &why), 95e-12, 1e-18);
+  const std::vector<json> missing = {at("GATE=0", "op", 90), at("GATE=0", "write", 95), at("GATE=1", "op", 93)};
+  EXPECT_TRUE(std::isnan(truth_from_store(with_histories(store_of(missing)), kArc, "rise_constraint", 0, 0, &why)));
+  EXPECT_NE(why.find("side GATE=1 from history write was not simulated"), std::string::npos) << why;
+}
+
 TEST(Unseen, FailedTwinRunFails) {
   std::string why;
   const double failed = truth_from_store(store_of({point("GATE=0", 90), point("GATE=1", 0, false)}), kArc,

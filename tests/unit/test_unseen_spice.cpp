@@ -18,6 +18,16 @@ namespace {
 
 const std::string kCell = "sg13g2_dlhq_1";
 
+// The search between 80 and 112 ps (k = 320 ... 448), its clean end the reference.
+ConstraintPoint narrow_point(const ConstraintPlan& plan) {
+  ConstraintPoint pt;
+  pt.spec = plan_search(plan, 0.0186e-9, 0.0186e-9, ConstraintSettings{});
+  pt.spec.id = "0_0";
+  pt.spec.k_min = pt.spec.k_lo = 320;
+  pt.spec.k_max = pt.spec.k_hi = pt.spec.k_ref = 448;
+  return pt;
+}
+
 struct SetupBench {
   std::map<std::string, spice::Subckt> lib = spice::read_subckts(spice::kit_paths().stdcell_spice);
   std::vector<spice::Mos> devices = spice::flatten_cell(lib, kCell);
@@ -38,13 +48,8 @@ struct SetupBench {
     b.side = plan.side_states.at(0);
     if (twin) b.netlist = spice::twin_subckt(lib.at(kCell), devices, shift);
     else b.shift = shift;
-    // The typ library holds 96.0 ps here; 80 to 112 ps in 7 steps keeps the 0.25 ps lattice
-    // of the characteriser's bracket (-512 ps + k x 0.25 ps).
-    ConstraintPoint pt;
-    pt.spec.id = "0_0";
-    pt.spec.lo_s = 80e-12;
-    pt.spec.hi_s = 112e-12;
-    pt.spec.steps = 7;
+    // The typ library holds 96.0 ps here; 80 to 112 ps on the characteriser's 0.25 ps grid.
+    ConstraintPoint pt = narrow_point(plan);
     pt.tt_c = pt.tt_r = 0.0186e-9 / 0.6;
     pt.load_f = 1e-15;
     std::vector<ConstraintPoint> pts = {pt};
@@ -59,9 +64,9 @@ struct SetupBench {
         const auto& pr = r.points.at(0);
         EXPECT_TRUE(pr.ok) << id << ": " << pr.error;
         if (!pr.ok) return NAN;
-        const SearchSpec& spec = points.at(id);
+        SearchSpec spec = points.at(id);
         std::vector<TrialRecord> trials;
-        EXPECT_EQ(read_trials(pr.values, spec, 2 + ConstraintSettings{}.max_steps, &trials), "");
+        EXPECT_EQ(read_search(pr.values, &spec, &trials), "");
         const auto s = decide_search(spec, trials, 1.2, ConstraintSettings{});
         EXPECT_TRUE(s.ok) << id << ": " << s.error;
         return s.ok ? s.value_s : NAN;
@@ -121,11 +126,7 @@ TEST(TwinBench, HasNoAlterAndRefusesAShift) {
   b.side = s.plan.side_states.at(0);
   b.netlist = spice::twin_subckt(s.lib.at(kCell), s.devices, {});
   b.shift = {0.020, 0};
-  ConstraintPoint pt;
-  pt.spec.id = "0_0";
-  pt.spec.lo_s = 80e-12;
-  pt.spec.hi_s = 112e-12;
-  pt.spec.steps = 7;
+  ConstraintPoint pt = narrow_point(s.plan);
   pt.tt_c = pt.tt_r = 0.031e-9;
   pt.load_f = 1e-15;
   std::vector<ConstraintPoint> pts = {pt};
