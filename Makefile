@@ -17,7 +17,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench step-study signoff spice-facts \
         committed-sources kit-agreement sensitisation clean
 
 deps:
@@ -143,12 +143,26 @@ fit-gate: build
 	$(ARCDELAY) fit --grid reports/sensor-grid.csv --gate
 
 # The measured cost of the sensors (architecture §9), by count of runs: the five fixed points
-# with their CPU time per sensor, beside the committed grid's run record.
+# with their CPU time per sensor, beside the committed grid's run record; then the cost of a
+# constraint point by class (transients a search, ngspice CPU a transient) on a fixed sample at
+# typ, row 2 of four timing groups (the recovery or removal from both histories).
+BENCH_CONSTRAINT_CELLS := sg13g2_dlhq_1,sg13g2_lgcp_1,sg13g2_sdfbbp_1
+BENCH_CONSTRAINTS := --arc sg13g2_dlhq_1/D/GATE/setup_falling --arc sg13g2_lgcp_1/GATE/CLK/setup_rising \
+                     --arc 'sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B' \
+                     --arc sg13g2_sdfbbp_1/SET_B/CLK/removal_rising --row 2
 bench: build
 	$(ARCDELAY) sense grid --fixed --out build/bench/fixed.csv --record build/bench/fixed.run.json \
 	  --workers $(WORKERS) --build build/bench
 	@echo "five fixed points (this run):"; cat build/bench/fixed.run.json
 	@echo "81-point grid (committed run record):"; cat reports/sensor-grid.run.json
+	$(ARCDELAY) characterise --corner typ --cells $(BENCH_CONSTRAINT_CELLS) $(BENCH_CONSTRAINTS) --no-caps \
+	  --workers $(WORKERS) --build build/bench --record build/bench/constraints.run.json
+
+# The step-halving study of the constraint benches (docs/characterisation.md §3.6): each class
+# at the grid's corners (0, 0), (3, 3) and (3, 0) and step bounds from 0.375 to 24 ps; the class
+# bounds in src/char/constraint.cpp come from it.
+step-study: build
+	$(ARCDELAY) step-study --workers $(WORKERS) --build build --out build/step-study.md
 
 signoff:
 	signoff run signoff/arcdelay.toml

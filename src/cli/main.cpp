@@ -28,6 +28,7 @@ int main(int argc, char** argv) {
       cli::add_unseen_gate(app, context),
       cli::add_skeleton_check(app, context),
       cli::add_between_points(app, context),
+      cli::add_step_study(app, context),
   };
 
   CLI11_PARSE(app, argc, argv);

@@ -17,7 +17,7 @@ estimated point (`liberty/die/arcdelay_die.lib`, signed off on the series-gate t
 die's true offsets; of sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in
 `signoff/pending`), the skeleton sensitisation test of every constraint's `when` (`make
 sensitisation`), with the unseen-point gate that holds the die library's constraint tables
-against the characteriser's bisection on the twins at the true offsets (both described in
+against the characteriser's constraint search on the twins at the true offsets (both described in
 `docs/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
 sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
@@ -50,7 +50,9 @@ themselves with the current skeletons, with no simulation (`arcdelay liberty --f
 `make sense-check` re-simulates the five
 fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
 (0.01 mV, 1e-4 relative); `make fit-gate` runs the held-out inversion gate on the committed grid; `make bench` measures
-the sensors' CPU time on the five fixed points;
+the sensors' CPU time on the five fixed points and the cost of a constraint point by class on a
+fixed sample; `make step-study` runs the step-halving study behind the constraint benches' step
+bounds;
 `make sensitisation` runs the skeleton sensitisation test of architecture §6.3 on cells/ (the
 catching command of the planted fault scan_when_inverted); `make signoff` runs the sign-off.
 

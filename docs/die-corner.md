@@ -71,7 +71,7 @@ the default; die_b is added once its library is written) and a fixed sample:
 | G, on the grid | (index_1[1], index_2[1]) of CONSTRAINT_4x4 = (0.51636, 0.51636) ns; a pulse: index_1[1] |
 | O, off the grid | the centre of (index_1[0..1], index_2[0..1]) = (0.26748, 0.26748) ns; a pulse: 0.26748 ns |
 | estimate | read from the written library file (src/liberty/read_tables.h): the entry at G, which must lie on the table's own index, and the bilinear interpolation of eq. (L1) at O |
-| truth | the characteriser's bisection (its bench, criteria, bracket and search) in every side state of the group, the larger value taken as the table takes it, on the twin at the die's true offsets |
+| truth | the characteriser's search (its bench, criteria, bracket and search) in every side state of the group, and for a recovery or removal from both histories, the larger value taken as the table takes it, on the twin at the die's true offsets |
 | bound | \|estimate − truth\| ≤ 5 ps |
 
 Every value is judged before the verdict. A group or table missing from the written library, a
@@ -193,7 +193,7 @@ liberty/die/arcdelay_die.lib, 16 timing groups of five cells:
 |---|---|---|---|---|---|
 | 32 | 8 | 3.225 | 590 (562 judged, 28 for the sensitivity) | 747 | 323, 3 |
 
-Every grid point G agrees within 0.25 ps, one step of the bisection. Every miss lies at O, in the
+Every grid point G agrees within 0.25 ps, one step of the search grid. Every miss lies at O, in the
 first interval of the kit's constraint index (18.6 to 516.4 ps), where the tables are not linear:
 
 | group | table | library at O (ps) | twin at O (ps) | error (ps) |
