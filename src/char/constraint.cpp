@@ -332,9 +332,16 @@ std::vector<std::string> constraint_histories(const ConstraintPlan& p) {
 }
 
 double class_step_bound(const ConstraintPlan& p) {
-  const std::string f = bench_family(p);
-  (void)f;
-  return 0.75e-12;
+  // The step-halving study at the grid's corners (characteriser document §3.6), in ps
+  static const std::map<std::string, double> bound = {
+      {"latch/setup", 3},      {"latch/hold", 3},      {"latch/recovery", 6},      {"latch/removal", 3},
+      {"latch/pulse", 24},     {"clock gate/setup", 3}, {"clock gate/hold", 3},     {"clock gate/pulse", 24},
+      {"flip-flop/setup", 3},  {"flip-flop/hold", 3},  {"flip-flop/recovery", 1.5}, {"flip-flop/removal", 6},
+      {"flip-flop/pulse", 24}};
+  const std::string cls = bench_family(p) + "/" + p.kind;
+  auto it = bound.find(cls);
+  if (it == bound.end()) throw Error("no step bound for the constraint class " + cls);
+  return it->second * 1e-12;
 }
 
 SearchSpec plan_search(const ConstraintPlan& p, double slew_c, double slew_r, const ConstraintSettings& s) {

@@ -3,9 +3,16 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <map>
 #include <set>
 
+#include <fmt/format.h>
+
+#include "char/characterise.h"
 #include "char/steps.h"
+#include "liberty/header.h"
+#include "liberty/skeleton.h"
+#include "spice/kit.h"
 
 using namespace arcdelay::chr;
 
@@ -72,4 +79,47 @@ TEST(StepStudy, OnePointOfEveryClass) {
   ASSERT_EQ(b.size(), 7u);
   EXPECT_DOUBLE_EQ(b.front(), 0.375e-12);
   EXPECT_DOUBLE_EQ(b.back(), 24e-12);
+}
+
+// Every case names a group, table, side state and history the cell's plan holds: each is one job
+// of one point, at the corner points the study runs.
+TEST(StepStudy, EveryCaseIsOnePointOfItsCell) {
+  const auto kit = arcdelay::spice::kit_paths();
+  const auto hdr = arcdelay::liberty::read_header(kit.typ_liberty);
+  const auto lib = arcdelay::spice::read_subckts(kit.stdcell_spice);
+  const ConstraintSettings s;
+  for (const auto& [i, j] : std::vector<std::pair<int, int>>{{0, 0}, {3, 3}, {3, 0}})
+    for (const auto& c : step_study_cases(i, j)) {
+      const auto sk = arcdelay::liberty::read_skeleton(std::string(ARCDELAY_SOURCE_DIR) + "/cells/" + c.cell + ".lib");
+      CharOptions o;
+      o.arcs = {c.arc};
+      o.constraint_table[c.arc] = c.table;
+      o.cpoints = {{c.i, c.j}};
+      o.side_states = {c.side};
+      o.histories = {c.history};
+      o.constraint_step_s = 3e-12;
+      const auto jobs = constraint_jobs(sk, hdr, lib.at(c.cell).ports, arcdelay::spice::flatten_cell(lib, c.cell),
+                                        plan_constraints(sk), o, s);
+      ASSERT_EQ(jobs.size(), 1u) << c.cls << " at (" << i << ", " << j << ")";
+      ASSERT_EQ(jobs[0].pts.size(), 1u) << c.cls;
+      EXPECT_EQ(jobs[0].table, c.table);
+      EXPECT_EQ(jobs[0].side, c.side);
+      EXPECT_EQ(jobs[0].history, c.history);
+      const auto& pt = jobs[0].pts[0];
+      const double tmax = tmax_off_grid(3e-12, {pt.tt_c, pt.tt_r, 50e-12, 400e-12});
+      EXPECT_NE(jobs[0].job.deck.find(fmt::format("step bound {:.4f} ps", tmax * 1e12)), std::string::npos) << c.cls;
+    }
+}
+
+// Every constraint of the committed skeletons has its class's bound from the study.
+TEST(StepStudy, EveryConstraintOfTheSkeletonsHasItsClassBound) {
+  std::map<std::string, double> seen;
+  for (const char* cell : {"sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_lgcp_1", "sg13g2_slgcp_1", "sg13g2_sdfbbp_1"})
+    for (const auto& p : plan_constraints(
+             arcdelay::liberty::read_skeleton(std::string(ARCDELAY_SOURCE_DIR) + "/cells/" + cell + ".lib")))
+      seen[bench_family(p) + "/" + p.kind] = class_step_bound(p);
+  EXPECT_EQ(seen.size(), 13u);
+  EXPECT_DOUBLE_EQ(seen.at("flip-flop/recovery"), 1.5e-12);
+  EXPECT_DOUBLE_EQ(seen.at("latch/setup"), 3e-12);
+  EXPECT_DOUBLE_EQ(seen.at("clock gate/pulse"), 24e-12);
 }

@@ -72,6 +72,19 @@ so that a larger separation σ is always the easier one. A pulse leads at t_c an
 t_c + σ, σ being the width between the 50 % points of its two ramps. The enable is open from
 t = 0, so the operating point sets Q to its old value; no write phase is needed.
 
+Each trial has a window of its own. Its first edge, whichever pin it belongs to, starts at
+t_w = 0.2 ns (after a write phase, at its end), so that every trial of a search sees the same
+history before its first edge, and the transient ends 0.5 ns and 15 kΩ × C_L after its last
+edge (`chr::trial_window`). A trial far from the constraint therefore runs longer than one near
+it, and no trial pays for the width of the bracket.
+
+A recovery or removal is searched from two histories, in jobs of their own, and the larger
+separation is written (architecture §6.4, review finding K1). From the operating point, the
+clear is asserted from t = 0 and the enable closes once, at t_c. After the write pulse, the
+enable first closes at 0.20 ns and opens again at 0.65 ns (50 ps edges) with the clear still
+asserted, and Q is judged from t_w = 1.1 ns. Both searches stand in the store, each point with
+its history (section 6).
+
 ### 3.2 Criteria
 
 With V_DD = 1.20 V, ε = 0.10 and p = 1.10 (`ConstraintSettings`), Q_new and Q_old the rails Q
@@ -84,8 +97,11 @@ moves to and from:
 | min_pulse_width | pulse | \|Q(t_stop) − Q_new\| ≤ ε V_DD (C5) |
 
 d(σ) is the delay from the constrained pin's 50 % to Q's 50 %; the deck sets d = 1 s when Q never
-crosses 50 % (so that a meas cannot fail). d_ref is d at the bracket's clean end, the first trial
-of each search: the reference run is one of the two bracket runs, not a third. For recovery the
+crosses 50 % (so that a meas cannot fail). d_ref is d at the rule's clean end (section 3.4). An
+unseeded search tries that separation first, so its first trial is also the reference. A seeded
+search (section 3.3) runs the reference apart at the same separation, before its first trial,
+and counts it as one more transient, so that a seeded clean end near the constraint never
+becomes the reference (review finding C1, docs/review.md §6). For recovery the
 constrained pin is RESET_B and D is held at 1, so d is the delay from the release to Q: the latch,
 still open, takes D. Removal keeps Q within 10 % of its cleared rail. The setup and recovery
 references at the clean end were 79.3 to 461.3 ps (the typ run's stores).
@@ -97,32 +113,90 @@ Tests, each just inside and just past its limit: `ConstraintCriterion.CaptureDel
 
 ### 3.3 The search, inside the .control loop
 
-Each point runs, in one session: the clean end, the disturbed end, then at most 12 bisection
-steps. The separation is an integer grid,
+Each point is one search in one ngspice session. Separations lie on a grid of 0.25 ps,
 
-    σ_k = σ_lo + k (σ_hi − σ_lo) / 2^12,      k = 0 … 4096                                  (C6)
+    σ_k = k × 0.25 ps,   k an integer,                                                    (C6)
 
-and the deck bisects on k (`let mid = floor(($khi + $klo) / 2)`). A bracket that is not clean at
-k = 4096 and disturbed at k = 0 is not bisected: the point fails with no value.
+so that the deck carries only integers from trial to trial. ngspice prints and substitutes
+variables with six significant digits (`$&x` of 1.23456789e-10 gives 1.23457E-10, a probe
+deck), so a separation carried as text would lose 0.01 ps at a few ns, while k is exact and the
+netlist forms σ itself from k. The bracket rule (section 3.4) puts the rule's bracket
+[k_min, k_max] on this grid, and no trial lies outside it.
 
-The bisection is in the loop, not in rounds, for three reasons: one session and one model load a
+A search has three parts.
+
+1. **The first bracket.** The first point of a job takes the rule's own bracket. Every later
+   point is seeded from the point before it in the same job, its neighbour along the related
+   slew (a pulse's job runs along its rows). The seed s is that point's proved clean end, moved
+   by the change of the rule's anchor and held inside the rule's bracket; the anchor is 0 for a
+   two-pin constraint and half the ramp for a pulse, since a width follows t_t / 2 (C8). The
+   seeded bracket is [s − m, s + m].
+2. **The proofs.** The clean end is tried first, then the disturbed end. A failed proof is not
+   wasted: a clean end found disturbed becomes the disturbed end, and the next attempt lies 2m,
+   then 4m and 8m further out, then at the rule's end. A disturbed end found clean becomes the
+   clean end, and the disturbed end moves down the same way. If the rule's end itself fails,
+   or the count is spent first, the bracket is not proved and the point fails.
+3. **Narrowing.** Each trial lies strictly inside the bracket, and the search stops when the
+   bracket is one grid step wide or the count is spent. The trial is chosen by regula falsi on
+   the criterion's measure y at the disturbed end k_d and the clean end k_c,
+
+       k = k_d + y_d (k_c − k_d) / (y_d − y_c), rounded, and kept within k_d + 1 … k_c − 1,   (C28)
+
+   where both measures are usable, lie on their own sides (y_d > 0 ≥ y_c), differ by at least
+   0.001 (not flat), and the transients left exceed the halvings the bracket still needs.
+   Otherwise the trial is the midpoint. The last condition matters because a regula falsi step
+   can narrow the bracket by less than half; with it, the search never needs more trials than
+   halving would. When the same end is replaced twice running, the other end's measure is
+   halved (the Illinois step), so that regula falsi does not creep up on one side.
+
+| criterion | measure y, positive on the disturbed side | unusable where |
+|---|---|---|
+| capture, gclk-pulse | d / d_ref − 1.1 | the output never crossed 50 %, or there is no reference |
+| keep, gclk-low, gclk-whole, gclk-passes, pulse | (distance of the judged level from the rail the criterion holds it to − 0.12 V) / 1.2 V | that distance reaches 1.08 V: the output went to the other rail and the measure has run out (gclk-whole: GCLK never reached 95 %) |
+
+The deck prints y as an integer in units of 1e-5.
+
+| setting (`ConstraintSettings`) | value |
+|---|---|
+| grid | 0.25 ps |
+| seed margin m | 16 ps |
+| widenings | 3 (2m, 4m, 8m further), then the rule's end |
+| flat | 0.001 (100 units of y) |
+| count | 2 + 12 search transients (proofs, widenings and narrowing), and one more for a reference run apart |
+
+A value comes only from a final bracket whose two ends were simulated. A point whose final bracket
+is wider than 0.25 ps, because the count was spent first, is written with its width and noted
+(section 6).
+
+The search is in the loop, not in rounds, for three reasons: one session and one model load a
 point (rounds would reload the models, or hold a session open across rounds); the count is
-fixed by the deck (2 + 12 transients), not by a driver; and the search needs no exchange between
-ngspice and the programme. The integer grid is needed because ngspice prints and substitutes
-variables with six significant digits (`$&x` of 1.23456789e-10 gives 1.23457E-10, a probe deck):
-a separation carried as text would lose 0.01 ps at a few ns, while k is exact, and the netlist
-forms σ = s0 + k·ds itself from parameters the programme writes in full.
+fixed by the deck, not by a driver; and the search needs no exchange between ngspice and the
+programme. The same rule is written twice, in the deck and in C++ (`chr::SearchRule`). The deck
+prints every trial (k, its verdict, the metric, Q's end level, the measure and whether it is
+usable), the seed it used and the phase it ended in. `chr::decide_search` re-judges each trial by
+(C3)–(C5), recomputes its measure, replays the rule on the deck's measures, and fails the point
+when a verdict disagrees, a measure does not follow from its trial's figures, the deck tried any
+other grid index than the rule gives, stopped early or ran on, or ended in another phase. A
+measure may differ in its last unit, because ngspice reads a decimal number to within an ulp of
+the C library's reading (0.3 reads as 0.30000000000000004 in a probe deck). The characteriser
+also requires each point's seed to be the previous point's proved clean end
+(`chr::decide_constraint_job`). Tests, without ngspice:
 
-The deck prints every trial (k, its verdict, the metric, Q's end level). `chr::decide_search`
-re-judges each trial by (C3)–(C5) and fails the point when a verdict disagrees, when the ends are
-not the first two trials, when a passing k lies below a failing one, or when there are more than 12
-steps; the value is the least passing σ, the clean end of the final bracket. Tests:
-`ConstraintSearch.TwelveStepsReachAQuarterPicosecondInsideTheProvedBracket`,
-`ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint`,
-`ConstraintSearch.ADeckVerdictThatDisagreesWithTheCriterionFails`,
-`ConstraintSearch.NotMonotonicOrTooManyStepsFails`, `ConstraintSearch.CaptureTakesItsReferenceFromTheCleanEnd`,
-`ConstraintDeckOutput.GarbledOrMissingResultsFailThePoint`; against ngspice,
-`ConstraintSpice.OneSetupPointOfDlhqLiesInItsProvedBracket` (section 7).
+| test | what it holds |
+|---|---|
+| `ConstraintSearch.TwelveStepsReachAQuarterPicosecondInsideTheProvedBracket` | an unseeded search with a measure that has run out: 2 + 12 trials, every one a halving, to 0.25 ps |
+| `ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint` | the rule's long end disturbed, its short end clean, the count spent on widenings; a deck that claims a proved bracket |
+| `ConstraintSearch.ASeededBracketWhoseProofFailsWidensThenProvesOrFails` | a failed clean end becomes the disturbed end and the next attempt proves; a failed disturbed end widens twice; three widenings and the rule's end, which fails; a seed beyond the rule's bracket |
+| `ConstraintSearch.ATrialOutsideTheBracketIsClampedToIt` | (C28) landing on either end is kept one grid step inside; rounding of negative k |
+| `ConstraintSearch.AFlatUnusableOrNonMonotonicMeasureFallsBackToTheMidpoint` | measures 99 and 100 units apart; an unusable end; y on the wrong side at either end; one transient short of the halvings needed, and just enough |
+| `ConstraintSearch.RegulaFalsiOnAGradedMeasureAndItsIllinoisStep` | a graded measure resolved in 4 trials where halving needs 9; the Illinois step on its numbers |
+| `ConstraintSearch.ADeckVerdictMeasureOrGridIndexThatDisagreesFails` | a verdict, a measure, a usable flag or a grid index the deck got wrong; a deck that stopped early |
+| `ConstraintSearch.MoreThanTwelveStepsFail` | 15 transients |
+| `ConstraintSearch.CaptureTakesItsReferenceFromTheCleanEndOrApart` | the unseeded first clean end as the reference, just inside and just past 1.1 times it; a reference run apart, one that did not capture, one taken the other way |
+| `ConstraintSearch.EachPointIsSeededFromTheJobsPreviousPoint` | the seed, a pulse's anchor, the rule's bracket around it, and the deck's own view of its proved bracket |
+| `ConstraintDeckOutput.GarbledOrMissingResultsFailThePoint` | every garbled or missing name of a point's output |
+
+Against ngspice: `ConstraintSpice.OneSetupPointOfDlhqLiesInItsProvedBracket` (section 7).
 
 ### 3.4 Bracket rule and its probe
 
@@ -157,6 +231,21 @@ to a final width of 0.25 ps; the values lay at least 51 ps inside the short end 
 pulse at 0.0186 ns) and 135 ps inside the long end (dlhq_1's setup rise at (2.5074, 0.0186) ns).
 Test: `ConstraintBracketRule.TwelveStepsReachAQuarterPicosecondOnTheWholeGrid`.
 
+The rule's ends are put on the grid (C6), outwards. An unseeded search starts with (C7) or (C8)
+as it stands, but the clean end of a setup or recovery may be widened further, to where the
+constrained edge ends the reference lead of 300 ps before the related edge's 50 % (review
+finding K2):
+
+    setup, recovery:   σ_max = max(σ_hi, t_x/2 + 300 ps)                                    (C29)
+
+A bracket reaches that end only by widening, after σ_hi proved disturbed. For a latch, whose
+capture reference is d at σ_hi (section 3.2), σ_hi cannot be disturbed unless the reference
+itself failed, so (C29) matters for the clock gates and the flip-flop (sections 10.4, 11.5),
+whose delays start at the related edge. Test:
+`ConstraintBracketRule.TheCleanEndOfASetupOrRecoveryPassesTheConstrainedRampAndTheReferenceLead`
+(at a 2.5074 ns slew the clean end may reach 2389.5 ps; a ramp of 424 ps needs no more, one of
+424.3 ps one grid step more).
+
 ### 3.5 Side states of a constraint (§6.3)
 
 A constraint is measured where its pin changes the stored value: with S the value the latch holds
@@ -171,9 +260,17 @@ several qualify, the table takes the largest value at each point.
 | enable pulse (GATE, GATE_N) | clear off; D = 0 and D = 1 (Q moves to D from the other value, written first) |
 | clear pulse (RESET_B) | the latch closed (GATE_N = 1), D = 0 and D = 1; a stored 1 is written first |
 
+A recovery or removal also takes the larger of its two histories (section 3.1) at each point,
+and a point with either history missing leaves the table out, named with the point, side state
+and history.
+
 Tests: `ConstraintPlanTest.DllrqSideStatesAreWhereThePinChangesTheStoredValue`,
 `ConstraintStore.LargestSideStateIsWrittenInBothOrders` (unequal values, each side larger at
-one point, the points given in both orders, negative values too).
+one point, the points given in both orders, negative values too),
+`ConstraintStore.LargerHistoryIsWrittenInBothOrders` (each history larger at one point, in both
+orders; one history missing), `ConstraintBench.RecoveryAndRemovalAreSearchedFromBothHistories`
+(the enable's source and the criterion's start in each deck) and
+`ConstraintBench.EachTrialStartsItsFirstEdgeAtTheSameTime`.
 
 ### 3.6 Step bound
 
@@ -238,19 +335,25 @@ arcs check at typ read 2.797 to 2.799 fF by charge over swing for this pin again
 
 ## 6. Store and run record
 
-build/char/CORNER/CELL.json keeps, for each constraint, its key, kind, criterion, template and
-indices, the tables it should have, its side states and settings, and every point: job, point id,
-table, (i, j), side state, bracket, steps planned, the trials (separation, verdict, metric, Q's
-end level), transients and bisection steps, and either the value with its final bracket and width
-(and the reference delay of a capture) or the error. `cell_data_from_store` builds
-rise_constraint / fall_constraint on CONSTRAINT_4x4 or mpw_CONSTRAINT_4x4; a table with a failed
-or missing point is not built, it is named with the reason, and its constraint is left out whole
+build/char/CORNER/CELL.json keeps, for each constraint, its key, kind, bench family, criterion,
+template and indices, the tables it should have, its side states, its histories (recovery and
+removal) and settings, and every point: job, point id, table, (i, j), side state, history, the
+rule's bracket, whether it was seeded and from where, the first bracket tried, the trials
+(separation, verdict, metric, Q's end level, measure, usable), its transients, proof transients,
+narrowing steps and how many of those were regula falsi, and either the value with its final
+bracket and width (and a capture's reference delay and separation) or the error.
+`cell_data_from_store` builds rise_constraint / fall_constraint on CONSTRAINT_4x4 or
+mpw_CONSTRAINT_4x4; a table with a failed or missing point is not built, it is named with the
+reason, and its constraint is left out whole
 (`ConstraintStore.AFailedPointLeavesTheConstraintOutAndNamesIt`). A point whose final bracket is
 wider than 0.25 ps is written with its width and listed as a note (none in the typ run).
 
 `arcdelay characterise --record` writes, beside commit, command, cores and times, the cost by
-kind (points, transients, bisection steps, CPU) and the transients, steps and CPU of every
-constraint table, counted from the trials each deck printed.
+kind (points, transients, narrowing steps, CPU), the cost of every constraint table (points,
+transients, proof transients, narrowing steps, regula falsi steps, reference runs, CPU, and for a
+recovery or removal each history's searches, transients and CPU) counted from the trials each
+deck printed, and the cost by class (bench family and kind): searches, transients a search and
+ngspice CPU a transient. The command prints the last on its standard output, one line a class.
 
 ## 7. Cost
 
@@ -318,10 +421,11 @@ constraints and capacitance only roughly.
 
 | # | architecture | as built | reason |
 |---|---|---|---|
-| 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: the die corner takes the characteriser's own bracket, proved at both ends, like typ | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, docs/review.md §6) |
+| 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails (section 3.3), and a seeded capture takes its reference apart | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, docs/review.md §6) |
 | 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, 108.3 CPU-min for the two clock gates', and 961.8 CPU-min for sg13g2_sdfbbp_1's | sections 7, 10.7 and 11.9 |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising → Q rising (the release of an open latch with D = 1) as a preset arc; the skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
 | 4 | §9: the reproduction sample, one arc a cell at typ | one delay arc of sg13g2_inv_1 and of sg13g2_dlhq_1 and dlhq_1's GATE min_pulse_width (Makefile SAMPLE_ARCS) | the sample was fixed with the first two cells; dllrq_1, lgcp_1, slgcp_1 and sdfbbp_1 have no arc in it. It stands in signoff/pending as `project:reproduce:one-arc-a-cell` |
+| 5 | §9: 2 + 12 transients a constraint point | 2 + 12 for the search, proofs and widenings counted, and one more where a capture's reference is a run of its own (at most 15) | the reference lies at large separation (sections 3.2, 10.4, 11.4); counting it in the 14 would leave 11 steps for an unseeded 2^12-step bracket, one short of 0.25 ps |
 
 ## 10. Clock gates: sg13g2_lgcp_1 and sg13g2_slgcp_1 (issue 11)
 
@@ -427,8 +531,18 @@ for a hold (`ConstraintPlan::crit`). Tests, each just inside and just past its l
 and 0.1201 V), `IcgCriterion.GclkWholeNeitherCutShortNorGlitched` (1.0801 and 1.0799 V, and 0 V),
 `IcgCriterion.GclkPulseTakesItsReferenceFromTheCleanEnd`.
 
-The search is that of section 3.3 unchanged: one session a job, the bracket (C7) proved at both
-ends, then at most 12 steps to 0.25 ps. SPICE test `IcgSpice.OneGateSetupPointOfLgcpLiesInItsProvedBracket`:
+The search is that of section 3.3: one session a job, the bracket (C7) seeded or the rule's,
+proved at both ends, then narrowed to 0.25 ps. CLK→GCLK starts at the clock's edge, not at the
+constrained pin's, so d_ref is taken where it cannot be pushed out: at the separation at which
+the GATE (or SCE) edge ends 300 ps before the clock edge starts, or the rule's clean end where
+that lies further out,
+
+    σ_ref = max(σ_hi, t_x/2 + t_r/2 + 300 ps),                                             (C30)
+
+as for the flip-flop (C22). Where σ_ref is not the first clean end the search tries (every slew
+pair but the fastest, and every seeded point), the reference is a run of its own, counted as one
+more transient. With a slow GATE ramp the clean end σ_hi may then prove disturbed, and the
+bracket widens towards (C29). SPICE test `IcgSpice.OneGateSetupPointOfLgcpLiesInItsProvedBracket`:
 lgcp_1's GATE setup_rising rise_constraint at (0.0186, 0.0186) ns (figures in section 10.8).
 
 ### 10.5 CLK's pulse widths
@@ -717,7 +831,8 @@ the first output that carries IQ.
 | bench | write phase | t_w, ns |
 |---|---|---|
 | setup, hold (D, SCD, SCE) | CLK rises at 0.20 ns and falls at 0.65 ns (50 ps edges); the constrained pin stands at its old level | 1.10 |
-| recovery, removal (RESET_B, SET_B) | the pin is low from t = 0, so Q holds the forced value; the same CLK pair runs | 1.10 |
+| recovery, removal (RESET_B, SET_B), after the write pulse | the pin is low from t = 0, so Q holds the forced value; the same CLK pair runs | 1.10 |
+| recovery, removal, from the operating point | the pin is low from t = 0 and CLK stays low until the edge under test | 0.20 |
 | CLK high pulse (rise_constraint) | the CLK pair at 0.20 and 0.65 ns stores !f, the moved pin at its other level; the moved pin goes to the side state at 1.10 ns | 1.55 |
 | CLK low pulse (fall_constraint) | CLK rises at 0.20 ns and stays high, storing !f; the moved pin goes to the side state at 1.10 ns | 1.55 |
 | RESET_B, SET_B low pulse | the other pin is low from t = 0 and released at 0.20 ns, so Q holds the opposite value | 0.65 |
@@ -725,27 +840,36 @@ the first output that carries IQ.
 For a CLK pulse the moved pin is the first input of f, in the skeleton's pin order, on which f
 depends in the side state: D where SCE = 0, SCD where SCE = 1.
 
+Every recovery and removal point is searched from both histories, and the larger separation is
+written (architecture §6.4, review finding K1). The kit's flip-flop has internal nodes between
+series transistors that no rail drives while SET_B or RESET_B is asserted. The write pulse leaves
+two of them at about 0.82 V, where a start from the operating point leaves them at 1.16 to 1.20 V,
+and the edge under test then sees a different cell. `FlipFlopSpice.SetBRemovalFromTheOperatingPointIsDisturbedWhereTheWritePulseKeepsQ`
+runs the review's point, SET_B removal_rising at typ with CLK at 18.6 ps, SET_B at 1263 ps, D = 0,
+SCD = 1, SCE = 0 and RESET_B = 1, as one trial at −124.9 ps from each history: from the operating
+point Q falls to 0.0000 V (disturbed), after the write pulse it stays at 1.1998 V (clean).
+
 The separation σ is that of (C2), with t_c now the 50 % crossing of CLK's rising edge: the
 constrained edge at t_c − σ (setup, recovery) or t_c + σ (hold, removal); a pulse leads at t_c and
 trails at t_c + σ, its trailing ramp a second source in series (section 4). With T_x and T_r the
-0–100 % times of the constrained and the related ramp (C1), and [σ_lo, σ_hi] the bracket of the
-point,
+0–100 % times of the constrained and the related ramp (C1), each trial at σ has its own window
+(section 3.1):
 
-    setup, recovery:  t_c = t_w + max(T_r/2, σ_hi + T_x/2),   t_last = t_c + max(T_r/2, T_x/2 − σ_lo)
-    hold, removal:    t_c = t_w + max(T_r/2, T_x/2 − σ_lo),   t_last = t_c + max(T_r/2, σ_hi + T_x/2)
-    pulse:            t_c = t_w + T_x/2,                      t_last = t_c + σ_hi + T_x/2          (C18)
+    setup, recovery:  t_c = t_w + max(T_r/2, σ + T_x/2),   t_last = t_c + max(T_r/2, T_x/2 − σ)
+    hold, removal:    t_c = t_w + max(T_r/2, T_x/2 − σ),   t_last = t_c + max(T_r/2, σ + T_x/2)
+    pulse:            t_c = t_w + T_x/2,                   t_last = t_c + σ + T_x/2               (C18)
 
     t_stop = t_last + 0.5 ns + R_s C_L                                                          (C19)
 
-so that every edge, at either end of the bracket, starts after t_w and ends by t_last. C_L is the
+so that the first edge of every trial starts at t_w and the last ends by t_last. C_L is the
 template's first load, 1 fF, so t_stop − t_last = 0.515 ns. Test
 `FlipFlopDeck.EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow` checks (C18) and (C19) for all
-15 constraints at all 16 slew pairs.
+15 constraints, both histories of a recovery or removal, all 16 slew pairs, and trials at the
+rule's two ends, its middle and the reference.
 
-Apart from the reference run of section 11.4, the search is that of section 3.3: one ngspice session
-a job (one constraint, table, side state and row of index_1; a pulse's job holds all its rows), the
-clean end, then the disturbed end, then at most 12 bisection steps on the integer grid (C6), each
-trial printed and re-judged by `chr::decide_search`.
+The search is that of section 3.3: one ngspice session a job (one constraint, table, side state,
+history and row of index_1; a pulse's job holds all its rows), its points seeded one from the
+next, each trial printed and re-judged by `chr::decide_search`.
 
 ### 11.4 Criteria
 
@@ -768,14 +892,16 @@ The reference d_K,ref is CLK→Q at large separation. Its separation is
 
     σ_ref = max(σ_hi, T_x/2 + T_r/2 + 0.3 ns)                                             (C22)
 
-at which the constrained edge ends 300 ps before the clock edge starts. Where σ_ref = σ_hi, the
-clean end is the reference, as for the latches, and the deck prints rn = 0. Otherwise the
-reference is a run of its own at σ_ref, before the clean end; the deck prints rn = 1, and the run
-counts as one more transient of the point (at most 15). A reference in which Q does not end within
-ε V_DD of Q_new, or never crosses 50 %, leaves every trial disturbed, and `chr::decide_search`
-fails the point ("the reference at … ps: Q did not reach its new value"). By (C22) and the bracket
-rule (C23), the clean end is the reference only at (0.0186, 0.0186) ns (σ_hi = 514 ps); at the
-other 15 slew pairs of a capture table the reference is a run of its own, 745.8 to 4479.0 ps.
+at which the constrained edge ends 300 ps before the clock edge starts, rounded up to the grid
+(C6). Where an unseeded search's first clean end σ_hi is σ_ref, that trial is the reference, as
+for the latches, and the deck prints rn = 0. Otherwise the reference is a run of its own at σ_ref,
+before the search; the deck prints rn = 1, and the run counts as one more transient of the point
+(the search's 2 + 12 and the reference, at most 15). A reference in which Q does not end within
+ε V_DD of Q_new, or never crosses 50 %, ends the point with no search, and `chr::decide_search`
+fails it ("the reference at … ps: the output did not reach its new value"). By (C22) and the
+bracket rule (C23), the first clean end is the reference only at (0.0186, 0.0186) ns
+(σ_hi = 514 ps) and there only unseeded; at the other 15 slew pairs of a capture table the
+reference is a run of its own, 746.0 to 4479.0 ps.
 
 Tests: `FlipFlopCriterion.CaptureOnTheClockDelayJustInsideAndJustPastTenPercent` (329.99 and 330.01 ps
 against 1.1 × 300 ps; with a reference apart, a clean end of 320 ps judged against 300 ps and the
@@ -784,8 +910,9 @@ captured, or ended at 1.0799 V, fails the point; end levels 1.0801 and 1.0799 V)
 `FlipFlopCriterion.HoldKeepsQWithinTenPercentOfItsOldRail` (0.1199 and 0.1201 V from 0 V, 1.0801
 and 1.0799 V from 1.2 V), `FlipFlopDeck.CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePhase`
 (the meas trigger on CLK and target on Q with td = t_w, the 1.1 × $dref test, the reference at the
-clean end at the fastest slews and apart at 4479.000 ps at the slowest, a hold's extreme taken from
-t_w and never from t = 0, a side state that does not move Q refused).
+first clean end at the fastest slews and apart at 4479.000 ps at the slowest, a hold's extreme
+taken from t_w and never from t = 0, the clock and the criterion's start of a removal from each
+history, a side state that does not move Q refused).
 
 ### 11.5 Brackets and step bound
 
@@ -829,11 +956,20 @@ The latches' fixed bracket (C7), −512 … +512 ps, would not hold the setup of
 checks that too. The comments of `chr::ff_constraint_bracket` and of that test point to this
 section for the probe.
 
-The step bound is that of section 3.6: a twentieth of the faster of T_x and T_r (a pulse: T_x) and
-of a 15 ps output edge at 1 fF (0.75 ps), shrunk by 3 % at a time until none of T_x, T_r, the
-write phase's 50 ps edge and its 400 ps gap lies within 1 % of a whole number of steps
-(`chr::tmax_off_grid`). A reference run apart takes the same bound. The delay benches of section
-11.2 take the bound of the other delay benches, `step_bound(t_t, C_L)`.
+The probe did not hold every side state. In the typ run SET_B recovery_rising at (2.5074, 0.0186)
+ns, side state D = 0, SCD = 0, SCE = 0, RESET_B = 1, could not prove its clean end of 928 ps:
+SET_B stood at about 0.87 V when CLK rose, and CLK→Q was 1.151 times the reference (review
+finding K2, section 11.9). The clean end of a setup or recovery may therefore widen to (C29),
+T_x/2 + 300 ps, 2389.5 ps at that point, and the reference (C22) lies beyond it. Test
+`FlipFlopBracket.TheRecoveryCleanEndPassesTheSlowRampAndTheReferenceLead` (every setup and
+recovery of the cell at that point: the rule's bracket −96 … 928 ps, the clean end up to
+2389.5 ps, the reference at 2405 ps; at the fastest slews nothing moves; a removal keeps its
+bracket).
+
+The step bound is that of the flip-flop's classes in section 3.6, shrunk by 3 % at a time until
+none of T_x, T_r, the write phase's 50 ps edge and its 400 ps gap lies within 1 % of a whole
+number of steps (`chr::tmax_off_grid`). A reference run apart takes the same bound. The delay
+benches of section 11.2 take the bound of the other delay benches, `step_bound(t_t, C_L)`.
 
 ### 11.6 Side states of the constraints (§6.3)
 
@@ -1022,7 +1158,8 @@ One part was not built at typ: SET_B recovery_rising, rise_constraint at (index_
 end, 928 ps, CLK→Q was 269.4 ps against a reference of 234.1 ps at large separation, 1.151 times it
 (the criterion allows 1.1). The timing group is left out of both libraries and stands in
 signoff/pending as `project:leftout:typ/sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising`. The bracket
-rule (C23) is too narrow at this corner of the grid for this side state.
+rule (C23) is too narrow at this corner of the grid for this side state; its clean end may now
+widen to (C29) (section 11.5).
 
 The typ run's clock arcs were made before the repair of the delay bench's write phase (review
 finding C2, docs/review.md §6): at typ the operating point held IQ at 0, and every first measured
@@ -1050,6 +1187,9 @@ An earlier run of the same libraries, before SET_B removal_rising was left out, 
 `sg13g2_sdfbbp_1/typ/removal/CLK-SET_B/rise`: the table gave −133.2 ps at slews CLK 18.6 ps and
 SET_B 1263 ps, and in ngspice the cell still failed at −124.9 ps, from CLK=0 D=0 SCD=1 SCE=0
 RESET_B=1 SET_B=0 (Q moved by its whole swing). The project's bench had found Q within 10 % of
-1.2 V at −133.25 ps in all four side states. Where the two benches part is not found yet; the
-group is left out of the typ library (`arcdelay liberty --leave-out`, Makefile LEAVE_OUT_TYP) and
-stands in signoff/pending with this error.
+1.2 V at −133.25 ps in all four side states. The two benches part in their histories: signoff
+starts from the operating point with SET_B low, the project's bench started after its write pulse,
+which leaves two internal nodes at other voltages (review finding K1, section 11.3). Every recovery
+and removal is now searched from both histories and the larger value written; the group stays
+left out of the typ library (`arcdelay liberty --leave-out`, Makefile LEAVE_OUT_TYP), with this
+error in signoff/pending, until the typ tables are made again.
