@@ -100,7 +100,8 @@ long narrowing_trial(long kd, const TrialMeasure& md, long kc, const TrialMeasur
   for (long span = 1; span < w; span *= 2) ++need;
   long k = static_cast<long>(std::floor(static_cast<double>(kc + kd) / 2));
   bool rf = false;
-  if (left > need && mc.usable && md.usable && md.y > 0 && mc.y <= 0 && md.y - mc.y >= flat) {
+  // Halving alone where it closes the bracket in exactly the transients left.
+  if (left != need && mc.usable && md.usable && md.y > 0 && mc.y <= 0 && md.y - mc.y >= flat) {
     // The deck's expression, in its order: kd + yd (kc - kd) / (yd - yc) + 0.5.
     const double x = std::floor(static_cast<double>(kd) + static_cast<double>(md.y) * static_cast<double>(kc - kd) /
                                                               static_cast<double>(md.y - mc.y) + 0.5);
@@ -458,7 +459,8 @@ std::string search_control(const SearchSpec& sp, const std::string& trial, const
     << "if $ph eq 3\n"
     << "  let xw = $kc - $kd\n"
     << "  if xw gt 1\n"
-    << "    * Regula falsi where the measures allow it and halving could still finish, else the midpoint.\n"
+    << "    * Regula falsi where the measures allow it, unless halving closes the bracket in exactly the\n"
+    << "    * transients left; else the midpoint.\n"
     << "    let xneed = 0\n"
     << "    let xspan = 1\n"
     << "    repeat 40\n"
@@ -470,7 +472,7 @@ std::string search_control(const SearchSpec& sp, const std::string& trial, const
     << "    end\n"
     << "    let xleft = " << budget << " - $n\n"
     << "    let xkn = floor(($kc + $kd) / 2)\n"
-    << "    if xleft gt xneed\n"
+    << "    if xleft ne xneed\n"
     << "      if $uc eq 1\n"
     << "        if $ud eq 1\n"
     << "          if $yd gt 0\n"

@@ -116,7 +116,8 @@ struct TrialRecord {
 
 // A narrowing trial strictly inside (kd, kc): regula falsi (the Illinois step keeps the ends'
 // measures) where both measures are usable, of opposite sides (yd > 0 >= yc), not flat, and the
-// transients `left` exceed what halving still needs; otherwise the midpoint.
+// transients `left` are not exactly the halvings the bracket still needs (with more, a step may
+// narrow less than half; with fewer, halving cannot close it either); otherwise the midpoint.
 long narrowing_trial(long kd, const TrialMeasure& md, long kc, const TrialMeasure& mc, int left, long flat,
                      bool* by_interpolation = nullptr);
 

@@ -247,13 +247,16 @@ TEST(ConstraintSearch, AFlatUnusableOrNonMonotonicMeasureFallsBackToTheMidpoint)
   EXPECT_FALSE(rf);
   EXPECT_EQ(narrowing_trial(100, d, 200, TrialMeasure{true, 1}, 10, 100, &rf), 150);
   EXPECT_FALSE(rf);
-  // No transient to spare: 100 grid steps need 7 halvings; 7 left allows none, 8 allows it.
+  // 100 grid steps need 7 halvings: with 7 left halving closes the bracket and is taken; with 8
+  // there is a transient to spare, and with 6 halving cannot close it either.
   EXPECT_EQ(narrowing_trial(100, d, 200, c, 7, 100, &rf), 150);
   EXPECT_FALSE(rf);
   EXPECT_EQ(narrowing_trial(100, d, 200, c, 8, 100, &rf), 171);
   EXPECT_TRUE(rf);
+  EXPECT_EQ(narrowing_trial(100, d, 200, c, 6, 100, &rf), 171);
+  EXPECT_TRUE(rf);
   // Odd and negative midpoints round down.
-  EXPECT_EQ(narrowing_trial(-7, d, 0, c, 1, 100, &rf), -4);
+  EXPECT_EQ(narrowing_trial(-7, TrialMeasure{false, 50000}, 0, c, 1, 100, &rf), -4);
 }
 
 TEST(ConstraintSearch, RegulaFalsiOnAGradedMeasureAndItsIllinoisStep) {
