@@ -332,7 +332,7 @@ std::vector<std::string> constraint_histories(const ConstraintPlan& p) {
 }
 
 double class_step_bound(const ConstraintPlan& p) {
-  // The step-halving study at the grid's corners (characteriser document §3.6), in ps
+  // The step-halving study at the grid's corners ("The characteriser as built", §3.6), in ps
   static const std::map<std::string, double> bound = {
       {"latch/setup", 3},      {"latch/hold", 3},      {"latch/recovery", 6},      {"latch/removal", 3},
       {"latch/pulse", 24},     {"clock gate/setup", 3}, {"clock gate/hold", 3},     {"clock gate/pulse", 24},

@@ -91,7 +91,7 @@ TEST(UnseenSpice, TwinAtZeroOffsetsAgreesWithTheKitCell) {
   EXPECT_LE(std::fabs(kit - twin), 0.25e-12);
 }
 
-// Measured: 96.500 ps at zero offsets, 98.000 ps at (+20, -20) mV both by DELVTO and on the twin.
+// Measured: 96.500 ps at zero offsets, 98.250 ps at (+20, -20) mV both by DELVTO and on the twin.
 // The offsets differ in sign, so a DELVTO writer that swapped them would miss here too.
 TEST(UnseenSpice, TwinAtAnOffsetMovesTheValueAsDelvtoDoes) {
   const SetupBench s;

@@ -274,15 +274,79 @@ orders; one history missing), `ConstraintBench.RecoveryAndRemovalAreSearchedFrom
 
 ### 3.6 Step bound
 
-The step bound is that of the delay benches, a twentieth of the faster of the two ramps and of a
-15 ps output edge at 1 fF (0.75 ps), shrunk by 3 % at a time until no ramp is within 1 % of a whole
-number of steps (`chr::tmax_off_grid`). In the probe, dlhq_1's setup at (2.5074, 0.0186) ns stopped
-at k = 1736 with "Timestep too small; time = 8.98837e-09, timestep = 9.375e-25": the 4.179 ns
-ramp was exactly 5572 steps of 0.75 ps, and the end of the ramp was that trial's failure time. A
-deck holding that one trial failed the same way with trap integration, abstol 1e-11, vntol 1e-5,
-maxord 2 and rshunt 1e12, and ran with a 0.70 ps bound. With the rule, the same point gave
-376.75 ps at bounds of 0.7275, 0.3638 and 0.1819 ps (a second throw-away probe at commit
-dc953c5cc6c4; references 451.302, 451.297 and 451.295 ps). Test: `ConstraintStepBound.RampsStayOffTheStepGrid`.
+Each constraint class (bench family and kind) has its own step bound, from a step-halving study:
+the largest bound whose value stays within 0.25 ps, one grid step, of the value at half of it,
+every smaller bound doing the same. A search is an unseeded one of the point alone, so that the
+ladder compares like with like. One point a class does not settle it. At the grid's fastest
+corner the delays of short ramps want the smaller steps, at the slow corners the criteria are
+flatter: the flip-flop's recovery at (3, 3) moves its value by about 1 ps for 0.035 ps of CLK→Q,
+and 3 ps steps move the reference enough to shift it by 0.5 ps. So the study runs every class at
+the corners (0, 0), (3, 3) and (3, 0) of the constraint grid, and the class takes the least bound
+that holds at all three.
+
+| class | step bound, ps | CPU a transient against 0.75 ps |
+|---|---|---|
+| latch setup, hold, removal; clock gate setup, hold; flip-flop setup, hold | 3 | 0.29 to 0.34 |
+| latch recovery; flip-flop removal | 6 | 0.20 to 0.21 |
+| flip-flop recovery | 1.5 | 0.54 |
+| every pulse width | 24 | 0.09 to 0.10 |
+
+The bounds stand in `chr::class_step_bound`. As before, a bound is shrunk by 3 % at a time until
+no ramp of the point (and neither the write phase's 50 ps edges nor its 400 ps gaps) is within 1 %
+of a whole number of steps (`chr::tmax_off_grid`): a probe deck whose 4.179 ns ramp was exactly
+5572 steps of 0.75 ps ended a trial with "Timestep too small; time = 8.98837e-09, timestep =
+9.375e-25" at the end of the ramp. At the slowest ramps the ladder's bounds are therefore up to
+3 % short of the nominal ones. Tests: `ConstraintStepBound.RampsStayOffTheStepGrid`,
+`StepStudy.TheLargestBoundWithinAQuarterPicosecondOfItsHalf`,
+`StepStudy.AFailedSearchOrAGarbledLadderFails`, `StepStudy.EveryCaseIsOnePointOfItsCell`,
+`StepStudy.EveryConstraintOfTheSkeletonsHasItsClassBound`.
+
+The study is `arcdelay step-study --workers 4 --build build --out build/step-study.md` (`make
+step-study`) at commit 85ccf87: 252 searches, 3563 transients, 80.2 min of ngspice CPU, 23.5 min
+on 4 workers of a machine shared with another run. Values in ps at step bounds 0.375 to 24 ps:
+
+| class | timing group and table, side state | point | 0.375 | 0.75 | 1.5 | 3 | 6 | 12 | 24 | holds to, ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| latch/setup | dlhq_1 D setup_falling rise, - | (0, 0) | 96.00 | 96.00 | 96.00 | 96.00 | 96.50 | 97.00 | 97.75 | 3 |
+| latch/setup | dlhq_1 D setup_falling rise, - | (3, 3) | 337.25 | 337.25 | 337.25 | 337.25 | 337.25 | 337.25 | 338.75 | 12 |
+| latch/setup | dlhq_1 D setup_falling rise, - | (3, 0) | 376.75 | 376.75 | 377.00 | 377.00 | 377.50 | 377.75 | 377.50 | 3 |
+| latch/hold | dlhq_1 D hold_falling rise, - | (0, 0) | -90.25 | -90.25 | -90.25 | -90.50 | -90.75 | -91.25 | -91.25 | 6 |
+| latch/hold | dlhq_1 D hold_falling rise, - | (3, 3) | -286.00 | -286.00 | -286.00 | -286.00 | -286.00 | -286.50 | -287.75 | 6 |
+| latch/hold | dlhq_1 D hold_falling rise, - | (3, 0) | -373.50 | -373.50 | -373.50 | -373.50 | -374.25 | -374.50 | -373.75 | 3 |
+| latch/recovery | dllrq_1 RESET_B recovery_rising rise, D=1 (op) | (0, 0) | -20.75 | -20.75 | -20.75 | -20.50 | -20.25 | -21.75 | -21.00 | 6 |
+| latch/recovery | dllrq_1 RESET_B recovery_rising rise, D=1 (op) | (3, 3) | -80.75 | -80.75 | -80.75 | -80.75 | -80.75 | -81.00 | -81.25 | 24 |
+| latch/recovery | dllrq_1 RESET_B recovery_rising rise, D=1 (op) | (3, 0) | 140.50 | 140.50 | 140.50 | 140.50 | 140.75 | 139.75 | 139.75 | 6 |
+| latch/removal | dllrq_1 RESET_B removal_rising rise, D=1 (op) | (0, 0) | 38.75 | 38.75 | 38.75 | 39.00 | 39.50 | 40.00 | 40.25 | 3 |
+| latch/removal | dllrq_1 RESET_B removal_rising rise, D=1 (op) | (3, 3) | 95.00 | 95.00 | 95.00 | 95.00 | 95.00 | 95.00 | 94.75 | 24 |
+| latch/removal | dllrq_1 RESET_B removal_rising rise, D=1 (op) | (3, 0) | -127.50 | -127.50 | -127.50 | -127.50 | -127.75 | -127.00 | -127.50 | 6 |
+| latch/pulse | dlhq_1 GATE min_pulse_width rise, D=1 | (0, 0) | 72.75 | 72.75 | 72.75 | 72.75 | 72.75 | 73.00 | 73.25 | 24 |
+| latch/pulse | dlhq_1 GATE min_pulse_width rise, D=1 | (3, 0) | 2060.25 | 2060.25 | 2060.25 | 2060.25 | 2060.25 | 2060.25 | 2060.25 | 24 |
+| clock gate/setup | lgcp_1 GATE setup_rising rise, - | (0, 0) | 95.00 | 95.00 | 95.00 | 95.25 | 95.50 | 95.25 | 95.25 | 24 |
+| clock gate/setup | lgcp_1 GATE setup_rising rise, - | (3, 3) | 401.25 | 401.25 | 401.25 | 401.25 | 401.25 | 401.25 | 402.75 | 12 |
+| clock gate/setup | lgcp_1 GATE setup_rising rise, - | (3, 0) | 452.25 | 452.25 | 452.25 | 452.50 | 453.00 | 453.25 | 453.75 | 3 |
+| clock gate/hold | lgcp_1 GATE hold_rising rise, - | (0, 0) | -52.50 | -52.50 | -52.50 | -52.50 | -53.00 | -53.00 | -53.25 | 3 |
+| clock gate/hold | lgcp_1 GATE hold_rising rise, - | (3, 3) | -310.25 | -310.25 | -310.25 | -310.25 | -310.25 | -310.25 | -311.25 | 12 |
+| clock gate/hold | lgcp_1 GATE hold_rising rise, - | (3, 0) | -385.25 | -385.25 | -385.25 | -385.25 | -385.75 | -385.75 | -385.50 | 3 |
+| clock gate/pulse | lgcp_1 CLK min_pulse_width fall, GATE=1 | (0, 0) | 80.00 | 80.00 | 80.00 | 80.00 | 80.25 | 80.00 | 80.25 | 24 |
+| clock gate/pulse | lgcp_1 CLK min_pulse_width fall, GATE=1 | (3, 0) | 2124.25 | 2124.25 | 2124.25 | 2124.25 | 2124.25 | 2124.25 | 2124.25 | 24 |
+| flip-flop/setup | sdfbbp_1 D setup_rising "!SCE&RESET_B&SET_B" rise, RESET_B=1,SCD=0,SCE=0,SET_B=1 | (0, 0) | 131.50 | 131.50 | 131.50 | 131.50 | 131.50 | 130.00 | 129.50 | 6 |
+| flip-flop/setup | sdfbbp_1 D setup_rising "!SCE&RESET_B&SET_B" rise, RESET_B=1,SCD=0,SCE=0,SET_B=1 | (3, 3) | 388.25 | 388.25 | 388.25 | 388.25 | 388.25 | 388.25 | 388.75 | 12 |
+| flip-flop/setup | sdfbbp_1 D setup_rising "!SCE&RESET_B&SET_B" rise, RESET_B=1,SCD=0,SCE=0,SET_B=1 | (3, 0) | 569.50 | 569.50 | 569.50 | 569.50 | 570.00 | 569.25 | 569.00 | 3 |
+| flip-flop/hold | sdfbbp_1 D hold_rising "!SCE&RESET_B&SET_B" rise, RESET_B=1,SCD=0,SCE=0,SET_B=1 | (0, 0) | -106.00 | -106.00 | -106.00 | -106.00 | -106.25 | -105.25 | -105.25 | 6 |
+| flip-flop/hold | sdfbbp_1 D hold_rising "!SCE&RESET_B&SET_B" rise, RESET_B=1,SCD=0,SCE=0,SET_B=1 | (3, 3) | -381.25 | -381.25 | -381.25 | -381.25 | -381.25 | -381.75 | -383.00 | 6 |
+| flip-flop/hold | sdfbbp_1 D hold_rising "!SCE&RESET_B&SET_B" rise, RESET_B=1,SCD=0,SCE=0,SET_B=1 | (3, 0) | -533.25 | -533.25 | -533.25 | -533.25 | -534.00 | -533.75 | -533.25 | 3 |
+| flip-flop/recovery | sdfbbp_1 SET_B recovery_rising rise, D=0,RESET_B=1,SCD=1,SCE=0 (op) | (0, 0) | 32.50 | 32.50 | 32.50 | 32.50 | 32.50 | 32.25 | 33.00 | 12 |
+| flip-flop/recovery | sdfbbp_1 SET_B recovery_rising rise, D=0,RESET_B=1,SCD=1,SCE=0 (op) | (3, 3) | 355.50 | 355.50 | 355.50 | 355.00 | 354.00 | 349.25 | 348.25 | 1.5 |
+| flip-flop/recovery | sdfbbp_1 SET_B recovery_rising rise, D=0,RESET_B=1,SCD=1,SCE=0 (op) | (3, 0) | 1104.50 | 1104.50 | 1104.50 | 1104.25 | 1103.25 | 1101.50 | 1086.75 | 3 |
+| flip-flop/removal | sdfbbp_1 SET_B removal_rising rise, D=0,RESET_B=1,SCD=1,SCE=0 (op) | (0, 0) | 28.00 | 28.00 | 28.00 | 28.00 | 28.00 | 28.75 | 28.25 | 6 |
+| flip-flop/removal | sdfbbp_1 SET_B removal_rising rise, D=0,RESET_B=1,SCD=1,SCE=0 (op) | (3, 3) | 95.00 | 95.00 | 95.00 | 95.00 | 95.00 | 95.00 | 94.75 | 24 |
+| flip-flop/removal | sdfbbp_1 SET_B removal_rising rise, D=0,RESET_B=1,SCD=1,SCE=0 (op) | (3, 0) | -196.75 | -196.75 | -196.75 | -197.00 | -197.25 | -196.75 | -196.75 | 6 |
+| flip-flop/pulse | sdfbbp_1 CLK min_pulse_width rise, D=1,RESET_B=1,SCD=0,SCE=0,SET_B=1 | (0, 0) | 77.75 | 77.75 | 77.75 | 77.75 | 77.75 | 78.00 | 77.75 | 24 |
+| flip-flop/pulse | sdfbbp_1 CLK min_pulse_width rise, D=1,RESET_B=1,SCD=0,SCE=0,SET_B=1 | (3, 0) | 2115.50 | 2115.50 | 2115.50 | 2115.50 | 2115.50 | 2115.50 | 2115.50 | 24 |
+
+In the same study an unseeded search at the class bound took 1.1 to 8.8 s of ngspice CPU for a
+latch or clock-gate point and 3.6 to 44.0 s for a flip-flop point (the last the recovery at
+1.5 ps), against 4.0 to 40.4 s and 12.1 to 115.2 s at 0.75 ps.
 
 ## 4. Pulse widths in Liberty
 
@@ -386,7 +450,48 @@ points took 77.7 CPU-min.
 The SPICE test `ConstraintSpice.OneSetupPointOfDlhqLiesInItsProvedBracket` runs one point,
 dlhq_1's D setup_falling rise_constraint at (0.0186, 0.0186) ns: 96.000 ps in the bracket
 −512 … +512 ps, final width 0.250 ps, 14 transients, D→Q reference 166.443 ps, 7.9 s of ngspice
-CPU (the typ table holds 0.096 ns there).
+CPU (the typ table holds 0.096 ns there). With the search of section 3.3 and its 3 ps bound it
+gives the same 96.000 ps in 14 transients and 5.1 s.
+
+### 7.1 The search against its predecessor, on a sample
+
+The figures above are those of the search before section 3.3: the rule's bracket for every
+point, halving, 0.75 ps steps, one history. `make bench` runs a fixed sample with the current
+search, row 2 (constrained slew 1.263 ns) of four timing groups at typ: dlhq_1 D setup_falling,
+lgcp_1 GATE setup_rising, sdfbbp_1 D setup_rising "!SCE&RESET_B&SET_B" and sdfbbp_1 SET_B
+removal_rising. It ran at commit 013202c with the command of the Makefile's bench target
+(`arcdelay characterise --corner typ --cells sg13g2_dlhq_1,sg13g2_lgcp_1,sg13g2_sdfbbp_1` with
+those `--arc` and `--row 2 --no-caps --workers 4`), and the same command ran with the programme
+built from commit fb5ab92, the search before, on the same machine:
+
+| class | searches, before / now | transients a search | ngspice CPU a transient, s | ngspice CPU, s | largest change of a value, ps |
+|---|---|---|---|---|---|
+| latch setup | 8 / 8 | 14.00 / 10.88 | 1.01 / 0.32 | 113 / 28 | +0.25 |
+| clock gate setup | 8 / 8 | 14.00 / 11.62 | 1.22 / 0.35 | 136 / 32 | −4.00 |
+| flip-flop setup | 16 / 16 | 15.00 / 13.25 | 4.33 / 1.21 | 1040 / 256 | +0.25 |
+| flip-flop removal | 16 / 32 | 14.00 / 12.25 | 4.03 / 0.59 | 902 / 232 | +11.75 |
+| all | 48 / 64 | 14.33 / 12.25 | 3.19 / 0.70 | 2192 / 549 | |
+
+Every value of the latch and of the flip-flop's setup lies within 0.25 ps of the one before. The
+removal's values from the write pulse lie within 0.25 ps of the ones before too (−133.50 against
+−133.25 ps at (2, 0)); those from the operating point are 7.25 to 11.75 ps larger, and they are
+written: −121.50, 5.50, 87.50 and 171.25 ps against −133.25, −5.25, 78.25 and 164.00 ps (review
+finding K1; at the review's side state −122.50 ps, where signoff found Q disturbed at −124.9 ps).
+The clock gate moved by −4.00 to +2.75 ps on its rise table because its reference now lies at
+large separation (C30): at (2, 1) CLK→GCLK there is 182.253 ps against 180.790 ps at the old clean
+end of 512 ps, while the GATE edge, 2.105 ns long, still ran past CLK's 50 %. The pushout curve is
+flat there, so 1.46 ps of reference moved the value by 4 ps. Its fall table, which has no
+reference, moved by at most 0.75 ps.
+
+The saving is mostly the step bound: a transient costs 0.15 to 0.32 of what it did, and a
+search takes 0.78 to 0.88 of the transients. On the committed 4 × 4 axes the neighbour along a
+row lies 30 to 135 ps away, so about a quarter of a seeded search's transients go to proofs and
+widenings, and a keep criterion's measure has mostly run out on the disturbed side (the output
+flips to the other rail), so its narrowing halves. Scaling the typ runs' 1148 CPU-min of
+constraints class by class by the study's CPU a transient at the class bound (section 3.6), by
+the transients a search, and by two searches for every recovery and removal point gives about
+380 CPU-min for the six cells at a corner, flip-flop recovery (1.5 ps steps, two histories) about
+145 of it, against the §9 target of 90 CPU-min (section 9, row 2).
 
 ## 8. signoff on the typ library
 
@@ -422,7 +527,7 @@ constraints and capacitance only roughly.
 | # | architecture | as built | reason |
 |---|---|---|---|
 | 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails (section 3.3), and a seeded capture takes its reference apart | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, docs/review.md §6) |
-| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, 108.3 CPU-min for the two clock gates', and 961.8 CPU-min for sg13g2_sdfbbp_1's | sections 7, 10.7 and 11.9 |
+| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, 108.3 CPU-min for the two clock gates', and 961.8 CPU-min for sg13g2_sdfbbp_1's with the search before section 3.3; about 380 CPU-min for all six with it, an estimate from a sample and the step-halving study | sections 7, 7.1, 10.7 and 11.9 |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising → Q rising (the release of an open latch with D = 1) as a preset arc; the skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
 | 4 | §9: the reproduction sample, one arc a cell at typ | one delay arc of sg13g2_inv_1 and of sg13g2_dlhq_1 and dlhq_1's GATE min_pulse_width (Makefile SAMPLE_ARCS) | the sample was fixed with the first two cells; dllrq_1, lgcp_1, slgcp_1 and sdfbbp_1 have no arc in it. It stands in signoff/pending as `project:reproduce:one-arc-a-cell` |
 | 5 | §9: 2 + 12 transients a constraint point | 2 + 12 for the search, proofs and widenings counted, and one more where a capture's reference is a run of its own (at most 15) | the reference lies at large separation (sections 3.2, 10.4, 11.4); counting it in the 14 would leave 11 steps for an unseeded 2^12-step bracket, one short of 0.25 ps |
@@ -631,7 +736,9 @@ took 108.3 CPU-min, against §9's 45 CPU-min for the tables of all six cells (se
 `IcgSpice.OneGateSetupPointOfLgcpLiesInItsProvedBracket` runs lgcp_1's GATE setup_rising
 rise_constraint at (0.0186, 0.0186) ns in one session: 95.000 ps in the bracket −512 … +512 ps, the
 bracket proved at both ends, final width 0.250 ps, 14 transients (12 steps), CLK→GCLK reference
-70.483 ps, 14.2 s of ngspice CPU (the typ table holds 0.095 ns there).
+70.483 ps, 14.2 s of ngspice CPU (the typ table holds 0.095 ns there). With the search of
+section 3.3 and its 3 ps bound: 95.250 ps, 14 transients, reference 70.382 ps, 2.3 s; the study
+of section 3.6 found 95.00 ps up to 1.5 ps steps and 95.25 ps at 3 ps.
 
 ### 10.9 signoff on the typ library
 
@@ -1159,7 +1266,15 @@ end, 928 ps, CLK→Q was 269.4 ps against a reference of 234.1 ps at large separ
 (the criterion allows 1.1). The timing group is left out of both libraries and stands in
 signoff/pending as `project:leftout:typ/sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising`. The bracket
 rule (C23) is too narrow at this corner of the grid for this side state; its clean end may now
-widen to (C29) (section 11.5).
+widen to (C29) (section 11.5). A check of that row in side state s0, from both histories, at
+commit 013202c (`arcdelay characterise --corner typ --cells sg13g2_sdfbbp_1 --arc
+sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising --row 3 --side D=0,RESET_B=1,SCD=0,SCE=0 --no-caps
+--workers 4`): at the old clean end, 928 ps, CLK→Q was 269.38 ps against a reference of
+234.10 ps at 2405 ps, 1.151 times it as in the typ run; the bracket widened to 960, 1024 and
+1152 ps, clean there, and the value is 1104.50 ps from both histories, in 14 transients and the
+reference. The row's other points came to 768.50, 555.00 and 355.50 ps from the operating point
+and 768.50, 556.00 and 378.25 ps after the write pulse, each resolved to 0.25 ps: at (3, 3) the
+write pulse gives the larger value.
 
 The typ run's clock arcs were made before the repair of the delay bench's write phase (review
 finding C2, docs/review.md §6): at typ the operating point held IQ at 0, and every first measured

@@ -99,7 +99,7 @@ search):
 | test | result |
 |---|---|
 | `UnseenSpice.TwinAtZeroOffsetsAgreesWithTheKitCell` | 96.500 ps through the kit's cell and on the twin at (0, 0) |
-| `UnseenSpice.TwinAtAnOffsetMovesTheValueAsDelvtoDoes` | 96.500 ps at (0, 0); 98.000 ps at (+20, −20) mV both by DELVTO and on the twin (bound 0.5 ps) |
+| `UnseenSpice.TwinAtAnOffsetMovesTheValueAsDelvtoDoes` | 96.500 ps at (0, 0); 98.250 ps at (+20, −20) mV both by DELVTO and on the twin (bound 0.5 ps; 98.000 ps with the 0.75 ps step bound before the step-halving study) |
 
 The offsets of the second test differ in sign, so it also sees a DELVTO writer that swaps them:
 in a copy with the planted patch delvto_sign_swap (commit 9005282) DELVTO gave 95.250 ps against
