@@ -97,11 +97,11 @@ moves to and from:
 | min_pulse_width | pulse | \|Q(t_stop) − Q_new\| ≤ ε V_DD (C5) |
 
 d(σ) is the delay from the constrained pin's 50 % to Q's 50 %; the deck sets d = 1 s when Q never
-crosses 50 % (so that a meas cannot fail). d_ref is d at the rule's clean end (section 3.4). An
+crosses 50 % (so that a meas cannot fail). d_ref is d at the clean end σ_hi of the rule (C7). An
 unseeded search tries that separation first, so its first trial is also the reference. A seeded
 search (section 3.3) runs the reference apart at the same separation, before its first trial,
 and counts it as one more transient, so that a seeded clean end near the constraint never
-becomes the reference (review finding C1, docs/review.md §6). For recovery the
+becomes the reference (review finding C1, "Design review: the project's table", §6). For recovery the
 constrained pin is RESET_B and D is held at 1, so d is the delay from the release to Q: the latch,
 still open, takes D. Removal keeps Q within 10 % of its cleared rail. The setup and recovery
 references at the clean end were 79.3 to 461.3 ps (the typ run's stores).
@@ -143,11 +143,12 @@ A search has three parts.
        k = k_d + y_d (k_c − k_d) / (y_d − y_c), rounded, and kept within k_d + 1 … k_c − 1,   (C28)
 
    where both measures are usable, lie on their own sides (y_d > 0 ≥ y_c), differ by at least
-   0.001 (not flat), and the transients left exceed the halvings the bracket still needs.
-   Otherwise the trial is the midpoint. The last condition matters because a regula falsi step
-   can narrow the bracket by less than half; with it, the search never needs more trials than
-   halving would. When the same end is replaced twice running, the other end's measure is
-   halved (the Illinois step), so that regula falsi does not creep up on one side.
+   0.001 (not flat), and the transients left are not exactly the halvings the bracket still
+   needs. Otherwise the trial is the midpoint. A regula falsi step can narrow the bracket by less
+   than half: with transients to spare that costs nothing, with exactly enough halving closes the
+   bracket for certain and is taken, and with too few halving cannot close it either. When the
+   same end is replaced twice running, the other end's measure is halved (the Illinois step), so
+   that regula falsi does not creep up on one side.
 
 | criterion | measure y, positive on the disturbed side | unusable where |
 |---|---|---|
@@ -188,7 +189,7 @@ also requires each point's seed to be the previous point's proved clean end
 | `ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint` | the rule's long end disturbed, its short end clean, the count spent on widenings; a deck that claims a proved bracket |
 | `ConstraintSearch.ASeededBracketWhoseProofFailsWidensThenProvesOrFails` | a failed clean end becomes the disturbed end and the next attempt proves; a failed disturbed end widens twice; three widenings and the rule's end, which fails; a seed beyond the rule's bracket |
 | `ConstraintSearch.ATrialOutsideTheBracketIsClampedToIt` | (C28) landing on either end is kept one grid step inside; rounding of negative k |
-| `ConstraintSearch.AFlatUnusableOrNonMonotonicMeasureFallsBackToTheMidpoint` | measures 99 and 100 units apart; an unusable end; y on the wrong side at either end; one transient short of the halvings needed, and just enough |
+| `ConstraintSearch.AFlatUnusableOrNonMonotonicMeasureFallsBackToTheMidpoint` | measures 99 and 100 units apart; an unusable end; y on the wrong side at either end; exactly the halvings needed left, one more and one fewer |
 | `ConstraintSearch.RegulaFalsiOnAGradedMeasureAndItsIllinoisStep` | a graded measure resolved in 4 trials where halving needs 9; the Illinois step on its numbers |
 | `ConstraintSearch.ADeckVerdictMeasureOrGridIndexThatDisagreesFails` | a verdict, a measure, a usable flag or a grid index the deck got wrong; a deck that stopped early |
 | `ConstraintSearch.MoreThanTwelveStepsFail` | 15 transients |
@@ -526,7 +527,7 @@ constraints and capacitance only roughly.
 
 | # | architecture | as built | reason |
 |---|---|---|---|
-| 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails (section 3.3), and a seeded capture takes its reference apart | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, docs/review.md §6) |
+| 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails (section 3.3), and a seeded capture takes its reference apart | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, "Design review: the project's table", §6) |
 | 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, 108.3 CPU-min for the two clock gates', and 961.8 CPU-min for sg13g2_sdfbbp_1's with the search before section 3.3; about 380 CPU-min for all six with it, an estimate from a sample and the step-halving study | sections 7, 7.1, 10.7 and 11.9 |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising → Q rising (the release of an open latch with D = 1) as a preset arc; the skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
 | 4 | §9: the reproduction sample, one arc a cell at typ | one delay arc of sg13g2_inv_1 and of sg13g2_dlhq_1 and dlhq_1's GATE min_pulse_width (Makefile SAMPLE_ARCS) | the sample was fixed with the first two cells; dllrq_1, lgcp_1, slgcp_1 and sdfbbp_1 have no arc in it. It stands in signoff/pending as `project:reproduce:one-arc-a-cell` |
@@ -1224,12 +1225,14 @@ the stored value" (the rule held on a made-up skeleton by
 | `FlipFlopCriterion.CaptureOnTheClockDelayJustInsideAndJustPastTenPercent` | (C20) and (C22): limits just inside and just past, the reference apart and its failures |
 | `FlipFlopCriterion.HoldKeepsQWithinTenPercentOfItsOldRail` | (C21) from either rail, just inside and just past |
 | `FlipFlopBracket.TwelveStepsReachAQuarterPicosecondAndTheProbeValuesLieInside` | (C23): 0.25 ps after 12 steps at every slew pair and kind; the probe values at least 100 ps inside |
-| `FlipFlopDeck.CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePhase` | the deck's capture measure CLK→Q after t_w, the reference at the clean end or apart, the keep extreme from t_w, a side state that does not move Q refused |
-| `FlipFlopDeck.EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow` | (C18), (C19) for every constraint and slew pair |
+| `FlipFlopBracket.TheRecoveryCleanEndPassesTheSlowRampAndTheReferenceLead` | (C29) and (C22) at the point of review finding K2; nothing moves at the fastest slews; a removal keeps (C23) |
+| `FlipFlopDeck.CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePhase` | the deck's capture measure CLK→Q after t_w, the reference at the first clean end or apart, the keep extreme from t_w, a removal's clock and criterion from each history, a side state that does not move Q refused |
+| `FlipFlopDeck.EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow` | (C18), (C19) for every constraint, history and slew pair, at the rule's ends, its middle and the reference |
 | `FlipFlopStore.SlowestSideStateIsTakenInBothOrders` | the largest delay and transition over side states at each point, points given in either order |
 | `FlipFlopStore.ClearAndPresetArcsWriteOneEdge` | a clear or preset arc writes one delay and one transition table |
 | `FlipFlopSpice.BothAsyncAssertedIsWhatTheSkeletonSays` | against ngspice: Q and Q_N with RESET_B and SET_B both low, and after one release, as var1 and var2 say (section 11.1) |
 | `FlipFlopSpice.OneDSetupPointLiesInItsProvedBracket` | against ngspice: D setup_rising "!SCE&RESET_B&SET_B" rise_constraint, SCD = 0, at (0.0186, 0.0186) ns: the bracket −510 … +514 ps proved, the value inside it, at most 12 steps and 14 transients, resolved to 0.25 ps, a positive CLK→Q reference; its printed figures are not committed |
+| `FlipFlopSpice.SetBRemovalFromTheOperatingPointIsDisturbedWhereTheWritePulseKeepsQ` | against ngspice, review finding K1: SET_B removal_rising at CLK 18.6 ps, SET_B 1263 ps, D = 0, SCD = 1, SCE = 0, RESET_B = 1, one trial at −124.9 ps from each history: disturbed from the operating point, clean after the write pulse |
 | `Sensitisation.EveryCommittedSkeletonPasses` | (C26), (C27) on every skeleton in cells/; 8 passing groups of sdfbbp_1 |
 | `Sensitisation.InvertedScanSelectFailsNamingTheGroup` | the swap of scan_when_inverted: exit 1, the D and SCD lines, 4 passed and 8 failures |
 | `Sensitisation.GarbledOrForeignWhenFails` | a `when` that does not parse, names a pin the cell lacks, the constrained pin or the clock, or holds nowhere |
