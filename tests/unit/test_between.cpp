@@ -231,18 +231,26 @@ TEST(BetweenSpice, Inv1SweepOfTwoIntervals) {
   const std::string src = ARCDELAY_SOURCE_DIR;
   const auto sks = liberty::read_skeletons(src + "/cells", {"sg13g2_inv_1"});
   const auto typ = liberty::read_library_tables(src + "/liberty/typ/arcdelay_typ.lib").at("sg13g2_inv_1");
-  auto sub = [&](size_t i0, size_t j0) {
+  // The library's entries at two slews and two loads of the kit's axes (points of every grid).
+  auto at = [](const std::vector<double>& axis, double x) {
+    for (size_t k = 0; k < axis.size(); ++k)
+      if (std::fabs(axis[k] - x) < 1e-12) return k;
+    ADD_FAILURE() << x << " is not a point of the library's axis";
+    return size_t{0};
+  };
+  auto sub = [&](double x1a, double x1b, double x2a, double x2b) {
     liberty::CellData cd = typ;
     for (auto& [k, a] : cd.arcs)
       for (auto& [n, t] : a.tables) {
-        liberty::Table s{t.template_name, {t.index_1[i0], t.index_1[i0 + 1]}, {t.index_2[j0], t.index_2[j0 + 1]},
-                         {{t.values[i0][j0], t.values[i0][j0 + 1]}, {t.values[i0 + 1][j0], t.values[i0 + 1][j0 + 1]}}};
+        const size_t i0 = at(t.index_1, x1a), i1 = at(t.index_1, x1b), j0 = at(t.index_2, x2a), j1 = at(t.index_2, x2b);
+        liberty::Table s{t.template_name, {x1a, x1b}, {x2a, x2b},
+                         {{t.values[i0][j0], t.values[i0][j1]}, {t.values[i1][j0], t.values[i1][j1]}}};
         t = s;
       }
     std::vector<std::string> left;
     const std::string text = liberty::write_library(hdr, "between_test", {}, sks, {{cd.cell, cd}}, &left);
     EXPECT_TRUE(left.empty());
-    return write_file(fmt::format("inv1_{}_{}.lib", i0, j0), text);
+    return write_file(fmt::format("inv1_{}_{}.lib", x1a, x2a), text);
   };
   BetweenOptions opt;
   opt.corner = "typ";
@@ -250,7 +258,7 @@ TEST(BetweenSpice, Inv1SweepOfTwoIntervals) {
   opt.build_dir = arcdelay::testing::test_run_root("between", "sweep").string();
   opt.propose = true;
 
-  const auto inner = sweep_library(sub(1, 1).string(), sks, hdr, kit, opt);
+  const auto inner = sweep_library(sub(0.0966, 0.174, 0.0234, 0.039).string(), sks, hdr, kit, opt);
   EXPECT_TRUE(inner.failures.empty());
   ASSERT_EQ(inner.tables.size(), 4u);
   EXPECT_EQ(inner.centres, 4);
@@ -262,7 +270,7 @@ TEST(BetweenSpice, Inv1SweepOfTwoIntervals) {
     EXPECT_LT(std::fabs(c.table_s - c.spice_s) / c.spice_s, 0.05) << t.table;
   }
 
-  const auto first = sweep_library(sub(1, 0).string(), sks, hdr, kit, opt);
+  const auto first = sweep_library(sub(0.0966, 0.174, 0.001, 0.0234).string(), sks, hdr, kit, opt);
   EXPECT_TRUE(first.failures.empty());
   EXPECT_GT(first.misses, 0);
   ASSERT_FALSE(first.propose_2_pf.empty());
