@@ -11,10 +11,6 @@ namespace arcdelay::liberty {
 
 namespace {
 
-struct Index {
-  std::vector<double> index_1, index_2;
-};
-
 const std::string* simple(const Group& g, const std::string& name, const std::string& file) {
   const Attr* a = g.attr(name);
   if (!a) return nullptr;
@@ -31,7 +27,24 @@ std::vector<double> index_attr(const Group& g, const std::string& name, const st
   return parse_number_list(a->values[0], file, a->line, name);
 }
 
-Table read_table(const Group& g, const std::map<std::string, Index>& templates,
+}  // namespace
+
+std::map<std::string, Template> read_templates(const Group& lib, const std::string& file) {
+  std::map<std::string, Template> templates;
+  for (const Group& g : lib.groups) {
+    if (g.type != "lu_table_template" || g.args.size() != 1) continue;
+    Template t;
+    t.name = g.args[0];
+    if (const std::string* v = simple(g, "variable_1", file)) t.variable_1 = *v;
+    if (const std::string* v = simple(g, "variable_2", file)) t.variable_2 = *v;
+    t.index_1 = index_attr(g, "index_1", file);
+    t.index_2 = index_attr(g, "index_2", file);
+    templates[t.name] = t;
+  }
+  return templates;
+}
+
+Table read_table(const Group& g, const std::map<std::string, Template>& templates,
                  const std::string& file) {
   if (g.args.size() != 1) fail_at(file, g.line, g.type + " needs one template name");
   Table t;
@@ -60,15 +73,10 @@ Table read_table(const Group& g, const std::map<std::string, Index>& templates,
   return t;
 }
 
-}  // namespace
-
 std::map<std::string, CellData> read_library_tables(const std::string& path) {
   Group lib = parse_file(path);
   if (lib.type != "library") fail_at(path, lib.line, "expected library (NAME) { ... }, found " + lib.type);
-  std::map<std::string, Index> templates;
-  for (const Group& g : lib.groups)
-    if (g.type == "lu_table_template" && g.args.size() == 1)
-      templates[g.args[0]] = {index_attr(g, "index_1", path), index_attr(g, "index_2", path)};
+  const std::map<std::string, Template> templates = read_templates(lib, path);
 
   std::map<std::string, CellData> out;
   for (const Group& c : lib.groups) {

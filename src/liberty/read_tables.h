@@ -10,6 +10,18 @@
 
 namespace arcdelay::liberty {
 
+struct Group;
+
+// The lu_table_template groups of a library group, by name, with their variables and index
+// points as written (empty where absent).
+std::map<std::string, Template> read_templates(const Group& lib, const std::string& file);
+
+// One table group (cell_rise, rise_constraint ...). Without its own index_1/index_2 it takes its
+// template's; fails with file:line on a missing template and index, missing values, a non-number
+// or values that do not fit the index.
+Table read_table(const Group& g, const std::map<std::string, Template>& templates,
+                 const std::string& file);
+
 // Cells by name: area, input pin capacitance, and the tables of every timing group keyed by
 // cell, pin, related_pin, timing_type (combinational where absent) and when. A table without its
 // own index_1/index_2 takes its lu_table_template's. Fails with file:line on a table that does
