@@ -28,13 +28,13 @@ int main(int argc, char** argv) {
       cli::add_unseen_gate(app, context),
       cli::add_skeleton_check(app, context),
       cli::add_between_points(app, context),
+      cli::add_time(app, context),
   };
 
   CLI11_PARSE(app, argc, argv);
-  for (const auto& command : commands)
-    if (command.sub->parsed() && !command.needs_kit) return command.run();
-
   try {
+    for (const auto& command : commands)
+      if (command.sub->parsed() && !command.needs_kit) return command.run();
     context.kit = spice::kit_paths();
     for (const auto& command : commands)
       if (command.sub->parsed()) return command.run();
