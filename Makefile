@@ -17,7 +17,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench bench-calculator signoff spice-facts \
         committed-sources kit-agreement sensitisation clean
 
 deps:
@@ -142,13 +142,17 @@ sense-check: build
 fit-gate: build
 	$(ARCDELAY) fit --grid reports/sensor-grid.csv --gate
 
-# The measured cost of the sensors (architecture §9), by count of runs: the five fixed points
+# The measured cost (architecture §9): the calculator's wall time and peak memory on its test
+# designs (at most 1 s and 200 MB each), then the sensors by count of runs: the five fixed points
 # with their CPU time per sensor, beside the committed grid's run record.
-bench: build
+bench: bench-calculator
 	$(ARCDELAY) sense grid --fixed --out build/bench/fixed.csv --record build/bench/fixed.run.json \
 	  --workers $(WORKERS) --build build/bench
 	@echo "five fixed points (this run):"; cat build/bench/fixed.run.json
 	@echo "81-point grid (committed run record):"; cat reports/sensor-grid.run.json
+
+bench-calculator: build
+	python3 scripts/bench_calculator.py $(ARCDELAY)
 
 signoff:
 	signoff run signoff/arcdelay.toml
