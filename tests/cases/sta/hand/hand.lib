@@ -1,5 +1,5 @@
 /*
- Written by hand for the calculator's tests (tests/unit/test_sta_hand.cpp); not characterised.
+ Written by hand for the calculator's tests (tests/unit/test_sta_timing.cpp); not characterised.
  Our own numbers, so that the hand calculations do not move when the project's libraries are
  characterised again. Every 2 x 2 cell of every table has four different corners.
 */

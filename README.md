@@ -23,7 +23,9 @@ sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 (`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the
 surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the
-sensors as built are described in `docs/sensors.md`.
+sensors as built are described in `docs/sensors.md`. The calculator times flip-flops and outputs
+(`arcdelay time --lib L --verilog V --top T --sdc S`, described in `docs/calculator.md`); latches
+and clock gates are not timed yet.
 
 ## 1. Commands
 
@@ -50,7 +52,8 @@ themselves with the current skeletons, with no simulation (`arcdelay liberty --f
 `make sense-check` re-simulates the five
 fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
 (0.01 mV, 1e-4 relative); `make fit-gate` runs the held-out inversion gate on the committed grid; `make bench` measures
-the sensors' CPU time on the five fixed points;
+the calculator's time and memory on its test designs and the sensors' CPU time on the five
+fixed points;
 `make sensitisation` runs the skeleton sensitisation test of architecture §6.3 on cells/ (the
 catching command of the planted fault scan_when_inverted); `make signoff` runs the sign-off.
 
@@ -60,7 +63,7 @@ catching command of the planted fault scan_when_inverted); `make signoff` runs t
 |---|---|
 | ngspice 45 (the machine's, not Debian's libngspice0-dev, which is ngspice 44) | every simulation |
 | the kit ihp-sg13g2 under `$PDK_ROOT` | models (cornerMOSlv.lib mos_tt), sg13g2_stdcell.spice, the typical Liberty's header, the LEF |
-| OpenSTA (`sta`) and Yosys | read the written Liberty (through signoff's liberty check) |
+| OpenSTA (`sta`) and Yosys | read the written Liberty (through signoff's liberty check); Yosys reads the calculator's netlists, OpenSTA times the same designs as its second calculation (`make test`) |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/arcdelay.toml` is the project's sign-off. Its last line is the verdict:
@@ -75,13 +78,15 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | src/char | benches, characterisation, measurement store |
 | src/sense | ring oscillator, retention search, sensor grid, ring-supply study |
 | src/fit | surfaces, Newton solve, die files, the held-out gate, the checks of a die against a grid |
-| src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader |
+| src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader, the calculator's library reader, expressions |
+| src/sta | the calculator: netlist and SDC front ends, graph, delays, arrivals, checks, report, OpenSTA's report read back |
 | src/cli | the `arcdelay` command |
 | decks | SPICE deck templates with `{{name}}` placeholders |
 | cells | Liberty skeletons of the characterised cells |
+| sta | Tcl for the OpenSTA cross-checks |
 | liberty | committed Liberty samples (generated; each names its generator and run record) |
 | signoff | arcdelay.toml, arcdelay.limits.toml (the locked specification) and pending |
-| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md) |
+| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md), the calculator (docs/calculator.md) |
 | reports | short committed reports, each naming its generator and run |
 | tests | unit tests, cases the project writes, planted faults |
 

@@ -1,0 +1,187 @@
+# The calculator as built
+
+`arcdelay time` times a structural netlist of the characterised cells against an SDC, with the
+project's Liberty, and follows OpenSTA wherever OpenSTA defines the answer (architecture §7).
+We read the three files, build a graph with a node for every pin, compute loads, slews and arc
+delays, propagate late and early arrivals under the clock edge that launched them, and check
+each register and output against the capture edge that OpenSTA's relations give. It times
+flip-flops and outputs. An instance of a latch or a clock gate is refused by name until those
+are built.
+
+    arcdelay time --lib liberty/typ/arcdelay_typ.lib --verilog tests/cases/sta/ff_chain.v \
+      --top ff_chain --sdc tests/cases/sta/ff_chain.sdc --json build/ff_chain.json
+
+## 1. Reading the design
+
+The Liberty is read by src/liberty/library.cpp: pins with direction, capacitance, function and
+the clock attribute, the ff and latch groups, and every timing group with its timing_type,
+timing_sense, `when` and tables. A related_pin that names several pins gives one group each. The
+calculator works in the library's units and takes only libraries in 1ns and (1,pf), so SDC
+values are read in ns and pF, as OpenSTA reads them.
+
+The netlist goes through Yosys as a subprocess, in a temporary folder of its own:
+
+    read_liberty -lib LIB; read_verilog FILE; hierarchy -check -top TOP; write_json OUT
+
+A Yosys failure comes back with Yosys's ERROR lines and the Verilog file named first. In the
+JSON, an instance of a Yosys primitive or of a module of the design (the calculator times flat
+netlists), an inout port and a multi-bit instance pin are errors. Tie-offs (`1'b0`, `1'b1`) are
+kept as constants. A cell that the library lacks, that has no timing groups, or that is a latch
+or clock gate is an error naming the instance.
+
+The SDC is evaluated by a safe Tcl interpreter, so an SDC can use variables, lists, `expr`,
+`foreach` and `proc`, but cannot reach files or processes. Exactly these commands are defined:
+
+| command | options and arguments |
+|---|---|
+| create_clock | -name, -period (required), -waveform {rise fall}; source ports or pins, none for a virtual clock |
+| set_input_delay, set_output_delay | -clock (required), -clock_fall, -max, -min; a delay and ports |
+| set_input_transition | -rise, -fall, -max, -min; a transition and input ports |
+| set_load | -max, -min, -pin_load; a capacitance and ports |
+| set_propagated_clock | clocks, or the ports and pins that are their sources |
+| get_ports, get_pins, get_clocks | glob patterns; an exact name is tried first, so `d[0]` needs no escaping |
+| all_inputs, all_outputs, all_clocks | none |
+
+Any other command, an option a command does not take, a pattern that matches nothing and any
+Tcl error stop the run with FILE:LINE. For an error raised by one of our commands the line is
+Tcl's own record of that command (`info frame`), so an unknown port inside a `foreach` body is
+reported at its own line. For other Tcl errors it is the line of the outermost command plus the
+offsets of the bodies in errorInfo. A bare name stands for a port, a pin where it holds a `/`,
+and a clock after -clock or in set_propagated_clock.
+
+An input delay on a clock's own source port (as `set_input_delay 0.3 -clock clk [all_inputs]`
+gives) is left out with a warning, as OpenSTA does with its warning 441. Without -max or -min a
+delay, transition or load holds for both analyses. A port with only -max has no early arrival,
+so it takes part in no hold check, as in OpenSTA.
+
+## 2. Graph, constants and delays
+
+Nodes are the ports and every input and output pin of every instance. Arcs are the wires (a
+net's driver to each load, no delay, the slew passed on), the combinational groups with their
+timing_sense, and the rising_edge and falling_edge groups from a register's clock pin to its
+outputs. The tables present decide which output edges an arc carries. Clear and preset groups
+are kept but off, as in OpenSTA by default (`sta_preset_clear_arcs_enabled`); their pins are
+checked by recovery and removal. Setup, hold, recovery and removal groups become checks of
+their pin against the related pin's edge. A loop of arcs is an error naming its pins.
+
+Constants start at the tie-offs and pass through wires and through each output's function in
+three values. An arc or check is switched off where one of its two pins is constant, or where
+its `when` evaluates to 0 with the instance's constants (0 & X is 0). The report lists what was
+switched off and why.
+
+The load of a driving pin is the sum of the capacitances of the pins on its net plus set_load
+of the ports on it. There are no wires. Slews of input ports come from set_input_transition, 0
+where none is given. Every other pin keeps one slew an edge, the largest that any of its arcs
+gives for late analysis and the least for early analysis, whichever arc carries the worst
+arrival (design review C5). Delays of late and early analysis each use their own slews. A
+register clock pin reached by an ideal clock is seen by its launch arcs and its checks with the
+ideal clock's slew, which is 0 because set_clock_transition is not taken. The clock network's
+own pins keep their computed slews, as in OpenSTA.
+
+NLDM tables are looked up with src/liberty/lookup.cpp (bilinear inside, linear extrapolation
+outside), each axis taken from the variable that its template names: input_net_transition and
+total_output_net_capacitance for delays, constrained_pin_transition (the data pin's slew) and
+related_pin_transition (the clock pin's) for checks.
+
+## 3. Arrivals
+
+Arrivals are kept per pin, edge and analysis under a tag, the clock edge at the clock's source
+that launched them, marked as clock or data. Clock tags start at each clock's sources at the
+waveform's edge times. They pass through wires and combinational arcs without delay for an
+ideal clock and with the arcs' delays for a propagated one, so a flip-flop behind one inverter
+sees `clk` falling as its rising edge (OpenSTA's `clk'`). At a register's clock pin a launch
+arc turns a clock tag into a data tag of the same edge. Input delays start data tags at the
+clock edge plus the delay. The late arrival is the latest, the early one the earliest.
+
+## 4. Checks
+
+Each data tag at a checked pin is paired with each clock tag at its clock pin, and each pair
+takes OpenSTA's relation of the two clock edges over their common period:
+
+| check | capture edge | required | slack |
+|---|---|---|---|
+| setup, recovery | the first capture edge after the launch | capture + early clock latency − setup time | required − late arrival |
+| hold, removal | the last capture edge at or before the launch | capture + late clock latency + hold time | early arrival − required |
+| output, setup | as setup | capture − output delay (-max) | required − late arrival |
+| output, hold | as hold | capture − output delay (-min) | early arrival − required |
+
+Setup and hold times use the data pin's and the clock pin's slews of the data path's analysis.
+Clock latency is zero for ideal clocks and at outputs. When two clocks of different periods
+meet, the launch is moved by whole periods to where OpenSTA places it, so arrivals compare line
+by line: in ff_clocks, input `a` launched on the virtual clock's fall (1.2 ns, period 2.4 ns) is
+held against `clk`'s rise at 3.2 ns with its arrival at 3.7 ns, as OpenSTA prints it. The common
+period must be found within 1000 periods of the faster clock; past that the run fails rather
+than guess.
+
+Each endpoint keeps its worst setup and its worst hold, the least slack over edges, tags and
+groups, and the design's worst slack closes the report. The calculator does not remove clock
+reconvergence pessimism. A propagated clock whose early and late arrivals differ at a capture
+pin therefore stops the run. On a clock tree of single-input cells they never differ.
+
+### 4.1 The `when` groups of sg13g2_sdfbbp_1
+
+Every constraint group of the scan flip-flop has a `when`: D's setup and hold
+`!SCE&RESET_B&SET_B`, SCD's `SCE&RESET_B&SET_B`, and two of each for SCE, `D&!SCD&RESET_B&SET_B`
+and `!D&SCD&RESET_B&SET_B`. We ran OpenSTA 3.1 on designs with SCE tied low and with SCE driven.
+OpenSTA evaluates each `when` with the netlist's constants and drops a group whose condition is
+0 (its `report_disabled_edges` says "when: ... constant"). It checks every other group, whatever
+its condition, and the endpoint's worst slack is the least of them.
+
+| design | switched off | checked |
+|---|---|---|
+| SCE tied low (ff_chain) | SCD's groups by their `when`, SCE's because SCE is constant | D |
+| SCE driven, SCD driven (ff_scan f1, f2) | none | D, SCD, both SCE groups |
+| SCE driven, SCD tied low (ff_scan f3) | SCE's `!D&SCD` groups | D, SCE's `D&!SCD` groups |
+| SCE tied high (a trial, not committed) | D's groups | SCD |
+
+The calculator does the same. In ff_scan, f3/SCE's hold slack is 0.5616 ns from the `D&!SCD`
+group alone, where f1/SCE, with both groups on, has 0.5518 ns. Both agree with OpenSTA
+(`StaWhen.ConstantsSwitchOffTheGroupsOpenStaSwitchesOff` and the comparison below).
+
+## 5. The report
+
+For each endpoint, the worst setup and hold: slack, arrival and required time, the check (with
+its `when`), the data edge, the launch and capture edges with their times, the capture clock's
+latency and the setup or hold time (or the output delay), and the path from the launching
+clock pin or input port to the endpoint:
+
+| column | meaning |
+|---|---|
+| pin | every pin of the path, drivers and loads |
+| edge | rise or fall at that pin |
+| slew | the pin's slew of the path's analysis (0 at an ideal clock pin) |
+| load | the net's load, on pins that drive one |
+| delay | from the pin before; at the start, from the launching clock edge |
+| arrival | as OpenSTA prints it, the launch moved by whole periods where the relation needs |
+
+Endpoints come worst first. Then come the checks switched off by constants, and last the worst
+setup, hold and overall slack. `--json FILE` writes the same data.
+
+## 6. Verification
+
+| what | held by |
+|---|---|
+| every arrival, slew and slack of a flip-flop, three inverters and a flip-flop, by hand from tables off the grid in both axes, to 0.1 ps | `StaHand.FlipFlopThreeInvertersFlipFlop` on tests/cases/sta/hand (hand.lib: our own numbers, written for the test) |
+| one slew a pin and edge, the largest late and the least early, in both orders | `StaSlew.OneSlewAPinTheLargestLateTheLeastEarlyInBothOrders` |
+| OpenSTA's relations, with the times it prints | `StaRelations.*` |
+| worst-slack selection across endpoints and across rise and fall, in both orders | `StaOrdering.*` |
+| missing or garbled Liberty, netlist and SDC name their file | `TimeCommand.MissingOrGarbledInputsFailNamingTheFile`, `StaNetlist.*`, `StaSdc.*`, `LibraryReader.*` |
+| OpenSTA as a second calculation | `OpenStaComparison.EveryEndpointOfTheThreeFlipFlopDesignsWithinHalfAPicosecond` |
+
+The comparison runs `sta` with sta/flipflop_checks.tcl (`report_checks -format end -digits 4`,
+max and min) on ff_chain, ff_scan and ff_clocks with liberty/typ/arcdelay_typ.lib, and reads
+every line of its report. A line it does not know, a missing section, a missing `sta` or an
+endpoint that only one side reports fails. On all 36 checks of the 18 endpoints the calculator
+and OpenSTA agree within 0.05 ps, the rounding of OpenSTA's four digits, against the 0.5 ps
+allowed. Setup and hold times moved by 0.6 ps make it fail.
+
+`make bench-calculator` (part of `make bench`) times the three designs and takes their peak
+memory: about 0.05 s and 32 MB each, against 1 s and 200 MB.
+
+## 7. Not built yet
+
+Latches with time borrowing and clock-gating checks come next, on the same graph: the latch D→Q
+arc as an arc kind of its own, handled by a pass over the latches, and the latch and
+clock-gating relations beside setup and hold. Not taken at all: clocks used as data,
+set_clock_transition, latency and uncertainty commands, exceptions, and reconvergence
+pessimism removal.
