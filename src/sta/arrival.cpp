@@ -19,6 +19,7 @@ struct Propagation {
   const Sdc& sdc;
   const Delays& delays;
   Arrivals out;
+  std::vector<bool> is_source;
 
   int tag_index(const Tag& tag) {
     for (size_t i = 0; i < out.tags.size(); ++i)
@@ -69,9 +70,8 @@ struct Propagation {
   void through(int arc_index) {
     const Arc& arc = graph.arcs[arc_index];
     const ArcDelay& delay = delays.arcs[arc_index];
-    const std::vector<TagArrivals> from = out.nodes[arc.from];
-    for (const TagArrivals& ta : from) {
-      const Tag tag = out.tags[ta.tag];
+    for (const TagArrivals& ta : out.nodes[arc.from]) {
+      const Tag tag = out.tags[ta.tag];  // a copy, as tag_index may add tags
       int to_tag = ta.tag;
       if (arc.kind == ArcKind::launch) {
         if (!tag.clock_path) continue;
@@ -90,8 +90,6 @@ struct Propagation {
         }
     }
   }
-
-  std::vector<bool> is_source;
 
   void run() {
     out.nodes.assign(graph.nodes.size(), {});

@@ -94,10 +94,8 @@ class Reader {
 
     if (Tcl_EvalFile(interp_, path.c_str()) != TCL_OK) {
       std::string message = Tcl_GetStringResult(interp_);
-      int line = 0;
-      if (message == error_message_) {
-        line = error_line_;
-      } else {
+      int line = message == error_message_ ? error_line_ : 0;
+      if (line == 0) {
         const char* info = Tcl_GetVar(interp_, "errorInfo", TCL_GLOBAL_ONLY);
         line = error_info_line(info ? info : "");
       }
