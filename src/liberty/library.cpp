@@ -97,6 +97,7 @@ class Reader {
       pin.capacitance = parse_number(a->values[0], path_, a->line, "capacitance");
     pin.function = text(g, "function");
     pin.clock = text(g, "clock") == "true";
+    pin.clock_gate_enable = text(g, "clock_gate_enable_pin") == "true" || text(g, "clock_gate_test_pin") == "true";
     cell->pins.push_back(pin);
 
     std::set<std::tuple<std::string, std::string, std::string>> seen;

@@ -16,6 +16,7 @@ struct LibraryPin {
   std::optional<double> capacitance;   // in the library's capacitance unit
   std::string function;                // outputs; empty where absent
   bool clock = false;                  // clock : true
+  bool clock_gate_enable = false;      // clock_gate_enable_pin or clock_gate_test_pin : true
   int line = 0;
 };
 
