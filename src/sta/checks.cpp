@@ -6,15 +6,17 @@
 #include <map>
 
 #include "common/error.h"
+#include "sta/latch.h"
 
 namespace arcdelay::sta {
-
-namespace {
 
 // OpenSTA compares edge times with a relative tolerance, so that 3 × 0.7 ns equals 2.1 ns.
 bool same_time(double a, double b) {
   return a == b || std::abs(a - b) < 1e-6 * std::max(std::abs(a), std::abs(b));
 }
+
+namespace {
+
 bool before(double a, double b) { return a < b && !same_time(a, b); }
 
 constexpr int kLaunchCycles = 100000;
@@ -57,8 +59,15 @@ Relations edge_relations(const Clock& launch, int launch_edge, const Clock& capt
 const CheckResult* worst_of(const std::vector<CheckResult>& results) {
   const CheckResult* worst = nullptr;
   for (const CheckResult& r : results)
-    if (!worst || r.slack < worst->slack) worst = &r;
+    if (!worst || r.slack < worst->slack || (r.slack == worst->slack && r.borrow > worst->borrow)) worst = &r;
   return worst;
+}
+
+const LatchRow* largest_borrow_of(const std::vector<LatchRow>& rows) {
+  const LatchRow* largest = nullptr;
+  for (const LatchRow& r : rows)
+    if (!largest || r.borrow > largest->borrow) largest = &r;
+  return largest;
 }
 
 double worst_slack(const EndpointResult& endpoint) {
@@ -91,6 +100,7 @@ struct Checker {
   const Arrivals& arrivals;
   std::map<std::string, std::vector<Candidate>> late, early;
   std::map<std::string, std::string> kinds;
+  std::map<std::string, bool> clock_gating;
 
   const Clock& clock_of(int tag) const { return sdc.clocks[arrivals.tags[tag].clock]; }
 
@@ -111,6 +121,20 @@ struct Checker {
         break;
       }
       const int from = graph.arcs[a.arc].from;
+      // Data through an open latch starts at its D, at the opening edge plus the time borrowed
+      if (graph.arcs[a.arc].kind == ArcKind::latch_data) {
+        const double at_data = a.time - delays.arcs[a.arc].delay[a.from_edge][edge][mode];
+        step.delay = a.time - at_data;
+        steps.push_back(step);
+        PathStep start;
+        start.pin = graph.nodes[from].name;
+        start.edge = a.from_edge;
+        start.slew = delays.slew[from][a.from_edge][mode];
+        start.arrival = at_data + shift;
+        start.delay = at_data - edge_time(clock_of(tag), t.edge);
+        steps.push_back(start);
+        break;
+      }
       step.delay = a.time - arrivals.find(from, a.from_tag)->at[a.from_edge][mode].time;
       steps.push_back(step);
       node = from;
@@ -125,7 +149,64 @@ struct Checker {
     (c.result.late ? late : early)[c.result.endpoint].push_back(std::move(c));
   }
 
+  // A latch's setup against its window: OpenSTA's latch check, with the borrow of eqs. (5) to (7).
+  void latch_check(const Check& check) {
+    const Node& data = graph.nodes[check.data];
+    for (int data_edge : {kRise, kFall}) {
+      if (!check.timing->tables.count(data_edge == kRise ? "rise_constraint" : "fall_constraint")) continue;
+      for (const TagArrivals& d : arrivals.nodes[check.data]) {
+        const Tag& data_tag = arrivals.tags[d.tag];
+        const Arrival& a = d.at[data_edge][kLate];
+        if (data_tag.clock_path || !a.valid) continue;
+        std::optional<LatchWindow> window = latch_window(graph, sdc, delays, arrivals, check.latch, data_tag, data_edge);
+        if (!window) continue;
+        const GraphLatch& latch = graph.latches[check.latch];
+        const double clock_slew = delays.ideal_clock_pin[latch.enable]
+                                      ? 0.0
+                                      : delays.slew[latch.enable][check.clock_edge][kLate];
+        window->setup = check_margin(graph, check, data_edge, delays.slew[check.data][data_edge][kLate], clock_slew);
+        const Clock& launch = sdc.clocks[data_tag.clock];
+        const Clock& enable = sdc.clocks[window->clock];
+        Candidate c;
+        CheckResult& res = c.result;
+        res.endpoint = data.name;
+        res.check = check.timing->timing_type;
+        res.when = check.timing->when;
+        res.late = true;
+        res.data_edge = data_edge;
+        res.launch_clock = launch.name;
+        res.launch_edge = data_tag.edge;
+        res.launch_time = edge_time(launch, data_tag.edge) + window->launch_shift;
+        res.capture_clock = enable.name;
+        res.capture_edge = window->open_edge == kRise ? kFall : kRise;
+        res.capture_time = window->close - window->close_latency;
+        res.clock_latency = window->close_latency;
+        res.margin = window->setup;
+        c.shift = window->launch_shift;
+        res.arrival = a.time + c.shift;
+        const Borrow b = borrow_of(res.arrival, *window);
+        res.required = b.required;
+        res.slack = b.slack;
+        res.latch = true;
+        res.open = window->open;
+        res.close = window->close;
+        res.borrow = b.borrow;
+        res.largest_borrow = window->largest();
+        c.node = check.data;
+        c.tag = d.tag;
+        c.edge = data_edge;
+        c.mode = kLate;
+        kinds[data.name] = graph.instances[data.instance].cell->name;
+        add(std::move(c));
+      }
+    }
+  }
+
   void register_check(const Check& check) {
+    if (check.latch >= 0 && check.role == CheckRole::setup) {
+      latch_check(check);
+      return;
+    }
     const bool is_late = is_late_check(check.role);
     const int data_mode = is_late ? kLate : kEarly, clock_mode = is_late ? kEarly : kLate;
     const Node& data = graph.nodes[check.data];
@@ -179,7 +260,9 @@ struct Checker {
           c.tag = d.tag;
           c.edge = data_edge;
           c.mode = data_mode;
+          res.clock_gating = check.clock_gating;
           kinds[data.name] = graph.instances[data.instance].cell->name;
+          if (check.clock_gating) clock_gating[data.name] = true;
           add(std::move(c));
         }
       }
@@ -239,6 +322,35 @@ struct Checker {
     return out;
   }
 
+  // A row for each latch and edge of D that has a latch setup.
+  std::vector<LatchRow> latch_rows() const {
+    std::vector<LatchRow> rows;
+    for (const auto& [name, candidates] : late)
+      for (int edge : {kRise, kFall}) {
+        std::vector<CheckResult> results;
+        for (const Candidate& c : candidates)
+          if (c.result.latch && c.result.data_edge == edge) results.push_back(c.result);
+        const CheckResult* w = worst_of(results);
+        if (!w) continue;
+        LatchRow row;
+        row.pin = name;
+        row.latch = graph.instances[graph.nodes[graph.node(name)].instance].name;
+        row.cell = kinds.at(name);
+        row.data_edge = edge;
+        row.launch_clock = w->launch_clock;
+        row.launch_edge = w->launch_edge;
+        row.arrival = w->arrival;
+        row.open = w->open;
+        row.close = w->close;
+        row.setup = w->margin;
+        row.borrow = w->borrow;
+        row.largest = w->largest_borrow;
+        row.slack = w->slack;
+        rows.push_back(row);
+      }
+    return rows;
+  }
+
   TimingResult run() {
     TimingResult result;
     for (const Check& check : graph.checks) {
@@ -262,6 +374,7 @@ struct Checker {
       EndpointResult e;
       e.name = name;
       e.kind = kinds.at(name);
+      e.clock_gating = clock_gating.count(name) > 0;
       auto l = late.find(name), r = early.find(name);
       e.setup = worst(l == late.end() ? nullptr : &l->second);
       e.hold = worst(r == early.end() ? nullptr : &r->second);
@@ -272,6 +385,8 @@ struct Checker {
     order_endpoints(&result.endpoints);
     if (const CheckResult* w = worst_of(setups)) result.worst_setup = *w;
     if (const CheckResult* w = worst_of(holds)) result.worst_hold = *w;
+    result.latches = latch_rows();
+    if (const LatchRow* r = largest_borrow_of(result.latches)) result.largest_borrow = *r;
     return result;
   }
 };
@@ -279,7 +394,7 @@ struct Checker {
 }  // namespace
 
 TimingResult check_timing(const Graph& graph, const Sdc& sdc, const Delays& delays, const Arrivals& arrivals) {
-  Checker checker{graph, sdc, delays, arrivals, {}, {}, {}};
+  Checker checker{graph, sdc, delays, arrivals, {}, {}, {}, {}};
   return checker.run();
 }
 

@@ -27,8 +27,57 @@ double lookup_by_variables(const Graph& graph, const liberty::Table& table,
   return liberty::lookup(table, x1, t.variable_2.empty() ? 0.0 : value(t.variable_2));
 }
 
+constexpr int kSlewPasses = 100;
+
 const char* delay_table(int edge) { return edge == kRise ? "cell_rise" : "cell_fall"; }
 const char* transition_table(int edge) { return edge == kRise ? "rise_transition" : "fall_transition"; }
+
+// One pass of slews and delays in the graph's order. True where a slew moved.
+bool slew_pass(const Graph& graph, const Sdc& sdc, Delays* delays) {
+  Delays& d = *delays;
+  const double none[2] = {-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+  bool moved = false;
+  for (int v : graph.order) {
+    const Node& node = graph.nodes[v];
+    if (graph.fanin[v].empty()) {
+      auto it = sdc.input_transitions.find(node.name);
+      for (int edge : {kRise, kFall})
+        for (int mode : {kLate, kEarly})
+          d.slew[v][edge][mode] =
+              node.input_port && it != sdc.input_transitions.end() && it->second[edge][mode] ? *it->second[edge][mode] : 0.0;
+      continue;
+    }
+    PerEdge slew{{{none[kLate], none[kEarly]}, {none[kLate], none[kEarly]}}};
+    for (int arc : graph.fanin[v]) {
+      const Arc& a = graph.arcs[arc];
+      ArcDelay& ad = d.arcs[arc];
+      for (int in : {kRise, kFall})
+        for (int out : {kRise, kFall}) {
+          if (!a.transition[in][out]) continue;
+          for (int mode : {kLate, kEarly}) {
+            const double in_slew =
+                a.kind == ArcKind::launch && d.ideal_clock_pin[a.from] ? 0.0 : d.slew[a.from][in][mode];
+            if (a.kind == ArcKind::wire) {
+              ad.delay[in][out][mode] = 0;
+              ad.slew[in][out][mode] = in_slew;
+            } else {
+              const auto& tables = a.timing->tables;
+              ad.delay[in][out][mode] = arc_table(graph, tables.at(delay_table(out)), in_slew, d.load[v][mode]);
+              ad.slew[in][out][mode] = arc_table(graph, tables.at(transition_table(out)), in_slew, d.load[v][mode]);
+            }
+            slew[out][mode] = later(mode, slew[out][mode], ad.slew[in][out][mode]);
+          }
+        }
+    }
+    for (int edge : {kRise, kFall})
+      for (int mode : {kLate, kEarly}) {
+        const double kept = std::isfinite(slew[edge][mode]) ? slew[edge][mode] : 0.0;
+        moved = moved || kept != d.slew[v][edge][mode];
+        d.slew[v][edge][mode] = kept;
+      }
+  }
+  return moved;
+}
 
 }  // namespace
 
@@ -128,45 +177,15 @@ Delays calculate_delays(const Graph& graph, const Sdc& sdc) {
     }
   }
 
-  // Slews and delays
-  const double none[2] = {-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
-  for (int v : graph.order) {
-    const Node& node = graph.nodes[v];
-    if (graph.fanin[v].empty()) {
-      auto it = sdc.input_transitions.find(node.name);
-      for (int edge : {kRise, kFall})
-        for (int mode : {kLate, kEarly})
-          d.slew[v][edge][mode] =
-              node.input_port && it != sdc.input_transitions.end() && it->second[edge][mode] ? *it->second[edge][mode] : 0.0;
-      continue;
-    }
-    PerEdge slew{{{none[kLate], none[kEarly]}, {none[kLate], none[kEarly]}}};
-    for (int arc : graph.fanin[v]) {
-      const Arc& a = graph.arcs[arc];
-      ArcDelay& ad = d.arcs[arc];
-      for (int in : {kRise, kFall})
-        for (int out : {kRise, kFall}) {
-          if (!a.transition[in][out]) continue;
-          for (int mode : {kLate, kEarly}) {
-            const double in_slew =
-                a.kind == ArcKind::launch && d.ideal_clock_pin[a.from] ? 0.0 : d.slew[a.from][in][mode];
-            if (a.kind == ArcKind::wire) {
-              ad.delay[in][out][mode] = 0;
-              ad.slew[in][out][mode] = in_slew;
-            } else {
-              const auto& tables = a.timing->tables;
-              ad.delay[in][out][mode] = arc_table(graph, tables.at(delay_table(out)), in_slew, d.load[v][mode]);
-              ad.slew[in][out][mode] = arc_table(graph, tables.at(transition_table(out)), in_slew, d.load[v][mode]);
-            }
-            slew[out][mode] = later(mode, slew[out][mode], ad.slew[in][out][mode]);
-          }
-        }
-    }
-    for (int edge : {kRise, kFall})
-      for (int mode : {kLate, kEarly})
-        d.slew[v][edge][mode] = std::isfinite(slew[edge][mode]) ? slew[edge][mode] : 0.0;
-  }
-  return d;
+  // Where latches close loops, a latch's D to Q arc may come before D's slew is known. Passes
+  // go on until no slew moves. Slews settle geometrically along a loop, so a count far above
+  // what that needs marks a loop that does not settle.
+  slew_pass(graph, sdc, &d);
+  if (!graph.latch_loops) return d;
+  for (int n = 1; n < kSlewPasses; ++n)
+    if (!slew_pass(graph, sdc, &d)) return d;
+  throw Error(graph.library->path + ": slews around a loop through latches do not settle within " +
+              std::to_string(kSlewPasses) + " passes");
 }
 
 }  // namespace arcdelay::sta

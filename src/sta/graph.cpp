@@ -1,5 +1,6 @@
 #include "sta/graph.h"
 
+#include <cctype>
 #include <deque>
 
 #include "common/error.h"
@@ -30,6 +31,13 @@ const char* role_name(CheckRole role) {
 }
 
 namespace {
+
+std::string strip(const std::string& text) {
+  std::string out;
+  for (char c : text)
+    if (!std::isspace(static_cast<unsigned char>(c))) out += c;
+  return out;
+}
 
 std::string where(const Library& library, const LibraryTiming& t) {
   return library.path + ":" + std::to_string(t.line);
@@ -79,11 +87,51 @@ struct Builder {
     if (it == library.cells.end()) throw Error(at + ": library " + library.path + " has no cell " + inst.cell);
     const LibraryCell& cell = it->second;
     if (cell.timings.empty()) throw Error(at + ": cell " + inst.cell + " has no timing groups in " + library.path);
-    for (const auto& s : cell.state_groups)
-      if (s.kind == "latch") throw Error(at + ": a latch; the calculator does not time latches yet");
-    if (cell.clock_gate || cell.statetable)
-      throw Error(at + ": a clock gate; the calculator does not time clock gates yet");
+    if (cell.state_groups.size() > 1) throw Error(at + ": a cell of more than one ff or latch group");
+    if (cell.statetable && !cell.clock_gate)
+      throw Error(at + ": a statetable that is not a clock gate; the calculator does not time it");
     return cell;
+  }
+
+  // The latch group of a cell, or null.
+  static const liberty::StateGroup* latch_group(const LibraryCell& cell) {
+    for (const auto& s : cell.state_groups)
+      if (s.kind == "latch") return &s;
+    return nullptr;
+  }
+
+  // A latch's enable must be one pin or its inverse, with the edge arc to Q that opens it.
+  void add_latch(int instance) {
+    const GraphInstance& gi = graph.instances[instance];
+    const liberty::StateGroup* group = latch_group(*gi.cell);
+    if (!group) return;
+    const std::string at = netlist.verilog + ": instance " + gi.name + " (" + gi.cell->name + ")";
+    std::string enable = strip(group->enable);
+    GraphLatch latch;
+    latch.instance = instance;
+    latch.open_edge = kRise;
+    if (!enable.empty() && enable[0] == '!') {
+      enable = strip(enable.substr(1));
+      latch.open_edge = kFall;
+    }
+    const std::string data = strip(group->data_in);
+    auto pin = [&](const std::string& name, const char* what) {
+      auto it = gi.pins.find(name);
+      if (it == gi.pins.end() || !graph.nodes[it->second].pin || graph.nodes[it->second].drives)
+        throw Error(at + ": latch " + what + " \"" + name + "\" is not one input pin or its inverse; " +
+                    "the calculator does not time it");
+      return it->second;
+    };
+    latch.enable = pin(enable, "enable");
+    latch.data = pin(data, "data_in");
+    bool opens = false;
+    for (const LibraryTiming& t : gi.cell->timings)
+      if (t.related_pin == enable && (t.timing_type == "rising_edge" || t.timing_type == "falling_edge"))
+        opens = (t.timing_type == "rising_edge") == (latch.open_edge == kRise);
+    if (!opens)
+      throw Error(at + ": latch enable \"" + group->enable + "\" has no " +
+                  (latch.open_edge == kRise ? "rising_edge" : "falling_edge") + " arc to its output");
+    graph.latches.push_back(latch);
   }
 
   void add_nodes(std::vector<std::vector<int>>* drivers, std::vector<std::vector<int>>* loads) {
@@ -135,6 +183,7 @@ struct Builder {
         if (n.net >= 0) (n.drives ? *drivers : *loads)[n.net].push_back(it->second);
       }
       graph.instances.push_back(std::move(gi));
+      add_latch(instance);
     }
   }
 
@@ -180,7 +229,8 @@ struct Builder {
   }
 
   void add_cell_arcs() {
-    for (const GraphInstance& gi : graph.instances)
+    for (const GraphInstance& gi : graph.instances) {
+      const liberty::StateGroup* latch = latch_group(*gi.cell);
       for (const LibraryTiming& t : gi.cell->timings) {
         const std::string& type = t.timing_type;
         auto pin_node = [&](const std::string& pin) {
@@ -202,6 +252,8 @@ struct Builder {
           a.kind = type.find("edge") != std::string::npos ? ArcKind::launch : ArcKind::combinational;
           check_axes(library, t, "input_net_transition", "total_output_net_capacitance");
           set_transitions(t, &a);
+          if (latch && a.kind == ArcKind::combinational && t.related_pin == strip(latch->data_in))
+            a.kind = ArcKind::latch_data;
           graph.arcs.push_back(a);
         } else if (type == "clear" || type == "preset") {
           Arc a;
@@ -230,21 +282,41 @@ struct Builder {
           c.clock = from;
           c.clock_edge = edge == "rising" ? kRise : kFall;
           c.timing = &t;
+          c.clock_gating = gi.cell->clock_gate && graph.nodes[to].pin->clock_gate_enable;
+          mark_latch_check(&c);
           graph.checks.push_back(c);
         }
       }
+    }
   }
 
-  void levelise() {
+  // A setup or hold group of a latch's D against its enable is on the closing edge.
+  void mark_latch_check(Check* c) {
+    for (size_t i = 0; i < graph.latches.size(); ++i) {
+      const GraphLatch& latch = graph.latches[i];
+      if (latch.data != c->data || latch.enable != c->clock) continue;
+      if (c->role != CheckRole::setup && c->role != CheckRole::hold) return;
+      if (c->clock_edge == latch.open_edge)
+        throw Error(where(library, *c->timing) + ": " + c->timing->timing_type + " of latch " +
+                    graph.nodes[c->data].name + " is on its opening edge; latches are checked on the closing edge");
+      c->latch = static_cast<int>(i);
+      return;
+    }
+  }
+
+  // The graph's order, leaving out latch D to Q arcs where asked. False where a loop remains,
+  // with the pins still waiting in `waiting`.
+  bool levelise(bool latch_arcs, std::string* waiting) {
     const size_t n = graph.nodes.size();
     std::vector<int> indegree(n, 0);
     std::vector<std::vector<int>> out(n);
     for (size_t i = 0; i < graph.arcs.size(); ++i) {
       const Arc& a = graph.arcs[i];
-      if (a.kind == ArcKind::asynchronous) continue;
+      if (a.kind == ArcKind::asynchronous || (a.kind == ArcKind::latch_data && !latch_arcs)) continue;
       ++indegree[a.to];
       out[a.from].push_back(static_cast<int>(i));
     }
+    graph.order.clear();
     std::deque<int> ready;
     for (size_t i = 0; i < n; ++i)
       if (indegree[i] == 0) ready.push_back(static_cast<int>(i));
@@ -255,13 +327,19 @@ struct Builder {
       for (int arc : out[v])
         if (--indegree[graph.arcs[arc].to] == 0) ready.push_back(graph.arcs[arc].to);
     }
-    if (graph.order.size() != n) {
-      std::string names;
-      int listed = 0;
-      for (size_t i = 0; i < n && listed < 8; ++i)
-        if (indegree[i] > 0) names += (listed++ ? ", " : "") + graph.nodes[i].name;
-      throw Error(netlist.verilog + ": a loop of arcs through " + names);
-    }
+    if (graph.order.size() == n) return true;
+    int listed = 0;
+    waiting->clear();
+    for (size_t i = 0; i < n && listed < 8; ++i)
+      if (indegree[i] > 0) *waiting += (listed++ ? ", " : "") + graph.nodes[i].name;
+    return false;
+  }
+
+  void levelise() {
+    std::string waiting;
+    if (levelise(true, &waiting)) return;
+    graph.latch_loops = true;
+    if (!levelise(false, &waiting)) throw Error(netlist.verilog + ": a loop of arcs through " + waiting);
   }
 
   std::map<std::string, Logic> pin_values(const GraphInstance& gi) const {
@@ -296,9 +374,17 @@ struct Builder {
     return "";
   }
 
+  // OpenSTA holds a latch with a constant enable open or closed; the calculator refuses it.
+  void check_latch_enables() const {
+    for (const GraphLatch& latch : graph.latches)
+      if (graph.nodes[latch.enable].value != Logic::unknown)
+        throw Error(netlist.verilog + ": latch " + graph.instances[latch.instance].name + ": enable " +
+                    graph.nodes[latch.enable].name + " is constant; the calculator does not time a latch held open or closed");
+  }
+
   void switch_off() {
     for (Arc& a : graph.arcs)
-      if (a.kind == ArcKind::combinational || a.kind == ArcKind::launch) {
+      if (a.kind == ArcKind::combinational || a.kind == ArcKind::launch || a.kind == ArcKind::latch_data) {
         a.disabled_by = switched_off(graph.nodes[a.to].instance, a.timing, {a.from, a.to});
         a.disabled = !a.disabled_by.empty();
       }
@@ -328,6 +414,7 @@ Graph build_graph(const Netlist& netlist, const Library& library) {
   b.add_cell_arcs();
   b.levelise();
   b.propagate_constants();
+  b.check_latch_enables();
   b.switch_off();
   return std::move(b.graph);
 }

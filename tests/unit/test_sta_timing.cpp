@@ -334,12 +334,43 @@ TEST(StaGraph, AnInstanceTheLibraryCannotTimeIsNamed) {
                 .find("instance u1 (hand_inv): cell hand_inv has no timing groups"),
             std::string::npos);
 
+  // Latches: an enable held constant, an enable of two pins, and a statetable that is not a
+  // clock gate
   const liberty::Library typ = liberty::read_library(project_file("liberty/typ/arcdelay_typ.lib"));
-  EXPECT_NE(error_of([&] { build_graph(netlist("sg13g2_dlhq_1"), typ); })
-                .find("instance u1 (sg13g2_dlhq_1): a latch; the calculator does not time latches yet"),
+  const std::string tied = R"({"modules": {"top": {"ports": {"d": {"direction": "input", "bits": [2]}},
+      "cells": {"l1": {"type": "sg13g2_dlhq_1", "connections": {"GATE": ["1"], "D": [2], "Q": [3]}}}}}})";
+  EXPECT_NE(error_of([&] { build_graph(netlist_from_json(tied, "top", "top.v"), typ); })
+                .find("top.v: latch l1: enable l1/GATE is constant"),
             std::string::npos);
-  EXPECT_NE(error_of([&] { build_graph(netlist("sg13g2_lgcp_1"), typ); })
-                .find("instance u1 (sg13g2_lgcp_1): a clock gate"),
+  const liberty::Library odd = liberty::read_library(write_file(dir, "odd.lib", R"(library (t) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  lu_table_template (d) { variable_1 : input_net_transition; index_1 ("0.01, 0.2"); }
+  cell (two_pin_latch) {
+    latch (IQ, IQN) { enable : "GATE & EN"; data_in : "D"; }
+    pin (GATE) { direction : input; capacitance : 0.002; }
+    pin (EN) { direction : input; capacitance : 0.002; }
+    pin (D) { direction : input; capacitance : 0.002; }
+    pin (Q) { direction : output; function : "IQ";
+      timing () { related_pin : "D"; timing_sense : positive_unate;
+        cell_rise (d) { values ("0.1, 0.1"); } rise_transition (d) { values ("0.1, 0.1"); } } }
+  }
+  cell (table_cell) {
+    statetable ("A", "S") { table : "L : - : L, H : - : H"; }
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) { direction : output; function : "A";
+      timing () { related_pin : "A"; timing_sense : positive_unate;
+        cell_rise (d) { values ("0.1, 0.1"); } rise_transition (d) { values ("0.1, 0.1"); } } }
+  }
+}
+)"));
+  const std::string two_pins = R"({"modules": {"top": {"ports": {"d": {"direction": "input", "bits": [2]}},
+      "cells": {"l1": {"type": "two_pin_latch", "connections": {"GATE": [2], "EN": [2], "D": [2], "Q": [3]}}}}}})";
+  EXPECT_NE(error_of([&] { build_graph(netlist_from_json(two_pins, "top", "top.v"), odd); })
+                .find("instance l1 (two_pin_latch): latch enable \"GATE&EN\" is not one input pin or its inverse"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { build_graph(netlist("table_cell"), odd); })
+                .find("instance u1 (table_cell): a statetable that is not a clock gate"),
             std::string::npos);
 }
 
