@@ -17,7 +17,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench bench-calculator signoff spice-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench bench-calculator signoff spice-facts sta-facts \
         committed-sources kit-agreement sensitisation clean
 
 deps:
@@ -172,6 +172,15 @@ spice-facts: deps
 	cmake --build build/spice-facts -j$(WORKERS) --target spice_facts
 	ARCDELAY_BUILD=$(CURDIR)/build/spice-facts build/spice-facts/spice_facts \
 	  --gtest_filter='SpiceFacts.DelvtoMatchesTwin*'
+
+# The calculator's latch hand cases alone, in a build folder of their own: no simulation and no
+# OpenSTA (the catching command of the planted fault borrow_closing_edge; signoff runs it in a
+# copy of the project).
+sta-facts: deps
+	rm -rf build/sta-facts
+	cmake -S . -B build/sta-facts -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build build/sta-facts -j$(WORKERS) --target sta_facts
+	build/sta-facts/sta_facts --gtest_filter='StaFacts.*'
 
 # The skeleton sensitisation test of architecture §6.3 on every skeleton in cells/: for each
 # constraint's when, the Boolean difference of the stored value (clear ? 0 : preset ? 1 : next
