@@ -1,0 +1,12 @@
+# A 1.2 ns clock propagated through the clock gates, so that each latch opens at its gated edge.
+create_clock -name clk -period 1.2 [get_ports clk]
+set_propagated_clock [get_clocks clk]
+set_input_transition 0.05 [get_ports clk]
+set_input_delay 0.2 -clock clk [get_ports en]
+set_input_delay 0.5 -clock clk [get_ports scan_en]
+set_input_delay 0.3 -clock clk [get_ports d1]
+set_input_delay 1.0 -clock clk [get_ports d3]
+set_input_delay 0.45 -clock clk [get_ports d4]
+set_input_transition 0.04 [get_ports {en scan_en d1 d3 d4}]
+set_output_delay 0.1 -clock clk [all_outputs]
+set_load 0.004 [all_outputs]
