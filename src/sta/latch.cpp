@@ -11,7 +11,6 @@ LatchRelation latch_relation(const Clock& launch, int launch_edge, const Clock& 
   const double open_offset = edge_time(enable, open_edge), close_offset = edge_time(enable, close_edge);
   LatchRelation r;
   r.launch_cycle = setup.launch_cycle;
-  r.launch_time = setup.launch_time;
   r.close_time = setup.capture_time;
   r.open_cycle = setup.capture_cycle - (open_offset > close_offset ? 1 : 0);
   r.open_time = r.open_cycle * enable.period + open_offset;
@@ -70,14 +69,15 @@ std::optional<LatchWindow> latch_window(const Graph& graph, const Sdc& sdc, cons
   w.clock = open_tag.clock;
   w.open_edge = open_tag.edge;
   const int close_edge = open_tag.edge == kRise ? kFall : kRise;
-  w.open_latency = enable_arrival(graph, sdc, latch, open_tag, *open, open_pin_edge) - edge_time(clock, open_tag.edge);
+  const double open_latency =
+      enable_arrival(graph, sdc, latch, open_tag, *open, open_pin_edge) - edge_time(clock, open_tag.edge);
   w.close_latency =
       enable_arrival(graph, sdc, latch, arrivals.tags[close->tag], *close, close_pin_edge) - edge_time(clock, close_edge);
   const Clock& launch = sdc.clocks[data_tag.clock];
   const LatchRelation r = latch_relation(launch, data_tag.edge, clock, open_tag.edge);
   w.launch_shift = r.launch_cycle * launch.period;
   w.open_shift = r.open_cycle * clock.period;
-  w.open = r.open_time + w.open_latency;
+  w.open = r.open_time + open_latency;
   w.close = r.close_time + w.close_latency;
 
   // Setup on the closing edge, as the data path's analysis sees the two pins

@@ -15,7 +15,7 @@ namespace arcdelay::sta {
 // given at the clocks' sources. Times carry whole periods as OpenSTA counts them.
 struct LatchRelation {
   int launch_cycle = 0, open_cycle = 0;
-  double launch_time = 0, open_time = 0, close_time = 0;
+  double open_time = 0, close_time = 0;
 };
 
 // Fails as edge_relations does when the clocks have no common period.
@@ -27,8 +27,8 @@ struct LatchWindow {
   int open_edge = kRise;   // its edge at the source that opens the latch; the other one closes it
   double launch_shift = 0;  // added to D's arrival: the launch moved by whole periods
   double open_shift = 0;    // taken from a time at D to place it in the opening edge's own period
-  double open = 0, close = 0;                // t_o and t_c, clock latency included
-  double open_latency = 0, close_latency = 0;
+  double open = 0, close = 0;  // t_o and t_c, clock latency included
+  double close_latency = 0;
   double setup = 0;  // on the closing edge, at D's and the enable's slews; 0 where no group is on
   double largest() const { return close - setup - open; }
 };
