@@ -7,7 +7,7 @@ import time
 
 LIMIT_SECONDS = 1.0
 LIMIT_MB = 200.0
-DESIGNS = ["ff_chain", "ff_scan", "ff_clocks"]
+DESIGNS = ["ff_chain", "ff_scan", "ff_clocks", "latch_edges", "latch_pair", "latch_gated"]
 LIBRARY = "liberty/typ/arcdelay_typ.lib"
 
 
@@ -38,12 +38,12 @@ def main():
     if len(sys.argv) != 2:
         sys.exit("usage: bench_calculator.py ARCDELAY")
     failed = False
-    print(f"{'design':<10} {'wall s':>7} {'peak MB':>8}  (limits {LIMIT_SECONDS} s, {LIMIT_MB:.0f} MB)")
+    print(f"{'design':<12} {'wall s':>7} {'peak MB':>8}  (limits {LIMIT_SECONDS} s, {LIMIT_MB:.0f} MB)")
     for design in DESIGNS:
         code, seconds, megabytes = measure(sys.argv[1], design)
         result = verdict(code, seconds, megabytes)
         failed = failed or result != "ok"
-        print(f"{design:<10} {seconds:7.3f} {megabytes:8.1f}  {result}")
+        print(f"{design:<12} {seconds:7.3f} {megabytes:8.1f}  {result}")
     sys.exit(1 if failed else 0)
 
 
