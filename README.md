@@ -23,9 +23,9 @@ sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 (`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the
 surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the
-sensors as built are described in `docs/sensors.md`. The calculator times flip-flops and outputs
-(`arcdelay time --lib L --verilog V --top T --sdc S`, described in `docs/calculator.md`); latches
-and clock gates are not timed yet.
+sensors as built are described in `docs/sensors.md`. The calculator times flip-flops, latches
+with time borrowing, clock gates and outputs (`arcdelay time --lib L --verilog V --top T --sdc S`,
+described in `docs/calculator.md`).
 
 ## 1. Commands
 
@@ -55,7 +55,9 @@ fixed grid points (centre and corners, all three sensors) against `reports/senso
 the calculator's time and memory on its test designs and the sensors' CPU time on the five
 fixed points;
 `make sensitisation` runs the skeleton sensitisation test of architecture §6.3 on cells/ (the
-catching command of the planted fault scan_when_inverted); `make signoff` runs the sign-off.
+catching command of the planted fault scan_when_inverted); `make sta-facts` runs the
+calculator's latch hand cases alone (the catching command of the planted fault
+borrow_closing_edge); `make signoff` runs the sign-off.
 
 ## 2. Tools the project needs
 
@@ -79,7 +81,7 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | src/sense | ring oscillator, retention search, sensor grid, ring-supply study |
 | src/fit | surfaces, Newton solve, die files, the held-out gate, the checks of a die against a grid |
 | src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader, the calculator's library reader, expressions |
-| src/sta | the calculator: netlist and SDC front ends, graph, delays, arrivals, checks, report, OpenSTA's report read back |
+| src/sta | the calculator: netlist and SDC front ends, graph, delays, arrivals, latches and borrowing, checks, report, OpenSTA's reports read back |
 | src/cli | the `arcdelay` command |
 | decks | SPICE deck templates with `{{name}}` placeholders |
 | cells | Liberty skeletons of the characterised cells |
