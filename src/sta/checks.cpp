@@ -385,6 +385,13 @@ struct Checker {
     order_endpoints(&result.endpoints);
     if (const CheckResult* w = worst_of(setups)) result.worst_setup = *w;
     if (const CheckResult* w = worst_of(holds)) result.worst_hold = *w;
+    for (const auto& [name, candidates] : late)
+      for (int edge : {kRise, kFall}) {
+        std::vector<Candidate> on_edge;
+        for (const Candidate& c : candidates)
+          if (c.result.data_edge == edge) on_edge.push_back(c);
+        if (!on_edge.empty()) result.setup_paths.push_back(*worst(&on_edge));
+      }
     result.latches = latch_rows();
     if (const LatchRow* r = largest_borrow_of(result.latches)) result.largest_borrow = *r;
     return result;

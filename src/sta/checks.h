@@ -83,6 +83,9 @@ struct TimingResult {
   std::optional<CheckResult> worst_setup, worst_hold;
   std::vector<LatchRow> latches;  // by latch, rise before fall
   std::optional<LatchRow> largest_borrow;
+  // Each endpoint's worst setup on each edge of its data, with its path: the timed-path study
+  // compares every edge, where the report prints the worse one.
+  std::vector<CheckResult> setup_paths;
   std::vector<std::string> disabled;  // checks switched off by constants, with the reason
 };
 
