@@ -51,6 +51,7 @@ Command add_unseen_gate(CLI::App& app, Context& context);
 Command add_skeleton_check(CLI::App& app, Context& context);
 Command add_between_points(CLI::App& app, Context& context);
 Command add_time(CLI::App& app, Context& context);
+Command add_paths(CLI::App& app, Context& context);
 
 // Ring supply of the grid: the choice of the ring-supply study (reports/ring-supply.md).
 inline constexpr double kDefaultVro = 0.45;

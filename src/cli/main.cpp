@@ -29,6 +29,7 @@ int main(int argc, char** argv) {
       cli::add_skeleton_check(app, context),
       cli::add_between_points(app, context),
       cli::add_time(app, context),
+      cli::add_paths(app, context),
   };
 
   CLI11_PARSE(app, argc, argv);
