@@ -17,7 +17,8 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die between-points twins unseen-gate reproduce relib sense-check fit-gate bench bench-calculator signoff spice-facts sta-facts \
+.PHONY: deps build test run library library-sensors library-typ library-die library-paths between-points twins unseen-gate \
+        path-gate timed-paths-report reproduce relib sense-check fit-gate bench bench-calculator signoff spice-facts sta-facts \
         committed-sources kit-agreement sensitisation clean
 
 deps:
@@ -32,8 +33,8 @@ test: build
 
 # The main job on its embedded default: locate the default die (tests/cases/dies/die_a.toml)
 # on the committed sensor grid, characterise the built cells at its estimated point, write their
-# Liberty to build/main/liberty/. (Timing the default design comes with the calculator: see
-# signoff/pending.)
+# Liberty to build/main/liberty/, and time the default design (tests/cases/paths/p1_two_latch)
+# with it.
 run: build
 	$(ARCDELAY) run --workers $(WORKERS) --build build/main
 
@@ -43,8 +44,9 @@ committed-sources:
 	@scripts/require-committed.sh src decks cells
 
 # Regenerates the committed reports and samples with their run records (commit them with the
-# sources): the ring-supply study, the 81-point sensor grid, the Liberty at typ and its sample.
-library: library-sensors library-typ library-die between-points
+# sources): the ring-supply study, the 81-point sensor grid, the Liberty at typ and its sample,
+# the die corner, die_b's point of the timed paths and their report.
+library: library-sensors library-typ library-die between-points library-paths timed-paths-report
 
 # The sensors: the ring-supply study, the 81-point grid and the fit report.
 library-sensors: committed-sources build
@@ -77,6 +79,44 @@ library-die: committed-sources build
 	$(ARCDELAY) liberty --corner die --die $(DIE) --cells $(CELLS) --build build --name arcdelay_die \
 	  --record liberty/die/arcdelay_die.run.json --out liberty/die/arcdelay_die.lib
 
+# die_b's point of the timed paths (architecture §7.6): at die_b's estimated point on the committed
+# grid, only the arcs and constraints that the gate's figures use (the delay arcs on the three
+# designs' paths and clock paths, the latches' setup, which sets the largest allowed borrow, and
+# the clock gates' enable setup), so the cells carry some of their groups.
+DIE_B     ?= tests/cases/dies/die_b.toml
+PATH_ARCS ?= --arc sg13g2_inv_1/Y/A/combinational \
+  --arc sg13g2_dlhq_1/Q/D/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge \
+  --arc sg13g2_dlhq_1/D/GATE/setup_falling \
+  --arc sg13g2_dllrq_1/Q/D/combinational --arc sg13g2_dllrq_1/Q/GATE_N/falling_edge \
+  --arc sg13g2_dllrq_1/D/GATE_N/setup_rising/RESET_B \
+  --arc sg13g2_lgcp_1/GCLK/CLK/combinational --arc sg13g2_lgcp_1/GATE/CLK/setup_rising \
+  --arc sg13g2_slgcp_1/GCLK/CLK/combinational --arc 'sg13g2_slgcp_1/SCE/CLK/setup_rising/!GATE' \
+  --arc sg13g2_sdfbbp_1/Q/CLK/rising_edge
+PATH_CELLS ?= $(CELLS)
+PATH_LIB   ?= liberty/die_b
+library-paths: committed-sources build
+	$(ARCDELAY) characterise --corner die_b --die $(DIE_B) --cells $(PATH_CELLS) $(PATH_ARCS) --workers $(WORKERS) \
+	  --build build --record $(PATH_LIB)/arcdelay_die_b.run.json
+	$(ARCDELAY) liberty --corner die_b --die $(DIE_B) --cells $(PATH_CELLS) $(PATH_ARCS) --build build \
+	  --name arcdelay_die_b --record $(PATH_LIB)/arcdelay_die_b.run.json --out $(PATH_LIB)/arcdelay_die_b.lib
+
+# The timed-path gate (architecture §7.6, §8.2): the three latch-and-gate designs at typ, die_a's
+# and die_b's points, each by the calculator and OpenSTA with the point's Liberty and by one
+# ngspice job a design at the die's true offsets. Fails on a segment delay or whole path beyond
+# 10 %, a borrow beyond 5 ps, a latch outside 30-70 % of its largest allowed borrow, and on any
+# run that fails. CI writes its report to build/paths/; `make timed-paths-report` writes the
+# committed one from a committed tree.
+PATH_DESIGNS := tests/cases/paths/p1_two_latch tests/cases/paths/p2_gated_latch tests/cases/paths/p3_scan_gate
+PATH_POINTS  ?= typ=liberty/typ/arcdelay_typ.lib die_a=liberty/die/arcdelay_die.lib \
+                die_b=liberty/die_b/arcdelay_die_b.lib
+PATH_REPORT  ?= build/paths/timed-paths.md
+path-gate: build
+	$(ARCDELAY) paths $(addprefix --design ,$(PATH_DESIGNS)) $(addprefix --point ,$(PATH_POINTS)) --truth $(TRUTH) \
+	  --workers $(WORKERS) --build build --report $(PATH_REPORT)
+
+timed-paths-report: committed-sources
+	$(MAKE) path-gate PATH_REPORT=reports/timed-paths.md
+
 # The between-point sweep (architecture §6.1): every delay and slew table of the committed
 # libraries run at the centre of each interval and compared with the table (2.5 % or 1 ps);
 # reports/between-points.md. Exits 1 on a miss or a failed run.
@@ -87,13 +127,15 @@ between-points: build
 	  --workers $(WORKERS) --build build --report reports/between-points.md
 
 # The netlists that signoff simulates (signoff/arcdelay.toml, [library] netlist): the
-# series-gate twins of eq. (1), at zero offsets for typ and at the default die's true offsets for
-# die, so that signoff's arcs check at the die corner runs at a point the fit never saw.
+# series-gate twins of eq. (1), at zero offsets for typ, at the default die's true offsets for
+# die and at die_b's for die_b, so that signoff's arcs check at an offset corner runs at a point
+# the fit never saw.
 TRUTH    ?= tests/cases/dies/truth.csv
 DIE_NAME ?= die_a
 twins: build
 	$(ARCDELAY) twin --corner typ --cells $(CELLS) --build build
 	$(ARCDELAY) twin --corner die --truth $(TRUTH) --die-name $(DIE_NAME) --cells $(CELLS) --build build
+	$(ARCDELAY) twin --corner die_b --truth $(TRUTH) --die-name die_b --cells $(CELLS) --build build
 
 # The unseen-point gate for constraints (architecture §8.2): the written die library's tables on
 # a fixed sample against the characteriser's bisection on the twins at the die's true offsets;

@@ -10,6 +10,8 @@
 #include "cli/common.h"
 #include "liberty/header.h"
 #include "liberty/skeleton.h"
+#include "sta/report.h"
+#include "sta/timer.h"
 
 namespace arcdelay::cli {
 
@@ -56,8 +58,14 @@ int Run::run(const Context& context) {
   write_liberty_file(hdr, kit, "arcdelay_die", comment, sks, stores, lib_out, &left_out);
   std::cout << fmt::format("2. characterised {} cell(s) there: ngspice CPU {:.0f} s\n", sks.size(), cpu);
   for (const auto& m : left_out) std::cout << "   left out: " << m << "\n";
-  std::cout << "3. wrote " << lib_out << "\n"
-            << "4. timing of the default design: not built (signoff/pending, project:calculator)\n";
+  std::cout << "3. wrote " << lib_out << "\n";
+
+  // The default design, timed with the Liberty just written
+  const std::string design = source_dir() + "/tests/cases/paths/p1_two_latch/p1_two_latch";
+  const auto timing = sta::time_design(lib_out, design + ".v", "p1_two_latch", design + ".sdc");
+  std::cout << "4. timing of p1_two_latch with " << lib_out << ":\n\n";
+  sta::write_report(std::cout, {"p1_two_latch", lib_out, design + ".v", design + ".sdc"}, timing->result,
+                    timing->sdc.warnings);
   return 0;
 }
 
@@ -65,7 +73,7 @@ int Run::run(const Context& context) {
 
 Command add_run(CLI::App& app, Context& context) {
   auto command = std::make_shared<Run>();
-  auto* sub = app.add_subcommand("run", "the main job: locate the default die, characterise its cells there, write Liberty");
+  auto* sub = app.add_subcommand("run", "the main job: locate the default die, characterise its cells there, write Liberty, time the default design");
   sub->add_option("--die", command->run_die, "die file (default: tests/cases/dies/die_a.toml)");
   sub->add_option("--grid", command->grid, "sensor grid CSV");
   sub->add_option("--cells", command->cells, "cells to characterise")->delimiter(',');
