@@ -203,7 +203,7 @@ Judged judge(const std::string& design, const std::string& point, const Figure& 
   };
   j.error_spice = error(f.spice);
   j.error_opensta = error(f.opensta);
-  j.error_kit = error(f.kit);
+  if (f.kit && f.spice) j.error_kit = delay ? (*f.kit - *f.spice) / std::abs(*f.spice) : *f.kit - *f.spice;
 
   const std::string name = fmt::format("{} at {}: {} {} {}{}", design, point, figure_kind_name(f.kind), f.pin,
                                        transition_name(f.edge), f.kind == FigureKind::sum ? " (whole path from " + f.from + ")" : " from " + f.from);

@@ -41,7 +41,8 @@ struct Figure {
 struct Judged {
   std::string design, point;
   Figure figure;
-  // Against SPICE, OpenSTA and OpenSTA on the kit's Liberty: relative for delays, in ns for borrow
+  // The calculator against SPICE and against OpenSTA, and OpenSTA on the kit's Liberty against
+  // SPICE: relative for delays, in ns for borrow
   double error_spice = NAN, error_opensta = NAN, error_kit = NAN;
   double use = 0;  // the larger error over its bound; above 1 a miss
   std::vector<std::string> misses;

@@ -102,6 +102,17 @@ TEST(PathsGate, BorrowJustInsideAndJustPastFivePicoseconds) {
   EXPECT_TRUE(judge("d", "typ", largest).misses.empty());
 }
 
+TEST(PathsGate, TheKitColumnIsItsOwnErrorAgainstSpiceAndNeverAMiss) {
+  Figure f = delay_figure(0.2, 0.2, 0.2);
+  f.kit = 0.25;
+  const Judged j = judge("d", "die_a", f);
+  EXPECT_TRUE(j.misses.empty());
+  EXPECT_NEAR(j.error_kit, 0.25, 1e-12);
+  Figure b = borrow_figure(0.15, 0.15, 0.15, 0.3);
+  b.kit = 0.13;
+  EXPECT_NEAR(judge("d", "die_a", b).error_kit, -0.02, 1e-12);
+}
+
 TEST(PathsGate, AValueMissingFromAReferenceIsAMiss) {
   Figure f = delay_figure(0.2, 0.2, 0.2);
   f.spice.reset();
