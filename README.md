@@ -25,7 +25,9 @@ the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the
 sensors as built are described in `docs/sensors.md`. The calculator times flip-flops, latches
 with time borrowing, clock gates and outputs (`arcdelay time --lib L --verilog V --top T --sdc S`,
-described in `docs/calculator.md`).
+described in `docs/calculator.md`). The timed-path gate holds it against SPICE and OpenSTA on three
+latch-and-gate designs at three offset points (`make path-gate`, described in Timed paths as
+built, `docs/timed-paths.md`; its report is `reports/timed-paths.md`).
 
 ## 1. Commands
 
@@ -33,7 +35,8 @@ described in `docs/calculator.md`).
                  default: locates the default die (tests/cases/dies/die_a.toml) on the
                  committed sensor grid, characterises sg13g2_inv_1, sg13g2_dlhq_1 and
                  sg13g2_dllrq_1 (its default; `build/cmake/arcdelay run --cells` takes others)
-                 at its estimated point and writes their Liberty to build/main/liberty/
+                 at its estimated point, writes their Liberty to build/main/liberty/, and
+                 prints the timing report of tests/cases/paths/p1_two_latch with it
     make test    installs what is missing, builds, and runs the tests (ctest)
 
 Both start from a fresh machine of this project's kind: `scripts/install-deps.sh` installs the
@@ -57,7 +60,10 @@ fixed points;
 `make sensitisation` runs the skeleton sensitisation test of architecture §6.3 on cells/ (the
 catching command of the planted fault scan_when_inverted); `make sta-facts` runs the
 calculator's latch hand cases alone (the catching command of the planted fault
-borrow_closing_edge); `make signoff` runs the sign-off.
+borrow_closing_edge); `make path-gate` runs the timed-path gate at typ, die_a's and die_b's points
+(`make timed-paths-report` writes the committed report from a committed tree); `make
+library-paths` characterises die_b's point of the timed paths into liberty/die_b/; `make signoff`
+runs the sign-off.
 
 ## 2. Tools the project needs
 
@@ -82,13 +88,14 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | src/fit | surfaces, Newton solve, die files, the held-out gate, the checks of a die against a grid |
 | src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader, the calculator's library reader, expressions |
 | src/sta | the calculator: netlist and SDC front ends, graph, delays, arrivals, latches and borrowing, checks, report, OpenSTA's reports read back |
+| src/paths | the timed-path study: segments, whole-design decks, OpenSTA's path reports, the gate and its report |
 | src/cli | the `arcdelay` command |
 | decks | SPICE deck templates with `{{name}}` placeholders |
 | cells | Liberty skeletons of the characterised cells |
 | sta | Tcl for the OpenSTA cross-checks |
 | liberty | committed Liberty samples (generated; each names its generator and run record) |
 | signoff | arcdelay.toml, arcdelay.limits.toml (the locked specification) and pending |
-| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md), the calculator (docs/calculator.md) |
+| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md), the calculator (docs/calculator.md), the timed paths (docs/timed-paths.md) |
 | reports | short committed reports, each naming its generator and run |
 | tests | unit tests, cases the project writes, planted faults |
 

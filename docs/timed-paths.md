@@ -1,0 +1,198 @@
+# Timed paths as built
+
+The timed-path gate holds the calculator against SPICE and against OpenSTA on three
+latch-and-gate designs, each at three offset points (architecture §7.6, §8.2). At every point
+we time the design with the calculator and with OpenSTA on that point's Liberty, and we simulate
+the whole design in ngspice at the die's true offsets. Every comparison is made segment by
+segment, so that input delays and clock edges never dilute a delay (third review, C4). The gate
+is `make path-gate`; its report is reports/timed-paths.md.
+
+    arcdelay paths --design tests/cases/paths/p1_two_latch --point typ=liberty/typ/arcdelay_typ.lib \
+      --point die_a=liberty/die/arcdelay_die.lib --workers 3 --report build/paths/timed-paths.md
+
+## 1. The designs
+
+Each design is a folder under tests/cases/paths holding NAME.v (top module NAME), NAME.sdc and
+stimulus.toml. They use only the six characterised cells and one 0.8 ns clock with a 50 % duty
+cycle.
+
+| design | structure | clock |
+|---|---|---|
+| p1_two_latch | din, 4 inverters, l1 (sg13g2_dllrq_1, open while clk is low), 7 inverters, l2 (sg13g2_dlhq_1, open while clk is high), 2 inverters, dout | ideal |
+| p2_gated_latch | f1 (sg13g2_sdfbbp_1) drives the GATE of g1 (sg13g2_lgcp_1) through 2 inverters; din, 4 inverters, l1 (sg13g2_dlhq_1 on g1's GCLK), 5 inverters, l2 (sg13g2_dllrq_1 on clk), 2 inverters, dout | propagated |
+| p3_scan_gate | f1 drives the SCE of g1 (sg13g2_slgcp_1) through 2 inverters, GATE comes from the input ge; din, 4 inverters, l1 (sg13g2_dlhq_1 on GCLK's inverse), 7 inverters, l2 (sg13g2_dlhq_1 on GCLK), 2 inverters, dout | propagated |
+
+Every segment that ends at a latch holds at most 8 cells, so that the NLDM error of a chain stays
+small beside the 5 ps borrow bound (third review, C2). A chain of such a segment is worth about
+0.37 ns, and with two latches of opposite phase in series the second one borrows about the first
+one's borrow plus the chain less half a period. So 0.8 ns is the period at which both latches sit
+near the middle of their band. The input delays (0.47, 0.145 and 0.6 ns) place the first latch.
+At typ and at die_a, by the calculator and by SPICE, every latch borrows between 39 % and 62 %
+of its largest allowed borrow on both edges of D (section 6).
+
+In p3 the GATE of sg13g2_slgcp_1 is driven by an input that SPICE holds low, not tied low. With
+GATE tied to 1'b0, OpenSTA 3.1 takes GCLK as constant 0 (`report_disabled_edges` lists
+"g1 CLK GCLK constant"), finds no path through either latch and so cannot be compared, while the
+calculator times GCLK as a clock.
+
+## 2. Segments and figures
+
+A segment starts at an input port, at a flip-flop's clock pin, or at a latch: at its D when the
+data launched Q (the latch borrows), at its enable's opening edge otherwise. It ends at the next
+latch D, flip-flop D, clock-gate enable or output. The segments are the calculator's worst setup
+path to each such endpoint on each edge of its data, as OpenSTA prints them, and a segment that
+holds no cell (an input wired to a pin, as f1's D) is not compared. Segments chain through the
+latches whose D starts them, and a chain from an input or clock pin to its last end is a whole
+path.
+
+| figure | value |
+|---|---|
+| segment | the end's arrival less the start's |
+| to Q | the starting latch's Q less the start |
+| clock | a clock-gate output, or a latch enable on another net, less the clock's source (propagated clocks only) |
+| whole path | the sum of the segments along a whole path |
+| borrow | the end's arrival less the enable's opening edge at the latch pin |
+| largest borrow | t_c − t_su − t_o (OpenSTA's "max time borrow"; SPICE has no setup time of its own) |
+
+Each reference gives each figure from its own times. OpenSTA's come from one report, so its frame
+cancels. SPICE's come from the 50 % crossings of one run. Every figure is the calculator's against
+SPICE and against OpenSTA.
+
+## 3. SPICE of a whole design
+
+src/paths/deck.cpp writes one ngspice job for a design from the calculator's reading of it (Yosys's
+JSON, the SDC) and the stimulus file, rendered from decks/path_tran.sp. Each instance is the
+kit's subcircuit from sg13g2_stdcell.spice, each net a node, with no wires. The clock and each
+input are ideal straight-ramp PWL sources whose 20–80 % time is the port's
+set_input_transition, each edge centred on its 50 % time. set_load puts a capacitor on each
+output. The models, 25 °C and the solver options are the characteriser's. The job loops over
+the points: `reset`, the DELVTO alters of every MOS at the point's true offsets (zero at typ),
+`tran` with a 1 ps step bound, and one `meas ... when v(node)=0.6` a crossing.
+
+The run starts with a lead of one period in which the clock holds its level; cycle k then starts
+at lead + k × T. The stimulus file gives, for each input, its first level and the cycles whose
+clock edge launches each of its edges, and for each compared path the SPICE cycle that stands for
+OpenSTA's first period:
+
+    periods = 6
+
+    [[input]]
+    port = "din"
+    initial = 0
+    cycles = [2, 4]       # din rises at 2T + 0.47 ns and falls at 4T + 0.47 ns (after the lead)
+
+    [[path]]
+    to = "dout"
+    edge = "fall"
+    cycle = 3             # OpenSTA prints this path from l2's opening at 0: SPICE's cycle 3
+
+A time t of a path's report is then at lead + cycle × T + t in SPICE. Each crossing is measured as
+the first one on its edge after half a period before that time, and must lie within half a period
+of it. A crossing elsewhere, a point whose run fails, and an edge that never crosses (its `meas`
+fails, so the strict output protocol fails the point) are misses of the gate, named with the pin
+and edge. Every input needs a [[input]]; the clock's and every driven input's transition, and an
+input delay wherever an input has edges, must be in the SDC. Cycles 0 and 1 of each design carry
+no data edge, so that every latch has taken its input's first level before the first measured
+edge.
+
+## 4. OpenSTA
+
+sta/timed_paths.tcl runs `report_checks -path_delay max -format full_clock_expanded -digits 4`
+with `-rise_to` or `-fall_to` each segment's end (each clock-gate enable is such an end, a
+clock-gating endpoint of its own) and `-rise_through` or `-fall_through` each starting latch's Q.
+The requests come from the calculator's segments through the environment. src/paths/opensta.cpp
+reads every line of the output: the data path's pin lines and "data arrival time", the capturing
+clock path's pin lines (the clock-gate outputs and the enable at the opening edge), "time
+borrowed from endpoint", "max time borrow" and the slack. A line it does not know, a request
+without its report, "No paths found." and a missing figure stop the run with the file and line.
+A figure OpenSTA's path cannot give, as when its worst path does not start where the
+calculator's does, is a miss.
+
+The same requests run again on the kit's shipped typical Liberty for the report's kit column.
+
+## 5. The gate and the report
+
+| figure | against | bound |
+|---|---|---|
+| segment, to Q, clock, whole path | SPICE and OpenSTA | 10 % of the reference |
+| borrow | SPICE and OpenSTA | 5 ps |
+| largest borrow | OpenSTA | 5 ps |
+| borrow share of the largest allowed borrow, by the calculator and by SPICE | | 30 % to 70 % |
+
+A miss names the design, point, figure, pin and edge, the three values and the error, and
+`arcdelay paths` exits 1. A file missing or garbled, or a design the study cannot time, exits 2.
+The report (reports/timed-paths.md, or build/paths/timed-paths.md from CI's `make path-gate`)
+names its run: the command, commit, date, cores and the ngspice CPU time. It lists the misses,
+the largest error of each kind, and for each design and point every figure with both references
+and the kit column, and then each latch's borrow share. The kit column is OpenSTA on the kit's
+shipped typical Liberty against SPICE at each point. It is not gated, and it carries the kit's
+wiring parasitics as well as the offset.
+
+## 6. Results at typ and die_a
+
+The committed report is the gate on typ and die_a: 144 figures, 72 a point. The calculator and
+OpenSTA agree within 0.06 % on every delay and 0.05 ps on every borrow and largest borrow, and no
+delay is more than 5.71 % from SPICE. Six borrows miss SPICE's by more than 5 ps:
+
+| design | latch | typ | die_a |
+|---|---|---|---|
+| p1_two_latch | l2/D fall | −6.13 ps | −5.77 ps |
+| p3_scan_gate | l2/D rise | −9.92 ps | −9.50 ps |
+| p3_scan_gate | l2/D fall | −10.16 ps | −9.80 ps |
+
+Each of these latches sits after two segments, and its borrow carries both segments' error and
+the error of its opening edge. With the committed libraries the chains come out 1 % to 3 % early,
+and sg13g2_slgcp_1's CLK→GCLK rise 5.6 % late (p3's l2 opens late and so borrows little). The
+committed tables hold the kit's load axis only, whose first interval runs from 1 to 23.4 fF, where
+every net of these designs lies (third review, K3). A trial at typ, with the delay arcs of five
+cells re-characterised on the added index points and the constraints and sg13g2_sdfbbp_1 left as
+committed, moves every latch's SPICE borrow error to between −5.0 and +5.9 ps. Two borrows still
+miss there (p1's l1/D rise +5.37 ps, p2's l2/D fall +5.85 ps). The stage driven by the input's
+ideal ramp is then 3.6 ps late because sg13g2_inv_1's A capacitance (charge over swing, 3.75 fF
+against the kit's 2.87 fF) is larger than what the driver sees up to its 50 % crossing. The same
+gives sg13g2_slgcp_1's GCLK rise +9.2 % against SPICE, close to its 10 % bound.
+
+At die_b no Liberty is written yet, so `make path-gate` stops there until `make library-paths` has
+run (section 7).
+
+## 7. The three points and die_b's Liberty
+
+| point | Liberty (the estimated point) | SPICE (the true offsets) |
+|---|---|---|
+| typ | liberty/typ/arcdelay_typ.lib | (0, 0) |
+| die_a | liberty/die/arcdelay_die.lib | (+7.3, −12.1) mV |
+| die_b | liberty/die_b/arcdelay_die_b.lib | (−16.4, +3.7) mV |
+
+`make library-paths` locates tests/cases/dies/die_b.toml on the committed grid (−16.403, +3.743
+mV), characterises there only the groups that the gate's figures use and writes them with
+`arcdelay liberty --arc`: sg13g2_inv_1's A→Y, the latches' D→Q, enable→Q and D setup, the clock
+gates' CLK→GCLK and enable setup (SCE's on sg13g2_slgcp_1), and sg13g2_sdfbbp_1's CLK→Q. The
+cells keep their pins and capacitances and carry only these groups, so the die_b library checks
+no hold. Tried on sg13g2_inv_1 alone, its 132 delay points took 14.7 s of ngspice CPU. The
+constraint groups are the costly part. On the added index points each table has 36 points of about
+14 transients of 2 s, about 8000 s for the four groups' rise and fall tables, well past the 30
+CPU-min of architecture §9. `make twins` also writes die_b's series-gate twins (build/die_b/).
+
+## 8. Cost
+
+In CI `make path-gate` runs 3 ngspice jobs of 3 transients each. On typ and die_a the 6
+transients took 84 s of ngspice CPU (p1 about 5 s, p2 and p3 about 17 s a point), so the 9 come
+to about 2 CPU-min against the 5 of architecture §9. OpenSTA and the calculator take under a
+second a design and point.
+
+## 9. Verification
+
+| what | held by |
+|---|---|
+| a delay just inside and just past 10 % of each reference, a borrow just inside and just past 5 ps of each, the largest borrow just past 5 ps of OpenSTA | `PathsGate.DelayJustInsideAndJustPastTenPercentOfEachReference`, `PathsGate.BorrowJustInsideAndJustPastFivePicoseconds` |
+| the worst error in both orders | `PathsGate.TheWorstErrorInBothOrders` |
+| a latch outside its band, by the calculator and by SPICE | `PathsGate.ALatchOutsideItsBandFailsNamingIt` |
+| a missing value, and the kit column never a miss | `PathsGate.AValueMissingFromAReferenceIsAMiss`, `PathsGate.TheKitColumnIsItsOwnErrorAgainstSpiceAndNeverAMiss` |
+| OpenSTA's report read line by line; garbled, incomplete, missing, repeated and empty reports fail | `PathsOpenSta.ALatchReportIsReadLineByLine`, `PathsOpenSta.AGarbledOrIncompleteReportFails` |
+| the three designs: every latch 30–70 % at typ and die_a by the calculator, at most 8 cells to a latch, segments chained into whole paths, a stimulus path missing or stray | `PathsDesigns.*` |
+| every figure of the three designs, calculator against OpenSTA run live, within 0.5 ps | `PathsOpenSta.EveryFigureOfTheDesignsAgreesWithTheCalculatorWithinHalfAPicosecond` |
+| the stimulus reader | `PathsStimulus.*` |
+| a crossing outside its cycle, a missing crossing | `PathsSpice.ACrossingOutsideItsCycleIsAMissAndHasNoValue` |
+| the deck: every input driven, every device altered at each point; an undriven input, a missing ramp or input delay, a cell the kit lacks | `PathsDeck.TheJobDrivesEveryInputAndAltersEveryDevice` |
+| two inverters in ngspice within 10 % of the calculator; an edge that never crosses fails its point; the study passes on them and fails when the input never moves | `PathsDeckSpice.*` |
+| a missing point's Liberty fails the command | `PathsCommand.AMissingPointLibraryFailsNamingIt` |
