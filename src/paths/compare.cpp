@@ -205,8 +205,8 @@ Judged judge(const std::string& design, const std::string& point, const Figure& 
   j.error_opensta = error(f.opensta);
   if (f.kit && f.spice) j.error_kit = delay ? (*f.kit - *f.spice) / std::abs(*f.spice) : *f.kit - *f.spice;
 
-  const std::string name = fmt::format("{} at {}: {} {} {}{}", design, point, figure_kind_name(f.kind), f.pin,
-                                       transition_name(f.edge), f.kind == FigureKind::sum ? " (whole path from " + f.from + ")" : " from " + f.from);
+  const std::string name = fmt::format("{} at {}: {} {} {} from {}", design, point, figure_kind_name(f.kind), f.pin,
+                                       transition_name(f.edge), f.from);
   auto value = [](const std::optional<double>& v) { return v ? fmt::format("{:.4f} ns", *v) : std::string("none"); };
   const std::string values = fmt::format("calculator {}, SPICE {}, OpenSTA {}", value(f.calculator),
                                          f.kind == FigureKind::largest ? "not measured" : value(f.spice), value(f.opensta));
