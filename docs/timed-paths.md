@@ -196,3 +196,4 @@ second a design and point.
 | the deck: every input driven, every device altered at each point; an undriven input, a missing ramp or input delay, a cell the kit lacks | `PathsDeck.TheJobDrivesEveryInputAndAltersEveryDevice` |
 | two inverters in ngspice within 10 % of the calculator; an edge that never crosses fails its point; the study passes on them and fails when the input never moves | `PathsDeckSpice.*` |
 | a missing point's Liberty fails the command | `PathsCommand.AMissingPointLibraryFailsNamingIt` |
+| borrow measured from the opening edge | with the planted fault borrow_closing_edge applied, the gate on p1_two_latch at typ misses 28 figures, among them every latch's borrow (l1/D rise: 0 against SPICE's 175.8 ps) and its band |
