@@ -1,6 +1,6 @@
 # Timed paths against SPICE and OpenSTA
 
-Written by `build/cmake/arcdelay paths --design tests/cases/paths/p1_two_latch --design tests/cases/paths/p2_gated_latch --design tests/cases/paths/p3_scan_gate --point typ=liberty/typ/arcdelay_typ.lib --point die_a=liberty/die/arcdelay_die.lib --truth tests/cases/dies/truth.csv --workers 3 --build build --report reports/timed-paths.md` at commit c1ed42b401f3 on 2026-12-21 13:52 UTC (8 cores, 3 ngspice workers, 39 s wall). SPICE ran 3 jobs, 6 transients, 84 s of ngspice CPU.
+Written by `build/cmake/arcdelay paths --design tests/cases/paths/p1_two_latch --design tests/cases/paths/p2_gated_latch --design tests/cases/paths/p3_scan_gate --point typ=liberty/typ/arcdelay_typ.lib --point die_a=liberty/die/arcdelay_die.lib --truth tests/cases/dies/truth.csv --workers 3 --build build --report reports/timed-paths.md` at commit 7fc311940287 on 2026-12-21 14:02 UTC (8 cores, 3 ngspice workers, 40 s wall). SPICE ran 3 jobs, 6 transients, 89 s of ngspice CPU.
 
 Each design is timed at each point by the calculator with the point's Liberty, by OpenSTA on the same files (sta/timed_paths.tcl), and simulated whole in ngspice at the point's true offsets. Figures are segment delays (from a segment's start to its end, or to the starting latch's Q, or from the clock's source to a clock pin), the sums of the segments along each whole path, and each latch's borrow and largest allowed borrow. Errors are the calculator's, against SPICE and against OpenSTA. The gate holds delays to 10 %, borrow to 5 ps of both and the largest allowed borrow to 5 ps of OpenSTA, and every latch's borrow, by the calculator and by SPICE, between 30 % and 70 % of its largest allowed borrow.
 
