@@ -176,7 +176,7 @@ CPU-min of architecture §9. `make twins` also writes die_b's series-gate twins 
 ## 8. Cost
 
 In CI `make path-gate` runs 3 ngspice jobs of 3 transients each. On typ and die_a the 6
-transients took 84 s of ngspice CPU (p1 about 5 s, p2 and p3 about 17 s a point), so the 9 come
+transients took 84 to 89 s of ngspice CPU (p1 about 5 s, p2 and p3 about 17 s a point), so the 9 come
 to about 2 CPU-min against the 5 of architecture §9. OpenSTA and the calculator take under a
 second a design and point.
 
