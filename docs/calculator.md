@@ -299,8 +299,8 @@ read. We compare each latch row's arrival, borrow, largest borrow and slack, and
 check's arrival and slack, and run sta/flipflop_checks.tcl on the same designs for every endpoint.
 On the 16 latch rows and 6 clock-gating checks the two agree within 0.05 ps.
 
-`make bench-calculator` (part of `make bench`) times the six designs and the three timed-path designs and takes their peak
-memory: about 0.05 s and 32 MB each, against 1 s and 200 MB.
+`make bench-calculator` (part of `make bench`) times the six designs and the three timed-path
+designs and takes their peak memory: about 0.05 s and 32 MB each, against 1 s and 200 MB.
 
 ## 8. Not built yet
 
