@@ -23,7 +23,11 @@ sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 (`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the
 surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the
-sensors as built are described in `docs/sensors.md`.
+sensors as built are described in `docs/sensors.md`. The calculator times flip-flops, latches
+with time borrowing, clock gates and outputs (`arcdelay time --lib L --verilog V --top T --sdc S`,
+described in `docs/calculator.md`). The timed-path gate holds it against SPICE and OpenSTA on three
+latch-and-gate designs at three offset points (`make path-gate`, described in Timed paths as
+built, `docs/timed-paths.md`; its report is `reports/timed-paths.md`).
 
 ## 1. Commands
 
@@ -31,7 +35,8 @@ sensors as built are described in `docs/sensors.md`.
                  default: locates the default die (tests/cases/dies/die_a.toml) on the
                  committed sensor grid, characterises sg13g2_inv_1, sg13g2_dlhq_1 and
                  sg13g2_dllrq_1 (its default; `build/cmake/arcdelay run --cells` takes others)
-                 at its estimated point and writes their Liberty to build/main/liberty/
+                 at its estimated point, writes their Liberty to build/main/liberty/, and
+                 prints the timing report of tests/cases/paths/p1_two_latch with it
     make test    installs what is missing, builds, and runs the tests (ctest)
 
 Both start from a fresh machine of this project's kind: `scripts/install-deps.sh` installs the
@@ -50,11 +55,16 @@ themselves with the current skeletons, with no simulation (`arcdelay liberty --f
 `make sense-check` re-simulates the five
 fixed grid points (centre and corners, all three sensors) against `reports/sensor-grid.csv`
 (0.01 mV, 1e-4 relative); `make fit-gate` runs the held-out inversion gate on the committed grid; `make bench` measures
-the sensors' CPU time on the five fixed points and the cost of a constraint point by class on a
-fixed sample; `make step-study` runs the step-halving study behind the constraint benches' step
-bounds;
+the calculator's time and memory on its test designs, the sensors' CPU time on the five fixed
+points and the cost of a constraint point by class on a fixed sample; `make step-study` runs the
+step-halving study behind the constraint benches' step bounds;
 `make sensitisation` runs the skeleton sensitisation test of architecture §6.3 on cells/ (the
-catching command of the planted fault scan_when_inverted); `make signoff` runs the sign-off.
+catching command of the planted fault scan_when_inverted); `make sta-facts` runs the
+calculator's latch hand cases alone (the catching command of the planted fault
+borrow_closing_edge); `make path-gate` runs the timed-path gate at typ, die_a's and die_b's points
+(`make timed-paths-report` writes the committed report from a committed tree); `make
+library-paths` characterises die_b's point of the timed paths into liberty/die_b/; `make signoff`
+runs the sign-off.
 
 ## 2. Tools the project needs
 
@@ -62,7 +72,7 @@ catching command of the planted fault scan_when_inverted); `make signoff` runs t
 |---|---|
 | ngspice 45 (the machine's, not Debian's libngspice0-dev, which is ngspice 44) | every simulation |
 | the kit ihp-sg13g2 under `$PDK_ROOT` | models (cornerMOSlv.lib mos_tt), sg13g2_stdcell.spice, the typical Liberty's header, the LEF |
-| OpenSTA (`sta`) and Yosys | read the written Liberty (through signoff's liberty check) |
+| OpenSTA (`sta`) and Yosys | read the written Liberty (through signoff's liberty check); Yosys reads the calculator's netlists, OpenSTA times the same designs as its second calculation (`make test`) |
 | `signoff` | the project's sign-off |
 
 `signoff run signoff/arcdelay.toml` is the project's sign-off. Its last line is the verdict:
@@ -77,13 +87,16 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | src/char | benches, characterisation, measurement store |
 | src/sense | ring oscillator, retention search, sensor grid, ring-supply study |
 | src/fit | surfaces, Newton solve, die files, the held-out gate, the checks of a die against a grid |
-| src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader |
+| src/liberty | Liberty parser, kit header, skeletons, LEF area, writer, table reader, the calculator's library reader, expressions |
+| src/sta | the calculator: netlist and SDC front ends, graph, delays, arrivals, latches and borrowing, checks, report, OpenSTA's reports read back |
+| src/paths | the timed-path study: segments, whole-design decks, OpenSTA's path reports, the gate and its report |
 | src/cli | the `arcdelay` command |
 | decks | SPICE deck templates with `{{name}}` placeholders |
 | cells | Liberty skeletons of the characterised cells |
+| sta | Tcl for the OpenSTA cross-checks |
 | liberty | committed Liberty samples (generated; each names its generator and run record) |
 | signoff | arcdelay.toml, arcdelay.limits.toml (the locked specification) and pending |
-| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md) |
+| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md), the calculator (docs/calculator.md), the timed paths (docs/timed-paths.md) |
 | reports | short committed reports, each naming its generator and run |
 | tests | unit tests, cases the project writes, planted faults |
 
