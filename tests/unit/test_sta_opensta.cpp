@@ -330,7 +330,12 @@ TEST(TimeCommand, ReportAndJsonOfADesign) {
   ASSERT_EQ(j.at("endpoints").size(), 4u);
   const auto& f2 = j.at("endpoints")[1];
   EXPECT_EQ(f2.at("name"), "f2/D");
-  EXPECT_NEAR(f2.at("setup").at("slack").get<double>(), 1.4550, kTolerance);
+  // The slack against OpenSTA's on the same files, so the test follows the committed library.
+  const auto [sta_status, ends] = run_opensta("flipflop_checks.tcl", project_file("liberty/typ/arcdelay_typ.lib"), "ff_chain");
+  ASSERT_EQ(sta_status, 0) << ends;
+  const auto theirs = read_opensta_checks(ends, "ff_chain (OpenSTA)");
+  ASSERT_TRUE(theirs.setup.count("f2/D"));
+  EXPECT_NEAR(f2.at("setup").at("slack").get<double>(), theirs.setup.at("f2/D").slack, kTolerance);
   EXPECT_EQ(f2.at("setup").at("path").back().at("pin"), "f2/D");
   EXPECT_EQ(j.at("worst_slack").at("endpoint"), "f1/D");
 }
