@@ -268,7 +268,7 @@ Bracket constraint_bracket(const std::string& kind, double slew_c, double slew_r
   Bracket b;
   b.steps = s.max_steps;
   if (kind == "setup" || kind == "hold" || kind == "recovery" || kind == "removal") {
-    // The probe of docs/characterisation.md §3 found every value at the grid's corners in
+    // The probe of doc/characterisation.md §3 found every value at the grid's corners in
     // -373 ... +406 ps: a fixed bracket centred on zero holds them with 106 ps to spare.
     b.lo_s = -w / 2;
     b.hi_s = w / 2;

@@ -125,11 +125,11 @@ TEST(Scripts, RequireCommittedRefusesADirtyTree) {
   const std::string script = src() + "/scripts/require-committed.sh";
   const std::string in = "cd " + d.string() + " && ";
   ASSERT_EQ(run(in + "git init -q . && git config user.email t@t && git config user.name t && "
-                     "mkdir -p src docs && echo a > src/a.cpp && echo b > docs/b.md && git add . && "
+                     "mkdir -p src doc && echo a > src/a.cpp && echo b > doc/b.md && git add . && "
                      "git commit -q -m init").first, 0);
   EXPECT_EQ(run(in + script + " src").first, 0);
-  run(in + "echo c >> docs/b.md");
-  EXPECT_EQ(run(in + script + " src").first, 0);  // docs/ is not named
+  run(in + "echo c >> doc/b.md");
+  EXPECT_EQ(run(in + script + " src").first, 0);  // doc/ is not named
   run(in + "echo c >> src/a.cpp");
   EXPECT_NE(run(in + script + " src").first, 0);
   run(in + "git checkout -q src/a.cpp && echo n > src/new.cpp");

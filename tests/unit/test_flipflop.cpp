@@ -333,7 +333,7 @@ TEST(FlipFlopBracket, TwelveStepsReachAQuarterPicosecondAndTheProbeValuesLieInsi
         EXPECT_NEAR((b.hi_s - b.lo_s) / 4096, 0.25e-12, 1e-21) << kind;
       }
   EXPECT_THROW(ff_constraint_bracket("nokit", 1e-11, 1e-11, kS), Error);
-  // The extremes of the probes at the grid's corners (docs/characterisation.md §11.5), ps:
+  // The extremes of the probes at the grid's corners (doc/characterisation.md §11.5), ps:
   // each lies at least 100 ps inside its bracket.
   struct Probe {
     const char* kind;
@@ -587,7 +587,7 @@ TEST(FlipFlopStore, ClearAndPresetArcsWriteOneEdge) {
   }
 }
 
-// Review finding C2 (docs/review.md §6): the operating point may hold IQ at 1, so the write edge
+// Review finding C2 (doc/review.md §6): the operating point may hold IQ at 1, so the write edge
 // at 0.2 ns moves the output, and at the largest load the output had not settled by the first
 // measured clock edge (die corner, CLK->Q_N at 0.3 pF: Q_N at 0.764 V at 1.55 ns). The first
 // measured edge waits 0.3 ns and 15 kOhm times the load after the write edge ends (0.25 ns);

@@ -12,22 +12,22 @@ writer, sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gates sg13g
 sg13g2_slgcp_1 and the scan flip-flop sg13g2_sdfbbp_1 characterised at the zero-offset corner
 with their delay arcs, setup, hold, recovery, removal and pulse widths
 (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
-`docs/characterisation.md`, the flip-flop in its section 11), the same cells at the default die's
+`doc/characterisation.md`, the flip-flop in its section 11), the same cells at the default die's
 estimated point (`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the
 die's true offsets; of sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in
 `signoff/pending`), the skeleton sensitisation test of every constraint's `when` (`make
 sensitisation`), with the unseen-point gate that holds the die library's constraint tables
 against the characteriser's constraint search on the twins at the true offsets (both described in
-`docs/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
+`doc/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
 sensors: the 19-stage ring, the retention search on
 the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 (`reports/ring-supply.md`) and the 81-point sensor grid (`reports/sensor-grid.csv`), the
 surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the
-sensors as built are described in `docs/sensors.md`. The calculator times flip-flops, latches
+sensors as built are described in `doc/sensors.md`. The calculator times flip-flops, latches
 with time borrowing, clock gates and outputs (`arcdelay time --lib L --verilog V --top T --sdc S`,
-described in `docs/calculator.md`). The timed-path gate holds it against SPICE and OpenSTA on three
+described in `doc/calculator.md`). The timed-path gate holds it against SPICE and OpenSTA on three
 latch-and-gate designs at three offset points (`make path-gate`, described in Timed paths as
-built, `docs/timed-paths.md`; its report is `reports/timed-paths.md`).
+built, `doc/timed-paths.md`; its report is `reports/timed-paths.md`).
 
 ## 1. Commands
 
@@ -96,7 +96,7 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | sta | Tcl for the OpenSTA cross-checks |
 | liberty | committed Liberty samples (generated; each names its generator and run record) |
 | signoff | arcdelay.toml, arcdelay.limits.toml (the locked specification) and pending |
-| docs | the design review table (docs/review.md), the sensors as built (docs/sensors.md), the calculator (docs/calculator.md), the timed paths (docs/timed-paths.md) |
+| doc | the characteriser (doc/characterisation.md), the die corner and the unseen-point gate (doc/die-corner.md), the sensors (doc/sensors.md), the calculator (doc/calculator.md), the timed paths (doc/timed-paths.md), the design review table (doc/review.md) |
 | reports | short committed reports, each naming its generator and run |
 | tests | unit tests, cases the project writes, planted faults |
 

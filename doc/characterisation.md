@@ -88,7 +88,7 @@ one in cells/index_points.toml:
 The sweep on the libraries written with this grid is reports/between-points.md; that report, not
 the rounds above, is what holds the tables between their points.
 
-The constraint templates' points come from the unseen-point gate (docs/die-corner.md): its
+The constraint templates' points come from the unseen-point gate (doc/die-corner.md): its
 off-grid point, the centre of the kit's first interval (0.26748 ns on both axes), missed by up to
 16.1 ps on the kit's 4 × 4 grid, all misses positive, largest use 3.23. By the same rule, three
 parts of equal ratio: 0.056 and 0.17 ns, added to both axes of CONSTRAINT_4x4 and to
@@ -1350,11 +1350,11 @@ and 768.50, 556.00 and 378.25 ps after the write pulse, each resolved to 0.25 ps
 write pulse gives the larger value.
 
 The typ run's clock arcs were made before the repair of the delay bench's write phase (review
-finding C2, docs/review.md §6): at typ the operating point held IQ at 0, and every first measured
+finding C2, doc/review.md §6): at typ the operating point held IQ at 0, and every first measured
 edge started within 27.3 mV of its rail (the start check allows 120 mV). Signoff's arcs check
 compares sampled entries of these arcs with ngspice (section 11.10).
 
-Die: two runs (docs/die-corner.md §3.2). The first, at commit 7579be9, took the six delay arcs,
+Die: two runs (doc/die-corner.md §3.2). The first, at commit 7579be9, took the six delay arcs,
 the capacitances and the four SCE groups; CLK→Q and CLK→Q_N failed at the largest loads (finding
 C2). The second, at commit da92cbf, re-ran those two arcs with the repaired bench and kept the rest
 of the first run's store (`--keep`). The other eleven constraint groups were not run at the die

@@ -17,14 +17,14 @@ part not built yet, written here and in the pending row).
 | O4 | the two retention rows list storage nodes in opposite polarity | (node holding D, complement) = (net4, net6), (qint, qint_b) in `sense::dfrbp2_master`, `sense::dlhq1`; survival compares each node with its own pre-ramp value; test `RetentionSpice.StorageNodePolarity` (writing 1 leaves 1.2000 V on the D node and 0.0000 V on its complement, in both latches) | held |
 | L3 | held-out points on the edge land outside the square | `fit::solve` accepts a root up to 2 mV outside as "at edge, outside by x mV" and fails further out: tests `Newton.RootUpToTwoMillivoltsOutsideIsAtEdge` (1.9 mV), `Newton.RootMoreThanTwoMillivoltsOutsideFails` (2.1 mV); the held-out table of reports/fit.md shows which edge points landed outside | held |
 | L5 | miss rule against accuracy gates | `fit::heldout_gate` inverts all 56 held-out points and counts a failed solve or a failed sensor as a miss (`Gate.FailedSensorIsAMissNotLeftOut`); a point just over 1 mV fails the gate (`Gate.ErrorJustOverOneMillivoltFails`, `Gate.PlantedCopyOfTheCommittedGridFails`); CI runs it (`make fit-gate`) | held |
-| O2 | a falling ICG enable has no output edge | ICG criteria on GCLK (docs/characterisation.md §10): enable rising, setup: GCLK pulses with CLK→GCLK ≤ 1.1 × its clean-end value; enable falling, setup: GCLK stays within 10 % of VSS through the CLK-high phase; hold: the GCLK pulse is neither cut short nor glitched; tests `IcgCriterion.*` (each just inside and just past its limit); lgcp_1 and slgcp_1 setup and hold at typ and die pass signoff's arcs check | held |
-| O3, L4 | constraint side states where the pin does nothing; `when` on SCE | Boolean difference of next_state: `chr::sensitive` and its test `CharLogic.ExpressionsAndBooleanDifference` (SCE sensitive only where D ≠ SCD); every flip-flop constraint is measured only in side states where its pin changes the stored value (`chr::plan_ff_constraints`, test `FlipFlopPlan.AWhenArcIsMeasuredOnlyInItsState`; docs/characterisation.md §11.6); the skeleton sensitisation test of §6.3 (`make sensitisation`, tests `Sensitisation.*`) checks every constraint's `when` of the six skeletons; the planted fault scan_when_inverted is caught by it in signoff's faults check; sg13g2_sdfbbp_1's SCE groups when "D&!SCD" and "!D&SCD" are in both libraries | held |
+| O2 | a falling ICG enable has no output edge | ICG criteria on GCLK (doc/characterisation.md §10): enable rising, setup: GCLK pulses with CLK→GCLK ≤ 1.1 × its clean-end value; enable falling, setup: GCLK stays within 10 % of VSS through the CLK-high phase; hold: the GCLK pulse is neither cut short nor glitched; tests `IcgCriterion.*` (each just inside and just past its limit); lgcp_1 and slgcp_1 setup and hold at typ and die pass signoff's arcs check | held |
+| O3, L4 | constraint side states where the pin does nothing; `when` on SCE | Boolean difference of next_state: `chr::sensitive` and its test `CharLogic.ExpressionsAndBooleanDifference` (SCE sensitive only where D ≠ SCD); every flip-flop constraint is measured only in side states where its pin changes the stored value (`chr::plan_ff_constraints`, test `FlipFlopPlan.AWhenArcIsMeasuredOnlyInItsState`; doc/characterisation.md §11.6); the skeleton sensitisation test of §6.3 (`make sensitisation`, tests `Sensitisation.*`) checks every constraint's `when` of the six skeletons; the planted fault scan_when_inverted is caught by it in signoff's faults check; sg13g2_sdfbbp_1's SCE groups when "D&!SCD" and "!D&SCD" are in both libraries | held |
 | O5 | the SDC front end rejects ordinary SDC | the calculator's SDC commands (§7.1); pending `project:calculator` | open |
 | B1 | CI overruns once every corner is counted | two tiers: `make library` writes the committed library and its sample (liberty/typ/arcdelay_typ_sample.lib: one arc a cell, every table in full) with a run record; CI runs `make reproduce`, which re-simulates the sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares the two (1 % or 0.5 ps); the grid's five fixed points are re-simulated by `make sense-check` (see B3) | held |
-| B2 | a constraint point counted as one transient | a constraint point is one bisection inside the .control loop of one session: the clean end, the disturbed end, then at most 12 steps (2 + 12 transients; docs/characterisation.md §3.3); a bracket that is not proved fails the point (`ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint`), more than 12 steps fail it (`ConstraintSearch.NotMonotonicOrTooManyStepsFails`); the run record counts transients and CPU per constraint table (liberty/typ/arcdelay_typ.run.json: 184 points, 2576 transients, 4660 s; sg13g2_sdfbbp_1: 832 points, 11900 transients, 57711 s, liberty/typ/arcdelay_typ.sdfbbp.run.json) | held (budget over the §9 target, pending `project:budget:constraints`) |
+| B2 | a constraint point counted as one transient | a constraint point is one bisection inside the .control loop of one session: the clean end, the disturbed end, then at most 12 steps (2 + 12 transients; doc/characterisation.md §3.3); a bracket that is not proved fails the point (`ConstraintSearch.ABracketThatCannotBeProvedFailsThePoint`), more than 12 steps fail it (`ConstraintSearch.NotMonotonicOrTooManyStepsFails`); the run record counts transients and CPU per constraint table (liberty/typ/arcdelay_typ.run.json: 184 points, 2576 transients, 4660 s; sg13g2_sdfbbp_1: 832 points, 11900 transients, 57711 s, liberty/typ/arcdelay_typ.sdfbbp.run.json) | held (budget over the §9 target, pending `project:budget:constraints`) |
 | B3 | the 81-point grid cannot fit in 20 CPU-min | the DC fold seeds each search; the grid is made by `make library` outside CI and CI re-simulates the five fixed points (`make sense-check`, 0.01 mV, 1e-4 relative; comparison test `Grid.CsvRoundTripAndComparisonJustPastEachLimit`); the grid's measured CPU time is in reports/sensor-grid.run.json and over the §9 target of 60 CPU-min (section 4) | held (budget over target, stated) |
 | B4 | fault builds that re-characterise | a fault's build rewrites only what its catching check reads: `make relib` rewrites the committed libraries from themselves with the current skeletons (`arcdelay liberty --from-lib`, no simulation; `IcgFromLib.TheCommittedTypLibraryRewritesToItself`), the build of the fault lgcp_wrong_level; delvto_sign_swap builds only the SPICE fact tests (`make spice-facts`); the scan-when fault scan_when_inverted runs the skeleton sensitisation test (`make sensitisation`), which reads skeletons only; signoff's faults check catches all three (CI run at commit d1d9fab: 3 of 3, 972 s on 2 cores). Architecture §8.6 also names signoff arcs on the rewritten Liberty for this fault: with the store keyed by `when` (case 2) a skeleton whose `when` is inverted finds no committed table, so the rewritten Liberty leaves the group out and there is nothing for the arcs check to fail on; that second catch is not built | held (the arcs-check catch of scan_when_inverted not built) |
-| B5 | direct runs, RO study and SPICE tests had no budget line | the unseen-point direct runs are a fixed sample counted by the gate (`make unseen-gate`: transients and CPU in its report; docs/die-corner.md §2); SPICE tests counted in CI (section 5) | held |
+| B5 | direct runs, RO study and SPICE tests had no budget line | the unseen-point direct runs are a fixed sample counted by the gate (`make unseen-gate`: transients and CPU in its report; doc/die-corner.md §2); SPICE tests counted in CI (section 5) | held |
 
 ## 3. Second review
 
@@ -36,7 +36,7 @@ each case is given in the state column.
 | 1 | §7.3, eqs. (5), (6) | data arriving just after the opening edge gives a_Q = a_D + d(D→Q), earlier than t_o + d(EN→Q) | the rule a_Q = max(t_o + d(EN→Q), a_D + d(D→Q)) for every a_D ≤ t_c − t_su, with hand cases just before and just after opening, unequal delays in both orders; pending `project:calculator:latch-arrival` | rule (calculator not built) |
 | 2 | §6.6 with §6.5 | a store keyed without `when` merges sdfbbp_1's two SCE setup groups | `liberty::ArcKey` holds cell, pin, related_pin, timing_type and `when`; a skeleton or library with two equal keys is an error. Tests: `LibertySkeleton.WhenPairIsTwoArcsAndEqualKeysFail`, `LibertyWriter.RoundTripKeepsEveryNumberAndWhen`. sg13g2_sdfbbp_1's SCE setup_rising and hold_rising when "D&!SCD" and when "!D&SCD" are four timing groups with their own tables in liberty/typ/arcdelay_typ.lib and liberty/die/arcdelay_die.lib (run records liberty/typ/arcdelay_typ.sdfbbp.run.json, liberty/die/arcdelay_die.sdfbbp.run.json) | held |
 | 3 | §5.5 against §5.2 | a die file without the governing stored value lets dlhq_1's inversion take the wrong branch | the die file carries `governing` (0 or 1), required for every latch: a file without it, or with another value, fails (`Die.EveryGarbledCaseFailsNamingFileAndLine`; cases tests/cases/dies/bad/missing_governing.toml, governing_2.toml); the branch-wise solve takes the die's governing branch (`Newton.BranchWiseSolvesOnTheGoverningBranch`). The held-out points are inverted through the same die record (`fit::locate_die`, used by `arcdelay locate` and by the gate), built from each grid row with its governing value | fixed |
-| 4 | §6.5, §7.4 | no recovery or removal arcs for RESET_B and SET_B of dllrq_1 and sdfbbp_1 | sg13g2_dllrq_1: RESET_B recovery_rising and removal_rising to GATE_N in its skeleton, benches with the capture and keep criteria (docs/characterisation.md §3.2), tables at typ and die. sg13g2_sdfbbp_1: RESET_B and SET_B recovery_rising and removal_rising to CLK, measured in the side states where the release changes the stored value (docs/characterisation.md §11.6), tables at typ in liberty/typ/arcdelay_typ.lib; at the die corner not run (pending rows `project:leftout:die/sg13g2_sdfbbp_1/{RESET_B,SET_B}/CLK/*`). The calculator's checks: pending `project:calculator` | held for dllrq_1 and for sdfbbp_1 at typ; open for sdfbbp_1 at die and the calculator |
+| 4 | §6.5, §7.4 | no recovery or removal arcs for RESET_B and SET_B of dllrq_1 and sdfbbp_1 | sg13g2_dllrq_1: RESET_B recovery_rising and removal_rising to GATE_N in its skeleton, benches with the capture and keep criteria (doc/characterisation.md §3.2), tables at typ and die. sg13g2_sdfbbp_1: RESET_B and SET_B recovery_rising and removal_rising to CLK, measured in the side states where the release changes the stored value (doc/characterisation.md §11.6), tables at typ in liberty/typ/arcdelay_typ.lib; at the die corner not run (pending rows `project:leftout:die/sg13g2_sdfbbp_1/{RESET_B,SET_B}/CLK/*`). The calculator's checks: pending `project:calculator` | held for dllrq_1 and for sdfbbp_1 at typ; open for sdfbbp_1 at die and the calculator |
 
 Keying the store by `when` (case 2) bears on the planted fault "scan select inverted in the when
 strings" (§8.6, B4): a skeleton whose `when` is inverted no longer finds its committed tables,
@@ -51,7 +51,7 @@ store; the choice between a `when` key and a fixed group name is to be made with
 | R1 | the reproduction sample was compared by the project's own copy of signoff's rebuilt check | `chr::compare_arc`, `arcdelay reproduce` and the tests `Reproduce.*` are gone; `make library` writes liberty/typ/arcdelay_typ_sample.lib, `make reproduce` writes build/reproduce/typ/arcdelay_typ_sample.lib, and signoff/arcdelay.toml's `[[rebuilt]]` compares them on every CI run | held |
 | R2 | a unit test ran OpenSTA and Yosys on a written library: a copy of signoff's liberty check | `LibertyTools.StaAndYosysReadASampleWithoutWarnings` removed; signoff's liberty check reads the committed libraries; the writer's own tests stay (`LibertyWriter.RoundTripKeepsEveryNumberAndWhen`, `LibertyWriter.MissingTablesAndDataAreLeftOutAndListed`) | held |
 | R3 | `arcdelay locate` answered through the uncalibrated dlhq_1 pair without a word | `fit::check_die` refuses a pair whose held-out gate misses on the grid in use, naming the pair, its misses of 56 and its largest error: `Cli.LocateAnswersOnlyThroughACalibratedPair` (die_a locates; die_a-dlhq1.toml is refused), `CheckDie.UncalibratedPairIsRefusedNamingItsHeldOutResult` (one planted miss of 1.02 mV refuses, 0.98 mV does not) | held |
-| R4 | the unseen-point gate cannot see a location error | the gate is said to hold tables, interpolation and characterisation, not location; its report gives the most sensitive sampled tables' change in % per mV of each axis (eq. D3) and the location error at which each would reach its bound (docs/die-corner.md §2.2; `Unseen.SensitivityPlaneRecoversAHandPlane`) | held |
+| R4 | the unseen-point gate cannot see a location error | the gate is said to hold tables, interpolation and characterisation, not location; its report gives the most sensitive sampled tables' change in % per mV of each axis (eq. D3) and the location error at which each would reach its bound (doc/die-corner.md §2.2; `Unseen.SensitivityPlaneRecoversAHandPlane`) | held |
 | R5 | `arcdelay run --die` skipped the checks of `locate`; both compared with a constant 0.45 V | V_RO is a column of reports/sensor-grid.csv (`Grid.VroIsReadAsDataAndMustBeOneValue`, `Grid.GarbledCsvFailsNamingTheLine`); `fit::check_die` holds every check of a die against a grid and `locate` and `run` call it: `Cli.RunAndLocateRefuseTheSameDies` (the same message from both on seven refused or garbled dies, and `run` writes nothing), `CheckDie.EachCheckFailsJustPastItsLimit`; `sense check` and `sense die` take V_RO from the grid | held |
 | R6 | a dfrbp_2 die governed by stored 0 was located as if governed by 1 | `fit::check_die` refuses a governing value with no fitted surface, naming it: tests/cases/dies/refused/dfrbp2_governing_0.toml in `Cli.RunAndLocateRefuseTheSameDies`, and `CheckDie.EachCheckFailsJustPastItsLimit` | held |
 | R7 | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` could not fail on a censored value | the test now requires the search's one trial to lie at V_floor and pass, and runs a second trial at 0.30 V (`sense::trial_job`) that must keep the value | held |
@@ -68,7 +68,7 @@ its run and its fix; "The sensors as built", section 3, gives the same rows with
 
 | id | finding | failing case (run) | fix | held by | state |
 |---|---|---|---|---|---|
-| S1 | the fold criterion v(node)/V_DD = 0.5 misreads both latches | below the bistability limit both nodes sit high (dlhq_1 at (0, 0): 0.65 and 0.78 of V_DD); the 0.5 rule makes stored 0 fold (dlhq_1 90.56 mV, dfrbp_2 56.58 mV) where the transient keeps it to V_floor, and misses dlhq_1 stored 1, lost below 83.76 mV (DC-sweep probe decks outside the repository, not re-run, and `arcdelay retention`, zero point) | fold where v_h − v_l changes sign, docs/sensors.md eq. (R2) | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` | held |
+| S1 | the fold criterion v(node)/V_DD = 0.5 misreads both latches | below the bistability limit both nodes sit high (dlhq_1 at (0, 0): 0.65 and 0.78 of V_DD); the 0.5 rule makes stored 0 fold (dlhq_1 90.56 mV, dfrbp_2 56.58 mV) where the transient keeps it to V_floor, and misses dlhq_1 stored 1, lost below 83.76 mV (DC-sweep probe decks outside the repository, not re-run, and `arcdelay retention`, zero point) | fold where v_h − v_l changes sign, doc/sensors.md eq. (R2) | `RetentionSpice.FoldAgreesWithTransientAtZeroPoint` | held |
 | S2 | the transient V_DR depends on ramp, hold and step bound | 100 ns ramps and 20 µs hold: dlhq_1 stored 1 fails at 84.5 mV and passes at 84.0 mV; 20 ms hold: (+20, +20) dlhq_1 stored 0 moved more than 0.01 mV when the hold was doubled; step bound 100 µs: dfrbp_2 V_DR,1 read 135.551 mV against 135.474 mV | 1 ms ramps, 100 ms hold, 20 µs step bound; the doubled-hold check on the five fixed points | `RetentionDecide.DoubledHoldMustNotMoveTheResult`; `make sense-check` on the five fixed points | held |
 | S3 | a descent of four 1 mV steps cannot reach a failure where the DC fold misleads | dlhq_1 at (−20, +20) stored 1: fold 87.59 mV, transient 77.80 mV | 4 mV steps after the first four, until a failure or V_floor | `RetentionDecide.NoFailureBelowTheLowestPassIsNoBracket` (the rule that makes a short descent fail rather than pass) | held |
 | S5 | dlhq_1's Q node, unloaded, stops ngspice at the ramp's corner | "timestep too small" on node q at (−10, +10) and (+5, +20) (first grid run) | Q carries 1 fF; the dlhq_1 column re-run | reports/sensor-grid.dlhq1.run.json (no ngspice failure in 81 points) | held |
