@@ -587,7 +587,7 @@ TEST(FlipFlopStore, ClearAndPresetArcsWriteOneEdge) {
   }
 }
 
-// Review finding C2 (doc/review.md §6): the operating point may hold IQ at 1, so the write edge
+// Finding CH2 of the design review table: the operating point may hold IQ at 1, so the write edge
 // at 0.2 ns moves the output, and at the largest load the output had not settled by the first
 // measured clock edge (die corner, CLK->Q_N at 0.3 pF: Q_N at 0.764 V at 1.55 ns). The first
 // measured edge waits 0.3 ns and 15 kOhm times the load after the write edge ends (0.25 ns);

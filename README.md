@@ -96,7 +96,7 @@ stands in `signoff/pending`; CI accepts it and prints that list.
 | sta | Tcl for the OpenSTA cross-checks |
 | liberty | committed Liberty samples (generated; each names its generator and run record) |
 | signoff | arcdelay.toml, arcdelay.limits.toml (the locked specification) and pending |
-| doc | the characteriser (doc/characterisation.md), the die corner and the unseen-point gate (doc/die-corner.md), the sensors (doc/sensors.md), the calculator (doc/calculator.md), the timed paths (doc/timed-paths.md), the design review table (doc/review.md) |
+| doc | the characteriser (doc/characterisation.md), the die corner and the unseen-point gate (doc/die-corner.md), the sensors (doc/sensors.md), the calculator (doc/calculator.md), the timed paths (doc/timed-paths.md), the design review table (doc/design_review.rst) |
 | reports | short committed reports, each naming its generator and run |
 | tests | unit tests, cases the project writes, planted faults |
 

@@ -171,7 +171,7 @@ crosses 50 % (so that a meas cannot fail). d_ref is d at the clean end σ_hi of 
 unseeded search tries that separation first, so its first trial is also the reference. A seeded
 search (section 3.3) runs the reference apart at the same separation, before its first trial,
 and counts it as one more transient, so that a seeded clean end near the constraint never
-becomes the reference (review finding C1, "Design review: the project's table", §6). For recovery the
+becomes the reference (finding CH1 of "The design review table"). For recovery the
 constrained pin is RESET_B and D is held at 1, so d is the delay from the release to Q: the latch,
 still open, takes D. Removal keeps Q within 10 % of its cleared rail. The setup and recovery
 references at the clean end were 79.3 to 461.3 ps (the typ run's stores).
@@ -597,7 +597,7 @@ constraints and capacitance only roughly.
 
 | # | architecture | as built | reason |
 |---|---|---|---|
-| 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails (section 3.3), and a seeded capture takes its reference apart | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (review finding C1, "Design review: the project's table", §6) |
+| 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails (section 3.3), and a seeded capture takes its reference apart | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (finding CH1 of "The design review table") |
 | 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints alone, 108.3 CPU-min for the two clock gates', and 961.8 CPU-min for sg13g2_sdfbbp_1's with the search before section 3.3; about 380 CPU-min for all six with it, an estimate from a sample and the step-halving study | sections 7, 7.1, 10.7 and 11.9 |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising → Q rising (the release of an open latch with D = 1) as a preset arc; the skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
 | 4 | §9: the reproduction sample, one arc a cell at typ | one delay arc of sg13g2_inv_1 and of sg13g2_dlhq_1 and dlhq_1's GATE min_pulse_width (Makefile SAMPLE_ARCS) | the sample was fixed with the first two cells; dllrq_1, lgcp_1, slgcp_1 and sdfbbp_1 have no arc in it. It stands in signoff/pending as `project:reproduce:one-arc-a-cell` |
@@ -979,7 +979,7 @@ the settling window after a measured edge, the edges start at:
 The transient ends at t_2 + t_t + w. The operating point of the unforced flip-flop may hold IQ
 at 1; then the write edge at 0.20 ns moves the output, which must settle before t_1. So t_1 waits
 w − t_t (0.3 ns and R_s C_L) after the write edge ends at 0.25 ns; below 66.7 fF the write phase's
-own 1.55 ns is the later (review finding C2; test
+own 1.55 ns is the later (finding CH2 of "The design review table"; test
 `FlipFlopDeck.TheFirstMeasuredClockEdgeWaitsForTheWriteEdgeToSettle`). The typ run and the first
 die run predate this repair (section 11.9). Each point also reads the output at t_1, t_C, t_2 and 1 ps
 before the end, against the rail it must hold there (the "start" and "settle" tolerances of
@@ -1349,14 +1349,14 @@ reference. The row's other points came to 768.50, 555.00 and 355.50 ps from the 
 and 768.50, 556.00 and 378.25 ps after the write pulse, each resolved to 0.25 ps: at (3, 3) the
 write pulse gives the larger value.
 
-The typ run's clock arcs were made before the repair of the delay bench's write phase (review
-finding C2, doc/review.md §6): at typ the operating point held IQ at 0, and every first measured
+The typ run's clock arcs were made before the repair of the delay bench's write phase (finding CH2 of
+"The design review table"): at typ the operating point held IQ at 0, and every first measured
 edge started within 27.3 mV of its rail (the start check allows 120 mV). Signoff's arcs check
 compares sampled entries of these arcs with ngspice (section 11.10).
 
 Die: two runs (doc/die-corner.md §3.2). The first, at commit 7579be9, took the six delay arcs,
 the capacitances and the four SCE groups; CLK→Q and CLK→Q_N failed at the largest loads (finding
-C2). The second, at commit da92cbf, re-ran those two arcs with the repaired bench and kept the rest
+CH2). The second, at commit da92cbf, re-ran those two arcs with the repaired bench and kept the rest
 of the first run's store (`--keep`). The other eleven constraint groups were not run at the die
 corner and stand in signoff/pending under `project:leftout:die/`.
 

@@ -46,7 +46,7 @@ writers are the same function of the offsets (`SpiceFacts.DelvtoMatchesTwin*`).
 
 The constraint points of the die corner use the characteriser's own bracket, proved at both ends
 (doc/characterisation.md §3.4), as at typ. The seeded bracket of architecture §6.4 was tried and
-dropped (project review table, finding C1).
+dropped (the design review table, finding CH1).
 
 ### 1.4 Structure
 
@@ -136,11 +136,12 @@ gradient, at which the table's own change would reach 5 ps.
 | sdfbbp_1: CLK→Q and CLK→Q_N again, the rest kept (`--keep`) | delay 588 | 1718.8 | 881.0, 2 | 0 | liberty/die/arcdelay_die.sdfbbp-clk.run.json (commit da92cbf) |
 
 The two parts not built in the first sdfbbp_1 run are CLK→Q and CLK→Q_N: at the largest loads
-the output did not start at its rail at the first measured clock edge (review finding C2). The
-bench was repaired and the two arcs run again; the second run's store keeps every other part of
-the first (`arcdelay characterise --keep`, `chr::keep_store_parts`). Of sg13g2_sdfbbp_1's 15
-constraint groups, the die corner holds the four SCE groups; the other eleven were not run (the
-whole cell's constraints cost about 16 CPU-h a corner at typ) and stand in signoff/pending as
+the output did not start at its rail at the first measured clock edge (finding CH2 of the
+design review table). The bench was repaired and the two arcs run again; the second run's store
+keeps every other part of the first (`arcdelay characterise --keep`, `chr::keep_store_parts`).
+Of sg13g2_sdfbbp_1's 15 constraint groups, the die corner holds the four SCE groups; the other
+eleven were not run (the whole cell's constraints cost about 16 CPU-h a corner at typ) and stand
+in signoff/pending as
 `project:leftout:die/sg13g2_sdfbbp_1/...`.
 
 The other part not built is one rise_constraint point of sg13g2_slgcp_1 GATE hold_rising (when "!SCE")

@@ -69,8 +69,8 @@ censored value counting as below V_floor (`sense::combine`).
 
 ## 3. Where the build departs from the architecture
 
-Each row gives the run that showed it. The project's design review table (section 4, findings S1–S6)
-holds the same findings.
+Each row gives the run that showed it. The design review table holds the same
+findings as S1 to S6.
 
 | # | architecture | what the runs showed | as built |
 |---|---|---|---|
