@@ -201,7 +201,7 @@ bench: bench-calculator
 	$(ARCDELAY) characterise --corner typ --cells $(BENCH_CONSTRAINT_CELLS) $(BENCH_CONSTRAINTS) --no-caps \
 	  --workers $(WORKERS) --build build/bench --record build/bench/constraints.run.json
 
-# The step-halving study of the constraint benches (doc/characterisation.md §3.6): each class
+# The step-halving study of the constraint benches ("The characteriser as built", section 7): each class
 # at the grid's corners (0, 0), (3, 3) and (3, 0) and step bounds from 0.375 to 24 ps; the class
 # bounds in src/char/constraint.cpp come from it.
 step-study: build

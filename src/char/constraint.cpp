@@ -268,8 +268,8 @@ Bracket constraint_bracket(const std::string& kind, double slew_c, double slew_r
   Bracket b;
   b.steps = s.max_steps;
   if (kind == "setup" || kind == "hold" || kind == "recovery" || kind == "removal") {
-    // The probe of doc/characterisation.md §3 found every value at the grid's corners in
-    // -373 ... +406 ps: a fixed bracket centred on zero holds them with 106 ps to spare.
+    // The probe of "The characteriser as built", section 6.5, found every value at the grid's
+    // corners in -373 ... +406 ps: a fixed bracket centred on zero holds them with 106 ps to spare.
     b.lo_s = -w / 2;
     b.hi_s = w / 2;
   } else if (kind == "pulse") {
@@ -332,7 +332,7 @@ std::vector<std::string> constraint_histories(const ConstraintPlan& p) {
 }
 
 double class_step_bound(const ConstraintPlan& p) {
-  // The step-halving study at the grid's corners ("The characteriser as built", §3.6), in ps
+  // The step-halving study at the grid's corners ("The characteriser as built", section 7), in ps
   static const std::map<std::string, double> bound = {
       {"latch/setup", 3},      {"latch/hold", 3},      {"latch/recovery", 6},      {"latch/removal", 3},
       {"latch/pulse", 24},     {"clock gate/setup", 3}, {"clock gate/hold", 3},     {"clock gate/pulse", 24},

@@ -65,7 +65,7 @@ struct ConstraintPlan {
 std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk);
 
 // The bracket rule of one constraint point: from the kind and the two ramps' slews (20-80 %, s),
-// 2^12 grid steps wide. The characteriser's document, §3.4, gives the probe behind it.
+// 2^12 grid steps wide. The probe behind it is in "The characteriser as built", section 6.5.
 struct Bracket {
   double lo_s = 0, hi_s = 0;
   int steps = 12;

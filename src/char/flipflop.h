@@ -82,8 +82,8 @@ std::vector<ConstraintPlan> plan_ff_constraints(const liberty::Skeleton& sk);
 // The bracket of a flip-flop constraint point, 2^12 x 0.25 ps = 1.024 ns wide so that 12 steps
 // reach 0.25 ps. Setup, recovery (sign +1), hold and removal (sign -1) are centred at
 //   c = sign (0.10 t_c - 0.05 t_r), rounded to 1 ps,
-// t_c and t_r the constrained and related ramps 0-100 % (doc/characterisation.md §11.5 gives the
-// probe behind it); pulse widths as constraint_bracket.
+// t_c and t_r the constrained and related ramps 0-100 % ("The characteriser as built", section 6.5,
+// gives the probe behind it); pulse widths as constraint_bracket.
 Bracket ff_constraint_bracket(const std::string& kind, double slew_constrained_s, double slew_related_s,
                               const ConstraintSettings& s);
 

@@ -333,8 +333,8 @@ TEST(FlipFlopBracket, TwelveStepsReachAQuarterPicosecondAndTheProbeValuesLieInsi
         EXPECT_NEAR((b.hi_s - b.lo_s) / 4096, 0.25e-12, 1e-21) << kind;
       }
   EXPECT_THROW(ff_constraint_bracket("nokit", 1e-11, 1e-11, kS), Error);
-  // The extremes of the probes at the grid's corners (doc/characterisation.md §11.5), ps:
-  // each lies at least 100 ps inside its bracket.
+  // The extremes of the probes at the grid's corners ("The characteriser as built", section 6.5),
+  // ps: each lies at least 100 ps inside its bracket.
   struct Probe {
     const char* kind;
     int i, j;

@@ -12,9 +12,9 @@ writer, sg13g2_inv_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gates sg13g
 sg13g2_slgcp_1 and the scan flip-flop sg13g2_sdfbbp_1 characterised at the zero-offset corner
 with their delay arcs, setup, hold, recovery, removal and pulse widths
 (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
-`doc/characterisation.md`, the flip-flop in its section 11), the same cells at the default die's
-estimated point (`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the
-die's true offsets; of sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in
+`doc/characterisation.md`), the same cells at the default die's estimated point
+(`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the die's true offsets;
+of sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in
 `signoff/pending`), the skeleton sensitisation test of every constraint's `when` (`make
 sensitisation`), with the unseen-point gate that holds the die library's constraint tables
 against the characteriser's constraint search on the twins at the true offsets (both described in

@@ -45,8 +45,8 @@ writers are the same function of the offsets (`SpiceFacts.DelvtoMatchesTwin*`).
 ### 1.3 Brackets
 
 The constraint points of the die corner use the characteriser's own bracket, proved at both ends
-(doc/characterisation.md §3.4), as at typ. The seeded bracket of architecture §6.4 was tried and
-dropped (the design review table, finding CH1).
+("The characteriser as built", section 6.5), as at typ. The seeded bracket of architecture §6.4
+was tried and dropped (the design review table, finding CH1).
 
 ### 1.4 Structure
 
@@ -160,7 +160,8 @@ check does not compare the die corner with the kit (`unlike_kit`).
 
 With sg13g2_sdfbbp_1 in both libraries, `signoff run signoff/arcdelay.toml` at commit 7070448:
 SIGNOFF PASS; logic 14 of 14, arcs 300 of 300 (46 items of sdfbbp_1 at die: its six delay arcs,
-slews, capacitances and the four SCE groups), liberty 44 of 44 (doc/characterisation.md §11.10).
+slews, capacitances and the four SCE groups), liberty 44 of 44 ("The characteriser as built",
+section 12).
 
 ### 3.4 The sign-swap fault at the die
 
