@@ -398,9 +398,9 @@ holds all its rows), in one ngspice session. Tests:
 ### 4.2 Latches
 
 The enable is open from t = 0, so the operating point sets Q to its old value and no write phase
-is needed. The bench observes Q (decks/cell_constraint.sp). For recovery the constrained pin is RESET_B
-and D is held at 1, so the release lets the still-open latch take D. Removal keeps Q within 10 %
-of its cleared rail. The two histories of a recovery or removal are described in section 6.4.
+is needed. The bench observes Q (decks/cell_constraint.sp). For recovery the constrained pin is
+RESET_B and D is held at 1, so the release lets the still-open latch take D. Removal keeps Q
+within 10 % of its cleared rail. The two histories of a recovery or removal are described in section 6.4.
 
 ### 4.3 Clock gates
 
