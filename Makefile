@@ -213,7 +213,7 @@ bench-calculator: build
 signoff:
 	signoff run signoff/arcdelay.toml
 
-# The kit-agreement report (architecture §8.2; issue 9 §5) from signoff's reference CSV: run
+# The kit-agreement report (architecture §8.2) from signoff's reference CSV: run
 # `make signoff` first and name that run in KIT_RUN.
 KIT_RUN ?= the last signoff run in build/signoff/arcdelay
 kit-agreement:

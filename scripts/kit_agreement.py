@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Kit agreement per arc class (issue 9 section 5; architecture section 8.2).
+"""Kit agreement per arc class (architecture section 8.2).
 
 Usage: scripts/kit_agreement.py REFERENCE_CSV OUT_MD OUT_PNG [--run TEXT]
 

@@ -64,7 +64,7 @@ std::string job_safe(std::string s) {
 }  // namespace
 
 std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
-  if (ff_of(sk).present) return plan_ff_arcs(sk);  // a flip-flop (issue 12)
+  if (ff_of(sk).present) return plan_ff_arcs(sk);  // a flip-flop
   const IcgInfo gi = icg_of(sk);
   const LatchInfo li = latch_of(sk);
   const auto inputs = input_pins(sk);
@@ -80,7 +80,7 @@ std::vector<ArcPlan> plan_arcs(const liberty::Skeleton& sk) {
       const std::string& tt = t.key.timing_type;
       if (tt != "combinational" && tt != "rising_edge" && tt != "falling_edge" && tt != "clear") continue;
       if (gi.present && pin.name == gi.out) {
-        // A clock gate's output (issue 11): the clock's edge away from the transparent level
+        // A clock gate's output: the clock's edge away from the transparent level
         // raises GCLK where the latch takes 1; the edge back lowers it while the latch holds 1,
         // whatever its inputs do meanwhile. Both are measured with the latch holding 1 (§6.3).
         if (!t.key.when.empty()) throw Error(where + ": a clock gate arc with a when is not characterised yet");
@@ -470,7 +470,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
           PointMeta meta{plan.key.str(), static_cast<int>(i), static_cast<int>(j), side_str(side), {}, {}};
           const std::string& out = plan.out_pin;
           if (plan.ff) {
-            // A flip-flop's clock or clear/preset arc (issue 12): char/flipflop.cpp.
+            // A flip-flop's clock or clear/preset arc: char/flipflop.cpp.
             FfLevels fl;
             ff_delay_point(plan, s, input_pins(sk), tt, w, vdd, lo, hi, &b.drives, &pt, &fl);
             pt.tmax = step_bound(tt, cl);

@@ -86,7 +86,7 @@ struct ArcPlan {
   std::string enable_pin;  // edge, clear: the latch's enable
   bool enable_active_high = true;  // edge, clear: level of the enable that opens the latch
   bool clear_active_high = false;  // clear: level of in_pin that clears
-  // A flip-flop's arc (kinds "ff_edge", "ff_async"; issue 12): its ff group, set by plan_ff_arcs.
+  // A flip-flop's arc (kinds "ff_edge", "ff_async"): its ff group, set by plan_ff_arcs.
   std::shared_ptr<const FlipFlopInfo> ff;
 };
 

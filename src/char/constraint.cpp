@@ -59,7 +59,7 @@ std::string state_str(const std::map<std::string, bool>& s) {
   return out.empty() ? "-" : out;
 }
 
-// A clock gate's constraints (issue 11). The enable latch's transparent level comes from the
+// A clock gate's constraints. The enable latch's transparent level comes from the
 // statetable (icg_of); its closing edge is the clock's edge away from it. Setup and hold of a
 // latch input are to that edge, in the side states (the other latch inputs) where the pin changes
 // the latch's next value (the Boolean difference of the statetable's next value, §6.3). The
@@ -155,7 +155,7 @@ std::vector<ConstraintPlan> plan_icg_constraints(const liberty::Skeleton& sk, co
 }  // namespace
 
 std::vector<ConstraintPlan> plan_constraints(const liberty::Skeleton& sk) {
-  if (ff_of(sk).present) return plan_ff_constraints(sk);  // a flip-flop (issue 12)
+  if (ff_of(sk).present) return plan_ff_constraints(sk);  // a flip-flop
   const IcgInfo gi = icg_of(sk);
   if (gi.present) return plan_icg_constraints(sk, gi);
   const LatchInfo li = latch_of(sk);
@@ -567,7 +567,7 @@ std::string point_control(const ConstraintBench& b, const ConstraintPoint& pt, c
 
 spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench& b,
                                std::vector<ConstraintPoint>& points, const ConstraintSettings& s) {
-  if (b.plan.ff) return make_ff_constraint_job(job_id, b, points, s);  // a flip-flop (issue 12)
+  if (b.plan.ff) return make_ff_constraint_job(job_id, b, points, s);  // a flip-flop
   const ConstraintPlan& p = b.plan;
   if (points.empty()) throw Error("bench " + b.title + ": job " + job_id + " has no point");
   const auto hs = constraint_histories(p);
@@ -588,7 +588,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
   std::string x_node;  // the constrained pin (Capture's delay starts at its 50 %)
   bool x_rise = b.edge_rise;
   if (p.icg) {
-    // A clock gate (issue 11). The clock starts at the level at which the statetable makes the
+    // A clock gate. The clock starts at the level at which the statetable makes the
     // enable latch transparent, so the operating point sets the latch from the inputs.
     const IcgInfo& g = p.gate;
     const bool th = g.transparent_high;

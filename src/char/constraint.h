@@ -34,7 +34,7 @@ struct ConstraintPlan {
   std::string enable, data, clear;
   bool enable_high = true;  // level of `enable` that opens the latch
   bool clear_high = false;  // level of `clear` that clears (false: active low)
-  // A clock gate's constraint (issue 11): the gate as read from the skeleton; empty otherwise.
+  // A clock gate's constraint: the gate as read from the skeleton; empty otherwise.
   bool icg = false;
   IcgInfo gate;
   // The constrained pin's edges measured: true is rise_constraint, false fall_constraint. For a
@@ -47,7 +47,7 @@ struct ConstraintPlan {
   // the latch holds 1, the low pulse in every state), the side states of each edge.
   std::map<bool, std::vector<std::map<std::string, bool>>> edge_side_states;
   const std::vector<std::map<std::string, bool>>& sides(bool edge) const;
-  // A flip-flop's constraint (issue 12): its ff group, set by plan_ff_constraints; the bench is
+  // A flip-flop's constraint: its ff group, set by plan_ff_constraints; the bench is
   // make_ff_constraint_job (char/flipflop.h). Null for a latch or a clock gate.
   std::shared_ptr<const FlipFlopInfo> ff;
   // The latch's criterion by kind.

@@ -1,4 +1,4 @@
-// Flip-flop skeletons and benches (architecture §6.3 to §6.5; issue 12): the ff group as the
+// Flip-flop skeletons and benches (architecture §6.3 to §6.5): the ff group as the
 // benches read it, the plans of a flip-flop's delay arcs and constraints, the points of its
 // delay benches and the jobs of its constraint benches (decks/ff_constraint.sp). The search
 // itself is the one of char/search.h.

@@ -1,5 +1,5 @@
-// An integrated clock gate as the benches read it from its skeleton (architecture §6.3 to §6.5;
-// issue 11): the enable latch's statetable, its clock, enable, test and output pins, and the
+// An integrated clock gate as the benches read it from its skeleton (architecture §6.3 to §6.5):
+// the enable latch's statetable, its clock, enable, test and output pins, and the
 // output's state_function. The statetable is the one place that states the latch's transparent
 // level; every bench derives it from there ("The characteriser as built", section 4.3).
 #pragma once

@@ -1,4 +1,4 @@
-// The typ and die libraries differ only in their tables and the header's names (issue 10 §1):
+// The typ and die libraries differ only in their tables and the header's names:
 // the same cells, pins, groups and timing groups, with the same non-numeric attributes. A timing
 // group left out of the die library (a failed point) stands in signoff/pending under
 // project:leftout:die/ARC, and is taken out of the typ side of the comparison; the test also

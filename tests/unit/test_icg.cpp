@@ -1,4 +1,4 @@
-// Clock gates without ngspice (issue 11): the enable latch's transparent level read from the
+// Clock gates without ngspice: the enable latch's transparent level read from the
 // statetable for both the statetable and the benches, the ICG criteria just inside and just past
 // their limits, the side states by the Boolean difference of the statetable for every constraint,
 // the largest side state in both orders, garbled statetables, the CLK->GCLK plan, and the

@@ -1,4 +1,4 @@
-// A clock gate's constraint bench against ngspice (issue 11): one GATE setup point of
+// A clock gate's constraint bench against ngspice: one GATE setup point of
 // sg13g2_lgcp_1 at typ, searched inside one session.
 #include <gtest/gtest.h>
 
