@@ -7,9 +7,10 @@ operation (O), at limits and mode changes (L) and against the budgets (B). The s
 worked four cases through the plan (case 1 to case 4). The review of the first landed work found
 R1 to R7, and the third review, of the calculator and timed-path design and of the landed
 characterisation, found C1 to C5 and K1 to K8. We add the findings of our own runs, S1 to S6 from
-the sensors and CH1 and CH2 from the characteriser. The failing cases are given in short here,
-and in full in "Design review of the architecture". The sensors' rows have more figures in "The
-sensors as built", section 3.
+the sensors and CH1 and CH2 from the characteriser. The failing cases are given in short here.
+The first round, R1 to R7 and the third review are given in full in "Design review of the
+architecture, first round", and the sensors' rows have more figures in "The sensors as built",
+section 3.
 
 Severity is one word: critical where a wrong number can reach a user, major where a part cannot
 be built or a gate or check cannot see a fault, and minor for cost, wording or a rare case.
@@ -191,8 +192,8 @@ yet, the row says open and names its row in signoff/pending.
        a_Q = a_D + d(D→Q), which can be earlier than t_o + d(EN→Q).
      - A latch whose D arrives just after opening, with d(D→Q) shorter than d(EN→Q).
      - critical
-     - a_Q = max(t_o + d(EN→Q), a_D + d(D→Q)) for every a_D ≤ t_c − t_su ("The calculator as
-       built", section 4.2).
+     - a_Q = max(t_o + d(EN→Q), a_D + d(D→Q)) for t_o < a_D ≤ t_c − t_su, and t_o + d(EN→Q) for
+       data that arrives before opening, as in OpenSTA ("The calculator as built", section 4.2).
      - ``StaFacts.QTakesTheLaterOfTheEnableAndDataPaths``: data 10 ps after opening gives
        Q = t_o + 150 ps, data 10 ps before gives t_o + 150 ps. With the delays reversed
        (EN→Q 100 ps, D→Q 150 ps) they give t_o + 160 ps and t_o + 100 ps. Held.
