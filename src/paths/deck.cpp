@@ -202,7 +202,11 @@ spice::Job path_job(const std::string& job_id, const sta::Timing& timing, const 
             << "reset\n";
     for (const auto& [name, mos] : altered)
       for (const std::string& line : spice::delvto_alters(name, *mos, point.shift)) control << line << "\n";
-    control << "tran " << num(kPathStep) << " " << num(axis.stop()) << " 0 " << num(kPathStep) << "\n";
+    // The run stops half a step off the step grid: ngspice 45 ended runs whose stop time was a
+    // whole number of 1 ps steps with "timestep too small" at the stop time (p2_gated_latch with
+    // 18.6 ps edges, stops 8.0 ns, 8.09 ns and 8.1 ns; 8.0905 ns ran).
+    control << "tran " << num(kPathStep) << " " << num(axis.stop() * 1.01 + 10e-12 + kPathStep / 2) << " 0 "
+            << num(kPathStep) << "\n";
     spice::PointSpec spec{point.name, {}};
     for (const Probe& p : point.probes) {
       control << fmt::format("meas tran {} when v({})={} {}=1 td={}\n", p.name, node_of(netlist, p.pin), num(kVdd / 2),
