@@ -315,10 +315,18 @@ double tmax_off_grid(double tmax, const std::vector<double>& ramps) {
 
 std::string pwl_level(bool high) { return high ? "{vdd}" : "0"; }
 
+// Two ramps that start together in exact arithmetic (sep = (T_r - T_c)/2 on the 0.25 ps grid)
+// came out a few ulps apart, and ngspice stopped with "Timestep too small" at the pair of
+// breakpoints. On a 1 fs grid they are one breakpoint.
+std::string on_fs_grid(const std::string& t) {
+  if (t.size() < 2 || t.front() != '{' || t.back() != '}') return t;
+  return "{nint((" + t.substr(1, t.size() - 2) + ")*1e15)*1e-15}";
+}
+
 std::string pwl_source(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
                        const std::vector<std::pair<std::string, std::string>>& pts) {
   std::string s = "V" + name + " " + np + " " + nn + " pwl(0 " + pwl_level(start_high);
-  for (const auto& [t, l] : pts) s += " " + t + " " + l;
+  for (const auto& [t, l] : pts) s += " " + on_fs_grid(t) + " " + l;
   return s + ")\n";
 }
 
@@ -640,8 +648,8 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
         if (in == clk) {
           src << pwl_source(lower(in) + "a", in + "_a", "0", th,
                      {{tA, pwl_level(th)}, {tA1, pwl_level(!th)}, {"{tc-ttc/2}", pwl_level(!th)}, {"{tc+ttc/2}", pwl_level(th)}});
-          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
-              << sgn << ")\n";
+          src << pwl_source(lower(in) + "b", in, in + "_a", false,
+              {{"{tc+sep-ttc/2}", "0"}, {"{tc+sep+ttc/2}", sgn}});
         } else if (w.count(in) && w.at(in) != b.side.at(in)) {
           src << pwl_source(lower(in), in, "0", w.at(in), {{tB, pwl_level(w.at(in))}, {tB1, pwl_level(b.side.at(in))}});
         } else {
@@ -657,8 +665,8 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       for (const auto& in : b.inputs) {
         if (in == clk) {
           src << pwl_source(lower(in) + "a", in + "_a", "0", th, {{"{tc-ttc/2}", pwl_level(th)}, {"{tc+ttc/2}", pwl_level(!th)}});
-          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
-              << sgn << ")\n";
+          src << pwl_source(lower(in) + "b", in, in + "_a", false,
+              {{"{tc+sep-ttc/2}", "0"}, {"{tc+sep+ttc/2}", sgn}});
         } else {
           constant(in);
         }
@@ -705,8 +713,8 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
           src << pwl_source(lower(in) + "a", in + "_a", "0", p.enable_high,
                      {{tA, pwl_level(p.enable_high)}, {tA1, pwl_level(!p.enable_high)},
                       {"{tc-ttc/2}", pwl_level(!p.enable_high)}, {"{tc+ttc/2}", pwl_level(p.enable_high)}});
-          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
-              << sgn << ")\n";
+          src << pwl_source(lower(in) + "b", in, in + "_a", false,
+              {{"{tc+sep-ttc/2}", "0"}, {"{tc+sep+ttc/2}", sgn}});
         } else if (in == p.data) {
           src << pwl_source(lower(in), in, "0", !d_new, {{tB, pwl_level(!d_new)}, {tB1, pwl_level(d_new)}});
         } else {
@@ -721,8 +729,8 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
         if (in == p.pin) {
           src << pwl_source(lower(in) + "a", in + "_a", "0", !p.clear_high,
                      {{"{tc-ttc/2}", pwl_level(!p.clear_high)}, {"{tc+ttc/2}", pwl_level(p.clear_high)}});
-          src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
-              << sgn << ")\n";
+          src << pwl_source(lower(in) + "b", in, in + "_a", false,
+              {{"{tc+sep-ttc/2}", "0"}, {"{tc+sep+ttc/2}", sgn}});
         } else if (in == p.enable) {
           const bool e = b.side.at(in);
           if (e == p.enable_high) throw Error("bench " + b.title + ": the clear pulse needs the latch closed");

@@ -151,11 +151,13 @@ struct TrialProbe {
 
 // Pieces of the constraint decks that the latch and clock-gate benches (make_constraint_job) and
 // the flip-flop benches (make_ff_constraint_job) share. pwl_level: "{vdd}" or "0".
-// pwl_source: a PWL source from (time, level) pairs after t = 0. constraint_settle: the time after
+// pwl_source: a PWL source from (time, level) pairs after t = 0, each time expression on a 1 fs
+// grid (on_fs_grid). constraint_settle: the time after
 // the last input edge for Q to settle, 0.5 ns and 15 kOhm times the load, s. point_control: the
 // .control text of one point: its parameters, the window of each trial, the trial and reference
 // texts and the search (search_control).
 std::string pwl_level(bool high);
+std::string on_fs_grid(const std::string& t);
 std::string pwl_source(const std::string& name, const std::string& np, const std::string& nn, bool start_high,
                        const std::vector<std::pair<std::string, std::string>>& pts);
 double constraint_settle(double load_f);

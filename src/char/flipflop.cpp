@@ -557,8 +557,8 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     for (const auto& in : b.inputs) {
       if (in == ff.clock) {
         src << pwl_source(lower(in) + "a", in + "_a", "0", !act, pts);
-        src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
-            << (L ? "{-vdd}" : "{vdd}") << ")\n";
+        src << pwl_source(lower(in) + "b", in, in + "_a", false,
+            {{"{tc+sep-ttc/2}", "0"}, {"{tc+sep+ttc/2}", (L ? "{-vdd}" : "{vdd}")}});
       } else if (in == mover) {
         const bool m = b.side.at(in);
         src << pwl_source(lower(in), in, "0", !m, {{tB, pwl_level(!m)}, {tB1, pwl_level(m)}});
@@ -583,8 +583,8 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     for (const auto& in : b.inputs) {
       if (in == p.pin) {
         src << pwl_source(lower(in) + "a", in + "_a", "0", !L, {{"{tc-ttc/2}", pwl_level(!L)}, {"{tc+ttc/2}", pwl_level(L)}});
-        src << "V" << lower(in) << "b " << in << " " << in << "_a pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} "
-            << (L ? "{-vdd}" : "{vdd}") << ")\n";
+        src << pwl_source(lower(in) + "b", in, in + "_a", false,
+            {{"{tc+sep-ttc/2}", "0"}, {"{tc+sep+ttc/2}", (L ? "{-vdd}" : "{vdd}")}});
       } else if (in == other) {
         src << pwl_source(lower(in), in, "0", other_high, {{tA, pwl_level(other_high)}, {tA0, pwl_level(!other_high)}});
       } else {

@@ -782,11 +782,11 @@ TEST(ConstraintBench, RecoveryAndRemovalAreSearchedFromBothHistories) {
   // From the operating point the enable only closes at tc; after the write pulse it first closes
   // and opens again (0.2 and 0.65 ns) with the clear asserted, and Q is judged from 1.1 ns.
   const std::string op = deck_of("op", &pts);
-  EXPECT_NE(op.find("Vgate_n GATE_N 0 pwl(0 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"), std::string::npos);
+  EXPECT_NE(op.find("Vgate_n GATE_N 0 pwl(0 0 {nint((tc-ttr/2)*1e15)*1e-15} 0 {nint((tc+ttr/2)*1e15)*1e-15} {vdd})"), std::string::npos);
   EXPECT_NE(op.find("meas tran qx max v(q) from=0 to=$tss"), std::string::npos);
   EXPECT_NE(op.find("from history op"), std::string::npos);
   const std::string wr = deck_of("write", &pts);
-  EXPECT_NE(wr.find("Vgate_n GATE_N 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} 6.5e-10 {vdd} 7e-10 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"),
+  EXPECT_NE(wr.find("Vgate_n GATE_N 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} 6.5e-10 {vdd} 7e-10 0 {nint((tc-ttr/2)*1e15)*1e-15} 0 {nint((tc+ttr/2)*1e15)*1e-15} {vdd})"),
             std::string::npos);
   EXPECT_NE(wr.find("meas tran qx max v(q) from=1.1e-09 to=$tss"), std::string::npos);
   EXPECT_NE(error_of([&] { deck_of("", &pts); }).find("removal has no history ''"), std::string::npos);

@@ -1,10 +1,13 @@
 // Constraint bench and capacitance against ngspice: one setup point of dlhq_1 at typ searched
-// inside one session, and dllrq_1's D capacitance as written against a fixed driver.
+// inside one session, two ramps that start together, and dllrq_1's D capacitance as written
+// against a fixed driver.
 #include <gtest/gtest.h>
 
 #include "test_support.h"
 
 #include <cmath>
+#include <fstream>
+#include <iterator>
 
 #include <fmt/format.h>
 
@@ -66,6 +69,46 @@ TEST(ConstraintSpice, OneSetupPointOfDlhqLiesInItsProvedBracket) {
               "final width %.3f ps, %d transients, D->Q reference %.3f ps, ngspice CPU %.1f s\n",
               r.value_s * 1e12, spec.sep(spec.k_min) * 1e12, spec.sep(spec.k_max) * 1e12, r.width_s * 1e12, r.transients,
               r.ref_delay_s * 1e12, res[0].cpu_seconds);
+}
+
+// The trial of sg13g2_sdfbbp_1 D setup_rising at die_a that stopped with "Timestep too small":
+// T_c = 93.33 ps, T_r = 283.33 ps and sep = 380 x 0.25 ps = (T_r - T_c)/2, so both ramps start at
+// tc - T_r/2 in exact arithmetic, with tc as the deck prints it (6 digits). Two inverters stand for
+// the cell. With the times as written (no 1 fs grid) the run fails: the first case shows the
+// failure is the deck's, the second that pwl_source's times run.
+TEST(ConstraintSpice, RampsThatStartTogetherRunOnTheFemtosecondGrid) {
+  const auto kit = spice::kit_paths();
+  auto deck = [](bool grid) {
+    const std::vector<std::pair<std::string, std::string>> clk = {{"{tc-ttr/2}", "0"}, {"{tc+ttr/2}", "{vdd}"}},
+                                                           d = {{"{tc-sep-ttc/2}", "0"}, {"{tc-sep+ttc/2}", "{vdd}"}};
+    auto raw = [](const std::string& n, const std::vector<std::pair<std::string, std::string>>& pts) {
+      std::string s = "V" + n + " " + n + " 0 pwl(0 0";
+      for (const auto& [t, l] : pts) s += " " + t + " " + l;
+      return s + ")\n";
+    };
+    return fmt::format(
+        "* two ramps that start together\n.lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice\n.temp 25\n"
+        ".option reltol=1e-4 method=gear\n.param vdd=1.2\n"
+        ".param ttc=9.33333333e-11 ttr=2.83333333e-10 tc=1.24167e-09 ds=2.5e-13 k=380\n.param sep={{k*ds}}\n"
+        "Vdd VDD 0 {{vdd}}\nVss VSS 0 0\n{}{}x1 y1 clk VDD VSS sg13g2_inv_1\nx2 y2 d VDD VSS sg13g2_inv_1\n"
+        ".control\nset num_threads=1\necho \"@@ point p\"\ntran 3e-12 2e-9 0 3e-12\n"
+        "meas tran dy trig v(clk) val=0.6 rise=1 targ v(y1) val=0.6 fall=1\necho \"@ p dy $&dy\"\n.endc\n.end\n",
+        grid ? pwl_source("clk", "clk", "0", false, clk) : raw("clk", clk),
+        grid ? pwl_source("d", "d", "0", false, d) : raw("d", d));
+  };
+  const std::vector<spice::PointSpec> spec = {{"p", {"dy"}}};
+  const auto res = spice::run_jobs({{"raw", deck(false), spec}, {"grid", deck(true), spec}},
+                                   arcdelay::testing::test_run_options("constraint", "ramps"));
+  ASSERT_EQ(res.size(), 2u);
+  ASSERT_EQ(res[0].points.size(), 1u);
+  EXPECT_FALSE(res[0].points[0].ok);
+  std::ifstream raw_out(res[0].run_dir + "/ngspice.out");
+  const std::string raw_text((std::istreambuf_iterator<char>(raw_out)), std::istreambuf_iterator<char>());
+  EXPECT_NE(raw_text.find("Timestep too small"), std::string::npos) << res[0].points[0].error;
+  ASSERT_EQ(res[1].points.size(), 1u);
+  ASSERT_TRUE(res[1].points[0].ok) << res[1].points[0].error;
+  EXPECT_GT(res[1].points[0].values.at("dy"), 5e-12);
+  EXPECT_LT(res[1].points[0].values.at("dy"), 200e-12);
 }
 
 TEST(CapCompare, InterpolationIsLinearAndRefusesOutsideTheSweep) {

@@ -462,13 +462,13 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
     const auto& p = *by.at("sg13g2_sdfbbp_1/SET_B/CLK/removal_rising");
     std::vector<ConstraintPoint> pts = {point(p, 1.263e-9, 18.6e-12)};
     const auto wr = make_constraint_job("j", bench_of(p, true, 0, "write"), pts, kS).deck;
-    EXPECT_NE(wr.find("Vclk CLK 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} 6.5e-10 {vdd} 7e-10 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"),
+    EXPECT_NE(wr.find("Vclk CLK 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} 6.5e-10 {vdd} 7e-10 0 {nint((tc-ttr/2)*1e15)*1e-15} 0 {nint((tc+ttr/2)*1e15)*1e-15} {vdd})"),
               std::string::npos);
     EXPECT_NE(wr.find("from=1.1e-09 to=$tss"), std::string::npos);
     const auto op = make_constraint_job("j", bench_of(p, true, 0, "op"), pts, kS).deck;
-    EXPECT_NE(op.find("Vclk CLK 0 pwl(0 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})"), std::string::npos);
+    EXPECT_NE(op.find("Vclk CLK 0 pwl(0 0 {nint((tc-ttr/2)*1e15)*1e-15} 0 {nint((tc+ttr/2)*1e15)*1e-15} {vdd})"), std::string::npos);
     EXPECT_NE(op.find("meas tran qx min v(q) from=2e-10 to=$tss"), std::string::npos);
-    EXPECT_NE(op.find("Vset_b SET_B 0 pwl(0 0 {tc+sep-ttc/2} 0 {tc+sep+ttc/2} {vdd})"), std::string::npos);
+    EXPECT_NE(op.find("Vset_b SET_B 0 pwl(0 0 {nint((tc+sep-ttc/2)*1e15)*1e-15} 0 {nint((tc+sep+ttc/2)*1e15)*1e-15} {vdd})"), std::string::npos);
     EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("no history ''"),
               std::string::npos);
   }

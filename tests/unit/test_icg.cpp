@@ -133,11 +133,11 @@ TEST(IcgLevel, TheStatetableStatesTheLevelForItselfAndForTheBenches) {
   EXPECT_EQ(su.enable, "CLK");
   EXPECT_FALSE(su.enable_high);
   const std::string d = deck_of(su, true, {}, {"CLK", "GATE"});
-  EXPECT_EQ(source_line(d, "Vclk"), "Vclk CLK 0 pwl(0 0 {tc-ttr/2} 0 {tc+ttr/2} {vdd})");
+  EXPECT_EQ(source_line(d, "Vclk"), "Vclk CLK 0 pwl(0 0 {nint((tc-ttr/2)*1e15)*1e-15} 0 {nint((tc+ttr/2)*1e15)*1e-15} {vdd})");
   // The low pulse opens the latch: CLK starts low, closes at tA, pulses low at tc.
   const auto& mpw = plan_named(plans, "CLK", "min_pulse_width");
   const std::string dl = deck_of(mpw, false, {{"GATE", true}}, {"CLK", "GATE"});
-  EXPECT_EQ(source_line(dl, "Vclka").rfind("Vclka CLK_a 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} {tc-ttc/2} {vdd} {tc+ttc/2} 0)", 0), 0u)
+  EXPECT_EQ(source_line(dl, "Vclka").rfind("Vclka CLK_a 0 pwl(0 0 2e-10 0 2.5e-10 {vdd} {nint((tc-ttc/2)*1e15)*1e-15} {vdd} {nint((tc+ttc/2)*1e15)*1e-15} 0)", 0), 0u)
       << source_line(dl, "Vclka");
 
   // Turned over: transparent while CLK is high; the benches' clock starts high and falls.
@@ -148,7 +148,7 @@ TEST(IcgLevel, TheStatetableStatesTheLevelForItselfAndForTheBenches) {
   const auto& suh = plan_named(ph, "GATE", "setup_falling");
   EXPECT_TRUE(suh.enable_high);
   EXPECT_EQ(source_line(deck_of(suh, true, {}, {"CLK", "GATE"}), "Vclk"),
-            "Vclk CLK 0 pwl(0 {vdd} {tc-ttr/2} {vdd} {tc+ttr/2} 0)");
+            "Vclk CLK 0 pwl(0 {vdd} {nint((tc-ttr/2)*1e15)*1e-15} {vdd} {nint((tc+ttr/2)*1e15)*1e-15} 0)");
   // And the constraints written to CLK rising are refused against it, naming the level.
   std::string wrong = replaced(lgcp_transparent_high(), "timing_type : setup_falling", "timing_type : setup_rising");
   const std::string e = arcdelay::testing::error_of([&] { plan_constraints(skeleton_of(wrong, "lgcp_wrong")); });
