@@ -414,6 +414,26 @@ std::vector<DecidedPoint> decide_constraint_job(const ConstraintJob& cj, const s
   return out;
 }
 
+bool stopped_by_timestep(const std::string& error) {
+  std::string e = error;
+  std::transform(e.begin(), e.end(), e.begin(), [](unsigned char c) { return std::tolower(c); });
+  return e.find("timestep too small") != std::string::npos;
+}
+
+CharOptions retry_options(const CharOptions& opt, const ConstraintJob& cj, size_t p, const ConstraintPlan& plan) {
+  if (p >= cj.pts.size()) throw Error("retry of " + cj.arc + ": no point " + std::to_string(p));
+  CharOptions r = opt;
+  r.arcs = {cj.arc};
+  r.rows.clear();
+  r.cpoints = {cj.ij[p]};
+  r.constraint_table = {{cj.arc, cj.table}};
+  r.side_states = {cj.side};
+  r.histories = {cj.history};
+  const double step = cj.pts[p].step_s > 0 ? cj.pts[p].step_s : class_step_bound(plan);
+  r.constraint_step_s = step / 2;
+  return r;
+}
+
 json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
                        const spice::KitPaths& kit, const CharOptions& opt) {
   const auto lib = spice::read_subckts(kit.stdcell_spice);
@@ -650,6 +670,38 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
   ro.progress = opt.progress;
   const auto results = spice::run_jobs(jobs, ro);
 
+  // Points stopped by "Timestep too small", once more at half the step bound (own run folder).
+  std::map<std::pair<size_t, size_t>, std::pair<ConstraintJob, spice::JobResult>> retried;
+  {
+    std::vector<std::pair<size_t, size_t>> where;
+    std::vector<ConstraintJob> rjobs;
+    for (size_t c = 0; c < cjobs.size(); ++c) {
+      const auto& jr = results[n_delay_jobs + c];
+      for (size_t p = 0; p < cjobs[c].pts.size() && p < jr.points.size(); ++p) {
+        if (jr.points[p].ok || !stopped_by_timestep(jr.points[p].error)) continue;
+        const auto plan = std::find_if(cplans.begin(), cplans.end(),
+                                       [&](const ConstraintPlan& cp) { return cp.key.str() == cjobs[c].arc; });
+        if (plan == cplans.end()) throw Error("retry: no plan of " + cjobs[c].arc);
+        auto one = constraint_jobs(sk, hdr, base.ports, devices, {*plan}, retry_options(opt, cjobs[c], p, *plan),
+                                   csettings);
+        if (one.size() != 1 || one[0].pts.size() != 1)
+          throw Error("retry of " + cjobs[c].arc + " point " + cjobs[c].pts[p].spec.id + ": " +
+                      std::to_string(one.size()) + " jobs planned, one of one point expected");
+        one[0].job.id += ".retry";
+        where.push_back({c, p});
+        rjobs.push_back(std::move(one[0]));
+      }
+    }
+    if (!rjobs.empty()) {
+      spice::RunOptions rro = ro;
+      rro.run_root = ro.run_root + "-retry";
+      std::vector<spice::Job> js;
+      for (const auto& cj : rjobs) js.push_back(cj.job);
+      const auto rres = spice::run_jobs(js, rro);
+      for (size_t k = 0; k < rjobs.size(); ++k) retried.emplace(where[k], std::make_pair(rjobs[k], rres[k]));
+    }
+  }
+
   json store;
   store["generator"] = "arcdelay characterise";
   store["cell"] = sk.cell;
@@ -801,9 +853,24 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
               {"interpolations", 0}, {"reference_runs", 0}, {"points_without_count", 0}, {"cpu_s", 0.0}};
     cost["jobs"] = cost["jobs"].get<long>() + 1;
     cost["cpu_s"] = cost["cpu_s"].get<double>() + jr.cpu_seconds;
-    const auto decided = decide_constraint_job(cj, jr, vdd, csettings);
+    auto decided = decide_constraint_job(cj, jr, vdd, csettings);
     long job_trans = 0;
+    double job_cpu = jr.cpu_seconds;
     for (size_t p = 0; p < cj.pts.size(); ++p) {
+      json retry;
+      const auto rt = retried.find({c, p});
+      if (rt != retried.end()) {
+        const auto& [rcj, rjr] = rt->second;
+        const auto rd = decide_constraint_job(rcj, rjr, vdd, csettings);
+        retry = {{"stopped", decided[p].error}, {"job", rjr.id}, {"step_s", rcj.pts.at(0).step_s},
+                 {"cpu_s", rjr.cpu_seconds}};
+        cost["retried_points"] = cost.value("retried_points", 0L) + 1;
+        cost["cpu_s"] = cost["cpu_s"].get<double>() + rjr.cpu_seconds;
+        cpu += rjr.cpu_seconds;
+        cpu_cons += rjr.cpu_seconds;
+        job_cpu += rjr.cpu_seconds;
+        decided[p] = rd.at(0);
+      }
       const DecidedPoint& d = decided[p];
       const SearchSpec& sp = d.spec;
       const SearchResult& sr = d.result;
@@ -857,12 +924,13 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
       } else {
         e["error"] = d.error;
       }
+      if (!retry.is_null()) e["retry"] = retry;
       a["points"].push_back(e);
     }
     // The run record counts each history's searches and the class's cost.
     if (!cj.history.empty())
-      counts(cost["by_history"][cj.history], static_cast<long>(cj.pts.size()), job_trans, jr.cpu_seconds);
-    counts(by_class[class_of.at(cj.arc)], static_cast<long>(cj.pts.size()), job_trans, jr.cpu_seconds);
+      counts(cost["by_history"][cj.history], static_cast<long>(cj.pts.size()), job_trans, job_cpu);
+    counts(by_class[class_of.at(cj.arc)], static_cast<long>(cj.pts.size()), job_trans, job_cpu);
   }
   store["constraints"] = cons;
   store["cost"] = {{"delay", {{"points", delay_points}, {"transients", delay_points}, {"cpu_s", cpu_delay}}},

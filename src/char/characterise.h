@@ -129,6 +129,13 @@ struct DecidedPoint {
 std::vector<DecidedPoint> decide_constraint_job(const ConstraintJob& cj, const spice::JobResult& jr, double vdd,
                                                 const ConstraintSettings& s);
 
+// A point whose run ngspice stopped with "Timestep too small" is run once more, alone in a job of
+// its own (so unseeded), at half its step bound; only a completed run gives it a value.
+// stopped_by_timestep: whether a point's error is that stop. retry_options: the options that
+// plan exactly that point again, at half of `step_s` (its class bound when the job had none).
+bool stopped_by_timestep(const std::string& error);
+CharOptions retry_options(const CharOptions& opt, const ConstraintJob& cj, size_t p, const ConstraintPlan& plan);
+
 // Simulates and returns the store (also written to build/char/CORNER/CELL.json).
 nlohmann::json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
                                  const spice::KitPaths& kit, const CharOptions& opt);

@@ -2,6 +2,7 @@
 // at half of it, just inside and just past that limit, with a failed search and a garbled ladder.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <set>
@@ -10,6 +11,7 @@
 
 #include "char/characterise.h"
 #include "char/steps.h"
+#include "common/error.h"
 #include "liberty/header.h"
 #include "liberty/skeleton.h"
 #include "spice/kit.h"
@@ -122,4 +124,56 @@ TEST(StepStudy, EveryConstraintOfTheSkeletonsHasItsClassBound) {
   EXPECT_DOUBLE_EQ(seen.at("flip-flop/recovery"), 1.5e-12);
   EXPECT_DOUBLE_EQ(seen.at("latch/setup"), 3e-12);
   EXPECT_DOUBLE_EQ(seen.at("clock gate/pulse"), 24e-12);
+}
+
+// A point stopped by "Timestep too small" is planned again alone, at half its step bound: the
+// class bound when its job had none, else the job's. Other errors are not retried, and a point
+// the job does not hold fails.
+TEST(ConstraintRetry, AStoppedPointIsPlannedAloneAtHalfItsStepBound) {
+  EXPECT_TRUE(stopped_by_timestep(
+      "run/x: point 1_2: ngspice error at line 1852 'doAnalyses: TRAN:  Timestep too small; time = 1.1e-09'"));
+  EXPECT_TRUE(stopped_by_timestep("TIMESTEP TOO SMALL"));
+  EXPECT_FALSE(stopped_by_timestep("run/x: point 1_2: ngspice error at line 9 'Error: measure qe find(AT) : out of interval'"));
+  EXPECT_FALSE(stopped_by_timestep("run/x: point 1_2: no result"));
+  EXPECT_FALSE(stopped_by_timestep(""));
+
+  const auto kit = arcdelay::spice::kit_paths();
+  const auto hdr = arcdelay::liberty::read_header(kit.typ_liberty);
+  const auto lib = arcdelay::spice::read_subckts(kit.stdcell_spice);
+  const std::string cell = "sg13g2_dllrq_1";
+  const auto sk = arcdelay::liberty::read_skeleton(std::string(ARCDELAY_SOURCE_DIR) + "/cells/" + cell + ".lib");
+  const auto plans = plan_constraints(sk);
+  const auto plan = std::find_if(plans.begin(), plans.end(), [](const ConstraintPlan& p) { return p.kind == "recovery"; });
+  ASSERT_NE(plan, plans.end());
+  const ConstraintSettings s;
+  CharOptions o;
+  o.arcs = {plan->key.str()};
+  o.rows.push_back(1);
+  const auto ports = lib.at(cell).ports;
+  const auto devices = arcdelay::spice::flatten_cell(lib, cell);
+  const auto jobs = constraint_jobs(sk, hdr, ports, devices, {*plan}, o, s);
+  ASSERT_GE(jobs.size(), 2u);
+  const auto& cj = jobs.back();  // the last side state, the write history
+  ASSERT_GE(cj.pts.size(), 3u);
+  EXPECT_EQ(cj.history, "write");
+
+  const auto r = retry_options(o, cj, 2, *plan);
+  EXPECT_DOUBLE_EQ(r.constraint_step_s, class_step_bound(*plan) / 2);
+  const auto again = constraint_jobs(sk, hdr, ports, devices, {*plan}, r, s);
+  ASSERT_EQ(again.size(), 1u);
+  ASSERT_EQ(again[0].pts.size(), 1u);
+  EXPECT_EQ(again[0].pts[0].spec.id, cj.pts[2].spec.id);
+  EXPECT_EQ(again[0].ij[0], cj.ij[2]);
+  EXPECT_EQ(again[0].table, cj.table);
+  EXPECT_EQ(again[0].side, cj.side);
+  EXPECT_EQ(again[0].history, cj.history);
+  EXPECT_DOUBLE_EQ(again[0].pts[0].step_s, class_step_bound(*plan) / 2);
+  EXPECT_FALSE(again[0].pts[0].spec.seeded);
+
+  // A job that had its own bound is halved from it.
+  CharOptions o2 = o;
+  o2.constraint_step_s = 2e-12;
+  const auto jobs2 = constraint_jobs(sk, hdr, ports, devices, {*plan}, o2, s);
+  EXPECT_DOUBLE_EQ(retry_options(o2, jobs2.back(), 0, *plan).constraint_step_s, 1e-12);
+  EXPECT_THROW(retry_options(o, cj, cj.pts.size(), *plan), arcdelay::Error);
 }
