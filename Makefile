@@ -7,14 +7,17 @@ ARCDELAY := $(BUILD)/arcdelay
 CELLS    := sg13g2_inv_1,sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_lgcp_1,sg13g2_slgcp_1,sg13g2_sdfbbp_1
 WORKERS  ?= $(shell nproc)
 
-# The reproduction sample of architecture §9: one delay arc a cell and one constraint table
-# (dlhq_1 GATE min_pulse_width, every point), every table of them in full, with the cells'
-# pins, groups and capacitances. `make library` writes it from the full stores into
+# The reproduction sample of architecture §9: one table group a cell, every table of it in full,
+# with the cells' pins, groups and capacitances: inv_1's delay arc, dlhq_1's enable arc and its
+# GATE min_pulse_width, and a pulse width of each other cell (the cheapest group of each, so that
+# every constraint bench is re-simulated). `make library` writes it from the full stores into
 # liberty/typ/arcdelay_typ_sample.lib; `make reproduce` re-simulates it into
 # build/reproduce/typ/arcdelay_typ_sample.lib; signoff's [[rebuilt]] compares the two.
-SAMPLE_CELLS := sg13g2_inv_1,sg13g2_dlhq_1
+SAMPLE_CELLS := $(CELLS)
 SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/rising_edge \
-                --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width
+                --arc sg13g2_dlhq_1/GATE/GATE/min_pulse_width --arc sg13g2_dllrq_1/RESET_B/RESET_B/min_pulse_width \
+                --arc sg13g2_lgcp_1/CLK/CLK/min_pulse_width --arc sg13g2_slgcp_1/CLK/CLK/min_pulse_width \
+                --arc sg13g2_sdfbbp_1/RESET_B/RESET_B/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
 .PHONY: deps build test run library library-sensors library-typ library-die library-paths between-points twins unseen-gate \
@@ -57,7 +60,8 @@ library-sensors: committed-sources build
 
 # Timing groups whose model misses a check (architecture §8.5): left out of the written Liberty
 # and listed by name, with the measured error, in signoff/pending.
-LEAVE_OUT_TYP := --leave-out sg13g2_sdfbbp_1/SET_B/CLK/removal_rising
+# None at present: each entry is `--leave-out CELL/PIN/RELATED/TYPE[/WHEN]`.
+LEAVE_OUT_TYP :=
 
 # The typ corner: the Liberty and its reproduction sample, from the same stores and writer.
 library-typ: committed-sources build

@@ -134,8 +134,9 @@ yet, the row says open and names its row in signoff/pending.
      - ``make reproduce`` re-simulates the sample into build/reproduce/typ/, and signoff's
        ``[[rebuilt]]`` compares it with liberty/typ/arcdelay_typ_sample.lib (1 % or 0.5 ps).
        ``make sense-check`` re-simulates the grid's five fixed points (B3).
-       ``Scripts.RequireCommittedRefusesADirtyTree``. Held. The sample holds arcs of
-       sg13g2_inv_1 and sg13g2_dlhq_1 only: open, project:reproduce:one-arc-a-cell.
+       ``Scripts.RequireCommittedRefusesADirtyTree``. Held. The sample holds a table group of
+       every cell (Makefile SAMPLE_ARCS); its cost is in the CI run of the closing commit
+       ("The characteriser as built", section 11).
    * - B2
      - A constraint point was counted as one transient.
      - 576 constraint points a corner × 25 transients at 3.6 s each is about 580 CPU-min a
@@ -185,8 +186,10 @@ yet, the row says open and names its row in signoff/pending.
      - A fixed sample of direct-run points, counted by the gate. The ring supply study runs
        outside CI with a committed report. The SPICE tests are counted in CI.
      - ``make unseen-gate`` reports its transients and CPU ("The die corner and the unseen-point
-       gate as built", section 2). reports/ring-supply.md. Held. The gate is over its line of
-       §9: open, project:budget:unseen-gate.
+       gate as built", sections 2 and 3.6). reports/ring-supply.md. Held. On the die library of
+       the current constraint search the gate ran 1258 transients in 533 s of ngspice CPU,
+       over the 400 transients of §9 and under its 10 CPU-min: open,
+       project:budget:unseen-gate.
    * - case 1
      - Architecture §7.3, eqs. (5) and (6): data arriving just after the opening edge gives
        a_Q = a_D + d(D→Q), which can be earlier than t_o + d(EN→Q).
@@ -374,8 +377,12 @@ yet, the row says open and names its row in signoff/pending.
        section 6.4).
      - ``FlipFlopSpice.SetBRemovalFromTheOperatingPointIsDisturbedWhereTheWritePulseKeepsQ``
        (0.0000 V against 1.1998 V), ``ConstraintStore.LargerHistoryIsWrittenInBothOrders``,
-       ``Unseen.TruthTakesTheLargerHistoryInBothOrdersAndNeedsBoth``. The typ re-run:
-       [[FIGURE: K1 typ re-run]]. Held.
+       ``Unseen.TruthTakesTheLargerHistoryInBothOrdersAndNeedsBoth``. The typ re-run
+       with both histories (liberty/typ/arcdelay_typ.constraints.sdfbbp.run.json): the operating
+       point is the larger at every removal point (by 3.00 to 6.50 ps for RESET_B, 2.00 to 16.75 ps
+       for SET_B), the write pulse at every recovery point; SET_B removal_rising at the review's
+       point is −121.50 ps, and the group is back in the typ library ("The characteriser as
+       built", section 6.4). Held.
    * - K2
      - The flip-flop's recovery bracket is too narrow for slow pin ramps.
      - SET_B recovery at a 2.5074 ns ramp: at the clean end, 928 ps, SET_B stands at about

@@ -13,9 +13,9 @@ sg13g2_slgcp_1 and the scan flip-flop sg13g2_sdfbbp_1 characterised at the zero-
 with their delay arcs, setup, hold, recovery, removal and pulse widths
 (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
 `doc/characterisation.md`), the same cells at the default die's estimated point
-(`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the die's true offsets;
-of sg13g2_sdfbbp_1 the delay arcs and the SCE constraints, the rest in
-`signoff/pending`), the skeleton sensitisation test of every constraint's `when` (`make
+(`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the die's true offsets),
+the between-point sweep that holds every delay and slew table between its index points
+(`make between-points`, `reports/between-points.md`), the skeleton sensitisation test of every constraint's `when` (`make
 sensitisation`), with the unseen-point gate that holds the die library's constraint tables
 against the characteriser's constraint search on the twins at the true offsets (both described in
 `doc/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
@@ -25,9 +25,10 @@ the master latch of sg13g2_dfrbp_2 and on sg13g2_dlhq_1, the ring-supply study
 surfaces and the Newton solve that locate a die (`arcdelay locate DIE`, `reports/fit.md`); the
 sensors as built are described in `doc/sensors.md`. The calculator times flip-flops, latches
 with time borrowing, clock gates and outputs (`arcdelay time --lib L --verilog V --top T --sdc S`,
-described in `doc/calculator.md`). The timed-path gate holds it against SPICE and OpenSTA on three
-latch-and-gate designs at three offset points (`make path-gate`, described in Timed paths as
-built, `doc/timed-paths.md`; its report is `reports/timed-paths.md`).
+described in `doc/calculator.md`). The timed-path study compares it with SPICE and OpenSTA on
+three latch-and-gate designs (`make path-gate`, described in `doc/timed-paths.md`; its report is
+`reports/timed-paths.md`); it is not yet a gate of CI, because borrow misses SPICE by more than
+5 ps on some latches (`signoff/pending`, project:gate:borrow).
 
 ## 1. Commands
 
@@ -47,8 +48,8 @@ machine's own tools are absent.
 Other targets: `make library` regenerates the committed reports, the Liberty at typ and its
 reproduction sample (liberty/typ/arcdelay_typ_sample.lib) and the Liberty at the die corner
 (liberty/die/arcdelay_die.lib) with their run records (outside CI; it refuses uncommitted changes
-under src/, decks/ and cells/); `make twins` writes the series-gate netlists that signoff
-simulates (build/typ/, build/die/); `make unseen-gate` runs the unseen-point gate (CI); `make reproduce` re-simulates the
+under src/, decks/ and cells/); `make between-points` runs the between-point sweep of the committed libraries; `make twins`
+writes the series-gate netlists that signoff simulates (build/typ/, build/die/); `make unseen-gate` runs the unseen-point gate (CI); `make reproduce` re-simulates the
 sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares it with the
 committed sample (1 % or 0.5 ps); `make relib` rewrites the committed libraries from
 themselves with the current skeletons, with no simulation (`arcdelay liberty --from-lib`);

@@ -204,8 +204,7 @@ point at 0.098 ns leaves two hold tables past 5 ps, while 0.056 and 0.17 ns brin
 within 3.3 ps. Pulse widths grow almost linearly with the slew above 0.1 ns and bend below it,
 which is where most clock and data slews of a design lie.
 
-Note that of the committed constraint tables only dlhq_1's GATE min_pulse_width at typ is on this
-grid so far (section 11). Every other constraint table of both libraries is on the kit's 4 × 4.
+Every constraint table of both committed libraries is on this grid (section 11).
 
 ## 3. Side states
 
@@ -276,27 +275,27 @@ Clock gates, where f is T(x) of section 4.3:
 | CLK high pulse | T(x) = 1: lgcp_1 GATE = 1, slgcp_1 (0, 1), (1, 0), (1, 1) | GCLK's function moves with CLK |
 
 The flip-flop, where (C4) gives !SCE for D, SCE for SCD and D ⊕ SCD for SCE. A point is one
-search, 16 to a CONSTRAINT_4x4 table and 4 to an mpw_CONSTRAINT_4x4 table on the kit's grid, for
-each side state:
+search, 36 to a CONSTRAINT_4x4 table and 6 to an mpw_CONSTRAINT_4x4 table on the 6 × 6 grid, for
+each side state and, for recovery and removal, each of the two histories (section 6.4):
 
 | timing group (pin, timing_type, when) | tables | side states | states | points |
 |---|---|---|---|---|
-| D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0, SCD = 0 and 1 | 2 | 64 |
-| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 64 |
-| SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1, D = 0 and 1 | 2 | 64 |
-| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 64 |
-| SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 32 |
-| SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 32 |
-| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 32 |
-| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 32 |
-| RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0 and 1; SCE = 1, SCD = 1, D = 0 and 1 | 4 | 64 |
-| RESET_B removal_rising | rise | as RESET_B recovery | 4 | 64 |
-| SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0 and 1; SCE = 1, SCD = 0, D = 0 and 1 | 4 | 64 |
-| SET_B removal_rising | rise | as SET_B recovery | 4 | 64 |
-| CLK min_pulse_width | rise (high), fall (low) | RESET_B = SET_B = 1, every (D, SCD, SCE) | 8 | 64 |
-| RESET_B min_pulse_width | fall (low) | SET_B = 1, every (CLK, D, SCD, SCE) | 16 | 64 |
-| SET_B min_pulse_width | fall (low) | RESET_B = 1, every (CLK, D, SCD, SCE) | 16 | 64 |
-| 15 groups | | | | 832 |
+| D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0, SCD = 0 and 1 | 2 | 144 |
+| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 144 |
+| SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1, D = 0 and 1 | 2 | 144 |
+| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 144 |
+| SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 72 |
+| SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 72 |
+| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 72 |
+| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 72 |
+| RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0 and 1; SCE = 1, SCD = 1, D = 0 and 1 | 4 | 288 |
+| RESET_B removal_rising | rise | as RESET_B recovery | 4 | 288 |
+| SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0 and 1; SCE = 1, SCD = 0, D = 0 and 1 | 4 | 288 |
+| SET_B removal_rising | rise | as SET_B recovery | 4 | 288 |
+| CLK min_pulse_width | rise (high), fall (low) | RESET_B = SET_B = 1, every (D, SCD, SCE) | 8 | 96 |
+| RESET_B min_pulse_width | fall (low) | SET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
+| SET_B min_pulse_width | fall (low) | RESET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
+| 15 groups | | | | 2304 |
 
 Only the release of RESET_B or SET_B (the rising edge) has recovery and removal, and only the
 asserting pulse of each a pulse width. The two SCE groups of each timing_type are separate tables,
@@ -736,6 +735,21 @@ Three SPICE tests run one point each through the whole search:
 | `IcgSpice.OneGateSetupPointOfLgcpLiesInItsProvedBracket` | lgcp_1 GATE setup_rising rise_constraint at (0.0186, 0.0186) ns | 95.250 ps, 14 transients, CLK→GCLK reference 70.382 ps, 2.3 s (the typ table holds 0.095 ns) |
 | `FlipFlopSpice.OneDSetupPointLiesInItsProvedBracket` | sdfbbp_1 D setup_rising "!SCE&RESET_B&SET_B" rise_constraint, SCD = 0, at (0.0186, 0.0186) ns | the bracket −510 … +514 ps proved, the value inside it, at most 14 transients, resolved to 0.25 ps, a positive CLK→Q reference (its printed figures are not committed) |
 
+Every time of a constraint deck's ramps is put on a 1 fs grid in the deck,
+`{nint((expr)*1e15)*1e-15}` (`chr::on_fs_grid`). Where the trial's separation is (T_r − T_c)/2,
+both ramps start at the same time in exact arithmetic. The deck's two expressions for that time
+then came out a few ulps apart, and ngspice stopped at the pair of breakpoints with "Timestep too
+small; time = 1.1e-09, timestep = 3.75e-24". That happened at three points of the die run, in
+sg13g2_sdfbbp_1's D setup_rising and SCE hold_rising at (index_1[1], index_2[2]), where
+(283.33 − 93.33)/2 = 95 ps lies on the 0.25 ps grid. `ConstraintSpice.RampsThatStartTogetherRunOnTheFemtosecondGrid`
+runs that trial on two inverters: with the times as written the run stops, and on the grid it runs.
+A point that ngspice still stops with "Timestep too small" runs once more, alone in a job of its
+own and so unseeded, at half its step bound; only that completed run gives it a value, and the
+store keeps the stop, the retry's job, bound and CPU with the point
+(`ConstraintRetry.AStoppedPointIsPlannedAloneAtHalfItsStepBound` holds which points are retried
+and how they are planned; the retry's path through `chr::characterise_cell` has no test of its
+own, since no committed run stops).
+
 ### 6.4 Two histories
 
 A bench's history before the edge under test is part of the measurement, so every recovery and
@@ -772,8 +786,20 @@ current search writes these values, each the largest over the side states and hi
 After the write pulse the current search stays within 0.25 ps of the committed values (−133.50 ps
 at (2, 0)), and the operating point is larger by 7.25 to 11.75 ps. In the review's own side
 state the operating point gives −122.50 ps at (2, 0), where signoff found Q disturbed at
-−124.9 ps. The typ run of the flip-flop's recovery and removal with both histories:
-[[FIGURE: K1 typ re-run of sg13g2_sdfbbp_1 RESET_B and SET_B recovery_rising and removal_rising, both histories]].
+−124.9 ps. The typ run of the flip-flop's recovery and removal with both histories (record
+liberty/typ/arcdelay_typ.constraints.sdfbbp.run.json; each history the largest over its four side
+states, 36 points a table):
+
+| group | larger history | operating point less write pulse, ps | table at (SET_B or RESET_B 1.263, CLK 0.0186) ns, ps |
+|---|---|---|---|
+| RESET_B recovery_rising | write pulse at every point | −5.25 … −3.25 | 337.00 |
+| RESET_B removal_rising | operating point at every point | +3.00 … +6.50 | −291.50 |
+| SET_B recovery_rising | write pulse, or equal at 4 points | −22.75 … 0.00 | 481.75 |
+| SET_B removal_rising | operating point at every point | +2.00 … +16.75 | −121.50 |
+
+At the review's point the SET_B removal table now gives −121.50 ps, where signoff found the cell
+disturbed at −124.9 ps. Both groups of SET_B are back in the typ library and signoff judges them
+(section 12).
 
 Both searches stand in the store, each point with its history. The table takes the larger value
 at each point, and a point with either history missing leaves the table out, named with the
@@ -1076,61 +1102,60 @@ Each committed library names its run records in its leading comment. At typ:
 | run record | commit | what it made | points | transients | ngspice CPU, s |
 |---|---|---|---|---|---|
 | arcdelay_typ.delay.run.json | d718bd4 | every delay, slew and capacitance table of the six cells, on the added grid (8 workers) | 11880 delay, 225 capacitance | 12105 | 13066 |
-| arcdelay_typ.mpw.run.json | d718bd4 (the record marks the tree dirty) | dlhq_1 GATE min_pulse_width on the constraint grid, the reproduction sample's constraint table (`--keep`) | 12 | 168 | 216 |
-| arcdelay_typ.run.json | dc953c5 | the latches' other constraint tables (4 workers) | 184 | 2576 | 4660 |
-| arcdelay_typ.icg.run.json | d434633 | the clock gates' constraint tables (3 workers) | 232 | 3248 | 6499 |
-| arcdelay_typ.sdfbbp.run.json | 7579be9 | sdfbbp_1's constraint tables (6 workers) | 832 | 11900 | 57711 |
+| arcdelay_typ.constraints.run.json | 9d5edff (see below) | every constraint table of the two latches and the two clock gates, current search, 6 × 6 grid (2 workers) | 960 | 9927 | 2615 |
+| arcdelay_typ.constraints.sdfbbp.run.json | 9d5edff (see below) | every constraint table of sdfbbp_1, current search, 6 × 6 grid (8 workers) | 2304 | 24965 | 22511 |
 
-(The CPU figures are each record's ngspice CPU of the part that is committed.) The die library's
-delay tables come from arcdelay_die.delay.run.json (commit d718bd4, tree marked dirty, 13827 s),
-its constraint tables from the runs listed in "The die corner and the unseen-point gate as built",
-section 3.2.
+The die library's runs are in "The die corner and the unseen-point gate as built", section 3.2.
+A record names the commit at its end, with the tree marked dirty. The two typ constraint runs and
+the die run of section 3.2 of that document ran the programme of commit 00887c2, the records name
+9d5edff. The commits between differ only by the retry of section 6.3, which acts on a stopped
+point, and no point of these runs was stopped. Points are searches (a recovery or removal point
+counts once for each history). The runs before the current search, whose records stay in
+liberty/typ/ (arcdelay_typ.run.json, .icg.run.json, .sdfbbp.run.json, .mpw.run.json) and
+liberty/die/, are cited by the design review table as the cost before.
 
-The three constraint runs predate the current search (section 6) and ran with the rule's bracket
-at every point, halving, a 0.75 ps step bound and one history for a recovery or removal (the
-operating point for the latch, the write pulse for the flip-flop). Every point of the latches and
-clock gates proved its bracket and took 12 steps to 0.25 ps, and of the flip-flop's one point
-failed (section 6.5). Section 11.3 compares the two searches on a sample.
+### 11.2 Constraint cost by class
 
-### 11.2 Constraint results
+The typ runs of section 11.1, by class (the die corner's are in "The die corner and the
+unseen-point gate as built", section 3.2):
 
-The latches' ranges are those of section 6.5. Their capture references at the clean end were 79.3
-to 461.3 ps. A constraint transient took 1.81 s of ngspice CPU on average (windows of 1.8 to
-5.9 ns at a 0.73 to 0.75 ps bound), and the two latches' 184 points took 77.7 CPU-min.
+| class | searches | transients a search | ngspice CPU a transient (s) | ngspice CPU (s) |
+|---|---|---|---|---|
+| latch setup, hold | 288 | 10.3 | 0.27 | 791 |
+| latch recovery, removal (two histories) | 144 | 11.3 | 0.23 | 380 |
+| latch pulse | 36 | 10.2 | 0.09 | 33 |
+| clock gate setup, hold | 432 | 10.1 | 0.31 | 1349 |
+| clock gate pulse | 60 | 10.4 | 0.10 | 62 |
+| flip-flop setup, hold | 864 | 10.7 | 1.06 | 9748 |
+| flip-flop recovery (two histories) | 576 | 11.3 | 1.47 | 9540 |
+| flip-flop removal (two histories) | 576 | 10.8 | 0.40 | 2496 |
+| flip-flop pulse | 288 | 10.4 | 0.24 | 727 |
+| all | 3264 | 10.7 | 0.72 | 25126 |
 
-The clock gates, at least 12.75 ps inside a bracket end everywhere (slgcp_1's SCE setup rise,
-499.25 ps against the long end of 512 ps):
+That is 419 CPU-min for the six cells' constraints at typ (447 at die_a), against 1148 CPU-min
+for the runs before on the kit's 4 × 4 grid with one history, the target of 90 CPU-min set for
+the current search, and the 45 CPU-min of architecture §9 for all the tables of a corner
+(signoff/pending, project:budget:constraints). The runs before searched 1248 points (184, 232 and 832)
+on the 4 × 4 grid; the 6 × 6 grid and the second history make 3264. The flip-flop takes 375 of the 419 CPU-min: its
+transients cost three to four times a latch's, and its recovery, at the 1.5 ps step bound of
+section 7, 38 % of the whole.
 
-| table, ps | rise_constraint | fall_constraint |
-|---|---|---|
-| lgcp_1 GATE setup_rising | 63.75 … 454.00 | −139.75 … 308.50 |
-| lgcp_1 GATE hold_rising | −385.25 … −34.00 | −308.25 … 157.25 |
-| lgcp_1 CLK min_pulse_width | 67.25 … 2117.75 | 80.00 … 2126.50 |
-| slgcp_1 GATE setup_rising, !SCE | 56.25 … 477.75 | −93.25 … 468.25 |
-| slgcp_1 GATE hold_rising, !SCE | −404.25 … −5.75 | −468.00 … 121.25 |
-| slgcp_1 SCE setup_rising, !GATE | 61.00 … 499.25 | −84.75 … 438.75 |
-| slgcp_1 SCE hold_rising, !GATE | −448.75 … −10.50 | −438.50 … 112.75 |
-| slgcp_1 CLK min_pulse_width | 67.25 … 2117.75 | 71.25 … 2127.25 |
+Against the committed tables before this run, at the kit's index points that both hold, every
+table moved by at most 1 ps except these:
 
-The gclk-pulse references were 70.09 to 360.01 ps. A constraint transient took 2.00 s on
-average, and the two clock gates' 232 points took 108.3 CPU-min. Their input capacitances in the
-typ library are CLK 6.172 fF (both cells), GATE 3.097 fF (lgcp_1) and 2.798 fF (slgcp_1), and SCE
-2.670 fF.
+| table | largest change, ps | where (constrained, related slew, ns) | why |
+|---|---|---|---|
+| dllrq_1 RESET_B recovery_rising rise | +12.75 (−20.75 to −8.00) | (0.0186, 0.0186) | the write-pulse history, now searched, is the larger (section 6.4); the operating point gives −20.25 |
+| dllrq_1 RESET_B removal_rising rise | +2.00 | (0.0186, 2.5074) | the write-pulse history (270.00 against 268.25) |
+| sdfbbp_1 RESET_B removal_rising rise | +6.50 | (2.5074, 2.5074) | the operating-point history (section 6.4) |
+| sdfbbp_1 SET_B recovery_rising, removal_rising | built | | left out before (sections 6.4 and 6.5) |
+| lgcp_1 GATE setup_rising rise | +21.00 | (2.5074, 2.5074) | the reference at large separation (C20): at 2.5 ns ramps the old clean end of 512 ps still had GATE moving at CLK's 50 %, and the pushout curve is flat there |
+| slgcp_1 GATE setup_rising "!SCE" rise | +27.50 | (2.5074, 2.5074) | as lgcp_1 |
+| slgcp_1 SCE setup_rising "!GATE" rise | +43.50 | (2.5074, 2.5074) | as lgcp_1 |
+| dlhq_1 GATE min_pulse_width rise | −1.75 | 0.056 | not found: the 24 ps step bound or the seed (signoff/pending, project:steps:pulse-widths) |
+| dllrq_1 RESET_B min_pulse_width fall | −1.25 | 0.0186 | as dlhq_1 |
+| sdfbbp_1 SET_B min_pulse_width fall | −1.25 | 0.0186 | as dlhq_1 |
 
-The flip-flop, by kind:
-
-| kind | points | transients | bisection steps | ngspice CPU, s | CPU a transient, s |
-|---|---|---|---|---|---|
-| setup | 192 | 2868 | | 13562.2 | 4.73 |
-| hold | 192 | 2688 | | 12885.1 | 4.79 |
-| recovery | 128 | 1864 | | 9382.6 | 5.03 |
-| removal | 128 | 1792 | | 9084.7 | 5.07 |
-| min_pulse_width | 192 | 2688 | | 12796.1 | 4.76 |
-| all | 832 | 11900 | 9936 | 57710.8 | 4.85 |
-
-That is 962 CPU-min for one cell's constraints at one corner. One part was not built, the SET_B
-recovery_rising point of section 6.5, and SET_B removal_rising was left out after signoff
-(section 6.4).
 
 ### 11.3 The current search on a sample
 
@@ -1218,7 +1243,7 @@ and the unseen-point gate as built", section 3.
 | # | architecture | as built | reason |
 |---|---|---|---|
 | 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails, and a seeded capture takes its reference apart (section 6.2) | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (finding CH1) |
-| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 77.7 CPU-min for the two latches' constraints, 108.3 for the two clock gates' and 962 for sg13g2_sdfbbp_1's with the search before; about 380 CPU-min for all six with the current search, estimated from a sample and the step-halving study | sections 11.2 and 11.3; signoff/pending, project:budget:constraints |
+| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 419 CPU-min for the constraint tables at typ and 447 at die_a with the current search on the 6 × 6 grid; the flip-flop takes most of it | sections 11.1 and 11.2; signoff/pending, project:budget:constraints |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising to Q rising (the release of an open latch with D = 1) as a preset arc. The skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
-| 4 | §9: the reproduction sample, one arc a cell at typ | one delay arc of sg13g2_inv_1 and of sg13g2_dlhq_1 and dlhq_1's GATE min_pulse_width (Makefile SAMPLE_ARCS) | dllrq_1, lgcp_1, slgcp_1 and sdfbbp_1 have no arc in it yet (signoff/pending, project:reproduce:one-arc-a-cell) |
+| 4 | §9: the reproduction sample, one arc a cell at typ, at most 400 runs | a table group of every cell (Makefile SAMPLE_ARCS): inv_1's delay arc, dlhq_1's enable arc and GATE pulse width, and a pulse width of each other cell, with the six cells' capacitances: 2381 transients and 9.6 CPU-min | a full 12 × 11 delay table is 132 runs, so one delay arc of each of six cells alone is 792; the pulse widths are the cheapest groups of the other cells and re-simulate every constraint bench (signoff/pending, project:budget:reproduce) |
 | 5 | §9: 2 + 12 transients a constraint point | 2 + 12 for the search, proofs and widenings counted, and one more where a capture's reference is a run of its own (at most 15) | the reference lies at large separation (sections 5.1 to 5.3). Counting it in the 14 would leave 11 steps for an unseeded 2^12-step bracket, one short of 0.25 ps |

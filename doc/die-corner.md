@@ -128,26 +128,40 @@ gradient, at which the table's own change would reach 5 ps.
 
 ### 3.2 Characterisation at the die corner
 
-| cells | transients by kind | ngspice CPU (s) | wall (s), workers | parts not built | run record |
+The die library holds every timing group of the six cells. Its tables come from three runs:
+
+| run record | what it made | points | transients | ngspice CPU (s) | wall (s), workers |
 |---|---|---|---|---|---|
-| inv_1, dlhq_1, dllrq_1 | see the record | 5064.2 | 1432.7, 4 | 0 | liberty/die/arcdelay_die.run.json (commit 01f1b7b) |
-| lgcp_1, slgcp_1 | see the record | 6863.0 | 2442.5, 3 | 1 | liberty/die/arcdelay_die.icg.run.json (commit 363012a) |
-| sdfbbp_1: its six delay arcs, capacitances and the four SCE groups | delay 3724, capacitance 192, constraint 1852 | 13899.9 | 7756.4, 2 | 2 | liberty/die/arcdelay_die.sdfbbp.run.json (commit 7579be9) |
-| sdfbbp_1: CLK→Q and CLK→Q_N again, the rest kept (`--keep`) | delay 588 | 1718.8 | 881.0, 2 | 0 | liberty/die/arcdelay_die.sdfbbp-clk.run.json (commit da92cbf) |
+| arcdelay_die.delay.run.json (commit d718bd4, tree marked dirty) | every delay, slew and capacitance table of the six cells, on the added grid | 11880 delay, 225 capacitance | 12105 | 13827 | 3593, 8 |
+| arcdelay_die.constraints.run.json (named commit 00887c2, see below) | every constraint table of the five sequential cells on the 6 × 6 constraint grid, with the current search | 3264 | 34515 | 26800 | 3730, 8 |
+| arcdelay_die.constraints.ramps.run.json (programme of commit 00887c2, named 9d5edff) | sdfbbp_1 D setup_rising "!SCE&RESET_B&SET_B" and SCE hold_rising "!D&SCD&RESET_B&SET_B" again, with the times on the 1 fs grid | 216 | 2284 | 2431 | 1609, 2 |
 
-The two parts not built in the first sdfbbp_1 run are CLK→Q and CLK→Q_N: at the largest loads
-the output did not start at its rail at the first measured clock edge (finding CH2 of the
-design review table). The bench was repaired and the two arcs run again; the second run's store
-keeps every other part of the first (`arcdelay characterise --keep`, `chr::keep_store_parts`).
-Of sg13g2_sdfbbp_1's 15 constraint groups, the die corner holds the four SCE groups; the other
-eleven were not run (the whole cell's constraints cost about 16 CPU-h a corner at typ) and stand
-in signoff/pending as
-`project:leftout:die/sg13g2_sdfbbp_1/...`.
+The constraint run started at commit 7d05de1 and wrote its record after commit 00887c2, whose
+name it carries; the two differ only in the 1 fs grid of the ramps' times ("The characteriser
+as built", section 6.3). Three points of that run failed, each with "Timestep too small; time =
+1.1e-09, timestep = 3.75e-24": rise_constraint (index_1[1], index_2[2]) of the two groups named
+in the last row, in two and one side states. At that point T_c = 93.33 ps and T_r = 283.33 ps,
+and the trial at sep = 95 ps = (T_r − T_c)/2 starts both ramps at the same time, which the
+deck's arithmetic put a few ulps apart. The third run made both groups again with the times on
+the 1 fs grid.
 
-The other part not built is one rise_constraint point of sg13g2_slgcp_1 GATE hold_rising (when "!SCE")
-at (index_1[3], index_2[1]): ngspice stopped with "Timestep too small" at 5.987 ns. The timing
-group is left out of the die library and stands in signoff/pending as
-`project:leftout:die/sg13g2_slgcp_1/GATE/CLK/hold_rising/!SCE`.
+By class, the constraint run:
+
+| class | searches | transients a search | ngspice CPU a transient (s) | ngspice CPU (s) |
+|---|---|---|---|---|
+| latch setup, hold | 288 | 10.2 | 0.35 | 1034 |
+| latch recovery, removal (two histories) | 144 | 10.8 | 0.35 | 541 |
+| latch pulse | 36 | 10.1 | 0.14 | 52 |
+| clock gate setup, hold | 432 | 9.4 | 0.42 | 1697 |
+| clock gate pulse | 60 | 9.9 | 0.15 | 90 |
+| flip-flop setup, hold | 864 | 10.5 | 1.00 | 9094 |
+| flip-flop recovery (two histories) | 576 | 11.8 | 1.56 | 10542 |
+| flip-flop removal (two histories) | 576 | 10.8 | 0.49 | 3056 |
+| flip-flop pulse | 288 | 10.1 | 0.24 | 695 |
+| all | 3264 | 10.6 | 0.78 | 26800 |
+
+That is 447 CPU-min for a corner's constraints against the 45 CPU-min line of architecture §9
+(signoff/pending, project:budget:constraints), of which the flip-flop takes 390.
 
 ### 3.3 signoff at the die corner, twins at the estimate
 
@@ -188,44 +202,40 @@ die_a's true offsets), commit 9005282: arcs 300 of 300, of which 142 at the die 
 
 ### 3.6 The unseen-point gate
 
-`make unseen-gate WORKERS=3` at commit 9005282 (build/unseen/report.md), die_a's library
-liberty/die/arcdelay_die.lib, 16 timing groups of five cells:
+`arcdelay unseen-gate --cells` (the six cells) `--library die_a=liberty/die/arcdelay_die.lib
+--workers 3` at commit 9d5edff (tree marked dirty: signoff/pending without the die corner's
+left-out rows), on the die library of section 3.2, 19 timing groups of five cells:
 
 | values | misses | largest use of the bound | transients | ngspice CPU (s) | wall (s), workers |
 |---|---|---|---|---|---|
-| 32 | 8 | 3.225 | 590 (562 judged, 28 for the sensitivity) | 747 | 323, 3 |
+| 38 | 0 | 0.644 | 1258 (1230 judged, 28 for the sensitivity) | 533 | 302, 3 |
 
-Every grid point G agrees within 0.25 ps, one step of the search grid. Every miss lies at O, in the
-first interval of the kit's constraint index (18.6 to 516.4 ps), where the tables are not linear:
+Every grid point G agrees within 0.25 ps, one step of the search grid. At O, the centre of the
+kit's first constraint interval, the errors run from −1.69 to +3.22 ps. The largest:
 
 | group | table | library at O (ps) | twin at O (ps) | error (ps) |
 |---|---|---|---|---|
-| sg13g2_dlhq_1/D/GATE/hold_falling | rise_constraint | −125.937 | −134.750 | +8.812 |
-| sg13g2_dlhq_1/GATE/GATE/min_pulse_width | rise_constraint | 259.250 | 250.750 | +8.500 |
-| sg13g2_dllrq_1/RESET_B/GATE_N/recovery_rising | rise_constraint | −41.625 | −46.750 | +5.125 |
-| sg13g2_dllrq_1/GATE_N/GATE_N/min_pulse_width | fall_constraint | 285.375 | 269.250 | +16.125 |
-| sg13g2_lgcp_1/GATE/CLK/setup_rising | rise_constraint | 141.187 | 131.750 | +9.438 |
-| sg13g2_lgcp_1/CLK/CLK/min_pulse_width | rise_constraint | 260.750 | 255.000 | +5.750 |
-| sg13g2_slgcp_1/SCE/CLK/hold_rising/!GATE | rise_constraint | −114.125 | −121.500 | +7.375 |
-| sg13g2_slgcp_1/CLK/CLK/min_pulse_width | rise_constraint | 260.750 | 255.000 | +5.750 |
+| sg13g2_dlhq_1/D/GATE/hold_falling | rise_constraint | −131.530 | −134.750 | +3.220 |
+| sg13g2_slgcp_1/GATE/CLK/hold_rising/!SCE | rise_constraint | −108.396 | −111.250 | +2.854 |
+| sg13g2_dllrq_1/RESET_B/GATE_N/recovery_rising | rise_constraint | −40.934 | −42.750 | +1.816 |
+| sg13g2_dlhq_1/D/GATE/setup_falling | rise_constraint | 145.557 | 147.250 | −1.693 |
 
-The other eight values at O are within 4.75 ps. As for delays (§6.1 of the architecture), the
-kit's constraint index does not hold a constraint between its first two points; the gate fails
-until index points are added there.
+On the kit's 4 × 4 constraint grid the same gate had 8 misses at O, up to +16.1 ps (section 2.2 of
+"The characteriser as built" gives the study behind the added points).
 
 The most sensitive table was sg13g2_dlhq_1 D hold_falling rise_constraint at G:
 
 | source | (ΔV_TH,p, ΔV_TH,n) (mV) | value (ps) |
 |---|---|---|
 | typ library | (0, 0) | −171.500 |
-| die_a library, at the estimate | (+7.355, −12.198) | −159.000 |
+| die_a library, at the estimate | (+7.355, −12.198) | −159.250 |
 | die_a twin, at the truth | (+7.300, −12.100) | −159.250 |
-| die_b twin, at the truth | (−16.400, +3.700) | −179.250 |
-| die_c twin, at the truth | (+11.800, +17.200) | −183.250 |
+| die_b twin, at the truth | (−16.400, +3.700) | −179.500 |
+| die_c twin, at the truth | (+11.800, +17.200) | −183.500 |
 
 | v0 (ps) | a (ps per mV) | b (ps per mV) | location error to miss 5 ps: p alone, n alone, along the gradient (mV) |
 |---|---|---|---|
-| −171.582 | +0.271 | −0.863 | 18.4, 5.8, 5.5 |
+| −171.738 | +0.273 | −0.868 | 18.4, 5.8, 5.5 |
 
-The gate took 590 transients against the 400 of architecture §9, 190 over, and 12.5 CPU-min
-against 10. It keeps the sample the architecture asks for.
+The gate took 1258 transients against the 400 of architecture §9 and 8.9 CPU-min against 10
+(signoff/pending, project:budget:unseen-gate). It keeps the sample the architecture asks for.
