@@ -151,8 +151,10 @@ yet, the row says open and names its row in signoff/pending.
        for every constraint table: 184 points, 2576 transients and 4660 s for the typ latches
        (liberty/typ/arcdelay_typ.run.json), 832 points, 11900 transients and 57711 s for
        sg13g2_sdfbbp_1 (liberty/typ/arcdelay_typ.sdfbbp.run.json), both with the search before
-       the current one. ``make bench`` measures the current search on a fixed sample. Held. The
-       cost is over the line of §9: open, project:budget:constraints.
+       the current one. ``make bench`` measures the current search on a fixed sample. With the
+       current search on the 6 × 6 grid the constraints of a corner took 419 CPU-min at typ and
+       447 at die_a, 10.7 transients a search ("The characteriser as built", section 11.2). Held.
+       The cost is over the line of §9: open, project:budget:constraints.
    * - B3
      - The 81-point sensor grid cannot fit in 20 CPU-min.
      - 81 points × 2 latches × 2 values × about 41 transients is about 13,300 transients, or
@@ -327,8 +329,10 @@ yet, the row says open and names its row in signoff/pending.
      - major
      - Architecture §7.6: segments of at most 8 stages end at a latch, with T about 0.8 ns.
        Borrow is held against OpenSTA and SPICE within 5 ps, long chains by the 10 % row.
-     - ``make path-gate`` (src/paths, tests ``Paths*``). Open until the gate passes in CI:
-       project:gate:timed-paths, project:gate:borrow.
+     - ``make path-gate`` (src/paths, tests ``Paths*``). On the libraries of commit 297ae8f seven
+       borrows of p1 and p2 miss SPICE by +5.06 to +6.67 ps: the NLDM load model makes the stage
+       driven by the input's ideal ramp 2 to 4 ps late ("Timed paths as built", section 6). Open
+       until the gate passes in CI: project:gate:timed-paths, project:gate:borrow.
    * - C3
      - The OpenSTA report as planned did not print several of the compared figures.
      - ``-format full`` prints no GCLK line and no GCLK fall. An ICG GATE is a clock-gating

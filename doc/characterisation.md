@@ -1186,24 +1186,27 @@ to 135 ps away, so about a quarter of a seeded search's transients go to proofs 
 and a keep criterion's measure has mostly run out on the disturbed side, so its narrowing halves.
 Scaling the typ runs' 1148 CPU-min of constraints class by class by the study's CPU a transient
 at the class bound (section 7), by the transients a search, and by two searches for every
-recovery and removal point gives about 380 CPU-min for the six cells at a corner, of which the
-flip-flop's recovery (1.5 ps steps, two histories) takes about 145. The line of architecture §9
+recovery and removal point gave an estimate of about 380 CPU-min for the six cells at a corner on
+the kit's 4 × 4 grid. Measured on the 6 × 6 grid it is 419 at typ (section 11.2). The line of architecture §9
 is 45 CPU-min for all the tables of a corner (section 13, row 2).
 
 ## 12. signoff
 
 signoff simulates each constraint at one grid point: the cell must work at the table value plus a
 margin and be disturbed 30 % short of it. It compares constraints and capacitance only roughly.
-On the libraries of commit 79bb219 signoff passed liberty 44 of 44 (OpenSTA and Yosys read both
-libraries, and the pins, tables and senses of each cell at each corner match), arcs 300 of 300 and
-the reference check. The last full run whose figures are committed, `signoff run
-signoff/arcdelay.toml` at commit 7070448 on the delay tables before the added grid, gave SIGNOFF
-PASS with logic 14 of 14, faults 3 of 3 (602 s) and the reference check at
-kit_median_error_typ_plain_pct 1.580 and kit_median_error_typ_constraints_pct 12.019
-(reports/kit-agreement.md).
+On the libraries of commit 297ae8f (delay tables on the added grid, constraint tables of the
+current search on the 6 × 6 grid, sdfbbp_1 whole at both corners), `signoff run
+signoff/arcdelay.toml` gave SIGNOFF PASS: rebuilt 1 of 1 (the reproduction sample), liberty 44 of
+44 (OpenSTA and Yosys read both libraries, and the pins, tables and senses of each cell at each
+corner match), reference 1 of 1, logic 14 of 14, arcs 320 of 320 (among them sg13g2_sdfbbp_1's
+SET_B recovery and removal at typ) and faults 4 of 4 (955 s). The reference check's figures,
+from `signoff run signoff/arcdelay.toml --only reference` on the same libraries, are in
+reports/kit-agreement.md: kit_median_error_typ_plain_pct 2.46 and
+kit_median_error_typ_constraints_pct 13.15.
 
-The constraint tables of the latches and clock gates are the ones signoff judged in these runs at
-typ, with scratch configurations that include signoff/arcdelay.limits.toml (signoff 1.6c):
+Before the current search, scratch configurations that include signoff/arcdelay.limits.toml
+(signoff 1.6c) showed where signoff's margins sit on the latch and clock-gate tables of that time
+at typ (the tables have since been made again):
 
 | item | grid point (slews, ps) | table, ps | works at, ps | disturbed at, ps |
 |---|---|---|---|---|

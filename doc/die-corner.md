@@ -200,6 +200,10 @@ die_a's true offsets), commit 9005282: arcs 300 of 300, of which 142 at the die 
 92 die delay and slew items the largest use of its bound was 0.53
 (sg13g2_sdfbbp_1/die/delay/RESET_B-Q_N/rise/between: 411.1 ps in the table, 422.2 ps in ngspice).
 
+The full `signoff run signoff/arcdelay.toml` on the libraries of commit 297ae8f, with the twins
+of `make twins`, passed arcs 320 of 320 at both corners, sg13g2_sdfbbp_1 whole at the die corner
+among them ("The characteriser as built", section 12).
+
 ### 3.6 The unseen-point gate
 
 `arcdelay unseen-gate --cells` (the six cells) `--library die_a=liberty/die/arcdelay_die.lib

@@ -130,27 +130,32 @@ wiring parasitics as well as the offset.
 
 ## 6. Results at typ and die_a
 
-The committed report is the gate on typ and die_a: 144 figures, 72 a point. The calculator and
-OpenSTA agree within 0.06 % on every delay and 0.05 ps on every borrow and largest borrow, and no
-delay is more than 5.71 % from SPICE. Six borrows miss SPICE's by more than 5 ps:
+The committed report is the study on typ and die_a with the libraries of commit 297ae8f (delay
+tables on the added index points, constraint tables on the 6 × 6 grid): 144 figures, 72 a point.
+The calculator and OpenSTA agree within 0.06 % on every delay and 0.05 ps on every borrow and
+largest borrow. Every delay is within 9.24 % of SPICE (sg13g2_slgcp_1's GCLK rise in p3 at
+die_a). Seven borrows miss SPICE's by more than 5 ps, every one late:
 
-| design | latch | typ | die_a |
+| design | latch and D edge | typ | die_a |
 |---|---|---|---|
-| p1_two_latch | l2/D fall | −6.13 ps | −5.77 ps |
-| p3_scan_gate | l2/D rise | −9.92 ps | −9.50 ps |
-| p3_scan_gate | l2/D fall | −10.16 ps | −9.80 ps |
+| p1_two_latch | l1/D rise | +5.37 ps | +5.46 ps |
+| p1_two_latch | l2/D rise | | +5.31 ps |
+| p1_two_latch | l2/D fall | | +5.14 ps |
+| p2_gated_latch | l2/D rise | | +5.06 ps |
+| p2_gated_latch | l2/D fall | +5.85 ps | +6.67 ps |
 
-Each of these latches sits after two segments, and its borrow carries both segments' error and
-the error of its opening edge. With the committed libraries the chains come out 1 % to 3 % early,
-and sg13g2_slgcp_1's CLK→GCLK rise 5.6 % late (p3's l2 opens late and so borrows little). The
-committed tables hold the kit's load axis only, whose first interval runs from 1 to 23.4 fF, where
-every net of these designs lies (third review, K3). A trial at typ, with the delay arcs of five
-cells re-characterised on the added index points and the constraints and sg13g2_sdfbbp_1 left as
-committed, moves every latch's SPICE borrow error to between −5.0 and +5.9 ps. Two borrows still
-miss there (p1's l1/D rise +5.37 ps, p2's l2/D fall +5.85 ps). The stage driven by the input's
-ideal ramp is then 3.6 ps late because sg13g2_inv_1's A capacitance (charge over swing, 3.75 fF
-against the kit's 2.87 fF) is larger than what the driver sees up to its 50 % crossing. The same
-gives sg13g2_slgcp_1's GCLK rise +9.2 % against SPICE, close to its 10 % bound.
+So the gate is not in CI (signoff/pending, project:gate:timed-paths and project:gate:borrow).
+Scratch runs (ngspice on a chain of sg13g2_inv_1 against the calculator on the same chain with
+the typ library; neither is committed) put the error in the NLDM model, not in the tables.
+Driven by the input's ideal ramp and loaded by real gates, a stage is late in Liberty by 2 to 4 ps
+(31 ps ramp: +3.0 and +2.0 ps on the first two stages, then −0.7, +0.4, −0.8 ps; 100 ps ramp:
++3.8 and +3.5 ps). sg13g2_inv_1's A capacitance (charge over the full swing, 3.75 fF, against
+the kit's 2.87 fF) is more than what a driver sees up to its 50 % crossing. The deeper stages,
+driven by real waveforms, come out right only because that larger capacitance makes up for the
+waveform that Liberty's ramp does not have. With the kit-like 2.87 fF the deep stages come
+out 3.5 to 4.5 ps early each, and scratch libraries with every capacitance scaled by 0.8 or 0.9
+miss the paths by more. A latch after one or two such segments collects 5 to 7 ps. The same
+effect makes sg13g2_slgcp_1's CLK→GCLK rise 9.24 % late against SPICE, close to its bound.
 
 At die_b no Liberty is written yet, so `make path-gate` stops there until `make library-paths` has
 run (section 7).
