@@ -414,6 +414,13 @@ std::vector<DecidedPoint> decide_constraint_job(const ConstraintJob& cj, const s
   return out;
 }
 
+bool missing_part_asked(const std::string& missing, const std::vector<std::string>& arcs) {
+  if (arcs.empty() || missing.find("/capacitance:") != std::string::npos) return true;
+  for (const auto& a : arcs)
+    if (missing.rfind(a + ":", 0) == 0 || missing.rfind(a + " ", 0) == 0) return true;
+  return false;
+}
+
 bool stopped_by_timestep(const std::string& error) {
   std::string e = error;
   std::transform(e.begin(), e.end(), e.begin(), [](unsigned char c) { return std::tolower(c); });

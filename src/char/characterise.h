@@ -136,6 +136,11 @@ std::vector<DecidedPoint> decide_constraint_job(const ConstraintJob& cj, const s
 bool stopped_by_timestep(const std::string& error);
 CharOptions retry_options(const CharOptions& opt, const ConstraintJob& cj, size_t p, const ConstraintPlan& plan);
 
+// Whether a part that cell_data_from_store names as missing was asked for by `arcs` (every part
+// when empty; a capacitance always). A missing arc reads "ARC: why", a constraint group "ARC TABLE
+// ... (constraint left out)".
+bool missing_part_asked(const std::string& missing, const std::vector<std::string>& arcs);
+
 // Simulates and returns the store (also written to build/char/CORNER/CELL.json).
 nlohmann::json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
                                  const spice::KitPaths& kit, const CharOptions& opt);

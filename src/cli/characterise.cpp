@@ -87,9 +87,7 @@ int Characterise::run(const Context& context) {
     chr::cell_data_from_store(store, hdr, &missing, &notes);
     for (const auto& m : missing) {
       // With --arc, the arcs not asked for are not simulated: only the asked ones count.
-      bool asked = arcs.empty() || m.find("/capacitance:") != std::string::npos;
-      for (const auto& a : arcs) asked = asked || m.rfind(a + ":", 0) == 0;
-      if (!asked) continue;
+      if (!chr::missing_part_asked(m, arcs)) continue;
       std::cerr << "arcdelay: not built: " << m << "\n";
       ++failed;
     }

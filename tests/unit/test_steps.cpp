@@ -177,3 +177,17 @@ TEST(ConstraintRetry, AStoppedPointIsPlannedAloneAtHalfItsStepBound) {
   EXPECT_DOUBLE_EQ(retry_options(o2, jobs2.back(), 0, *plan).constraint_step_s, 1e-12);
   EXPECT_THROW(retry_options(o, cj, cj.pts.size(), *plan), arcdelay::Error);
 }
+
+// With --arc, a part missing from the store counts as not built only where it was asked for: an
+// arc ("ARC: why") and a constraint group ("ARC TABLE ... (constraint left out)") alike.
+TEST(CharacteriseRecord, AMissingPartCountsWhereItWasAsked) {
+  const std::string group = "sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B";
+  const std::string failed = group + " rise_constraint point (index_1[1], index_2[2]): ngspice error (constraint left out)";
+  EXPECT_TRUE(missing_part_asked(failed, {group}));
+  EXPECT_TRUE(missing_part_asked(failed, {}));
+  EXPECT_FALSE(missing_part_asked(failed, {"sg13g2_sdfbbp_1/D/CLK/hold_rising/!SCE&RESET_B&SET_B"}));
+  EXPECT_FALSE(missing_part_asked(failed, {"sg13g2_sdfbbp_1/D/CLK/setup_rising"}));
+  EXPECT_TRUE(missing_part_asked("sg13g2_inv_1/Y/A/combinational: no table", {"sg13g2_inv_1/Y/A/combinational"}));
+  EXPECT_FALSE(missing_part_asked("sg13g2_inv_1/Y/A/combinational: no table", {"sg13g2_dlhq_1/Q/D/combinational"}));
+  EXPECT_TRUE(missing_part_asked("sg13g2_inv_1/A/capacitance: no point", {"sg13g2_dlhq_1/Q/D/combinational"}));
+}
