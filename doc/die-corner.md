@@ -143,7 +143,9 @@ as built", section 6.3). Three points of that run failed, each with "Timestep to
 in the last row, in two and one side states. At that point T_c = 93.33 ps and T_r = 283.33 ps,
 and the trial at sep = 95 ps = (T_r − T_c)/2 starts both ramps at the same time, which the
 deck's arithmetic put a few ulps apart. The third run made both groups again with the times on
-the 1 fs grid.
+the 1 fs grid. The record of the second run reads "parts_not_built": 0 with its points_without_count
+at 3: under `--arc` the count passed over constraint groups, which commit 3539355 repairs
+(`CharacteriseRecord.AMissingPartCountsWhereItWasAsked`).
 
 By class, the constraint run:
 
