@@ -329,10 +329,11 @@ yet, the row says open and names its row in signoff/pending.
      - major
      - Architecture §7.6: segments of at most 8 stages end at a latch, with T about 0.8 ns.
        Borrow is held against OpenSTA and SPICE within 5 ps, long chains by the 10 % row.
-     - ``make path-gate`` (src/paths, tests ``Paths*``). On the libraries of commit 297ae8f seven
-       borrows of p1 and p2 miss SPICE by +5.06 to +6.67 ps: the NLDM load model makes the stage
-       driven by the input's ideal ramp 2 to 4 ps late ("Timed paths as built", section 6). Open
-       until the gate passes in CI: project:gate:timed-paths, project:gate:borrow.
+     - ``make path-gate`` (src/paths, tests ``Paths*``) at typ, die_a and die_b. Ten of 36
+       borrows miss SPICE by 5.06 to 6.67 ps, nine late: a stage driven by the inputs' straight
+       ramp is 3 ps late in Liberty, and a real edge's tail makes a deep stage 3 to 4 ps slower
+       than the straight ramp of its slew ("Timed paths as built", section 6). Open until the
+       gate passes in CI: project:gate:timed-paths, project:gate:borrow.
    * - C3
      - The OpenSTA report as planned did not print several of the compared figures.
      - ``-format full`` prints no GCLK line and no GCLK fall. An ICG GATE is a clock-gating

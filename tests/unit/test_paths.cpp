@@ -31,6 +31,7 @@ namespace {
 
 const char* kTypLib = "liberty/typ/arcdelay_typ.lib";
 const char* kDieLib = "liberty/die/arcdelay_die.lib";
+const char* kDieBLib = "liberty/die_b/arcdelay_die_b.lib";
 const std::vector<std::string> kDesigns = {"p1_two_latch", "p2_gated_latch", "p3_scan_gate"};
 
 Figure delay_figure(double calculator, double spice, double opensta) {
@@ -264,9 +265,9 @@ TEST(PathsStimulus, AMissingOrGarbledStimulusFailsWithItsLine) {
 
 // Segments of the designs
 
-TEST(PathsDesigns, EveryLatchBorrowsThirtyToSeventyPercentAtTypAndDieA) {
+TEST(PathsDesigns, EveryLatchBorrowsThirtyToSeventyPercentAtTheThreePoints) {
   for (const std::string& design : kDesigns)
-    for (const char* library : {kTypLib, kDieLib}) {
+    for (const char* library : {kTypLib, kDieLib, kDieBLib}) {
       const auto timing = timing_of(design, library);
       const auto segments = segments_of(*timing, stimulus_of(design));
       int latches = 0;

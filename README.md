@@ -14,6 +14,8 @@ with their delay arcs, setup, hold, recovery, removal and pulse widths
 (`liberty/typ/arcdelay_typ.lib`; the characteriser as built is described in
 `doc/characterisation.md`), the same cells at the default die's estimated point
 (`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the die's true offsets),
+the timed paths' groups at die_b's estimated point (`liberty/die_b/arcdelay_die_b.lib`, signed off
+the same way),
 the between-point sweep that holds every delay and slew table between its index points
 (`make between-points`, `reports/between-points.md`), the skeleton sensitisation test of every constraint's `when` (`make
 sensitisation`), with the unseen-point gate that holds the die library's constraint tables
@@ -47,9 +49,9 @@ machine's own tools are absent.
 
 Other targets: `make library` regenerates the committed reports, the Liberty at typ and its
 reproduction sample (liberty/typ/arcdelay_typ_sample.lib) and the Liberty at the die corner
-(liberty/die/arcdelay_die.lib) with their run records (outside CI; it refuses uncommitted changes
+(liberty/die/arcdelay_die.lib) and at die_b's point (liberty/die_b/arcdelay_die_b.lib) with their run records (outside CI; it refuses uncommitted changes
 under src/, decks/ and cells/); `make between-points` runs the between-point sweep of the committed libraries; `make twins`
-writes the series-gate netlists that signoff simulates (build/typ/, build/die/); `make unseen-gate` runs the unseen-point gate (CI); `make reproduce` re-simulates the
+writes the series-gate netlists that signoff simulates (build/typ/, build/die/, build/die_b/); `make unseen-gate` runs the unseen-point gate (CI); `make reproduce` re-simulates the
 sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares it with the
 committed sample (1 % or 0.5 ps); `make relib` rewrites the committed libraries from
 themselves with the current skeletons, with no simulation (`arcdelay liberty --from-lib`);

@@ -8,7 +8,8 @@ segment, so that input delays and clock edges never dilute a delay (third review
 is `make path-gate`; its report is reports/timed-paths.md.
 
     arcdelay paths --design tests/cases/paths/p1_two_latch --point typ=liberty/typ/arcdelay_typ.lib \
-      --point die_a=liberty/die/arcdelay_die.lib --workers 3 --report build/paths/timed-paths.md
+      --point die_a=liberty/die/arcdelay_die.lib --point die_b=liberty/die_b/arcdelay_die_b.lib \
+      --workers 3 --report build/paths/timed-paths.md
 
 ## 1. The designs
 
@@ -27,7 +28,7 @@ small beside the 5 ps borrow bound (third review, C2). A chain of such a segment
 0.37 ns, and with two latches of opposite phase in series the second one borrows about the first
 one's borrow plus the chain less half a period. So 0.8 ns is the period at which both latches sit
 near the middle of their band. The input delays (0.47, 0.145 and 0.6 ns) place the first latch.
-At typ and at die_a, by the calculator and by SPICE, every latch borrows between 39 % and 62 %
+At the three points, by the calculator and by SPICE, every latch borrows between 39 % and 62 %
 of its largest allowed borrow on both edges of D (section 6).
 
 In p3 the GATE of sg13g2_slgcp_1 is driven by an input that SPICE holds low, not tied low. With
@@ -128,37 +129,53 @@ and the kit column, and then each latch's borrow share. The kit column is OpenST
 shipped typical Liberty against SPICE at each point. It is not gated, and it carries the kit's
 wiring parasitics as well as the offset.
 
-## 6. Results at typ and die_a
+## 6. Results at the three points
 
-The committed report is the study on typ and die_a with the libraries of commit 297ae8f (delay
-tables on the added index points, constraint tables on the 6 × 6 grid): 144 figures, 72 a point.
-The calculator and OpenSTA agree within 0.06 % on every delay and 0.05 ps on every borrow and
-largest borrow. Every delay is within 9.24 % of SPICE (sg13g2_slgcp_1's GCLK rise in p3 at
-die_a). Seven borrows miss SPICE's by more than 5 ps, every one late:
+The committed report is the study at typ and die_a with the libraries of commit 297ae8f (delay
+tables on the added index points, constraint tables on the 6 × 6 grid) and at die_b with
+liberty/die_b (section 7): 216 figures, 72 a point. The calculator and OpenSTA agree within
+0.06 % on every delay and 0.05 ps on every borrow and largest borrow. Every delay is within
+9.24 % of SPICE; the largest at each point is sg13g2_slgcp_1's GCLK rise in p3 (9.20 %, 9.24 %
+and 9.14 %). Every latch borrows 39 % to 62 % of its largest allowed borrow. Ten borrows miss
+SPICE's by more than 5 ps, nine of them late:
 
-| design | latch and D edge | typ | die_a |
-|---|---|---|---|
-| p1_two_latch | l1/D rise | +5.37 ps | +5.46 ps |
-| p1_two_latch | l2/D rise | | +5.31 ps |
-| p1_two_latch | l2/D fall | | +5.14 ps |
-| p2_gated_latch | l2/D rise | | +5.06 ps |
-| p2_gated_latch | l2/D fall | +5.85 ps | +6.67 ps |
+| design | latch and D edge | typ | die_a | die_b |
+|---|---|---|---|---|
+| p1_two_latch | l1/D rise | +5.37 ps | +5.46 ps | +5.31 ps |
+| p1_two_latch | l2/D rise | | +5.31 ps | |
+| p1_two_latch | l2/D fall | | +5.14 ps | |
+| p2_gated_latch | l2/D rise | | +5.06 ps | |
+| p2_gated_latch | l2/D fall | +5.85 ps | +6.67 ps | +5.39 ps |
+| p3_scan_gate | l2/D fall | | | −5.23 ps |
+
+In p3 the clock gate's GCLK is late in Liberty as well, so there the late data and the late
+opening edge leave the borrows 3 to 5 ps early.
 
 So the gate is not in CI (signoff/pending, project:gate:timed-paths and project:gate:borrow).
-Scratch runs (ngspice on a chain of sg13g2_inv_1 against the calculator on the same chain with
-the typ library; neither is committed) put the error in the NLDM model, not in the tables.
-Driven by the input's ideal ramp and loaded by real gates, a stage is late in Liberty by 2 to 4 ps
-(31 ps ramp: +3.0 and +2.0 ps on the first two stages, then −0.7, +0.4, −0.8 ps; 100 ps ramp:
-+3.8 and +3.5 ps). sg13g2_inv_1's A capacitance (charge over the full swing, 3.75 fF, against
-the kit's 2.87 fF) is more than what a driver sees up to its 50 % crossing. The deeper stages,
-driven by real waveforms, come out right only because that larger capacitance makes up for the
-waveform that Liberty's ramp does not have. With the kit-like 2.87 fF the deep stages come
-out 3.5 to 4.5 ps early each, and scratch libraries with every capacitance scaled by 0.8 or 0.9
-miss the paths by more. A latch after one or two such segments collects 5 to 7 ps. The same
-effect makes sg13g2_slgcp_1's CLK→GCLK rise 9.24 % late against SPICE, close to its bound.
+The error lies in the NLDM model, not in the tables. Scratch runs (ngspice on a chain of
+sg13g2_inv_1 against the calculator with the typ library; not committed) put a stage driven by the
+input's ideal ramp 2 to 4 ps late in Liberty (31 ps ramp: +3.0 and +2.0 ps on the first two
+stages, then −0.7, +0.4, −0.8 ps; 100 ps ramp: +3.8 and +3.5 ps). The probe deck
+decks/probe_waveform.sp (run by hand with ngspice 45 at typ; 40 ps ramp, fanout 1) shows the two effects apart:
 
-At die_b no Liberty is written yet, so `make path-gate` stops there until `make library-paths` has
-run (section 7).
+| stage | SPICE, real load | straight ramp into the real load | ideal capacitor with the same delay |
+|---|---|---|---|
+| first, driven by the 40 ps ramp | 30.83 ps | (the same) | 2.5 fF |
+| third, input rising, 20.81 ps | 26.53 ps | 22.36 ps | 4.15 fF |
+| fourth, input falling, 17.89 ps | 26.16 ps | 23.39 ps | 3.35 fF |
+
+sg13g2_inv_1's A capacitance is 3.75 fF (charge over the full swing; the kit has 2.87 fF). Up to
+its driver's 50 % crossing a real input draws the charge of about 2.5 fF, so a stage driven by a
+straight ramp comes out 3.2 ps late. A stage driven by a real waveform is 2.8 to 4.2 ps slower
+than one driven by a straight ramp of the same 20–80 % time: the real edge reaches 50 % at 0.41 to
+0.47 of its 20–80 % time and 95 % only at 1.9 to 2.4 of it, against 0.5 and 1.25 for the ramp.
+The full-swing capacitance makes up for that tail in the deep stages, which come out right, and
+not in the first two. A latch after one or two ramp-driven segments collects 5 to 7 ps. Scratch
+libraries with every capacitance scaled by 0.8 or 0.9 miss the paths by more. The repair would
+characterise every table with a real edge (a normalised driver waveform, which signoff's arcs
+check also applies), drive the designs' inputs with the same edge, and take each pin's
+capacitance by delay matching; every table of every corner would be run again. The same effect
+makes sg13g2_slgcp_1's CLK→GCLK rise 9.24 % late against SPICE, close to its bound.
 
 ## 7. The three points and die_b's Liberty
 
@@ -173,16 +190,29 @@ mV), characterises there only the groups that the gate's figures use and writes 
 `arcdelay liberty --arc`: sg13g2_inv_1's A→Y, the latches' D→Q, enable→Q and D setup, the clock
 gates' CLK→GCLK and enable setup (SCE's on sg13g2_slgcp_1), and sg13g2_sdfbbp_1's CLK→Q. The
 cells keep their pins and capacitances and carry only these groups, so the die_b library checks
-no hold. Tried on sg13g2_inv_1 alone, its 132 delay points took 14.7 s of ngspice CPU. The
-constraint groups are the costly part. On the added index points each table has 36 points of about
-14 transients of 2 s, about 8000 s for the four groups' rise and fall tables, well past the 30
-CPU-min of architecture §9. `make twins` also writes die_b's series-gate twins (build/die_b/).
+no hold. signoff simulates it as a third corner, die_b, on the series-gate twins at die_b's true
+offsets (`make twins` writes them to build/die_b/); its liberty check notes the groups the
+library leaves out.
+
+| run | ngspice CPU | wall | transients | parts not built |
+|---|---|---|---|---|
+| `make library-paths WORKERS=6` (liberty/die_b/arcdelay_die_b.run.json) | 6811 s | 1279 s | 5400 | 0 |
+| of which delay tables, 2244 points | 4911 s | | 2244 | |
+| of which capacitances | 355 s | | 225 | |
+| of which the eight setup tables, 288 points | 1545 s | | 2931 | |
+| `signoff run signoff/arcdelay.toml --only liberty,logic,arcs,reference` with the die_b corner | | | | liberty 66/66, logic 21/21, arcs 409/409 |
+
+The run took 113.5 CPU-min against the 30 of architecture §9 (signoff/pending,
+project:budget:library-paths). Its record names commit cc875a5-dirty: the tree differed from
+that commit by this document and decks/probe_waveform.sp only. The unseen-point gate does not
+take die_b's library yet (project:unseen:die_b): its sample takes a group of every constraint
+class and cell, and die_b's library carries the setups only.
 
 ## 8. Cost
 
-In CI `make path-gate` runs 3 ngspice jobs of 3 transients each. On typ and die_a the 6
-transients took 84 to 89 s of ngspice CPU (p1 about 5 s, p2 and p3 about 17 s a point), so the 9 come
-to about 2 CPU-min against the 5 of architecture §9. OpenSTA and the calculator take under a
+`make path-gate` runs 3 ngspice jobs of 3 transients each. At the three points the 9 transients
+took 165 s of ngspice CPU (88 s wall on 3 workers sharing the machine), against the 5 CPU-min of
+architecture §9. OpenSTA and the calculator take under a
 second a design and point.
 
 ## 9. Verification
@@ -194,7 +224,7 @@ second a design and point.
 | a latch outside its band, by the calculator and by SPICE | `PathsGate.ALatchOutsideItsBandFailsNamingIt` |
 | a missing value, and the kit column never a miss | `PathsGate.AValueMissingFromAReferenceIsAMiss`, `PathsGate.TheKitColumnIsItsOwnErrorAgainstSpiceAndNeverAMiss` |
 | OpenSTA's report read line by line; garbled, incomplete, missing, repeated and empty reports fail | `PathsOpenSta.ALatchReportIsReadLineByLine`, `PathsOpenSta.AGarbledOrIncompleteReportFails` |
-| the three designs: every latch 30–70 % at typ and die_a by the calculator, at most 8 cells to a latch, segments chained into whole paths, a stimulus path missing or stray | `PathsDesigns.*` |
+| the three designs: every latch 30–70 % at the three points by the calculator, at most 8 cells to a latch, segments chained into whole paths, a stimulus path missing or stray | `PathsDesigns.*` |
 | every figure of the three designs, calculator against OpenSTA run live, within 0.5 ps | `PathsOpenSta.EveryFigureOfTheDesignsAgreesWithTheCalculatorWithinHalfAPicosecond` |
 | the stimulus reader | `PathsStimulus.*` |
 | a crossing outside its cycle, a missing crossing | `PathsSpice.ACrossingOutsideItsCycleIsAMissAndHasNoValue` |
