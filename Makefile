@@ -141,10 +141,11 @@ twins: build
 	$(ARCDELAY) twin --corner die --truth $(TRUTH) --die-name $(DIE_NAME) --cells $(CELLS) --build build
 	$(ARCDELAY) twin --corner die_b --truth $(TRUTH) --die-name die_b --cells $(CELLS) --build build
 
-# The unseen-point gate for constraints (architecture §8.2): the written die library's tables on
-# a fixed sample against the characteriser's bisection on the twins at the die's true offsets;
-# fails CI on a miss. Report in build/unseen/report.md.
-UNSEEN_LIBRARIES ?= --library die_a=liberty/die/arcdelay_die.lib
+# The unseen-point gate for constraints (architecture §8.2): the written die libraries' tables on
+# a fixed sample against the characteriser's bisection on the twins at the die's true offsets
+# (die_b's library carries the setups of the timed paths only); fails CI on a miss. Report in
+# build/unseen/report.md.
+UNSEEN_LIBRARIES ?= --library die_a=liberty/die/arcdelay_die.lib --library die_b=liberty/die_b/arcdelay_die_b.lib
 unseen-gate: build
 	$(ARCDELAY) unseen-gate --cells $(CELLS) $(UNSEEN_LIBRARIES) --truth $(TRUTH) --workers $(WORKERS) \
 	  --build build --report build/unseen/report.md

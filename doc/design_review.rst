@@ -418,9 +418,9 @@ yet, the row says open and names its row in signoff/pending.
        +0.019 to −0.028 ps against 6 to 10 ps allowed), so a fault shared by both arms, such as
        swapped DELVTO signs, cancels.
      - major
-     - Delay and slew at unseen points are signoff's arcs check on the twins at die_a's true
-       offsets (``make twins`` reads truth.csv). The gate keeps constraints only, reads the
-       estimate from the written library and runs the truth on the twin.
+     - Delay and slew at unseen points are signoff's arcs check on the twins at die_a's and
+       die_b's true offsets (``make twins`` reads truth.csv). The gate keeps constraints only,
+       reads the estimate from each written die library and runs the truth on the twin.
      - ``Cli.TwinAtTrueOffsetsRefusesAMissingFileOrRow``, ``Unseen.*``, ``UnseenSpice.*``,
        ``TwinBench.HasNoAlterAndRefusesAShift``. A scratch run with the sign swap failed
        sg13g2_inv_1/die/delay/A-Y/rise/between by −8.8 % against 20.1 ps allowed. The gate's

@@ -103,6 +103,15 @@ std::set<std::string> left_out_groups(const std::string& pending, const std::str
   return out;
 }
 
+std::set<std::string> groups_not_carried(const std::vector<liberty::Skeleton>& cells, const UnseenLibrary& L) {
+  std::set<std::string> out;
+  if (!L.carried) return out;
+  for (const auto& sk : cells)
+    for (const auto& cp : plan_constraints(sk))
+      if (!L.carried->count(cp.key.str())) out.insert(cp.key.str());
+  return out;
+}
+
 int fewest_sides(const std::vector<UnseenPick>& candidates) {
   int best = -1;
   for (size_t k = 0; k < candidates.size(); ++k)

@@ -8,6 +8,7 @@
 #pragma once
 #include <cmath>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <utility>
@@ -117,18 +118,25 @@ int most_sensitive(const std::vector<TableChange>& changes);
 // ---- The gate's runs ----------------------------------------------------------------------
 
 // A written die library and its die: the die's estimated point (located on the committed grid),
-// its true offsets (truth file), mV, and the groups left out of the library (left_out_groups).
+// its true offsets (truth file), mV, the groups left out of the library (left_out_groups) and,
+// for a library of some groups, the groups it declares (liberty::carried_groups).
 struct UnseenLibrary {
   std::string die, path, corner;
   double est_p = 0, est_n = 0, true_p = 0, true_n = 0;
   std::set<std::string> left_out;
+  std::optional<std::set<std::string>> carried;
 };
+
+// The constraint groups of the cells that a library of some groups does not declare; none for a
+// whole library.
+std::set<std::string> groups_not_carried(const std::vector<liberty::Skeleton>& cells, const UnseenLibrary& L);
 
 struct UnseenOptions {
   std::string build_dir = "build";
   int workers = 0;
   std::string typ_lib;  // the committed typ Liberty: the (0, 0) point of the sensitivity plane
-  // Further dies whose true offsets are simulated for the sensitivity plane alone (not judged).
+  // Dies whose true offsets are simulated for the sensitivity plane alone (not judged); a die
+  // with a judged twin value of the plane's table is not run again.
   std::map<std::string, std::pair<double, double>> extra_dies;
   long transient_budget = 400;  // architecture §9
 };

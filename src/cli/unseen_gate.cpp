@@ -14,6 +14,7 @@
 #include "cli/common.h"
 #include "common/error.h"
 #include "liberty/header.h"
+#include "liberty/read_tables.h"
 #include "liberty/skeleton.h"
 
 namespace arcdelay::cli {
@@ -59,16 +60,15 @@ int UnseenGate::run(const Context& context) {
     L.est_n = sol.n;
     std::tie(L.true_p, L.true_n) = true_offsets(L.die);
     L.left_out = chr::left_out_groups(pending, L.corner);
+    L.carried = liberty::carried_groups(L.path);
     libs.push_back(L);
   }
   chr::UnseenOptions uo;
   uo.build_dir = build;
   uo.workers = workers;
   uo.typ_lib = typ_lib;
-  for (const auto& d : sensitivity_dies) {
-    const bool judged = std::any_of(libs.begin(), libs.end(), [&](const chr::UnseenLibrary& L) { return L.die == d; });
-    if (!judged) uo.extra_dies[d] = true_offsets(d);
-  }
+  // A judged die stays here: its library may not carry the table the plane takes.
+  for (const auto& d : sensitivity_dies) uo.extra_dies[d] = true_offsets(d);
   const auto hdr = liberty::read_header(context.kit.typ_liberty);
   const auto sks = liberty::read_skeletons(cells_dir, cells);
   const auto t0 = std::chrono::steady_clock::now();
@@ -95,7 +95,7 @@ Command add_unseen_gate(CLI::App& app, Context& context) {
   auto* sub = app.add_subcommand("unseen-gate", "the constraint gate at unseen points (architecture §8.2); fails on a miss");
   sub->add_option("--library", command->libraries, "DIE=LIBRARY, a written die library and its die (default: die_a)");
   sub->add_option("--sensitivity-dies", command->sensitivity_dies,
-                  "further dies run for the sensitivity figure alone (default: die_b, die_c)")
+                  "dies run for the sensitivity figure alone where no judged twin gives its table (default: die_b, die_c)")
       ->delimiter(',');
   sub->add_option("--dies-dir", command->dies_dir, "folder of the die files DIE.toml");
   sub->add_option("--truth", command->truth_file, "true offsets of the dies");

@@ -1,5 +1,6 @@
 #include "liberty/read_tables.h"
 
+#include <algorithm>
 #include <fstream>
 #include <sstream>
 
@@ -181,6 +182,25 @@ std::vector<std::string> library_comment(const std::string& path) {
   std::string l;
   while (std::getline(body, l)) lines.push_back(l.empty() || l[0] != ' ' ? l : l.substr(1));
   return lines;
+}
+
+std::optional<std::set<std::string>> carried_groups(const std::string& path) {
+  const auto lines = library_comment(path);
+  const auto head = std::find_if(lines.begin(), lines.end(), [](const std::string& l) {
+    return l == "Only the timing groups" || l == "A sample library (architecture §9): only the timing groups";
+  });
+  if (head == lines.end()) return std::nullopt;
+  std::set<std::string> out;
+  for (auto it = head + 1; it != lines.end(); ++it) {
+    if (*it == "with their cells' pins, groups and capacitances.") {
+      if (out.empty()) fail_at(path, 0, "the list of timing groups in the leading comment is empty");
+      return out;
+    }
+    if (it->rfind("  ", 0) != 0 || it->size() == 2)
+      fail_at(path, 0, "the list of timing groups in the leading comment holds '" + *it + "'");
+    out.insert(it->substr(2));
+  }
+  fail_at(path, 0, "the list of timing groups in the leading comment does not end");
 }
 
 std::string library_name(const std::string& path) {

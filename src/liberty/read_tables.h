@@ -3,6 +3,8 @@
 #pragma once
 #include <functional>
 #include <map>
+#include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -45,6 +47,12 @@ CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<st
 // The lines of a library's leading comment (/* ... */), each without the one space the writer
 // puts before it; empty when the file does not start with a comment.
 std::vector<std::string> library_comment(const std::string& path);
+
+// The timing groups that a library of some groups declares in its leading comment (the writer's
+// "Only the timing groups" list, `arcdelay liberty --arc`), as ArcKey::str(); none for a library
+// that declares no such list. A list that is empty or not closed by the writer's line after it
+// is an Error.
+std::optional<std::set<std::string>> carried_groups(const std::string& path);
 
 // The name of a library file's library group.
 std::string library_name(const std::string& path);

@@ -1,17 +1,20 @@
-// The constraint gate at unseen points: its bound, its picks in both orders, and each way an arm
-// can fail (no table in the written library, no truth row, a failed twin run).
+// The constraint gate at unseen points: its bound, its picks in both orders, its sample of a
+// library of some groups, and each way an arm can fail (no table in the written library, no truth
+// row, a failed twin run).
 #include <gtest/gtest.h>
 
 #include <unistd.h>
 
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <set>
 
 #include <nlohmann/json.hpp>
 
 #include "char/unseen.h"
 #include "common/error.h"
+#include "liberty/read_tables.h"
 #include "liberty/skeleton.h"
 
 using namespace arcdelay;
@@ -240,6 +243,51 @@ TEST(Unseen, SampleOfTheCommittedSkeletons) {
                      {"sg13g2_sdfbbp_1 recovery", "sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising rise_constraint"},
                      {"sg13g2_sdfbbp_1 removal", "sg13g2_sdfbbp_1/RESET_B/CLK/removal_rising rise_constraint"},
                      {"sg13g2_sdfbbp_1 pulse", "sg13g2_sdfbbp_1/CLK/CLK/min_pulse_width rise_constraint"}}));
+}
+
+// A library of some groups (die_b's, written with --arc) is sampled on the groups its leading
+// comment lists: sg13g2_slgcp_1's setup is SCE's group there, GATE's in a whole library.
+TEST(Unseen, ALibraryOfSomeGroupsIsSampledOnTheGroupsItCarries) {
+  const std::string dir = std::string(ARCDELAY_SOURCE_DIR) + "/cells";
+  const auto cells = liberty::read_skeletons(dir, {"sg13g2_dlhq_1", "sg13g2_slgcp_1"});
+  UnseenLibrary L;
+  L.carried = std::set<std::string>{"sg13g2_dlhq_1/Q/D/combinational", "sg13g2_dlhq_1/D/GATE/setup_falling",
+                                    "sg13g2_slgcp_1/SCE/CLK/setup_rising/!GATE"};
+  const auto skipped = groups_not_carried(cells, L);
+  EXPECT_TRUE(skipped.count("sg13g2_slgcp_1/GATE/CLK/setup_rising/!SCE"));
+  EXPECT_TRUE(skipped.count("sg13g2_dlhq_1/D/GATE/hold_falling"));
+  EXPECT_FALSE(skipped.count("sg13g2_dlhq_1/D/GATE/setup_falling"));
+  std::map<std::string, std::string> got;
+  for (const auto& p : unseen_sample(cells, skipped)) got[p.cell + " " + p.kind] = p.arc;
+  EXPECT_EQ(got, (std::map<std::string, std::string>{
+                     {"sg13g2_dlhq_1 setup", "sg13g2_dlhq_1/D/GATE/setup_falling"},
+                     {"sg13g2_slgcp_1 setup", "sg13g2_slgcp_1/SCE/CLK/setup_rising/!GATE"}}));
+  L.carried.reset();
+  EXPECT_TRUE(groups_not_carried(cells, L).empty());
+}
+
+// The list in a library's leading comment: read from the committed die_b library; none in a
+// whole library; empty, unclosed or garbled lists fail.
+TEST(Unseen, CarriedGroupsAreReadFromTheLeadingComment) {
+  const std::string src = ARCDELAY_SOURCE_DIR;
+  const auto die_b = liberty::carried_groups(src + "/liberty/die_b/arcdelay_die_b.lib");
+  ASSERT_TRUE(die_b.has_value());
+  EXPECT_EQ(die_b->size(), 12u);
+  EXPECT_TRUE(die_b->count("sg13g2_slgcp_1/SCE/CLK/setup_rising/!GATE"));
+  EXPECT_FALSE(liberty::carried_groups(src + "/liberty/die/arcdelay_die.lib").has_value());
+  const auto d = temp_dir("carried");
+  const auto lib = [&](const std::string& comment) {
+    std::ofstream((d / "x.lib").string()) << "/*\n" << comment << "*/\nlibrary (x) {\n}\n";
+    return (d / "x.lib").string();
+  };
+  const std::string head = " Only the timing groups\n", tail = " with their cells' pins, groups and capacitances.\n";
+  EXPECT_EQ(*liberty::carried_groups(lib(head + "   c/A/B/setup_rising\n   c/Y/A/combinational\n" + tail)),
+            (std::set<std::string>{"c/A/B/setup_rising", "c/Y/A/combinational"}));
+  EXPECT_THROW(liberty::carried_groups(lib(head + tail)), Error);
+  EXPECT_THROW(liberty::carried_groups(lib(head + "   c/A/B/setup_rising\n")), Error);
+  EXPECT_THROW(liberty::carried_groups(lib(head + "   c/A/B/setup_rising\n Run record: r.json.\n" + tail)), Error);
+  EXPECT_THROW(liberty::carried_groups((d / "absent.lib").string()), Error);
+  std::filesystem::remove_all(d);
 }
 
 TEST(Unseen, PointsOnAndOffTheGrid) {

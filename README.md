@@ -18,7 +18,7 @@ the timed paths' groups at die_b's estimated point (`liberty/die_b/arcdelay_die_
 the same way),
 the between-point sweep that holds every delay and slew table between its index points
 (`make between-points`, `reports/between-points.md`), the skeleton sensitisation test of every constraint's `when` (`make
-sensitisation`), with the unseen-point gate that holds the die library's constraint tables
+sensitisation`), with the unseen-point gate that holds the die libraries' constraint tables
 against the characteriser's constraint search on the twins at the true offsets (both described in
 `doc/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
 sensors: the 19-stage ring, the retention search on

@@ -204,9 +204,9 @@ library leaves out.
 
 The run took 113.5 CPU-min against the 30 of architecture §9 (signoff/pending,
 project:budget:library-paths). Its record names commit cc875a5-dirty: the tree differed from
-that commit by this document and decks/probe_waveform.sp only. The unseen-point gate does not
-take die_b's library yet (project:unseen:die_b): its sample takes a group of every constraint
-class and cell, and die_b's library carries the setups only.
+that commit by this document and decks/probe_waveform.sp only. The unseen-point gate holds
+die_b's four setup groups on and off the grid against the twins at die_b's true offsets ("The
+die corner and the unseen-point gate as built", section 3.6).
 
 ## 8. Cost
 
