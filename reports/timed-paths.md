@@ -1,6 +1,6 @@
 # Timed paths against SPICE and OpenSTA
 
-Written by `build/cmake/arcdelay paths --design tests/cases/paths/p1_two_latch --design tests/cases/paths/p2_gated_latch --design tests/cases/paths/p3_scan_gate --point typ=liberty/typ/arcdelay_typ.lib --point die_a=liberty/die/arcdelay_die.lib --truth tests/cases/dies/truth.csv --workers 3 --build build --report reports/timed-paths.md` at commit 297ae8f0bf73 on 2026-12-21 17:27 UTC (8 cores, 3 ngspice workers, 33 s wall). SPICE ran 3 jobs, 6 transients, 73 s of ngspice CPU.
+Written by `build/cmake/arcdelay paths --design tests/cases/paths/p1_two_latch --design tests/cases/paths/p2_gated_latch --design tests/cases/paths/p3_scan_gate --point typ=liberty/typ/arcdelay_typ.lib --point die_a=liberty/die/arcdelay_die.lib --point die_b=liberty/die_b/arcdelay_die_b.lib --truth tests/cases/dies/truth.csv --workers 3 --build build --report reports/timed-paths.md` at commit 3042317bd667 on 2026-12-21 22:09 UTC (8 cores, 3 ngspice workers, 110 s wall). SPICE ran 3 jobs, 9 transients, 245 s of ngspice CPU.
 
 Each design is timed at each point by the calculator with the point's Liberty, by OpenSTA on the same files (sta/timed_paths.tcl), and simulated whole in ngspice at the point's true offsets. Figures are segment delays (from a segment's start to its end, or to the starting latch's Q, or from the clock's source to a clock pin), the sums of the segments along each whole path, and each latch's borrow and largest allowed borrow. Errors are the calculator's, against SPICE and against OpenSTA. The gate holds delays to 10 %, borrow to 5 ps of both and the largest allowed borrow to 5 ps of OpenSTA, and every latch's borrow, by the calculator and by SPICE, between 30 % and 70 % of its largest allowed borrow.
 
@@ -10,18 +10,22 @@ The kit column is OpenSTA on the kit's shipped typical Liberty (sg13g2_stdcell_t
 |---|---|---|---|
 | typ | liberty/typ/arcdelay_typ.lib | +0.0 mV | +0.0 mV |
 | die_a | liberty/die/arcdelay_die.lib | +7.3 mV | -12.1 mV |
+| die_b | liberty/die_b/arcdelay_die_b.lib | -16.4 mV | +3.7 mV |
 
 ## Verdict
 
-7 misses:
+10 misses:
 
 - p1_two_latch at typ: borrow l1/D rise from l1/GATE_N fall: calculator 0.1812 ns, SPICE 0.1758 ns, OpenSTA 0.1812 ns: +5.37 ps against SPICE, bound 5 ps
 - p1_two_latch at die_a: borrow l1/D rise from l1/GATE_N fall: calculator 0.1805 ns, SPICE 0.1751 ns, OpenSTA 0.1805 ns: +5.46 ps against SPICE, bound 5 ps
 - p1_two_latch at die_a: borrow l2/D rise from l2/GATE rise: calculator 0.1289 ns, SPICE 0.1236 ns, OpenSTA 0.1289 ns: +5.31 ps against SPICE, bound 5 ps
 - p1_two_latch at die_a: borrow l2/D fall from l2/GATE rise: calculator 0.1551 ns, SPICE 0.1500 ns, OpenSTA 0.1551 ns: +5.14 ps against SPICE, bound 5 ps
+- p1_two_latch at die_b: borrow l1/D rise from l1/GATE_N fall: calculator 0.1800 ns, SPICE 0.1747 ns, OpenSTA 0.1800 ns: +5.31 ps against SPICE, bound 5 ps
 - p2_gated_latch at typ: borrow l2/D fall from l2/GATE_N fall: calculator 0.1625 ns, SPICE 0.1567 ns, OpenSTA 0.1625 ns: +5.85 ps against SPICE, bound 5 ps
 - p2_gated_latch at die_a: borrow l2/D rise from l2/GATE_N fall: calculator 0.1382 ns, SPICE 0.1332 ns, OpenSTA 0.1382 ns: +5.06 ps against SPICE, bound 5 ps
 - p2_gated_latch at die_a: borrow l2/D fall from l2/GATE_N fall: calculator 0.1610 ns, SPICE 0.1543 ns, OpenSTA 0.1610 ns: +6.67 ps against SPICE, bound 5 ps
+- p2_gated_latch at die_b: borrow l2/D fall from l2/GATE_N fall: calculator 0.1559 ns, SPICE 0.1505 ns, OpenSTA 0.1559 ns: +5.39 ps against SPICE, bound 5 ps
+- p3_scan_gate at die_b: borrow l2/D fall from l2/GATE rise: calculator 0.1623 ns, SPICE 0.1676 ns, OpenSTA 0.1623 ns: -5.23 ps against SPICE, bound 5 ps
 
 | largest error | value | where | bound |
 |---|---|---|---|
@@ -97,6 +101,38 @@ The kit column is OpenSTA on the kit's shipped typical Liberty (sg13g2_stdcell_t
 | l2/D | rise | 0.2990 | 0.1289 | 43 % | 0.1236 | 41 % |
 | l2/D | fall | 0.3514 | 0.1551 | 44 % | 0.1500 | 43 % |
 
+### die_b
+
+| figure | pin | edge | from | calculator | SPICE | error | OpenSTA | error | kit OpenSTA | kit error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| segment | l1/D | rise | din rise | 0.1100 | 0.1047 | +5.08 % | 0.1100 | -0.02 % | 0.1094 | +4.53 % |
+| borrow | l1/D | rise | l1/GATE_N fall | 0.1800 | 0.1747 | +5.31 ps | 0.1800 | -0.03 ps | 0.1794 | +4.74 ps |
+| largest borrow | l1/D | rise | l1/GATE_N fall | 0.3112 |  |  | 0.3112 | -0.03 ps | 0.3153 |  |
+| segment | l1/D | fall | din fall | 0.1121 | 0.1077 | +4.06 % | 0.1121 | -0.03 % | 0.1111 | +3.17 % |
+| borrow | l1/D | fall | l1/GATE_N fall | 0.1821 | 0.1777 | +4.37 ps | 0.1821 | -0.04 ps | 0.1811 | +3.41 ps |
+| largest borrow | l1/D | fall | l1/GATE_N fall | 0.3069 |  |  | 0.3069 | -0.03 ps | 0.3075 |  |
+| segment | l2/D | rise | l1/D fall | 0.3429 | 0.3425 | +0.12 % | 0.3429 | +0.00 % | 0.3528 | +3.01 % |
+| to Q | l1/Q | fall | l1/D fall | 0.1613 | 0.1621 | -0.46 % | 0.1613 | +0.03 % | 0.1683 | +3.84 % |
+| borrow | l2/D | rise | l2/GATE rise | 0.1250 | 0.1202 | +4.79 ps | 0.1250 | -0.02 ps | 0.1339 | +13.71 ps |
+| largest borrow | l2/D | rise | l2/GATE rise | 0.3023 |  |  | 0.3023 | -0.01 ps | 0.2968 |  |
+| segment | l2/D | fall | l1/D rise | 0.3701 | 0.3713 | -0.32 % | 0.3701 | +0.01 % | 0.3783 | +1.88 % |
+| to Q | l1/Q | rise | l1/D rise | 0.1871 | 0.1884 | -0.67 % | 0.1871 | +0.01 % | 0.1930 | +2.45 % |
+| borrow | l2/D | fall | l2/GATE rise | 0.1501 | 0.1460 | +4.11 ps | 0.1501 | -0.01 ps | 0.1577 | +11.72 ps |
+| largest borrow | l2/D | fall | l2/GATE rise | 0.3500 |  |  | 0.3500 | +0.01 ps | 0.3499 |  |
+| segment | dout | rise | l2/D rise | 0.2292 | 0.2312 | -0.84 % | 0.2292 | +0.01 % | 0.2422 | +4.77 % |
+| to Q | l2/Q | rise | l2/D rise | 0.1719 | 0.1715 | +0.23 % | 0.1719 | -0.01 % | 0.1831 | +6.77 % |
+| segment | dout | fall | l2/D fall | 0.2058 | 0.2089 | -1.49 % | 0.2058 | +0.02 % | 0.2188 | +4.71 % |
+| to Q | l2/Q | fall | l2/D fall | 0.1485 | 0.1498 | -0.80 % | 0.1485 | +0.03 % | 0.1604 | +7.11 % |
+| whole path | dout | rise | din fall | 0.6842 | 0.6814 | +0.42 % | 0.6842 | +0.00 % | 0.7061 | +3.63 % |
+| whole path | dout | fall | din rise | 0.6859 | 0.6849 | +0.15 % | 0.6859 | +0.01 % | 0.7065 | +3.15 % |
+
+| latch D | edge | largest allowed borrow | borrow, calculator | share | borrow, SPICE | share |
+|---|---|---|---|---|---|---|
+| l1/D | rise | 0.3112 | 0.1800 | 58 % | 0.1747 | 56 % |
+| l1/D | fall | 0.3069 | 0.1821 | 59 % | 0.1777 | 58 % |
+| l2/D | rise | 0.3023 | 0.1250 | 41 % | 0.1202 | 40 % |
+| l2/D | fall | 0.3500 | 0.1501 | 43 % | 0.1460 | 42 % |
+
 ## p2_gated_latch
 
 ### typ
@@ -170,6 +206,42 @@ The kit column is OpenSTA on the kit's shipped typical Liberty (sg13g2_stdcell_t
 | l1/D | fall | 0.3491 | 0.1712 | 49 % | 0.1720 | 49 % |
 | l2/D | rise | 0.3267 | 0.1382 | 42 % | 0.1332 | 41 % |
 | l2/D | fall | 0.3169 | 0.1610 | 51 % | 0.1543 | 49 % |
+
+### die_b
+
+| figure | pin | edge | from | calculator | SPICE | error | OpenSTA | error | kit OpenSTA | kit error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| segment | g1/GATE | rise | f1/CLK rise | 0.3439 | 0.3436 | +0.08 % | 0.3439 | +0.00 % | 0.3736 | +8.72 % |
+| segment | g1/GATE | fall | f1/CLK rise | 0.3009 | 0.2995 | +0.47 % | 0.3009 | -0.01 % | 0.3174 | +5.99 % |
+| segment | l1/D | rise | din rise | 0.1100 | 0.1047 | +5.06 % | 0.1100 | -0.02 % | 0.1096 | +4.70 % |
+| clock | g1/GCLK | rise | clk rise | 0.0880 | 0.0825 | +6.70 % | 0.0880 | +0.05 % | 0.0873 | +5.79 % |
+| borrow | l1/D | rise | l1/GATE rise | 0.1669 | 0.1672 | -0.23 ps | 0.1669 | +0.03 ps | 0.1672 | +0.04 ps |
+| largest borrow | l1/D | rise | l1/GATE rise | 0.2947 |  |  | 0.2947 | +0.03 ps | 0.2826 |  |
+| segment | l1/D | fall | din fall | 0.1121 | 0.1077 | +4.05 % | 0.1121 | -0.03 % | 0.1112 | +3.25 % |
+| clock | g1/GCLK | rise | clk rise | 0.0880 | 0.0825 | +6.70 % | 0.0880 | +0.05 % | 0.0873 | +5.79 % |
+| borrow | l1/D | fall | l1/GATE rise | 0.1690 | 0.1702 | -1.16 ps | 0.1690 | +0.02 ps | 0.1689 | -1.28 ps |
+| largest borrow | l1/D | fall | l1/GATE rise | 0.3455 |  |  | 0.3455 | -0.04 ps | 0.3394 |  |
+| segment | l2/D | rise | l1/D fall | 0.2778 | 0.2774 | +0.13 % | 0.2778 | +0.00 % | 0.2917 | +5.14 % |
+| to Q | l1/Q | fall | l1/D fall | 0.1485 | 0.1495 | -0.67 % | 0.1485 | +0.03 % | 0.1604 | +7.26 % |
+| borrow | l2/D | rise | l2/GATE_N fall | 0.1349 | 0.1301 | +4.73 ps | 0.1349 | -0.03 ps | 0.1479 | +17.76 ps |
+| largest borrow | l2/D | rise | l2/GATE_N fall | 0.3304 |  |  | 0.3304 | +0.01 ps | 0.3242 |  |
+| segment | l2/D | fall | l1/D rise | 0.3009 | 0.3008 | +0.03 % | 0.3009 | +0.00 % | 0.3137 | +4.29 % |
+| to Q | l1/Q | rise | l1/D rise | 0.1719 | 0.1717 | +0.11 % | 0.1719 | -0.01 % | 0.1830 | +6.59 % |
+| borrow | l2/D | fall | l2/GATE_N fall | 0.1559 | 0.1505 | +5.39 ps | 0.1559 | -0.02 ps | 0.1683 | +17.81 ps |
+| largest borrow | l2/D | fall | l2/GATE_N fall | 0.3168 |  |  | 0.3168 | -0.04 ps | 0.3083 |  |
+| segment | dout | rise | l2/D rise | 0.2468 | 0.2479 | -0.43 % | 0.2468 | +0.00 % | 0.2539 | +2.43 % |
+| to Q | l2/Q | rise | l2/D rise | 0.1871 | 0.1864 | +0.40 % | 0.1871 | +0.01 % | 0.1930 | +3.55 % |
+| segment | dout | fall | l2/D fall | 0.2193 | 0.2238 | -1.99 % | 0.2193 | +0.01 % | 0.2273 | +1.57 % |
+| to Q | l2/Q | fall | l2/D fall | 0.1613 | 0.1641 | -1.68 % | 0.1613 | +0.02 % | 0.1683 | +2.57 % |
+| whole path | dout | rise | din fall | 0.6367 | 0.6330 | +0.58 % | 0.6367 | -0.01 % | 0.6568 | +3.76 % |
+| whole path | dout | fall | din rise | 0.6302 | 0.6293 | +0.15 % | 0.6302 | -0.00 % | 0.6506 | +3.39 % |
+
+| latch D | edge | largest allowed borrow | borrow, calculator | share | borrow, SPICE | share |
+|---|---|---|---|---|---|---|
+| l1/D | rise | 0.2947 | 0.1669 | 57 % | 0.1672 | 57 % |
+| l1/D | fall | 0.3455 | 0.1690 | 49 % | 0.1702 | 49 % |
+| l2/D | rise | 0.3304 | 0.1349 | 41 % | 0.1301 | 39 % |
+| l2/D | fall | 0.3168 | 0.1559 | 49 % | 0.1505 | 48 % |
 
 ## p3_scan_gate
 
@@ -252,3 +324,43 @@ The kit column is OpenSTA on the kit's shipped typical Liberty (sg13g2_stdcell_t
 | l1/D | fall | 0.3723 | 0.1951 | 52 % | 0.1987 | 53 % |
 | l2/D | rise | 0.2943 | 0.1455 | 49 % | 0.1491 | 51 % |
 | l2/D | fall | 0.3507 | 0.1683 | 48 % | 0.1725 | 49 % |
+
+### die_b
+
+| figure | pin | edge | from | calculator | SPICE | error | OpenSTA | error | kit OpenSTA | kit error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| segment | g1/SCE | rise | f1/CLK rise | 0.3427 | 0.3427 | +0.01 % | 0.3427 | +0.00 % | 0.3724 | +8.67 % |
+| segment | g1/SCE | fall | f1/CLK rise | 0.2998 | 0.2983 | +0.49 % | 0.2998 | +0.00 % | 0.3180 | +6.59 % |
+| segment | l1/D | rise | din rise | 0.1100 | 0.1047 | +5.06 % | 0.1100 | -0.02 % | 0.1096 | +4.70 % |
+| clock | g1/GCLK | fall | clk fall | 0.0855 | 0.0799 | +7.00 % | 0.0855 | -0.01 % | 0.0793 | -0.75 % |
+| clock | l1/GATE | rise | clk fall | 0.1163 | 0.1080 | +7.71 % | 0.1163 | +0.02 % | 0.1054 | -2.40 % |
+| borrow | l1/D | rise | l1/GATE rise | 0.1937 | 0.1967 | -3.04 ps | 0.1937 | -0.05 ps | 0.2042 | +7.51 ps |
+| largest borrow | l1/D | rise | l1/GATE rise | 0.3232 |  |  | 0.3232 | +0.01 ps | 0.3136 |  |
+| segment | l1/D | fall | din fall | 0.1121 | 0.1077 | +4.05 % | 0.1121 | -0.03 % | 0.1112 | +3.25 % |
+| clock | g1/GCLK | fall | clk fall | 0.0855 | 0.0799 | +7.01 % | 0.0855 | -0.01 % | 0.0793 | -0.74 % |
+| clock | l1/GATE | rise | clk fall | 0.1163 | 0.1080 | +7.69 % | 0.1163 | +0.02 % | 0.1054 | -2.42 % |
+| borrow | l1/D | fall | l1/GATE rise | 0.1957 | 0.1997 | -3.95 ps | 0.1957 | +0.04 ps | 0.2058 | +6.11 ps |
+| largest borrow | l1/D | fall | l1/GATE rise | 0.3734 |  |  | 0.3734 | -0.03 ps | 0.3698 |  |
+| segment | l2/D | rise | l1/D fall | 0.3294 | 0.3295 | -0.02 % | 0.3294 | +0.01 % | 0.3444 | +4.53 % |
+| to Q | l1/Q | fall | l1/D fall | 0.1485 | 0.1496 | -0.68 % | 0.1485 | +0.03 % | 0.1604 | +7.25 % |
+| clock | g1/GCLK | rise | clk rise | 0.1002 | 0.0918 | +9.13 % | 0.1002 | -0.04 % | 0.0960 | +4.60 % |
+| borrow | l2/D | rise | l2/GATE rise | 0.1413 | 0.1454 | -4.06 ps | 0.1413 | +0.04 ps | 0.1596 | +14.20 ps |
+| largest borrow | l2/D | rise | l2/GATE rise | 0.2956 |  |  | 0.2956 | -0.04 ps | 0.2808 |  |
+| segment | l2/D | fall | l1/D rise | 0.3525 | 0.3547 | -0.60 % | 0.3525 | +0.01 % | 0.3665 | +3.34 % |
+| to Q | l1/Q | rise | l1/D rise | 0.1719 | 0.1736 | -0.96 % | 0.1719 | -0.01 % | 0.1830 | +5.44 % |
+| clock | g1/GCLK | rise | clk rise | 0.1002 | 0.0918 | +9.14 % | 0.1002 | -0.04 % | 0.0960 | +4.61 % |
+| borrow | l2/D | fall | l2/GATE rise | 0.1623 | 0.1676 | -5.23 ps | 0.1623 | +0.05 ps | 0.1801 | +12.52 ps |
+| largest borrow | l2/D | fall | l2/GATE rise | 0.3478 |  |  | 0.3478 | -0.01 ps | 0.3391 |  |
+| segment | dout | rise | l2/D rise | 0.2292 | 0.2312 | -0.84 % | 0.2292 | +0.02 % | 0.2422 | +4.76 % |
+| to Q | l2/Q | rise | l2/D rise | 0.1719 | 0.1715 | +0.23 % | 0.1719 | -0.01 % | 0.1831 | +6.77 % |
+| segment | dout | fall | l2/D fall | 0.2058 | 0.2088 | -1.42 % | 0.2058 | +0.02 % | 0.2188 | +4.78 % |
+| to Q | l2/Q | fall | l2/D fall | 0.1485 | 0.1496 | -0.71 % | 0.1485 | +0.03 % | 0.1604 | +7.21 % |
+| whole path | dout | rise | din fall | 0.6707 | 0.6684 | +0.35 % | 0.6707 | +0.01 % | 0.6978 | +4.40 % |
+| whole path | dout | fall | din rise | 0.6683 | 0.6682 | +0.03 % | 0.6683 | +0.01 % | 0.6949 | +4.00 % |
+
+| latch D | edge | largest allowed borrow | borrow, calculator | share | borrow, SPICE | share |
+|---|---|---|---|---|---|---|
+| l1/D | rise | 0.3232 | 0.1937 | 60 % | 0.1967 | 61 % |
+| l1/D | fall | 0.3734 | 0.1957 | 52 % | 0.1997 | 53 % |
+| l2/D | rise | 0.2956 | 0.1413 | 48 % | 0.1454 | 49 % |
+| l2/D | fall | 0.3478 | 0.1623 | 47 % | 0.1676 | 48 % |
