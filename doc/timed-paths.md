@@ -149,14 +149,15 @@ SPICE's by more than 5 ps, nine of them late:
 | p3_scan_gate | l2/D fall | | | −5.23 ps |
 
 In p3 the clock gate's GCLK is late in Liberty as well, so there the late data and the late
-opening edge leave the borrows 3 to 5 ps early.
+opening edge leave every borrow 2.8 to 5.2 ps early.
 
 So the gate is not in CI (signoff/pending, project:gate:timed-paths and project:gate:borrow).
 The error lies in the NLDM model, not in the tables. Scratch runs (ngspice on a chain of
 sg13g2_inv_1 against the calculator with the typ library; not committed) put a stage driven by the
 input's ideal ramp 2 to 4 ps late in Liberty (31 ps ramp: +3.0 and +2.0 ps on the first two
 stages, then −0.7, +0.4, −0.8 ps; 100 ps ramp: +3.8 and +3.5 ps). The probe deck
-decks/probe_waveform.sp (run by hand with ngspice 45 at typ; 40 ps ramp, fanout 1) shows the two effects apart:
+decks/probe_waveform.sp (run by hand with ngspice 45 at typ; 40 ps ramp, fanout 1) shows the
+two effects apart:
 
 | stage | SPICE, real load | straight ramp into the real load | ideal capacitor with the same delay |
 |---|---|---|---|
