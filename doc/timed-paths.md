@@ -211,9 +211,9 @@ die corner and the unseen-point gate as built", section 3.6).
 
 ## 8. Cost
 
-`make path-gate` runs 3 ngspice jobs of 3 transients each. At the three points the 9 transients
-took 165 s of ngspice CPU (88 s wall on 3 workers sharing the machine), against the 5 CPU-min of
-architecture §9. OpenSTA and the calculator take under a
+`make path-gate` runs 3 ngspice jobs of 3 transients each. For the committed report the 9
+transients took 235 s of ngspice CPU (110 s wall on 3 workers sharing the machine), against the
+5 CPU-min of architecture §9. OpenSTA and the calculator take under a
 second a design and point.
 
 ## 9. Verification
