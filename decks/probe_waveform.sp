@@ -1,6 +1,7 @@
 * zerooffset-arcdelay probe deck probe_waveform.sp: why a chain of sg13g2_inv_1 driven by an
 * ideal ramp is timed late by Liberty in its first stages and right in its deep ones ("Timed
-* paths as built", section 6). Run by hand at typ, from a folder holding the kit's .spiceinit:
+* paths as built", section 6). No make target runs it; at typ, from a folder holding the kit's
+* .spiceinit:
 *   ngspice -b decks/probe_waveform.sp
 * (a) a chain of seven inverters at fanout 1, driven by a straight ramp of 40 ps 20-80 % (the
 *     timed paths' set_input_transition): stage delays and 20-80 % slews;

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -85,12 +86,13 @@ UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const lib
   };
   std::vector<Source> sources;
   std::vector<std::vector<UnseenPick>> picks_of(libraries.size());
+  std::vector<std::set<std::string>> not_carried_of(libraries.size());
 
   for (size_t l = 0; l < libraries.size(); ++l) {
     const auto& L = libraries[l];
+    not_carried_of[l] = groups_not_carried(cells, L);
     auto skipped = L.left_out;
-    const auto not_carried = groups_not_carried(cells, L);
-    skipped.insert(not_carried.begin(), not_carried.end());
+    skipped.insert(not_carried_of[l].begin(), not_carried_of[l].end());
     picks_of[l] = unseen_sample(cells, skipped);
     const auto& picks = picks_of[l];
     const auto written = liberty::read_library_tables(L.path);
@@ -219,9 +221,8 @@ UnseenRun run_unseen_gate(const std::vector<liberty::Skeleton>& cells, const lib
       for (const auto& g : L.left_out) o << "- " << g << "\n";
       o << "\n";
     }
-    const auto not_carried = groups_not_carried(cells, L);
-    if (!not_carried.empty())
-      o << L.path << " carries only the timing groups its leading comment lists, so " << not_carried.size()
+    if (!not_carried_of[l].empty())
+      o << L.path << " carries only the timing groups its leading comment lists, so " << not_carried_of[l].size()
         << " constraint groups of its cells are not sampled.\n\n";
   }
   o << "## 2. Libraries and dies\n\n"

@@ -105,9 +105,9 @@ int Liberty::run(const Context& context) {
     comment.push_back(fmt::format("dVth_p = {:+.3f} mV, dVth_n = {:+.3f} mV.", sol.p, sol.n));
   }
   if (!arcs.empty()) {
-    comment.push_back(at_die.empty() ? "A sample library (architecture §9): only the timing groups" : "Only the timing groups");
+    comment.push_back(at_die.empty() ? liberty::kCarriedSampleHead : liberty::kCarriedHead);
     for (const auto& a : arcs) comment.push_back("  " + a);
-    comment.push_back("with their cells' pins, groups and capacitances.");
+    comment.push_back(liberty::kCarriedTail);
   }
   for (const auto& r : lib_records) comment.push_back("Run record: " + r + ".");
   std::map<std::string, liberty::CellData> cons;

@@ -187,20 +187,22 @@ std::vector<std::string> library_comment(const std::string& path) {
 std::optional<std::set<std::string>> carried_groups(const std::string& path) {
   const auto lines = library_comment(path);
   const auto head = std::find_if(lines.begin(), lines.end(), [](const std::string& l) {
-    return l == "Only the timing groups" || l == "A sample library (architecture §9): only the timing groups";
+    return l == kCarriedHead || l == kCarriedSampleHead;
   });
   if (head == lines.end()) return std::nullopt;
+  // Line k of the comment is line k + 2 of the file, after "/*".
+  const auto file_line = [&](auto it) { return static_cast<int>(it - lines.begin()) + 2; };
   std::set<std::string> out;
   for (auto it = head + 1; it != lines.end(); ++it) {
-    if (*it == "with their cells' pins, groups and capacitances.") {
-      if (out.empty()) fail_at(path, 0, "the list of timing groups in the leading comment is empty");
+    if (*it == kCarriedTail) {
+      if (out.empty()) fail_at(path, file_line(it), "the list of timing groups in the leading comment is empty");
       return out;
     }
     if (it->rfind("  ", 0) != 0 || it->size() == 2)
-      fail_at(path, 0, "the list of timing groups in the leading comment holds '" + *it + "'");
+      fail_at(path, file_line(it), "the list of timing groups in the leading comment holds '" + *it + "'");
     out.insert(it->substr(2));
   }
-  fail_at(path, 0, "the list of timing groups in the leading comment does not end");
+  fail_at(path, file_line(head), "the list of timing groups in the leading comment does not end");
 }
 
 std::string library_name(const std::string& path) {

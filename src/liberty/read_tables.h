@@ -48,10 +48,15 @@ CellData fit_to_skeleton(const CellData& lib, const Skeleton& sk, std::vector<st
 // puts before it; empty when the file does not start with a comment.
 std::vector<std::string> library_comment(const std::string& path);
 
-// The timing groups that a library of some groups declares in its leading comment (the writer's
-// "Only the timing groups" list, `arcdelay liberty --arc`), as ArcKey::str(); none for a library
-// that declares no such list. A list that is empty or not closed by the writer's line after it
-// is an Error.
+// The leading comment's list of the timing groups of a library of some groups (`arcdelay liberty
+// --arc`): one of the two heads, each group on a line of its own after two spaces, then the tail.
+// The writer and carried_groups both take these lines.
+inline const char* const kCarriedHead = "Only the timing groups";
+inline const char* const kCarriedSampleHead = "A sample library (architecture §9): only the timing groups";
+inline const char* const kCarriedTail = "with their cells' pins, groups and capacitances.";
+
+// The timing groups that such a list declares, as ArcKey::str(); none for a library without
+// one. A list that is empty, holds another line or has no tail is an Error naming its line.
 std::optional<std::set<std::string>> carried_groups(const std::string& path);
 
 // The name of a library file's library group.

@@ -285,7 +285,13 @@ TEST(Unseen, CarriedGroupsAreReadFromTheLeadingComment) {
             (std::set<std::string>{"c/A/B/setup_rising", "c/Y/A/combinational"}));
   EXPECT_THROW(liberty::carried_groups(lib(head + tail)), Error);
   EXPECT_THROW(liberty::carried_groups(lib(head + "   c/A/B/setup_rising\n")), Error);
-  EXPECT_THROW(liberty::carried_groups(lib(head + "   c/A/B/setup_rising\n Run record: r.json.\n" + tail)), Error);
+  try {
+    liberty::carried_groups(lib(head + "   c/A/B/setup_rising\n Run record: r.json.\n" + tail));
+    ADD_FAILURE() << "a garbled list was read";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("x.lib:4: the list of timing groups in the leading comment holds 'Run record: r.json.'"),
+              std::string::npos) << e.what();
+  }
   EXPECT_THROW(liberty::carried_groups((d / "absent.lib").string()), Error);
   std::filesystem::remove_all(d);
 }

@@ -156,7 +156,7 @@ The error lies in the NLDM model, not in the tables. Scratch runs (ngspice on a 
 sg13g2_inv_1 against the calculator with the typ library; not committed) put a stage driven by the
 input's ideal ramp 2 to 4 ps late in Liberty (31 ps ramp: +3.0 and +2.0 ps on the first two
 stages, then −0.7, +0.4, −0.8 ps; 100 ps ramp: +3.8 and +3.5 ps). The probe deck
-decks/probe_waveform.sp (run by hand with ngspice 45 at typ; 40 ps ramp, fanout 1) shows the
+decks/probe_waveform.sp (`ngspice -b decks/probe_waveform.sp`, ngspice 45, typ; 40 ps ramp, fanout 1) shows the
 two effects apart:
 
 | stage | SPICE, real load | straight ramp into the real load | ideal capacitor with the same delay |
