@@ -69,7 +69,7 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
                         const std::map<std::string, json>& stores, const std::string& out,
                         std::vector<std::string>* left_out,
                         const std::vector<std::string>& leave_out,
-                        const std::map<std::string, liberty::CellData>* constraints_from) {
+                        const std::map<std::string, liberty::CellData>* base, bool every_group) {
   // Timing groups whose model misses (architecture §8.5): named on the command line, left out
   // and listed; a name that no skeleton holds is an error.
   for (const auto& a : leave_out) {
@@ -92,19 +92,31 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
     std::set<std::string> in_skeleton;
     for (const auto& p : sk.pins)
       for (const auto& t : p.timings) in_skeleton.insert(t.key.str());
-    // Constraint groups that the store did not measure, from another library as it holds them.
-    std::set<std::string> measured;
-    if (it->second.contains("constraints"))
-      for (const auto& [k, a] : it->second.at("constraints").items())
-        if (!a.at("points").empty()) measured.insert(k);
-    if (constraints_from) {
-      auto lc = constraints_from->find(sk.cell);
+    // Groups that the store did not measure, from another library as it holds them.
+    std::set<std::string> measured, taken, caps_taken;
+    for (const char* part : {"constraints", "arcs"})
+      if (it->second.contains(part))
+        for (const auto& [k, a] : it->second.at(part).items())
+          if (!a.at("points").empty()) measured.insert(k);
+    if (base) {
+      auto lc = base->find(sk.cell);
       const auto same_when = [&sk](const liberty::ArcKey& k, const std::string& w) {
         return chr::same_when_released(sk, k, w);
       };
-      if (lc != constraints_from->end())
-        for (const auto& [key, at] : liberty::fit_to_skeleton(lc->second, sk, nullptr, same_when).arcs)
-          if (is_constraint_group(at) && !measured.count(key.str())) cd.arcs[key] = at;
+      if (lc != base->end()) {
+        const auto fitted = liberty::fit_to_skeleton(lc->second, sk, nullptr, same_when);
+        for (const auto& [key, at] : fitted.arcs)
+          if ((every_group || is_constraint_group(at)) && !measured.count(key.str())) {
+            cd.arcs[key] = at;
+            taken.insert(key.str());
+          }
+        if (every_group)
+          for (const auto& [pin, c] : fitted.pin_cap_pf)
+            if (!cd.pin_cap_pf.count(pin)) {
+              cd.pin_cap_pf[pin] = c;
+              caps_taken.insert(pin);
+            }
+      }
     }
     for (auto a = cd.arcs.begin(); a != cd.arcs.end();)
       a = in_skeleton.count(a->first.str()) ? std::next(a) : cd.arcs.erase(a);
@@ -118,7 +130,11 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
     }
     for (const auto& m : missing) {
       const std::string arc = m.substr(0, m.find(": "));
-      if (constraints_from && m.find("(constraint left out)") != std::string::npos && !measured.count(arc)) continue;
+      if (base && m.find("(constraint left out)") != std::string::npos && !measured.count(arc)) continue;
+      if (every_group && taken.count(arc)) continue;
+      if (base && every_group && m.find("/capacitance:") != std::string::npos &&
+          caps_taken.count(m.substr(sk.cell.size() + 1, m.find("/capacitance:") - sk.cell.size() - 1)))
+        continue;
       if (in_skeleton.count(arc) || m.find("/capacitance:") != std::string::npos) left_out->push_back(m);
     }
     cd.area_um2 = liberty::lef_cell_area_um2(kit.lef, sk.cell);

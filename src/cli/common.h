@@ -72,16 +72,16 @@ void set_axes(const std::map<std::string, chr::TableGrid>& grids, chr::CharOptio
 nlohmann::json added_points_json(const std::map<std::string, chr::TableGrid>& grids);
 
 // Writes a Liberty library from measurement stores (cell -> store): the tables of each store,
-// the area from the kit's LEF; a missing store or table is left out and listed. With
-// constraints_from, every constraint group that a store did not measure (no points) comes from
-// that library's cell as it stands.
+// the area from the kit's LEF; a missing store or table is left out and listed. With `base`,
+// every constraint group that a store did not measure (no points) comes from that library's cell
+// as it stands, and with `every_group` so does every delay group and input pin capacitance.
 void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
                         const std::string& libname, const std::vector<std::string>& comment,
                         const std::vector<liberty::Skeleton>& sks,
                         const std::map<std::string, nlohmann::json>& stores, const std::string& out,
                         std::vector<std::string>* left_out,
                         const std::vector<std::string>& leave_out = {},
-                        const std::map<std::string, liberty::CellData>* constraints_from = nullptr);
+                        const std::map<std::string, liberty::CellData>* base = nullptr, bool every_group = false);
 
 // A timing group whose tables are all rise_constraint or fall_constraint (setup, hold,
 // recovery, removal, pulse width).

@@ -28,7 +28,7 @@ using nlohmann::json;
 struct Liberty {
   std::string corner = "typ", build = "build", cells_dir = default_cells_dir(), grid = default_grid();
   std::vector<std::string> cells;
-  std::string out, libname, from_lib, at_die, constraints_from;
+  std::string out, libname, from_lib, at_die, constraints_from, tables_from;
   std::vector<std::string> lib_records, leave_out, arcs;
 
   int run(const Context& context);
@@ -110,19 +110,24 @@ int Liberty::run(const Context& context) {
     comment.push_back(liberty::kCarriedTail);
   }
   for (const auto& r : lib_records) comment.push_back("Run record: " + r + ".");
-  std::map<std::string, liberty::CellData> cons;
-  if (!constraints_from.empty()) {
-    // The constraint tables that the stores did not measure, from another library unchanged, with
-    // the records of the runs that made them.
-    cons = liberty::read_library_tables(constraints_from);
-    comment.push_back("Constraint tables (setup, hold, recovery, removal, pulse width) not in the stores: as " + constraints_from);
+  std::map<std::string, liberty::CellData> base;
+  const std::string& base_lib = tables_from.empty() ? constraints_from : tables_from;
+  if (!constraints_from.empty() && !tables_from.empty())
+    throw Error("liberty: --constraints-from and --tables-from take one library between them");
+  if (!base_lib.empty()) {
+    // The tables that the stores did not measure, from another library unchanged, with the
+    // records of the runs that made them.
+    base = liberty::read_library_tables(base_lib);
+    comment.push_back((tables_from.empty() ? "Constraint tables (setup, hold, recovery, removal, pulse width)"
+                                           : "Timing groups and pin capacitances") +
+                      std::string(" not in the stores: as ") + base_lib);
     comment.push_back("held them at commit " + git_commit() + ", made by the runs of its records:");
-    for (const auto& line : liberty::library_comment(constraints_from))
+    for (const auto& line : liberty::library_comment(base_lib))
       if (line.rfind("Run record: ", 0) == 0 || line.rfind("  Run record: ", 0) == 0)
         comment.push_back("  " + line.substr(line.find("Run record: ")));
   }
   write_liberty_file(hdr, kit, libname, comment, sks, stores, out, &left_out, leave_out,
-                     constraints_from.empty() ? nullptr : &cons);
+                     base_lib.empty() ? nullptr : &base, !tables_from.empty());
   for (const auto& m : left_out) std::cout << "left out: " << m << "\n";
   std::cout << "wrote " << out << "\n";
   return 0;
@@ -145,6 +150,9 @@ Command add_liberty(CLI::App& app, Context& context) {
   sub->add_option("--build", command->build, "build folder");
   sub->add_option("--constraints-from", command->constraints_from,
                   "take every constraint group that the stores did not measure from this library as it stands");
+  sub->add_option("--tables-from", command->tables_from,
+                  "take every timing group and pin capacitance that the stores did not measure from this library as "
+                  "it stands (a re-run of some groups)");
   sub->add_option("--leave-out", command->leave_out,
                   "timing groups (CELL/PIN/RELATED/TYPE[/WHEN]) left out because their model misses (listed in signoff/pending)");
   sub->add_option("--die", command->at_die,

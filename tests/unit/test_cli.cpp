@@ -232,6 +232,62 @@ TEST(Cli, ConstraintsFromAnotherLibraryJoinTheStoresDelayTables) {
   fs::remove_all(d);
 }
 
+// `arcdelay liberty --tables-from`: a store of one constraint group, re-run alone, with every
+// other timing group and the pin capacitances from a committed library as it stands; a group or
+// capacitance that neither holds is still left out and listed.
+TEST(Cli, TablesFromAnotherLibraryJoinAReRunOfOneGroup) {
+  ASSERT_TRUE(fs::exists(arcdelay())) << arcdelay();
+  const fs::path d = scratch("tablesfrom");
+  using nlohmann::json;
+  json hold = {{"key", {{"cell", "sg13g2_dlhq_1"}, {"pin", "D"}, {"related_pin", "GATE"}, {"timing_type", "hold_falling"}, {"when", ""}}},
+               {"kind", "hold"}, {"template", "CONSTRAINT_4x4"}, {"index_1_ns", {0.0186}}, {"index_2_ns", {0.0186, 0.5}},
+               {"tables", {"rise_constraint", "fall_constraint"}}, {"points", json::array()}};
+  for (const char* table : {"rise_constraint", "fall_constraint"})
+    for (int j = 0; j < 2; ++j)
+      hold["points"].push_back({{"table", table}, {"i", 0}, {"j", j}, {"side", "-"}, {"ok", true}, {"value_s", -0.0654321e-9}});
+  json store = {{"cell", "sg13g2_dlhq_1"}, {"corner", "typ"}, {"vdd", 1.2}, {"index_1_ns", {0.0186}},
+                {"index_2_pf", {0.001, 0.0234}}, {"template", "TIMING_DELAY_7x7ds1"},
+                {"shift_v", {{"dvth_p", 0.0}, {"dvth_n", 0.0}}}, {"arcs", json::object()}, {"caps", json::object()},
+                {"constraints", {{"sg13g2_dlhq_1/D/GATE/hold_falling", hold}}}};
+  fs::create_directories(d / "char" / "typ");
+  std::ofstream(d / "char" / "typ" / "sg13g2_dlhq_1.json") << store.dump();
+  const std::string committed = src() + "/liberty/typ/arcdelay_typ.lib";
+  const std::string base = arcdelay() + " liberty --corner typ --cells sg13g2_dlhq_1 --build " + d.string() + " --name x ";
+  auto ok = run(base + "--tables-from " + committed + " --out " + (d / "x.lib").string());
+  ASSERT_EQ(ok.first, 0) << ok.second;
+  EXPECT_EQ(ok.second.find("left out"), std::string::npos) << ok.second;
+  std::ifstream f(d / "x.lib");
+  const std::string t((std::istreambuf_iterator<char>(f)), std::istreambuf_iterator<char>());
+  EXPECT_NE(t.find("0.0654321"), std::string::npos);
+  for (const char* type : {"setup_falling", "min_pulse_width", "combinational", "rising_edge"})
+    EXPECT_NE(t.find(std::string("timing_type : ") + type), std::string::npos) << type;
+  // The pins' capacitance lines of the cell, as the committed library has them.
+  auto cap_lines = [](const std::string& text) {
+    std::string out;
+    const size_t cell = text.find("cell (sg13g2_dlhq_1)");
+    for (const char* pin : {"pin (D)", "pin (GATE)"}) {
+      const size_t at = text.find("capacitance : ", text.find(pin, cell));
+      out += text.substr(at, text.find('\n', at) - at) + "\n";
+    }
+    return out;
+  };
+  std::ifstream c(committed);
+  const std::string ct((std::istreambuf_iterator<char>(c)), std::istreambuf_iterator<char>());
+  EXPECT_EQ(cap_lines(t), cap_lines(ct));
+  EXPECT_NE(t.find("Timing groups and pin capacitances not in the stores: as " + committed), std::string::npos);
+
+  // Without a library the store's one group is all there is; both options at once are refused.
+  auto alone = run(base + "--out " + (d / "alone.lib").string());
+  ASSERT_EQ(alone.first, 0) << alone.second;
+  EXPECT_NE(alone.second.find("left out: sg13g2_dlhq_1: input pin D has no measured capacitance"), std::string::npos)
+      << alone.second;
+  auto both = run(base + "--tables-from " + committed + " --constraints-from " + committed + " --out " +
+                  (d / "both.lib").string());
+  EXPECT_NE(both.first, 0);
+  EXPECT_NE(error_line(both.second).find("take one library between them"), std::string::npos) << both.second;
+  fs::remove_all(d);
+}
+
 // `arcdelay twin --truth FILE --die-name DIE` writes the twin at the die's true offsets and
 // refuses a missing file or row, writing nothing.
 TEST(Cli, TwinAtTrueOffsetsRefusesAMissingFileOrRow) {
