@@ -336,7 +336,12 @@ std::string bench_family(const ConstraintPlan& p) { return p.ff ? "flip-flop" : 
 
 std::vector<std::string> constraint_histories(const ConstraintPlan& p) {
   if (p.kind == "recovery" || p.kind == "removal") return {"op", "write"};
+  if (p.ff && p.kind == "hold") return {"keep", "push"};
   return {""};
+}
+
+Criterion history_criterion(const ConstraintPlan& p, const std::string& history) {
+  return p.ff && history == "push" ? Criterion::Capture : p.crit();
 }
 
 double class_step_bound(const ConstraintPlan& p) {
@@ -368,7 +373,7 @@ SearchSpec plan_search(const ConstraintPlan& p, double slew_c, double slew_r, co
   const bool setup_like = p.kind == "setup" || p.kind == "recovery";
   if (setup_like) sp.k_max = std::max(sp.k_hi, up(tt_c / 2 + s.ref_lead_s));
   sp.k_ref = sp.k_hi;
-  if (setup_like && (p.ff || p.icg)) sp.k_ref = std::max(sp.k_hi, up(tt_c / 2 + tt_r / 2 + s.ref_lead_s));
+  if ((p.ff || p.icg) && p.kind != "pulse") sp.k_ref = std::max(sp.k_hi, up(tt_c / 2 + tt_r / 2 + s.ref_lead_s));
   sp.anchor = p.kind == "pulse" ? std::lround(tt_c / 2 / ds) : 0;
   sp.margin = std::max(1L, std::lround(s.seed_margin_s / ds));
   sp.widenings = s.widenings;
@@ -389,7 +394,9 @@ TrialWindow trial_window(const ConstraintBench& b, const ConstraintPoint& pt) {
   TrialWindow w;
   if (p.ff) {
     if (pulse) w.t_w = p.pin == p.ff->clock ? written + kFast + kGap : kT0 + kFast + kGap;
-    else w.t_w = b.history == "op" ? kT0 : written;
+    else if (b.history == "op") w.t_w = kT0;
+    else if (b.history == "push") w.t_w = written + kFast + kGap;  // the pin back at its old level
+    else w.t_w = written;
     w.t_obs = w.t_w;
   } else {
     w.t_w = pulse || b.history == "write" ? written : kT0;
@@ -443,15 +450,33 @@ std::string trial_sim(const SearchSpec& sp, const TrialWindow& w, const TrialPro
   return t.str();
 }
 
-// A capture's delay into dq (1 where the output never crossed 50 %).
-std::string trial_delay(const TrialWindow& w, const TrialProbe& pr, double vdd) {
+// A capture's delay into dq (1 where the output never crossed 50 %). GclkWhole takes the delay
+// only where the pulse is whole: GCLK through 95 % of the supply, and from then to the end of the
+// window no lower than level_tol below it.
+std::string trial_delay(Criterion crit, const TrialWindow& w, const TrialProbe& pr, double vdd,
+                        const ConstraintSettings& s) {
   const std::string vh = num(vdd / 2), tobs = num(w.t_obs);
+  const std::string delay = "meas tran dqm trig v(" + pr.trig + ") val=" + vh + " td=" + tobs + " " +
+                            (pr.trig_rise ? "rise" : "fall") + "=1 targ v(" + pr.out + ") val=" + vh + " td=" + tobs +
+                            " " + (pr.q_rises ? "rise" : "fall") + "=1\n";
   std::ostringstream t;
+  t << "set dq = 1\n";
+  if (crit == Criterion::GclkWhole) {
+    const std::string top = num(vdd - s.level_tol * vdd / 2);
+    t << "let qx = vecmax(v(" << pr.out << "))\n"
+      << "if qx gt " << top << "\n"
+      << "  meas tran tw when v(" << pr.out << ")=" << top << " rise=1\n"
+      << "  meas tran qn min v(" << pr.out << ") from=$&tw to=$tss\n"
+      << "  if qn ge " << num((1 - s.level_tol) * vdd) << "\n"
+      << "    " << delay
+      << "    set dq = \"$&dqm\"\n"
+      << "  end\n"
+      << "end\n";
+    return t.str();
+  }
   t << "meas tran qx " << (pr.q_rises ? "max" : "min") << " v(" << pr.out << ") from=" << tobs << " to=$tss\n"
-    << "set dq = 1\n"
     << "if qx " << (pr.q_rises ? "gt " : "lt ") << vh << "\n"
-    << "  meas tran dqm trig v(" << pr.trig << ") val=" << vh << " td=" << tobs << " " << (pr.trig_rise ? "rise" : "fall")
-    << "=1 targ v(" << pr.out << ") val=" << vh << " td=" << tobs << " " << (pr.q_rises ? "rise" : "fall") << "=1\n"
+    << "  " << delay
     << "  set dq = \"$&dqm\"\n"
     << "end\n";
   return t.str();
@@ -476,7 +501,7 @@ std::string point_control(const ConstraintBench& b, const ConstraintPoint& pt, c
   std::ostringstream j;
   std::string held;  // the rail a non-capture criterion holds its figure to
   if (is_capture(crit)) {
-    j << trial_delay(w, pr, b.vdd)
+    j << trial_delay(crit, w, pr, b.vdd, s)
       << "set mval = \"$dq\"\n"
       << "let p = (abs($eval - " << new_rail << ") le " << tol << ") and ($dq le " << num(s.pushout) << " * $dref)\n"
       << "set yu = 0\n"
@@ -501,18 +526,6 @@ std::string point_control(const ConstraintBench& b, const ConstraintPoint& pt, c
       held = "0";
       j << "meas tran qx max v(" << pr.out << ") from=" << tobs << " to=$tss\n"
         << "set mval = \"$&qx\"\n";
-    } else if (crit == Criterion::GclkWhole) {
-      // From GCLK's first rise through 95 % of the supply to the end: its least level (0 V when it
-      // never got there).
-      const std::string top = num(b.vdd - s.level_tol * b.vdd / 2);
-      held = vdd;
-      j << "let qx = vecmax(v(" << pr.out << "))\n"
-        << "set mval = 0\n"
-        << "if qx gt " << top << "\n"
-        << "  meas tran tw when v(" << pr.out << ")=" << top << " rise=1\n"
-        << "  meas tran qn min v(" << pr.out << ") from=$&tw to=$tss\n"
-        << "  set mval = \"$&qn\"\n"
-        << "end\n";
     } else if (crit == Criterion::GclkPasses) {
       held = vdd;
       j << "let qx = vecmax(v(" << pr.out << "))\n"
@@ -542,7 +555,7 @@ std::string point_control(const ConstraintBench& b, const ConstraintPoint& pt, c
   if (is_capture(crit)) {
     std::ostringstream r;
     r << fmt::format("* The reference at {:.3f} ps.\n", sp.sep(sp.k_ref) * 1e12) << "set kk = " << sp.k_ref << "\n"
-      << sim << trial_delay(w, pr, b.vdd)
+      << sim << trial_delay(crit, w, pr, b.vdd, s)
       << "let okr = (abs($eval - " << new_rail << ") le " << tol << ") and ($dq lt 1)\n"
       << "set rm = \"$dq\"\n"
       << "set re = \"$eval\"\n"
@@ -611,7 +624,7 @@ spice::Job make_constraint_job(const std::string& job_id, const ConstraintBench&
       v_new[p.pin] = b.edge_rise;
       const bool g_old = g.out_value(!th, g.taken(v_old)), g_new = g.out_value(!th, g.taken(v_new));
       if (g_old == g_new) throw Error("bench " + b.title + ": GCLK does not show " + p.pin + "'s edge in this side state");
-      q_rises = g_new;
+      q_rises = g_new || crit == Criterion::GclkWhole;  // a whole pulse: GCLK's rising edge is timed
       const std::string tx = setup_like ? "tc-sep" : "tc+sep";
       for (const auto& in : b.inputs) {
         if (in == clk) {

@@ -76,11 +76,16 @@ Bracket constraint_bracket(const std::string& kind, double slew_constrained_s,
 // The bench family of a plan: "latch", "clock gate" or "flip-flop".
 std::string bench_family(const ConstraintPlan& p);
 
-// The histories a point is searched from: recovery and removal from the operating point with the
-// asynchronous pin asserted ("op") and after the write pulse ("write"), the larger separation
-// being written (architecture §6.4, review finding K1); every other constraint from its bench's
-// one history ("").
+// The histories a point is searched from, the larger separation being written: recovery and
+// removal from the operating point with the asynchronous pin asserted ("op") and after the write
+// pulse ("write", architecture §6.4, review finding K1); a flip-flop's hold from the old value
+// written ("keep") and from the opposite value written, so that the edge moves Q ("push"); every
+// other constraint from its bench's one history ("").
 std::vector<std::string> constraint_histories(const ConstraintPlan& p);
+
+// The criterion of a latch's or flip-flop's bench from one history: a flip-flop's "push" hold
+// is a capture of the old value, every other bench the plan's crit().
+Criterion history_criterion(const ConstraintPlan& p, const std::string& history);
 
 // The step bound of a constraint class (its family and kind), from the step-halving study.
 double class_step_bound(const ConstraintPlan& p);
@@ -90,7 +95,8 @@ double class_step_bound(const ConstraintPlan& p);
 // edge, review finding K2), an unseeded search's first bracket (the rule's own), the capture
 // reference (the rule's clean end where the delay starts at the constrained pin, a latch; where
 // it starts at the related edge, at least until the constrained edge ends the reference lead
-// before the related edge starts), and the seed anchor (a pulse: half its ramp). Criterion and
+// before the related edge starts, or for a hold starts the lead after it ends), and the seed
+// anchor (a pulse: half its ramp). Criterion and
 // q_rises are the bench's (make_constraint_job).
 SearchSpec plan_search(const ConstraintPlan& p, double slew_constrained_s, double slew_related_s,
                        const ConstraintSettings& s);

@@ -498,7 +498,7 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
   const auto hs = constraint_histories(p);
   if (std::find(hs.begin(), hs.end(), b.history) == hs.end())
     throw Error("bench " + b.title + ": " + p.kind + " has no history '" + b.history + "'");
-  const Criterion crit = p.crit();
+  const Criterion crit = history_criterion(p, b.history);
   const bool setup_like = p.kind == "setup" || p.kind == "recovery";
   const std::string out = lower(p.out_pin);
   const bool act = ff.clock_rising;  // the clock level after its active edge
@@ -531,12 +531,17 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     if (b.history != "op")
       clock = {{tA, pwl_level(!act)}, {tA0, pwl_level(act)}, {tA1, pwl_level(act)}, {tA11, pwl_level(!act)}};
     clock.insert(clock.end(), {{"{tc-ttr/2}", pwl_level(!act)}, {"{tc+ttr/2}", pwl_level(act)}});
+    // Push: the write phase stores the new level's value, the pin goes back to its old level, and
+    // the edge under test moves Q to the old value, so that its CLK->Q can be pushed out.
+    const bool push = b.history == "push";
+    std::vector<std::pair<std::string, std::string>> moves;
+    if (push) moves = {{tB, pwl_level(b.edge_rise)}, {tB1, pwl_level(!b.edge_rise)}};
+    moves.insert(moves.end(), {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
     for (const auto& in : b.inputs) {
       if (in == ff.clock) {
         src << pwl_source(lower(in), in, "0", !act, clock);
       } else if (in == p.pin) {
-        src << pwl_source(lower(in), in, "0", !b.edge_rise,
-                   {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
+        src << pwl_source(lower(in), in, "0", push ? b.edge_rise : !b.edge_rise, moves);
       } else {
         static_src(in);
       }
@@ -593,7 +598,7 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     }
   }
   if (q_old == q_new) throw Error("bench " + b.title + ": the side state does not let " + p.pin + " change Q");
-  const bool q_rises = q_new;
+  const bool q_rises = b.history == "push" ? q_old : q_new;
 
   std::ostringstream loads;
   for (const auto& o : b.outputs) loads << "C" << lower(o) << " " << o << " 0 {cl}\n";

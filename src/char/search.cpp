@@ -47,7 +47,9 @@ const char* criterion_name(Criterion c) {
   return "?";
 }
 
-bool is_capture(Criterion c) { return c == Criterion::Capture || c == Criterion::GclkPulse; }
+bool is_capture(Criterion c) {
+  return c == Criterion::Capture || c == Criterion::GclkPulse || c == Criterion::GclkWhole;
+}
 
 bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
                   double vdd, const ConstraintSettings& s) {
@@ -63,10 +65,10 @@ bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double
     case Criterion::Pulse:
       return std::fabs(end_v - new_rail) <= tol;
     case Criterion::GclkPulse:
+    case Criterion::GclkWhole:
       return std::fabs(end_v - vdd) <= tol && metric <= s.pushout * ref_delay_s;
     case Criterion::GclkLow:
       return std::fabs(metric) <= tol;
-    case Criterion::GclkWhole:
     case Criterion::GclkPasses:
       return std::fabs(metric - vdd) <= tol;
   }
@@ -231,7 +233,7 @@ SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord
                               spec.ref_runs ? "apart" : "from the clean end",
                               spec.reference_first() ? "from the clean end" : "apart"));
     if (spec.ref_runs == 1) {
-      const double new_rail = spec.crit == Criterion::GclkPulse || spec.q_rises ? vdd : 0.0;
+      const double new_rail = spec.crit != Criterion::Capture || spec.q_rises ? vdd : 0.0;
       if (!(spec.ref_delay_s > 0) || !(spec.ref_delay_s < 1) ||
           std::fabs(spec.ref_end_v - new_rail) > s.level_tol * vdd)
         return fail(fmt::format("the reference at {} ps: the output did not reach its new value (delay {} s, end {} V)",

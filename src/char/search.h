@@ -39,30 +39,31 @@ constexpr double kMeasureUnits = 1e5;
 //   GclkLow (setup, enable falling; hold, enable rising): GCLK stays within level_tol of 0 V
 //     over the whole window, so through the clock's high phase.
 //   GclkWhole (hold, enable falling): GCLK rises through 95 % of the supply and from then on
-//     stays within level_tol of it to the end of the window: the pulse is neither cut short nor
-//     glitched.
+//     stays within level_tol of it to the end of the window, so the pulse is neither cut short
+//     nor glitched, and its delay from the clock's 50 % to GCLK's 50 % is at most pushout times
+//     the reference delay.
 //   GclkPasses (min_pulse_width, the clock's pulse that the open gate passes): GCLK reaches
 //     within level_tol of the supply.
 enum class Criterion { Capture, Keep, Pulse, GclkPulse, GclkLow, GclkWhole, GclkPasses };
 
 const char* criterion_name(Criterion c);
 
-// A delay against a reference (Capture, GclkPulse).
+// A delay against a reference (Capture, GclkPulse, GclkWhole).
 bool is_capture(Criterion c);
 
 // Judges one trial from its figures: `metric` is the delay in s (Capture, GclkPulse; 1 s when
-// the output never crossed 50 %), the output's extreme in V over the window (Keep; GclkLow its
-// maximum; GclkPasses its maximum), GCLK's least level after it first reached 95 % of the supply
-// (GclkWhole; 0 V when it never did), or Q's end level in V (Pulse);
+// the output never crossed 50 %; GclkWhole, 1 s as well when the pulse was not whole), the
+// output's extreme in V over the window (Keep; GclkLow its maximum; GclkPasses its maximum), or
+// Q's end level in V (Pulse);
 // `end_v` is Q's level at the end of the window. `q_rises`: Capture and Pulse, Q's new rail is
 // the supply; Keep, Q's old rail is 0 V (a disturbance would raise Q). The Gclk criteria fix their
-// rails and ignore it. `ref_delay_s` is the reference delay (Capture, GclkPulse).
+// rails and ignore it. `ref_delay_s` is the reference delay (Capture, GclkPulse, GclkWhole).
 bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
                   double vdd, const ConstraintSettings& s);
 
 // The criterion's continuous measure y, in kMeasureUnits: positive on the disturbed side.
-//   Capture, GclkPulse: the delay over the reference less pushout. Unusable where the output
-//     never crossed 50 % or there is no reference.
+//   Capture, GclkPulse, GclkWhole: the delay over the reference less pushout. Unusable where the
+//     output never crossed 50 % (GclkWhole: or the pulse was not whole) or there is no reference.
 //   The others: the output's distance from the rail the criterion holds it to, less level_tol,
 //     over the supply. Unusable where the output reached within level_tol of the other rail
 //     (the measure has run out).

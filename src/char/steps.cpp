@@ -23,7 +23,7 @@ std::vector<StepCase> step_study_cases(int i, int j) {
       {"flip-flop/setup", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B", "rise_constraint",
        ff_data, ""},
       {"flip-flop/hold", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1/D/CLK/hold_rising/!SCE&RESET_B&SET_B", "rise_constraint",
-       ff_data, ""},
+       ff_data, "keep"},
       {"flip-flop/recovery", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising", "rise_constraint", ff_set,
        "op"},
       {"flip-flop/removal", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1/SET_B/CLK/removal_rising", "rise_constraint", ff_set,

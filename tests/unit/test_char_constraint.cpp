@@ -554,50 +554,56 @@ TEST(ConstraintStore, LargestSideStateIsWrittenInBothOrders) {
 }
 
 TEST(ConstraintStore, LargerHistoryIsWrittenInBothOrders) {
-  // A removal searched from the operating point and after the write pulse: the operating point
-  // larger at (0, 0), the write pulse at (1, 2); the entries given in both orders.
+  // A removal searched from the operating point and after the write pulse, and a flip-flop's hold
+  // from the old value and from the opposite value: the first history larger at (0, 0), the
+  // second at (1, 2); the entries given in both orders.
   auto v = [](int i, int j, int s) { return 10e-12 * (1 + 3 * i + j) + (s ? 1e-12 : 0); };
-  for (bool reversed : {false, true}) {
-    json st = constraint_store(v, false);
-    auto& con = st["constraints"]["c/D/G/setup_falling"];
-    con["key"]["timing_type"] = "removal_rising";
-    con["histories"] = {"op", "write"};
-    json pts = json::array();
-    for (const auto& e0 : con["points"]) {
-      if (e0["side"] != "D=0") continue;
-      for (const char* h : {"op", "write"}) {
-        json e = e0;
-        e["history"] = h;
-        const int i = e["i"], j = e["j"];
-        const bool op = std::string(h) == "op";
-        if (i == 0 && j == 0) e["value_s"] = op ? -124.5e-12 : -133.25e-12;
-        if (i == 1 && j == 2) e["value_s"] = op ? 20e-12 : 31.5e-12;
-        pts.push_back(e);
+  const std::vector<std::pair<std::string, std::vector<std::string>>> kinds = {
+      {"removal_rising", {"op", "write"}}, {"hold_rising", {"keep", "push"}}};
+  for (const auto& [type, histories] : kinds)
+    for (bool reversed : {false, true}) {
+      SCOPED_TRACE(type);
+      json st = constraint_store(v, false);
+      auto& con = st["constraints"]["c/D/G/setup_falling"];
+      con["key"]["timing_type"] = type;
+      con["histories"] = histories;
+      json pts = json::array();
+      for (const auto& e0 : con["points"]) {
+        if (e0["side"] != "D=0") continue;
+        for (const auto& h : histories) {
+          json e = e0;
+          e["history"] = h;
+          const int i = e["i"], j = e["j"];
+          const bool first = h == histories[0];
+          if (i == 0 && j == 0) e["value_s"] = first ? -124.5e-12 : -133.25e-12;
+          if (i == 1 && j == 2) e["value_s"] = first ? 20e-12 : 31.5e-12;
+          pts.push_back(e);
+        }
       }
+      if (reversed) std::reverse(pts.begin(), pts.end());
+      con["points"] = pts;
+      std::vector<std::string> missing;
+      const auto cd = cell_data_from_store(st, ns_header(), &missing);
+      ASSERT_TRUE(missing.empty()) << missing.front();
+      const auto& t = cd.arcs.begin()->second.tables.at("rise_constraint");
+      EXPECT_NEAR(t.values[0][0], -0.1245, 1e-12) << "reversed " << reversed;
+      EXPECT_NEAR(t.values[1][2], 0.0315, 1e-12) << "reversed " << reversed;
+      EXPECT_NEAR(t.values[0][1], 0.020, 1e-12);
+      // One history missing at one point: the table is not built, and the point is named.
+      json cut = st;
+      auto& cp = cut["constraints"]["c/D/G/setup_falling"]["points"];
+      for (size_t n = 0; n < cp.size(); ++n)
+        if (cp[n]["i"] == 1 && cp[n]["j"] == 1 && cp[n]["history"] == histories[0]) {
+          cp.erase(n);
+          break;
+        }
+      missing.clear();
+      EXPECT_TRUE(cell_data_from_store(cut, ns_header(), &missing).arcs.empty());
+      ASSERT_EQ(missing.size(), 1u);
+      EXPECT_NE(missing[0].find("point (1, 1) side D=0 from history " + histories[0] + " was not simulated"),
+                std::string::npos)
+          << missing[0];
     }
-    if (reversed) std::reverse(pts.begin(), pts.end());
-    con["points"] = pts;
-    std::vector<std::string> missing;
-    const auto cd = cell_data_from_store(st, ns_header(), &missing);
-    ASSERT_TRUE(missing.empty()) << missing.front();
-    const auto& t = cd.arcs.begin()->second.tables.at("rise_constraint");
-    EXPECT_NEAR(t.values[0][0], -0.1245, 1e-12) << "reversed " << reversed;
-    EXPECT_NEAR(t.values[1][2], 0.0315, 1e-12) << "reversed " << reversed;
-    EXPECT_NEAR(t.values[0][1], 0.020, 1e-12);
-    // One history missing at one point: the table is not built, and the point is named.
-    json cut = st;
-    auto& cp = cut["constraints"]["c/D/G/setup_falling"]["points"];
-    for (size_t n = 0; n < cp.size(); ++n)
-      if (cp[n]["i"] == 1 && cp[n]["j"] == 1 && cp[n]["history"] == "op") {
-        cp.erase(n);
-        break;
-      }
-    missing.clear();
-    EXPECT_TRUE(cell_data_from_store(cut, ns_header(), &missing).arcs.empty());
-    ASSERT_EQ(missing.size(), 1u);
-    EXPECT_NE(missing[0].find("point (1, 1) side D=0 from history op was not simulated"), std::string::npos)
-        << missing[0];
-  }
 }
 
 TEST(ConstraintStore, AFailedPointLeavesTheConstraintOutAndNamesIt) {

@@ -451,10 +451,46 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   {
     const auto& p = *by.at("sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD&RESET_B&SET_B");
     std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
-    const auto job = make_constraint_job("j", bench_of(p, true, 0), pts, kS);
+    const auto job = make_constraint_job("j", bench_of(p, true, 0, "keep"), pts, kS);
+    EXPECT_EQ(pts[0].spec.crit, Criterion::Keep);
     EXPECT_FALSE(pts[0].spec.q_rises);  // SCE rises with D = 1, SCD = 0: next_state falls
     EXPECT_NE(job.deck.find("meas tran qx min v(q) from=1.1e-09 to=$tss"), std::string::npos);
     EXPECT_EQ(job.deck.find("from=0 "), std::string::npos);
+  }
+  // Hold from the opposite value: the write phase stores what D's new level gives, D goes back to
+  // its old level at 1.1 ns, and the edge under test moves Q to the old value, timed from CLK.
+  {
+    const auto& p = *by.at("sg13g2_sdfbbp_1/D/CLK/hold_rising/!SCE&RESET_B&SET_B");
+    EXPECT_EQ(constraint_histories(p), (std::vector<std::string>{"keep", "push"}));
+    EXPECT_EQ(history_criterion(p, "keep"), Criterion::Keep);
+    EXPECT_EQ(history_criterion(p, "push"), Criterion::Capture);
+    std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
+    const auto b = bench_of(p, true, 0, "push");
+    const auto job = make_constraint_job("j", b, pts, kS);
+    EXPECT_EQ(pts[0].spec.crit, Criterion::Capture);
+    EXPECT_FALSE(pts[0].spec.q_rises);  // D rises after the edge: the edge stores 0
+    EXPECT_NE(job.deck.find("Vd D 0 pwl(0 {vdd} 1.1e-09 {vdd} 1.15e-09 0 {nint((tc+sep-ttc/2)*1e15)*1e-15} 0 "
+                            "{nint((tc+sep+ttc/2)*1e15)*1e-15} {vdd})"),
+              std::string::npos) << job.deck;
+    const std::string tobs = spice::num(trial_window(b, pts[0]).t_obs);
+    EXPECT_EQ(tobs, "1.55e-09");
+    EXPECT_NE(job.deck.find("trig v(clk) val=0.6 td=" + tobs + " rise=1 targ v(q) val=0.6 td=" + tobs + " fall=1"),
+              std::string::npos);
+    EXPECT_NE(job.deck.find("le 1.1 * $dref"), std::string::npos);
+    // The reference: the rule's clean end at the fastest slews; at the slowest a run of its own
+    // with the D edge starting 300 ps after the clock edge ends.
+    EXPECT_EQ(pts[0].spec.k_ref, pts[0].spec.k_hi);
+    std::vector<ConstraintPoint> slow = {point(p, 2.5074e-9, 2.5074e-9)};
+    const auto js = make_constraint_job("j", bench_of(p, true, 0, "push"), slow, kS);
+    EXPECT_NEAR(slow[0].spec.sep(slow[0].spec.k_ref), 2.5074e-9 / 0.6 + 0.3e-9, 1e-15);
+    EXPECT_NE(js.deck.find("* The reference at 4479.000 ps."), std::string::npos);
+    // The fall table: D falls after the edge, which stores 1 from a written 0.
+    std::vector<ConstraintPoint> pf = {point(p, 18.6e-12, 18.6e-12)};
+    const auto jf = make_constraint_job("j", bench_of(p, false, 0, "push"), pf, kS);
+    EXPECT_TRUE(pf[0].spec.q_rises);
+    EXPECT_NE(jf.deck.find("Vd D 0 pwl(0 0 1.1e-09 0 1.15e-09 {vdd} "), std::string::npos);
+    EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("no history ''"),
+              std::string::npos);
   }
   // Removal from both histories: the write pulse is the clock pair with SET_B low; from the
   // operating point the clock stays low until the edge under test, and Q is judged from 0.2 ns.
@@ -495,10 +531,11 @@ TEST(FlipFlopDeck, EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow) {
           SCOPED_TRACE(p.key.str() + " " + history);
           EXPECT_DOUBLE_EQ(w.t_obs, w.t_w);
           EXPECT_GE(w.t_w, history == "op" ? 0.2e-9 - 1e-18 : 0.65e-9 - 1e-18);
+          if (history == "push") EXPECT_NEAR(w.t_w, 1.55e-9, 1e-18);  // 0.4 ns after the pin's return
           // Every trial of the search (the rule's ends, the reference, one between): the first edge
           // starts at t_w, the last ends settle before the stop.
           std::vector<long> ks = {pt.spec.k_min, pt.spec.k_max, (pt.spec.k_min + pt.spec.k_max) / 2};
-          if (p.kind == "setup" || p.kind == "recovery") ks.push_back(pt.spec.k_ref);
+          if (is_capture(history_criterion(p, history))) ks.push_back(pt.spec.k_ref);
           for (long k : ks) {
             const double sep = pt.spec.sep(k), tc = w.tc(sep);
             double first = 0, last = 0;

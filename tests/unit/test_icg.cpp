@@ -187,12 +187,33 @@ TEST(IcgCriterion, GclkLowStaysWithinTenPercentOfVss) {
   EXPECT_FALSE(trial_passes(Criterion::GclkLow, false, 0.1201, 0.0, 0, kVdd, kS));
 }
 
-TEST(IcgCriterion, GclkWholeNeitherCutShortNorGlitched) {
-  // Least level after the 95 % crossing: 1.0801 V is within 0.12 V of the supply, 1.0799 V not.
-  EXPECT_TRUE(trial_passes(Criterion::GclkWhole, false, 1.0801, 1.2, 0, kVdd, kS));
-  EXPECT_FALSE(trial_passes(Criterion::GclkWhole, false, 1.0799, 1.2, 0, kVdd, kS));
-  // The deck's 0 V: GCLK never reached 95 %.
-  EXPECT_FALSE(trial_passes(Criterion::GclkWhole, false, 0.0, 1.2, 0, kVdd, kS));
+TEST(IcgCriterion, GclkWholeNeitherCutShortNorGlitchedNorPushedOut) {
+  const double ref = 70e-12;  // 1.1 x 70 ps = 77 ps
+  EXPECT_TRUE(trial_passes(Criterion::GclkWhole, true, 76.99e-12, 1.2, ref, kVdd, kS));
+  EXPECT_FALSE(trial_passes(Criterion::GclkWhole, true, 77.01e-12, 1.2, ref, kVdd, kS));
+  EXPECT_TRUE(trial_passes(Criterion::GclkWhole, true, 50e-12, 1.0801, ref, kVdd, kS));
+  EXPECT_FALSE(trial_passes(Criterion::GclkWhole, true, 50e-12, 1.0799, ref, kVdd, kS));
+  // The deck's 1 s: the pulse was cut short, glitched or never reached 95 %.
+  EXPECT_FALSE(trial_passes(Criterion::GclkWhole, true, 1.0, 1.2, ref, kVdd, kS));
+  EXPECT_FALSE(trial_measure(Criterion::GclkWhole, true, 1.0, 1.2, ref, kVdd, kS).usable);
+  const TrialMeasure y = trial_measure(Criterion::GclkWhole, true, 77.7e-12, 1.2, ref, kVdd, kS);
+  EXPECT_TRUE(y.usable);
+  EXPECT_EQ(y.y, 1000);  // 77.7 / 70 - 1.1 = 0.01
+  EXPECT_TRUE(is_capture(Criterion::GclkWhole));
+
+  // The bench: lgcp_1 GATE hold_rising fall_constraint, GATE falling after CLK rises. GCLK's
+  // rise is timed from CLK only where the pulse is whole, and the reference lies where the GATE
+  // edge starts 300 ps after the clock edge ends (at the grid's first slews the rule's clean end).
+  const auto plans = plan_constraints(liberty::read_skeleton(cell_file("sg13g2_lgcp_1")));
+  const auto& hold = plan_named(plans, "GATE", "hold_rising");
+  const std::string d = deck_of(hold, false, {}, {"CLK", "GATE"});
+  const size_t whole = d.find("if qn ge 1.08\n    meas tran dqm trig v(clk) val=0.6 td=0 rise=1 targ v(gclk) val=0.6 td=0 rise=1");
+  EXPECT_NE(whole, std::string::npos) << d;
+  EXPECT_NE(d.find("le 1.1 * $dref"), std::string::npos);
+  EXPECT_NE(d.find("* Unseeded, the first clean end is the reference."), std::string::npos);
+  EXPECT_EQ(plan_search(hold, 0.0186e-9, 0.0186e-9, kS).k_ref, 2048);
+  EXPECT_EQ(plan_search(hold, 2.5074e-9, 2.5074e-9, kS).k_ref, 17916);
+  EXPECT_EQ(plan_search(hold, 2.5074e-9, 0.0186e-9, kS).k_ref, 9620);  // 2089.5 + 15.5 + 300 ps
 }
 
 TEST(IcgCriterion, GclkPassesReachesTheSupply) {
