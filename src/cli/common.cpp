@@ -80,14 +80,18 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
     if (!found) throw Error("--leave-out " + a + ": no skeleton of --cells holds this timing group");
   }
   std::map<std::string, liberty::CellData> data;
+  const nlohmann::json no_store = {{"arcs", nlohmann::json::object()}, {"constraints", nlohmann::json::object()},
+                                   {"caps", nlohmann::json::object()}};
   for (const auto& sk : sks) {
     auto it = stores.find(sk.cell);
-    if (it == stores.end()) {
+    const bool whole_from_base = it == stores.end() && base && every_group && base->count(sk.cell);
+    if (it == stores.end() && !whole_from_base) {
       left_out->push_back(sk.cell + ": no measurement store");
       continue;
     }
+    const nlohmann::json& store = whole_from_base ? no_store : it->second;
     std::vector<std::string> missing;
-    auto cd = chr::cell_data_from_store(it->second, hdr, &missing);
+    auto cd = whole_from_base ? liberty::CellData{sk.cell, 0, {}, {}} : chr::cell_data_from_store(store, hdr, &missing);
     // Only the skeleton's timing groups are written and listed (a sample's skeletons hold fewer).
     std::set<std::string> in_skeleton;
     for (const auto& p : sk.pins)
@@ -95,8 +99,8 @@ void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
     // Groups that the store did not measure, from another library as it holds them.
     std::set<std::string> measured, taken, caps_taken;
     for (const char* part : {"constraints", "arcs"})
-      if (it->second.contains(part))
-        for (const auto& [k, a] : it->second.at(part).items())
+      if (store.contains(part))
+        for (const auto& [k, a] : store.at(part).items())
           if (!a.at("points").empty()) measured.insert(k);
     if (base) {
       auto lc = base->find(sk.cell);

@@ -74,7 +74,8 @@ nlohmann::json added_points_json(const std::map<std::string, chr::TableGrid>& gr
 // Writes a Liberty library from measurement stores (cell -> store): the tables of each store,
 // the area from the kit's LEF; a missing store or table is left out and listed. With `base`,
 // every constraint group that a store did not measure (no points) comes from that library's cell
-// as it stands, and with `every_group` so does every delay group and input pin capacitance.
+// as it stands, and with `every_group` so does every delay group and input pin capacitance, and
+// a cell that has no store is taken whole.
 void write_liberty_file(const liberty::Header& hdr, const spice::KitPaths& kit,
                         const std::string& libname, const std::vector<std::string>& comment,
                         const std::vector<liberty::Skeleton>& sks,

@@ -81,7 +81,7 @@ int Liberty::run(const Context& context) {
   for (const auto& sk : sks) {
     const std::string sp = chr::store_path(build, corner, sk.cell);
     if (!fs::exists(sp)) {
-      left_out.push_back(sk.cell + ": no store " + sp);
+      if (tables_from.empty()) left_out.push_back(sk.cell + ": no store " + sp);
       continue;
     }
     stores[sk.cell] = read_json(sp);

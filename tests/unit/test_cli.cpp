@@ -253,11 +253,15 @@ TEST(Cli, TablesFromAnotherLibraryJoinAReRunOfOneGroup) {
   std::ofstream(d / "char" / "typ" / "sg13g2_dlhq_1.json") << store.dump();
   const std::string committed = src() + "/liberty/typ/arcdelay_typ.lib";
   const std::string base = arcdelay() + " liberty --corner typ --cells sg13g2_dlhq_1 --build " + d.string() + " --name x ";
-  auto ok = run(base + "--tables-from " + committed + " --out " + (d / "x.lib").string());
+  auto ok = run(arcdelay() + " liberty --corner typ --cells sg13g2_dlhq_1,sg13g2_inv_1 --build " + d.string() +
+                " --name x --tables-from " + committed + " --out " + (d / "x.lib").string());
   ASSERT_EQ(ok.first, 0) << ok.second;
   EXPECT_EQ(ok.second.find("left out"), std::string::npos) << ok.second;
   std::ifstream f(d / "x.lib");
   const std::string t((std::istreambuf_iterator<char>(f)), std::istreambuf_iterator<char>());
+  // The cell with no store, whole from the library.
+  EXPECT_NE(t.find("cell (sg13g2_inv_1)"), std::string::npos);
+  EXPECT_NE(t.find("related_pin : \"A\""), std::string::npos);
   EXPECT_NE(t.find("0.0654321"), std::string::npos);
   for (const char* type : {"setup_falling", "min_pulse_width", "combinational", "rising_edge"})
     EXPECT_NE(t.find(std::string("timing_type : ") + type), std::string::npos) << type;
