@@ -7,7 +7,7 @@ operation (O), at limits and mode changes (L) and against the budgets (B). The s
 worked four cases through the plan (case 1 to case 4). The review of the first landed work found
 R1 to R7, and the third review, of the calculator and timed-path design and of the landed
 characterisation, found C1 to C5 and K1 to K8. We add the findings of our own runs, S1 to S6 from
-the sensors and CH1 and CH2 from the characteriser. The failing cases are given in short here.
+the sensors and CH1 to CH3 from the characteriser. The failing cases are given in short here.
 The first round, R1 to R7 and the third review are given in full in "Design review of the
 architecture, first round", and the sensors' rows have more figures in "The sensors as built",
 section 3.
@@ -545,3 +545,10 @@ yet, the row says open and names its row in signoff/pending.
        start-level check of every delay point (10 % of the supply), which caught it. The delay
        tables of both corners were made again with the repaired bench
        (liberty/typ/arcdelay_typ.delay.run.json, liberty/die/arcdelay_die.delay.run.json). Held.
+   * - CH3
+     - Holds were searched without push-out.
+     - sdfbbp_1 D hold_rising, 0.035 ns slews, typ: table −106.2 ps, push-out hold −90.2 ps.
+     - critical
+     - Flip-flop holds also from the opposite value; falling-enable clock-gate holds also time
+       CLK→GCLK.
+     - ``HoldPushOut.*``; the hold run records. Held.

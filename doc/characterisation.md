@@ -281,13 +281,13 @@ each side state and, for recovery and removal, each of the two histories (sectio
 | timing group (pin, timing_type, when) | tables | side states | states | points |
 |---|---|---|---|---|
 | D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0, SCD = 0 and 1 | 2 | 144 |
-| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 144 |
+| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 288 |
 | SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1, D = 0 and 1 | 2 | 144 |
-| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 144 |
+| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 288 |
 | SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 72 |
 | SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 72 |
-| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 72 |
-| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 72 |
+| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 144 |
+| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 144 |
 | RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0 and 1; SCE = 1, SCD = 1, D = 0 and 1 | 4 | 288 |
 | RESET_B removal_rising | rise | as RESET_B recovery | 4 | 288 |
 | SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0 and 1; SCE = 1, SCD = 0, D = 0 and 1 | 4 | 288 |
@@ -295,12 +295,13 @@ each side state and, for recovery and removal, each of the two histories (sectio
 | CLK min_pulse_width | rise (high), fall (low) | RESET_B = SET_B = 1, every (D, SCD, SCE) | 8 | 96 |
 | RESET_B min_pulse_width | fall (low) | SET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
 | SET_B min_pulse_width | fall (low) | RESET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
-| 15 groups | | | | 2304 |
+| 15 groups | | | | 2736 |
 
 Only the release of RESET_B or SET_B (the rising edge) has recovery and removal, and only the
 asserting pulse of each a pulse width. The two SCE groups of each timing_type are separate tables,
 kept apart by their `when`, which the store's key holds (second review, case 2). A recovery or
-removal also takes the larger of its two histories at each point (section 6.4).
+removal also takes the larger of its two histories at each point (section 6.4), and so does a
+hold (section 5.3).
 
 Tests: `ConstraintPlanTest.DllrqSideStatesAreWhereThePinChangesTheStoredValue`,
 `IcgPlan.EveryConstraintIsMeasuredWhereItsPinChangesTheLatchsNextValue` (every planned state
@@ -511,6 +512,7 @@ method=gear`) and observes Q.
 | bench | write phase | t_w, ns |
 |---|---|---|
 | setup, hold (D, SCD, SCE) | CLK rises at 0.20 ns and falls at 0.65 ns (50 ps edges), the constrained pin at its old level | 1.10 |
+| hold from the opposite value (push) | the same CLK pair with the constrained pin at its new level, which goes back to its old level at 1.10 ns | 1.55 |
 | recovery, removal, after the write pulse | the pin low from t = 0, so Q holds the forced value, and the same CLK pair | 1.10 |
 | recovery, removal, from the operating point | the pin low from t = 0, CLK low until the edge under test | 0.20 |
 | CLK high pulse (rise_constraint) | the CLK pair at 0.20 and 0.65 ns stores !f, the moved pin at its other level, which goes to the side state at 1.10 ns | 1.55 |
@@ -532,8 +534,8 @@ separation σ has its window:
 so that the first edge of every trial starts at t_w and the last ends by t_last. C_L is the
 template's first load, 1 fF, so t_stop − t_last = 0.515 ns. Test
 `FlipFlopDeck.EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow` checks (C12) and (C13) for all
-15 constraints, both histories of a recovery or removal, all 16 slew pairs, and trials at the
-rule's two ends, its middle and the reference.
+15 constraints, both histories of a recovery, removal or hold, all 16 slew pairs, and trials at
+the rule's two ends, its middle and the reference.
 
 ## 5. Criteria
 
@@ -562,39 +564,48 @@ CH1). Tests, each just inside and just past its limit:
 
 ### 5.2 Clock gates
 
-A falling enable has no GCLK edge to push out, so the criteria of a clock gate look at GCLK
-itself (architecture §6.4, finding O2). With G(t) the voltage of GCLK (CLK stays high to t_stop)
-and d(σ) the delay from CLK's 50 % to GCLK's 50 % rising:
+The criteria of a clock gate look at GCLK (architecture §6.4, finding O2). With G(t) the voltage
+of GCLK (CLK stays high to t_stop) and d(σ) the delay from CLK's 50 % to GCLK's 50 % rising:
 
 | constraint | criterion | clean when |
 |---|---|---|
 | setup, enable rising (rise_constraint) | gclk-pulse | \|G(t_stop) − V_DD\| ≤ ε V_DD and d(σ) ≤ p · d_ref (C17) |
 | setup, enable falling (fall_constraint) | gclk-low | max over the window of G ≤ ε V_DD (C18) |
 | hold, enable rising (rise_constraint) | gclk-low | (C18), so GCLK is not glitched |
-| hold, enable falling (fall_constraint) | gclk-whole | G reaches 0.95 V_DD, and from then to t_stop min G ≥ (1 − ε) V_DD (C19) |
+| hold, enable falling (fall_constraint) | gclk-whole | G reaches 0.95 V_DD, from then to t_stop min G ≥ (1 − ε) V_DD, and d(σ) ≤ p · d_ref (C19) |
 
-(C19) says the GCLK pulse is neither cut short (G falls back while CLK is high) nor glitched by
-more than 10 % of the rail. A pulse that never reaches 0.95 V_DD is reported as 0 V. Which
-criterion a bench takes follows from the statetable: with T the value the latch takes for the
-pin's old and new level, GCLK's new value F(!c_t, T_new) picks (C17) or (C18) for a setup, and
-its old value F(!c_t, T_old) picks (C18) or (C19) for a hold.
+(C19) says the GCLK pulse is neither cut short (G falls back while CLK is high), nor glitched by
+more than 10 % of the rail, nor late. An enable that falls too soon after the clock edge upsets
+the enable latch while GCLK rises, and GCLK's rising edge is pushed out well before the pulse is
+cut. The deck gives the delay as 1 s where the pulse is not whole. At typ the push-out sets the
+falling-enable hold where the enable ramp is slower than the clock's, by up to 55.00 ps
+(sg13g2_lgcp_1) and 88.75 ps (sg13g2_slgcp_1 GATE) at (2.5074, 0.0186) ns, and a whole pulse alone
+sets it where the clock ramp is the slower. `HoldPushOut.ClockGateSce` and
+`HoldPushOut.ClockGateGate` hold sg13g2_slgcp_1's tables at (0.035, 0.035) ns on direct benches,
+as for the flip-flop in section 5.3. Which criterion a bench takes
+follows from the statetable: with T the value the latch takes for the pin's old and new level,
+GCLK's new value F(!c_t, T_new) picks (C17) or (C18) for a setup, and its old value F(!c_t, T_old)
+picks (C18) or (C19) for a hold.
 
 CLK→GCLK starts at the clock's edge, not at the constrained pin's, so d_ref is taken where it
-cannot be pushed out: at the separation at which the GATE (or SCE) edge ends 300 ps before the
-clock edge starts, or the rule's clean end where that lies further out,
+cannot be pushed out. For a setup that is the separation at which the GATE (or SCE) edge ends
+300 ps before the clock edge starts, and for a hold the one at which it starts 300 ps after the
+clock edge ends, or the rule's clean end where that lies further out:
 
     σ_ref = max(σ_hi, T_x/2 + T_r/2 + 300 ps)                                            (C20)
 
 with T_x and T_r the 0–100 % times of the constrained and the related ramp. Where σ_ref is not
-the first clean end the search tries (every slew pair but the fastest, and every seeded point),
-the reference is a run of its own, counted as one more transient. With a slow GATE ramp the clean
-end σ_hi may then prove disturbed, and the bracket widens towards (C27).
+the first clean end the search tries (every seeded point, and at a setup every slew pair but the
+fastest), the reference is a run of its own, counted as one more transient. With a slow GATE
+ramp a setup's clean end σ_hi may then prove disturbed, and the bracket widens towards (C27).
 
 Tests, each just inside and just past its limit:
 `IcgCriterion.GclkPulseDelayJustInsideAndJustPastTenPercent` (76.99 and 77.01 ps against
 1.1 × 70 ps, end level 1.0801 and 1.0799 V), `IcgCriterion.GclkLowStaysWithinTenPercentOfVss`
-(0.1199 and 0.1201 V), `IcgCriterion.GclkWholeNeitherCutShortNorGlitched` (1.0801 and 1.0799 V,
-and 0 V), `IcgCriterion.GclkPulseTakesItsReferenceFromTheCleanEnd`.
+(0.1199 and 0.1201 V), `IcgCriterion.GclkWholeNeitherCutShortNorGlitchedNorPushedOut` (the same
+delays and end levels, the deck's 1 s, the bench's delay measured only inside the whole-pulse
+test, and the hold's reference at 512, 2405 and 4479 ps),
+`IcgCriterion.GclkPulseTakesItsReferenceFromTheCleanEnd`.
 
 ### 5.3 The flip-flop
 
@@ -603,22 +614,45 @@ Q_old and Q_new are S of (C11) with the constrained pin at its old and at its ne
 | kind | criterion | clean when |
 |---|---|---|
 | setup, recovery | capture | \|Q(t_stop) − Q_new\| ≤ ε V_DD and d_K(σ) ≤ p · d_K,ref (C21) |
-| hold, removal | keep | max over t_w ≤ t ≤ t_stop of \|Q(t) − Q_old\| ≤ ε V_DD |
+| hold (history keep), removal | keep | max over t_w ≤ t ≤ t_stop of \|Q(t) − Q_old\| ≤ ε V_DD |
+| hold (history push) | capture of Q_old | \|Q(t_stop) − Q_old\| ≤ ε V_DD and d_K(σ) ≤ p · d_K,ref (C21a) |
 | min_pulse_width (CLK, RESET_B, SET_B) | pulse | \|Q(t_stop) − Q_new\| ≤ ε V_DD, as (C16) |
+
+A hold is searched from two histories and the larger separation is written. From the old value
+written (keep) the edge under test never moves Q, so a late CLK→Q cannot be seen there. From the
+opposite value written (push, the second row of the bench table in section 4.4) the edge must
+move Q to Q_old in time, and a data edge just after the clock pushes CLK→Q out before it makes
+the flip-flop take the new value. At typ the push history is the larger at every point of the
+four hold groups, by 7.50 to 80.25 ps, most where a slow data ramp meets a fast clock (run record
+liberty/typ/arcdelay_typ.hold.run.json). For sg13g2_sdfbbp_1 D hold_rising rise_constraint
+(SCD = 0):
+
+| (D, CLK) slews, ns | keep, ps | push, ps |
+|---|---|---|
+| (0.0186, 0.0186) | −106.00 | −89.25 |
+| (0.0186, 2.5074) | 24.00 | 36.25 |
+| (2.5074, 0.0186) | −533.25 | −489.00 |
+| (2.5074, 2.5074) | −381.25 | −367.25 |
+
+`HoldPushOut.FlipFlopDAtTyp` and `HoldPushOut.FlipFlopDAtDieA` hold the written tables against
+direct benches that share no code with the characteriser (tests/unit/direct_support.h): at
+(0.035, 0.035) ns, 5 ps after the table's hold CLK→Q must stay within 1.1 times its far value, and
+5 ps before it Q must be disturbed.
 
 d_K(σ) is the delay from CLK's 50 % to Q's 50 %, both taken after t_w. This is the clock's delay,
 as architecture §6.4 asks for a flip-flop, where the latches take the constrained pin's. For a
 CLK pulse Q_new is f, for a RESET_B pulse 0 and for a SET_B pulse 1. A bench whose side state gives
 Q_old = Q_new is refused ("the side state does not let D change Q").
 
-The reference d_K,ref is CLK→Q at the separation σ_ref of (C20), rounded up to the search grid.
+The reference d_K,ref is CLK→Q at the separation σ_ref of (C20), rounded up to the search grid
+(for a hold, the constrained edge starting 300 ps after the clock edge ends).
 Where an unseeded search's first clean end σ_hi is σ_ref, that trial is the reference and the
 deck prints rn = 0. Otherwise the reference is a run of its own at σ_ref before the search, the
 deck prints rn = 1, and the run counts as one more transient of the point. A reference in which
 Q does not end within ε V_DD of Q_new, or never crosses 50 %, ends the point with no search
 ("the reference at … ps: the output did not reach its new value"). With the bracket rule (C26),
-the first clean end is the reference only at (0.0186, 0.0186) ns (σ_hi = 514 ps) and only
-unseeded. At the other 15 slew pairs of a capture table the reference is a run of its own, at
+a setup's first clean end is the reference only at (0.0186, 0.0186) ns (σ_hi = 514 ps) and only
+unseeded. At the other 15 slew pairs of a setup table the reference is a run of its own, at
 746.0 to 4479.0 ps.
 
 Tests: `FlipFlopCriterion.CaptureOnTheClockDelayJustInsideAndJustPastTenPercent` (329.99 and
@@ -628,8 +662,10 @@ never captured or ended at 1.0799 V failing the point, end levels 1.0801 and 1.0
 and 1.0799 V from 1.2 V), `FlipFlopDeck.CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePhase`
 (the `meas` trigger on CLK and target on Q with td = t_w, the 1.1 × $dref test, the reference at
 the first clean end at the fastest slews and apart at 4479.000 ps at the slowest, a hold's extreme
-taken from t_w, the clock and the criterion's start of a removal from each history, a side state
-that does not move Q refused).
+taken from t_w, a hold from the opposite value with D's source, its capture of the old value and
+its reference, the clock and the criterion's start of a removal from each history, a side state
+that does not move Q refused), `ConstraintStore.LargerHistoryIsWrittenInBothOrders` (a removal's
+and a hold's two histories).
 
 ## 6. The search
 
@@ -1104,7 +1140,12 @@ Each committed library names its run records in its leading comment. At typ:
 | arcdelay_typ.delay.run.json | d718bd4 | every delay, slew and capacitance table of the six cells, on the added grid (8 workers) | 11880 delay, 225 capacitance | 12105 | 13066 |
 | arcdelay_typ.constraints.run.json | 9d5edff (see below) | every constraint table of the two latches and the two clock gates, current search, 6 × 6 grid (2 workers) | 960 | 9927 | 2615 |
 | arcdelay_typ.constraints.sdfbbp.run.json | 9d5edff (see below) | every constraint table of sdfbbp_1, current search, 6 × 6 grid (8 workers) | 2304 | 24965 | 22511 |
+| arcdelay_typ.hold.run.json | 9477053 | the hold tables of sdfbbp_1 from both histories (section 5.3) and of the two clock gates (7 workers, 1525 s wall) | 1080 | 11081 | 8561 |
 
+Each library is written from the stores of its newest run, and `arcdelay liberty --tables-from`
+takes every other group and pin capacitance from the library as it stood, whose records its
+leading comment lists under the newer one. So the hold tables come from the last row, and the
+constraint runs above it made the others.
 The die library's runs are in "The die corner and the unseen-point gate as built", section 3.2.
 A record names the commit at its end, with the tree marked dirty. The two typ constraint runs and
 the die run of section 3.2 of that document ran the programme of commit 00887c2, the records name
