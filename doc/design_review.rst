@@ -6,11 +6,13 @@ that covers it. The first round read the plan three times, looking for failures 
 operation (O), at limits and mode changes (L) and against the budgets (B). The second review
 worked four cases through the plan (case 1 to case 4). The review of the first landed work found
 R1 to R7, and the third review, of the calculator and timed-path design and of the landed
-characterisation, found C1 to C5 and K1 to K8. We add the findings of our own runs, S1 to S6 from
-the sensors and CH1 and CH2 from the characteriser. The failing cases are given in short here.
-The first round, R1 to R7 and the third review are given in full in "Design review of the
-architecture, first round", and the sensors' rows have more figures in "The sensors as built",
-section 3.
+characterisation, found C1 to C5 and K1 to K8. The fourth review took the library's input edge,
+the calculator's SDC, SDF and the cost levers (D1 to D5), read the code and tried Yosys on a
+written library (E1 to E5), and went through the planned wide window and kit corners (W1 to W4).
+We add the findings of our own runs, S1 to S6 from the sensors and CH1 and CH2 from the
+characteriser. The failing cases are given in short here. The first round, R1 to R7, the third
+and the fourth review are given in full in "Design review of the architecture, first round", and
+the sensors' rows have more figures in "The sensors as built", section 3.
 
 Severity is one word: critical where a wrong number can reach a user, major where a part cannot
 be built or a gate or check cannot see a fault, and minor for cost, wording or a rare case.
@@ -545,3 +547,156 @@ yet, the row says open and names its row in signoff/pending.
        start-level check of every delay point (10 % of the supply), which caught it. The delay
        tables of both corners were made again with the repaired bench
        (liberty/typ/arcdelay_typ.delay.run.json, liberty/die/arcdelay_die.delay.run.json). Held.
+   * - D1
+     - The borrow error against SPICE adds up across borrowing latches, so the 8-stage segment
+       rule does not bound it.
+     - Input → 8 × inv_1 → dllrq_1 D (borrows) → 8 × inv_1 → dlhq_1 D. At −3.9 ps an 8-stage
+       chain, the second latch collects about −7.8 ps plus the first latch's D→Q error, against
+       5 ps.
+     - major
+     - Architecture §7.6: the 5 ps row against SPICE gates the latches whose D lies at most 8
+       stages from the last exact time, latch D→Q counted. Deeper latches are reported with their
+       stage count and listed where they pass 5 ps, and every design keeps a gated latch at each
+       point. The study still counts cells within one segment only (``paths::segments_of``, at
+       most 8 in a segment ending at a latch).
+     - None yet. Open: project:paths:exact-time-stages. The borrow gate is not in CI
+       (project:gate:borrow).
+   * - D2
+     - signoff takes one input waveform, and the plan had a rise and a fall shape.
+     - ``signoff validate`` on ``waveform = {rise = [...], fall = [...]}`` answers "models.waveform
+       must be a list". The two shapes' 90 % points differ by 0.30 of the 20–80 % time.
+     - major
+     - One shape for both edges, a falling edge its mirror, in every bench, in ``[models]
+       waveform`` and in the chain study that chooses the pin-capacitance rule (architecture
+       §6.2). Not built: every bench and the timed paths' SPICE drive straight ramps of
+       slew / 0.6, and a pin's capacitance is its charge over the full swing.
+     - None yet. Open: project:input-edge:waveform, project:input-edge:timed-paths,
+       project:input-edge:pin-capacitance.
+   * - D3
+     - OpenSTA matches an SDF COND against sdf_cond, not against ``when``.
+     - A toy cell with a ``when`` and no sdf_cond: ``(COND S (IOPATH A Y ...))`` gives warning
+       191 "IOPATH A -> Y not found" and ``(SETUP (COND !SCE D) ...)`` warning 192. Nothing is
+       annotated, report_checks falls back to the Liberty, and a 0.5 ps comparison of delays
+       passes.
+     - major
+     - Every group with a ``when`` carries sdf_cond with exactly the writer's COND string, and the
+       SDF test requires no unannotated arc or check (architecture §7.7). SDF out is not built.
+       ``arcdelay time`` has no ``--sdf`` and no skeleton or library carries sdf_cond.
+     - None yet. Open: project:release:sdf.
+   * - D4
+     - The latch-loop rule (time it as OpenSTA does) cannot be met within latches + 1 passes.
+     - A two-latch loop, D→Q 0.1 ns plus 0.35 ns a half, T = 0.8 ns, setup 0.05 ns. OpenSTA gives
+       both latches the largest borrow, 0.35 ns, and −0.05 ns slack. Borrow grows 0.05 ns a pass,
+       so three passes leave 0.25 and 0.30 ns, still moving.
+     - major
+     - After latches + 1 passes every latch whose D still moves takes its largest borrow, its Q
+       starts from there, one more pass confirms the arrivals and the negative slack is reported
+       (architecture §7.3). Not built: ``sta::propagate_arrivals`` still refuses a loop that has
+       not settled, naming its latches.
+     - ``StaLatchLoop.ALoopThatSettles`` holds a loop that settles, and
+       ``StaLatchLoop.ALoopThatDoesNotSettleNamesItsLatch`` holds the refusal that the fix
+       replaces. Open: project:sta:latch-loop.
+   * - D5
+     - A shared compiler cache as first planned would not hit across signoff's copies.
+     - ccache is not installed. With its default base directory CMake's absolute paths make every
+       copy in another folder miss, and a copied CMake tree keeps the original's paths. Seven
+       builds stay at about 12 CPU-min each, and CI takes about 86 min on 2 cores.
+     - minor
+     - ccache installed by ``make deps`` with its base directory above the checkout and the
+       copies, the build directory out of its hash, each copy configured afresh and the hit
+       counts printed. A fault that patches only data read at run time builds nothing
+       (architecture §9). Not built: scripts/install-deps.sh installs no ccache, and the two
+       skeleton faults still build ``arcdelay`` in their copies (``make relib``, ``make
+       sensitisation``).
+     - None yet. Open: project:build:ccache. The CI cost stands in project:budget:ci.
+   * - E2
+     - The unseen-point gate samples only the diagonal of the square constraint tables, so
+       swapped slew axes pass.
+     - CONSTRAINT_4x4 has index_1 = index_2, and both sample points lie on the diagonal.
+       sg13g2_dlhq_1 setup rise_constraint with its axes swapped gives exactly the written values
+       there, while at (18.6 ps, 2.5074 ns) the two orders differ, 187.25 against 342.75 ps.
+     - major
+     - Sample points off the diagonal, g2 = index_2[2] and o2 between index_2[1] and index_2[2].
+       Not built: ``chr::unseen_points`` takes index_2[1] and the centre of index_2[0..1].
+     - ``Unseen.PointsOnAndOffTheGrid`` pins the diagonal points. Open:
+       project:unseen:off-diagonal.
+   * - E3
+     - A constraint table is written from whatever side states the store holds.
+     - ``characterise --arc G --side S`` stores one side state. The table takes the largest over
+       those present and reports nothing missing, while the unseen gate's truth requires every
+       side state.
+     - critical
+     - Every listed side state is required at every point, as every history already is. Not
+       built: ``chr::cell_data_from_store`` checks the histories only, and a store holding one of
+       its two listed side states is written as a table with nothing missing (a scratch program
+       linked against this commit's core library).
+     - ``ConstraintStore.LargerHistoryIsWrittenInBothOrders`` holds the histories, and
+       ``Unseen.FailedTwinRunFails`` the truth's side states. Open: project:char:every-side-state.
+   * - E4
+     - Two smaller points, an empty sample and the timed paths' measurement windows.
+     - A library whose unseen-point sample is empty adds no values, and the verdict can still pass
+       on the others. SPICE's windows in the timed paths are placed by the calculator's own times,
+       so a whole-period error of the calculator would be matched by SPICE one cycle later, and
+       only the OpenSTA row would see it.
+     - major
+     - At least one value a library, and windows placed from the stimulus file's cycle. Not
+       built: ``chr::judge_unseen`` asks for one value over all libraries, and
+       ``paths::probes_of`` opens each window half a period before the calculator's time.
+     - None yet. Open: project:unseen:every-library, project:paths:stimulus-windows.
+   * - E5
+     - ABC cannot read the written libraries, so no Yosys flow can map with them.
+     - ``abc -liberty liberty/typ/arcdelay_typ.lib`` (Yosys 0.69) fails the assertion
+       ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)`` in Scl_LibertyScanTable. The tables carry
+       12 × 11 and 6 × 6 indices under the kit's 7 × 7 and 4 × 4 templates.
+     - major
+     - The library's own templates, one a grid, every table naming the template whose indices it
+       has, and a Yosys mapping test of every written library in CI. Neither is built, and ABC
+       stops on the same assertion with this commit's typ library.
+     - None yet. Open: project:liberty:templates, project:yosys:mapping.
+   * - W1
+     - The sensor pair is not one-to-one beyond the square, so a die outside it can be located
+       inside it without a word.
+     - Along p = −n the master's V_DR,1 reads 354.4 mV at (−120, +120), 135.3 mV at (0, 0) and
+       208.1 mV at (+120, −120), and det J changes sign. With the project's sensors a die at
+       (+45, −99) mV reads 12.28863 MHz and 126.987 mV and is located at (+4.913, −6.712) mV with
+       zero residual (commit 179b649, whose sensor and fit code this commit keeps).
+     - critical
+     - Architecture §4.6: the alias written as a die and listed until ``locate`` refuses it, a
+       third sensor (the ring at a second supply first), and every root checked for a second root
+       across the window and against the third sensor. None of it is built.
+     - None yet. Open: project:window:alias-die, project:window:grid, project:window:fit,
+       project:window:root-check.
+   * - W2
+     - Constraint brackets seeded from typ fail at the kit's corners.
+     - sg13g2_dlhq_1 D setup_falling at (2.5074, 2.5074) ns: typ 324.7 ps and a seeded bracket of
+       [272, 377] ps, against 534.2 ps in the kit's slow_1p08V_125C and 94.4 ps in its
+       fast_1p65V_m40C tables. 25 % to 80 % of the kit's constraint entries lie outside such a
+       bracket at every corner.
+     - major
+     - The seed is scaled by the corner's measured delay ratio and widened to 25 % and 20 ps, and
+       widening under a count is part of the search (architecture §6.7). The kit corners are not
+       built. No corner is seeded from typ today (CH1), so the failure cannot occur yet.
+     - None yet. Open: project:release:kit-corners.
+   * - W3
+     - Every table at typ, two dies, five kit corners and four card dies does not fit one 3-hour
+       session.
+     - 8 full sets at the 90 CPU-min constraint target are 2424 CPU-min (5.1 h on 8 cores), and
+       12 with the card dies 3636 CPU-min (7.6 h). Architecture §9 booked 25 CPU-min for a seeded
+       corner.
+     - minor
+     - The 3-hour rule holds for typ and the two dies, each kit corner is its own run, and the
+       card dies run only the arcs their comparison uses (architecture §6.7, §4.6). The three
+       points' tables have not been re-made in one session, and the kit corners and card dies
+       are not built.
+     - None yet. Open: project:budget:session, project:release:kit-corners,
+       project:window:card-dies.
+   * - W4
+     - The card dies' tables would sit beside shipped tables made at other supplies and
+       temperatures.
+     - The ss card at 1.2 V and 25 °C gives sg13g2_inv_1 136.7/120.8 ps at (96.6 ps, 23.4 fF),
+       the same card at 1.08 V and 125 °C 160.2/144.7 ps, and the shipped slow table
+       172.2/162.2 ps. No sf or fs library is shipped.
+     - major
+     - The card dies are compared with the project's own direct runs of each card at 1.2 V and
+       25 °C only (architecture §4.6). Not built.
+     - None yet. Open: project:window:card-dies.
