@@ -635,7 +635,7 @@ liberty/typ/arcdelay_typ.hold.run.json). For sg13g2_sdfbbp_1 D hold_rising rise_
 | (2.5074, 2.5074) | −381.25 | −367.25 |
 
 `HoldPushOut.FlipFlopDAtTyp` and `HoldPushOut.FlipFlopDAtDieA` hold the written tables against
-direct benches that share no code with the characteriser (tests/unit/direct_support.h): at
+direct benches that use none of the characteriser's benches or search (tests/unit/direct_support.h): at
 (0.035, 0.035) ns, 5 ps after the table's hold CLK→Q must stay within 1.1 times its far value, and
 5 ps before it Q must be disturbed.
 
