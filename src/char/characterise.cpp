@@ -809,7 +809,7 @@ json characterise_cell(const liberty::Skeleton& sk, const liberty::Header& hdr,
         c[e ? "rise_constraint" : "fall_constraint"] = criterion_name(cp.crit(e, cp.sides(e).front()));
       a["criterion"] = c;
     } else if (cp.ff && cp.kind == "hold") {
-      // A flip-flop's hold: the criterion of each history.
+      // A flip-flop's hold: the criterion of each history
       json c = json::object();
       for (const auto& h : constraint_histories(cp)) c[h] = criterion_name(history_criterion(cp, h));
       a["criterion"] = c;

@@ -336,12 +336,24 @@ std::string bench_family(const ConstraintPlan& p) { return p.ff ? "flip-flop" : 
 
 std::vector<std::string> constraint_histories(const ConstraintPlan& p) {
   if (p.kind == "recovery" || p.kind == "removal") return {"op", "write"};
-  if (p.ff && p.kind == "hold") return {"keep", "push"};
-  return {""};
+  if (!p.ff || (p.kind != "setup" && p.kind != "hold")) return {""};
+  // A side pin can move before the edge only where next_state has one besides the pin.
+  const auto names = Expr::parse(p.ff->next_state, p.ff->source + ": next_state").names();
+  const bool idle = std::any_of(names.begin(), names.end(), [&](const std::string& n) { return n != p.pin; });
+  if (p.kind == "setup") return idle ? std::vector<std::string>{"held", "moved"} : std::vector<std::string>{"held"};
+  if (idle) return {"keep", "push", "keep-moved", "push-moved"};
+  return {"keep", "push"};
+}
+
+bool history_pushes(const std::string& history) { return history.rfind("push", 0) == 0; }
+
+bool history_moves(const std::string& history) {
+  const std::string tail = "moved";
+  return history.size() >= tail.size() && history.compare(history.size() - tail.size(), tail.size(), tail) == 0;
 }
 
 Criterion history_criterion(const ConstraintPlan& p, const std::string& history) {
-  return p.ff && history == "push" ? Criterion::Capture : p.crit();
+  return p.ff && history_pushes(history) ? Criterion::Capture : p.crit();
 }
 
 double class_step_bound(const ConstraintPlan& p) {
@@ -395,7 +407,8 @@ TrialWindow trial_window(const ConstraintBench& b, const ConstraintPoint& pt) {
   if (p.ff) {
     if (pulse) w.t_w = p.pin == p.ff->clock ? written + kFast + kGap : kT0 + kFast + kGap;
     else if (b.history == "op") w.t_w = kT0;
-    else if (b.history == "push") w.t_w = written + kFast + kGap;  // the pin back at its old level
+    else if (history_pushes(b.history) || history_moves(b.history))
+      w.t_w = written + kFast + kGap;  // the pin back at its old level, or the side pin moved
     else w.t_w = written;
     w.t_obs = w.t_w;
   } else {

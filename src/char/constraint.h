@@ -78,13 +78,20 @@ std::string bench_family(const ConstraintPlan& p);
 
 // The histories a point is searched from, the larger separation being written: recovery and
 // removal from the operating point with the asynchronous pin asserted ("op") and after the write
-// pulse ("write", architecture §6.4, review finding K1); a flip-flop's hold from the old value
-// written ("keep") and from the opposite value written, so that the edge moves Q ("push"); every
-// other constraint from its bench's one history ("").
+// pulse ("write", architecture §6.4, review finding K1); a flip-flop's setup with its side pins
+// held since the operating point ("held") and with one of them moved after the write phase
+// ("moved"); its hold from the old value written ("keep") and from the opposite value written,
+// so that the edge moves Q ("push"), each also with a side pin moved ("keep-moved",
+// "push-moved"); every other constraint from its bench's one history ("").
 std::vector<std::string> constraint_histories(const ConstraintPlan& p);
 
-// The criterion of a latch's or flip-flop's bench from one history: a flip-flop's "push" hold
-// is a capture of the old value, every other bench the plan's crit().
+// A history that writes the opposite value ("push", "push-moved"), and one that moves a side pin
+// after the write phase ("moved", "keep-moved", "push-moved").
+bool history_pushes(const std::string& history);
+bool history_moves(const std::string& history);
+
+// The criterion of a latch's or flip-flop's bench from one history: a flip-flop's hold that
+// pushes is a capture of the old value, every other bench the plan's crit().
 Criterion history_criterion(const ConstraintPlan& p, const std::string& history);
 
 // The step bound of a constraint class (its family and kind), from the step-halving study.

@@ -179,6 +179,17 @@ std::string ff_toggle_pin(const FlipFlopInfo& ff, const std::vector<std::string>
   throw Error(ff.source + ": next_state '" + ff.next_state + "' is sensitive to no input at " + s);
 }
 
+std::string ff_idle_pin(const FlipFlopInfo& ff, const std::vector<std::string>& inputs,
+                        const std::map<std::string, bool>& written, const std::string& constrained) {
+  const Expr next = Expr::parse(ff.next_state, ff.source + ": next_state");
+  for (const auto& c : next_inputs(ff, inputs))
+    if (c != constrained && !sensitive(next, c, written)) return c;
+  std::string s;
+  for (const auto& [k, x] : written) s += (s.empty() ? "" : ",") + k + "=" + (x ? "1" : "0");
+  throw Error(ff.source + ": no input of next_state '" + ff.next_state + "' but " + constrained +
+              " can move without changing the value written at " + s);
+}
+
 std::vector<ArcPlan> plan_ff_arcs(const liberty::Skeleton& sk) {
   const auto ffp = std::make_shared<const FlipFlopInfo>(ff_of(sk));
   const FlipFlopInfo& ff = *ffp;
@@ -533,15 +544,28 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     clock.insert(clock.end(), {{"{tc-ttr/2}", pwl_level(!act)}, {"{tc+ttr/2}", pwl_level(act)}});
     // Push: the write phase stores the new level's value, the pin goes back to its old level, and
     // the edge under test moves Q to the old value, so that its CLK->Q can be pushed out.
-    const bool push = b.history == "push";
+    const bool push = history_pushes(b.history);
     std::vector<std::pair<std::string, std::string>> moves;
     if (push) moves = {{tB, pwl_level(b.edge_rise)}, {tB1, pwl_level(!b.edge_rise)}};
     moves.insert(moves.end(), {{"{" + tx + "-ttc/2}", pwl_level(!b.edge_rise)}, {"{" + tx + "+ttc/2}", pwl_level(b.edge_rise)}});
+    // Moved: a side pin that the written value does not depend on stands at its other level
+    // through the write phase and moves to the side state with the pin's return. It leaves the
+    // nodes between series transistors at a rail, where the operating point leaves them at their
+    // leakage levels.
+    std::string idle;
+    if (history_moves(b.history)) {
+      auto written = b.side;
+      written[p.pin] = push ? b.edge_rise : !b.edge_rise;
+      idle = ff_idle_pin(ff, b.inputs, written, p.pin);
+    }
     for (const auto& in : b.inputs) {
       if (in == ff.clock) {
         src << pwl_source(lower(in), in, "0", !act, clock);
       } else if (in == p.pin) {
         src << pwl_source(lower(in), in, "0", push ? b.edge_rise : !b.edge_rise, moves);
+      } else if (in == idle) {
+        const bool level = b.side.at(in);
+        src << pwl_source(lower(in), in, "0", !level, {{tB, pwl_level(!level)}, {tB1, pwl_level(level)}});
       } else {
         static_src(in);
       }
@@ -598,7 +622,7 @@ spice::Job make_ff_constraint_job(const std::string& job_id, const ConstraintBen
     }
   }
   if (q_old == q_new) throw Error("bench " + b.title + ": the side state does not let " + p.pin + " change Q");
-  const bool q_rises = b.history == "push" ? q_old : q_new;
+  const bool q_rises = history_pushes(b.history) ? q_old : q_new;
 
   std::ostringstream loads;
   for (const auto& o : b.outputs) loads << "C" << lower(o) << " " << o << " 0 {cl}\n";

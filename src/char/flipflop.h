@@ -56,6 +56,13 @@ bool ff_stored_value(const FlipFlopInfo& ff, const std::map<std::string, bool>& 
 std::string ff_toggle_pin(const FlipFlopInfo& ff, const std::vector<std::string>& inputs,
                           const std::map<std::string, bool>& side);
 
+// The input of next_state that a bench's "moved" history changes just before the edge under
+// test: the first in the skeleton's pin order, other than `constrained`, to which next_state is
+// not sensitive at `written` (the levels of the write phase), so that moving it leaves the written
+// value as it is. An Error when there is none.
+std::string ff_idle_pin(const FlipFlopInfo& ff, const std::vector<std::string>& inputs,
+                        const std::map<std::string, bool>& written, const std::string& constrained);
+
 // Plans the delay arcs of a flip-flop skeleton:
 //   rising_edge / falling_edge from the clock (kind "ff_edge"): every legal side state, that is,
 //     clear and preset off and an input of next_state that the bench moves (the one input the

@@ -21,7 +21,7 @@ std::vector<StepCase> step_study_cases(int i, int j) {
       {"clock gate/hold", "sg13g2_lgcp_1", "sg13g2_lgcp_1/GATE/CLK/hold_rising", "rise_constraint", "-", ""},
       {"clock gate/pulse", "sg13g2_lgcp_1", "sg13g2_lgcp_1/CLK/CLK/min_pulse_width", "fall_constraint", "GATE=1", ""},
       {"flip-flop/setup", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B", "rise_constraint",
-       ff_data, ""},
+       ff_data, "held"},
       {"flip-flop/hold", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1/D/CLK/hold_rising/!SCE&RESET_B&SET_B", "rise_constraint",
        ff_data, "keep"},
       {"flip-flop/recovery", "sg13g2_sdfbbp_1", "sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising", "rise_constraint", ff_set,

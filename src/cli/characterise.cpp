@@ -178,7 +178,7 @@ Command add_characterise(CLI::App& app, Context& context) {
   sub->add_option("--row", command->rows, "only these index_1 rows");
   sub->add_option("--side", command->sides,
                   "only these constraint side states, as the store names them (D=0,SCD=1; repeat for more)");
-  sub->add_option("--history", command->histories, "only these histories: recovery and removal op, write; a flip-flop hold keep, push");
+  sub->add_option("--history", command->histories, "only these histories: recovery and removal op, write; a flip-flop setup held, moved, its hold keep, push, keep-moved, push-moved");
   sub->add_flag("--no-caps", command->no_caps, "skip input capacitances");
   sub->add_flag("--keep", command->keep,
                 "keep the arcs, constraint groups and capacitances that this run does not measure from the "

@@ -244,6 +244,40 @@ TEST(FlipFlopPlan, AWhenArcIsMeasuredOnlyInItsState) {
   EXPECT_EQ(cons.size(), 15u);
 }
 
+// The side pin a "moved" history changes: the first input of next_state, in the skeleton's pin
+// order, that the written value does not depend on; none where next_state has no other input.
+TEST(FlipFlopPlan, TheMovedSidePinIsTheInputTheWrittenValueDoesNotDependOn) {
+  const auto sk = sdfbbp();
+  const FlipFlopInfo ff = ff_of(sk);
+  const std::vector<std::string> in = {"CLK", "D", "RESET_B", "SCD", "SCE", "SET_B"};
+  auto at = [](bool d, bool scd, bool sce) {
+    return std::map<std::string, bool>{{"D", d}, {"SCD", scd}, {"SCE", sce}, {"RESET_B", true}, {"SET_B", true}};
+  };
+  EXPECT_EQ(ff_idle_pin(ff, in, at(false, false, false), "D"), "SCD");
+  EXPECT_EQ(ff_idle_pin(ff, in, at(true, true, false), "D"), "SCD");
+  EXPECT_EQ(ff_idle_pin(ff, in, at(false, true, true), "SCD"), "D");
+  EXPECT_EQ(ff_idle_pin(ff, in, at(false, true, false), "SCE"), "SCD");  // SCE low selects D
+  EXPECT_EQ(ff_idle_pin(ff, in, at(false, true, true), "SCE"), "D");    // SCE high selects SCD
+  FlipFlopInfo plain = ff;
+  plain.next_state = "D";
+  EXPECT_NE(error_of([&] { ff_idle_pin(plain, {"CLK", "D"}, {{"D", false}}, "D"); }).find("no input of next_state 'D'"),
+            std::string::npos);
+  // Histories: a next_state with no other input has nothing to move.
+  for (const auto& p : plan_constraints(sk)) {
+    if (p.kind != "setup" && p.kind != "hold") continue;
+    auto q = p;
+    q.ff = std::make_shared<const FlipFlopInfo>(plain);
+    q.pin = "D";
+    const std::vector<std::string> want =
+        p.kind == "setup" ? std::vector<std::string>{"held"} : std::vector<std::string>{"keep", "push"};
+    EXPECT_EQ(constraint_histories(q), want);
+  }
+  EXPECT_TRUE(history_pushes("push-moved"));
+  EXPECT_FALSE(history_pushes("keep-moved"));
+  EXPECT_TRUE(history_moves("keep-moved"));
+  EXPECT_FALSE(history_moves("push"));
+}
+
 TEST(FlipFlopPlan, ConstraintsOffTheActiveEdgeOrOnTheWrongPinFail) {
   TempSkeleton t;
   auto plan = [&](const std::string& d) { return error_of([&] { plan_constraints(t.read(kGoodFf, "", d)); }); };
@@ -418,7 +452,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   {
     const auto& p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B");
     std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
-    const auto b = bench_of(p, true, 0);
+    const auto b = bench_of(p, true, 0, "held");
     const auto job = make_constraint_job("j", b, pts, kS);
     const std::string tobs = spice::num(trial_window(b, pts[0]).t_obs);
     EXPECT_EQ(tobs, "1.1e-09");
@@ -434,7 +468,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
     EXPECT_NE(std::find(names.begin(), names.end(), "rm"), names.end());
     // At the slowest, a run of its own with the data edge done 300 ps before the clock edge starts.
     std::vector<ConstraintPoint> slow = {point(p, 2.5074e-9, 2.5074e-9)};
-    const auto js = make_constraint_job("j", bench_of(p, true, 0), slow, kS);
+    const auto js = make_constraint_job("j", bench_of(p, true, 0, "held"), slow, kS);
     EXPECT_NEAR(slow[0].spec.sep(slow[0].spec.k_ref), 2.5074e-9 / 0.6 + 0.3e-9, 1e-15);
     EXPECT_NE(js.deck.find("* The reference at 4479.000 ps."), std::string::npos);
     EXPECT_EQ(js.deck.find("set rn = 0"), std::string::npos);
@@ -443,7 +477,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
     EXPECT_TRUE(pts[0].spec.q_rises);  // D rises with SCE = 0: Q rises
     // The fall table: D falls, Q falls.
     std::vector<ConstraintPoint> pf = {point(p, 18.6e-12, 18.6e-12)};
-    const auto jf = make_constraint_job("j", bench_of(p, false, 0), pf, kS);
+    const auto jf = make_constraint_job("j", bench_of(p, false, 0, "held"), pf, kS);
     EXPECT_FALSE(pf[0].spec.q_rises);
     EXPECT_NE(jf.deck.find("targ v(q) val=0.6 td=" + tobs + " fall=1"), std::string::npos);
   }
@@ -461,7 +495,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
   // its old level at 1.1 ns, and the edge under test moves Q to the old value, timed from CLK.
   {
     const auto& p = *by.at("sg13g2_sdfbbp_1/D/CLK/hold_rising/!SCE&RESET_B&SET_B");
-    EXPECT_EQ(constraint_histories(p), (std::vector<std::string>{"keep", "push"}));
+    EXPECT_EQ(constraint_histories(p), (std::vector<std::string>{"keep", "push", "keep-moved", "push-moved"}));
     EXPECT_EQ(history_criterion(p, "keep"), Criterion::Keep);
     EXPECT_EQ(history_criterion(p, "push"), Criterion::Capture);
     std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
@@ -492,6 +526,32 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
     EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("no history ''"),
               std::string::npos);
   }
+  // A side pin moved after the write phase: the input of next_state that the written value does
+  // not depend on stands at its other level and moves to the side state at 1.1 ns with 50 ps edges.
+  {
+    const auto& p = *by.at("sg13g2_sdfbbp_1/SCE/CLK/setup_rising/!D&SCD&RESET_B&SET_B");
+    EXPECT_EQ(constraint_histories(p), (std::vector<std::string>{"held", "moved"}));
+    std::vector<ConstraintPoint> pts = {point(p, 1.263e-9, 1.263e-9)};
+    const auto b = bench_of(p, true, 0, "moved");
+    const auto deck = make_constraint_job("j", b, pts, kS).deck;
+    EXPECT_EQ(pts[0].spec.crit, Criterion::Capture);
+    EXPECT_NE(deck.find("Vscd SCD 0 pwl(0 0 1.1e-09 0 1.15e-09 {vdd})"), std::string::npos) << deck;
+    EXPECT_NE(deck.find("Vd D 0 0"), std::string::npos);
+    EXPECT_EQ(spice::num(trial_window(b, pts[0]).t_obs), "1.55e-09");
+    const auto held = make_constraint_job("j", bench_of(p, true, 0, "held"), pts, kS).deck;
+    EXPECT_NE(held.find("Vscd SCD 0 {vdd}"), std::string::npos);
+    // Pushing, the write phase has SCE at its new level, which selects SCD: D is the idle pin.
+    const auto& h = *by.at("sg13g2_sdfbbp_1/SCE/CLK/hold_rising/!D&SCD&RESET_B&SET_B");
+    std::vector<ConstraintPoint> hp = {point(h, 18.6e-12, 18.6e-12)};
+    const auto pm = make_constraint_job("j", bench_of(h, true, 0, "push-moved"), hp, kS).deck;
+    EXPECT_EQ(hp[0].spec.crit, Criterion::Capture);
+    EXPECT_NE(pm.find("Vd D 0 pwl(0 {vdd} 1.1e-09 {vdd} 1.15e-09 0)"), std::string::npos) << pm;
+    EXPECT_NE(pm.find("Vsce SCE 0 pwl(0 {vdd} 1.1e-09 {vdd} 1.15e-09 0 "), std::string::npos) << pm;
+    EXPECT_NE(pm.find("Vscd SCD 0 {vdd}"), std::string::npos);
+    const auto km = make_constraint_job("j", bench_of(h, true, 0, "keep-moved"), hp, kS).deck;
+    EXPECT_EQ(hp[0].spec.crit, Criterion::Keep);
+    EXPECT_NE(km.find("Vscd SCD 0 pwl(0 0 1.1e-09 0 1.15e-09 {vdd})"), std::string::npos) << km;
+  }
   // Removal from both histories: the write pulse is the clock pair with SET_B low; from the
   // operating point the clock stays low until the edge under test, and Q is judged from 0.2 ns.
   {
@@ -513,7 +573,7 @@ TEST(FlipFlopDeck, CaptureTimesTheClockAndEveryCriterionLooksOnlyAfterTheWritePh
     auto p = *by.at("sg13g2_sdfbbp_1/D/CLK/setup_rising/!SCE&RESET_B&SET_B");
     p.side_states = {{{"SCD", false}, {"SCE", true}, {"RESET_B", true}, {"SET_B", true}}};
     std::vector<ConstraintPoint> pts = {point(p, 18.6e-12, 18.6e-12)};
-    EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0), pts, kS); }).find("does not let D change Q"),
+    EXPECT_NE(error_of([&] { make_constraint_job("j", bench_of(p, true, 0, "held"), pts, kS); }).find("does not let D change Q"),
               std::string::npos);
   }
 }

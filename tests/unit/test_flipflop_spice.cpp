@@ -113,6 +113,7 @@ TEST(FlipFlopSpice, OneDSetupPointLiesInItsProvedBracket) {
   b.plan = *plan;
   b.edge_rise = true;
   b.side = plan->side_states.at(0);
+  b.history = "held";
   ASSERT_FALSE(b.side.at("SCD"));
   const double slew = 0.0186e-9;
   ConstraintPoint pt;

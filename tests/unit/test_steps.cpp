@@ -74,7 +74,11 @@ TEST(StepStudy, OnePointOfEveryClass) {
     EXPECT_EQ(c.i, 2);
     EXPECT_EQ(c.j, c.cls.find("pulse") != std::string::npos ? 0 : 1) << c.cls;
     const bool async = c.cls.find("recovery") != std::string::npos || c.cls.find("removal") != std::string::npos;
-    EXPECT_EQ(c.history, async ? "op" : c.cls == "flip-flop/hold" ? "keep" : "") << c.cls;
+    const std::string history = async                      ? "op"
+                                : c.cls == "flip-flop/hold"  ? "keep"
+                                : c.cls == "flip-flop/setup" ? "held"
+                                                             : "";
+    EXPECT_EQ(c.history, history) << c.cls;
   }
   EXPECT_EQ(classes.size(), 13u);
   const auto b = step_study_bounds();
