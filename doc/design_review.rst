@@ -9,7 +9,7 @@ R1 to R7, and the third review, of the calculator and timed-path design and of t
 characterisation, found C1 to C5 and K1 to K8. The fourth review took the library's input edge,
 the calculator's SDC, SDF and the cost levers (D1 to D5), read the code and tried Yosys on a
 written library (E1 to E5), and went through the planned wide window and kit corners (W1 to W4).
-We add the findings of our own runs, S1 to S6 from the sensors and CH1 to CH3 from the
+We add the findings of our own runs, S1 to S6 from the sensors and CH1 to CH4 from the
 characteriser. The failing cases are given in short here. The first round, R1 to R7, the third
 and the fourth review are given in full in "Design review of the architecture, first round", and
 the sensors' rows have more figures in "The sensors as built", section 3.
@@ -554,6 +554,13 @@ yet, the row says open and names its row in signoff/pending.
      - Flip-flop holds also from the opposite value; falling-enable clock-gate holds also time
        CLK→GCLK.
      - ``HoldPushOut.*``; the hold run records. Held.
+   * - CH4
+     - The flip-flop's setup bench saw one history of its side pins.
+     - sdfbbp_1 SCE setup_rising "!D&SCD", 1.263 ns slews, typ: table 324.5 ps; with SCD moved
+       after the write phase the direct setup is 332.5 ps.
+     - critical
+     - Setup and hold also searched with the idle side pin moved after the write phase.
+     - ``SetupHistory.*``; the setup-hold run records. Held.
    * - D1
      - The borrow error against SPICE adds up across borrowing latches, so the 8-stage segment
        rule does not bound it.

@@ -280,14 +280,14 @@ each side state and, for recovery and removal, each of the two histories (sectio
 
 | timing group (pin, timing_type, when) | tables | side states | states | points |
 |---|---|---|---|---|
-| D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0, SCD = 0 and 1 | 2 | 144 |
-| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 288 |
-| SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1, D = 0 and 1 | 2 | 144 |
-| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 288 |
-| SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 72 |
-| SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 72 |
-| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 144 |
-| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 144 |
+| D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0, SCD = 0 and 1 | 2 | 288 |
+| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 576 |
+| SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1, D = 0 and 1 | 2 | 288 |
+| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 576 |
+| SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 144 |
+| SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 144 |
+| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 288 |
+| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 288 |
 | RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0 and 1; SCE = 1, SCD = 1, D = 0 and 1 | 4 | 288 |
 | RESET_B removal_rising | rise | as RESET_B recovery | 4 | 288 |
 | SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0 and 1; SCE = 1, SCD = 0, D = 0 and 1 | 4 | 288 |
@@ -295,13 +295,13 @@ each side state and, for recovery and removal, each of the two histories (sectio
 | CLK min_pulse_width | rise (high), fall (low) | RESET_B = SET_B = 1, every (D, SCD, SCE) | 8 | 96 |
 | RESET_B min_pulse_width | fall (low) | SET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
 | SET_B min_pulse_width | fall (low) | RESET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
-| 15 groups | | | | 2736 |
+| 15 groups | | | | 4032 |
 
 Only the release of RESET_B or SET_B (the rising edge) has recovery and removal, and only the
 asserting pulse of each a pulse width. The two SCE groups of each timing_type are separate tables,
-kept apart by their `when`, which the store's key holds (second review, case 2). A recovery or
-removal also takes the larger of its two histories at each point (section 6.4), and so does a
-hold (section 5.3).
+kept apart by their `when`, which the store's key holds (second review, case 2). At each point
+a table also takes the largest over the histories of section 6.4: two for a setup, recovery or
+removal, four for a hold.
 
 Tests: `ConstraintPlanTest.DllrqSideStatesAreWhereThePinChangesTheStoredValue`,
 `IcgPlan.EveryConstraintIsMeasuredWhereItsPinChangesTheLatchsNextValue` (every planned state
@@ -513,6 +513,7 @@ method=gear`) and observes Q.
 |---|---|---|
 | setup, hold (D, SCD, SCE) | CLK rises at 0.20 ns and falls at 0.65 ns (50 ps edges), the constrained pin at its old level | 1.10 |
 | hold from the opposite value (push) | the same CLK pair with the constrained pin at its new level, which goes back to its old level at 1.10 ns | 1.55 |
+| setup or hold with a side pin moved (moved, keep-moved, push-moved) | as the row for its history without it, and the idle input of next_state at its other level, moving to the side state at 1.10 ns (50 ps) | 1.55 |
 | recovery, removal, after the write pulse | the pin low from t = 0, so Q holds the forced value, and the same CLK pair | 1.10 |
 | recovery, removal, from the operating point | the pin low from t = 0, CLK low until the edge under test | 0.20 |
 | CLK high pulse (rise_constraint) | the CLK pair at 0.20 and 0.65 ns stores !f, the moved pin at its other level, which goes to the side state at 1.10 ns | 1.55 |
@@ -520,7 +521,11 @@ method=gear`) and observes Q.
 | RESET_B, SET_B low pulse | the other pin low from t = 0 and released at 0.20 ns, so Q holds the opposite value | 0.65 |
 
 For a CLK pulse the moved pin is the first input of f, in the skeleton's pin order, on which f
-depends in the side state: D where SCE = 0, SCD where SCE = 1.
+depends in the side state: D where SCE = 0, SCD where SCE = 1. The idle input of a setup or hold
+is the first input of f, in the same order and other than the constrained pin, on which the
+written value does not depend (`chr::ff_idle_pin`): SCD for D's groups, D for SCD's, and for
+SCE's the input that SCE's written level does not select (SCD where SCE is written low, D where
+it is written high).
 
 With T_x and T_r the 0–100 % times (C1) of the constrained and the related ramp, each trial at
 separation σ has its window:
@@ -534,8 +539,8 @@ separation σ has its window:
 so that the first edge of every trial starts at t_w and the last ends by t_last. C_L is the
 template's first load, 1 fF, so t_stop − t_last = 0.515 ns. Test
 `FlipFlopDeck.EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow` checks (C12) and (C13) for all
-15 constraints, both histories of a recovery, removal or hold, all 16 slew pairs, and trials at
-the rule's two ends, its middle and the reference.
+15 constraints, every history, all 16 slew pairs, and trials at the rule's two ends, its middle
+and the reference.
 
 ## 5. Criteria
 
@@ -618,13 +623,14 @@ Q_old and Q_new are S of (C11) with the constrained pin at its old and at its ne
 | hold (history push) | capture of Q_old | \|Q(t_stop) − Q_old\| ≤ ε V_DD and d_K(σ) ≤ p · d_K,ref (C21a) |
 | min_pulse_width (CLK, RESET_B, SET_B) | pulse | \|Q(t_stop) − Q_new\| ≤ ε V_DD, as (C16) |
 
-A hold is searched from two histories and the larger separation is written. From the old value
-written (keep) the edge under test never moves Q, so a late CLK→Q cannot be seen there. From the
-opposite value written (push, the second row of the bench table in section 4.4) the edge must
-move Q to Q_old in time, and a data edge just after the clock pushes CLK→Q out before it makes
-the flip-flop take the new value. At typ the push history is the larger at every point of the
-four hold groups, by 7.50 to 80.25 ps, most where a slow data ramp meets a fast clock (run record
-liberty/typ/arcdelay_typ.hold.run.json). For sg13g2_sdfbbp_1 D hold_rising rise_constraint
+A hold is searched from the old value written (keep) and from the opposite value written (push,
+the second row of the bench table in section 4.4), each also with a side pin moved (section 6.4),
+and the largest separation is written. From the old value the edge under test never moves Q, so a
+late CLK→Q cannot be seen there. From the opposite value the edge must move Q to Q_old in time,
+and a data edge just after the clock pushes CLK→Q out before it makes the flip-flop take the new
+value. At typ the push histories are the larger at every point of the four hold groups, by 7.50
+to 80.25 ps, most where a slow data ramp meets a fast clock (run record
+liberty/typ/arcdelay_typ.setup-hold.run.json). For sg13g2_sdfbbp_1 D hold_rising rise_constraint
 (SCD = 0):
 
 | (D, CLK) slews, ns | keep, ps | push, ps |
@@ -786,11 +792,20 @@ store keeps the stop, the retry's job, bound and CPU with the point
 and how they are planned; the retry's path through `chr::characterise_cell` has no test of its
 own, since no committed run stops).
 
-### 6.4 Two histories
+### 6.4 Histories
 
-A bench's history before the edge under test is part of the measurement, so every recovery and
-removal point is searched from two histories, in jobs of their own, and the larger separation is
-written (architecture §6.4, finding K1). For a latch, from the operating point the clear is
+A bench's history before the edge under test is part of the measurement, so a point may be
+searched from several histories, each in jobs of its own, and the largest separation is written
+(architecture §6.4, finding K1). A point with any history missing leaves its table out.
+
+| constraint | histories |
+|---|---|
+| recovery, removal | op (the pin asserted since the operating point), write (after the write pulse) |
+| flip-flop setup | held (the side pins at their levels since the operating point), moved (a side pin moved after the write phase) |
+| flip-flop hold | keep, push (section 5.3), keep-moved, push-moved |
+| every other | its bench's one history |
+
+For a latch, from the operating point the clear is
 asserted from t = 0 and the enable closes once, at t_c. After the write pulse the enable first
 closes at 0.20 ns and opens again at 0.65 ns (50 ps edges) with the clear still asserted, and Q
 is judged from t_w = 1.1 ns. The flip-flop's two histories are the rows of the table in section
@@ -837,8 +852,20 @@ At the review's point the SET_B removal table now gives −121.50 ps, where sign
 disturbed at −124.9 ps. Both groups of SET_B are back in the typ library and signoff judges them
 (section 12).
 
-Both searches stand in the store, each point with its history. The table takes the larger value
-at each point, and a point with either history missing leaves the table out, named with the
+The flip-flop's setup and hold are searched with a side pin moved as well (finding CH4). From
+the operating point the internal nodes between series transistors sit at their leakage levels,
+and a side pin that changed shortly before the edge leaves some of them at a rail, so the capture
+is slower. In the moved histories the idle input of next_state (section 4.4) stands at its other
+level through the write phase and moves to the side state at 1.10 ns. At typ (run record
+liberty/typ/arcdelay_typ.setup-hold.run.json) the moved history sets SCE setup_rising
+"!D&SCD&RESET_B&SET_B" rise_constraint by 2.50 to 10.00 ps above the held one, the most at the
+slowest SCE ramp, and "D&!SCD&RESET_B&SET_B" by up to 2.00 ps. At (1.263, 1.263) ns the first
+gives 332.25 ps against 324.50 ps held, and `SetupHistory.FlipFlopSceWithScdMovedAfterTheWrite`
+holds that point on a direct bench. Elsewhere the moved history changes no table by more than
+0.25 ps, and the two holds that keep the old value (keep, keep-moved) never set a hold.
+
+Every search stands in the store, each point with its history. The table takes the largest value
+at each point, and a point with any history missing leaves the table out, named with the
 point, side state and history. Tests: `ConstraintStore.LargerHistoryIsWrittenInBothOrders` (each
 history larger at one point, in both orders, one history missing),
 `ConstraintBench.RecoveryAndRemovalAreSearchedFromBothHistories` (the enable's source and the
@@ -1140,12 +1167,14 @@ Each committed library names its run records in its leading comment. At typ:
 | arcdelay_typ.delay.run.json | d718bd4 | every delay, slew and capacitance table of the six cells, on the added grid (8 workers) | 11880 delay, 225 capacitance | 12105 | 13066 |
 | arcdelay_typ.constraints.run.json | 9d5edff (see below) | every constraint table of the two latches and the two clock gates, current search, 6 × 6 grid (2 workers) | 960 | 9927 | 2615 |
 | arcdelay_typ.constraints.sdfbbp.run.json | 9d5edff (see below) | every constraint table of sdfbbp_1, current search, 6 × 6 grid (8 workers) | 2304 | 24965 | 22511 |
-| arcdelay_typ.hold.run.json | 9477053 | the hold tables of sdfbbp_1 from both histories (section 5.3) and of the two clock gates (7 workers, 1525 s wall) | 1080 | 11081 | 8561 |
+| arcdelay_typ.hold.run.json | 9477053 | the hold tables of the two clock gates (section 5.2; 7 workers, 1525 s wall), and sdfbbp_1's from two histories, since made again | 1080 | 11081 | 8561 |
+| arcdelay_typ.setup-hold.run.json | 68811de | the setup and hold tables of sdfbbp_1, every history of section 6.4 (8 workers, 3290 s wall) | 2592 | 27121 | 24740 |
 
 Each library is written from the stores of its newest run, and `arcdelay liberty --tables-from`
 takes every other group and pin capacitance from the library as it stood, whose records its
-leading comment lists under the newer one. So the hold tables come from the last row, and the
-constraint runs above it made the others.
+leading comment lists under the newer one. So sdfbbp_1's setup and hold tables come from the
+last row, the clock gates' holds from the row before, and the constraint runs above them made
+the others.
 The die library's runs are in "The die corner and the unseen-point gate as built", section 3.2.
 A record names the commit at its end, with the tree marked dirty. The two typ constraint runs and
 the die run of section 3.2 of that document ran the programme of commit 00887c2, the records name
