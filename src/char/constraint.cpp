@@ -385,7 +385,7 @@ SearchSpec plan_search(const ConstraintPlan& p, double slew_c, double slew_r, co
   const bool setup_like = p.kind == "setup" || p.kind == "recovery";
   if (setup_like) sp.k_max = std::max(sp.k_hi, up(tt_c / 2 + s.ref_lead_s));
   sp.k_ref = sp.k_hi;
-  if ((p.ff || p.icg) && p.kind != "pulse") sp.k_ref = std::max(sp.k_hi, up(tt_c / 2 + tt_r / 2 + s.ref_lead_s));
+  if (p.kind != "pulse") sp.k_ref = std::max(sp.k_hi, up(tt_c / 2 + tt_r / 2 + s.ref_lead_s));
   sp.anchor = p.kind == "pulse" ? std::lround(tt_c / 2 / ds) : 0;
   sp.margin = std::max(1L, std::lround(s.seed_margin_s / ds));
   sp.widenings = s.widenings;

@@ -100,10 +100,10 @@ double class_step_bound(const ConstraintPlan& p);
 // The search of one point on the grid of s.resolution_s: the rule's bracket (the clean end of a
 // setup or recovery at least half the constrained ramp and the reference lead past the related
 // edge, review finding K2), an unseeded search's first bracket (the rule's own), the capture
-// reference (the rule's clean end where the delay starts at the constrained pin, a latch; where
-// it starts at the related edge, at least until the constrained edge ends the reference lead
-// before the related edge starts, or for a hold starts the lead after it ends), and the seed
-// anchor (a pulse: half its ramp). Criterion and
+// reference (the rule's clean end, or further out where the constrained edge would not yet have
+// ended the reference lead before the related edge starts, or for a hold started it after the
+// related edge ends, so that the reference cannot be pushed out), and the seed anchor (a pulse:
+// half its ramp). Criterion and
 // q_rises are the bench's (make_constraint_job).
 SearchSpec plan_search(const ConstraintPlan& p, double slew_constrained_s, double slew_related_s,
                        const ConstraintSettings& s);

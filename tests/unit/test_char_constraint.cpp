@@ -730,14 +730,21 @@ TEST(ConstraintBracketRule, TheCleanEndOfASetupOrRecoveryPassesTheConstrainedRam
   ASSERT_NE(recovery, nullptr);
   ASSERT_NE(removal, nullptr);
   // A 2.5074 ns constrained slew: the ramp is 4179 ps, so the clean end lies at least 2089.5 +
-  // 300 ps out; the first bracket is the rule's 2^12 steps, the reference (a latch's, from the
-  // constrained pin) its clean end.
+  // 300 ps out; the first bracket is the rule's 2^12 steps. The reference, where the RESET_B ramp
+  // ends 300 ps before GATE_N's starts, lies further still (2089.5 + 15.5 + 300 ps).
   SearchSpec sp = plan_search(*recovery, 2.5074e-9, 18.6e-12, kS);
   EXPECT_EQ(sp.k_min, -2048);
   EXPECT_EQ(sp.k_lo, -2048);
   EXPECT_EQ(sp.k_hi, 2048);
   EXPECT_EQ(sp.k_max, 9558);  // 2389.5 ps
-  EXPECT_EQ(sp.k_ref, 2048);
+  EXPECT_EQ(sp.k_ref, 9620);  // 2405 ps
+  // At the fastest slews the rule's clean end is already further out than that: 512 ps.
+  EXPECT_EQ(plan_search(*recovery, 18.6e-12, 18.6e-12, kS).k_ref, 2048);
+  // A latch's setup likewise: at (2.5074, 2.5074) ns the D ramp ends 300 ps before GATE's starts.
+  const auto dlhq_plans = plan_constraints(liberty::read_skeleton(cell_file("sg13g2_dlhq_1")));
+  EXPECT_EQ(plan_search(dlhq_plans[0], 2.5074e-9, 2.5074e-9, kS).k_ref, 17916);  // 4479 ps
+  EXPECT_EQ(plan_search(dlhq_plans[0], 1.263e-9, 0.0186e-9, kS).k_ref, 5472);  // 1368 ps
+  EXPECT_EQ(plan_search(dlhq_plans[0], 1.263e-9, 1.263e-9, kS).k_ref, 9620);  // 2405 ps
   EXPECT_EQ(sp.budget, 14);
   EXPECT_EQ(sp.margin, 64);
   // Just short of it: a ramp of 2 x (512 - 300) ps = 424 ps (a slew of 254.4 ps) needs no more.
