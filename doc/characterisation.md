@@ -551,16 +551,22 @@ The deck sets a delay to 1 s where the output never crosses 50 %, so that a `mea
 | hold, removal | keep | max over the window of \|Q(t) − Q_old\| ≤ ε V_DD (C15) |
 | min_pulse_width | pulse | \|Q(t_stop) − Q_new\| ≤ ε V_DD (C16) |
 
-d(σ) is the delay from the constrained pin's 50 % to Q's 50 %. d_ref is d at the clean end σ_hi
-of the bracket rule (C24). An unseeded search tries that separation first, so its first trial is
-also the reference. A seeded search (section 6.2) runs the reference apart at the same
-separation before its first trial and counts it as one more transient. A seeded clean end near
-the constraint therefore never becomes the reference, since its own D→Q is pushed out (finding
-CH1). Tests, each just inside and just past its limit:
+d(σ) is the delay from the constrained pin's 50 % to Q's 50 %. d_ref is d where it cannot be
+pushed out: at the separation σ_ref of (C20), where the constrained ramp ends 300 ps before the
+enable's closing ramp starts, or at the clean end σ_hi of the bracket rule (C24) where that lies
+further out. At the grid's fast slews σ_hi = 512 ps is the further, and an unseeded search tries
+it first, so its first trial is also the reference. Elsewhere, and at every seeded point (section
+6.2), the reference is a run of its own before the first trial, counted as one more transient. A
+seeded clean end near the constraint therefore never becomes the reference (finding CH1). At a
+slow ramp the clean end itself is not far: at (2.5074, 2.5074) ns sg13g2_dlhq_1's D→Q is
+461.3 ps at 512 ps against 451.3 ps at σ_ref = 4479 ps (finding E1). Tests, each just inside and
+just past its limit:
 `ConstraintCriterion.CaptureDelayJustInsideAndJustPastTenPercent` (219.99 and 220.01 ps against
 1.1 × 200 ps), `ConstraintCriterion.CaptureEndLevelWithinTenPercentOfTheNewRail`,
 `ConstraintCriterion.KeepStaysWithinTenPercentOfTheOldRail`, `ConstraintCriterion.PulseDoesItsWork`
-(0.1199 and 0.1201 V from a rail).
+(0.1199 and 0.1201 V from a rail). `ConstraintBracketRule.TheCleanEndOfASetupOrRecoveryPassesTheConstrainedRampAndTheReferenceLead`
+holds the latches' σ_ref (512, 1368, 2405 and 4479 ps), and `LatchReference.*` the written setup
+tables against direct benches at (2.5074, 2.5074) ns.
 
 ### 5.2 Clock gates
 
@@ -921,9 +927,8 @@ before the related edge's 50 %:
 
     setup, recovery:   σ_max = max(σ_hi, T_x/2 + 300 ps)                                   (C27)
 
-A bracket reaches that end only by widening, after σ_hi proved disturbed. A latch's capture
-reference is d at σ_hi itself, so σ_hi cannot be disturbed unless the reference failed, and (C27)
-matters for the clock gates and the flip-flop, whose delays start at the related edge. A check of
+A bracket reaches that end only by widening, after σ_hi proved disturbed, which can happen in
+every class now that each capture takes its reference at σ_ref of (C20). A check of
 that row at commit 013202c (`arcdelay characterise --corner typ --cells sg13g2_sdfbbp_1 --arc
 sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising --row 3 --side D=0,RESET_B=1,SCD=0,SCE=0 --no-caps
 --workers 4`) widened the bracket to 960, 1024 and 1152 ps, clean there, and gave 1104.50 ps from
