@@ -559,7 +559,7 @@ it first, so its first trial is also the reference. Elsewhere, and at every seed
 6.2), the reference is a run of its own before the first trial, counted as one more transient. A
 seeded clean end near the constraint therefore never becomes the reference (finding CH1). At a
 slow ramp the clean end itself is not far: at (2.5074, 2.5074) ns sg13g2_dlhq_1's D→Q is
-461.3 ps at 512 ps against 451.3 ps at σ_ref = 4479 ps (finding E1). Tests, each just inside and
+461.4 ps at 512 ps against 451.3 ps at σ_ref = 4479 ps (finding E1). Tests, each just inside and
 just past its limit:
 `ConstraintCriterion.CaptureDelayJustInsideAndJustPastTenPercent` (219.99 and 220.01 ps against
 1.1 × 200 ps), `ConstraintCriterion.CaptureEndLevelWithinTenPercentOfTheNewRail`,
