@@ -623,6 +623,15 @@ yet, the row says open and names its row in signoff/pending.
        skeleton faults still build ``arcdelay`` in their copies (``make relib``, ``make
        sensitisation``).
      - None yet. Open: project:build:ccache. The CI cost stands in project:budget:ci.
+   * - E1
+     - A latch's setup and recovery reference delay is taken at 512 ps, which is not a large
+       separation when the ramps are slow, so 1.1 times it passes too early.
+     - dlhq_1 D setup_falling rise_constraint, typ, at (2.5074, 2.5074) ns: table 337.25 ps,
+       direct setup against a reference at 4479 ps 353.5 to 353.7 ps.
+     - critical
+     - The latches take their reference at σ_ref of "The characteriser as built", (C20), as the
+       clock gates and the flip-flop do.
+     - ``LatchReference.*``; the latch-capture run records. Held.
    * - E2
      - The unseen-point gate samples only the diagonal of the square constraint tables, so
        swapped slew axes pass.

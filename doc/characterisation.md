@@ -1174,12 +1174,13 @@ Each committed library names its run records in its leading comment. At typ:
 | arcdelay_typ.constraints.sdfbbp.run.json | 9d5edff (see below) | every constraint table of sdfbbp_1, current search, 6 × 6 grid (8 workers) | 2304 | 24965 | 22511 |
 | arcdelay_typ.hold.run.json | 9477053 | the hold tables of the two clock gates (section 5.2; 7 workers, 1525 s wall), and sdfbbp_1's from two histories, since made again | 1080 | 11081 | 8561 |
 | arcdelay_typ.setup-hold.run.json | 68811de | the setup and hold tables of sdfbbp_1, every history of section 6.4 (8 workers, 3290 s wall) | 2592 | 27121 | 24740 |
+| arcdelay_typ.latch-capture.run.json | 70eb64c | the setup tables of both latches and dllrq_1's recovery, with the reference of section 5.1 (8 workers, 113 s wall) | 216 | 2461 | 609 |
 
 Each library is written from the stores of its newest run, and `arcdelay liberty --tables-from`
 takes every other group and pin capacitance from the library as it stood, whose records its
-leading comment lists under the newer one. So sdfbbp_1's setup and hold tables come from the
-last row, the clock gates' holds from the row before, and the constraint runs above them made
-the others.
+leading comment lists under the newer one. So the latches' setup and recovery tables come from
+the last row, sdfbbp_1's setup and hold tables from the row before, the clock gates' holds from
+the one before that, and the constraint runs above them made the others.
 The die library's runs are in "The die corner and the unseen-point gate as built", section 3.2.
 A record names the commit at its end, with the tree marked dirty. The two typ constraint runs and
 the die run of section 3.2 of that document ran the programme of commit 00887c2, the records name

@@ -132,7 +132,7 @@ gradient, at which the table's own change would reach 5 ps.
 
 ### 3.2 Characterisation at the die corner
 
-The die library holds every timing group of the six cells. Its tables come from five runs, the
+The die library holds every timing group of the six cells. Its tables come from six runs, the
 newest of a group standing:
 
 | run record | what it made | points | transients | ngspice CPU (s) | wall (s), workers |
@@ -142,6 +142,7 @@ newest of a group standing:
 | arcdelay_die.constraints.ramps.run.json (programme of commit 00887c2, named 9d5edff) | sdfbbp_1 D setup_rising "!SCE&RESET_B&SET_B" and SCE hold_rising "!D&SCD&RESET_B&SET_B" again, with the times on the 1 fs grid | 216 | 2284 | 2431 | 1609, 2 |
 | arcdelay_die.hold.run.json (commit 9477053) | the hold tables of the two clock gates ("The characteriser as built", section 5.2), and sdfbbp_1's from two histories, since made again | 1080 | 11035 | 8731 | 1377, 7 |
 | arcdelay_die.setup-hold.run.json (commit 68811de) | the setup and hold tables of sdfbbp_1, every history of "The characteriser as built", section 6.4 | 2592 | 26794 | 24895 | 3213, 8 |
+| arcdelay_die.latch-capture.run.json (commit 70eb64c) | the setup tables of both latches and dllrq_1's recovery, with the reference of "The characteriser as built", section 5.1 | 216 | 2402 | 570 | 102, 8 |
 
 The constraint run started at commit 7d05de1 and wrote its record after commit 00887c2, whose
 name it carries; the two differ only in the 1 fs grid of the ramps' times ("The characteriser

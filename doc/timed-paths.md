@@ -201,6 +201,7 @@ library leaves out.
 | of which delay tables, 2244 points | 4911 s | | 2244 | |
 | of which capacitances | 355 s | | 225 | |
 | of which the eight setup tables, 288 points | 1545 s | | 2931 | |
+| the latches' four setup tables again, with the reference of "The characteriser as built", section 5.1 (liberty/die_b/arcdelay_die_b.latch-capture.run.json) | 380 s | 79 s | 1550 | 0 |
 | `signoff run signoff/arcdelay.toml --only liberty,logic,arcs,reference` with the die_b corner | | | | liberty 66/66, logic 21/21, arcs 409/409 |
 
 The run took 113.5 CPU-min against the 30 of architecture §9 (signoff/pending,
