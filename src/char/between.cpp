@@ -134,6 +134,24 @@ const Centre& worst_centre(const std::vector<Centre>& v) {
   return *w;
 }
 
+Centre judge_centre(const std::string& cell, const std::string& arc, const std::string& table,
+                    const liberty::Table& lib, size_t i, size_t j, double x1, double x2, double spice_s,
+                    double time_scale_s, const BetweenBounds& b) {
+  Centre c;
+  c.cell = cell;
+  c.arc = arc;
+  c.table = table;
+  c.i = i;
+  c.j = j;
+  c.x1 = x1;
+  c.x2 = x2;
+  c.spice_s = spice_s;
+  c.table_s = liberty::lookup(lib, x1, lib.index_2.empty() ? 0.0 : x2) * time_scale_s;
+  c.use = between_use(c.table_s, c.spice_s, b);
+  c.miss = c.use > 1;
+  return c;
+}
+
 std::vector<Centre> compare_centres(const std::string& cell, const std::string& arc, const std::string& table,
                                     const liberty::Table& lib, const liberty::Table& at_centres,
                                     const BetweenBounds& b) {
@@ -150,23 +168,41 @@ std::vector<Centre> compare_centres(const std::string& cell, const std::string& 
   std::vector<Centre> out;
   for (size_t i = 0; i < c1.size(); ++i)
     for (size_t j = 0; j < c2.size(); ++j) {
-      Centre c;
-      c.cell = cell;
-      c.arc = arc;
-      c.table = table;
-      c.i = i;
-      c.j = j;
-      c.slew_ns = c1[i];
-      c.load_pf = c2[j];
-      c.spice_s = at_centres.values.at(i).at(j) * 1e-9;
-      if (!std::isfinite(c.spice_s))
+      const double spice_s = at_centres.values.at(i).at(j) * 1e-9;
+      if (!std::isfinite(spice_s))
         throw Error(fmt::format("{}: no run value at the centre ({:g} ns, {:g} pF)", where, c1[i], c2[j]));
-      c.table_s = liberty::lookup(lib, c1[i], c2[j]) * 1e-9;
-      c.use = between_use(c.table_s, c.spice_s, b);
-      c.miss = c.use > 1;
-      out.push_back(c);
+      out.push_back(judge_centre(cell, arc, table, lib, i, j, c1[i], c2[j], spice_s, 1e-9, b));
     }
   return out;
+}
+
+std::vector<double> with_centres(const std::vector<double>& axis) {
+  std::vector<double> out;
+  for (size_t k = 0; k < axis.size(); ++k) {
+    out.push_back(axis[k]);
+    if (k + 1 < axis.size()) out.push_back((axis[k] + axis[k + 1]) / 2);
+  }
+  return out;
+}
+
+std::array<std::pair<int, int>, 4> edge_midpoints(size_t i, size_t j) {
+  const int a = static_cast<int>(i), b = static_cast<int>(j);
+  return {{{2 * a + 1, 2 * b}, {2 * a + 1, 2 * b + 2}, {2 * a, 2 * b + 1}, {2 * a + 2, 2 * b + 1}}};
+}
+
+std::pair<double, double> edge_uses(const liberty::Table& lib, size_t i, size_t j, const std::array<double, 4>& runs_s,
+                                    double time_scale_s, const BetweenBounds& b) {
+  if (lib.index_2.empty()) throw Error("edge midpoints of a one-axis table");
+  const auto m1 = with_centres(lib.index_1), m2 = with_centres(lib.index_2);
+  const auto at = edge_midpoints(i, j);
+  std::array<double, 4> use{};
+  for (size_t k = 0; k < at.size(); ++k) {
+    const auto [p, q] = at[k];
+    if (static_cast<size_t>(p) >= m1.size() || static_cast<size_t>(q) >= m2.size())
+      throw Error(fmt::format("interval ({}, {}) is not an interval of the table", i, j));
+    use[k] = between_use(liberty::lookup(lib, m1[p], m2[q]) * time_scale_s, runs_s[k], b);
+  }
+  return {std::max(use[0], use[1]), std::max(use[2], use[3])};
 }
 
 SplitChoice choose_split(double use_1, double use_2) {
@@ -193,6 +229,26 @@ std::vector<double> split_points(double lo, double hi, double use) {
     if (!(r > lo && r < hi) || (!out.empty() && !(r > out.back())))
       throw Error(fmt::format("no split point of ({:g}, {:g}) near {:g}", lo, hi, x));
     out.push_back(r);
+  }
+  return out;
+}
+
+void SplitUses::add(size_t i, size_t j, double use_1, double use_2) {
+  const auto s = choose_split(use_1, use_2);
+  if (s.split_1) axis_1[i] = std::max(axis_1[i], use_1);
+  if (s.split_2) axis_2[j] = std::max(axis_2[j], use_2);
+}
+
+void SplitUses::add_one_axis(size_t i, double use) {
+  if (!std::isfinite(use)) throw Error("split on a use that is not finite");
+  axis_1[i] = std::max(axis_1[i], use);
+}
+
+std::vector<double> proposed_points(const std::vector<double>& axis, const std::map<size_t, double>& uses) {
+  std::vector<double> out;
+  for (const auto& [k, use] : uses) {
+    if (k + 1 >= axis.size()) throw Error(fmt::format("no interval {} on an axis of {} points", k, axis.size()));
+    for (double x : split_points(axis[k], axis[k + 1], use)) out.push_back(x);
   }
   return out;
 }
@@ -294,30 +350,16 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
     }
     if (!opt.propose) continue;
 
-    // Edge midpoints of every missed interval, on the grid merged with its centres: x_k sits at
-    // 2k, the centre of interval k at 2k + 1.
+    // Edge midpoints of every missed interval, on the axes with their centres.
     std::set<std::pair<size_t, size_t>> ivals;
     for (size_t t = r.tables.size() - cell_tables.size(); t < r.tables.size(); ++t)
       for (const auto& c : r.tables[t].centres)
         if (c.miss) ivals.insert({c.i, c.j});
     if (ivals.empty()) continue;
-    std::vector<double> m1, m2;
-    for (size_t k = 0; k < grid->index_1.size(); ++k) {
-      m1.push_back(grid->index_1[k]);
-      if (k + 1 < grid->index_1.size()) m1.push_back((grid->index_1[k] + grid->index_1[k + 1]) / 2);
-    }
-    for (size_t k = 0; k < grid->index_2.size(); ++k) {
-      m2.push_back(grid->index_2[k]);
-      if (k + 1 < grid->index_2.size()) m2.push_back((grid->index_2[k] + grid->index_2[k + 1]) / 2);
-    }
+    const auto m1 = with_centres(grid->index_1), m2 = with_centres(grid->index_2);
     std::set<std::pair<int, int>> pts;
-    for (const auto& [i, j] : ivals) {
-      const int a = static_cast<int>(i), b = static_cast<int>(j);
-      pts.insert({2 * a + 1, 2 * b});
-      pts.insert({2 * a + 1, 2 * b + 2});
-      pts.insert({2 * a, 2 * b + 1});
-      pts.insert({2 * a + 2, 2 * b + 1});
-    }
+    for (const auto& [i, j] : ivals)
+      for (const auto& p : edge_midpoints(i, j)) pts.insert(p);
     CharOptions e = o;
     e.run_tag = "between-edges-" + opt.corner;
     e.build_dir = opt.build_dir + "/edges";
@@ -325,11 +367,11 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
     e.index_2_pf = m2;
     e.points.assign(pts.begin(), pts.end());
     const json estore = characterise_cell(sk, hdr, kit, e);
-    std::map<size_t, double> use_1, use_2;  // interval -> the largest use of the axis split there
     r.cpu_s += estore.at("cost").at("delay").at("cpu_s").get<double>();
     r.transients += estore.at("cost").at("delay").at("transients").get<long>();
     std::vector<std::string> emissing;
     const auto at_e = cell_data_from_store(estore, hdr, &emissing, nullptr, true);
+    SplitUses uses;
     for (const auto& ts : cell_tables) {
       const liberty::Table* lt = nullptr;
       const liberty::Table* et = nullptr;
@@ -339,27 +381,25 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
         if (k.str() == ts.arc && a.tables.count(ts.table)) et = &a.tables.at(ts.table);
       for (const auto& c : ts.centres) {
         if (!c.miss) continue;
-        auto use_at = [&](size_t p, size_t q) -> double {
-          const double v = et ? et->values.at(p).at(q) : NAN;
-          if (!std::isfinite(v)) {
+        std::array<double, 4> runs{};
+        bool all = true;
+        const auto at = edge_midpoints(c.i, c.j);
+        for (size_t k = 0; k < at.size(); ++k) {
+          const auto [p, q] = at[k];
+          runs[k] = (et ? et->values.at(p).at(q) : NAN) * 1e-9;
+          if (!std::isfinite(runs[k])) {
             r.failures.push_back(fmt::format("{} {} {} {}: no run at the edge midpoint ({:g} ns, {:g} pF)", opt.corner,
                                              ts.cell, ts.arc, ts.table, m1[p], m2[q]));
-            return NAN;
+            all = false;
           }
-          return between_use(liberty::lookup(*lt, m1[p], m2[q]) * 1e-9, v * 1e-9, opt.bounds);
-        };
-        const double u1 = std::max(use_at(2 * c.i + 1, 2 * c.j), use_at(2 * c.i + 1, 2 * c.j + 2));
-        const double u2 = std::max(use_at(2 * c.i, 2 * c.j + 1), use_at(2 * c.i + 2, 2 * c.j + 1));
-        if (!std::isfinite(u1) || !std::isfinite(u2)) continue;
-        const auto s = choose_split(u1, u2);
-        if (s.split_1) use_1[c.i] = std::max(use_1[c.i], u1);
-        if (s.split_2) use_2[c.j] = std::max(use_2[c.j], u2);
+        }
+        if (!all) continue;
+        const auto [u1, u2] = edge_uses(*lt, c.i, c.j, runs, 1e-9, opt.bounds);
+        uses.add(c.i, c.j, u1, u2);
       }
     }
-    for (const auto& [i, u] : use_1)
-      for (double x : split_points(grid->index_1[i], grid->index_1[i + 1], u)) prop_1.insert(x);
-    for (const auto& [j, u] : use_2)
-      for (double x : split_points(grid->index_2[j], grid->index_2[j + 1], u)) prop_2.insert(x);
+    for (double x : proposed_points(grid->index_1, uses.axis_1)) prop_1.insert(x);
+    for (double x : proposed_points(grid->index_2, uses.axis_2)) prop_2.insert(x);
   }
   r.propose_1_ns.assign(prop_1.begin(), prop_1.end());
   r.propose_2_pf.assign(prop_2.begin(), prop_2.end());
@@ -414,7 +454,7 @@ std::string between_report(const std::vector<BetweenResult>& sweeps, const Table
       const std::string rel = fmt::format("{:+.2f} %", (w->table_s - w->spice_s) / w->spice_s * 100);
       o << fmt::format("| {} | {} | {} | {} | {} | {} | {:.2f} | {:.2f} | {} ({:+.2f} ps) | {:g}, {:g} | {:.3f} |\n",
                        s.corner, w->cell, arc.substr(arc.find('/') + 1), n, m, w->table, w->table_s * 1e12,
-                       w->spice_s * 1e12, rel, (w->table_s - w->spice_s) * 1e12, w->slew_ns, w->load_pf, w->use);
+                       w->spice_s * 1e12, rel, (w->table_s - w->spice_s) * 1e12, w->x1, w->x2, w->use);
     }
   }
 
@@ -425,7 +465,8 @@ std::string between_report(const std::vector<BetweenResult>& sweeps, const Table
   }
   if (any_prop) {
     o << "\n## Points proposed\n\nWhere a centre missed, the edge midpoints of its interval were run and the axis that\n"
-      << "carries the error is split at its midpoint.\n\n| corner | index_1 (ns) | index_2 (pF) |\n|---|---|---|\n";
+      << "carries the error is split into k = max(2, ceil(sqrt(use / 0.8))) parts of equal ratio, each point\n"
+      << "rounded to two significant digits.\n\n| corner | index_1 (ns) | index_2 (pF) |\n|---|---|---|\n";
     for (const auto& s : sweeps)
       o << "| " << s.corner << " | " << axis_str(s.propose_1_ns) << " | " << axis_str(s.propose_2_pf) << " |\n";
   }

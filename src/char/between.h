@@ -9,6 +9,7 @@
 // with v_table the table interpolated by eq. (L1) and v_spice a run at the centre, the slowest of
 // the side states the table was measured in. Its use is |v_table − v_spice| over that bound.
 #pragma once
+#include <array>
 #include <cmath>
 #include <map>
 #include <set>
@@ -64,9 +65,11 @@ double between_use(double table_s, double spice_s, const BetweenBounds& b = {});
 
 // One interval centre of one table.
 struct Centre {
-  std::string cell, arc, table;  // arc: ArcKey::str(); table: cell_rise ... fall_transition
-  size_t i = 0, j = 0;           // the interval (index_1[i..i+1], index_2[j..j+1])
-  double slew_ns = NAN, load_pf = NAN;
+  std::string cell, arc, table;  // arc: ArcKey::str(); table: cell_rise ... fall_transition, rise_constraint ...
+  size_t i = 0, j = 0;           // the interval (index_1[i..i+1], index_2[j..j+1]); a one-axis table: j = 0
+  // The centre in the table's own units: a delay's slew (ns) and load (pF), a constraint's
+  // constrained and related slew (ns). A one-axis table has no x2 (NaN).
+  double x1 = NAN, x2 = NAN;
   double table_s = NAN, spice_s = NAN;
   double use = NAN;
   bool miss = false;
@@ -75,12 +78,32 @@ struct Centre {
 // The worst centre (largest use) of a list; the first of equal uses. An empty list is an Error.
 const Centre& worst_centre(const std::vector<Centre>& v);
 
+// One centre judged: the library table `lib` interpolated by eq. (L1) at (x1, x2), in units of
+// `time_scale_s` seconds, against a run's value in seconds. A value that is not finite is an Error.
+Centre judge_centre(const std::string& cell, const std::string& arc, const std::string& table,
+                    const liberty::Table& lib, size_t i, size_t j, double x1, double x2, double spice_s,
+                    double time_scale_s, const BetweenBounds& b);
+
 // Compares a centre table (values at the interval centres, from the sweep's runs) with the
 // library's table: one Centre for each entry. The centre table's axes must be the centres of the
 // library table's axes; a NaN run value is an Error (a failed run fails the sweep).
 std::vector<Centre> compare_centres(const std::string& cell, const std::string& arc, const std::string& table,
                                     const liberty::Table& lib, const liberty::Table& at_centres,
                                     const BetweenBounds& b = {});
+
+// An axis with the centre of each interval between its points: x_k at 2k, the centre of
+// interval k at 2k + 1.
+std::vector<double> with_centres(const std::vector<double>& axis);
+
+// The edge midpoints of interval (i, j) on the with_centres axes: two along index_1,
+// (2i + 1, 2j) and (2i + 1, 2j + 2), then two along index_2, (2i, 2j + 1) and (2i + 2, 2j + 1).
+std::array<std::pair<int, int>, 4> edge_midpoints(size_t i, size_t j);
+
+// The axis uses of a missed interval (i, j) of a two-axis table from the runs (s) at its four
+// edge midpoints, in the order of edge_midpoints: each against `lib` interpolated by eq. (L1),
+// and each axis's use the larger of its two. A run that is not finite is an Error.
+std::pair<double, double> edge_uses(const liberty::Table& lib, size_t i, size_t j, const std::array<double, 4>& runs_s,
+                                    double time_scale_s, const BetweenBounds& b);
 
 // Where a centre misses, which axis to split: the edge midpoints of its interval are run too,
 // (c_i, x2_j), (c_i, x2_j+1) along index_1 and (x1_i, c_j), (x1_i+1, c_j) along index_2, and
@@ -96,6 +119,19 @@ SplitChoice choose_split(double use_1, double use_2);
 // interpolation falls with the square of the interval), each point to two significant digits and
 // strictly inside the interval.
 std::vector<double> split_points(double lo, double hi, double use);
+
+// The intervals to split on one grid, each with the largest use of its axis over the missed
+// centres of the grid's tables.
+struct SplitUses {
+  std::map<size_t, double> axis_1, axis_2;
+  // A missed interval (i, j) of a two-axis table with its axis uses: the axes choose_split picks.
+  void add(size_t i, size_t j, double use_1, double use_2);
+  // A missed interval i of a one-axis table: its own centre's use.
+  void add_one_axis(size_t i, double use);
+};
+
+// The points that split_points proposes on `axis` for every interval of `uses`, in order.
+std::vector<double> proposed_points(const std::vector<double>& axis, const std::map<size_t, double>& uses);
 
 // The sweep of one library at one offset point.
 struct BetweenOptions {

@@ -84,7 +84,7 @@ int BetweenPoints::run(const Context& context) {
       for (const auto& c : t.centres)
         if (c.miss)
           std::cout << fmt::format("MISS {} {} {} {} at ({:g} ns, {:g} pF): table {:.3f} ps, ngspice {:.3f} ps, use {:.3f}\n",
-                                   r.corner, c.cell, c.arc, c.table, c.slew_ns, c.load_pf, c.table_s * 1e12,
+                                   r.corner, c.cell, c.arc, c.table, c.x1, c.x2, c.table_s * 1e12,
                                    c.spice_s * 1e12, c.use);
     if (propose)
       std::cout << fmt::format("{}: proposed index_1 [{}] ns, index_2 [{}] pF\n", r.corner,

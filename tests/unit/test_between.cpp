@@ -264,8 +264,8 @@ TEST(BetweenSpice, Inv1SweepOfTwoIntervals) {
   EXPECT_EQ(inner.centres, 4);
   for (const auto& t : inner.tables) {
     const auto& c = t.centres.at(0);
-    EXPECT_NEAR(c.slew_ns, (0.0966 + 0.174) / 2, 1e-12);
-    EXPECT_NEAR(c.load_pf, (0.0234 + 0.039) / 2, 1e-12);
+    EXPECT_NEAR(c.x1, (0.0966 + 0.174) / 2, 1e-12);
+    EXPECT_NEAR(c.x2, (0.0234 + 0.039) / 2, 1e-12);
     // The run lies near the table: a swapped axis, edge or a factor of 2 would be far off.
     EXPECT_LT(std::fabs(c.table_s - c.spice_s) / c.spice_s, 0.05) << t.table;
   }
