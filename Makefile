@@ -20,7 +20,7 @@ SAMPLE_ARCS  := --arc sg13g2_inv_1/Y/A/combinational --arc sg13g2_dlhq_1/Q/GATE/
                 --arc sg13g2_sdfbbp_1/RESET_B/RESET_B/min_pulse_width
 SAMPLE_LIB   := arcdelay_typ_sample
 
-.PHONY: deps build test run library library-sensors library-typ library-die library-paths between-points twins unseen-gate \
+.PHONY: deps build test run library library-sensors library-typ library-die library-paths between-points between-constraints twins unseen-gate \
         path-gate timed-paths-report reproduce relib sense-check fit-gate bench bench-calculator step-study signoff spice-facts sta-facts \
         committed-sources kit-agreement sensitisation clean
 
@@ -129,6 +129,19 @@ between-points: build
 	$(ARCDELAY) between-points --sweep typ:liberty/typ/arcdelay_typ.lib:$(CELLS) \
 	  --sweep die:liberty/die/arcdelay_die.lib:$(BETWEEN_DIE_CELLS) --die $(DIE) \
 	  --workers $(WORKERS) --build build --report reports/between-points.md
+
+# The between-point sweep of the constraint tables: every setup, hold, recovery, removal and
+# pulse-width table of the committed typ library searched at the centre of each interval and
+# compared with the table (5 ps), with the points to add proposed where a centre misses;
+# reports/between-constraints.md and its run record. It takes hours of ngspice CPU, so neither CI
+# nor `make library` runs it. BETWEEN_CONSTRAINT_ARGS narrows it (--arc KEY, --interval I,J).
+BETWEEN_CONSTRAINT_CELLS ?= sg13g2_dlhq_1,sg13g2_dllrq_1,sg13g2_lgcp_1,sg13g2_slgcp_1,sg13g2_sdfbbp_1
+BETWEEN_CONSTRAINT_ARGS  ?=
+between-constraints: committed-sources build
+	$(ARCDELAY) between-points --constraints --propose \
+	  --sweep typ:liberty/typ/arcdelay_typ.lib:$(BETWEEN_CONSTRAINT_CELLS) $(BETWEEN_CONSTRAINT_ARGS) \
+	  --workers $(WORKERS) --build build --report reports/between-constraints.md \
+	  --record reports/between-constraints.run.json
 
 # The netlists that signoff simulates (signoff/arcdelay.toml, [library] netlist): the
 # series-gate twins of eq. (1), at zero offsets for typ, at the default die's true offsets for

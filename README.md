@@ -50,7 +50,7 @@ machine's own tools are absent.
 Other targets: `make library` regenerates the committed reports, the Liberty at typ and its
 reproduction sample (liberty/typ/arcdelay_typ_sample.lib) and the Liberty at the die corner
 (liberty/die/arcdelay_die.lib) and at die_b's point (liberty/die_b/arcdelay_die_b.lib) with their run records (outside CI; it refuses uncommitted changes
-under src/, decks/ and cells/); `make between-points` runs the between-point sweep of the committed libraries; `make twins`
+under src/, decks/ and cells/); `make between-points` runs the between-point sweep of the committed libraries, and `make between-constraints` that of the typ library's constraint tables (hours of ngspice CPU, outside CI); `make twins`
 writes the series-gate netlists that signoff simulates (build/typ/, build/die/, build/die_b/); `make unseen-gate` runs the unseen-point gate (CI); `make reproduce` re-simulates the
 sample into build/reproduce/typ/, and signoff's `[[rebuilt]]` check compares it with the
 committed sample (1 % or 0.5 ps); `make relib` rewrites the committed libraries from

@@ -206,6 +206,43 @@ which is where most clock and data slews of a design lie.
 
 Every constraint table of both committed libraries is on this grid (section 11).
 
+The between-point sweep holds the constraint tables too (`make between-constraints`, `arcdelay
+between-points --constraints`). At the centre of each interval, the mean of its two index points
+on each axis as for the delay tables, it runs the characteriser's own search with the table's
+benches, criteria, side states and histories, and takes the largest value over them as the store
+does. The table is interpolated there by eq. (L1). A centre passes within 5 ps either way, the
+unseen-point bound, and its use is the error over 5 ps. On the 6 × 6 grid a two-axis table has 25
+centres and a pulse width 5. A failed search, a side state or history not run, and a table that
+the skeleton plans and the library lacks all fail the sweep. With `--propose` the rule of section
+2.1 gives the points to add, from the four edge midpoints of a missed two-axis interval and from
+the centre's own use for a pulse width. A run can be narrowed by timing group and by interval:
+
+    arcdelay between-points --constraints --propose \
+      --sweep typ:liberty/typ/arcdelay_typ.lib:sg13g2_sdfbbp_1 \
+      --arc sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising --interval 'last,*' --interval '*,last' \
+      --workers 3 --build build --report build/between-constraints.md --record build/between-constraints.run.json
+
+`--interval I,J` takes a number from 0, `last` or `*` on each axis, and a pulse width takes I
+alone. The record gives the searches, transients and ngspice CPU by cell and by class, and those of
+the edge midpoints apart. A centre costs one search for each side state and history, so the cells
+differ a lot. Scaled class by class from the typ runs of section 11.2 (transients a search, CPU a
+transient), a whole sweep of the typ library comes to:
+
+| cell | tables | centres | searches a centre | searches | transients | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | 5 | 105 | 1.05 | 110 | 1130 | 280 |
+| sg13g2_dllrq_1 | 8 | 160 | 1.38 | 220 | 2360 | 560 |
+| sg13g2_lgcp_1 | 6 | 110 | 1.05 | 115 | 1160 | 330 |
+| sg13g2_slgcp_1 | 10 | 210 | 1.12 | 235 | 2380 | 660 |
+| sg13g2_sdfbbp_1 | 24 | 520 | 3.15 | 1640 | 17750 | 15730 |
+| all | 53 | 1105 | 2.10 | 2320 | 24780 | 17560 |
+
+The flip-flop's recovery alone (8 searches a centre at 1.47 s a transient) takes 6600 s of it.
+Every missed two-axis centre adds four searches for each of its side states and histories.
+Tests: `BetweenConstraints.*` (the bound, the centres of a table whose corners all differ, the
+worst centre in both orders, the split rule on the constraint axes, the interval picks, and each
+missing or failed part), `BetweenConstraintsSpice.Dlhq1SetupFirstIntervalWithAPlantedError`.
+
 ## 3. Side states
 
 ### 3.1 Delay arcs
