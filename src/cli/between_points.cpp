@@ -1,5 +1,6 @@
 // arcdelay between-points: the between-point sweep of the written libraries (architecture §6.1)
 #include <chrono>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -173,10 +174,11 @@ int BetweenPoints::run_constraints(const Context& context) {
     for (const auto& t : r.tables)
       for (const auto& c : t.centres)
         if (c.miss)
-          std::cout << fmt::format("MISS {} {} {} interval ({}, {}) at ({:g}, {:g}) ns: table {:.3f} ps, ngspice {:.3f} ps, "
-                                   "use {:.3f}\n",
-                                   r.corner, c.arc, c.table, c.i, c.j, c.x1, c.x2, c.table_s * 1e12, c.spice_s * 1e12,
-                                   c.use);
+          std::cout << fmt::format("MISS {} {} {} at {}: table {:.3f} ps, ngspice {:.3f} ps, use {:.3f}\n", r.corner,
+                                   c.arc, c.table,
+                                   std::isnan(c.x2) ? fmt::format("{:g} ns", c.x1)
+                                                    : fmt::format("({:g}, {:g}) ns", c.x1, c.x2),
+                                   c.table_s * 1e12, c.spice_s * 1e12, c.use);
     for (const auto& [tmpl, axes] : r.proposed)
       for (const auto& [axis, points] : axes)
         std::cout << fmt::format("{}: proposed {} index_{} [{}] ns\n", r.corner, tmpl, axis, fmt::join(points, ", "));
