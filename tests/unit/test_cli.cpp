@@ -14,6 +14,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <tuple>
 
 #include <nlohmann/json.hpp>
 
@@ -255,5 +256,23 @@ TEST(Cli, TwinAtTrueOffsetsRefusesAMissingFileOrRow) {
   const auto no_name = run(base + " --truth " + src() + "/tests/cases/dies/truth.csv");
   EXPECT_NE(no_name.first, 0);
   EXPECT_FALSE(fs::exists(d / "die" / "sg13g2_inv_1.sp"));
+  fs::remove_all(d);
+}
+
+// The constraint sweep's options, refused before anything runs.
+TEST(Cli, BetweenPointsConstraintOptionsAreRefusedBeforeAnyRun) {
+  const auto d = scratch("between");
+  const std::string sweep = " --sweep typ:" + src() + "/liberty/typ/arcdelay_typ.lib:sg13g2_dlhq_1 --build " + d.string();
+  auto [rc, out] = run(arcdelay() + " between-points" + sweep + " --arc sg13g2_dlhq_1/D/GATE/setup_falling");
+  EXPECT_EQ(rc, 2) << out;
+  EXPECT_NE(error_line(out).find("they need --constraints"), std::string::npos) << out;
+  std::tie(rc, out) = run(arcdelay() + " between-points --constraints" + sweep + " --interval 'last'");
+  EXPECT_EQ(rc, 2) << out;
+  EXPECT_NE(error_line(out).find("interval 'last': expected I,J"), std::string::npos) << out;
+  std::tie(rc, out) = run(arcdelay() + " between-points --constraints --sweep typ:" + (d / "absent.lib").string() +
+                          ":sg13g2_dlhq_1 --build " + d.string());
+  EXPECT_EQ(rc, 2) << out;
+  EXPECT_NE(error_line(out).find("absent.lib"), std::string::npos) << out;
+  EXPECT_FALSE(fs::exists(d / "between-constraints"));
   fs::remove_all(d);
 }
