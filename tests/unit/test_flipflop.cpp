@@ -591,7 +591,9 @@ TEST(FlipFlopDeck, EveryEdgeFallsAfterTheWritePhaseAndInsideTheWindow) {
           SCOPED_TRACE(p.key.str() + " " + history);
           EXPECT_DOUBLE_EQ(w.t_obs, w.t_w);
           EXPECT_GE(w.t_w, history == "op" ? 0.2e-9 - 1e-18 : 0.65e-9 - 1e-18);
-          if (history == "push") EXPECT_NEAR(w.t_w, 1.55e-9, 1e-18);  // 0.4 ns after the pin's return
+          if (history == "push") {
+            EXPECT_NEAR(w.t_w, 1.55e-9, 1e-18);  // 0.4 ns after the pin's return
+          }
           // Every trial of the search (the rule's ends, the reference, one between): the first edge
           // starts at t_w, the last ends settle before the stop.
           std::vector<long> ks = {pt.spec.k_min, pt.spec.k_max, (pt.spec.k_min + pt.spec.k_max) / 2};
