@@ -297,7 +297,9 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
   BetweenResult r;
   r.corner = opt.corner;
   const auto lib = liberty::read_library_tables(lib_path);
-  std::set<double> prop_1, prop_2;
+  // One split an interval, by its largest use over every table of every cell.
+  SplitUses uses;
+  std::vector<double> axis_1, axis_2;
   for (const auto& sk : cells) {
     auto it = lib.find(sk.cell);
     if (it == lib.end()) {
@@ -326,6 +328,12 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
     }
     if (grid->index_1.size() < 2 || grid->index_2.size() < 2)
       throw Error(lib_path + ": " + sk.cell + "'s delay tables have fewer than two points on an axis");
+    if (axis_1.empty()) {
+      axis_1 = grid->index_1;
+      axis_2 = grid->index_2;
+    } else if (axis_1 != grid->index_1 || axis_2 != grid->index_2) {
+      throw Error(lib_path + ": " + sk.cell + "'s delay tables are not on the grid of the cells before it");
+    }
 
     CharOptions o;
     o.corner = opt.corner;
@@ -371,7 +379,6 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
     r.transients += estore.at("cost").at("delay").at("transients").get<long>();
     std::vector<std::string> emissing;
     const auto at_e = cell_data_from_store(estore, hdr, &emissing, nullptr, true);
-    SplitUses uses;
     for (const auto& ts : cell_tables) {
       const liberty::Table* lt = nullptr;
       const liberty::Table* et = nullptr;
@@ -398,11 +405,11 @@ BetweenResult sweep_library(const std::string& lib_path, const std::vector<liber
         uses.add(c.i, c.j, u1, u2);
       }
     }
-    for (double x : proposed_points(grid->index_1, uses.axis_1)) prop_1.insert(x);
-    for (double x : proposed_points(grid->index_2, uses.axis_2)) prop_2.insert(x);
   }
-  r.propose_1_ns.assign(prop_1.begin(), prop_1.end());
-  r.propose_2_pf.assign(prop_2.begin(), prop_2.end());
+  if (!axis_1.empty()) {
+    r.propose_1_ns = proposed_points(axis_1, uses.axis_1);
+    r.propose_2_pf = proposed_points(axis_2, uses.axis_2);
+  }
   return r;
 }
 

@@ -201,7 +201,9 @@ ConstraintSweep sweep_constraints(const std::string& lib_path, const std::vector
     return opt.arcs.empty() || std::find(opt.arcs.begin(), opt.arcs.end(), arc) != opt.arcs.end();
   };
   std::set<std::string> planned_anywhere;
-  std::map<std::string, std::map<int, std::set<double>>> proposed;
+  // One split an interval of a template, by its largest use over every table of every cell.
+  std::map<std::string, SplitUses> uses_of;
+  std::map<std::string, liberty::Table> grid_of;
 
   for (const auto& sk : cells) {
     std::vector<ConstraintPlan> plans;
@@ -301,7 +303,11 @@ ConstraintSweep sweep_constraints(const std::string& lib_path, const std::vector
 
       // Axis uses of the missed intervals: a pulse's is its centre's, a two-axis table's from
       // the edge midpoints, run once for each group with a miss.
-      SplitUses uses;
+      SplitUses& uses = uses_of[grid.template_name];
+      auto seen = grid_of.emplace(grid.template_name, grid).first;
+      if (seen->second.index_1 != grid.index_1 || seen->second.index_2 != grid.index_2)
+        throw Error(fmt::format("{}: {}'s {} tables are not on the grid of the cells before it", lib_path, sk.cell,
+                                grid.template_name));
       std::map<std::string, std::set<std::pair<int, int>>> edges_of;
       std::map<std::string, std::set<std::string>> missed_tables;
       for (size_t t = first; t < r.tables.size(); ++t)
@@ -351,17 +357,16 @@ ConstraintSweep sweep_constraints(const std::string& lib_path, const std::vector
           }
         }
       }
-      auto& prop = proposed[grid.template_name];
-      for (double x : proposed_points(grid.index_1, uses.axis_1)) prop[1].insert(x);
-      if (!pulse)
-        for (double x : proposed_points(grid.index_2, uses.axis_2)) prop[2].insert(x);
     }
+  }
+  for (const auto& [tmpl, uses] : uses_of) {
+    const liberty::Table& grid = grid_of.at(tmpl);
+    r.proposed[tmpl][1] = proposed_points(grid.index_1, uses.axis_1);
+    if (!grid.index_2.empty()) r.proposed[tmpl][2] = proposed_points(grid.index_2, uses.axis_2);
   }
   for (const auto& arc : opt.arcs)
     if (!planned_anywhere.count(arc))
       r.failures.push_back(fmt::format("{} {}: no constraint group of the cells swept", opt.corner, arc));
-  for (const auto& [tmpl, axes] : proposed)
-    for (const auto& [axis, points] : axes) r.proposed[tmpl][axis].assign(points.begin(), points.end());
   return r;
 }
 
