@@ -9,7 +9,7 @@ R1 to R7, and the third review, of the calculator and timed-path design and of t
 characterisation, found C1 to C5 and K1 to K8. The fourth review took the library's input edge,
 the calculator's SDC, SDF and the cost levers (D1 to D5), read the code and tried Yosys on a
 written library (E1 to E5), and went through the planned wide window and kit corners (W1 to W4).
-We add the findings of our own runs, S1 to S6 from the sensors and CH1 to CH4 from the
+We add the findings of our own runs, S1 to S6 from the sensors and CH1 to CH5 from the
 characteriser. The failing cases are given in short here. The first round, R1 to R7, the third
 and the fourth review are given in full in "Design review of the architecture, first round", and
 the sensors' rows have more figures in "The sensors as built", section 3.
@@ -561,6 +561,12 @@ yet, the row says open and names its row in signoff/pending.
      - critical
      - Setup and hold also searched with the idle side pin moved after the write phase.
      - ``SetupHistory.*``; the setup-hold run records. Held.
+   * - CH5
+     - No constraint index point between 0.51636 and 2.5074 ns.
+     - sdfbbp_1 SET_B recovery, 1.8 ns slews, typ: table 252.41 ps, direct 235.53 ps.
+     - critical
+     - Points added where interval centres missed.
+     - ``ConstraintGrid.*``. Open: project:grid:constraints-die, project:grid:constraints-round2.
    * - D1
      - The borrow error against SPICE adds up across borrowing latches, so the 8-stage segment
        rule does not bound it.
@@ -670,7 +676,7 @@ yet, the row says open and names its row in signoff/pending.
      - ABC cannot read the written libraries, so no Yosys flow can map with them.
      - ``abc -liberty liberty/typ/arcdelay_typ.lib`` (Yosys 0.69) fails the assertion
        ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)`` in Scl_LibertyScanTable. The tables carry
-       12 × 11 and 6 × 6 indices under the kit's 7 × 7 and 4 × 4 templates.
+       12 × 11 and 10 × 11 indices under the kit's 7 × 7 and 4 × 4 templates.
      - major
      - The library's own templates, one a grid, every table naming the template whose indices it
        has, and a Yosys mapping test of every written library in CI. Neither is built, and ABC

@@ -16,8 +16,9 @@ with their delay arcs, setup, hold, recovery, removal and pulse widths
 (`liberty/die/arcdelay_die.lib`, signed off on the series-gate twins at the die's true offsets),
 the timed paths' groups at die_b's estimated point (`liberty/die_b/arcdelay_die_b.lib`, signed off
 the same way),
-the between-point sweep that holds every delay and slew table between its index points
-(`make between-points`, `reports/between-points.md`), the skeleton sensitisation test of every constraint's `when` (`make
+the between-point sweeps that hold every delay and slew table (`make between-points`,
+`reports/between-points.md`) and every constraint table (`make between-constraints`) between its
+index points, the skeleton sensitisation test of every constraint's `when` (`make
 sensitisation`), with the unseen-point gate that holds the die libraries' constraint tables
 against the characteriser's constraint search on the twins at the true offsets (both described in
 `doc/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the

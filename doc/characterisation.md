@@ -179,14 +179,24 @@ the worst centre in both orders), `BetweenSpice.Inv1SweepOfTwoIntervals`,
 
 ### 2.2 Constraint tables
 
-The constraint templates get 0.056 and 0.17 ns on both axes of CONSTRAINT_4x4 and on
-mpw_CONSTRAINT_4x4. The unseen-point gate found the need ("The die corner and the unseen-point
-gate as built", section 3.6). Its off-grid point, the centre of the kit's first interval
-(0.26748 ns on both axes), missed by up to 16.1 ps on the kit's 4 × 4 grid, every miss positive,
-largest use 3.23. By the rule of section 2.1 that gives three parts of equal ratio. A study at
-die_a's estimated point on the two latches and the two clock gates (`arcdelay characterise
---corner die --die tests/cases/dies/die_a.toml --cells-dir` with a scratch index file, commit
-c6d63e9) gave these errors at 0.26748 ns, in ps:
+Every setup, hold, recovery, removal and pulse-width table of the typ library is on this grid,
+the kit's points kept:
+
+| template | axis | kit points | added points |
+|---|---|---|---|
+| CONSTRAINT_4x4 | index_1, constrained_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.17, 0.3, 0.7, 0.94, 1.8 |
+| CONSTRAINT_4x4 | index_2, related_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.098, 0.17, 0.3, 0.7, 0.94, 1.8 |
+| mpw_CONSTRAINT_4x4 | index_1, constrained_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.098, 0.17 |
+
+A two-axis table has 10 × 11 points and a pulse width 7.
+
+0.056 and 0.17 ns came first, on both axes of both templates. The unseen-point gate found the
+need ("The die corner and the unseen-point gate as built", section 3.6). Its off-grid point, the
+centre of the kit's first interval (0.26748 ns on both axes), missed by up to 16.1 ps on the
+kit's 4 × 4 grid, every miss positive, largest use 3.23. By the rule of section 2.1 that gives
+three parts of equal ratio. A study at die_a's estimated point on the two latches and the two
+clock gates (`arcdelay characterise --corner die --die tests/cases/dies/die_a.toml --cells-dir`
+with a scratch index file, commit c6d63e9) gave these errors at 0.26748 ns, in ps:
 
 | table | kit grid | with 0.098 | with 0.0563 and 0.17 |
 |---|---|---|---|
@@ -204,18 +214,17 @@ point at 0.098 ns leaves two hold tables past 5 ps, while 0.056 and 0.17 ns brin
 within 3.3 ps. Pulse widths grow almost linearly with the slew above 0.1 ns and bend below it,
 which is where most clock and data slews of a design lie.
 
-Every constraint table of both committed libraries is on this grid (section 11).
-
-The between-point sweep holds the constraint tables too (`make between-constraints`, `arcdelay
-between-points --constraints`). At the centre of each interval, the mean of its two index points
-on each axis as for the delay tables, it runs the characteriser's own search with the table's
-benches, criteria, side states and histories, and takes the largest value over them as the store
-does. The table is interpolated there by eq. (L1). A centre passes within 5 ps either way, the
-unseen-point bound, and its use is the error over 5 ps. On the 6 × 6 grid a two-axis table has 25
-centres and a pulse width 5. A failed search, a side state or history not run, and a table that
-the skeleton plans and the library lacks all fail the sweep. With `--propose` the rule of section
-2.1 gives the points to add, from the four edge midpoints of a missed two-axis interval and from
-the centre's own use for a pulse width. A run can be narrowed by timing group and by interval:
+The other points came from the between-point sweep of the constraint tables (`make
+between-constraints`, `arcdelay between-points --constraints`). At the centre of each interval,
+the mean of its two index points on each axis as for the delay tables, it runs the
+characteriser's own search with the table's benches, criteria, side states and histories, and
+takes the largest value over them as the store does. The table is interpolated there by eq. (L1).
+A centre passes within 5 ps either way, the unseen-point bound, and its use is the error over
+5 ps. A failed search, a side state or history not run, and a table that the skeleton plans and
+the library lacks all fail the sweep. With `--propose` the rule of section 2.1 gives the points
+to add, from the four edge midpoints of a missed two-axis interval and from the centre's own use
+for a pulse width. An interval of a template takes one split, by its largest use over every
+table of every cell. A run can be narrowed by timing group and by interval:
 
     arcdelay between-points --constraints --propose \
       --sweep typ:liberty/typ/arcdelay_typ.lib:sg13g2_sdfbbp_1 \
@@ -223,25 +232,28 @@ the centre's own use for a pulse width. A run can be narrowed by timing group an
       --workers 3 --build build --report build/between-constraints.md --record build/between-constraints.run.json
 
 `--interval I,J` takes a number from 0, `last` or `*` on each axis, and a pulse width takes I
-alone. The record gives the searches, transients and ngspice CPU by cell and by class, and those of
-the edge midpoints apart. A centre costs one search for each side state and history, so the cells
-differ a lot. Scaled class by class from the typ runs of section 11.2 (transients a search, CPU a
-transient), a whole sweep of the typ library comes to:
+alone. The record gives the searches, transients and ngspice CPU by cell and by class, and those
+of the edge midpoints apart. A centre costs one search for each side state and history, and a
+missed two-axis centre four more for each.
 
-| cell | tables | centres | searches a centre | searches | transients | ngspice CPU (s) |
-|---|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 5 | 105 | 1.05 | 110 | 1130 | 280 |
-| sg13g2_dllrq_1 | 8 | 160 | 1.38 | 220 | 2360 | 560 |
-| sg13g2_lgcp_1 | 6 | 110 | 1.05 | 115 | 1160 | 330 |
-| sg13g2_slgcp_1 | 10 | 210 | 1.12 | 235 | 2380 | 660 |
-| sg13g2_sdfbbp_1 | 24 | 520 | 3.15 | 1640 | 17750 | 15730 |
-| all | 53 | 1105 | 2.10 | 2320 | 24780 | 17560 |
+| round | typ library on | tables | centres | misses | largest use | points proposed | report |
+|---|---|---|---|---|---|---|---|
+| 1 | 6 × 6 (commit b2b4752) | 53 | 1105 | 161 | 5.61 | index_1 0.3, 0.7, 0.94, 1.8 ns; index_2 those and 0.098 ns; pulse width 0.098 ns | reports/between-constraints.round1.md |
 
-The flip-flop's recovery alone (8 searches a centre at 1.47 s a transient) takes 6600 s of it.
-Every missed two-axis centre adds four searches for each of its side states and histories.
+In round 1, 105 of the misses were sdfbbp_1's and 44 slgcp_1's; 94 lay at a constrained slew of
+0.89 or 1.89 ns and 61 at a related slew of 0.037 ns. The worst was sdfbbp_1 SET_B
+recovery_rising rise at (0.88968, 0.34318) ns, 197.06 ps in the table against 169.00 ps, where
+the flip-flop's recovery grows steeply with the constrained slew (finding K2). The interval from
+0.51636 to 1.263 ns took three parts (use past 3.2), every other missed interval two, and those
+below 0.17 ns on index_1 and below 0.056 ns on index_2 none. The round ran 6006 searches, 68294 transients and
+52517 s of ngspice CPU (6974 s wall on 8 workers), half of it on the edge midpoints.
+
 Tests: `BetweenConstraints.*` (the bound, the centres of a table whose corners all differ, the
-worst centre in both orders, the split rule on the constraint axes, the interval picks, and each
-missing or failed part), `BetweenConstraintsSpice.Dlhq1SetupFirstIntervalWithAPlantedError`.
+worst centre in both orders, the split rule on the constraint axes with an interval's larger use
+in both orders, the interval picks, and each missing or failed part),
+`BetweenConstraintsSpice.Dlhq1SetupFirstIntervalWithAPlantedError`, and `ConstraintGrid.*`, three
+direct benches at 1.8 ns on both pins (sdfbbp_1 SET_B recovery, slgcp_1 GATE and SCE setup),
+where the 6 × 6 grid missed by +16.9, −6.1 and −6.6 ps.
 
 ## 3. Side states
 
@@ -312,27 +324,27 @@ Clock gates, where f is T(x) of section 4.3:
 | CLK high pulse | T(x) = 1: lgcp_1 GATE = 1, slgcp_1 (0, 1), (1, 0), (1, 1) | GCLK's function moves with CLK |
 
 The flip-flop, where (C4) gives !SCE for D, SCE for SCD and D ⊕ SCD for SCE. A point is one
-search, 36 to a CONSTRAINT_4x4 table and 6 to an mpw_CONSTRAINT_4x4 table on the 6 × 6 grid, for
-each side state and, for recovery and removal, each of the two histories (section 6.4):
+search, 110 to a CONSTRAINT_4x4 table and 7 to an mpw_CONSTRAINT_4x4 table on the grid of
+section 2.2, for each side state and history (section 6.4):
 
 | timing group (pin, timing_type, when) | tables | side states | states | points |
 |---|---|---|---|---|
-| D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0, SCD = 0 and 1 | 2 | 288 |
-| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 576 |
-| SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1, D = 0 and 1 | 2 | 288 |
-| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 576 |
-| SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 144 |
-| SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 144 |
-| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 288 |
-| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 288 |
-| RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0 and 1; SCE = 1, SCD = 1, D = 0 and 1 | 4 | 288 |
-| RESET_B removal_rising | rise | as RESET_B recovery | 4 | 288 |
-| SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0 and 1; SCE = 1, SCD = 0, D = 0 and 1 | 4 | 288 |
-| SET_B removal_rising | rise | as SET_B recovery | 4 | 288 |
-| CLK min_pulse_width | rise (high), fall (low) | RESET_B = SET_B = 1, every (D, SCD, SCE) | 8 | 96 |
-| RESET_B min_pulse_width | fall (low) | SET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
-| SET_B min_pulse_width | fall (low) | RESET_B = 1, every (CLK, D, SCD, SCE) | 16 | 96 |
-| 15 groups | | | | 4032 |
+| D setup_rising, "!SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 0, SCD = 0 and 1 | 2 | 880 |
+| D hold_rising, "!SCE&RESET_B&SET_B" | rise, fall | as D setup | 2 | 1760 |
+| SCD setup_rising, "SCE&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, SCE = 1, D = 0 and 1 | 2 | 880 |
+| SCD hold_rising, "SCE&RESET_B&SET_B" | rise, fall | as SCD setup | 2 | 1760 |
+| SCE setup_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 1, SCD = 0 | 1 | 440 |
+| SCE setup_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | RESET_B = SET_B = 1, D = 0, SCD = 1 | 1 | 440 |
+| SCE hold_rising, "D&!SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 880 |
+| SCE hold_rising, "!D&SCD&RESET_B&SET_B" | rise, fall | as its setup | 1 | 880 |
+| RESET_B recovery_rising | rise | SET_B = 1, f = 1: SCE = 0, D = 1, SCD = 0 and 1; SCE = 1, SCD = 1, D = 0 and 1 | 4 | 880 |
+| RESET_B removal_rising | rise | as RESET_B recovery | 4 | 880 |
+| SET_B recovery_rising | rise | RESET_B = 1, f = 0: SCE = 0, D = 0, SCD = 0 and 1; SCE = 1, SCD = 0, D = 0 and 1 | 4 | 880 |
+| SET_B removal_rising | rise | as SET_B recovery | 4 | 880 |
+| CLK min_pulse_width | rise (high), fall (low) | RESET_B = SET_B = 1, every (D, SCD, SCE) | 8 | 112 |
+| RESET_B min_pulse_width | fall (low) | SET_B = 1, every (CLK, D, SCD, SCE) | 16 | 112 |
+| SET_B min_pulse_width | fall (low) | RESET_B = 1, every (CLK, D, SCD, SCE) | 16 | 112 |
+| 15 groups | | | | 11776 |
 
 Only the release of RESET_B or SET_B (the rising edge) has recovery and removal, and only the
 asserting pulse of each a pulse width. The two SCE groups of each timing_type are separate tables,
@@ -1202,30 +1214,41 @@ libraries with every table unchanged.
 
 ### 11.1 The runs behind the committed libraries
 
-Each committed library names its run records in its leading comment. At typ:
+Each committed library names its run records in its leading comment. At typ, every delay, slew
+and capacitance table comes from one run and every constraint table from thirteen runs of
+commit 114af84 on the grid of section 2.2, each with 8 workers and its own record
+(liberty/typ/arcdelay_typ.constraints.grid10x11.PART.run.json, PART below):
 
-| run record | commit | what it made | points | transients | ngspice CPU, s |
+| run record | what it made | points | transients | ngspice CPU, s | wall, s |
 |---|---|---|---|---|---|
-| arcdelay_typ.delay.run.json | d718bd4 | every delay, slew and capacitance table of the six cells, on the added grid (8 workers) | 11880 delay, 225 capacitance | 12105 | 13066 |
-| arcdelay_typ.constraints.run.json | 9d5edff (see below) | every constraint table of the two latches and the two clock gates, current search, 6 × 6 grid (2 workers) | 960 | 9927 | 2615 |
-| arcdelay_typ.constraints.sdfbbp.run.json | 9d5edff (see below) | every constraint table of sdfbbp_1, current search, 6 × 6 grid (8 workers) | 2304 | 24965 | 22511 |
-| arcdelay_typ.hold.run.json | 9477053 | the hold tables of the two clock gates (section 5.2; 7 workers, 1525 s wall), and sdfbbp_1's from two histories, since made again | 1080 | 11081 | 8561 |
-| arcdelay_typ.setup-hold.run.json | 68811de | the setup and hold tables of sdfbbp_1, every history of section 6.4 (8 workers, 3290 s wall) | 2592 | 27121 | 24740 |
-| arcdelay_typ.latch-capture.run.json | 70eb64c | the setup tables of both latches and dllrq_1's recovery, with the reference of section 5.1 (8 workers, 113 s wall) | 216 | 2461 | 609 |
+| arcdelay_typ.delay.run.json (commit d718bd4) | every delay, slew and capacitance table of the six cells, on the added grid | 11880 delay, 225 capacitance | 12105 | 13066 | |
+| .dlhq | every constraint table of dlhq_1 | 454 | 4244 | 1122 | 161 |
+| .dllrq | of dllrq_1 | 908 | 8534 | 2231 | 303 |
+| .lgcp | of lgcp_1 | 461 | 4159 | 1216 | 176 |
+| .slgcp | of slgcp_1 | 929 | 8370 | 2603 | 357 |
+| .sdfbbp-reset-set | sdfbbp_1's recovery, removal and pulse widths | 3856 | 36708 | 32554 | 4089 |
+| .sdfbbp-d-setup | its D setup | 880 | 7868 | 6987 | 949 |
+| .sdfbbp-d-hold | its D hold | 1760 | 16347 | 14490 | 1879 |
+| .sdfbbp-scd-setup | its SCD setup | 880 | 7972 | 7407 | 1013 |
+| .sdfbbp-scd-hold | its SCD hold | 1760 | 16418 | 16081 | 2084 |
+| .sdfbbp-sce-setup-d | its SCE setup "D&!SCD" | 440 | 3906 | 3839 | 553 |
+| .sdfbbp-sce-setup-scd | its SCE setup "!D&SCD" | 440 | 3933 | 3775 | 573 |
+| .sdfbbp-sce-hold-d | its SCE hold "D&!SCD" | 880 | 8325 | 8702 | 1173 |
+| .sdfbbp-sce-hold-scd | its SCE hold "!D&SCD" | 880 | 8196 | 8848 | 1176 |
+| all | every constraint table of the five sequential cells | 14528 | 134980 | 109856 | 14485 |
 
-Each library is written from the stores of its newest run, and `arcdelay liberty --tables-from`
-takes every other group and pin capacitance from the library as it stood, whose records its
-leading comment lists under the newer one. So the latches' setup and recovery tables come from
-the last row, sdfbbp_1's setup and hold tables from the row before, the clock gates' holds from
-the one before that, and the constraint runs above them made the others.
-The die library's runs are in "The die corner and the unseen-point gate as built", section 3.2.
-A record names the commit at its end, with the tree marked dirty. The two typ constraint runs and
-the die run of section 3.2 of that document ran the programme of commit 00887c2, the records name
-9d5edff. The commits between differ only by the retry of section 6.3, which acts on a stopped
-point, and no point of these runs was stopped. Points are searches (a recovery or removal point
-counts once for each history). The runs before the current search, whose records stay in
-liberty/typ/ (arcdelay_typ.run.json, .icg.run.json, .sdfbbp.run.json, .mpw.run.json) and
-liberty/die/, are cited by the design review table as the cost before.
+One run a part keeps each part's store if a later one stops; `characterise --keep` adds a part to
+the cell's store. Points are searches (a point counts once for each side state and history). At
+the 36 points of the 6 × 6 grid that both hold, every constraint table equals the one it replaced
+to the last digit. `arcdelay liberty --tables-from` takes every group and pin capacitance that the
+stores did not measure from the library as it stood, whose records its leading comment lists
+under the newer ones; at typ that is the delay tables and capacitances alone. The die library's
+runs are in "The die corner and the unseen-point gate as built", section 3.2. A record names the
+commit at its end, with the tree marked dirty. The runs before, whose records stay in
+liberty/typ/ (the 6 × 6 grid: arcdelay_typ.constraints.run.json, .constraints.sdfbbp.run.json,
+.hold.run.json, .setup-hold.run.json, .latch-capture.run.json; the kit's 4 × 4 grid:
+arcdelay_typ.run.json, .icg.run.json, .sdfbbp.run.json, .mpw.run.json), are cited by sections
+6.4 and 11.3 and the design review table as the cost before.
 
 ### 11.2 Constraint cost by class
 
@@ -1234,41 +1257,28 @@ unseen-point gate as built", section 3.2):
 
 | class | searches | transients a search | ngspice CPU a transient (s) | ngspice CPU (s) |
 |---|---|---|---|---|
-| latch setup, hold | 288 | 10.3 | 0.27 | 791 |
-| latch recovery, removal (two histories) | 144 | 11.3 | 0.23 | 380 |
-| latch pulse | 36 | 10.2 | 0.09 | 33 |
-| clock gate setup, hold | 432 | 10.1 | 0.31 | 1349 |
-| clock gate pulse | 60 | 10.4 | 0.10 | 62 |
-| flip-flop setup, hold | 864 | 10.7 | 1.06 | 9748 |
-| flip-flop recovery (two histories) | 576 | 11.3 | 1.47 | 9540 |
-| flip-flop removal (two histories) | 576 | 10.8 | 0.40 | 2496 |
-| flip-flop pulse | 288 | 10.4 | 0.24 | 727 |
-| all | 3264 | 10.7 | 0.72 | 25126 |
+| latch setup | 440 | 9.5 | 0.30 | 1257 |
+| latch hold | 440 | 9.2 | 0.26 | 1063 |
+| latch recovery (two histories) | 220 | 10.1 | 0.19 | 419 |
+| latch removal (two histories) | 220 | 8.7 | 0.30 | 575 |
+| latch pulse | 42 | 10.0 | 0.09 | 39 |
+| clock gate setup | 660 | 8.1 | 0.31 | 1676 |
+| clock gate hold | 660 | 9.8 | 0.32 | 2067 |
+| clock gate pulse | 70 | 10.0 | 0.11 | 76 |
+| flip-flop setup (two histories) | 2640 | 9.0 | 0.93 | 22009 |
+| flip-flop hold (four histories) | 5280 | 9.3 | 0.98 | 48121 |
+| flip-flop recovery (two histories) | 1760 | 9.5 | 1.46 | 24310 |
+| flip-flop removal (two histories) | 1760 | 9.5 | 0.44 | 7369 |
+| flip-flop pulse | 336 | 10.2 | 0.26 | 875 |
+| all | 14528 | 9.3 | 0.81 | 109856 |
 
-That is 419 CPU-min for the six cells' constraints at typ (447 at die_a), against 1148 CPU-min
-for the runs before on the kit's 4 × 4 grid with one history, the target of 90 CPU-min set for
-the current search, and the 45 CPU-min of architecture §9 for all the tables of a corner
-(signoff/pending, project:budget:constraints). The runs before searched 1248 points (184, 232 and 832)
-on the 4 × 4 grid; the 6 × 6 grid and the second history make 3264. The flip-flop takes 375 of the 419 CPU-min: its
-transients cost three to four times a latch's, and its recovery, at the 1.5 ps step bound of
-section 7, 38 % of the whole.
-
-Against the committed tables before this run, at the kit's index points that both hold, every
-table moved by at most 1 ps except these:
-
-| table | largest change, ps | where (constrained, related slew, ns) | why |
-|---|---|---|---|
-| dllrq_1 RESET_B recovery_rising rise | +12.75 (−20.75 to −8.00) | (0.0186, 0.0186) | the write-pulse history, now searched, is the larger (section 6.4); the operating point gives −20.25 |
-| dllrq_1 RESET_B removal_rising rise | +2.00 | (0.0186, 2.5074) | the write-pulse history (270.00 against 268.25) |
-| sdfbbp_1 RESET_B removal_rising rise | +6.50 | (2.5074, 2.5074) | the operating-point history (section 6.4) |
-| sdfbbp_1 SET_B recovery_rising, removal_rising | built | | left out before (sections 6.4 and 6.5) |
-| lgcp_1 GATE setup_rising rise | +21.00 | (2.5074, 2.5074) | the reference at large separation (C20): at 2.5 ns ramps the old clean end of 512 ps still had GATE moving at CLK's 50 %, and the pushout curve is flat there |
-| slgcp_1 GATE setup_rising "!SCE" rise | +27.50 | (2.5074, 2.5074) | as lgcp_1 |
-| slgcp_1 SCE setup_rising "!GATE" rise | +43.50 | (2.5074, 2.5074) | as lgcp_1 |
-| dlhq_1 GATE min_pulse_width rise | −1.75 | 0.056 | not found: the 24 ps step bound or the seed (signoff/pending, project:steps:pulse-widths) |
-| dllrq_1 RESET_B min_pulse_width fall | −1.25 | 0.0186 | as dlhq_1 |
-| sdfbbp_1 SET_B min_pulse_width fall | −1.25 | 0.0186 | as dlhq_1 |
-
+That is 1831 CPU-min for the six cells' constraints at typ, against the 45 CPU-min of
+architecture §9 for all the tables of a corner and the 90 CPU-min set for the current search
+(signoff/pending, project:budget:constraints). The flip-flop takes 1711 of the 1831
+CPU-min: a transient of its setup, hold or recovery costs 0.9 to 1.5 s against 0.2 to 0.3 s for a
+latch, its recovery runs at the 1.5 ps step bound of section 7, and its holds are searched from
+four histories. A search takes fewer
+transients than on the 6 × 6 grid (10.7 there), since a point is seeded from a nearer neighbour.
 
 ### 11.3 The current search on a sample
 
@@ -1300,7 +1310,8 @@ and a keep criterion's measure has mostly run out on the disturbed side, so its 
 Scaling the typ runs' 1148 CPU-min of constraints class by class by the study's CPU a transient
 at the class bound (section 7), by the transients a search, and by two searches for every
 recovery and removal point gave an estimate of about 380 CPU-min for the six cells at a corner on
-the kit's 4 × 4 grid. Measured on the 6 × 6 grid it is 419 at typ (section 11.2). The line of architecture §9
+the kit's 4 × 4 grid. Measured it was 419 at typ on the 6 × 6 grid and is 1831 on the grid of section 2.2
+(section 11.2). The line of architecture §9
 is 45 CPU-min for all the tables of a corner (section 13, row 2).
 
 ## 12. signoff
@@ -1359,7 +1370,7 @@ and the unseen-point gate as built", section 3.
 | # | architecture | as built | reason |
 |---|---|---|---|
 | 1 | §6.4: the bracket of a later corner seeded from typ's value | not used: every corner seeds a point's bracket from the previous point of the same job, proved at both ends and widened when a proof fails, and a seeded capture takes its reference apart (section 6.2) | a run with seeded brackets failed 7 of 184 points and loosened the capture reference (finding CH1) |
-| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 419 CPU-min for the constraint tables at typ and 447 at die_a with the current search on the 6 × 6 grid; the flip-flop takes most of it | sections 11.1 and 11.2; signoff/pending, project:budget:constraints |
+| 2 | §9: 45 CPU-min for the tables of one corner, six cells | 1831 CPU-min for the constraint tables at typ on the grid of section 2.2, and 447 at die_a on the 6 × 6 grid, with the current search; the flip-flop takes most of it | sections 11.1 and 11.2; signoff/pending, project:budget:constraints |
 | 3 | §6.5: dllrq_1 RESET_B→Q clear | the clear arc only (Q falls) | the kit also lists RESET_B rising to Q rising (the release of an open latch with D = 1) as a preset arc. The skeleton leaves it out, and signoff's liberty check notes "arcs that the library leaves out: sg13g2_dllrq_1 (RESET_B rise to Q rise)" |
 | 4 | §9: the reproduction sample, one arc a cell at typ, at most 400 runs | a table group of every cell (Makefile SAMPLE_ARCS): inv_1's delay arc, dlhq_1's enable arc and GATE pulse width, and a pulse width of each other cell, with the six cells' capacitances: 2381 transients and 9.6 CPU-min | a full 12 × 11 delay table is 132 runs, so one delay arc of each of six cells alone is 792; the pulse widths are the cheapest groups of the other cells and re-simulate every constraint bench (signoff/pending, project:budget:reproduce) |
 | 5 | §9: 2 + 12 transients a constraint point | 2 + 12 for the search, proofs and widenings counted, and one more where a capture's reference is a run of its own (at most 15) | the reference lies at large separation (sections 5.1 to 5.3). Counting it in the 14 would leave 11 steps for an unseeded 2^12-step bracket, one short of 0.25 ps |
