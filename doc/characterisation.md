@@ -245,8 +245,9 @@ In round 1, 105 of the misses were sdfbbp_1's and 44 slgcp_1's; 94 lay at a cons
 recovery_rising rise at (0.88968, 0.34318) ns, 197.06 ps in the table against 169.00 ps, where
 the flip-flop's recovery grows steeply with the constrained slew (finding K2). The interval from
 0.51636 to 1.263 ns took three parts (use past 3.2), every other missed interval two, and those
-below 0.17 ns on index_1 and below 0.056 ns on index_2 none. The round ran 6006 searches, 68294 transients and
-52517 s of ngspice CPU (6974 s wall on 8 workers), half of it on the edge midpoints.
+below 0.17 ns on index_1 and below 0.056 ns on index_2 none. The round ran 6006 searches, 68294
+transients and 52517 s of ngspice CPU (6974 s wall on 8 workers), half of it on the edge
+midpoints.
 
 Tests: `BetweenConstraints.*` (the bound, the centres of a table whose corners all differ, the
 worst centre in both orders, the split rule on the constraint axes with an interval's larger use
@@ -1310,9 +1311,10 @@ and a keep criterion's measure has mostly run out on the disturbed side, so its 
 Scaling the typ runs' 1148 CPU-min of constraints class by class by the study's CPU a transient
 at the class bound (section 7), by the transients a search, and by two searches for every
 recovery and removal point gave an estimate of about 380 CPU-min for the six cells at a corner on
-the kit's 4 × 4 grid. Measured it was 419 at typ on the 6 × 6 grid and is 1831 on the grid of section 2.2
-(section 11.2). The line of architecture §9
-is 45 CPU-min for all the tables of a corner (section 13, row 2).
+the kit's 4 × 4 grid. Measured it was 419 at typ on the 6 × 6 grid (liberty/typ/
+arcdelay_typ.constraints.run.json and .constraints.sdfbbp.run.json) and is 1831 on the grid of
+section 2.2 (section 11.2). The line of architecture §9 is 45 CPU-min for all the tables of a
+corner (section 13, row 2).
 
 ## 12. signoff
 
