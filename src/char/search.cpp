@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <limits>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -71,6 +72,36 @@ bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double
       return std::fabs(metric) <= tol;
     case Criterion::GclkPasses:
       return std::fabs(metric - vdd) <= tol;
+  }
+  return false;
+}
+
+namespace {
+
+bool near(double a, double b) {
+  return std::fabs(a - b) <= 4 * std::numeric_limits<double>::epsilon() * std::max(std::fabs(a), std::fabs(b));
+}
+
+}  // namespace
+
+bool trial_at_tie(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
+                  double vdd, const ConstraintSettings& s) {
+  const double tol = s.level_tol * vdd;
+  const double new_rail = q_rises ? vdd : 0.0;
+  switch (c) {
+    case Criterion::Capture:
+      return near(std::fabs(end_v - new_rail), tol) || near(metric, s.pushout * ref_delay_s);
+    case Criterion::Keep:
+      return near(std::fabs(metric - (q_rises ? 0.0 : vdd)), tol);
+    case Criterion::Pulse:
+      return near(std::fabs(end_v - new_rail), tol);
+    case Criterion::GclkPulse:
+    case Criterion::GclkWhole:
+      return near(std::fabs(end_v - vdd), tol) || near(metric, s.pushout * ref_delay_s);
+    case Criterion::GclkLow:
+      return near(std::fabs(metric), tol);
+    case Criterion::GclkPasses:
+      return near(std::fabs(metric - vdd), tol);
   }
   return false;
 }
@@ -255,7 +286,7 @@ SearchResult decide_search(const SearchSpec& spec, const std::vector<TrialRecord
       return fail(fmt::format("trial {}: the deck tried {} ps (k = {}) where the search rule gives {} ps (k = {})", t,
                               ps(spec.sep(tr.k)), tr.k, ps(spec.sep(want)), want));
     const bool mine = trial_passes(spec.crit, spec.q_rises, tr.m, tr.e, ref, vdd, s);
-    if (mine != (tr.pass == 1))
+    if (mine != (tr.pass == 1) && !trial_at_tie(spec.crit, spec.q_rises, tr.m, tr.e, ref, vdd, s))
       return fail(fmt::format("trial {} at {} ps: the deck judged {} and the criterion {} (metric {}, end {} V)", t,
                               ps(spec.sep(tr.k)), tr.pass ? "clean" : "disturbed", mine ? "clean" : "disturbed", tr.m,
                               tr.e));

@@ -61,6 +61,13 @@ bool is_capture(Criterion c);
 bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
                   double vdd, const ConstraintSettings& s);
 
+// Whether one of the criterion's comparisons has its two sides within 4 units in the last place:
+// the deck's 6-digit figures can meet a limit exactly in decimals (a delay of 308.253 ps against
+// 1.1 x 280.23 ps), and ngspice and C++ then round the comparison either way. There the deck's
+// verdict stands.
+bool trial_at_tie(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
+                  double vdd, const ConstraintSettings& s);
+
 // The criterion's continuous measure y, in kMeasureUnits: positive on the disturbed side.
 //   Capture, GclkPulse, GclkWhole: the delay over the reference less pushout. Unusable where the
 //     output never crossed 50 % (GclkWhole: or the pulse was not whole) or there is no reference.

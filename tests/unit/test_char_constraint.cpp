@@ -393,6 +393,48 @@ TEST(ConstraintSearch, CaptureTakesItsReferenceFromTheCleanEndOrApart) {
             std::string::npos);
 }
 
+// The typ sweep's sdfbbp_1 SCE setup "D&!SCD" centre at (0.235, 0.134) ns: 308.253 ps is 1.1 x
+// 280.23 ps in the deck's decimals, and ngspice judged disturbed where C++ rounds clean.
+TEST(ConstraintSearch, ADelayOnTheLimitInDecimalsKeepsTheDecksVerdict) {
+  EXPECT_TRUE(trial_at_tie(Criterion::Capture, false, 3.08253e-10, 0, 2.8023e-10, kVdd, kS));
+  EXPECT_FALSE(trial_at_tie(Criterion::Capture, false, 3.08254e-10, 0, 2.8023e-10, kVdd, kS));
+  EXPECT_FALSE(trial_at_tie(Criterion::Capture, false, 3.08252e-10, 0, 2.8023e-10, kVdd, kS));
+  EXPECT_TRUE(trial_at_tie(Criterion::Keep, true, 0.12, 0, 0, kVdd, kS));
+  EXPECT_FALSE(trial_at_tie(Criterion::Keep, true, 0.1201, 0, 0, kVdd, kS));
+  EXPECT_FALSE(trial_at_tie(Criterion::Keep, true, 0.1199, 0, 0, kVdd, kS));
+
+  SearchSpec sp = keep_spec();
+  sp.crit = Criterion::Capture;
+  sp.q_rises = false;
+  sp.k_lo = sp.k_min = 0;
+  sp.k_hi = sp.k_max = sp.k_ref = 2;
+  sp.deck_phase = 3;
+  sp.seeded = true;
+  sp.seed_k = 1;
+  sp.margin = 1;
+  sp.ref_runs = 1;
+  sp.ref_delay_s = 2.8023e-10;
+  sp.ref_end_v = 0;
+  const double ref = sp.ref_delay_s;
+  auto trial = [&](long k, double d, double end, int pass) {
+    const TrialMeasure y = trial_measure(Criterion::Capture, false, d, end, ref, kVdd, kS);
+    return TrialRecord{k, pass, d, end, y.y, y.usable ? 1 : 0};
+  };
+  for (const int pass : {0, 1}) {
+    const std::vector<TrialRecord> t = {trial(2, 290e-12, 0, 1), trial(0, 1.0, 1.2, 0), trial(1, 3.08253e-10, 0, pass)};
+    EXPECT_EQ(t[2].y, 0);
+    const auto r = decide_search(sp, t, kVdd, kS);
+    EXPECT_TRUE(r.ok) << "deck verdict " << pass << ": " << r.error;
+  }
+  // One unit of the sixth digit either side: the criterion decides again.
+  auto t = std::vector<TrialRecord>{trial(2, 290e-12, 0, 1), trial(0, 1.0, 1.2, 0), trial(1, 3.08254e-10, 0, 1)};
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the deck judged clean and the criterion disturbed"),
+            std::string::npos);
+  t[2] = trial(1, 3.08252e-10, 0, 0);
+  EXPECT_NE(decide_search(sp, t, kVdd, kS).error.find("the deck judged disturbed and the criterion clean"),
+            std::string::npos);
+}
+
 TEST(ConstraintSearch, EachPointIsSeededFromTheJobsPreviousPoint) {
   SearchSpec sp = keep_spec();
   SearchResult prev;

@@ -807,7 +807,11 @@ of section 5, recomputes its measure and replays the rule on the deck's measures
 point when a verdict disagrees, a measure does not follow from its trial's figures, the deck
 tried any other grid index than the rule gives, stopped early or ran on, or ended in another
 phase. A measure may differ in its last unit, because ngspice reads a decimal number to within
-an ulp of the C library's reading (0.3 reads as 0.30000000000000004 in a probe deck).
+an ulp of the C library's reading (0.3 reads as 0.30000000000000004 in a probe deck). For the
+same reason a verdict whose comparison has its two sides within 4 units in the last place stands
+as the deck judged it (`chr::trial_at_tie`). The deck's 6-digit figures can meet a limit exactly:
+at the typ sweep's sdfbbp_1 SCE setup "D&!SCD" centre (0.235, 0.134) ns, a delay of 308.253 ps
+against 1.1 × 280.23 ps, which ngspice judged disturbed and C++ clean.
 `chr::decide_constraint_job` also requires each point's seed to be the previous point's proved
 clean end.
 
@@ -819,6 +823,7 @@ clean end.
 | `ConstraintSearch.ATrialOutsideTheBracketIsClampedToIt` | (C23) landing on either end is kept one grid step inside; rounding of negative k |
 | `ConstraintSearch.AFlatUnusableOrNonMonotonicMeasureFallsBackToTheMidpoint` | measures 99 and 100 units apart; an unusable end; y on the wrong side at either end; exactly the halvings needed left, one more and one fewer |
 | `ConstraintSearch.RegulaFalsiOnAGradedMeasureAndItsIllinoisStep` | a graded measure resolved in 4 trials where halving needs 9; the Illinois step on its numbers |
+| `ConstraintSearch.ADelayOnTheLimitInDecimalsKeepsTheDecksVerdict` | that centre's figures judged either way; one unit of the sixth digit either side, which fails; a level on its tolerance |
 | `ConstraintSearch.ADeckVerdictMeasureOrGridIndexThatDisagreesFails` | a verdict, a measure, a usable flag or a grid index the deck got wrong; a deck that stopped early |
 | `ConstraintSearch.MoreThanTwelveStepsFail` | 15 transients |
 | `ConstraintSearch.CaptureTakesItsReferenceFromTheCleanEndOrApart` | the unseeded first clean end as the reference, just inside and just past 1.1 times it; a reference run apart, one that did not capture, one taken the other way |
