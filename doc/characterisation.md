@@ -239,6 +239,7 @@ missed two-axis centre four more for each.
 | round | typ library on | tables | centres | misses | largest use | points proposed | report |
 |---|---|---|---|---|---|---|---|
 | 1 | 6 × 6 (commit b2b4752) | 53 | 1105 | 161 | 5.61 | index_1 0.3, 0.7, 0.94, 1.8 ns; index_2 those and 0.098 ns; pulse width 0.098 ns | reports/between-constraints.round1.md |
+| 2 | 10 × 11 (commit 8467fb4) | 53 | 3846 | 7 | 1.79 | index_1 0.81, 1.1, 1.5, 2.1 ns; index_2 0.39 ns; pulse width none | reports/between-constraints.round2/ |
 
 In round 1, 105 of the misses were sdfbbp_1's and 44 slgcp_1's; 94 lay at a constrained slew of
 0.89 or 1.89 ns and 61 at a related slew of 0.037 ns. The worst was sdfbbp_1 SET_B
@@ -248,6 +249,19 @@ the flip-flop's recovery grows steeply with the constrained slew (finding K2). T
 below 0.17 ns on index_1 and below 0.056 ns on index_2 none. The round ran 6006 searches, 68294
 transients and 52517 s of ngspice CPU (6974 s wall on 8 workers), half of it on the edge
 midpoints.
+
+In round 2 all seven misses were sdfbbp_1 SET_B recovery_rising rise, every one pessimistic, at
+constrained slews from 0.82 to 2.1537 ns. The worst was at (1.5315, 2.1537) ns, 120.19 ps in the
+table against 111.25 ps; the table is pessimistic by 7.75 ps at (1.5315, 1.5315) ns and by 6.94
+ps at (1.5315, 0.40818) ns. Every other table holds, with a largest use of 0.725 (lgcp_1). Each
+missed interval takes two parts. The proposed points are not yet on the grid, and no library is
+characterised with them (signoff/pending, project:grid:constraints-round2); with them a two-axis
+table has 14 × 12 points. The round ran as thirteen parts, those of section 11.1, each with its
+record in reports/between-constraints.round2/ and the report of the part that missed beside them:
+12112 searches, 113811 transients and 80290 s of ngspice CPU (11107 s wall, the parts one after
+another on 8 workers), 3822 s of it on the edge midpoints. The parts ran at commit 99e402b, and
+the SCE setup "D&!SCD" part again at commit 99d4b5a on 4 workers, because one of its centres had
+failed on a verdict at a tie (section 6.3).
 
 Tests: `BetweenConstraints.*` (the bound, the centres of a table whose corners all differ, the
 worst centre in both orders, the split rule on the constraint axes with an interval's larger use
