@@ -52,58 +52,60 @@ bool is_capture(Criterion c) {
   return c == Criterion::Capture || c == Criterion::GclkPulse || c == Criterion::GclkWhole;
 }
 
-bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
-                  double vdd, const ConstraintSettings& s) {
-  const double tol = s.level_tol * vdd;
-  const double new_rail = q_rises ? vdd : 0.0;
-  switch (c) {
-    case Criterion::Capture:
-      return std::fabs(end_v - new_rail) <= tol && metric <= s.pushout * ref_delay_s;
-    case Criterion::Keep: {
-      const double old_rail = q_rises ? 0.0 : vdd;  // a disturbance moves Q away from it
-      return std::fabs(metric - old_rail) <= tol;
-    }
-    case Criterion::Pulse:
-      return std::fabs(end_v - new_rail) <= tol;
-    case Criterion::GclkPulse:
-    case Criterion::GclkWhole:
-      return std::fabs(end_v - vdd) <= tol && metric <= s.pushout * ref_delay_s;
-    case Criterion::GclkLow:
-      return std::fabs(metric) <= tol;
-    case Criterion::GclkPasses:
-      return std::fabs(metric - vdd) <= tol;
-  }
-  return false;
-}
-
 namespace {
 
-bool near(double a, double b) {
-  return std::fabs(a - b) <= 4 * std::numeric_limits<double>::epsilon() * std::max(std::fabs(a), std::fabs(b));
+// a <= b; *tie is set where the two sides lie within 4 units in the last place of the largest
+// figure that went into them.
+bool le(double a, double b, double scale, bool* tie) {
+  const double m = std::max({std::fabs(a), std::fabs(b), scale});
+  if (std::fabs(a - b) <= 4 * std::numeric_limits<double>::epsilon() * m) *tie = true;
+  return a <= b;
+}
+
+// The criterion's verdict, and whether one of its comparisons is a tie.
+bool judge(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s, double vdd,
+           const ConstraintSettings& s, bool* tie) {
+  const double tol = s.level_tol * vdd;
+  const double new_rail = q_rises ? vdd : 0.0;
+  auto level = [&](double v, double rail) {
+    return le(std::fabs(v - rail), tol, std::max(std::fabs(v), std::fabs(rail)), tie);
+  };
+  auto in_time = [&] { return le(metric, s.pushout * ref_delay_s, 0, tie); };
+  switch (c) {
+    case Criterion::Capture: {
+      const bool ended = level(end_v, new_rail), timed = in_time();
+      return ended && timed;
+    }
+    case Criterion::Keep:
+      return level(metric, q_rises ? 0.0 : vdd);  // a disturbance moves Q away from its old rail
+    case Criterion::Pulse:
+      return level(end_v, new_rail);
+    case Criterion::GclkPulse:
+    case Criterion::GclkWhole: {
+      const bool ended = level(end_v, vdd), timed = in_time();
+      return ended && timed;
+    }
+    case Criterion::GclkLow:
+      return level(metric, 0.0);
+    case Criterion::GclkPasses:
+      return level(metric, vdd);
+  }
+  return false;
 }
 
 }  // namespace
 
+bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
+                  double vdd, const ConstraintSettings& s) {
+  bool tie = false;
+  return judge(c, q_rises, metric, end_v, ref_delay_s, vdd, s, &tie);
+}
+
 bool trial_at_tie(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
                   double vdd, const ConstraintSettings& s) {
-  const double tol = s.level_tol * vdd;
-  const double new_rail = q_rises ? vdd : 0.0;
-  switch (c) {
-    case Criterion::Capture:
-      return near(std::fabs(end_v - new_rail), tol) || near(metric, s.pushout * ref_delay_s);
-    case Criterion::Keep:
-      return near(std::fabs(metric - (q_rises ? 0.0 : vdd)), tol);
-    case Criterion::Pulse:
-      return near(std::fabs(end_v - new_rail), tol);
-    case Criterion::GclkPulse:
-    case Criterion::GclkWhole:
-      return near(std::fabs(end_v - vdd), tol) || near(metric, s.pushout * ref_delay_s);
-    case Criterion::GclkLow:
-      return near(std::fabs(metric), tol);
-    case Criterion::GclkPasses:
-      return near(std::fabs(metric - vdd), tol);
-  }
-  return false;
+  bool tie = false;
+  judge(c, q_rises, metric, end_v, ref_delay_s, vdd, s, &tie);
+  return tie;
 }
 
 TrialMeasure trial_measure(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,

@@ -61,7 +61,8 @@ bool is_capture(Criterion c);
 bool trial_passes(Criterion c, bool q_rises, double metric, double end_v, double ref_delay_s,
                   double vdd, const ConstraintSettings& s);
 
-// Whether one of the criterion's comparisons has its two sides within 4 units in the last place:
+// Whether one of the criterion's comparisons has its two sides within 4 units in the last place
+// of the largest figure in it:
 // the deck's 6-digit figures can meet a limit exactly in decimals (a delay of 308.253 ps against
 // 1.1 x 280.23 ps), and ngspice and C++ then round the comparison either way. There the deck's
 // verdict stands.

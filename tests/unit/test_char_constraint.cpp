@@ -402,6 +402,11 @@ TEST(ConstraintSearch, ADelayOnTheLimitInDecimalsKeepsTheDecksVerdict) {
   EXPECT_TRUE(trial_at_tie(Criterion::Keep, true, 0.12, 0, 0, kVdd, kS));
   EXPECT_FALSE(trial_at_tie(Criterion::Keep, true, 0.1201, 0, 0, kVdd, kS));
   EXPECT_FALSE(trial_at_tie(Criterion::Keep, true, 0.1199, 0, 0, kVdd, kS));
+  // At the supply rail the subtraction's last place is the supply's.
+  EXPECT_TRUE(trial_at_tie(Criterion::Keep, false, 1.08, 0, 0, kVdd, kS));
+  EXPECT_FALSE(trial_at_tie(Criterion::Keep, false, 1.0799, 0, 0, kVdd, kS));
+  // A garbled figure is no tie, so a disagreement on it fails.
+  EXPECT_FALSE(trial_at_tie(Criterion::Capture, false, std::nan(""), 0, 2.8023e-10, kVdd, kS));
 
   SearchSpec sp = keep_spec();
   sp.crit = Criterion::Capture;

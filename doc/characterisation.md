@@ -258,8 +258,8 @@ missed interval takes two parts. The proposed points are not yet on the grid, an
 characterised with them (signoff/pending, project:grid:constraints-round2); with them a two-axis
 table has 14 × 12 points. The round ran as thirteen parts, those of section 11.1, each with its
 record in reports/between-constraints.round2/ and the report of the part that missed beside them:
-12112 searches, 113811 transients and 80290 s of ngspice CPU (11107 s wall, the parts one after
-another on 8 workers), 3822 s of it on the edge midpoints. The parts ran at commit 99e402b, and
+12112 searches, 113811 transients and 80290 s of ngspice CPU (11107 s wall, the sum of the
+records), 3822 s of it on the edge midpoints. The parts ran at commit 99e402b, and
 the SCE setup "D&!SCD" part again at commit 99d4b5a on 4 workers, because one of its centres had
 failed on a verdict at a tie (section 6.3).
 
@@ -822,8 +822,8 @@ point when a verdict disagrees, a measure does not follow from its trial's figur
 tried any other grid index than the rule gives, stopped early or ran on, or ended in another
 phase. A measure may differ in its last unit, because ngspice reads a decimal number to within
 an ulp of the C library's reading (0.3 reads as 0.30000000000000004 in a probe deck). For the
-same reason a verdict whose comparison has its two sides within 4 units in the last place stands
-as the deck judged it (`chr::trial_at_tie`). The deck's 6-digit figures can meet a limit exactly:
+same reason a verdict whose comparison has its two sides within 4 units in the last place of the
+largest figure in it stands as the deck judged it (`chr::trial_at_tie`). The deck's 6-digit figures can meet a limit exactly:
 at the typ sweep's sdfbbp_1 SCE setup "D&!SCD" centre (0.235, 0.134) ns, a delay of 308.253 ps
 against 1.1 × 280.23 ps, which ngspice judged disturbed and C++ clean.
 `chr::decide_constraint_job` also requires each point's seed to be the previous point's proved
@@ -837,7 +837,7 @@ clean end.
 | `ConstraintSearch.ATrialOutsideTheBracketIsClampedToIt` | (C23) landing on either end is kept one grid step inside; rounding of negative k |
 | `ConstraintSearch.AFlatUnusableOrNonMonotonicMeasureFallsBackToTheMidpoint` | measures 99 and 100 units apart; an unusable end; y on the wrong side at either end; exactly the halvings needed left, one more and one fewer |
 | `ConstraintSearch.RegulaFalsiOnAGradedMeasureAndItsIllinoisStep` | a graded measure resolved in 4 trials where halving needs 9; the Illinois step on its numbers |
-| `ConstraintSearch.ADelayOnTheLimitInDecimalsKeepsTheDecksVerdict` | that centre's figures judged either way; one unit of the sixth digit either side, which fails; a level on its tolerance |
+| `ConstraintSearch.ADelayOnTheLimitInDecimalsKeepsTheDecksVerdict` | that centre's figures judged either way; one unit of the sixth digit either side, which fails; a level on its tolerance at either rail; a garbled figure |
 | `ConstraintSearch.ADeckVerdictMeasureOrGridIndexThatDisagreesFails` | a verdict, a measure, a usable flag or a grid index the deck got wrong; a deck that stopped early |
 | `ConstraintSearch.MoreThanTwelveStepsFail` | 15 transients |
 | `ConstraintSearch.CaptureTakesItsReferenceFromTheCleanEndOrApart` | the unseeded first clean end as the reference, just inside and just past 1.1 times it; a reference run apart, one that did not capture, one taken the other way |
