@@ -33,7 +33,8 @@ time is
 
     t_t = s / 0.6                                                                         (C1)
 
-(the 20 % and 80 % thresholds of the kit's header). Outputs carry ideal capacitors. A delay runs
+(the 20 % and 80 % thresholds of the kit's header). Outputs carry ideal capacitors.
+Every constraint bench loads each output with an ideal 1 fF, the template's first load. A delay runs
 from the input's 50 % to the output's 50 %, a slew from 20 % to 80 % of the output. Every deck
 runs at 25 °C with mos_tt.
 
@@ -1135,7 +1136,8 @@ structure only). Each pulse is measured by what it must do:
 The clock gate's low-pulse bench holds CLK low (the latch takes the other value), raises CLK,
 moves the inputs to x, and pulses CLK low at t_c for σ, leaving it high to the end. The high-pulse
 bench starts with the latch holding T(x) = 1 and pulses CLK high at t_c for σ
-(`IcgCriterion.GclkPassesReachesTheSupply`, 1.0801 and 1.0799 V). signoff judges the low pulse. It
+(`IcgCriterion.GclkPassesReachesTheSupply`, 1.0801 and 1.0799 V). The width holds for 1 fF on
+GCLK; a heavier load needs a wider pulse. signoff judges the low pulse. It
 notes the high pulse as "not simulated, since no allowed input sequence shows them", because a
 high CLK pulse ends in the state it began, so (C28) is held by our criterion alone.
 
