@@ -20,7 +20,8 @@ the between-point sweeps that hold every delay and slew table (`make between-poi
 `reports/between-points.md`), and the between-point sweep of the typ library's constraint tables
 (`make between-constraints`), in which sg13g2_sdfbbp_1 SET_B recovery_rising misses 5 ps between
 index points on the 10 × 11 grid (signoff/pending, project:grid:constraints-round2); the die
-libraries' constraint tables are on the 6 × 6 grid and are not swept; the skeleton sensitisation
+libraries' constraint tables are on the 6 × 6 grid, where they fail 5 ps between index points
+(sg13g2_sdfbbp_1 SET_B recovery_rising at die_a) and are not swept; the skeleton sensitisation
 test of every constraint's `when` (`make sensitisation`), with the unseen-point gate that holds the die libraries' constraint tables
 against the characteriser's constraint search on the twins at the true offsets (both described in
 `doc/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the
