@@ -676,7 +676,7 @@ yet, the row says open and names its row in signoff/pending.
      - ABC cannot read the written libraries, so no Yosys flow can map with them.
      - ``abc -liberty liberty/typ/arcdelay_typ.lib`` (Yosys 0.69) fails the assertion
        ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)`` in Scl_LibertyScanTable. The tables carry
-       12 × 11 and 10 × 11 indices under the kit's 7 × 7 and 4 × 4 templates.
+       12 × 11, 14 × 12 and 10 × 11 indices under the kit's 7 × 7 and 4 × 4 templates.
      - major
      - The library's own templates, one a grid, every table naming the template whose indices it
        has, and a Yosys mapping test of every written library in CI. Neither is built, and ABC

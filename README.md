@@ -18,8 +18,10 @@ the timed paths' groups at die_b's estimated point (`liberty/die_b/arcdelay_die_
 the same way),
 the between-point sweeps that hold every delay and slew table (`make between-points`,
 `reports/between-points.md`), and the between-point sweep of the typ library's constraint tables
-(`make between-constraints`), in which sg13g2_sdfbbp_1 SET_B recovery_rising misses 5 ps between
-index points on the 10 × 11 grid (signoff/pending, project:grid:constraints-round2); the die
+(`make between-constraints`), which holds sg13g2_sdfbbp_1 SET_B recovery_rising
+on the 14 × 12 grid and has not yet swept the other tables' new intervals, while sg13g2_sdfbbp_1's
+setup and hold tables are still on the 10 × 11 grid (signoff/pending,
+project:grid:constraints-round2); the die
 libraries' constraint tables are on the 6 × 6 grid, where they fail 5 ps between index points
 (sg13g2_sdfbbp_1 SET_B recovery_rising at die_a) and are not swept; the skeleton sensitisation
 test of every constraint's `when` (`make sensitisation`), with the unseen-point gate that holds the die libraries' constraint tables

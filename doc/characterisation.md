@@ -180,16 +180,21 @@ the worst centre in both orders), `BetweenSpice.Inv1SweepOfTwoIntervals`,
 
 ### 2.2 Constraint tables
 
-Every setup, hold, recovery, removal and pulse-width table of the typ library is on this grid,
-the kit's points kept:
+Every setup, hold, recovery, removal and pulse-width table is characterised on this grid, the
+kit's points kept:
 
 | template | axis | kit points | added points |
 |---|---|---|---|
-| CONSTRAINT_4x4 | index_1, constrained_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.17, 0.3, 0.7, 0.94, 1.8 |
-| CONSTRAINT_4x4 | index_2, related_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.098, 0.17, 0.3, 0.7, 0.94, 1.8 |
+| CONSTRAINT_4x4 | index_1, constrained_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.17, 0.3, 0.7, 0.81, 0.94, 1.1, 1.5, 1.8, 2.1 |
+| CONSTRAINT_4x4 | index_2, related_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.098, 0.17, 0.3, 0.39, 0.7, 0.94, 1.8 |
 | mpw_CONSTRAINT_4x4 | index_1, constrained_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.098, 0.17 |
 
-A two-axis table has 10 × 11 points and a pulse width 7.
+A two-axis table has 14 × 12 points and a pulse width 7. In the typ library every table of
+dlhq_1, dllrq_1, lgcp_1 and slgcp_1 and sdfbbp_1's recovery, removal and pulse-width tables are on
+this grid. sdfbbp_1's setup and hold tables are on the 10 × 11 grid, without round 2's points
+(0.81, 1.1, 1.5 and 2.1 ns on index_1, 0.39 ns on index_2), until their runs are made again
+(signoff/pending, project:grid:constraints-round2). The die libraries are on the 6 × 6 grid
+(project:grid:constraints-die).
 
 0.056 and 0.17 ns came first, on both axes of both templates. The unseen-point gate found the
 need ("The die corner and the unseen-point gate as built", section 3.6). Its off-grid point, the
@@ -241,6 +246,7 @@ missed two-axis centre four more for each.
 |---|---|---|---|---|---|---|---|
 | 1 | 6 × 6 (commit b2b4752) | 53 | 1105 | 161 | 5.61 | index_1 0.3, 0.7, 0.94, 1.8 ns; index_2 those and 0.098 ns; pulse width 0.098 ns | reports/between-constraints.round1.md |
 | 2 | 10 × 11 (commit 8467fb4) | 53 | 3846 | 7 | 1.79 | index_1 0.81, 1.1, 1.5, 2.1 ns; index_2 0.39 ns; pulse width none | reports/between-constraints.round2/ |
+| 3 | 14 × 12 (commit 45ee12b), round 2's new intervals | 1 | 98 | 0 | 0.975 | none | reports/between-constraints.round3/ |
 
 In round 1, 105 of the misses were sdfbbp_1's and 44 slgcp_1's; 94 lay at a constrained slew of
 0.89 or 1.89 ns and 61 at a related slew of 0.037 ns. The worst was sdfbbp_1 SET_B
@@ -255,14 +261,20 @@ In round 2 all seven misses were sdfbbp_1 SET_B recovery_rising rise, every one 
 constrained slews from 0.82 to 2.1537 ns. The worst was at (1.5315, 2.1537) ns, 120.19 ps in the
 table against 111.25 ps; the table is pessimistic by 7.75 ps at (1.5315, 1.5315) ns and by 6.94
 ps at (1.5315, 0.40818) ns. Every other table holds, with a largest use of 0.725 (lgcp_1). Each
-missed interval takes two parts. The proposed points are not yet on the grid, and no library is
-characterised with them (signoff/pending, project:grid:constraints-round2); with them a two-axis
-table has 14 × 12 points. The round ran as thirteen parts, those of section 11.1, each with its
+missed interval takes two parts, and the proposed points are on the grid above. The round ran as thirteen parts, those of section 11.1, each with its
 record in reports/between-constraints.round2/ and the report of the part that missed beside them:
 12112 searches, 113811 transients and 80290 s of ngspice CPU (11107 s wall, the sum of the
 records), 3822 s of it on the edge midpoints. The parts ran at commit 99e402b, and
 the SCE setup "D&!SCD" part again at commit 99d4b5a on 4 workers, because one of its centres had
 failed on a verdict at a tie (section 6.3).
+
+Round 3 has so far swept sdfbbp_1 SET_B recovery_rising alone, at the 98 centres of the intervals
+that round 2's points made (index_1 from 0.7 ns up, and index_2 from 0.3 to 0.51636 ns); its other
+centres are those of round 2, between the same index points and values. Every centre holds. The
+worst is at (1.65, 2.1537) ns, 150.62 ps in the table against 145.75 ps, +4.87 ps; round 2's worst
+centre, (1.5315, 2.1537) ns, now lies between index points 1.5 and 1.8 ns. The sweep ran 784
+searches, 7867 transients and 11548 s of ngspice CPU (1584 s wall on 8 workers). The other tables'
+new intervals are not yet swept (signoff/pending, project:grid:constraints-round2).
 
 Tests: `BetweenConstraints.*` (the bound, the centres of a table whose corners all differ, the
 worst centre in both orders, the split rule on the constraint axes with an interval's larger use
@@ -1237,9 +1249,24 @@ libraries with every table unchanged.
 ### 11.1 The runs behind the committed libraries
 
 Each committed library names its run records in its leading comment. At typ, every delay, slew
-and capacitance table comes from one run and every constraint table from thirteen runs of
-commit 114af84 on the grid of section 2.2, each with 8 workers and its own record
-(liberty/typ/arcdelay_typ.constraints.grid10x11.PART.run.json, PART below):
+and capacitance table comes from one run and every constraint table from runs of one part each,
+with 8 workers and a record of its own. Five parts ran at commit 913826f on the grid of section
+2.2 (liberty/typ/arcdelay_typ.constraints.grid14x12.PART.run.json):
+
+| run record | what it made | points | transients | ngspice CPU, s | wall, s |
+|---|---|---|---|---|---|
+| .dlhq | every constraint table of dlhq_1 | 686 | 6370 | 1426 | 197 |
+| .dllrq | of dllrq_1 | 1372 | 12638 | 3008 | 393 |
+| .lgcp | of lgcp_1 | 693 | 6149 | 1473 | 210 |
+| .slgcp | of slgcp_1 | 1393 | 12427 | 3378 | 452 |
+| .sdfbbp-reset-set | sdfbbp_1's recovery, removal and pulse widths | 5712 | 53736 | 43863 | 5503 |
+| all five | | 9856 | 91320 | 53149 | 6754 |
+
+At the 110 points of the 10 × 11 grid that both hold, every table equals the one it replaced to
+the last digit. sdfbbp_1's setup and hold tables come from the eight setup and hold parts of the
+thirteen runs of commit 114af84 on the 10 × 11 grid
+(liberty/typ/arcdelay_typ.constraints.grid10x11.PART.run.json). The delay run and those
+thirteen:
 
 | run record | what it made | points | transients | ngspice CPU, s | wall, s |
 |---|---|---|---|---|---|
@@ -1261,10 +1288,11 @@ commit 114af84 on the grid of section 2.2, each with 8 workers and its own recor
 
 One run a part keeps each part's store if a later one stops; `characterise --keep` adds a part to
 the cell's store. Points are searches (a point counts once for each side state and history). At
-the 36 points of the 6 × 6 grid that both hold, every constraint table equals the one it replaced
+the 36 points of the 6 × 6 grid that both hold, every 10 × 11 table equals the one it replaced
 to the last digit. `arcdelay liberty --tables-from` takes every group and pin capacitance that the
 stores did not measure from the library as it stood, whose records its leading comment lists
-under the newer ones; at typ that is the delay tables and capacitances alone. The die library's
+under the newer ones; at typ that is the delay tables, the capacitances and sdfbbp_1's setup and
+hold tables. The die library's
 runs are in "The die corner and the unseen-point gate as built", section 3.2. A record names the
 commit at its end, with the tree marked dirty. The runs before, whose records stay in
 liberty/typ/ (the 6 × 6 grid: arcdelay_typ.constraints.run.json, .constraints.sdfbbp.run.json,
@@ -1274,7 +1302,7 @@ arcdelay_typ.run.json, .icg.run.json, .sdfbbp.run.json, .mpw.run.json), are cite
 
 ### 11.2 Constraint cost by class
 
-The typ runs of section 11.1, by class (the die corner's are in "The die corner and the
+The thirteen 10 × 11 typ runs of section 11.1, by class (the die corner's are in "The die corner and the
 unseen-point gate as built", section 3.2):
 
 | class | searches | transients a search | ngspice CPU a transient (s) | ngspice CPU (s) |
@@ -1333,8 +1361,8 @@ Scaling the typ runs' 1148 CPU-min of constraints class by class by the study's 
 at the class bound (section 7), by the transients a search, and by two searches for every
 recovery and removal point gave an estimate of about 380 CPU-min for the six cells at a corner on
 the kit's 4 × 4 grid. Measured it was 419 at typ on the 6 × 6 grid (liberty/typ/
-arcdelay_typ.constraints.run.json and .constraints.sdfbbp.run.json) and is 1831 on the grid of
-section 2.2 (section 11.2). The line of architecture §9 is 45 CPU-min for all the tables of a
+arcdelay_typ.constraints.run.json and .constraints.sdfbbp.run.json) and 1831 on the 10 × 11
+grid (section 11.2). The line of architecture §9 is 45 CPU-min for all the tables of a
 corner (section 13, row 2).
 
 ## 12. signoff
