@@ -20,7 +20,7 @@ the between-point sweeps that hold every delay and slew table (`make between-poi
 `reports/between-points.md`), and the between-point sweep of the typ library's constraint tables
 (`make between-constraints`), which holds sg13g2_sdfbbp_1 SET_B recovery_rising
 on the 14 × 12 grid and has not yet swept the other tables' new intervals, while sg13g2_sdfbbp_1's
-setup and hold tables are still on the 10 × 11 grid (signoff/pending,
+hold tables are still on the 10 × 11 grid (signoff/pending,
 project:grid:constraints-round2); the die
 libraries' constraint tables are on the 6 × 6 grid, where they fail 5 ps between index points
 (sg13g2_sdfbbp_1 SET_B recovery_rising at die_a) and are not swept; the skeleton sensitisation

@@ -190,8 +190,8 @@ kit's points kept:
 | mpw_CONSTRAINT_4x4 | index_1, constrained_pin_transition (ns) | 0.0186, 0.51636, 1.263, 2.5074 | 0.056, 0.098, 0.17 |
 
 A two-axis table has 14 × 12 points and a pulse width 7. In the typ library every table of
-dlhq_1, dllrq_1, lgcp_1 and slgcp_1 and sdfbbp_1's recovery, removal and pulse-width tables are on
-this grid. sdfbbp_1's setup and hold tables are on the 10 × 11 grid, without round 2's points
+dlhq_1, dllrq_1, lgcp_1 and slgcp_1 and sdfbbp_1's recovery, removal, pulse-width and setup tables
+are on this grid. sdfbbp_1's four hold tables are on the 10 × 11 grid, without round 2's points
 (0.81, 1.1, 1.5 and 2.1 ns on index_1, 0.39 ns on index_2), until their runs are made again
 (signoff/pending, project:grid:constraints-round2). The die libraries are on the 6 × 6 grid
 (project:grid:constraints-die).
@@ -1250,8 +1250,9 @@ libraries with every table unchanged.
 
 Each committed library names its run records in its leading comment. At typ, every delay, slew
 and capacitance table comes from one run and every constraint table from runs of one part each,
-with 8 workers and a record of its own. Five parts ran at commit 913826f on the grid of section
-2.2 (liberty/typ/arcdelay_typ.constraints.grid14x12.PART.run.json):
+with 8 workers and a record of its own. Nine parts ran on the grid of section 2.2, the first five
+at commit 913826f and sdfbbp_1's four setup parts at commit 45ee12b, which changed no source
+(liberty/typ/arcdelay_typ.constraints.grid14x12.PART.run.json):
 
 | run record | what it made | points | transients | ngspice CPU, s | wall, s |
 |---|---|---|---|---|---|
@@ -1260,10 +1261,14 @@ with 8 workers and a record of its own. Five parts ran at commit 913826f on the 
 | .lgcp | of lgcp_1 | 693 | 6149 | 1473 | 210 |
 | .slgcp | of slgcp_1 | 1393 | 12427 | 3378 | 452 |
 | .sdfbbp-reset-set | sdfbbp_1's recovery, removal and pulse widths | 5712 | 53736 | 43863 | 5503 |
-| all five | | 9856 | 91320 | 53149 | 6754 |
+| .sdfbbp-d-setup | its D setup | 1344 | 11799 | 10785 | 1443 |
+| .sdfbbp-scd-setup | its SCD setup | 1344 | 12010 | 11617 | 1538 |
+| .sdfbbp-sce-setup-d | its SCE setup "D&!SCD" | 672 | 5940 | 6227 | 856 |
+| .sdfbbp-sce-setup-scd | its SCE setup "!D&SCD" | 672 | 5894 | 5331 | 741 |
+| all nine | | 13888 | 126963 | 87108 | 11333 |
 
 At the 110 points of the 10 × 11 grid that both hold, every table equals the one it replaced to
-the last digit. sdfbbp_1's setup and hold tables come from the eight setup and hold parts of the
+the last digit. sdfbbp_1's hold tables come from the four hold parts of the
 thirteen runs of commit 114af84 on the 10 × 11 grid
 (liberty/typ/arcdelay_typ.constraints.grid10x11.PART.run.json). The delay run and those
 thirteen:
@@ -1291,8 +1296,8 @@ the cell's store. Points are searches (a point counts once for each side state a
 the 36 points of the 6 × 6 grid that both hold, every 10 × 11 table equals the one it replaced
 to the last digit. `arcdelay liberty --tables-from` takes every group and pin capacitance that the
 stores did not measure from the library as it stood, whose records its leading comment lists
-under the newer ones; at typ that is the delay tables, the capacitances and sdfbbp_1's setup and
-hold tables. The die library's
+under the newer ones; at typ that is the delay tables, the capacitances and sdfbbp_1's hold
+tables. The die library's
 runs are in "The die corner and the unseen-point gate as built", section 3.2. A record names the
 commit at its end, with the tree marked dirty. The runs before, whose records stay in
 liberty/typ/ (the 6 × 6 grid: arcdelay_typ.constraints.run.json, .constraints.sdfbbp.run.json,
