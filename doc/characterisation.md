@@ -261,8 +261,8 @@ In round 2 all seven misses were sdfbbp_1 SET_B recovery_rising rise, every one 
 constrained slews from 0.82 to 2.1537 ns. The worst was at (1.5315, 2.1537) ns, 120.19 ps in the
 table against 111.25 ps; the table is pessimistic by 7.75 ps at (1.5315, 1.5315) ns and by 6.94
 ps at (1.5315, 0.40818) ns. Every other table holds, with a largest use of 0.725 (lgcp_1). Each
-missed interval takes two parts, and the proposed points are on the grid above. The round ran as thirteen parts, those of section 11.1, each with its
-record in reports/between-constraints.round2/ and the report of the part that missed beside them:
+missed interval takes two parts, and the proposed points are on the grid above. The round ran as
+thirteen parts, those of section 11.1, each with its record in reports/between-constraints.round2/ and the report of the part that missed beside them:
 12112 searches, 113811 transients and 80290 s of ngspice CPU (11107 s wall, the sum of the
 records), 3822 s of it on the edge midpoints. The parts ran at commit 99e402b, and
 the SCE setup "D&!SCD" part again at commit 99d4b5a on 4 workers, because one of its centres had
@@ -273,7 +273,8 @@ that round 2's points made (index_1 from 0.7 ns up, and index_2 from 0.3 to 0.51
 centres are those of round 2, between the same index points and values. Every centre holds. The
 worst is at (1.65, 2.1537) ns, 150.62 ps in the table against 145.75 ps, +4.87 ps; round 2's worst
 centre, (1.5315, 2.1537) ns, now lies between index points 1.5 and 1.8 ns. The sweep ran 784
-searches, 7867 transients and 11548 s of ngspice CPU (1584 s wall on 8 workers). The other tables'
+searches, 7867 transients and 11548 s of ngspice CPU (1584 s wall on 8 workers; its record in
+reports/between-constraints.round3/). The other tables'
 new intervals are not yet swept (signoff/pending, project:grid:constraints-round2).
 
 Tests: `BetweenConstraints.*` (the bound, the centres of a table whose corners all differ, the
@@ -1268,7 +1269,7 @@ at commit 913826f and sdfbbp_1's four setup parts at commit 45ee12b, which chang
 | all nine | | 13888 | 126963 | 87108 | 11333 |
 
 At the 110 points of the 10 × 11 grid that both hold, every table equals the one it replaced to
-the last digit. sdfbbp_1's hold tables come from the four hold parts of the
+the last digit (the library of commit 109469d against that of commit 74ef56c, value by value). sdfbbp_1's hold tables come from the four hold parts of the
 thirteen runs of commit 114af84 on the 10 × 11 grid
 (liberty/typ/arcdelay_typ.constraints.grid10x11.PART.run.json). The delay run and those
 thirteen:
@@ -1307,8 +1308,8 @@ arcdelay_typ.run.json, .icg.run.json, .sdfbbp.run.json, .mpw.run.json), are cite
 
 ### 11.2 Constraint cost by class
 
-The thirteen 10 × 11 typ runs of section 11.1, by class (the die corner's are in "The die corner and the
-unseen-point gate as built", section 3.2):
+The thirteen 10 × 11 typ runs of section 11.1, by class (the die corner's are in "The die corner
+and the unseen-point gate as built", section 3.2):
 
 | class | searches | transients a search | ngspice CPU a transient (s) | ngspice CPU (s) |
 |---|---|---|---|---|
