@@ -563,10 +563,13 @@ yet, the row says open and names its row in signoff/pending.
      - ``SetupHistory.*``; the setup-hold run records. Held.
    * - CH5
      - No constraint index point between 0.51636 and 2.5074 ns.
-     - sdfbbp_1 SET_B recovery, 1.8 ns slews, typ: table 252.41 ps, direct 235.53 ps.
+     - sdfbbp_1 SET_B recovery, 1.8 ns slews, typ: table 252.41 ps, direct 235.53 ps; die_a at
+       (0.88968, 0.34318) ns: 192.69 against 164.09 ps.
      - critical
-     - Points added where interval centres missed.
-     - ``ConstraintGrid.*``. Open: project:grid:constraints-die, project:grid:constraints-round2.
+     - Points added where interval centres missed; at die, tables made again on them, or left
+       out where they miss.
+     - ``ConstraintGrid.*``; the die sweeps. Open: project:grid:constraints-round2,
+       project:leftout:die/....
    * - D1
      - The borrow error against SPICE adds up across borrowing latches, so the 8-stage segment
        rule does not bound it.

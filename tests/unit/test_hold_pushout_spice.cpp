@@ -112,11 +112,21 @@ TEST(HoldPushOut, FlipFlopDAtTyp) {
                  "sdfbbp_1 D hold_rising rise \"!SCE&RESET_B&SET_B\" SCD = 0 at (0.035, 0.035) ns, typ");
 }
 
-// The die library against die_a's true offsets, built into the series-gate twin.
+// The die library against die_a's true offsets, built into the series-gate twin. While
+// signoff/pending lists the group as left out of that library (its model misses between index
+// points), the row holds that the library lacks it and runs no bench.
 TEST(HoldPushOut, FlipFlopDAtDieA) {
+  const std::string lib = "liberty/die/arcdelay_die.lib";
+  const auto left_out = chr::left_out_groups(std::string(ARCDELAY_SOURCE_DIR) + "/signoff/pending", "die");
+  if (left_out.count(kFlipFlopHold.str())) {
+    std::printf("%s: left out of %s (signoff/pending, project:leftout:die/...)\n", kFlipFlopHold.str().c_str(),
+                lib.c_str());
+    EXPECT_THROW(table_value(lib, kFlipFlopHold, "rise_constraint", kSlew, kSlew), Error);
+    return;
+  }
   const auto [p_mv, n_mv] =
       chr::truth_of(std::string(ARCDELAY_SOURCE_DIR) + "/tests/cases/dies/truth.csv", "die_a");
-  const double table = table_value("liberty/die/arcdelay_die.lib", kFlipFlopHold, "rise_constraint", kSlew, kSlew);
+  const double table = table_value(lib, kFlipFlopHold, "rise_constraint", kSlew, kSlew);
   check_flipflop(twin_cell("sg13g2_sdfbbp_1", {p_mv * 1e-3, n_mv * 1e-3}), table, "sdfbbp_die",
                  fmt::format("sdfbbp_1 D hold_rising rise \"!SCE&RESET_B&SET_B\" SCD = 0 at (0.035, 0.035) ns, "
                              "die_a twin at ({:+.1f}, {:+.1f}) mV",

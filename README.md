@@ -21,9 +21,10 @@ the between-point sweeps that hold every delay and slew table (`make between-poi
 (`make between-constraints`), which holds sg13g2_sdfbbp_1 SET_B recovery_rising
 on the 14 × 12 grid and has not yet swept the other tables' new intervals, while sg13g2_sdfbbp_1's
 hold tables are still on the 10 × 11 grid (signoff/pending,
-project:grid:constraints-round2); the die
-libraries' constraint tables are on the 6 × 6 grid, where they fail 5 ps between index points
-(sg13g2_sdfbbp_1 SET_B recovery_rising at die_a) and are not swept; the skeleton sensitisation
+project:grid:constraints-round2); the same sweep holds every constraint table of the die
+libraries within 5 ps at every centre (`reports/between-constraints.die/`), die_b's and most of
+die_a's on the 14 × 12 grid, while nine groups of sg13g2_sdfbbp_1 that miss on die_a's 6 × 6 grid
+are left out of its library (signoff/pending, project:leftout:die/...); the skeleton sensitisation
 test of every constraint's `when` (`make sensitisation`), with the unseen-point gate that holds the die libraries' constraint tables
 against the characteriser's constraint search on the twins at the true offsets (both described in
 `doc/die-corner.md`), the kit-agreement report (`reports/kit-agreement.md`), and the

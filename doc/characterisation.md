@@ -193,8 +193,12 @@ A two-axis table has 14 × 12 points and a pulse width 7. In the typ library eve
 dlhq_1, dllrq_1, lgcp_1 and slgcp_1 and sdfbbp_1's recovery, removal, pulse-width and setup tables
 are on this grid. sdfbbp_1's four hold tables are on the 10 × 11 grid, without round 2's points
 (0.81, 1.1, 1.5 and 2.1 ns on index_1, 0.39 ns on index_2), until their runs are made again
-(signoff/pending, project:grid:constraints-round2). The die libraries are on the 6 × 6 grid
-(project:grid:constraints-die).
+(signoff/pending, project:grid:constraints-round2). In die_b's library its four setup groups are
+on this grid, and in die_a's every table of the latches and clock gates and sdfbbp_1's SET_B
+recovery, SCE setup "D&!SCD" and CLK and RESET_B pulse widths. die_a's sdfbbp_1 SCE hold "D&!SCD"
+and SET_B pulse width stay on the 6 × 6 grid (0.0186, 0.056, 0.17, 0.51636, 1.263 and 2.5074 ns
+on each axis), where the sweep holds them, and its nine other groups are left out of the library
+(below).
 
 0.056 and 0.17 ns came first, on both axes of both templates. The unseen-point gate found the
 need ("The die corner and the unseen-point gate as built", section 3.6). Its off-grid point, the
@@ -277,12 +281,41 @@ searches, 7867 transients and 11548 s of ngspice CPU (1584 s wall on 8 workers; 
 reports/between-constraints.round3/). The other tables'
 new intervals are not yet swept (signoff/pending, project:grid:constraints-round2).
 
+The die libraries are swept at every centre of every table, at each die's estimated point, by the
+same sweep (`--sweep die:liberty/die/arcdelay_die.lib:CELLS --die tests/cases/dies/die_a.toml`).
+Each sweep's record is in reports/between-constraints.die/, with the report of the one that
+missed:
+
+| library | groups | grid | tables | centres | misses | largest use | record or report |
+|---|---|---|---|---|---|---|---|
+| die_b | the four setups | 14 × 12 | 8 | 1144 | 0 | 0.487 | die_b-setups.run.json |
+| die_a | the latches' and clock gates', sdfbbp_1 SET_B recovery, SCE setup "D&!SCD", CLK and RESET_B pulse widths | 14 × 12, 7 | 35 | 3635 | 0 | 0.988 | die_a-14x12.run.json |
+| die_a | sdfbbp_1's others, as first written | 6 × 6 | 23 | 495 | 86 | 2.225 | die_a-sdfbbp-6x6.md |
+
+On the 6 × 6 grid die_a's sdfbbp_1 missed as the typ library did in round 1, most at a
+constrained slew of 0.88968 ns and a related slew of 0.0373 ns: the setups by up to −8.75 ps
+(optimistic), the holds by up to +8.19 ps, the CLK pulse width by +11.12 ps at 0.113 ns. Of its
+groups there only SCE hold "D&!SCD" and the SET_B pulse width hold. The CLK and RESET_B pulse
+widths were made again on the 7 points and SCE setup "D&!SCD", the unseen-point gate's setup
+group of the cell, on the 14 × 12 grid. The other nine groups are left out of die_a's library
+until they are characterised on the 14 × 12 grid, each in signoff/pending
+(project:leftout:die/...) with its worst centre. On the finer grids the worst centre is die_a's
+sdfbbp_1 SET_B recovery at (2.3037, 1.5315) ns, 450.19 ps in the table against 445.25 ps,
++4.94 ps. Making die_a's tables again took 34365 s of ngspice CPU ("The die corner and the
+unseen-point gate as built", section 3.2) and die_b's 3676 s; the three sweeps took 22860, 29034
+and 2894 s (3249, 3976 and 1164 s wall, on 8, 8 and 4 workers, the last beside a run on 8). The
+nine groups left out would take about 1840 CPU-min on the 14 × 12 grid at their typ cost, before
+their sweep (signoff/pending, project:budget:constraints).
+
 Tests: `BetweenConstraints.*` (the bound, the centres of a table whose corners all differ, the
 worst centre in both orders, the split rule on the constraint axes with an interval's larger use
 in both orders, the interval picks, and each missing or failed part),
-`BetweenConstraintsSpice.Dlhq1SetupFirstIntervalWithAPlantedError`, and `ConstraintGrid.*`, three
-direct benches at 1.8 ns on both pins (sdfbbp_1 SET_B recovery, slgcp_1 GATE and SCE setup),
-where the 6 × 6 grid missed by +16.9, −6.1 and −6.6 ps.
+`BetweenConstraintsSpice.Dlhq1SetupFirstIntervalWithAPlantedError`, and `ConstraintGrid.*`, direct
+benches between index points: at typ at 1.8 ns on both pins (sdfbbp_1 SET_B recovery, slgcp_1
+GATE and SCE setup), where the 6 × 6 grid missed by +16.9, −6.1 and −6.6 ps, and on the twins at
+each die's true offsets at 0.88968 ns on the constrained pin (die_a's sdfbbp_1 SET_B recovery at
+a related slew of 0.34318 ns, die_a's and die_b's slgcp_1 SCE setup at 0.0373 ns), where the
+6 × 6 grid missed by +28.59, −7.50 and −7.50 ps.
 
 ## 3. Side states
 

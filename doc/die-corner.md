@@ -132,8 +132,10 @@ gradient, at which the table's own change would reach 5 ps.
 
 ### 3.2 Characterisation at the die corner
 
-The die library holds every timing group of the six cells. Its tables come from six runs, the
-newest of a group standing:
+The die library holds every timing group of the six cells but nine of sg13g2_sdfbbp_1's, which
+miss between index points on the 6 × 6 grid and are left out ("The characteriser as built",
+section 2.2; signoff/pending, project:leftout:die/...). Its tables come from ten runs, the newest
+of a group standing:
 
 | run record | what it made | points | transients | ngspice CPU (s) | wall (s), workers |
 |---|---|---|---|---|---|
@@ -143,7 +145,14 @@ newest of a group standing:
 | arcdelay_die.hold.run.json (commit 9477053) | the hold tables of the two clock gates ("The characteriser as built", section 5.2), and sdfbbp_1's from two histories, since made again | 1080 | 11035 | 8731 | 1377, 7 |
 | arcdelay_die.setup-hold.run.json (commit 68811de) | the setup and hold tables of sdfbbp_1, every history of "The characteriser as built", section 6.4 | 2592 | 26794 | 24895 | 3213, 8 |
 | arcdelay_die.latch-capture.run.json (commit 70eb64c) | the setup tables of both latches and dllrq_1's recovery, with the reference of "The characteriser as built", section 5.1 | 216 | 2402 | 570 | 102, 8 |
+| arcdelay_die.constraints.grid14x12.latches-gates.run.json (commit 38e0d55, tree marked dirty) | every constraint table of the latches and clock gates on the 14 × 12 grid of "The characteriser as built", section 2.2 | 4144 | 37366 | 10100 | 1366, 8 |
+| .grid14x12.sdfbbp-set-recovery (the same) | sdfbbp_1 SET_B recovery_rising on that grid | 1344 | 12134 | 17436 | 2364, 8 |
+| .grid14x12.sdfbbp-pulse (the same) | sdfbbp_1's CLK and RESET_B pulse widths on its 7 points | 224 | 2235 | 593 | 79, 8 |
+| .grid14x12.sdfbbp-sce-setup-d (the same) | sdfbbp_1 SCE setup_rising "D&!SCD&RESET_B&SET_B" on the 14 × 12 grid | 672 | 5776 | 6236 | 862, 8 |
 
+The last four ran at commit 38e0d55 with die_b's new library and record copied into the tree,
+which no die_a run reads. At the points of the 6 × 6 grid that both hold (6 for a pulse width),
+each of their tables equals the one it replaced to the last digit.
 The constraint run started at commit 7d05de1 and wrote its record after commit 00887c2, whose
 name it carries; the two differ only in the 1 fs grid of the ramps' times ("The characteriser
 as built", section 6.3). Three points of that run failed, each with "Timestep too small; time =
@@ -216,31 +225,33 @@ among them ("The characteriser as built", section 12).
 
 ### 3.6 The unseen-point gate
 
-`make unseen-gate WORKERS=6` (both libraries) at commit e8b6ddc (tree marked dirty: the sample
-rule for a library of some groups, being committed with this figure), on the die library of
-section 3.2 (19 timing groups of five cells) and die_b's library (4 groups), with all eight
-cores busy:
+`make unseen-gate WORKERS=2` (both libraries) at commit acacc3e (tree marked dirty: the libraries
+of section 3.2 and die_b's on the 14 × 12 grid, being committed with this figure), with the
+other six cores busy with a sweep. die_a's library gives 18 timing groups of five cells, its nine
+left-out groups not sampled, so sdfbbp_1 has no removal group in the sample; die_b's gives 4:
 
 | die | values | misses | largest use of the bound | transients |
 |---|---|---|---|---|
-| die_a | 38 | 0 | 0.644 | 1230 |
-| die_b | 8 | 0 | 0.448 | 116 |
+| die_a | 36 | 0 | 0.220 | 1252, both dies |
+| die_b | 8 | 0 | 0.060 | |
 | sensitivity | | | | 28 |
-| the gate | 46 | 0 | 0.644 | 1374, 1056 s of ngspice CPU, 212 s wall |
+| the gate | 44 | 0 | 0.220 | 1280, 545 s of ngspice CPU, 347 s wall |
 
 Every grid point G agrees within 0.25 ps, one step of the search grid. At O, the centre of the
-kit's first constraint interval, the errors run from −2.24 to +3.22 ps. The largest:
+kit's first constraint interval, now between the added points 0.17 and 0.3 ns, the errors run
+from −0.45 to +1.10 ps. The largest:
 
 | die | group | table | library at O (ps) | twin at O (ps) | error (ps) |
 |---|---|---|---|---|---|
-| die_a | sg13g2_dlhq_1/D/GATE/hold_falling | rise_constraint | −131.530 | −134.750 | +3.220 |
-| die_a | sg13g2_slgcp_1/GATE/CLK/hold_rising/!SCE | rise_constraint | −108.396 | −111.250 | +2.854 |
-| die_b | sg13g2_slgcp_1/SCE/CLK/setup_rising/!GATE | rise_constraint | 149.759 | 152.000 | −2.241 |
-| die_a | sg13g2_dllrq_1/RESET_B/GATE_N/recovery_rising | rise_constraint | −40.934 | −42.750 | +1.816 |
-| die_b | sg13g2_dlhq_1/D/GATE/setup_falling | rise_constraint | 153.739 | 155.500 | −1.761 |
+| die_a | sg13g2_dllrq_1/GATE_N/GATE_N/min_pulse_width | fall_constraint | 270.101 | 269.000 | +1.101 |
+| die_a | sg13g2_slgcp_1/GATE/CLK/hold_rising/!SCE | rise_constraint | −110.699 | −111.250 | +0.551 |
+| die_a | sg13g2_dlhq_1/D/GATE/hold_falling | rise_constraint | −134.216 | −134.750 | +0.534 |
+| die_a | sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising | rise_constraint | 25.000 | 24.500 | +0.500 |
+| die_a | sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD&RESET_B&SET_B | rise_constraint | −131.202 | −130.750 | −0.452 |
 
-On the kit's 4 × 4 constraint grid the same gate had 8 misses at O, up to +16.1 ps (section 2.2 of
-"The characteriser as built" gives the study behind the added points).
+On the 6 × 6 grid the same gate found up to +3.22 ps at O (die_a's dlhq_1 D hold), and on the
+kit's 4 × 4 grid 8 misses, up to +16.1 ps (section 2.2 of "The characteriser as built" gives the
+study behind the added points).
 
 The most sensitive table was sg13g2_dlhq_1 D hold_falling rise_constraint at G:
 
@@ -256,7 +267,5 @@ The most sensitive table was sg13g2_dlhq_1 D hold_falling rise_constraint at G:
 |---|---|---|---|
 | −171.790 | +0.2735 | −0.8679 | 18.3, 5.8, 5.5 |
 
-The gate took 1374 transients against the 400 of architecture §9 (signoff/pending,
-project:budget:unseen-gate); its CPU time here is that of a fully loaded machine, and the run
-of commit 9d5edff took 533 s for die_a's 1258 transients on three workers. It keeps the sample
-the architecture asks for.
+The gate took 1280 transients against the 400 of architecture §9 (signoff/pending,
+project:budget:unseen-gate). It keeps the sample the architecture asks for.

@@ -202,9 +202,11 @@ library leaves out.
 | of which capacitances | 355 s | | 225 | |
 | of which the eight setup tables, 288 points | 1545 s | | 2931 | |
 | the latches' four setup tables again, with the reference of "The characteriser as built", section 5.1 (liberty/die_b/arcdelay_die_b.latch-capture.run.json) | 380 s | 79 s | 1550 | 0 |
+| the eight setup tables again on the 14 × 12 constraint grid of "The characteriser as built", section 2.2, 1344 points (liberty/die_b/arcdelay_die_b.constraints.grid14x12.run.json, commit 38e0d55) | 3676 s | 619 s | 11665 | 0 |
 | `signoff run signoff/arcdelay.toml --only liberty,logic,arcs,reference` with the die_b corner | | | | liberty 66/66, logic 21/21, arcs 409/409 |
 
-The run took 113.5 CPU-min against the 30 of architecture §9 (signoff/pending,
+The setup tables in the library are those of the last row; the sweep of "The characteriser as
+built", section 2.2, holds them at all 1144 centres. The first run took 113.5 CPU-min against the 30 of architecture §9 (signoff/pending,
 project:budget:library-paths). Its record names commit cc875a5-dirty: the tree differed from
 that commit by this document and decks/probe_waveform.sp only. The unseen-point gate holds
 die_b's four setup groups on and off the grid against the twins at die_b's true offsets ("The
