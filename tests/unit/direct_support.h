@@ -11,6 +11,7 @@
 
 #include <fmt/format.h>
 
+#include "char/unseen.h"
 #include "common/error.h"
 #include "common/text.h"
 #include "liberty/lookup.h"
@@ -89,6 +90,12 @@ inline DirectCell kit_cell(const std::string& name) {
 inline DirectCell twin_cell(const std::string& name, const spice::Shift& shift) {
   const auto lib = spice::read_subckts(spice::kit_paths().stdcell_spice);
   return {name, lib.at(name).ports, spice::twin_subckt(lib.at(name), spice::flatten_cell(lib, name), shift)};
+}
+
+// A default die's true offsets (tests/cases/dies/truth.csv), V.
+inline spice::Shift die_truth(const std::string& die) {
+  const auto [p_mv, n_mv] = chr::truth_of(std::string(ARCDELAY_SOURCE_DIR) + "/tests/cases/dies/truth.csv", die);
+  return {p_mv * 1e-3, n_mv * 1e-3};
 }
 
 // Trial timing of "The characteriser as built", (C12) and (C13): the first edge starts at t_w.

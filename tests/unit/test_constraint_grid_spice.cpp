@@ -5,7 +5,6 @@
 
 #include <cstdio>
 
-#include "char/unseen.h"
 #include "direct_support.h"
 
 using namespace arcdelay;
@@ -29,7 +28,7 @@ const char* const kLibrary = "liberty/typ/arcdelay_typ.lib";
 const char* const kDieA = "liberty/die/arcdelay_die.lib";
 const char* const kDieB = "liberty/die_b/arcdelay_die_b.lib";
 
-// A library, the cell it is held against and the slews of the point (s).
+// A library, its label and the slews of the point (s).
 struct Point {
   std::string library, label;
   double slew_x = kSlew, slew_r = kSlew;
@@ -37,20 +36,14 @@ struct Point {
 
 Point typ_point() { return {kLibrary, "typ", kSlew, kSlew}; }
 
-// The die's true offsets from the truth file.
-spice::Shift truth(const std::string& die) {
-  const auto [p_mv, n_mv] = chr::truth_of(std::string(ARCDELAY_SOURCE_DIR) + "/tests/cases/dies/truth.csv", die);
-  return {p_mv * 1e-3, n_mv * 1e-3};
-}
-
 DirectCell cell_at(const std::string& cell, const std::string& die) {
-  return die.empty() ? kit_cell(cell) : twin_cell(cell, truth(die));
+  return die.empty() ? kit_cell(cell) : twin_cell(cell, die_truth(die));
 }
 
 std::string point_label(const Point& pt, const std::string& die) {
   std::string s = fmt::format("at ({:.5g}, {:.5g}) ns, {}", pt.slew_x * 1e9, pt.slew_r * 1e9, pt.label);
   if (!die.empty()) {
-    const auto sh = truth(die);
+    const auto sh = die_truth(die);
     s += fmt::format(" twin at ({:+.1f}, {:+.1f}) mV", sh.dvth_p * 1e3, sh.dvth_n * 1e3);
   }
   return s;

@@ -121,16 +121,18 @@ TEST(HoldPushOut, FlipFlopDAtDieA) {
   if (left_out.count(kFlipFlopHold.str())) {
     std::printf("%s: left out of %s (signoff/pending, project:leftout:die/...)\n", kFlipFlopHold.str().c_str(),
                 lib.c_str());
-    EXPECT_THROW(table_value(lib, kFlipFlopHold, "rise_constraint", kSlew, kSlew), Error);
+    const auto cells = liberty::read_library_tables(std::string(ARCDELAY_SOURCE_DIR) + "/" + lib);
+    const auto c = cells.find(kFlipFlopHold.cell);
+    ASSERT_NE(c, cells.end()) << lib << " has no " << kFlipFlopHold.cell;
+    EXPECT_EQ(c->second.arcs.count(kFlipFlopHold), 0u) << lib << " holds a group signoff/pending lists as left out";
     return;
   }
-  const auto [p_mv, n_mv] =
-      chr::truth_of(std::string(ARCDELAY_SOURCE_DIR) + "/tests/cases/dies/truth.csv", "die_a");
+  const auto shift = die_truth("die_a");
   const double table = table_value(lib, kFlipFlopHold, "rise_constraint", kSlew, kSlew);
-  check_flipflop(twin_cell("sg13g2_sdfbbp_1", {p_mv * 1e-3, n_mv * 1e-3}), table, "sdfbbp_die",
+  check_flipflop(twin_cell("sg13g2_sdfbbp_1", shift), table, "sdfbbp_die",
                  fmt::format("sdfbbp_1 D hold_rising rise \"!SCE&RESET_B&SET_B\" SCD = 0 at (0.035, 0.035) ns, "
                              "die_a twin at ({:+.1f}, {:+.1f}) mV",
-                             p_mv, n_mv));
+                             shift.dvth_p * 1e3, shift.dvth_n * 1e3));
 }
 
 TEST(HoldPushOut, ClockGateSce) { check_gate("SCE", "GATE", "!GATE"); }

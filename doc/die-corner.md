@@ -153,6 +153,7 @@ of a group standing:
 The last four ran at commit 38e0d55 with die_b's new library and record copied into the tree,
 which no die_a run reads. At the points of the 6 × 6 grid that both hold (6 for a pulse width),
 each of their tables equals the one it replaced to the last digit.
+
 The constraint run started at commit 7d05de1 and wrote its record after commit 00887c2, whose
 name it carries; the two differ only in the 1 fs grid of the ramps' times ("The characteriser
 as built", section 6.3). Three points of that run failed, each with "Timestep too small; time =
@@ -249,7 +250,7 @@ from −0.45 to +1.10 ps. The largest:
 | die_a | sg13g2_sdfbbp_1/SET_B/CLK/recovery_rising | rise_constraint | 25.000 | 24.500 | +0.500 |
 | die_a | sg13g2_sdfbbp_1/SCE/CLK/hold_rising/D&!SCD&RESET_B&SET_B | rise_constraint | −131.202 | −130.750 | −0.452 |
 
-On the 6 × 6 grid the same gate found up to +3.22 ps at O (die_a's dlhq_1 D hold), and on the
+On the 6 × 6 grid the same gate (commit e8b6ddc) found up to +3.22 ps at O (die_a's dlhq_1 D hold), and on the
 kit's 4 × 4 grid 8 misses, up to +16.1 ps (section 2.2 of "The characteriser as built" gives the
 study behind the added points).
 

@@ -205,7 +205,7 @@ library leaves out.
 | the eight setup tables again on the 14 × 12 constraint grid of "The characteriser as built", section 2.2, 1344 points (liberty/die_b/arcdelay_die_b.constraints.grid14x12.run.json, commit 38e0d55) | 3676 s | 619 s | 11665 | 0 |
 | `signoff run signoff/arcdelay.toml --only liberty,logic,arcs,reference` with the die_b corner | | | | liberty 66/66, logic 21/21, arcs 409/409 |
 
-The setup tables in the library are those of the last row; the sweep of "The characteriser as
+The setup tables in the library are those of the 14 × 12 run; the sweep of "The characteriser as
 built", section 2.2, holds them at all 1144 centres. The first run took 113.5 CPU-min against the 30 of architecture §9 (signoff/pending,
 project:budget:library-paths). Its record names commit cc875a5-dirty: the tree differed from
 that commit by this document and decks/probe_waveform.sp only. The unseen-point gate holds
